@@ -58,7 +58,7 @@ def setup(folder, corner="tt_25c", **overrides):
     Under sign-off the header and netlist come from SIGNOFF_HEADER and SIGNOFF_NETLIST;
     elsewhere they are written here for the corner asked for.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -80,8 +80,8 @@ def run(deck, folder, done_marker="tuba-run-complete", timeout=None):
     ASAP7 runs can abort with exit code 0, so the deck must echo done_marker as its
     last action, and a log without it counts as a failed run.
     """
-    folder = Path(folder)
-    deck = Path(deck)
+    folder = Path(folder).resolve()
+    deck = Path(deck).resolve()
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
