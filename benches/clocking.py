@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+"""Clocking and word order bench"""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools import spice  # noqa: E402
+
+UI = 1e-9 / 12
+CLOCK_PERIOD = 2 * UI
+CLOCK_DELAY = 92.5e-12
+CLOCK_EDGE = CLOCK_DELAY + 7.5e-12
+BUFFER_DELAY = 20e-12
+DATA_EDGE = 25e-12
+COMMON_MODE = 0.5
+BITS = 56
+RESET_RELEASE = CLOCK_EDGE + CLOCK_PERIOD + 50e-12
+SETTLE = 1.2e-9
+AMPLITUDES = (0.2, 0.005)
+SUPPLIES = {"slicers": "vslc#branch", "ckbuf": "vckbuf#branch", "div": "vdiv#branch",
+            "retime": "vretime#branch", "dmx": "vdmx#branch"}
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def marker(count, seed=0x5A):
+    """PRBS-7 (x^7 + x^6 + 1) bits, every 8-bit window distinct within a period."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("PRBS-7 seed must not be zero")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return np.array(bits, dtype=int)
+
+
+def crossings(time_s, volts, level):
+    """Rising and falling crossing times of level, linearly interpolated."""
+    time_s = np.asarray(time_s, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time_s.size < 2 or time_s.shape != volts.shape or not np.all(np.isfinite(volts)):
+        raise MeasurementError("waveform missing or malformed")
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    times = time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def margins(launch, capture, transitions):
+    """Worst setup and hold of capture edges against data launched by launch edges.
+
+    Each capture edge samples the bit launched by the latest launch edge before it, and each
+    data transition belongs to the latest launch edge before it. Setup is the capture edge
+    less the transition of its own bit, negative when that bit arrives late; hold is the next
+    bit's transition less the capture edge.
+    """
+    launch = np.sort(np.asarray(launch, dtype=float))
+    capture = np.asarray(capture, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if launch.size < 2 or capture.size == 0:
+        raise MeasurementError("too few clock edges")
+    owner = np.searchsorted(launch, transitions, side="right") - 1
+    setup, hold = [], []
+    for edge in capture:
+        cycle = np.searchsorted(launch, edge, side="left") - 1
+        if cycle < 0 or cycle + 1 >= launch.size:
+            continue
+        own = transitions[owner == cycle]
+        following = transitions[owner == cycle + 1]
+        if own.size:
+            setup.append(edge - own.max())
+        if following.size:
+            hold.append(following.min() - edge)
+    if not setup or not hold:
+        raise MeasurementError("no data transitions around the capture edges")
+    return min(setup), min(hold)
+
+
+def clock_to_q(launch, transitions):
+    """Delays from each launch edge to the data transitions that follow it, before the next."""
+    launch = np.sort(np.asarray(launch, dtype=float))
+    transitions = np.asarray(transitions, dtype=float)
+    owner = np.searchsorted(launch, transitions, side="right") - 1
+    keep = owner >= 0
+    delays = transitions[keep] - launch[owner[keep]]
+    if delays.size == 0:
+        raise MeasurementError("no data transitions after the launch edges")
+    return delays.min(), delays.max()
+
+
+def word_order(words, errors, pattern):
+    """Start bit of the received words in the pattern, or raise if none fits.
+
+    words[j][i] must be pattern[start + 8 j + i] and errors[j][i] the complement of
+    pattern[start + 8 j + 2 i], with start even so that word[0] is an even-slicer bit.
+    """
+    words = np.asarray(words, dtype=int)
+    errors = np.asarray(errors, dtype=int)
+    pattern = np.asarray(pattern, dtype=int)
+    if words.ndim != 2 or words.shape[1] != 8 or words.shape[0] < 2:
+        raise MeasurementError("too few words")
+    if errors.shape != (words.shape[0], 4):
+        raise MeasurementError("error words do not match the data words")
+    if np.all(words == words.flat[0]):
+        raise MeasurementError("words carry no data")
+    span = 8 * words.shape[0]
+    for start in range(0, pattern.size - span + 1, 2):
+        expected = pattern[start:start + span].reshape(-1, 8)
+        if np.array_equal(words, expected) and np.array_equal(errors, 1 - expected[:, 0::2]):
+            return start
+    raise MeasurementError("word order does not match the marker pattern")
+
+
+def amplitudes(count):
+    """Differential amplitude of each bit, in runs of three so that both slicer phases see both."""
+    return np.array([AMPLITUDES[(n // 3) % 2] for n in range(count)])
+
+
+def sampled_bit(edge):
+    """Index of the bit centred on a slicer clock edge."""
+    return np.rint((np.asarray(edge) - CLOCK_EDGE - BUFFER_DELAY) / UI).astype(int)
+
+
+def data_pwl(bits, amplitude, sign):
+    """PWL points of one side of the slicer input, bit n centred on the n-th sampling edge."""
+    level = [COMMON_MODE + sign * a / 2 * (2 * bit - 1) for bit, a in zip(bits, amplitude)]
+    first = CLOCK_EDGE + BUFFER_DELAY - UI / 2
+    points = [(0.0, level[0])]
+    for n in range(1, len(bits)):
+        edge = first + n * UI
+        points.append((edge - DATA_EDGE / 2, level[n - 1]))
+        points.append((edge + DATA_EDGE / 2, level[n]))
+    points.append((first + (len(bits) + 1) * UI, level[-1]))
+    lines, row = [], []
+    for t, v in points:
+        row.append(f"{t * 1e12:.3f}p {v:.5f}")
+        if len(row) == 6:
+            lines.append(" ".join(row))
+            row = []
+    if row:
+        lines.append(" ".join(row))
+    return "\n+ ".join(lines)
+
+
+def read_waves(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: malformed waveform file")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def average(waves, name, start, stop):
+    t = waves["time"]
+    keep = (t >= start) & (t <= stop)
+    return np.trapezoid(waves[name][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+
+def analyse(waves, pattern, amplitude, vdd, stop):
+    """Word order, margins and clock-to-q figures of one run."""
+    half = vdd / 2
+    edges = {name: crossings(waves["time"], waves[name], half)
+             for name in ("cke", "cko", "ckdiv", "ck3", "ck1p5", "ck750")}
+
+    def changes(name):
+        rising, falling = crossings(waves["time"], waves[name], half)
+        return np.sort(np.concatenate([rising, falling]))
+
+    def both(name):
+        return np.sort(np.concatenate(edges[name]))
+
+    def window(times):
+        return times[(times > SETTLE) & (times < stop - CLOCK_PERIOD)]
+
+    figures = {}
+    levels = {
+        "retime": (edges["cke"][0], window(edges["cko"][0]), ["d_even", "d_err"]),
+        "stage1": (edges["cko"][0], window(both("ck3")), ["r_even", "r_err", "d_odd"]),
+        "stage2": (edges["ck3"][0], window(both("ck1p5")),
+                   [f"xtree_{tree}.s{k}" for tree in ("even", "odd", "err") for k in (0, 1)]),
+        "word": (edges["ck1p5"][0], window(both("ck750")),
+                 [f"w{k}" for k in range(8)] + [f"e{k}" for k in range(4)]),
+    }
+    for level, (launch, capture, nets) in levels.items():
+        setup, hold = margins(launch, capture, np.concatenate([changes(net) for net in nets]))
+        figures[f"setup_{level}_ps"] = setup * 1e12
+        figures[f"hold_{level}_ps"] = hold * 1e12
+
+    # Clock-to-q of each launching cell
+    delays = {
+        "slicer": (edges["cke"][0], ["d_even", "d_err"]),
+        "retime": (edges["cko"][0], ["r_even", "r_err"]),
+        "dmx_stage1": (edges["ck3"][0], [f"xtree_{tree}.s{k}" for tree in ("even", "odd", "err")
+                                         for k in (0, 1)]),
+        "dmx_stage2": (edges["ck1p5"][0], [f"w{k}" for k in range(8)] + [f"e{k}" for k in range(4)]),
+    }
+    for name, (launch, nets) in delays.items():
+        fastest, slowest = clock_to_q(launch, np.concatenate([changes(net) for net in nets]))
+        figures[f"tcq_{name}_min_ps"] = fastest * 1e12
+        figures[f"tcq_{name}_max_ps"] = slowest * 1e12
+
+    # Slicer clock-to-q at each input amplitude
+    for clock, nets in (("cke", ["d_even", "d_err"]), ("cko", ["d_odd"])):
+        launch = edges[clock][0]
+        for net in nets:
+            moves = changes(net)
+            owner = np.searchsorted(launch, moves, side="right") - 1
+            keep = owner >= 0
+            bit = sampled_bit(launch[owner[keep]])
+            delay = moves[keep] - launch[owner[keep]]
+            for value, tag in ((0.005, "5mv"), (0.2, "200mv")):
+                chosen = delay[(bit >= 0) & (bit < amplitude.size)
+                               & (amplitude[np.clip(bit, 0, amplitude.size - 1)] == value)]
+                if chosen.size == 0:
+                    raise MeasurementError(f"{net}: no decisions at {tag}")
+                key = f"tcq_slicer_{tag}_max_ps"
+                figures[key] = max(figures.get(key, 0.0), chosen.max() * 1e12)
+
+    # Clock skews at the block pins
+    reference = window(edges["cke"][0])
+    for name in ("cko", "ckdiv", "ck3"):
+        later = edges[name][0]
+        nearest = later[np.clip(np.searchsorted(later, reference), 0, later.size - 1)]
+        skew = (nearest - reference + CLOCK_PERIOD / 4) % CLOCK_PERIOD - CLOCK_PERIOD / 4
+        figures[f"{name}_after_cke_ps"] = np.median(skew) * 1e12
+
+    # Read the words half a word after each change
+    word_change = window(edges["ck1p5"][0])[:-1]
+    delay = figures["tcq_dmx_stage2_max_ps"] * 1e-12
+    samples = word_change + 2 * CLOCK_PERIOD + delay
+    def levels_at(nets):
+        return np.array([[np.interp(t, waves["time"], waves[net]) > half for net in nets]
+                         for t in samples], dtype=int)
+    words = levels_at([f"w{k}" for k in range(8)])
+    errors = levels_at([f"e{k}" for k in range(4)])
+    figures["word_start_bit"] = word_order(words, errors, pattern)
+    figures["words_checked"] = len(words)
+    return figures
+
+
+def run(folder, corner, extra):
+    """One transient of the whole clocking path, then its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = spice.setup(folder, corner)
+    pattern = marker(BITS)
+    amplitude = amplitudes(BITS)
+    stop = CLOCK_EDGE + BITS * UI
+    waves = folder / "waves.txt"
+    text = (ROOT / "benches" / "clocking.sp").read_text()
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "EXTRA": extra,
+                       "CLOCK_DELAY": f"{CLOCK_DELAY * 1e12:.3f}p",
+                       "RESET_RELEASE": f"{RESET_RELEASE * 1e12:.3f}p",
+                       "DATA_P": data_pwl(pattern, amplitude, +1),
+                       "DATA_N": data_pwl(pattern, amplitude, -1),
+                       "STOP": f"{stop * 1e12:.0f}p", "WAVES": waves}.items():
+        text = text.replace(f"@{key}@", str(value))
+    deck = folder / "clocking.sp"
+    deck.write_text(text)
+    print(f"running {deck}", flush=True)
+    spice.run(deck, folder)
+
+    print("measuring", flush=True)
+    data = read_waves(waves)
+    vdd = spice.corners()[corner]["vdd"]
+    figures = analyse(data, pattern, amplitude, vdd, stop)
+    start = SETTLE
+    end = start + int((stop - start) / (4 * CLOCK_PERIOD)) * 4 * CLOCK_PERIOD
+    for block, vector in SUPPLIES.items():
+        current = -average(data, vector, start, end)
+        figures[f"i_{block}_ua"] = current * 1e6
+        figures[f"energy_{block}_pj_per_bit"] = current * vdd / 12e9 * 1e12
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--slicer", type=Path, default=None,
+                        help="rx_slicer netlist to use where circuits/ has none")
+    args = parser.parse_args()
+    folder = (args.folder or ROOT / "build" / "runs" / "clocking" / args.corner).resolve()
+    extra = f".include {args.slicer.resolve()}" if args.slicer else ""
+    try:
+        figures = run(folder, args.corner, extra)
+    except (spice.SimulationError, MeasurementError, OSError) as error:
+        print(f"clocking: {error}", file=sys.stderr)
+        print("word_order_ok = 0")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print("word_order_ok = 1")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
+    negative = [name for name, value in figures.items()
+                if name.startswith(("setup_", "hold_")) and value < 0]
+    if negative:
+        print("clocking: negative margin in " + ", ".join(negative), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
