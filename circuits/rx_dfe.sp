@@ -1,0 +1,25 @@
+* Half-rate one-tap DFE with the error slicer
+
+.subckt rx_dfe in_p in_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0
++ tre6 tre5 tre4 tre3 tre2 tre1 tre0 tro6 tro5 tro4 tro3 tro2 tro1 tro0
++ trx6 trx5 trx4 trx3 trx2 trx1 trx0 nbias
++ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd_sum vdd_slc vdd_dac vss
+
+* Summers, each fed back by the other phase's decision
+Xsum_even in_p in_n d_odd qo_n cal sume_p sume_n ih1_even nbias vdd_sum vss rx_summer
+Xsum_odd in_p in_n d_even qe_n cal sumo_p sumo_n ih1_odd nbias vdd_sum vss rx_summer
+
+* h1 tap current, one code for both phases
+Xh1dac h1c4 h1c3 h1c2 h1c1 h1c0 nbias ih1_even ih1_odd vss rx_h1dac
+
+* Slicers
+Xslc_even sume_p sume_n the_p the_n cke d_even qe_n vdd_slc vss rx_slicer
+Xslc_odd sumo_p sumo_n tho_p tho_n cko d_odd qo_n vdd_slc vss rx_slicer
+Xslc_err sume_p sume_n thx_p thx_n cke d_err qx_n vdd_slc vss rx_slicer
+
+* Threshold DACs, trim on the data slicers, trim plus level on the error slicer
+Xthdac_even tre6 tre5 tre4 tre3 tre2 tre1 tre0 the_p the_n nbias vdd_dac vss rx_thdac
+Xthdac_odd tro6 tro5 tro4 tro3 tro2 tro1 tro0 tho_p tho_n nbias vdd_dac vss rx_thdac
+Xthdac_err trx6 trx5 trx4 trx3 trx2 trx1 trx0 thx_p thx_n nbias vdd_dac vss rx_thdac
+
+.ends rx_dfe

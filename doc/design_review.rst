@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had taken no part in it
+and were given only the requirements and the plan. Each worked concrete cases by hand
+calculation and short Python arithmetic (headroom, range, stability and start-up at the
+worst corner, the logic's sequences, the CPU time of the longest run) and reported only
+faults that they could show with a failing case. No circuit was simulated in the review.
+The plan and the locked limits were then fixed, and no requirement was eased.
+
+The last column names what covers each finding in this release. "Not yet run" means that
+the bench or test does not exist yet and that the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The operating point charges the 100 nF coupling capacitors to the first PRBS level.
+       With a 10 us time constant the charge stays for the whole run and shifts the pads by
+       about 400 mV, so about half the ones fail.
+     - Blocks the lane
+     - The bench transmitter holds zero differential through the operating point and
+       starts the pattern after it.
+     - The lane prints ``pad_diff_mean_mv`` and fails when it is more than 5 mV from the
+       PRBS-7 mean. ``tests/test_pad.py`` starts a short deck on a one without the hold
+       and requires that check to fail.
+   * - 2
+     - Trim codes found on a block deck do not fit the lane, because ngspice draws
+       mismatch in netlist order. The residual has a sigma of 17 mV and exceeds a 15 mV
+       half eye at the slow corners 38 % of the time. cal leaves the CTLE offset
+       untrimmed.
+     - Misses the PRBS row at the slow corners
+     - The first lane runs without mismatch. Later the lane and its characterisation share
+       one per-device draw written by name, the model carries an offset for each slicer
+       path, and the CTLE keeps its offset under 3 mV at the summer input.
+     - Not yet run. The lane has no mismatch and no model codes yet.
+   * - 3
+     - The first demux stage samples on a race. Even decisions change 37 ps after the
+       clock and odd ones 120 ps after, so a ck3 edge between them pairs bit 2m with bit
+       2m-1. The divider delay is the same size as the window.
+     - Blocks the lane
+     - rx_retime moves the even and error decisions to the odd clock, ck3 and ck1p5 edges
+       sit in the middle of their windows, and rx_dmx2 updates both outputs on one edge.
+     - ``make clocking`` checks the word order and prints setup and hold margins at every
+       level, with 5 mV and 200 mV slicer inputs, at tt_25c. The other corners are not
+       yet run.
+   * - 4
+     - The h1 sign is first exercised by the whole lane. A swapped feedback pair passes
+       every block row and adds 80 mV of ISI that only shows as bit errors after four CPU
+       minutes.
+     - Blocks the lane
+     - rx_dfe holds both summers, the slicers, the DAC and the crossed wiring, and serves
+       both the lane and the summer bench. h1 is reported signed.
+     - The lane uses rx_dfe. The summer bench and its planted swap of ``fb_p`` and
+       ``fb_n`` are not yet run.
+   * - 5
+     - Offset calibration is blind when h1 is not zero. With h1 overridden to 40 mV and
+       cal asserted, the slicers lock to constants and the trims end 40 mV off.
+     - Blocks the lane in that mode
+     - The sequencer forces the h1 and level codes to zero during calibration whatever the
+       overrides say.
+     - Not yet run. The logic does not exist yet.
+   * - 6
+     - A transient with no input cannot show ringing, because ngspice devices are silent.
+       At ff with L at 1.15 and C at 0.9 the two stages overshoot 40 to 49 %.
+     - Risk to the lane at ff
+     - Kick the stages with a 10 mV differential step and a 20 mV supply step through
+       real source impedances at every corner and spread, and print ``ring_ratio``.
+     - Not yet run. The input and ctle benches do not exist yet.
+   * - 7
+     - ``training_time`` can pass on a failed training, because a settle count still
+       reads under 20,000 after a time-out.
+     - False pass
+     - The model bench prints ``trained`` = 1 only when the sequencer reached done with a
+       clean PRBS check, and the row ``training_done`` holds it.
+     - Not yet run. The model does not exist yet.
+   * - 8
+     - Without mismatch every binary h1 step equals one LSB, so the step row passes by
+       construction. With 4-fin units the 15 to 16 step exceeds 5 mV in about 22 % of
+       DACs.
+     - False pass
+     - The summer bench runs over fixed mismatch seeds and reports the worst step over
+       seeds and both outputs. Units are sized for a step sigma of 0.2 LSB.
+     - Not yet run. The summer bench does not exist yet.
+   * - 9
+     - Even and odd h1 differ and the single error slicer sees only the even phase. Three
+       sigma of the difference at 80 mV is 8 mV for 124-fin outputs.
+     - Degrades margin
+     - Matched, degenerated DAC outputs, so that three sigma of the difference stays under
+       half a step.
+     - Not yet run. The seeded summer bench does not exist yet.
+   * - 10
+     - The h1 loop residual is in neither the eye budget nor the model. With 45 ps fixed
+       and a 10 ps time constant the tap settles 3.8 tau and leaves 3.5 mV per side.
+     - Misses model agreement at the slow corners
+     - Summer time constant of 7.5 ps or less, and a model with a one-pole summer for the
+       main and tap paths.
+     - Not yet run. The summer bench and the model do not exist yet.
+   * - 11
+     - With one series inductor behind all 200 fF, return loss to 9 GHz is -13.0 dB at
+       best, and more than 0.9 nH breaks the 6 GHz row.
+     - Misses the stretch row
+     - rx_term splits the capacitance as a pi: 120 fF at the pad, about 0.5 nH, and 80 fF
+       at the termination.
+     - rx_term is a pi. ``tools/budget.py`` reproduces the sweep and its tests hold the
+       return-loss arithmetic. The input bench is not yet run.
+   * - 12
+     - The CI budget left out the fault reruns and the characterisation inside every lane
+       run, about 50 CPU minutes for a model-row fault aimed at the lane.
+     - Threatens the 30-minute CI
+     - The model-row fault aims at the model bench, and every bench prints its CPU time.
+     - The lane prints ``cpu_seconds`` and CI prints each run's CPU time and the total.
+   * - 13
+     - No corner combined 0.665 V with -40 C, where low-overdrive devices are slowest.
+     - Could hide a slow-corner miss
+     - A fourth corner, ss_m40c, in the locked limits. The eye and boost rows hold at
+       both slow corners.
+     - The lane runs at ss_m40c in every sign-off run.
