@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a design failure met while the blocks were built, with its cause and the fix
+that went into the circuit or bench. The figures come from design runs at the corner named.
+
+Channel
+-------
+
+Ladder fitted to the trace alone
+   A ladder fitted only to the trace's S21 had a poorly matched output, and its reflections
+   against the via stub put the 6 GHz loss at 13.06 dB instead of 14.0 dB. The ladder is now
+   fitted with the stub and the coupling capacitors in place, against the S21 of the whole
+   channel.
+
+Zero DC bin in the reference pulse
+   Setting the FFT's DC bin to zero, because the coupling capacitors block DC, pulled the
+   periodic window down by about 2.5 mV per volt and the cursors disagreed by 0.0025. The DC
+   bin now takes the line's DC transmission, since the capacitors' 10 us droop is negligible
+   over a 32 ns window.
+
+Dead skin branches
+   The fit left three skin branches at micro-ohms with inductors near 1e-18 H. Branches under
+   1 milliohm are left out of the netlist.
+
+Front end
+---------
+
+Output node far below the drain capacitance
+   ASAP7 gate capacitance is about 0.03 fF per fin before layout, so the next stage's gates
+   alone gave a C2 far below C1 and the ratio L1 = RD^2 C2 could not be held with a sensible
+   inductor. 10 fF is placed at each CTLE output, so that C1 is near C2.
+
+Boost short at the hot slow corner
+   With Rs = 250 ohm the two stages gave 12.5 dB at tt_25c, and at Rs = 300 ohm only 11.6 dB
+   at ss_105c, because gm falls when hot. A 320-fin input pair for a higher gm/Id and
+   Rs = 360 ohm give 12.5 dB at ss_105c.
+
+Output common mode high at the fast corner
+   With RD = 160 ohm the output common mode reached 0.555 V at ff_m40c (rscale 0.9).
+   RD = 170 ohm brings it to 0.544 V.
+
+Slow droop from the bank's bias resistors
+   10 kohm resistors that hold the boost switches' nodes at vss formed a second degeneration
+   path with the bank capacitors between 30 and 300 MHz and gave a 5 % droop after a step.
+   100 kohm removes it.
+
+Slicer and threshold DAC
+------------------------
+
+Stuck decision with a NAND SR latch
+   With a plain NAND SR latch, a 5 mV alternating input always gave q_p = 1, because the NAND
+   inputs load the two StrongARM outputs differently in the two latch states. Each output is
+   now pulled up from its own side and pulled down through an inverter from the other side,
+   which loads both sides equally in either state and is one stage shorter. A 1-fin
+   cross-coupled keeper holds the decision through reset.
+
+Slow falling output
+   Through the NAND latch the falling output came two gate delays after the StrongARM and took
+   43 ps at tt_25c with 200 mV. The direct drivers bring it to 29 ps.
+
+Missing reset at the slow corner
+   With 3-fin output reset devices the outputs did not return to vdd within the low half of
+   the clock at ss_105c and q stopped toggling. The reset devices are 4 fins.
+
+Decision memory
+   With 1-fin reset devices on the integration nodes, the losing side ended reset up to
+   20 mV lower, so each decision pushed the next one the other way against a 4 mV input at
+   ss_m40c. An alternating input hid this, and a pattern of three ones then three zeros showed
+   it. 2-fin reset devices and a PMOS that shorts the two nodes during reset bring the memory
+   under 0.5 mV, at a cost of about 5 ps at the slow corners.
+
+Threshold DAC jump at mid-scale
+   2-fin steering switches on the 64 uA cell pushed that cell out of compliance, so code 64
+   read -13 mV and codes 63 and 64 were out of order. Switches sized at 4 uA per fin fixed it.
+
+Summers and h1 DAC
+------------------
+
+Slow tap settling from the DAC stacks
+   With triode code switches, the dip on ih1 while the tap switched reached the tall unit
+   stacks, whose junction capacitance recovered over more than 40 ps and left 2.5 to 2.9 mV at
+   one UI. Capacitance on ih1 did not help. Switches at two LSB units per fin run near
+   saturation and shield the stacks, which brings the residual to 1.2 mV at tt_25c.
+
+Uneven switch sizing skewed the steps
+   Small switches on the two top bits alone cut the residual to 0.4 mV but starved those
+   stacks, and the 15 to 16 step reached 8.2 mV at ss_m40c. Every switch now runs at the same
+   current density.
+
+Matching by area
+   Single devices on nbias would need about 4000 fins and tens of milliamps per output to
+   match to 0.2 LSB. rx_h1dac has no supply of its own to build a degenerated reference, so
+   its units are series stacks that run at a low current per fin.
+
+Clocking and demux
+------------------
+
+No operating point at -40 C
+   At ss_m40c and ff_m40c the runs stopped with NaN on every node, because the stacked
+   internal nodes of the latches float and cold leakage is too small to pin them. The decks
+   set ``.option rshunt=1e10``, which adds at most 70 pA to a node.
+
+Clocking bench too slow
+   Two 96-bit runs took 6.5 CPU minutes, almost all of it device evaluation. One 56-bit run
+   that switches the slicer inputs between 200 mV and 5 mV every three bits covers both levels
+   in about two minutes.
+
+Quiet bits in a short run
+   In a short run some word bits never toggled, so a margin taken net by net could not be
+   measured. Transitions are pooled across the nets of each level before the worst is taken.
