@@ -1,130 +1,81 @@
-* Threshold DAC, offset binary
+* Threshold DAC, two R-2R ladders, offset binary
 
 .subckt rx_thdac code6 code5 code4 code3 code2 code1 code0 th_p th_n nbias vdd vss
 .param ja=1.2e-15 jp=1.4e-7
 
-* Loads
-Rload_p vdd th_p {1.6k*rscale} $ 2 mV of input threshold per code through the slicer
-Rload_n vdd th_n {1.6k*rscale} $ matches Rload_p
+* nbias is left unconnected, because the ladders need no current reference.
 
-* Code inverters
-Ninv6 code6_b code6 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv6 code6_b code6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv5 code5_b code5 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv5 code5_b code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv4 code4_b code4 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv4 code4_b code4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv3 code3_b code3 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv3 code3_b code3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv2 code2_b code2 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv2 code2_b code2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv1 code1_b code1 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv1 code1_b code1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Ninv0 code0_b code0 vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
-Npinv0 code0_b code0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ static, minimum
+* Code inverters, each output drives one leg of the th_n ladder
+Ninv6 code6_b code6 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv6 code6_b code6 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv6
+Ninv5 code5_b code5 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv5 code5_b code5 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv5
+Ninv4 code4_b code4 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv4 code4_b code4 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv4
+Ninv3 code3_b code3 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv3 code3_b code3 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv3
+Ninv2 code2_b code2 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv2 code2_b code2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv2
+Ninv1 code1_b code1 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv1 code1_b code1 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv1
+Ninv0 code0_b code0 vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ drop near 0.5 % of a 2R leg, step error under 0.2 LSB
+Npinv0 code0_b code0 vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Ninv0
 
-* Steering switches, a set bit sends its current to th_n and raises th_p - th_n
-Nsteer6_n th_n code6 src6 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ 64 uA, 4 uA a fin keeps the cell in compliance
-Nsteer6_p th_p code6_b src6 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ matches Nsteer6_n
-Nsteer5_n th_n code5 src5 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ 32 uA, 4 uA a fin keeps the cell in compliance
-Nsteer5_p th_p code5_b src5 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nsteer5_n
-Nsteer4_n th_n code4 src4 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ 16 uA, 4 uA a fin keeps the cell in compliance
-Nsteer4_p th_p code4_b src4 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ matches Nsteer4_n
-Nsteer3_n th_n code3 src3 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ 8 uA, 4 uA a fin keeps the cell in compliance
-Nsteer3_p th_p code3_b src3 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ matches Nsteer3_n
-Nsteer2_n th_n code2 src2 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ 4 uA, 4 uA a fin keeps the cell in compliance
-Nsteer2_p th_p code2_b src2 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ matches Nsteer2_n
-Nsteer1_n th_n code1 src1 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ 2 uA, 4 uA a fin keeps the cell in compliance
-Nsteer1_p th_p code1_b src1 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ matches Nsteer1_n
-Nsteer0_n th_n code0 src0 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ 1 uA, 4 uA a fin keeps the cell in compliance
-Nsteer0_p th_p code0_b src0 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ matches Nsteer0_n
+* Second inverters, each output drives one leg of the th_p ladder
+Nbuf6 code6_d code6_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv6
+Npbuf6 code6_d code6_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf6
+Nbuf5 code5_d code5_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv5
+Npbuf5 code5_d code5_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf5
+Nbuf4 code4_d code4_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv4
+Npbuf4 code4_d code4_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf4
+Nbuf3 code3_d code3_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv3
+Npbuf3 code3_d code3_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf3
+Nbuf2 code2_d code2_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv2
+Npbuf2 code2_d code2_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf2
+Nbuf1 code1_d code1_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv1
+Npbuf1 code1_d code1_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf1
+Nbuf0 code0_d code0_b vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ same drop as Ninv0
+Npbuf0 code0_d code0_b vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ matches Nbuf0
 
-* Centring unit, always on th_p, so that code 64 gives zero
-Nsteer_c th_p vdd src_c vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ same drop as a steering switch
+* Ladder on th_p, rises with the code
+Rend_p ladp0 vss {200k*rscale} $ termination, binary weights
+Rleg0_p code0_d ladp0 {200k*rscale} $ 2R, bit 0
+Rser0_p ladp0 ladp1 {100k*rscale} $ R
+Rleg1_p code1_d ladp1 {200k*rscale} $ 2R, bit 1
+Rser1_p ladp1 ladp2 {100k*rscale} $ R
+Rleg2_p code2_d ladp2 {200k*rscale} $ 2R, bit 2
+Rser2_p ladp2 ladp3 {100k*rscale} $ R
+Rleg3_p code3_d ladp3 {200k*rscale} $ 2R, bit 3
+Rser3_p ladp3 ladp4 {100k*rscale} $ R
+Rleg4_p code4_d ladp4 {200k*rscale} $ 2R, bit 4
+Rser4_p ladp4 ladp5 {100k*rscale} $ R
+Rleg5_p code5_d ladp5 {200k*rscale} $ 2R, bit 5
+Rser5_p ladp5 th_p {100k*rscale} $ R
+Rleg6_p code6_d th_p {200k*rscale} $ 2R, bit 6
+Rup_p vdd th_p {68.9k*rscale} $ th_p at 0.71 vdd at mid code, near the summer output
+Rdn_p th_p vss {355k*rscale} $ with Rup_p, ladder gain 0.366, 4 mV of th_p - th_n a code
 
-* Binary current cells, ten in series at nbias for about 1 uA a fin
-* The stack divides the 10 uA per fin of nbias by ten and averages ten threshold draws,
-* which keeps the unit mismatch down without an extra bias branch.
-Ncell6_0 src6 nbias u6_1 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ weight 64
-Ncell6_1 u6_1 nbias u6_2 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_2 u6_2 nbias u6_3 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_3 u6_3 nbias u6_4 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_4 u6_4 nbias u6_5 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_5 u6_5 nbias u6_6 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_6 u6_6 nbias u6_7 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_7 u6_7 nbias u6_8 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_8 u6_8 nbias u6_9 vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell6_9 u6_9 nbias vss vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={64*jp} pdej={64*jp} $ stack of ten, weight 64
-Ncell5_0 src5 nbias u5_1 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ weight 32
-Ncell5_1 u5_1 nbias u5_2 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_2 u5_2 nbias u5_3 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_3 u5_3 nbias u5_4 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_4 u5_4 nbias u5_5 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_5 u5_5 nbias u5_6 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_6 u5_6 nbias u5_7 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_7 u5_7 nbias u5_8 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_8 u5_8 nbias u5_9 vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell5_9 u5_9 nbias vss vss nmos_lvt l=20n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp} pdej={32*jp} $ stack of ten, weight 32
-Ncell4_0 src4 nbias u4_1 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ weight 16
-Ncell4_1 u4_1 nbias u4_2 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_2 u4_2 nbias u4_3 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_3 u4_3 nbias u4_4 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_4 u4_4 nbias u4_5 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_5 u4_5 nbias u4_6 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_6 u4_6 nbias u4_7 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_7 u4_7 nbias u4_8 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_8 u4_8 nbias u4_9 vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell4_9 u4_9 nbias vss vss nmos_lvt l=20n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp} pdej={16*jp} $ stack of ten, weight 16
-Ncell3_0 src3 nbias u3_1 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ weight 8
-Ncell3_1 u3_1 nbias u3_2 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_2 u3_2 nbias u3_3 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_3 u3_3 nbias u3_4 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_4 u3_4 nbias u3_5 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_5 u3_5 nbias u3_6 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_6 u3_6 nbias u3_7 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_7 u3_7 nbias u3_8 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_8 u3_8 nbias u3_9 vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell3_9 u3_9 nbias vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={8*jp} pdej={8*jp} $ stack of ten, weight 8
-Ncell2_0 src2 nbias u2_1 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ weight 4
-Ncell2_1 u2_1 nbias u2_2 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_2 u2_2 nbias u2_3 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_3 u2_3 nbias u2_4 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_4 u2_4 nbias u2_5 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_5 u2_5 nbias u2_6 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_6 u2_6 nbias u2_7 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_7 u2_7 nbias u2_8 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_8 u2_8 nbias u2_9 vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell2_9 u2_9 nbias vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ stack of ten, weight 4
-Ncell1_0 src1 nbias u1_1 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ weight 2
-Ncell1_1 u1_1 nbias u1_2 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_2 u1_2 nbias u1_3 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_3 u1_3 nbias u1_4 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_4 u1_4 nbias u1_5 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_5 u1_5 nbias u1_6 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_6 u1_6 nbias u1_7 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_7 u1_7 nbias u1_8 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_8 u1_8 nbias u1_9 vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell1_9 u1_9 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ stack of ten, weight 2
-Ncell0_0 src0 nbias u0_1 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ weight 1
-Ncell0_1 u0_1 nbias u0_2 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_2 u0_2 nbias u0_3 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_3 u0_3 nbias u0_4 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_4 u0_4 nbias u0_5 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_5 u0_5 nbias u0_6 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_6 u0_6 nbias u0_7 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_7 u0_7 nbias u0_8 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_8 u0_8 nbias u0_9 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncell0_9 u0_9 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_0 src_c nbias uc_1 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ weight 1
-Ncellc_1 uc_1 nbias uc_2 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_2 uc_2 nbias uc_3 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_3 uc_3 nbias uc_4 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_4 uc_4 nbias uc_5 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_5 uc_5 nbias uc_6 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_6 uc_6 nbias uc_7 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_7 uc_7 nbias uc_8 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_8 uc_8 nbias uc_9 vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
-Ncellc_9 uc_9 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ stack of ten, weight 1
+* Ladder on th_n, falls with the code
+Rend_n ladn0 vdd {200k*rscale} $ termination, to vdd, so that code 64 gives th_p = th_n
+Rleg0_n code0_b ladn0 {200k*rscale} $ 2R, bit 0
+Rser0_n ladn0 ladn1 {100k*rscale} $ R
+Rleg1_n code1_b ladn1 {200k*rscale} $ 2R, bit 1
+Rser1_n ladn1 ladn2 {100k*rscale} $ R
+Rleg2_n code2_b ladn2 {200k*rscale} $ 2R, bit 2
+Rser2_n ladn2 ladn3 {100k*rscale} $ R
+Rleg3_n code3_b ladn3 {200k*rscale} $ 2R, bit 3
+Rser3_n ladn3 ladn4 {100k*rscale} $ R
+Rleg4_n code4_b ladn4 {200k*rscale} $ 2R, bit 4
+Rser4_n ladn4 ladn5 {100k*rscale} $ R
+Rleg5_n code5_b ladn5 {200k*rscale} $ 2R, bit 5
+Rser5_n ladn5 th_n {100k*rscale} $ R
+Rleg6_n code6_b th_n {200k*rscale} $ 2R, bit 6
+Rup_n vdd th_n {68.9k*rscale} $ th_n at 0.71 vdd at mid code, near the summer output
+Rdn_n th_n vss {355k*rscale} $ with Rup_n, ladder gain 0.366, 4 mV of th_p - th_n a code
+
+* Hold against slicer kickback
+Chold_p th_p vss {50f*cscale} $ kickback ripple 1 mV, decision memory under 0.2 mV
+Chold_n th_n vss {50f*cscale} $ matches Chold_p
 
 * Wire load
 Cw_th_p th_p vss {cwire*cscale}
@@ -136,84 +87,23 @@ Cw_code3_b code3_b vss {cwire*cscale}
 Cw_code2_b code2_b vss {cwire*cscale}
 Cw_code1_b code1_b vss {cwire*cscale}
 Cw_code0_b code0_b vss {cwire*cscale}
-Cw_u6_1 u6_1 vss {cwire*cscale}
-Cw_u6_2 u6_2 vss {cwire*cscale}
-Cw_u6_3 u6_3 vss {cwire*cscale}
-Cw_u6_4 u6_4 vss {cwire*cscale}
-Cw_u6_5 u6_5 vss {cwire*cscale}
-Cw_u6_6 u6_6 vss {cwire*cscale}
-Cw_u6_7 u6_7 vss {cwire*cscale}
-Cw_u6_8 u6_8 vss {cwire*cscale}
-Cw_u6_9 u6_9 vss {cwire*cscale}
-Cw_src6 src6 vss {cwire*cscale}
-Cw_u5_1 u5_1 vss {cwire*cscale}
-Cw_u5_2 u5_2 vss {cwire*cscale}
-Cw_u5_3 u5_3 vss {cwire*cscale}
-Cw_u5_4 u5_4 vss {cwire*cscale}
-Cw_u5_5 u5_5 vss {cwire*cscale}
-Cw_u5_6 u5_6 vss {cwire*cscale}
-Cw_u5_7 u5_7 vss {cwire*cscale}
-Cw_u5_8 u5_8 vss {cwire*cscale}
-Cw_u5_9 u5_9 vss {cwire*cscale}
-Cw_src5 src5 vss {cwire*cscale}
-Cw_u4_1 u4_1 vss {cwire*cscale}
-Cw_u4_2 u4_2 vss {cwire*cscale}
-Cw_u4_3 u4_3 vss {cwire*cscale}
-Cw_u4_4 u4_4 vss {cwire*cscale}
-Cw_u4_5 u4_5 vss {cwire*cscale}
-Cw_u4_6 u4_6 vss {cwire*cscale}
-Cw_u4_7 u4_7 vss {cwire*cscale}
-Cw_u4_8 u4_8 vss {cwire*cscale}
-Cw_u4_9 u4_9 vss {cwire*cscale}
-Cw_src4 src4 vss {cwire*cscale}
-Cw_u3_1 u3_1 vss {cwire*cscale}
-Cw_u3_2 u3_2 vss {cwire*cscale}
-Cw_u3_3 u3_3 vss {cwire*cscale}
-Cw_u3_4 u3_4 vss {cwire*cscale}
-Cw_u3_5 u3_5 vss {cwire*cscale}
-Cw_u3_6 u3_6 vss {cwire*cscale}
-Cw_u3_7 u3_7 vss {cwire*cscale}
-Cw_u3_8 u3_8 vss {cwire*cscale}
-Cw_u3_9 u3_9 vss {cwire*cscale}
-Cw_src3 src3 vss {cwire*cscale}
-Cw_u2_1 u2_1 vss {cwire*cscale}
-Cw_u2_2 u2_2 vss {cwire*cscale}
-Cw_u2_3 u2_3 vss {cwire*cscale}
-Cw_u2_4 u2_4 vss {cwire*cscale}
-Cw_u2_5 u2_5 vss {cwire*cscale}
-Cw_u2_6 u2_6 vss {cwire*cscale}
-Cw_u2_7 u2_7 vss {cwire*cscale}
-Cw_u2_8 u2_8 vss {cwire*cscale}
-Cw_u2_9 u2_9 vss {cwire*cscale}
-Cw_src2 src2 vss {cwire*cscale}
-Cw_u1_1 u1_1 vss {cwire*cscale}
-Cw_u1_2 u1_2 vss {cwire*cscale}
-Cw_u1_3 u1_3 vss {cwire*cscale}
-Cw_u1_4 u1_4 vss {cwire*cscale}
-Cw_u1_5 u1_5 vss {cwire*cscale}
-Cw_u1_6 u1_6 vss {cwire*cscale}
-Cw_u1_7 u1_7 vss {cwire*cscale}
-Cw_u1_8 u1_8 vss {cwire*cscale}
-Cw_u1_9 u1_9 vss {cwire*cscale}
-Cw_src1 src1 vss {cwire*cscale}
-Cw_u0_1 u0_1 vss {cwire*cscale}
-Cw_u0_2 u0_2 vss {cwire*cscale}
-Cw_u0_3 u0_3 vss {cwire*cscale}
-Cw_u0_4 u0_4 vss {cwire*cscale}
-Cw_u0_5 u0_5 vss {cwire*cscale}
-Cw_u0_6 u0_6 vss {cwire*cscale}
-Cw_u0_7 u0_7 vss {cwire*cscale}
-Cw_u0_8 u0_8 vss {cwire*cscale}
-Cw_u0_9 u0_9 vss {cwire*cscale}
-Cw_src0 src0 vss {cwire*cscale}
-Cw_uc_1 uc_1 vss {cwire*cscale}
-Cw_uc_2 uc_2 vss {cwire*cscale}
-Cw_uc_3 uc_3 vss {cwire*cscale}
-Cw_uc_4 uc_4 vss {cwire*cscale}
-Cw_uc_5 uc_5 vss {cwire*cscale}
-Cw_uc_6 uc_6 vss {cwire*cscale}
-Cw_uc_7 uc_7 vss {cwire*cscale}
-Cw_uc_8 uc_8 vss {cwire*cscale}
-Cw_uc_9 uc_9 vss {cwire*cscale}
-Cw_src_c src_c vss {cwire*cscale}
+Cw_code6_d code6_d vss {cwire*cscale}
+Cw_code5_d code5_d vss {cwire*cscale}
+Cw_code4_d code4_d vss {cwire*cscale}
+Cw_code3_d code3_d vss {cwire*cscale}
+Cw_code2_d code2_d vss {cwire*cscale}
+Cw_code1_d code1_d vss {cwire*cscale}
+Cw_code0_d code0_d vss {cwire*cscale}
+Cw_ladp0 ladp0 vss {cwire*cscale}
+Cw_ladp1 ladp1 vss {cwire*cscale}
+Cw_ladp2 ladp2 vss {cwire*cscale}
+Cw_ladp3 ladp3 vss {cwire*cscale}
+Cw_ladp4 ladp4 vss {cwire*cscale}
+Cw_ladp5 ladp5 vss {cwire*cscale}
+Cw_ladn0 ladn0 vss {cwire*cscale}
+Cw_ladn1 ladn1 vss {cwire*cscale}
+Cw_ladn2 ladn2 vss {cwire*cscale}
+Cw_ladn3 ladn3 vss {cwire*cscale}
+Cw_ladn4 ladn4 vss {cwire*cscale}
+Cw_ladn5 ladn5 vss {cwire*cscale}
 .ends rx_thdac
