@@ -25,6 +25,10 @@ TX_SOURCE = 50.0
 TX_PAD = 150e-15
 TX_EDGE = 25e-12
 CLOCK_EDGE = 15e-12
+
+# A 2 ps ceiling on the time step gave the same decisions and an eye within 0.7 mV of a
+# 1 ps ceiling at tt_25c, at half the CPU time; print steps stay at 1 ps
+MAX_STEP = 2e-12
 START_BITS = 2
 SETTLE_BITS = 40
 LATENCY_BITS = 40
@@ -162,7 +166,10 @@ def lane_deck(header, netlist, includes, channel, codes, bits, stop, data_file):
     lines += ["", "* Codes"]
     lines += [f"V{pin} {pin} 0 {'{vdd}' if level else '0'}" for pin, level in code_pins(codes).items()]
     lines += ["", "* Lane", "Xlane " + " ".join(LANE_PORTS) + " rx_lane", "",
-              f".tran 1p {stop:.6e} 0 1p", ".save " + " ".join(PROBES),
+              "* Latch nodes float at -40 C and leave no operating point, so every node gets",
+              "* 10 Gohm to ground (at most 70 pA)",
+              ".option rshunt=1e10",
+              f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}", ".save " + " ".join(PROBES),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} " + " ".join(PROBES), "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -183,28 +190,6 @@ def read_data(path, names):
             raise measure.MeasurementError(f"{name} missing from {path.name}")
         data[name] = table[:, columns[name.lower()]]
     return data
-
-
-def stand_in_netlist(folder, standins, forced):
-    """Leaf netlist with stand-ins for missing or forced leaves, and the parent includes."""
-    text = ""
-    used = []
-    for name in spice.LEAVES:
-        own = ROOT / "circuits" / f"{name}.sp"
-        if name in forced or not own.exists():
-            own = Path(standins) / f"{name}.sp"
-            used.append(name)
-        text += own.read_text() + "\n"
-    netlist = Path(folder) / "cells_lane.spice"
-    netlist.write_text(text)
-    includes = []
-    for name in PARENT_FILES:
-        own = ROOT / "circuits" / f"{name}.sp"
-        if name in forced or not own.exists():
-            own = Path(standins) / f"{name}.sp"
-            used.append(name)
-        includes.append(own)
-    return netlist, includes, used
 
 
 def check_netlist(netlist):
@@ -319,20 +304,14 @@ def main():
     parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--channel", default=str(CHANNEL))
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--standins", help="folder of stand-ins for blocks not yet in circuits/")
-    parser.add_argument("--standin", action="append", default=[], help="use the stand-in of this block")
     parser.add_argument("--bits", type=int, default=TOTAL_BITS)
     args = parser.parse_args()
 
-    signoff = "SIGNOFF_NETLIST" in os.environ
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "runs" / "lane" / args.corner).resolve()
     overrides = dict(item.split("=", 1) for item in args.param)
     header, netlist = spice.setup(folder, args.corner, **overrides)
     includes = [ROOT / "circuits" / f"{name}.sp" for name in PARENT_FILES]
     channel = Path(args.channel).resolve()
-    if args.standins and not signoff:
-        netlist, includes, used = stand_in_netlist(folder, Path(args.standins).resolve(), set(args.standin))
-        print(f"lane: stand-ins for {', '.join(used) or 'no block'}", file=sys.stderr)
     check_netlist(netlist)
     for path in includes + [channel]:
         if not Path(path).exists():

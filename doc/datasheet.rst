@@ -1,0 +1,84 @@
+tuba-port datasheet
+===================
+
+tuba-port is a 12 Gb/s NRZ receiver slice for switch and retimer ports. It runs from the pads
+to 8-bit words at 1.5 GHz, which rx_ctrl registers two at a time into 16-bit words at
+750 MHz. It is a pre-layout design on the predictive ASAP7 FinFET models at 0.7 V, with the
+supply 5 % either way and -40 to 105 C. Every figure below is from a schematic simulation in
+ngspice unless it says otherwise. Nothing is drawn yet.
+
+Shunt-series peaking at 0.7 V
+-----------------------------
+
+Each CTLE stage carries a shunt-series peaked load on each side: vdd, L2 and RD to the drain
+(node capacitance C1), then L1 from the drain to the output (node capacitance C2), with
+L1 = RD^2 C2, L2 = L1/2 and C1 near C2. The technique comes from a 10 Gb/s optical receiver
+front end in 0.18 um CMOS (Transimpedance Amplifier Design using 0.18 um CMOS Technology,
+section 5.2.2). Moving it to this receiver changed four things:
+
+* The input is a voltage from a 100 ohm line, not a photodiode current. The stage is a
+  source-degenerated differential pair whose boost comes from switched capacitors across the
+  sources, and the peaked load extends the bandwidth that the boost needs at 6 GHz.
+* The original stage had a 2.8 V cascode. At 0.7 V there is room for one device and a tail,
+  so the load drops only 0.2 V (RD = 170 ohm at 1.18 mA) and the output common mode sits near
+  0.5 V for the next pair.
+* The original was pseudo-differential. Here each stage is fully differential with one tail
+  per side and the degeneration resistor between the sources, so the common mode sees no
+  degeneration bypass and the differential gain sets the boost.
+* Spiral inductors are replaced by ideal inductors with a series resistance for Q = 10 at
+  6 GHz and a spread of 15 % either way (lscale 0.85, 1.0 and 1.15), which is swept at every
+  corner. The original design fell short where its inductors came out smaller than modelled
+  and the amplifier oscillated near 14 GHz (same document, section 5.5), so the spread is
+  part of every lane run.
+
+ASAP7 gate capacitance is about 0.03 fF per fin before layout, so the next stage alone gives
+far less than C1 at the output. 10 fF is placed at each CTLE output to hold C1 near C2, and the
+chosen values are RD = 170 ohm, L1 = 0.5 nH, L2 = 0.25 nH, C2 about 17 fF and C1 about 24 fF.
+``make budget`` compares the peaking gains on ideal RC loads (model arithmetic, not a
+simulation).
+
+Lane ports
+----------
+
+================================  ==========================================================
+Port                              Function
+================================  ==========================================================
+pad_p, pad_n                      differential input, AC coupled by the channel
+ck_p, ck_n                        6 GHz complementary clocks, full swing
+ibias                             100 uA bias current from the bench
+rst                               divider reset, active high
+cal                               shorts the summer inputs for offset calibration
+boost3..boost0                    CTLE code, both stages
+h1c4..h1c0                        h1 tap code
+tre6..tre0, tro6..tro0            even and odd slicer threshold codes, 64 is zero
+trx6..trx0                        error slicer threshold (trim plus data level)
+word0..word7                      8-bit word at 1.5 GHz, word0 the earliest bit
+err0..err3                        error decisions, err[j] belongs to word[2j]
+ck1p5, ck750                      word clock and the logic's clock
+vdd_ctle .. vdd_bias, vss         one supply for each kind of block, so energy is counted
+                                  block by block
+================================  ==========================================================
+
+Blocks
+------
+
+=============  ===========================================================================
+Block          Design
+=============  ===========================================================================
+rx_term        120 fF at the pad, 0.5 nH series peaking, 80 fF and 2 x 50 ohm to vcm
+rx_ctle        degenerated CML, 320-fin pair, Rs = 360 ohm, 4-bit bank of 30 to 240 fF
+rx_summer      40-fin pair into 600 ohm loads, 20-fin h1 tap pair, cal transmission gate
+rx_h1dac       5-bit binary sink, degenerated two-device cells, one per bit and output
+rx_slicer      StrongARM with a crossed threshold pair and direct output drivers
+rx_thdac       7-bit offset-binary threshold DAC, code 64 gives zero
+rx_ckbuf       two inverters per phase, a third branch for the divider
+rx_div         three divide-by-2 stages with reset
+rx_retime      flip-flop on cko for the even and error decisions
+rx_dmx2        1:2 demux, both outputs update on the rising edge
+rx_bias        10-fin diode for nbias, resistive divider for vcm
+=============  ===========================================================================
+
+Results
+-------
+
+LANE_RESULTS
