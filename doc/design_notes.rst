@@ -71,8 +71,27 @@ Decision memory
    under 0.5 mV, at a cost of about 5 ps at the slow corners.
 
 Threshold DAC jump at mid-scale
-   2-fin steering switches on the 64 uA cell pushed that cell out of compliance, so code 64
-   read -13 mV and codes 63 and 64 were out of order. Switches sized at 4 uA per fin fixed it.
+   2-fin steering switches on the 64 uA cell of the first current-steering DAC pushed that
+   cell out of compliance, so code 64 read -13 mV and codes 63 and 64 were out of order.
+   Switches sized at 4 uA per fin fixed it.
+
+Threshold DAC too costly to simulate
+   The current-steering DAC used stacks of ten devices per cell for matching, 109 devices a
+   copy, although its codes are static. It is now two R-2R ladders driven by inverters, 28
+   devices, with its matching set by the resistors.
+
+Ladder switches too weak
+   With 2-fin inverters as the ladder switches their drop was about 1 % of a 2R leg, the
+   63 to 64 step came out at 0.42 LSB and code 64 sat at -1.2 mV. 8-fin inverters bring the
+   worst step error to -0.14 LSB and code 64 to -0.18 mV.
+
+Zero half a code low
+   Two complementary ladders cross half a code below 64. The th_n ladder's end resistor
+   returns to vdd, which moves th_n up by one code and puts the zero at code 64.
+
+Kickback on the ladder outputs
+   The ladder outputs are about 37 kohm, and with 20 fF the slicer's kickback gave 2.5 mV
+   peak to peak on th_p - th_n. 50 fF on each output cuts it to 1.0 mV.
 
 Summers and h1 DAC
 ------------------
@@ -91,7 +110,24 @@ Uneven switch sizing skewed the steps
 Matching by area
    Single devices on nbias would need about 4000 fins and tens of milliamps per output to
    match to 0.2 LSB. rx_h1dac has no supply of its own to build a degenerated reference, so
-   its units are series stacks that run at a low current per fin.
+   the first cut used series stacks of 24 devices for every unit, 250 devices in all.
+
+Short stacks alone cannot match
+   To cut the device count the stacks were shortened, but a 5-deep stack would have needed
+   about 58 uA per LSB to reach the required sigma. Each bit is now a two-device stack with a
+   source resistor (29.5 kohm per LSB), which lowers the current density so that many more
+   fins fit in the same current and suppresses the threshold mismatch. The DAC has 30 devices.
+
+Switch resistance hides the mirror capacitance
+   With 4-fin-per-LSB switches, about 2000 fins of mirror drain capacitance sat directly on
+   ih1 and recharged through the tap device after each dip, leaving the DAC current 3 % high
+   for most of a UI (1.46 mV residual at tt_25c). Switches of 1 fin per LSB at equal density
+   hide that capacitance and give 0.82 mV.
+
+Hot step too large
+   At 27 kohm per LSB the step reached 4.83 mV at ss_105c, because the degenerated current
+   rises with temperature. 29.5 kohm gives 4.29 mV at ss_105c and 88.5 mV at the top code at
+   ff_m40c.
 
 Clocking and demux
 ------------------
@@ -109,3 +145,48 @@ Clocking bench too slow
 Quiet bits in a short run
    In a short run some word bits never toggled, so a margin taken net by net could not be
    measured. Transitions are pooled across the nets of each level before the worst is taken.
+
+Demux and divider too costly to simulate
+   The static latches of the first cut cost 54 devices for each rx_dmx2 and 96 for rx_div.
+   Every latch is now a C2MOS stage with one local clock inverter, and only three nodes keep a
+   clocked keeper: rx_dmx2 has 36 devices, rx_div 43 and rx_retime 16.
+
+No operating point without keepers
+   Three trees of keeperless latches left storage nodes floating at the operating point, and
+   gmin and source stepping failed. The divider's reset now rests ck3 and ck1p5 high, and
+   the nodes that are closed in that state keep a keeper fed by their own small inverter.
+
+Transmission gate beside C2MOS
+   A transmission-gate latch beside a C2MOS latch on the same clock pair raced at the shared
+   edge. Every latch is C2MOS, which tolerates clock overlap when no inversion sits between
+   stages, and the one inversion needed for polarity sits on the input.
+
+Leakage at ss_105c
+   With keepers that held only the low level, a dynamic node leaked from high to below
+   threshold within the 333 ps half period of ck1p5 and a word bit stuck high. Full keepers on
+   those nodes fixed it.
+
+Lane
+----
+
+Sampling phase
+   With the bench clocks at 0 ps the slicers sampled 54 ps after the eye centre, which gave 14
+   errors and a closed summer eye. The bench clocks are delayed by 34 ps, the best offset of
+   that run moved by the channel's extra delay.
+
+Pad check started on a zero
+   The first PRBS generator started on a zero, so the check for design review finding 1 saw
+   +190 mV instead of the start-on-a-one case. The generator puts out its oldest bit first and
+   starts with seven ones.
+
+No operating point at -40 C
+   The lane found no operating point at ss_m40c, though no single block was at fault. With
+   10 Gohm from every node to ground (``.option rshunt=1e10``, at most 70 pA) it converges at
+   every corner.
+
+Lane too slow for CI
+   The first transistor lane took 859 CPU seconds for 220 bits at tt_25c, nearly 4 s a bit,
+   because each 1 ps step evaluated about 1300 devices. The DACs, divider and demux were
+   rebuilt with fewer devices (about 640 in all) and the step ceiling was raised to 2 ps,
+   which gave the same decisions and an eye within 0.7 mV. A run now takes about 200 to 250
+   CPU seconds.
