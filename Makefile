@@ -5,7 +5,9 @@ JOBS ?= 8
 CORNER ?= tt_25c
 DEPS := build/.deps
 
-.PHONY: all deps lane test pytest signoff clocking channel budget pending clean
+CORNERS := tt_25c ss_105c ss_m40c ff_m40c
+
+.PHONY: all deps lane test pytest signoff clocking clocking-corners channel budget pending clean
 
 all: test
 
@@ -22,7 +24,7 @@ lane: $(DEPS)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/lane_eye.png
 
 # Tests, then sign-off of every configuration
-test: pytest signoff
+test: pytest clocking-corners signoff
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
@@ -38,6 +40,19 @@ signoff: $(DEPS)
 # Slicer, retiming, divider and demux timing with a marker pattern
 clocking: $(DEPS)
 	$(PYTHON) benches/clocking.py --corner $(CORNER)
+
+# Clocking bench at every corner, one process each
+clocking-corners: $(DEPS)
+	@mkdir -p build
+	@pids=""; for corner in $(CORNERS); do \
+	  ( $(PYTHON) benches/clocking.py --corner $$corner > build/clocking_$$corner.log 2>&1 ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CORNERS); do \
+	  echo "clocking $$corner:"; grep -E "^(setup|hold)_|^word_order_ok|^cpu_s" build/clocking_$$corner.log | tr '\n' ' '; echo; \
+	  grep -iE "error|fail" build/clocking_$$corner.log || true; \
+	done; \
+	exit $$status
 
 # Regenerate the channel ladder and its loss plot
 channel: $(DEPS)

@@ -81,4 +81,65 @@ rx_bias        10-fin diode for nbias, resistive divider for vcm
 Results
 -------
 
-LANE_RESULTS
+The lane figures come from one ``signoff run signoff/tuba.toml``, which runs
+``benches/lane.py`` at every corner and inductor spread. Each run simulates 220 bits of
+PRBS-7 from the transmitter through the channel and compares 128 of them, so it proves no low
+error rate. They are schematic figures. The codes and sampling phase are set by hand and the
+lane has no mismatch yet.
+
+==========  ======  ==========  ===========  ==========  ===========
+Corner      lscale  Errors      Eye (mV)     Eye (UI)    pJ/bit
+==========  ======  ==========  ===========  ==========  ===========
+tt_25c      0.85    0 of 128    265          0.91        0.375
+tt_25c      1.0     0 of 128    265          0.91        0.375
+tt_25c      1.15    0 of 128    264          0.91        0.375
+ss_105c     0.85    0 of 128    184          0.90        0.318
+ss_105c     1.0     0 of 128    182          0.90        0.318
+ss_105c     1.15    0 of 128    180          0.90        0.318
+ss_m40c     0.85    0 of 128    325          0.90        0.314
+ss_m40c     1.0     0 of 128    323          0.90        0.314
+ss_m40c     1.15    0 of 128    321          0.91        0.314
+ff_m40c     0.85    0 of 128    259          0.92        0.420
+ff_m40c     1.0     0 of 128    228          0.92        0.419
+ff_m40c     1.15    0 of 128    191          0.90        0.418
+==========  ======  ==========  ===========  ==========  ===========
+
+The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
+phases. Energy at tt_25c, lscale 1.0, from each block's own supply source:
+
+============================  =========  ===========
+Block                         Current    pJ/bit
+============================  =========  ===========
+CTLE, two stages              4.67 mA    0.272
+Summers and h1 DAC            1.21 mA    0.071
+Slicers, three                0.215 mA   0.013
+Bias (with ibias at vdd)      0.120 mA   0.007
+Clock buffers                 0.086 mA   0.005
+Demux, three trees            0.050 mA   0.003
+Divider                       0.030 mA   0.002
+Threshold DACs, three         0.023 mA   0.001
+Retiming flip-flops           0.016 mA   0.001
+Sum                                      0.375
+============================  =========  ===========
+
+The clocking bench (``make clocking``, and ``make clocking-corners`` in CI) checks the word order with 5 mV and 200 mV slicer
+inputs and prints the setup and hold margin at every level of the retiming and demux tree.
+These are its figures at tt_25c (schematic, 56 bits, one run):
+
+==========================  ==========  =========
+Level                       Setup (ps)  Hold (ps)
+==========================  ==========  =========
+rx_retime on cko            50.8        104.1
+first rx_dmx2 on ck3        76.0        62.7
+second rx_dmx2 on ck1p5     187.9       135.2
+word sampled on ck750       340.2       315.9
+==========================  ==========  =========
+
+The slicer's clock-to-Q in that run is 30.2 ps with 5 mV and 22.5 ps with 200 mV.
+
+Not yet measured
+----------------
+
+Return loss, CTLE boost and ringing, slicer offset after trim, the h1 range and step, the
+model's training and its agreement with the transistors, the logic and its flow, and every
+margin at twice the wire load have no bench yet. They stand in ``signoff/pending``.

@@ -179,6 +179,13 @@ Pad check started on a zero
    +190 mV instead of the start-on-a-one case. The generator puts out its oldest bit first and
    starts with seven ones.
 
+Over-equalised at the first codes
+   The first hand codes were boost 8 and h1 10. A sweep of the lane at tt_25c over boost 4,
+   5, 6, 8 and 10 and h1 0 to 10 showed that from boost 6 up the CTLE leaves a negative first
+   post-cursor, which the unipolar tap cannot cancel, so every positive h1 code shrank the eye
+   there (boost 8: 329 mV at h1 0, 249 mV at h1 10). Boost 5 with h1 3 gives the widest eye,
+   0.91 UI and 265 mV, and keeps the tap in use.
+
 No operating point at -40 C
    The lane found no operating point at ss_m40c, though no single block was at fault. With
    10 Gohm from every node to ground (``.option rshunt=1e10``, at most 70 pA) it converges at

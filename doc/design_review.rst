@@ -47,9 +47,9 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Blocks the lane
      - rx_retime moves the even and error decisions to the odd clock, ck3 and ck1p5 edges
        sit in the middle of their windows, and rx_dmx2 updates both outputs on one edge.
-     - ``make clocking`` checks the word order and prints setup and hold margins at every
-       level, with 5 mV and 200 mV slicer inputs, at tt_25c. The other corners are not
-       yet run.
+     - The clocking bench checks the word order and prints setup and hold margins at every
+       level, with 5 mV and 200 mV slicer inputs. ``make test`` runs it at every corner
+       (``make clocking-corners``) and fails on a wrong order or a negative margin.
    * - 4
      - The h1 sign is first exercised by the whole lane. A swapped feedback pair passes
        every block row and adds 80 mV of ISI that only shows as bit errors after four CPU
@@ -57,8 +57,8 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Blocks the lane
      - rx_dfe holds both summers, the slicers, the DAC and the crossed wiring, and serves
        both the lane and the summer bench. h1 is reported signed.
-     - The lane uses rx_dfe. The summer bench and its planted swap of ``fb_p`` and
-       ``fb_n`` are not yet run.
+     - The lane uses rx_dfe with the tap in use (h1 code 3). The summer bench and its
+       planted swap of ``fb_p`` and ``fb_n`` are not yet run.
    * - 5
      - Offset calibration is blind when h1 is not zero. With h1 overridden to 40 mV and
        cal asserted, the slicers lock to constants and the trims end 40 mV off.
@@ -121,4 +121,5 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Could hide a slow-corner miss
      - A fourth corner, ss_m40c, in the locked limits. The eye and boost rows hold at
        both slow corners.
-     - The lane runs at ss_m40c in every sign-off run.
+     - The lane runs at ss_m40c at every inductor spread in every sign-off run, and the
+       eye rows hold there. The block rows at ss_m40c wait for their benches.

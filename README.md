@@ -18,7 +18,37 @@ ck_p/n (6 GHz) -> rx_ckbuf -> cke, cko, rx_div (ck3, ck1p5, ck750)          ibia
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic simulation in ngspice unless the row says
+otherwise. Nothing is drawn yet, and no figure comes from a layout or from the model, which
+does not exist yet. The lane rows come from one `signoff run signoff/tuba.toml` (`make test`),
+which runs `benches/lane.py` at each corner and inductor spread: 220 bits of PRBS-7 are
+simulated per run and 128 of them are compared. A run this short proves no low error rate.
+
+| Figure | Value | Limit | Run | Kind |
+|---|---|---|---|---|
+| PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
+| PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
+| Summer eye height, tt_25c | 265 mV | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | 180 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
+| Summer eye width, worst of ss_105c and ss_m40c | 0.90 UI (ss_105c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
+| Energy, tt_25c, block by block with clock buffers | 0.375 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
+| Mean pad differential against the PRBS-7 mean, tt_25c | 1.42 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
+| Word order and smallest setup / hold margin in the retiming and demux tree, every corner | correct, 40.9 ps / 55.0 ps (ss_105c) | positive | `make clocking-corners` | schematic |
+| Lane CPU time, 12 runs | 31.2 CPU minutes (135 to 173 s a run) | | sign-off lane | |
+| Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
+| Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
+| Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
+
+![Summer eye](doc/lane_eye.png)
+
+The summer eye above comes from `make lane` at tt_25c (schematic, 220 bits simulated). The
+channel's loss is plotted in `doc/channel_loss.png` (`make channel`, analytic RLGC and the
+ngspice ladder). The datasheet in `doc/datasheet.rst` gives every corner.
+
+The codes and the sampling phase of the lane are set by hand in `benches/lane_codes.toml`
+until the model finds them. The lane runs without mismatch. Return loss, CTLE boost, slicer
+offset, the h1 rows, the model, the logic and its flow have no bench yet. Every row that is
+not met or not built stands in `signoff/pending` with its reason.
 
 ## What you need
 
@@ -47,12 +77,14 @@ make lane     # the whole transistor lane with PRBS-7 at tt_25c, writes doc/lane
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the system and Python packages, runs `make test`, prints each bench run's
-CPU time and prints `signoff/pending`. Other targets:
+`.ci/run` installs the system and Python packages and runs `make test`, which runs pytest,
+the clocking bench at every corner and sign-off, and prints each lane run's CPU time. It then
+prints `signoff/pending`. Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order and setup and hold margins |
+| `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order and setup and hold margins at one corner |
+| `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
 | `make budget` | the link budget: peaking gains, return-loss sweep of the termination, energy table |
 | `make pending` | prints `signoff/pending` |
