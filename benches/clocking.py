@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tools import spice  # noqa: E402
+from tools import measure, spice  # noqa: E402
 
 UI = 1e-9 / 12
 CLOCK_PERIOD = 2 * UI
@@ -27,35 +27,18 @@ SUPPLIES = {"slicers": "vslc#branch", "ckbuf": "vckbuf#branch", "div": "vdiv#bra
             "retime": "vretime#branch", "dmx": "vdmx#branch"}
 
 
-class MeasurementError(ValueError):
-    pass
+MeasurementError = measure.MeasurementError
 
 
 def marker(count, seed=0x5A):
-    """PRBS-7 (x^7 + x^6 + 1) bits, every 8-bit window distinct within a period."""
-    state = seed & 0x7F
-    if state == 0:
-        raise ValueError("PRBS-7 seed must not be zero")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return np.array(bits, dtype=int)
+    """PRBS-7 bits from a fixed seed; every 8-bit window of a period is distinct."""
+    return measure.prbs7(count, seed)
 
 
 def crossings(time_s, volts, level):
     """Rising and falling crossing times of level, linearly interpolated."""
-    time_s = np.asarray(time_s, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time_s.size < 2 or time_s.shape != volts.shape or not np.all(np.isfinite(volts)):
-        raise MeasurementError("waveform missing or malformed")
-    above = volts > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
-    times = time_s[index] + fraction * (time_s[index + 1] - time_s[index])
-    rising = above[index + 1]
-    return times[rising], times[~rising]
+    return (measure.crossings(time_s, volts, level, "rise"),
+            measure.crossings(time_s, volts, level, "fall"))
 
 
 def margins(launch, capture, transitions):
@@ -161,12 +144,6 @@ def read_waves(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise MeasurementError(f"{path}: malformed waveform file")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
-
-
-def average(waves, name, start, stop):
-    t = waves["time"]
-    keep = (t >= start) & (t <= stop)
-    return np.trapezoid(waves[name][keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
 def analyse(waves, pattern, amplitude, vdd, stop):
@@ -279,7 +256,7 @@ def run(folder, corner, extra):
     start = SETTLE
     end = start + int((stop - start) / (4 * CLOCK_PERIOD)) * 4 * CLOCK_PERIOD
     for block, vector in SUPPLIES.items():
-        current = -average(data, vector, start, end)
+        current = -measure.average(data["time"], data[vector], start, end)
         figures[f"i_{block}_ua"] = current * 1e6
         figures[f"energy_{block}_pj_per_bit"] = current * vdd / 12e9 * 1e12
     return figures

@@ -130,9 +130,9 @@ These are its figures at tt_25c (schematic, 56 bits, one run):
 Level                       Setup (ps)  Hold (ps)
 ==========================  ==========  =========
 rx_retime on cko            50.8        104.1
-first rx_dmx2 on ck3        76.0        62.7
-second rx_dmx2 on ck1p5     187.9       135.2
-word sampled on ck750       340.2       315.9
+first rx_dmx2 on ck3        75.8        62.5
+second rx_dmx2 on ck1p5     187.6       135.3
+word sampled on ck750       340.6       315.7
 ==========================  ==========  =========
 
 The slicer's clock-to-Q in that run is 30.2 ps with 5 mV and 22.5 ps with 200 mV.
