@@ -69,6 +69,20 @@ def test_every_leaf_exists():
     assert not missing, f"leaf blocks without a file: {missing}"
 
 
+def internal_nets(ports, elements):
+    """Nets inside a subcircuit, not its ports or supplies, that carry no cwire load."""
+    nets, loaded = set(), set()
+    for code, _ in elements:
+        words = code.split()
+        letter = words[0][0].upper()
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if letter == "C" and "cwire" in code:
+            loaded.add(nodes[0])
+            continue
+        nets.update(nodes[:4] if letter == "N" else nodes[:-1] if letter == "X" else nodes[:2])
+    return nets - loaded - set(ports.lower().split()) - {"vdd", "vss", "0"}
+
+
 def leaf_problems(path, name, ports):
     """What keeps a leaf file from the conventions, as a list of sentences."""
     if not path.exists():
@@ -78,8 +92,9 @@ def leaf_problems(path, name, ports):
         return [f"{path} has no .subckt {name}"]
     problems = [] if parts[name][0] == ports else [f"{name} ports are '{parts[name][0]}'"]
     devices = 0
-    for part, (_, elements) in parts.items():
+    for part, (part_ports, elements) in parts.items():
         wire_loads = 0
+        unloaded = internal_nets(part_ports, elements)
         for code, reason in elements:
             words = code.split()
             letter = words[0][0].upper()
@@ -108,6 +123,8 @@ def leaf_problems(path, name, ports):
                 problems.append(f"{part}: {words[0]} does not scale with lscale")
         if not wire_loads and any(code[0].upper() in "NX" for code, _ in elements):
             problems.append(f"{part}: no cwire load on its nets")
+        if unloaded:
+            problems.append(f"{part}: internal nets without cwire: {', '.join(sorted(unloaded))}")
     if not devices and name not in PASSIVE:
         problems.append(f"{name} holds no transistor")
     return problems
@@ -160,6 +177,11 @@ def test_checker_catches_faulty_leaves(tmp_path):
         bad = tmp_path / "rx_bad.sp"
         bad.write_text(text.replace("rx_good", "rx_bad").replace(".ends", line + ".ends"))
         assert any(said in problem for problem in leaf_problems(bad, "rx_bad", "a b vdd vss")), line
+
+    floating = tmp_path / "rx_float.sp"
+    floating.write_text(text.replace("rx_good", "rx_float").replace("R1 b vdd", "R1 b mid {1k*rscale}\nR3 mid vdd"))
+    problems = leaf_problems(floating, "rx_float", "a b vdd vss")
+    assert any("internal nets without cwire: mid" in problem for problem in problems)
 
     bare = tmp_path / "rx_bare.sp"
     bare.write_text(text.replace("rx_good", "rx_bare").replace(" $ drives the load", "").replace("nfin=4 ", "nfin=4 l=30n "))
