@@ -143,3 +143,27 @@ Not yet measured
 Return loss, CTLE boost and ringing, slicer offset after trim, the h1 range and step, the
 model's training and its agreement with the transistors, the logic and its flow, and every
 margin at twice the wire load have no bench yet. They stand in ``signoff/pending``.
+
+Open points
+-----------
+
+These were seen in the block design runs and are not yet closed. None of them stops the lane
+at any corner, and none is a row of the specification by itself.
+
+* The slicer's clock-to-Q with a 5 mV input is 37.9 ps at ss_m40c and 40.9 ps at ss_105c,
+  against 37 ps in the h1 loop budget. The clocking bench measures 30.2 ps at tt_25c.
+* The threshold DAC's input-referred step follows the slicer's input common mode (code 96
+  gives 116 mV at 0.40 V and 43 mV at 0.60 V at tt_25c), because the threshold pair runs at
+  a different overdrive from the input pair. Trim and level adaptation absorb it, so the model
+  must take it at the summer's real common mode.
+* A code change on the threshold DAC settles with a time constant of about 1.9 ns, so
+  calibration must wait about 7 word clocks after each step.
+* The CTLE output swing through the channel exceeds the 0.3 V peak differential of the
+  conventions, and the summers compress. The CTLE offset is not yet analysed against its
+  3 mV budget.
+* The h1 tap residual one UI after the slicer clock is 1.19 mV at ff_m40c at the top code,
+  just over the 1 mV budget.
+* The word outputs of the second demux level hold dynamically for 333 ps; the real rx_ctrl
+  load has not been checked. ck3, ck1p5 and ck750 rest high while rst is asserted.
+* The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
+  room to grow if the slicer clock edges need it.

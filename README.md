@@ -34,7 +34,7 @@ simulated per run and 128 of them are compared. A run this short proves no low e
 | Energy, tt_25c, block by block with clock buffers | 0.375 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
 | Mean pad differential against the PRBS-7 mean, tt_25c | 1.42 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Word order and smallest setup / hold margin in the retiming and demux tree, every corner | correct, 40.9 ps / 54.5 ps (ss_105c) | positive | `make clocking-corners` | schematic |
-| Lane CPU time, 12 runs on 8 cores | 31.2 CPU minutes (135 to 173 s a run; more on a loaded machine) | | sign-off lane | |
+| Lane CPU time, 12 runs on 8 cores | 31.2 to 42.7 CPU minutes over three sign-off runs of this release | | sign-off lane | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
