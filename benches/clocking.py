@@ -137,15 +137,6 @@ def data_pwl(bits, amplitude, sign):
     return "\n+ ".join(lines)
 
 
-def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasurementError(f"{path}: malformed waveform file")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
-
-
 def analyse(waves, pattern, amplitude, vdd, stop):
     """Word order, margins and clock-to-q figures of one run."""
     half = vdd / 2
@@ -228,7 +219,7 @@ def analyse(waves, pattern, amplitude, vdd, stop):
     return figures
 
 
-def run(folder, corner, extra):
+def run(folder, corner):
     """One transient of the whole clocking path, then its figures."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spice.setup(folder, corner)
@@ -237,7 +228,7 @@ def run(folder, corner, extra):
     stop = CLOCK_EDGE + BITS * UI
     waves = folder / "waves.txt"
     text = (ROOT / "benches" / "clocking.sp").read_text()
-    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "EXTRA": extra,
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
                        "CLOCK_DELAY": f"{CLOCK_DELAY * 1e12:.3f}p",
                        "RESET_RELEASE": f"{RESET_RELEASE * 1e12:.3f}p",
                        "DATA_P": data_pwl(pattern, amplitude, +1),
@@ -250,7 +241,7 @@ def run(folder, corner, extra):
     spice.run(deck, folder)
 
     print("measuring", flush=True)
-    data = read_waves(waves)
+    data = measure.read_wrdata(waves)
     vdd = spice.corners()[corner]["vdd"]
     figures = analyse(data, pattern, amplitude, vdd, stop)
     start = SETTLE
@@ -266,13 +257,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_25c")
     parser.add_argument("--folder", type=Path, default=None)
-    parser.add_argument("--slicer", type=Path, default=None,
-                        help="rx_slicer netlist to use where circuits/ has none")
     args = parser.parse_args()
     folder = (args.folder or ROOT / "build" / "runs" / "clocking" / args.corner).resolve()
-    extra = f".include {args.slicer.resolve()}" if args.slicer else ""
     try:
-        figures = run(folder, args.corner, extra)
+        figures = run(folder, args.corner)
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"clocking: {error}", file=sys.stderr)
         print("word_order_ok = 0")

@@ -3,7 +3,6 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/rx_dmx4.sp
-@EXTRA@
 
 * Pin floating stack nodes, whose leakage at -40 C is too small for the operating point
 .option rshunt=1e10
@@ -14,6 +13,7 @@ Vckbuf vdd_ckbuf 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vretime vdd_retime 0 {vdd}
 Vdmx vdd_dmx 0 {vdd}
+Vdac vdd_dac 0 {vdd}
 
 * Bench clocks, 6 GHz through 50 ohm
 Vck_p ck_p_src 0 pulse(0 {vdd} @CLOCK_DELAY@ 15p 15p 68.333p 166.667p)
@@ -31,15 +31,15 @@ Vin_n in_n_src 0 pwl(@DATA_N@)
 Rin_p in_p_src in_p 400
 Rin_n in_n_src in_n 400
 
-* Threshold pairs at zero
-Vth th_src 0 0.5
-Rth_p th_src th_p 2k
-Rth_n th_src th_n 2k
+* Threshold DACs at code 64, zero threshold
+Xth_even vdd_dac 0 0 0 0 0 0 the_p the_n 0 vdd_dac 0 rx_thdac
+Xth_odd vdd_dac 0 0 0 0 0 0 tho_p tho_n 0 vdd_dac 0 rx_thdac
+Xth_err vdd_dac 0 0 0 0 0 0 thx_p thx_n 0 vdd_dac 0 rx_thdac
 
 * Slicers, the error slicer with its input reversed
-Xslc_even in_p in_n th_p th_n cke d_even d_even_n vdd_slc 0 rx_slicer
-Xslc_odd in_p in_n th_p th_n cko d_odd d_odd_n vdd_slc 0 rx_slicer
-Xslc_err in_n in_p th_p th_n cke d_err d_err_n vdd_slc 0 rx_slicer
+Xslc_even in_p in_n the_p the_n cke d_even d_even_n vdd_slc 0 rx_slicer
+Xslc_odd in_p in_n tho_p tho_n cko d_odd d_odd_n vdd_slc 0 rx_slicer
+Xslc_err in_n in_p thx_p thx_n cke d_err d_err_n vdd_slc 0 rx_slicer
 
 * Tap gates of the other summer on the data decisions
 Ctap_even_p d_even 0 1f

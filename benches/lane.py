@@ -105,7 +105,7 @@ def run_pad_check(folder, corner="tt_25c", hold=True, channel=CHANNEL):
     deck = folder / "pad.sp"
     deck.write_text(pad_deck(header, channel, bits, start, stop, hold, "pad.txt"))
     spice.run(deck, folder)
-    data = read_data(folder / "pad.txt", ["v(pad_p)", "v(pad_n)"])
+    data = measure.read_wrdata(folder / "pad.txt", ["v(pad_p)", "v(pad_n)"])
     differential = data["v(pad_p)"] - data["v(pad_n)"]
     measured = measure.average(data["time"], differential, stop - window_bits * UI, stop)
     rscale = spice.corners()[corner]["params"]["rscale"]
@@ -173,23 +173,6 @@ def lane_deck(header, netlist, includes, channel, codes, bits, stop, data_file):
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} " + " ".join(PROBES), "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def read_data(path, names):
-    """wrdata columns by vector name; a missing vector fails."""
-    path = Path(path)
-    if not path.exists():
-        raise measure.MeasurementError(f"{path.name} was not written")
-    with open(path) as handle:
-        header = handle.readline().split()
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    columns = {name.lower(): index for index, name in enumerate(header)}
-    data = {"time": table[:, 0]}
-    for name in names:
-        if name.lower() not in columns:
-            raise measure.MeasurementError(f"{name} missing from {path.name}")
-        data[name] = table[:, columns[name.lower()]]
-    return data
 
 
 def check_netlist(netlist):
@@ -343,7 +326,7 @@ def main():
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     try:
-        data = read_data(folder / "lane.txt", PROBES)
+        data = measure.read_wrdata(folder / "lane.txt", PROBES)
         results, phases, labels = measure_lane(data, vdd, rscale)
     except measure.MeasurementError as error:
         print(f"lane: {error}", file=sys.stderr)

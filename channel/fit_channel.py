@@ -271,17 +271,23 @@ def cursors(time, wave, reference_time):
 
 # ngspice checks
 
-BENCH_AC = """\
-* channel loss
-.include {ladder}
-Vp tp 0 dc 0 ac 1
-Vn tn 0 dc 0 ac -1
+# Ports of both benches: 50 ohm sources and loads on each side
+BENCH_PORTS = """\
 Rtp tp tx_p 50
 Rtn tn tx_n 50
 Xch tx_p tx_n rx_p rx_n channel
 Rrp rx_p 0 50
 Rrn rx_n 0 50
-.control
+"""
+
+BENCH_AC = """\
+* channel loss
+.include {ladder}
+Vp tp 0 dc 0 ac 1
+Vn tn 0 dc 0 ac -1
+{ports}.control
+set wr_singlescale
+set wr_vecnames
 ac dec 40 10e6 30e9
 let diff = abs(v(rx_p) - v(rx_n))
 wrdata {stem}.txt diff
@@ -296,12 +302,9 @@ BENCH_PULSE = """\
 .include {ladder}
 Vp tp 0 dc 0 pulse(0 1 0 {edge} {edge} {flat} 1)
 Vn tn 0 dc 0 pulse(0 -1 0 {edge} {edge} {flat} 1)
-Rtp tp tx_p 50
-Rtn tn tx_n 50
-Xch tx_p tx_n rx_p rx_n channel
-Rrp rx_p 0 50
-Rrn rx_n 0 50
-.control
+{ports}.control
+set wr_singlescale
+set wr_vecnames
 tran 0.5p {stop} 0 0.5p
 let diff = v(rx_p) - v(rx_n)
 linearize diff
@@ -315,17 +318,17 @@ echo tuba-run-complete
 
 def run_bench(template, folder, stem, ladder=LADDER, **fields):
     """Run one channel bench in folder and return its two-column data."""
-    from tools import spice
+    from tools import measure, spice
 
     if not Path(ladder).is_file():
         raise FileNotFoundError(f"channel ladder {ladder} not found")
     folder = Path(folder).resolve()
     spice.setup(folder)
     deck = folder / f"{stem}.sp"
-    deck.write_text(template.format(ladder=Path(ladder).resolve(), stem=stem, **fields))
+    deck.write_text(template.format(ladder=Path(ladder).resolve(), stem=stem, ports=BENCH_PORTS, **fields))
     spice.run(deck, folder)
-    data = np.loadtxt(folder / f"{stem}.txt")
-    return data[:, 0], data[:, 1]
+    data = measure.read_wrdata(folder / f"{stem}.txt", ["diff"])
+    return data["time"], data["diff"]
 
 
 def ladder_loss(folder, ladder=LADDER):

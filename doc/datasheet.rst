@@ -31,9 +31,11 @@ section 5.2.2). Moving it to this receiver changed four things:
   and the amplifier oscillated near 14 GHz (same document, section 5.5), so the spread is
   part of every lane run.
 
-ASAP7 gate capacitance is about 0.03 fF per fin before layout, so the next stage alone gives
-far less than C1 at the output. 10 fF is placed at each CTLE output to hold C1 near C2, and the
-chosen values are RD = 170 ohm, L1 = 0.5 nH, L2 = 0.25 nH, C2 about 17 fF and C1 about 24 fF.
+In the front end's design runs ASAP7 gate capacitance came to about 0.03 fF per fin before
+layout, so the next stage alone gives far less than C1 at the output. 10 fF is placed at each
+CTLE output to hold C1 near C2. The chosen values are RD = 170 ohm, L1 = 0.5 nH and
+L2 = 0.25 nH, and the design estimates in ``circuits/rx_ctle.sp`` put C2 near 17 fF and C1
+near 24 fF.
 ``make budget`` compares the peaking gains on ideal RC loads (model arithmetic, not a
 simulation).
 
@@ -129,13 +131,13 @@ These are its figures at tt_25c (schematic, 56 bits, one run):
 ==========================  ==========  =========
 Level                       Setup (ps)  Hold (ps)
 ==========================  ==========  =========
-rx_retime on cko            50.8        104.1
+rx_retime on cko            51.2        104.0
 first rx_dmx2 on ck3        75.8        62.5
 second rx_dmx2 on ck1p5     187.6       135.3
 word sampled on ck750       340.6       315.7
 ==========================  ==========  =========
 
-The slicer's clock-to-Q in that run is 30.2 ps with 5 mV and 22.5 ps with 200 mV.
+The slicer's clock-to-Q in that run is 29.8 ps with 5 mV and 22.3 ps with 200 mV.
 
 Not yet measured
 ----------------
@@ -151,7 +153,7 @@ These were seen in the block design runs and are not yet closed. None of them st
 at any corner, and none is a row of the specification by itself.
 
 * The slicer's clock-to-Q with a 5 mV input is 37.9 ps at ss_m40c and 40.9 ps at ss_105c,
-  against 37 ps in the h1 loop budget. The clocking bench measures 30.2 ps at tt_25c.
+  against 37 ps in the h1 loop budget. The clocking bench measures 29.8 ps at tt_25c.
 * The threshold DAC's input-referred step follows the slicer's input common mode (code 96
   gives 116 mV at 0.40 V and 43 mV at 0.60 V at tt_25c), because the threshold pair runs at
   a different overdrive from the input pair. Trim and level adaptation absorb it, so the model

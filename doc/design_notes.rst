@@ -195,5 +195,5 @@ Lane too slow for CI
    The first transistor lane took 859 CPU seconds for 220 bits at tt_25c, nearly 4 s a bit,
    because each 1 ps step evaluated about 1300 devices. The DACs, divider and demux were
    rebuilt with fewer devices (about 640 in all) and the step ceiling was raised to 2 ps,
-   which gave the same decisions and an eye within 0.7 mV. A run now takes about 200 to 250
+   which gave the same decisions and an eye within 0.7 mV. A run now takes about 135 to 250
    CPU seconds.

@@ -1,5 +1,7 @@
 """Lane measurements"""
 
+from pathlib import Path
+
 import numpy as np
 
 PRBS7_PERIOD = 127
@@ -35,6 +37,36 @@ def _bits(name, bits):
     if not np.all((array == 0) | (array == 1)):
         raise MeasurementError(f"{name} holds values other than 0 and 1")
     return array.astype(int)
+
+
+# Waveform files
+
+def read_wrdata(path, names=None):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by lower-case name.
+
+    The first column is returned as time. A missing file, a missing vector, a ragged or
+    non-numeric table all fail.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path.name} was not written")
+    with open(path) as handle:
+        header = [name.lower() for name in handle.readline().split()]
+    if not header:
+        raise MeasurementError(f"{path.name} is empty")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path.name} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(header):
+        raise MeasurementError(f"{path.name}: {table.shape[1] if table.size else 0} columns "
+                               f"under {len(header)} names")
+    data = {name: table[:, index] for index, name in enumerate(header)}
+    data["time"] = table[:, 0]
+    for name in names or []:
+        if name.lower() not in data:
+            raise MeasurementError(f"{name} missing from {path.name}")
+    return data
 
 
 # PRBS-7, x^7 + x^6 + 1

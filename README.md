@@ -33,7 +33,7 @@ simulated per run and 128 of them are compared. A run this short proves no low e
 | Summer eye width, worst of ss_105c and ss_m40c | 0.90 UI (ss_105c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
 | Energy, tt_25c, block by block with clock buffers | 0.375 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
 | Mean pad differential against the PRBS-7 mean, tt_25c | 1.42 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
-| Word order and smallest setup / hold margin in the retiming and demux tree, every corner | correct, 40.9 ps / 54.5 ps (ss_105c) | positive | `make clocking-corners` | schematic |
+| Word order and smallest setup / hold margin in the retiming and demux tree, every corner | correct, 41.2 ps / 54.5 ps (ss_105c) | positive | `make clocking-corners` | schematic |
 | Lane CPU time, 12 runs on 8 cores | 31.2 to 42.7 CPU minutes over three sign-off runs of this release | | sign-off lane | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
