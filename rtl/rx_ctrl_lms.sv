@@ -1,0 +1,180 @@
+// Sign-sign LMS adaptation
+
+module rx_ctrl_lms (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  logic        enable_i,
+  input  logic        restart_i,
+  input  logic [2:0]  hold_i,          // overridden codes: boost, h1, level
+  input  logic [3:0]  level_shift_i,
+  input  logic [3:0]  h1_shift_i,
+  input  logic [3:0]  boost_shift_i,
+  input  logic [15:0] settle_window_i,
+  input  logic [3:0]  settle_band_i,
+
+  input  logic [15:0] word_i,
+  input  logic [7:0]  err_i,
+
+  input  logic [3:0]  boost_i,
+  input  logic [4:0]  h1_i,
+  input  logic [6:0]  level_i,
+  output logic        boost_we_o,
+  output logic [3:0]  boost_o,
+  output logic        h1_we_o,
+  output logic [4:0]  h1_o,
+  output logic        level_we_o,
+  output logic [6:0]  level_o,
+
+  output logic        settled_o
+);
+
+  logic [1:0]  history_q;
+  logic [17:0] bits;
+  logic [4:0]  level_sum, h1_sum, boost_sum;
+  logic        window_end;
+  logic [15:0] window_q;
+  logic [2:0]  code_settled;
+  logic        settled_q;
+
+  // Word with the last two bits of the previous word below it, bit k at bits[k + 2]
+  assign bits = {word_i, history_q[1:0]};
+
+  // Sign products of the even bits whose decision is a one
+  always_comb begin
+    level_sum = '0;
+    h1_sum    = '0;
+    boost_sum = '0;
+    for (int j = 0; j < 8; j++) begin
+      if (bits[2 * j + 2]) begin
+        level_sum = err_i[j] ? level_sum + 5'd1 : level_sum - 5'd1;
+        h1_sum    = (err_i[j] == bits[2 * j + 1]) ? h1_sum + 5'd1 : h1_sum - 5'd1;
+        boost_sum = (err_i[j] == bits[2 * j]) ? boost_sum + 5'd1 : boost_sum - 5'd1;
+      end
+    end
+  end
+
+  // Previous word
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      history_q <= '0;
+    end else begin
+      history_q <= word_i[15:14];
+    end
+  end
+
+  // Settle window
+  assign window_end = (window_q + 16'd1 >= settle_window_i);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      window_q  <= '0;
+      settled_q <= 1'b0;
+    end else if (!enable_i || restart_i) begin
+      window_q  <= '0;
+      settled_q <= 1'b0;
+    end else if (window_end) begin
+      window_q  <= '0;
+      settled_q <= &code_settled;
+    end else begin
+      window_q  <= window_q + 16'd1;
+    end
+  end
+
+  assign settled_o = settled_q;
+
+  // One loop per code, each with its own accumulator
+  for (genvar c = 0; c < 3; c++) begin : g_loop
+    localparam int unsigned Width = (c == 0) ? 4 : (c == 1) ? 5 : 7;
+
+    logic [Width-1:0] code;
+    logic [4:0]       sum;
+    logic [3:0]       shift;
+    logic [16:0]      acc_d, acc_q;
+    logic [16:0]      limit;
+    logic             step_up, step_down;
+    logic [Width-1:0] min_q, max_q;
+    logic [16:0]      request_q;
+    logic [16:0]      request_abs;
+    logic [Width-1:0] spread;
+    logic             enabled;
+    logic             code_we;
+    logic [Width-1:0] code_next;
+
+    if (c == 0) begin : g_boost
+      assign code  = boost_i;
+      assign sum   = boost_sum;
+      assign shift = boost_shift_i;
+    end else if (c == 1) begin : g_h1
+      assign code  = h1_i;
+      assign sum   = h1_sum;
+      assign shift = h1_shift_i;
+    end else begin : g_level
+      assign code  = level_i;
+      assign sum   = level_sum;
+      assign shift = level_shift_i;
+    end
+
+    assign enabled = enable_i && !restart_i && !hold_i[c];
+
+    // Accumulator steps the code when it reaches plus or minus the limit
+    assign limit     = 17'd1 << shift;
+    assign acc_d     = acc_q + {{12{sum[4]}}, sum};
+    assign step_up   = !acc_d[16] && (acc_d >= limit);
+    assign step_down = acc_d[16] && (-acc_d >= limit);
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        acc_q <= '0;
+      end else if (!enabled) begin
+        acc_q <= '0;
+      end else if (step_up || step_down) begin
+        acc_q <= '0;
+      end else begin
+        acc_q <= acc_d;
+      end
+    end
+
+    // Code range and requested steps over the window, blocked steps included
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        min_q     <= '1;
+        max_q     <= '0;
+        request_q <= '0;
+      end else if (!enabled || window_end) begin
+        min_q     <= code;
+        max_q     <= code;
+        request_q <= '0;
+      end else begin
+        if (code < min_q) min_q <= code;
+        if (code > max_q) max_q <= code;
+        if (step_up) request_q <= request_q + 17'd1;
+        if (step_down) request_q <= request_q - 17'd1;
+      end
+    end
+
+    assign request_abs = request_q[16] ? -request_q : request_q;
+    assign spread      = max_q - min_q;
+
+    // A code pinned at a rail keeps requesting steps, so it never counts as settled
+    assign code_settled[c] = hold_i[c] ||
+                             ((spread <= Width'(settle_band_i)) &&
+                              (request_abs <= {13'd0, settle_band_i}));
+
+    // Code update, held at the rails
+    assign code_we   = enabled && ((step_up && code != '1) || (step_down && code != '0));
+    assign code_next = step_up ? code + Width'(1) : code - Width'(1);
+
+    if (c == 0) begin : g_boost_out
+      assign boost_we_o = code_we;
+      assign boost_o    = code_next;
+    end else if (c == 1) begin : g_h1_out
+      assign h1_we_o = code_we;
+      assign h1_o    = code_next;
+    end else begin : g_level_out
+      assign level_we_o = code_we;
+      assign level_o    = code_next;
+    end
+  end
+
+endmodule
