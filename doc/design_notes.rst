@@ -191,6 +191,33 @@ No operating point at -40 C
    10 Gohm from every node to ground (``.option rshunt=1e10``, at most 70 pA) it converges at
    every corner.
 
+Transmitter at half its swing
+   The first lane drove each side of the transmitter 0.2 V about its common mode, which is
+   800 mVppd open circuit and only 400 mVppd into the 100 ohm termination, while the pad
+   check expected 800 mVppd into 100 ohm. The mean pad differential then read 1.42 mV
+   against an expected 3.15 mV, and the 5 mV window of the check hid the factor of 2. The
+   source now swings 1.6 Vppd open circuit, so 800 mVppd reaches a matched load, as the
+   specification states. At tt_25c the summer eye grew from 265 mV to 482 mV and its width
+   went from 0.91 to 0.88 UI at the same codes, because the summers now run in full
+   compression.
+
+Pad mean below the pattern mean
+   With the transmitter at its full swing the pad check reads 2.68 mV against the PRBS-7
+   mean of 3.15 mV (0.4 V x 1/127) at tt_25c. The arithmetic of the 0.47 mV:
+
+   * The trace has 2 ohm of DC resistance per conductor, so the pads see
+     100 / (100 + 100 + 4) of the open-circuit swing instead of one half. That costs
+     3.15 x (1 - 200/204) = 0.06 mV.
+   * The window is the first PRBS-7 period after the pattern starts, and the line's slow
+     skin-effect tail is still settling from the start. Runs of the pad deck at tt_25c
+     with the earlier source gave 1.34 mV in the first period, then 1.50, 1.53 and 1.53 mV
+     in later ones, so the start-up tail takes about 0.2 of the 1.55 mV DC mean at that
+     swing, about 13 %, which is 0.4 mV at the full swing.
+   * The coupling capacitors charge by the running sum of the pattern over a 10 us time
+     constant, under 0.02 mV in these runs.
+
+   The check (within 5 mV of the pattern mean) still fails by 380 mV on a start on a one.
+
 Lane too slow for CI
    The first transistor lane took 859 CPU seconds for 220 bits at tt_25c, nearly 4 s a bit,
    because each 1 ps step evaluated about 1300 devices. The DACs, divider and demux were
