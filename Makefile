@@ -7,7 +7,8 @@ DEPS := build/.deps
 
 CORNERS := tt_25c ss_105c ss_m40c ff_m40c
 
-.PHONY: all deps lane test pytest signoff clocking clocking-corners channel budget pending clean
+.PHONY: all deps models lane lane-long train model logic params reach cal-search test pytest \
+        signoff clocking clocking-corners channel budget pending clean
 
 all: test
 
@@ -19,9 +20,43 @@ $(DEPS):
 
 deps: $(DEPS)
 
-# Whole transistor lane with PRBS-7 at one corner
-lane: $(DEPS)
+# rx_ctrl and the real-number model in Verilator, from source
+models: $(DEPS)
+	$(PYTHON) benches/model_run.py build
+
+# Whole transistor lane with PRBS-7 at one corner, on the codes that rx_ctrl finds on the model
+lane: models
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/lane_eye.png
+
+# 1000 bits at the slow hot corner with the largest inductors, outside CI
+lane-long: models
+	@mkdir -p build
+	$(PYTHON) benches/lane.py --corner ss_105c --param lscale=1.15 --bits 1000 \
+	  --folder build/runs/lane_long | tee build/lane_long.log
+
+# Training from reset on the model at tt_25c, with its code trace
+train: models
+	$(PYTHON) benches/model.py --corner tt_25c --plot doc/training_trace.png
+
+# Model bench at one corner
+model: models
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# rx_ctrl's self-checking bench around the model, and its Icarus reset test
+logic: $(DEPS)
+	$(PYTHON) benches/logic.py
+
+# Regenerate the logic bench's tt_25c parameter file from the transistors
+params: $(DEPS)
+	$(PYTHON) benches/characterise.py --corner tt_25c --out model/params_tt_25c.txt
+
+# Error slicer reach against the data level at one corner
+reach: $(DEPS)
+	$(PYTHON) benches/reach.py --corner $(CORNER)
+
+# Calibration leak and a transistor trim search with and without data, about 20 CPU minutes
+cal-search: $(DEPS)
+	$(PYTHON) benches/cal_leak.py --corner tt_25c
 
 # Tests, then sign-off of every configuration
 test: pytest clocking-corners signoff
@@ -49,7 +84,7 @@ clocking-corners: $(DEPS)
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do \
-	  echo "clocking $$corner:"; grep -E "^(setup|hold)_|^word_order_ok|^cpu_s" build/clocking_$$corner.log | tr '\n' ' '; echo; \
+	  echo "clocking $$corner:"; grep -E "^(setup|hold)_margin_[a-z0-9]+_ps|^word_order_ok|^cpu_s" build/clocking_$$corner.log | tr '\n' ' '; echo; \
 	  grep -iE "error|fail" build/clocking_$$corner.log || true; \
 	done; \
 	exit $$status

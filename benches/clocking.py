@@ -11,6 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tools import measure, spice  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import capture  # noqa: E402
 
 UI = 1e-9 / 12
 CLOCK_PERIOD = 2 * UI
@@ -26,6 +28,35 @@ AMPLITUDES = (0.2, 0.005)
 SUPPLIES = {"slicers": "vslc#branch", "ckbuf": "vckbuf#branch", "div": "vdiv#branch",
             "retime": "vretime#branch", "dmx": "vdmx#branch"}
 
+STAGE1_NETS = ["r_even", "r_err", "d_odd"]
+STAGE2_NETS = [f"xtree_{tree}.s{k}" for tree in ("even", "odd", "err") for k in (0, 1)]
+WORD_NETS = [f"w{k}" for k in range(8)] + [f"e{k}" for k in range(4)]
+
+# Launching clock, capturing clock, capturing edges and data nets of each level
+LEVELS = {
+    "retime": ("cke", "cko", ("rise",), ["d_even", "d_err"]),
+    "stage1": ("cko", "ck3", ("rise", "fall"), STAGE1_NETS),
+    "stage2": ("ck3", "ck1p5", ("rise", "fall"), STAGE2_NETS),
+    "word": ("ck1p5", "ck750", ("rise", "fall"), WORD_NETS),
+}
+
+# Transistor captures: latch, clock-to-q figure of its cell, and the clock of the rx_dmx2 that
+# follows it; the second demux stage drives the flip-flop D pins instead
+CAPTURES = {
+    ("retime", "rise"): {"cell": "rx_retime", "tcq": "retime", "next_clock": "ck3"},
+    ("stage1", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage1", "next_clock": "ck1p5"},
+    ("stage1", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage1", "next_clock": "ck1p5"},
+    ("stage2", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage2"},
+    ("stage2", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage2"},
+}
+
+# Search ranges, failing end first, 3 ps and 2.5 ps after five trials
+SETUP_RANGE = (-16e-12, 80e-12)
+HOLD_RANGE = (-40e-12, 40e-12)
+
+
+# Tap current of the loading summers at the top code, the heaviest switching on a decision
+TAP_CODE = 31
 
 MeasurementError = measure.MeasurementError
 
@@ -147,33 +178,24 @@ def analyse(waves, pattern, amplitude, vdd, stop):
         rising, falling = crossings(waves["time"], waves[name], half)
         return np.sort(np.concatenate([rising, falling]))
 
-    def both(name):
-        return np.sort(np.concatenate(edges[name]))
-
     def window(times):
         return times[(times > SETTLE) & (times < stop - CLOCK_PERIOD)]
 
     figures = {}
-    levels = {
-        "retime": (edges["cke"][0], window(edges["cko"][0]), ["d_even", "d_err"]),
-        "stage1": (edges["cko"][0], window(both("ck3")), ["r_even", "r_err", "d_odd"]),
-        "stage2": (edges["ck3"][0], window(both("ck1p5")),
-                   [f"xtree_{tree}.s{k}" for tree in ("even", "odd", "err") for k in (0, 1)]),
-        "word": (edges["ck1p5"][0], window(both("ck750")),
-                 [f"w{k}" for k in range(8)] + [f"e{k}" for k in range(4)]),
-    }
-    for level, (launch, capture, nets) in levels.items():
-        setup, hold = margins(launch, capture, np.concatenate([changes(net) for net in nets]))
-        figures[f"setup_{level}_ps"] = setup * 1e12
-        figures[f"hold_{level}_ps"] = hold * 1e12
+    for level, (launch, clock, kinds, nets) in LEVELS.items():
+        transitions = np.concatenate([changes(net) for net in nets])
+        for kind in kinds:
+            capture_edges = window(edges[clock][0 if kind == "rise" else 1])
+            setup, hold = margins(edges[launch][0], capture_edges, transitions)
+            figures[f"setup_gap_{level}_{kind}_ps"] = setup * 1e12
+            figures[f"hold_gap_{level}_{kind}_ps"] = hold * 1e12
 
     # Clock-to-q of each launching cell
     delays = {
         "slicer": (edges["cke"][0], ["d_even", "d_err"]),
         "retime": (edges["cko"][0], ["r_even", "r_err"]),
-        "dmx_stage1": (edges["ck3"][0], [f"xtree_{tree}.s{k}" for tree in ("even", "odd", "err")
-                                         for k in (0, 1)]),
-        "dmx_stage2": (edges["ck1p5"][0], [f"w{k}" for k in range(8)] + [f"e{k}" for k in range(4)]),
+        "dmx_stage1": (edges["ck3"][0], STAGE2_NETS),
+        "dmx_stage2": (edges["ck1p5"][0], WORD_NETS),
     }
     for name, (launch, nets) in delays.items():
         fastest, slowest = clock_to_q(launch, np.concatenate([changes(net) for net in nets]))
@@ -212,17 +234,96 @@ def analyse(waves, pattern, amplitude, vdd, stop):
     def levels_at(nets):
         return np.array([[np.interp(t, waves["time"], waves[net]) > half for net in nets]
                          for t in samples], dtype=int)
-    words = levels_at([f"w{k}" for k in range(8)])
-    errors = levels_at([f"e{k}" for k in range(4)])
+    words = levels_at(WORD_NETS[:8])
+    errors = levels_at(WORD_NETS[8:])
     figures["word_start_bit"] = word_order(words, errors, pattern)
     figures["words_checked"] = len(words)
     return figures
 
 
+def h1_pins(code):
+    """An h1 code as DAC pin levels, most significant bit first."""
+    if not 0 <= code < 32:
+        raise MeasurementError(f"h1 code {code} out of range")
+    return " ".join("vdd_sum" if code >> bit & 1 else "0" for bit in range(4, -1, -1))
+
+
+def requirements(waves, figures, vdd, corner, folder, loads):
+    """Setup and hold requirement of every capture, in seconds, and the slews they were found at."""
+    found, slews = {}, {}
+    for (level, kind), path in CAPTURES.items():
+        _, clock, _, nets = LEVELS[level]
+        if "next_clock" in path:
+            load = [f"Xload_{{copy}} {{q}} {path['next_clock']} load_{{copy}}_0 load_{{copy}}_1 vdd 0 rx_dmx2"]
+            load_clocks = [path["next_clock"]]
+        else:
+            load = [f"Cload_{{copy}} {{q}} 0 {loads['word']:.6g}"]
+            load_clocks = []
+        spec = {"cell": path["cell"], "clock": clock, "edge": kind, "nets": nets, "after": SETTLE,
+                "limit": (1 + capture.PUSHOUT) * figures[f"tcq_{path['tcq']}_max_ps"] * 1e-12,
+                "load": load, "load_clocks": load_clocks}
+        print(f"capture {level} on the {kind} edge of {clock}", flush=True)
+        try:
+            result = capture.search_path(spec, waves, vdd, folder / f"{level}_{kind}", corner,
+                                         {"setup": SETUP_RANGE, "hold": HOLD_RANGE})
+        except MeasurementError as error:
+            raise MeasurementError(f"{level} capture on the {kind} edge of {clock}: {error}") from None
+        found[(level, kind)] = (result["setup"], result["hold"])
+
+    # Word capture flip-flops from Liberty at the slowest edges of this run
+    steady = waves["time"] > SETTLE
+
+    def slowest(nets, edge):
+        times = np.concatenate([capture.transition_times(waves["time"][steady], waves[net][steady], vdd, edge)
+                                for net in nets])
+        if times.size == 0:
+            raise MeasurementError(f"no complete {edge} edges on {', '.join(nets)}")
+        return times.max()
+
+    data_slews = {edge: slowest(WORD_NETS, edge) for edge in ("rise", "fall")}
+    process = spice.corners()[corner]["process"]
+    for kind in ("rise", "fall"):
+        clock_slew = slowest(["ck750"], kind)
+        found[("word", kind)] = capture.flop_requirement(process, kind, data_slews, clock_slew)
+        slews[f"slew_ck750_{kind}_ps"] = clock_slew * 1e12
+        slews[f"slew_word_{kind}_ps"] = data_slews[kind] * 1e12
+    return found, slews
+
+
+def timing(figures, found):
+    """Gap, requirement and margin at every level, the worst capture edge last."""
+    lines = {}
+    for level, (_, _, kinds, _) in LEVELS.items():
+        for check in ("setup", "hold"):
+            worst = None
+            for kind in kinds:
+                gap = figures[f"{check}_gap_{level}_{kind}_ps"]
+                need = found[(level, kind)][0 if check == "setup" else 1] * 1e12
+                lines[f"{check}_gap_{level}_{kind}_ps"] = gap
+                lines[f"{check}_req_{level}_{kind}_ps"] = need
+                lines[f"{check}_margin_{level}_{kind}_ps"] = gap - need
+                worst = gap - need if worst is None else min(worst, gap - need)
+            lines[f"{check}_margin_{level}_ps"] = worst
+    return lines
+
+
+def negative_margins(figures):
+    return [name for name, value in figures.items()
+            if name.startswith(("setup_margin_", "hold_margin_")) and value < 0]
+
+
 def run(folder, corner):
-    """One transient of the whole clocking path, then its figures."""
+    """One transient of the whole clocking path, the capture searches, then the figures."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spice.setup(folder, corner)
+    process = spice.corners()[corner]["process"]
+    flops = capture.flop_loads(process)
+    loads = {"word": flops["rise_flop_d"] + flops["fall_flop_d"],
+             "ck750": 12 * (flops["rise_flop_clk"] + flops["fall_flop_clk"]) + flops["clock_root"]}
+    note = (f"* {corner}: D pins {flops['rise_flop_d'] * 1e15:.4f} + {flops['fall_flop_d'] * 1e15:.4f} fF, "
+            f"CLK pins {flops['rise_flop_clk'] * 1e15:.4f} and {flops['fall_flop_clk'] * 1e15:.4f} fF "
+            f"from {flops['sequential_library']}, root {flops['clock_root'] * 1e15:.4f} fF "
+            f"from {flops['buffer_library']}")
     pattern = marker(BITS)
     amplitude = amplitudes(BITS)
     stop = CLOCK_EDGE + BITS * UI
@@ -233,6 +334,8 @@ def run(folder, corner):
                        "RESET_RELEASE": f"{RESET_RELEASE * 1e12:.3f}p",
                        "DATA_P": data_pwl(pattern, amplitude, +1),
                        "DATA_N": data_pwl(pattern, amplitude, -1),
+                       "H1_CODE": h1_pins(TAP_CODE), "LIBERTY_NOTE": note,
+                       "C_WORD": f"{loads['word']:.6g}", "C_CK750": f"{loads['ck750']:.6g}",
                        "STOP": f"{stop * 1e12:.0f}p", "WAVES": waves}.items():
         text = text.replace(f"@{key}@", str(value))
     deck = folder / "clocking.sp"
@@ -250,7 +353,12 @@ def run(folder, corner):
         current = -measure.average(data["time"], data[vector], start, end)
         figures[f"i_{block}_ua"] = current * 1e6
         figures[f"energy_{block}_pj_per_bit"] = current * vdd / 12e9 * 1e12
-    return figures
+
+    found, slews = requirements(data, figures, vdd, corner, folder / "capture", loads)
+    ordered = timing(figures, found)
+    ordered.update(slews)
+    ordered.update({name: value for name, value in figures.items() if name not in ordered})
+    return ordered
 
 
 def main():
@@ -270,8 +378,7 @@ def main():
     print("word_order_ok = 1")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
-    negative = [name for name, value in figures.items()
-                if name.startswith(("setup_", "hold_")) and value < 0]
+    negative = negative_margins(figures)
     if negative:
         print("clocking: negative margin in " + ", ".join(negative), file=sys.stderr)
         return 1

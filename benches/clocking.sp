@@ -14,6 +14,7 @@ Vdiv vdd_div 0 {vdd}
 Vretime vdd_retime 0 {vdd}
 Vdmx vdd_dmx 0 {vdd}
 Vdac vdd_dac 0 {vdd}
+Vsum vdd_sum 0 {vdd}
 
 * Bench clocks, 6 GHz through 50 ohm
 Vck_p ck_p_src 0 pulse(0 {vdd} @CLOCK_DELAY@ 15p 15p 68.333p 166.667p)
@@ -34,18 +35,21 @@ Rin_n in_n_src in_n 400
 * Threshold DACs at code 64, zero threshold
 Xth_even vdd_dac 0 0 0 0 0 0 the_p the_n 0 vdd_dac 0 rx_thdac
 Xth_odd vdd_dac 0 0 0 0 0 0 tho_p tho_n 0 vdd_dac 0 rx_thdac
-Xth_err vdd_dac 0 0 0 0 0 0 thx_p thx_n 0 vdd_dac 0 rx_thdac
+Xth_err vdd_dac 0 0 0 0 0 0 thx_p thx_n 0 vdd_dac 0 rx_thdac pull_up=85.7k pull_down=1.8meg
 
 * Slicers, the error slicer with its input reversed
 Xslc_even in_p in_n the_p the_n cke d_even d_even_n vdd_slc 0 rx_slicer
 Xslc_odd in_p in_n tho_p tho_n cko d_odd d_odd_n vdd_slc 0 rx_slicer
-Xslc_err in_n in_p thx_p thx_n cke d_err d_err_n vdd_slc 0 rx_slicer
+Xslc_err in_n in_p thx_p thx_n cke d_err d_err_n vdd_slc 0 rx_slicer threshold_fingers=5 reset_fingers=3
 
-* Tap gates of the other summer on the data decisions
-Ctap_even_p d_even 0 1f
-Ctap_even_n d_even_n 0 1f
-Ctap_odd_p d_odd 0 1f
-Ctap_odd_n d_odd_n 0 1f
+* Summers whose tap gates the data decisions drive, wired as in rx_dfe, inputs at rest and
+* the tap current at the top h1 code
+Ibias vdd_sum ibias 100u
+Xbias ibias nbias vcm vdd_sum 0 rx_bias
+Vsum_in sum_in 0 0.5
+Xsum_even sum_in sum_in d_odd d_odd_n 0 sume_p sume_n ih1_even nbias vdd_sum 0 rx_summer
+Xsum_odd sum_in sum_in d_even d_even_n 0 sumo_p sumo_n ih1_odd nbias vdd_sum 0 rx_summer
+Xh1dac @H1_CODE@ nbias ih1_even ih1_odd 0 rx_h1dac
 
 * Clock buffer and divider
 Xckbuf ck_p ck_n cke cko ckdiv vdd_ckbuf 0 rx_ckbuf
@@ -60,20 +64,28 @@ Xtree_even r_even ck3 ck1p5 w0 w2 w4 w6 vdd_dmx 0 rx_dmx4
 Xtree_odd d_odd ck3 ck1p5 w1 w3 w5 w7 vdd_dmx 0 rx_dmx4
 Xtree_err r_err ck3 ck1p5 e0 e1 e2 e3 vdd_dmx 0 rx_dmx4
 
-* Word clock and word inputs of the logic
-Cck750 ck750 0 2f
-Cw0 w0 0 0.5f
-Cw1 w1 0 0.5f
-Cw2 w2 0 0.5f
-Cw3 w3 0 0.5f
-Cw4 w4 0 0.5f
-Cw5 w5 0 0.5f
-Cw6 w6 0 0.5f
-Cw7 w7 0 0.5f
-Ce0 e0 0 0.5f
-Ce1 e1 0 0.5f
-Ce2 e2 0 0.5f
-Ce3 e3 0 0.5f
+* Word capture flip-flops of rx_ctrl, ideal capacitors for their Liberty pin capacitances
+* because the standard cells have no transistor model here
+@LIBERTY_NOTE@
+* Each bit drives the D pins of DFFHQNx1_ASAP7_75t_R and DFFLQNx1_ASAP7_75t_R,
+* asap7sc7p5t_SEQ_RVT_{TT,SS,FF}_nldm_220123.lib: TT 0.559 + 0.558 fF, SS 0.525 + 0.524 fF, FF 0.621 + 0.621 fF
+Cw0 w0 0 @C_WORD@
+Cw1 w1 0 @C_WORD@
+Cw2 w2 0 @C_WORD@
+Cw3 w3 0 @C_WORD@
+Cw4 w4 0 @C_WORD@
+Cw5 w5 0 @C_WORD@
+Cw6 w6 0 @C_WORD@
+Cw7 w7 0 @C_WORD@
+Ce0 e0 0 @C_WORD@
+Ce1 e1 0 @C_WORD@
+Ce2 e2 0 @C_WORD@
+Ce3 e3 0 @C_WORD@
+
+* ck750 drives the CLK pins of the 24 capture flip-flops and the A pin of BUFx4_ASAP7_75t_R, taken as
+* the root of the clock tree that serves the rest of rx_ctrl (asap7sc7p5t_INVBUF_RVT_{TT,SS,FF}_nldm_220122.lib.gz):
+* TT 12 x 0.475 + 12 x 0.481 + 0.539 fF, SS 12 x 0.447 + 12 x 0.455 + 0.511 fF, FF 12 x 0.522 + 12 x 0.523 + 0.582 fF
+Cck750 ck750 0 @C_CK750@
 
 .tran 1p @STOP@ 0 1p
 

@@ -5,22 +5,23 @@ import argparse
 import os
 import resource
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import characterise  # noqa: E402
 import lane_deck  # noqa: E402
 import lane_measure  # noqa: E402
+import model  # noqa: E402
+import model_run  # noqa: E402
 from lane_deck import CHANNEL, START_BITS, UI  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 SETTLE_BITS = 40
 LATENCY_BITS = 40
 DEFAULT_BITS = START_BITS + SETTLE_BITS + LATENCY_BITS + 128 + 8
-CODES = ROOT / "benches" / "lane_codes.toml"
 
 # Names kept for the tests of the pad check
 transmitter_pwl = lane_deck.transmitter_pwl
@@ -28,14 +29,17 @@ run_pad_check = lane_deck.run_pad_check
 TX_SWING = lane_deck.TX_SWING
 
 
-def read_codes(path=CODES):
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
-
-
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def model_eye(trained, codes, bits, folder, time, phases, labels):
+    """Eye of the model run on the lane's codes, phase and pattern, at the lane's instants."""
+    result = model_run.fixed(trained["binary"], trained["params"], codes, trained["phase_ps"], bits,
+                             folder)
+    replayed = {phase: (phases[phase][0], result[f"sum_{phase}"]) for phase in phases}
+    return lane_measure.summer_eyes(result["time"], replayed, labels)
 
 
 def run_lane(folder, header, netlist, codes, phase, bits, vdd, rscale):
@@ -79,7 +83,6 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
     parser.add_argument("--param", action="append", default=[], help="name=value override")
     parser.add_argument("--plot", help="write the summer eye to this PNG")
-    parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--folder", default=None)
     parser.add_argument("--bits", type=int, default=DEFAULT_BITS)
     args = parser.parse_args()
@@ -87,32 +90,53 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
                   or ROOT / "build" / "runs" / "lane" / args.corner).resolve()
     overrides = dict(item.split("=", 1) for item in args.param)
-    header, netlist = spice.setup(folder, args.corner, **overrides)
-    lane_deck.check_netlist(netlist)
     for path in lane_deck.parent_includes() + [CHANNEL]:
         if not Path(path).exists():
             print(f"lane: {path} is missing", file=sys.stderr)
             return 1
-    values = lane_deck.header_values(header)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
-    rscale = float(os.environ.get("SIGNOFF_RSCALE") or values.get("rscale", 1.0))
-
-    codes = read_codes(args.codes)
-    phase = codes["clock_phase_ps"] * 1e-12
-    before = cpu_children()
+    start = model.cpu_seconds()
     try:
-        results, data, phases, labels = run_lane(folder, header, netlist, codes, phase,
-                                                 args.bits, vdd, rscale)
-    except (spice.SimulationError, measure.MeasurementError) as error:
+        header, netlist, vdd, values = model.corner_setup(folder, args.corner, overrides)
+        rscale = float(os.environ.get("SIGNOFF_RSCALE") or values.get("rscale", 1.0))
+
+        # Codes and sampling phase from rx_ctrl on the model
+        trained = model.train_slice(folder / "model", header, netlist, vdd, values)
+        if not trained["trained"]:
+            print(f"lane: training on the model failed in state {trained['fail_state']}", file=sys.stderr)
+            return 1
+        codes = model.trained_codes(trained)
+        model_cpu = model.cpu_seconds() - start
+
+        # Transistor lane on those codes
+        before = cpu_children()
+        results, data, phases, labels = run_lane(folder, header, netlist, codes,
+                                                 trained["phase_ps"] * 1e-12, args.bits, vdd, rscale)
+        lane_cpu = cpu_children() - before
+
+        # Model on the same codes, phase and pattern
+        replay = model_eye(trained, codes, args.bits, folder / "replay", data["time"], phases, labels)
+    except (spice.SimulationError, measure.MeasurementError, model_run.ModelError,
+            characterise.CharacterisationError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+
+    results["model_eye_height_mv"] = replay["eye_height_mv"]
+    results["model_eye_width_ui"] = replay["eye_width_ui"]
+    results["model_error_pct"] = (100 * abs(replay["eye_height_mv"] - results["eye_height_mv"])
+                                  / results["eye_height_mv"])
+    for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err", "level", "train_word_clocks"):
+        results[name] = trained[name]
+    results["clock_phase_ps"] = trained["phase_ps"]
     results["bits_simulated"] = args.bits
-    results["cpu_seconds"] = cpu_children() - before
+    results["model_cpu_seconds"] = model_cpu
+    results["lane_cpu_seconds"] = lane_cpu
+    results["cpu_seconds"] = model.cpu_seconds() - start
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
     if args.plot:
-        lane_measure.plot_eye(args.plot, data["time"], phases, labels)
+        lane_measure.plot_eye(args.plot, data["time"], phases, labels,
+                              f"summer eye, transistor lane, {args.corner}, {args.bits} bits")
     try:
         measure.pad_check(results["pad_diff_mean_mv"] / 1e3, results["pad_diff_expected_mv"] / 1e3)
     except measure.PadCheckError as error:

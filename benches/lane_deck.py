@@ -43,8 +43,8 @@ PROBES = (["v(pad_p)", "v(pad_n)", "v(ck750)", "v(ck1p5)"]
           + [f"v(xlane.{net})" for net in ("sume_p", "sume_n", "sumo_p", "sumo_n", "cke", "cko")]
           + [f"i(vdd_{name})" for name in SUPPLIES])
 
-CODE_FIELDS = (("boost", 4, "boost"), ("h1c", 5, "h1"), ("tre", 7, "threshold_even"),
-               ("tro", 7, "threshold_odd"), ("trx", 7, "threshold_error"))
+CODE_FIELDS = (("boost", 4, "boost"), ("h1c", 5, "h1"), ("tre", 7, "thr_even"),
+               ("tro", 7, "thr_odd"), ("trx", 7, "thr_err"))
 
 
 # Transmitter

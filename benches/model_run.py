@@ -16,7 +16,7 @@ for folder in (ROOT, ROOT / "benches"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-import lane  # noqa: E402
+import lane_deck  # noqa: E402
 from tools import measure, stateye  # noqa: E402
 
 UI = 1 / 12e9
@@ -27,8 +27,10 @@ BUILD = ROOT / "build" / "model"
 # rx_ctrl sources; MODEL_RTL points the build at another folder while rtl/ is not there
 RTL = Path(os.environ.get("MODEL_RTL", ROOT / "rtl"))
 
-VERILATOR = ["verilator", "--cc", "--exe", "--build", "-O3", "-j", "2", "--top-module", "tb_model",
-             "-MAKEFLAGS", "OPT_FAST=-O3"]
+VERILATOR = ["verilator", "--cc", "--exe", "--build", "-O3", "-j", "2", "-MAKEFLAGS", "OPT_FAST=-O3"]
+
+# Testbench tops, each with its C++ driver and its own Verilator options
+TOPS = {"tb_model": ("model_main.cpp", []), "tb_logic": ("logic_main.cpp", ["--timing"])}
 
 TRAIN_FIGURES = ["trained", "done", "fail", "fail_state", "train_word_clocks", "boost", "h1", "level",
                  "trim_err", "thr_even", "thr_odd", "thr_err", "prbs_errors", "check_bits",
@@ -50,25 +52,27 @@ class ModelError(RuntimeError):
 
 # Build
 
-def sources(rtl=None):
+def sources(rtl=None, top="tb_model"):
     rtl = Path(rtl or RTL)
     logic = sorted(rtl.glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     if not any(path.name == "rx_ctrl.sv" for path in logic):
         raise ModelError(f"no rx_ctrl.sv in {rtl}")
     model = [ROOT / "model" / "rx_model_pkg.sv"] + sorted((ROOT / "model").glob("*_m.sv"))
-    return model + [ROOT / "tb" / "tb_model.sv"] + logic + [ROOT / "tb" / "model_main.cpp"]
+    if top not in TOPS:
+        raise ModelError(f"unknown testbench top {top}")
+    return model + [ROOT / "tb" / f"{top}.sv"] + logic + [ROOT / "tb" / TOPS[top][0]]
 
 
-def build(folder=BUILD, rtl=None):
-    """Verilate and compile the testbench into folder; returns the binary.
+def build(folder=BUILD, rtl=None, top="tb_model"):
+    """Verilate and compile the testbench top (a key of TOPS) into folder; returns the binary.
 
     A lock keeps parallel runs from building at once, and the binary is rebuilt only when a
     source is newer or the source list has changed.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = sources(rtl)
-    binary = folder / "obj" / "tb_model"
+    files = sources(rtl, top)
+    binary = folder / "obj" / top
     manifest = folder / "sources.txt"
     listing = "\n".join(str(path.resolve()) for path in files) + "\n"
     with open(folder / "build.lock", "w") as lock:
@@ -78,7 +82,8 @@ def build(folder=BUILD, rtl=None):
         if fresh:
             return binary
         print(f"model: building {binary}", file=sys.stderr)
-        command = VERILATOR + ["-Mdir", str(folder / "obj"), "-o", "tb_model"] + [str(path) for path in files]
+        command = (VERILATOR + ["--top-module", top] + TOPS[top][1] + ["-Mdir", str(folder / "obj"), "-o", top]
+                   + [str(path) for path in files])
         log = folder / "build.log"
         with open(log, "w") as handle:
             result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
@@ -93,7 +98,7 @@ def build(folder=BUILD, rtl=None):
 
 def plusargs(values):
     """Testbench arguments; the transmitter swing always comes from the lane deck."""
-    args = [f"+tx_swing={lane.TX_SWING:.9g}"]
+    args = [f"+tx_swing={lane_deck.TX_SWING:.9g}"]
     for name, value in values.items():
         if value is True:
             args.append(f"+{name}")
@@ -327,8 +332,8 @@ def centre_phase(phases, margins, period):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["train", "sweep", "fixed"])
-    parser.add_argument("--params", required=True)
+    parser.add_argument("mode", choices=["build", "train", "sweep", "fixed"])
+    parser.add_argument("--params")
     parser.add_argument("--phase-ps", type=float)
     parser.add_argument("--code", action="append", default=[], help="name=value, fixed and sweep")
     parser.add_argument("--bits", type=int, default=1000)
@@ -336,6 +341,15 @@ def main():
     parser.add_argument("--plusarg", action="append", default=[], help="name=value for the testbench")
     args = parser.parse_args()
 
+    if args.mode == "build":
+        try:
+            print(f"model: {build()}")
+        except ModelError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not args.params:
+        parser.error("--params is needed to run the model")
     codes = {name: int(value) for name, value in (item.split("=", 1) for item in args.code)}
     overrides = dict(item.split("=", 1) if "=" in item else (item, True) for item in args.plusarg)
     try:

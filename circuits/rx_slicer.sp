@@ -1,6 +1,6 @@
 * StrongARM slicer with threshold pair and SR latch
 
-.subckt rx_slicer in_p in_n th_p th_n clk q_p q_n vdd vss
+.subckt rx_slicer in_p in_n th_p th_n clk q_p q_n vdd vss threshold_fingers=1 reset_fingers=1
 .param ja=1.2e-15 jp=1.4e-7
 
 * Clocked tail
@@ -11,8 +11,8 @@ Nin_p dn in_p tail vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={20
 Nin_n dp in_n tail vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp} $ matches Nin_p
 
 * Threshold pair, crossed so that th_p above th_n raises the threshold
-Nth_p dp th_p tail vss nmos_lvt l=20n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp} $ half the input gm, DAC swing twice the threshold
-Nth_n dn th_n tail vss nmos_lvt l=20n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp} $ matches Nth_p
+Nth_p dp th_p tail vss nmos_lvt l=20n nfin=10 nf={threshold_fingers} asej={10*threshold_fingers*ja} adej={10*threshold_fingers*ja} psej={10*threshold_fingers*jp} pdej={10*threshold_fingers*jp} $ one finger gives half the input gm, DAC swing twice the threshold
+Nth_n dn th_n tail vss nmos_lvt l=20n nfin=10 nf={threshold_fingers} asej={10*threshold_fingers*ja} adej={10*threshold_fingers*ja} psej={10*threshold_fingers*jp} pdej={10*threshold_fingers*jp} $ matches Nth_p
 
 * Cross-coupled latch
 Nlat_n outn outp dn vss nmos_lvt l=20n nfin=10 asej={10*ja} adej={10*ja} psej={10*jp} pdej={10*jp} $ regeneration gm
@@ -23,9 +23,9 @@ Nplat_p outp outn vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*
 * Reset while clk is low
 Nprst_on outn clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ settles the outputs within the low half at ss
 Nprst_op outp clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ matches Nprst_on
-Nprst_dn dn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ memory under 0.5 mV at ss_m40c, 1 fin left 20 mV on dn
-Nprst_dp dp clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ matches Nprst_dn
-Npshort dn clk dp vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equalises dn and dp where the reset devices run out of overdrive
+Nprst_dn dn clk vdd vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ one finger keeps memory under 0.5 mV at ss_m40c, 1 fin left 20 mV on dn
+Nprst_dp dp clk vdd vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ matches Nprst_dn
+Npshort dn clk dp vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ equalises dn and dp where the reset devices run out of overdrive
 
 * Output drivers, each q pulled up by its own side and down through the other
 Ninv_n rn outn vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ light, same load on outn in either state

@@ -1,6 +1,6 @@
 * Threshold DAC, two R-2R ladders, offset binary
 
-.subckt rx_thdac code6 code5 code4 code3 code2 code1 code0 th_p th_n nbias vdd vss
+.subckt rx_thdac code6 code5 code4 code3 code2 code1 code0 th_p th_n nbias vdd vss pull_up=68.9k pull_down=355k
 .param ja=1.2e-15 jp=1.4e-7
 
 * nbias is left unconnected, because the ladders need no current reference.
@@ -52,8 +52,8 @@ Rser4_p ladp4 ladp5 {100k*rscale} $ R
 Rleg5_p code5_d ladp5 {200k*rscale} $ 2R, bit 5
 Rser5_p ladp5 th_p {100k*rscale} $ R
 Rleg6_p code6_d th_p {200k*rscale} $ 2R, bit 6
-Rup_p vdd th_p {68.9k*rscale} $ th_p at 0.71 vdd at mid code, near the summer output
-Rdn_p th_p vss {355k*rscale} $ with Rup_p, ladder gain 0.366, 4 mV of th_p - th_n a code
+Rup_p vdd th_p {pull_up*rscale} $ 68.9k puts th_p at 0.71 vdd at mid code, near the summer output
+Rdn_p th_p vss {pull_down*rscale} $ 355k with Rup_p, ladder gain 0.366, 4 mV of th_p - th_n a code
 
 * Ladder on th_n, falls with the code
 Rend_n ladn0 vdd {200k*rscale} $ termination, to vdd, so that code 64 gives th_p = th_n
@@ -70,8 +70,8 @@ Rser4_n ladn4 ladn5 {100k*rscale} $ R
 Rleg5_n code5_b ladn5 {200k*rscale} $ 2R, bit 5
 Rser5_n ladn5 th_n {100k*rscale} $ R
 Rleg6_n code6_b th_n {200k*rscale} $ 2R, bit 6
-Rup_n vdd th_n {68.9k*rscale} $ th_n at 0.71 vdd at mid code, near the summer output
-Rdn_n th_n vss {355k*rscale} $ with Rup_n, ladder gain 0.366, 4 mV of th_p - th_n a code
+Rup_n vdd th_n {pull_up*rscale} $ matches Rup_p
+Rdn_n th_n vss {pull_down*rscale} $ matches Rdn_p
 
 * Hold against slicer kickback
 Chold_p th_p vss {50f*cscale} $ kickback ripple 1 mV, decision memory under 0.2 mV

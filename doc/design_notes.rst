@@ -93,6 +93,42 @@ Kickback on the ladder outputs
    The ladder outputs are about 37 kohm, and with 20 fF the slicer's kickback gave 2.5 mV
    peak to peak on th_p - th_n. 50 fF on each output cuts it to 1.0 mV.
 
+Error slicer short of the data level
+   One threshold DAC holds the error slicer's trim and level. Its code 115 reached about
+   100 mV at tt_25c, while the ones at the even summer sit at 240 to 340 mV with the
+   transmitter at its full swing, so the level stuck at its rail. The error slicer's threshold
+   pair is now five fingers of the data slicers' pair, and its DAC output sits at 0.75 vdd
+   with a ladder gain of 0.45. Code 115 reaches 1.4 to 2.0 times the ones at every corner.
+
+Matched threshold pair falls short
+   A threshold pair equal to the input pair, driven at the summer's common mode, follows the
+   DAC differential closely, but that differential cannot exceed 2 (vdd - common mode) at
+   full scale, so code 115 stopped at 275 mV at tt_25c against 274 mV of ones.
+
+Stuck error slicer at ss_105c
+   With four to six threshold fingers and 2-fin resets, the integration nodes started each
+   evaluation near 0.35 V at ss_105c and the slicer held one decision. Reset devices of three
+   fingers fix it. The threshold after a one and after a zero then differs by under 7 mV.
+
+Threshold table too slow to build
+   Stepping the DAC through 128 operating points took 31 CPU seconds at ss_m40c, because the
+   first Newton pass never converged and every point fell back on gmin stepping. Ten codes in
+   one operating point and superposition give every code within 1.2 uV in 0.4 s.
+
+Random first decision
+   The latch starts balanced at the operating point, so its first decision resolves either
+   way and misled the threshold search, which now discards it.
+
+Shared DACs move the thresholds
+   Two error slicers on one DAC lowered the threshold by 2 to 4 %, and four data slicers on one
+   DAC moved it by up to 4 %. Each error probe of the threshold search has its own DAC, and
+   each data DAC carries two slicers of one kind.
+
+Error threshold curve
+   A straight fit through two codes near the top missed code 80, where the level sits, by
+   12 %. The error threshold follows T = A tanh(g d / A) of the DAC differential d, and a fit
+   at codes 80 and 116 brings the tables within 2 % of direct searches.
+
 Summers and h1 DAC
 ------------------
 
@@ -128,6 +164,23 @@ Hot step too large
    At 27 kohm per LSB the step reached 4.83 mV at ss_105c, because the degenerated current
    rises with temperature. 29.5 kohm gives 4.29 mV at ss_105c and 88.5 mV at the top code at
    ff_m40c.
+
+Calibration short leaked the data
+   The transmission gate across the summer's gates worked against the second CTLE's output
+   impedance and left 66 % of the CTLE output at the gates (137 mV at the summer outputs at
+   tt_25c), so a trim search with PRBS running ended on the bottom rail. Series PMOS switches
+   now open in calibration, and the gates are tied to a resistive midpoint of the CTLE output
+   and to each other. The leak is about 1e-6 of the CTLE output, and searches with PRBS and
+   with the transmitter quiet agree.
+
+Midpoint resistors and NMOS switch halves cost gain
+   20 kohm midpoint resistors lost 1.7 % of low-frequency gain, and NMOS halves with 0.2 V of
+   gate drive only added load. 100 kohm and PMOS switches alone bring the loss to 0.3 %.
+
+Larger calibration switches are not faster
+   Above about 24 fins the switch's channel capacitance loads the peaked CTLE output. 16 fins
+   add 3 ps through the pair's gates and 0.8 ps of CTLE loading, which moves the eye centre
+   by about 4 ps.
 
 Clocking and demux
 ------------------
@@ -165,6 +218,39 @@ Leakage at ss_105c
    With keepers that held only the low level, a dynamic node leaked from high to below
    threshold within the 333 ps half period of ck1p5 and a word bit stuck high. Full keepers on
    those nodes fixed it.
+
+Gap printed as setup margin
+   The clocking bench printed the time from a data edge to its capture edge as the setup
+   margin, which hid the latch's own requirement. Each capture's setup and hold requirement
+   is now found by bisection on the latch with its real load and its recorded clock and data
+   edges, and the bench prints gap, requirement and margin.
+
+Error decision too late for the retiming flop at ss_105c
+   The retiming master needed 41 ps of setup at ss_105c, and the stronger error slicer
+   decides 13 ps later than a data slicer on a 5 mV input there (46.6 against 33.7 ps), so
+   the error words lost their order. The master's four devices went from 2 to 4 fins, which
+   cuts the requirement to about 32 ps.
+
+First demux stage slow on a falling bit
+   The rising-edge master of rx_dmx2 rises through two 1-fin PMOS in series. It needs 44 ps of
+   setup at tt_25c and 65 ps at ss_105c, which leaves 10 ps at ss_105c.
+
+No operating point for the capture copies
+   Gmin and source stepping failed on two latch copies with their loads. The capture decks
+   start from zero volts, and the first capture edge sets every state.
+
+Breakpoints tripled the time steps
+   Recorded clocks in PWL voltage sources set a breakpoint at every point, and the capture
+   decks took 3.5 steps a picosecond. Behavioural sources with pwl(time, ...) set none and give
+   the same crossings within 0.03 ps, so a trial costs about 2 s instead of 9 s.
+
+Liberty attribute ended by its line
+   The kit's INVBUF library ends the cell area with a newline instead of a semicolon, and the
+   first reader lost every pin after it. The reader ends a simple attribute at either.
+
+Decks in a sub-folder found no model
+   ngspice reads .spiceinit from the run folder, so decks written to a sub-folder ran without
+   the OSDI model. tools/spice.py now writes the start-up file into every folder it runs in.
 
 Lane
 ----
@@ -224,3 +310,17 @@ Lane too slow for CI
    rebuilt with fewer devices (about 640 in all) and the step ceiling was raised to 2 ps,
    which gave the same decisions and an eye within 0.7 mV. A run now takes about 135 to 250
    CPU seconds.
+
+CTLE over-equalises before the second post-cursor is zero
+   On the model at tt_25c the second post-cursor crosses zero at boost 7, where the first
+   post-cursor is already 17 % of the main cursor below zero (linear cursors from the
+   characterised responses; the sign-sign products on the model agree). The h1 tap cannot go
+   negative, so the h1 loop pinned itself at code 0, the residual h1 masked the boost loop's
+   error sign, and adaptation never settled. Ideal first-order CTLE stages of other boost
+   ratios, with and without a low-frequency shelf, were tried in numpy on the characterised
+   channel response, and every family that zeroes the second post-cursor leaves the first
+   near zero or below on this channel. rx_ctrl now gives h1 a floor (2 codes): while both loops adapt, a request
+   for less tap at the floor steps the boost code down instead, and boost steps up only while
+   h1 is above the floor. Training at every corner then settles with boost 3 to 5 and h1 1
+   to 2. The settle band went from 2 to 3 codes, because the level follows the boost code
+   by up to three codes.

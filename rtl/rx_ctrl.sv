@@ -39,6 +39,7 @@ module rx_ctrl (
   logic [3:0]  level_shift, h1_shift, boost_shift;
   logic [15:0] settle_window;
   logic [3:0]  settle_band;
+  logic [4:0]  h1_floor;
 
   logic        cal_done;
   logic [6:0]  cal_trim_even, cal_trim_odd, cal_trim_err;
@@ -130,7 +131,8 @@ module rx_ctrl (
     .h1_shift_o          (h1_shift),
     .boost_shift_o       (boost_shift),
     .settle_window_o     (settle_window),
-    .settle_band_o       (settle_band)
+    .settle_band_o       (settle_band),
+    .h1_floor_o          (h1_floor)
   );
 
   rx_ctrl_seq u_seq (
@@ -185,6 +187,7 @@ module rx_ctrl (
     .boost_shift_i   (boost_shift),
     .settle_window_i (settle_window),
     .settle_band_i   (settle_band),
+    .h1_floor_i      (h1_floor),
     .word_i          (rx_word_q),
     .err_i           (err_q),
     .boost_i         (boost),

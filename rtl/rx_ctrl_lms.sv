@@ -12,6 +12,7 @@ module rx_ctrl_lms (
   input  logic [3:0]  boost_shift_i,
   input  logic [15:0] settle_window_i,
   input  logic [3:0]  settle_band_i,
+  input  logic [4:0]  h1_floor_i,
 
   input  logic [15:0] word_i,
   input  logic [7:0]  err_i,
@@ -36,6 +37,10 @@ module rx_ctrl_lms (
   logic [15:0] window_q;
   logic [2:0]  code_settled;
   logic        settled_q;
+  logic        h1_step_down;
+  logic [4:0]  h1_floor;
+  logic        backoff;
+  logic        boost_up_ok;
 
   // Word with the last two bits of the previous word below it, bit k at bits[k + 2]
   assign bits = {word_i, history_q[1:0]};
@@ -83,6 +88,14 @@ module rx_ctrl_lms (
 
   assign settled_o = settled_q;
 
+  // The tap cannot go negative, so the CTLE must leave it a positive h1. When the h1 loop asks
+  // for less tap at its floor the CTLE code steps down instead, and the CTLE code may step up
+  // only while the tap is above its floor. Without both loops the tap may reach zero.
+  assign h1_floor = (hold_i[0] || hold_i[1]) ? 5'd0 : h1_floor_i;
+  assign backoff  = h1_step_down && (h1_i <= h1_floor) && enable_i && !restart_i &&
+                    !hold_i[1] && !hold_i[0];
+  assign boost_up_ok = (h1_i > h1_floor) || hold_i[1];
+
   // One loop per code, each with its own accumulator
   for (genvar c = 0; c < 3; c++) begin : g_loop
     localparam int unsigned Width = (c == 0) ? 4 : (c == 1) ? 5 : 7;
@@ -100,6 +113,8 @@ module rx_ctrl_lms (
     logic             enabled;
     logic             code_we;
     logic [Width-1:0] code_next;
+    logic [Width-1:0] floor;
+    logic             move_up, move_down;
 
     if (c == 0) begin : g_boost
       assign code  = boost_i;
@@ -122,6 +137,21 @@ module rx_ctrl_lms (
     assign acc_d     = acc_q + {{12{sum[4]}}, sum};
     assign step_up   = !acc_d[16] && (acc_d >= limit);
     assign step_down = acc_d[16] && (-acc_d >= limit);
+    if (c == 1) begin : g_h1_down
+      assign h1_step_down = enabled && step_down;
+    end
+
+    // Moves of this code, the CTLE's back-off included
+    if (c == 0) begin : g_boost_move
+      assign move_up   = step_up && boost_up_ok && !backoff;
+      assign move_down = (step_down && enabled) || (backoff && !step_up);
+    end else if (c == 1) begin : g_h1_move
+      assign move_up   = step_up;
+      assign move_down = step_down && !backoff;
+    end else begin : g_level_move
+      assign move_up   = step_up;
+      assign move_down = step_down;
+    end
 
     always_ff @(posedge clk_i or negedge rst_ni) begin
       if (!rst_ni) begin
@@ -148,8 +178,8 @@ module rx_ctrl_lms (
       end else begin
         if (code < min_q) min_q <= code;
         if (code > max_q) max_q <= code;
-        if (step_up) request_q <= request_q + 17'd1;
-        if (step_down) request_q <= request_q - 17'd1;
+        if (move_up) request_q <= request_q + 17'd1;
+        if (move_down) request_q <= request_q - 17'd1;
       end
     end
 
@@ -161,9 +191,14 @@ module rx_ctrl_lms (
                              ((spread <= Width'(settle_band_i)) &&
                               (request_abs <= {13'd0, settle_band_i}));
 
-    // Code update, held at the rails
-    assign code_we   = enabled && ((step_up && code != '1) || (step_down && code != '0));
-    assign code_next = step_up ? code + Width'(1) : code - Width'(1);
+    // Code update, held at the rails and h1 at its floor
+    if (c == 1) begin : g_h1_floor
+      assign floor = h1_floor;
+    end else begin : g_no_floor
+      assign floor = '0;
+    end
+    assign code_we   = enabled && ((move_up && code != '1) || (move_down && code > floor));
+    assign code_next = move_up ? code + Width'(1) : code - Width'(1);
 
     if (c == 0) begin : g_boost_out
       assign boost_we_o = code_we;

@@ -55,7 +55,8 @@ module rx_ctrl_regs (
   output logic [3:0]  h1_shift_o,
   output logic [3:0]  boost_shift_o,
   output logic [15:0] settle_window_o,
-  output logic [3:0]  settle_band_o
+  output logic [3:0]  settle_band_o,
+  output logic [4:0]  h1_floor_o
 );
 
   // Addresses
@@ -79,6 +80,7 @@ module rx_ctrl_regs (
   localparam logic [4:0] AddrLmsShift     = 5'h11;
   localparam logic [4:0] AddrSettleWindow = 5'h12;
   localparam logic [4:0] AddrSettleBand   = 5'h13;
+  localparam logic [4:0] AddrH1Floor      = 5'h14;
 
   // Reset codes. Boost starts at mid-scale so that adaptation can move either way, h1 and
   // the level at zero because neither is known before the error slicer has a level, and the
@@ -98,7 +100,8 @@ module rx_ctrl_regs (
   localparam logic [7:0]  CalWindowReset = 8'd16;
   localparam logic [11:0] LmsShiftReset = 12'h864;
   localparam logic [15:0] WindowReset   = 16'd1024;
-  localparam logic [3:0]  BandReset     = 4'd2;
+  localparam logic [3:0]  BandReset     = 4'd3;
+  localparam logic [4:0]  FloorReset    = 5'd2;
 
   logic        start_q, retrain_q, loopback_q;
   logic [5:0]  override_q;
@@ -111,6 +114,7 @@ module rx_ctrl_regs (
   logic [11:0] lms_shift_q;
   logic [15:0] settle_window_q;
   logic [3:0]  settle_band_q;
+  logic [4:0]  h1_floor_q;
   logic [15:0] rdata_d, rdata_q;
   logic        write_control, write_prbs_errors;
 
@@ -195,6 +199,7 @@ module rx_ctrl_regs (
       lms_shift_q     <= LmsShiftReset;
       settle_window_q <= WindowReset;
       settle_band_q   <= BandReset;
+      h1_floor_q      <= FloorReset;
     end else if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrSettleClocks: settle_clocks_q <= reg_wdata_i;
@@ -207,6 +212,7 @@ module rx_ctrl_regs (
         AddrLmsShift:     lms_shift_q     <= reg_wdata_i[11:0];
         AddrSettleWindow: settle_window_q <= reg_wdata_i;
         AddrSettleBand:   settle_band_q   <= reg_wdata_i[3:0];
+        AddrH1Floor:      h1_floor_q      <= reg_wdata_i[4:0];
         default: ;
       endcase
     end
@@ -235,6 +241,7 @@ module rx_ctrl_regs (
       AddrLmsShift:     rdata_d = {4'd0, lms_shift_q};
       AddrSettleWindow: rdata_d = settle_window_q;
       AddrSettleBand:   rdata_d = {12'd0, settle_band_q};
+      AddrH1Floor:      rdata_d = {11'd0, h1_floor_q};
       default:          rdata_d = '0;
     endcase
   end
@@ -272,5 +279,6 @@ module rx_ctrl_regs (
   assign boost_shift_o       = lms_shift_q[11:8];
   assign settle_window_o     = settle_window_q;
   assign settle_band_o       = settle_band_q;
+  assign h1_floor_o          = h1_floor_q;
 
 endmodule

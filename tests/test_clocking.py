@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import capture  # noqa: E402
 import clocking  # noqa: E402
 
 PS = 1e-12
@@ -140,3 +141,70 @@ def test_marker_windows_distinct():
     bits = clocking.marker(127 + 7)
     windows = {tuple(bits[n:n + 8]) for n in range(127)}
     assert len(windows) == 127
+
+
+def test_h1_pins_most_significant_first():
+    print("codes 3 and 16 on the DAC pins")
+    assert clocking.h1_pins(3) == "0 0 0 vdd_sum vdd_sum"
+    assert clocking.h1_pins(16) == "vdd_sum 0 0 0 0"
+    with pytest.raises(clocking.MeasurementError):
+        clocking.h1_pins(32)
+
+
+def gaps(setup_rise, setup_fall, hold=50.0):
+    figures = {}
+    for level, (_, _, kinds, _) in clocking.LEVELS.items():
+        for kind in kinds:
+            figures[f"setup_gap_{level}_{kind}_ps"] = setup_rise if kind == "rise" else setup_fall
+            figures[f"hold_gap_{level}_{kind}_ps"] = hold
+    return figures
+
+
+def needs(setup, hold):
+    return {(level, kind): (setup * PS, hold * PS)
+            for level, (_, _, kinds, _) in clocking.LEVELS.items() for kind in kinds}
+
+
+@pytest.mark.parametrize("rise, fall", [(60.0, 45.0), (45.0, 60.0)])
+def test_margin_is_gap_less_requirement_worst_edge(rise, fall):
+    print("gaps of 60 and 45 ps against 30 ps of setup, -10 ps of hold")
+    lines = clocking.timing(gaps(rise, fall), needs(30.0, -10.0))
+    assert lines["setup_margin_stage1_ps"] == pytest.approx(15.0)
+    assert lines["setup_margin_stage1_rise_ps"] == pytest.approx(rise - 30.0)
+    assert lines["setup_margin_retime_ps"] == pytest.approx(rise - 30.0)
+    assert lines["hold_margin_word_ps"] == pytest.approx(60.0)
+    assert lines["setup_req_stage2_fall_ps"] == pytest.approx(30.0)
+
+
+def test_negative_margin_only_from_margins():
+    print("a negative hold gap with a more negative requirement is no failure")
+    lines = clocking.timing(gaps(60.0, 60.0, hold=-5.0), needs(30.0, -12.0))
+    assert clocking.negative_margins(lines) == []
+    lines = clocking.timing(gaps(60.0, 25.0), needs(30.0, -12.0))
+    assert clocking.negative_margins(lines) == [
+        "setup_margin_stage1_fall_ps", "setup_margin_stage1_ps",
+        "setup_margin_stage2_fall_ps", "setup_margin_stage2_ps",
+        "setup_margin_word_fall_ps", "setup_margin_word_ps"]
+
+
+def test_every_transistor_capture_is_searched():
+    print("retime and both demux stages on each of their edges, the word level from Liberty")
+    searched = set(clocking.CAPTURES)
+    expected = {(level, kind) for level, (_, _, kinds, _) in clocking.LEVELS.items() if level != "word"
+                for kind in kinds}
+    assert searched == expected
+    for (level, kind), path in clocking.CAPTURES.items():
+        assert path["cell"] == "rx_retime" or path["cell"].endswith(kind)
+
+
+@pytest.mark.skipif(not capture.LIBERTY_DIR.exists(), reason="kit Liberty not installed")
+def test_deck_comments_match_the_kit():
+    print("pin capacitances quoted in clocking.sp against the kit's Liberty")
+    deck = (Path(clocking.ROOT) / "benches" / "clocking.sp").read_text()
+    for process, tag in (("tt", "TT"), ("ss", "SS"), ("ff", "FF")):
+        loads = capture.flop_loads(process)
+        word = f"{tag} {loads['rise_flop_d'] * 1e15:.3f} + {loads['fall_flop_d'] * 1e15:.3f} fF"
+        clock = (f"{tag} 12 x {loads['rise_flop_clk'] * 1e15:.3f} + 12 x {loads['fall_flop_clk'] * 1e15:.3f}"
+                 f" + {loads['clock_root'] * 1e15:.3f} fF")
+        assert word in deck
+        assert clock in deck

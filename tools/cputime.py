@@ -9,7 +9,7 @@ def collect(folder):
     """{(bench, run): seconds or None} from the command logs under folder."""
     found = {}
     for log in sorted(Path(folder).glob("*/spec/*/*/command.log")):
-        match = re.findall(r"(?m)^\s*cpu_seconds\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"))
+        match = re.findall(r"(?m)^\s*cpu_s(?:econds)?\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"))
         found[(log.parent.parent.name, log.parent.name)] = float(match[-1]) if match else None
     return found
 

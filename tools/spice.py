@@ -68,10 +68,17 @@ def setup(folder, corner="tt_25c", **overrides):
     if not netlist:
         netlist = folder / "cells.spice"
         netlist.write_text(leaf_netlist_text())
-    spiceinit = folder / ".spiceinit"
-    spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                         f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    write_spiceinit(folder)
     return Path(header), Path(netlist)
+
+
+def write_spiceinit(folder):
+    """ngspice start-up file of a run folder: one thread and the BSIM-CMG model."""
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    spiceinit = Path(folder) / ".spiceinit"
+    if not spiceinit.exists() or spiceinit.read_text() != text:
+        spiceinit.write_text(text)
 
 
 def run(deck, folder, done_marker="tuba-run-complete", timeout=None):
@@ -82,6 +89,7 @@ def run(deck, folder, done_marker="tuba-run-complete", timeout=None):
     """
     folder = Path(folder).resolve()
     deck = Path(deck).resolve()
+    write_spiceinit(folder)
     log = folder / (deck.stem + ".log")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     with open(log, "w") as handle:

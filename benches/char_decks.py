@@ -1,0 +1,480 @@
+"""Characterisation decks"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import lane_deck  # noqa: E402
+
+UI = lane_deck.UI
+CLOCK_PERIOD = 2 * UI
+CLOCK_EDGE = lane_deck.CLOCK_EDGE
+MAX_STEP = lane_deck.MAX_STEP
+DFE = ROOT / "circuits" / "rx_dfe.sp"
+CHANNEL = lane_deck.CHANNEL
+CODE_EDGE = 20e-12
+
+THDAC = ROOT / "circuits" / "rx_thdac.sp"
+LADDER_R = 100e3
+HOLD_C = "{50f*cscale}"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# AC grids: every block on 375 MHz steps, the channel on 25 MHz steps for its slow tail
+BLOCK_STEP = 375e6
+BLOCK_POINTS = 214
+CHANNEL_STEP = 25e6
+CHANNEL_POINTS = 1920
+CHANNEL_DC = 1e6
+
+DIFFERENTIALS = {"pad": ("pad_p", "pad_n"), "in": ("in_p", "in_n"), "mid": ("mid_p", "mid_n"),
+                 "ctle": ("ctle_p", "ctle_n"), "sume": ("sume_p", "sume_n"),
+                 "sumo": ("sumo_p", "sumo_n")}
+
+
+class DeckError(ValueError):
+    pass
+
+
+# Pieces shared by every deck
+
+def dfe_parameters(path=DFE):
+    """Instance parameters (name=value words) of every X line of rx_dfe, by lower-case name."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = {}
+    for line in text.splitlines():
+        code = line.split("$")[0].strip()
+        if code.lower().startswith("x"):
+            words = code.split()
+            found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
+    for name in ("xslc_even", "xslc_odd", "xslc_err", "xsum_even", "xsum_odd", "xh1dac"):
+        if name not in found:
+            raise DeckError(f"{name} is missing from {Path(path).name}")
+    return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise DeckError(f"{text} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
+
+
+def thevenin_resistance(words, path=THDAC):
+    """Output resistance of rx_thdac at a static code: the R-2R ladder's R against both pulls."""
+    header = re.search(r"(?im)^\.subckt\s+rx_thdac\b(.*)$", Path(path).read_text())
+    if not header:
+        raise DeckError(f"{Path(path).name} defines no rx_thdac")
+    values = dict(re.findall(r"(\w+)=(\S+)", header[1].lower()))
+    values.update(re.findall(r"(\w+)=(\S+)", words.lower()))
+    pulls = [spice_number(values.get(name, "")) for name in ("pull_up", "pull_down")]
+    return 1 / (1 / LADDER_R + 1 / pulls[0] + 1 / pulls[1])
+
+
+def preamble(title, header, netlist, channel=False, dfe=False):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    if dfe:
+        lines.append(f".include {DFE}")
+    if channel:
+        lines.append(f".include {CHANNEL}")
+    lines += ["", "* Latch and stack nodes float at -40 C, so every node gets 10 Gohm to ground",
+              ".option rshunt=1e10", ""]
+    return lines
+
+
+def supply_and_bias():
+    return ["* Supply and bias", "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {lane_deck.BIAS_CURRENT}",
+            "Xbias ibias nbias vcm vdd 0 rx_bias", ""]
+
+
+def bits_of(value, width):
+    if not 0 <= value < 2 ** width:
+        raise DeckError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def code_sources(prefix, width, value):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if level else '0'}"
+            for bit, level in enumerate(bits_of(value, width))]
+
+
+def code_schedule(prefix, width, schedule, vdd):
+    """PWL code pins: schedule is [(time, code), ...], the first at time 0."""
+    if not schedule or schedule[0][0] != 0:
+        raise DeckError("a code schedule starts at time 0")
+    lines = []
+    for bit in range(width):
+        points = []
+        previous = None
+        for time, code in schedule:
+            level = bits_of(code, width)[bit] * vdd
+            if previous is not None and level != previous:
+                points += [(time, previous), (time + CODE_EDGE, level)]
+            elif previous is None:
+                points.append((0.0, level))
+            previous = level
+        text = " ".join(f"{time:.6e} {level:.4f}" for time, level in points)
+        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PWL({text})")
+    return lines
+
+
+def bench_clocks(phase):
+    """6 GHz complementary clocks through 50 ohm, ck_p rising at phase.
+
+    ck_n starts low and first rises one UI after ck_p, the same waveform as the lane's from
+    phase on, so that the operating point finds every slicer in reset.
+    """
+    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return ["* Bench clocks at 6 GHz through 50 ohm, both low at the operating point",
+            f"Vck_p cks_p 0 PULSE(0 {{vdd}} {phase:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{half:.6e} {CLOCK_PERIOD:.6e})",
+            f"Vck_n cks_n 0 PULSE(0 {{vdd}} {phase + UI:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
+            f"{half:.6e} {CLOCK_PERIOD:.6e})",
+            "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50", ""]
+
+
+def front_end():
+    return ["* Termination and two CTLE stages",
+            "Xterm pad_p pad_n in_p in_n vcm 0 rx_term",
+            "Xctle1 in_p in_n mid_p mid_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle",
+            "Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle", ""]
+
+
+def dfe_instance(thresholds=(64, 64, 64)):
+    """rx_dfe on the second CTLE with its decisions forced from outside."""
+    lines = ["* DFE, decisions held by sources, threshold codes static"]
+    for prefix, value in zip(("tre", "tro", "trx"), thresholds):
+        lines += code_sources(prefix, 7, value)
+    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
+    lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
+              f"+ {codes} nbias",
+              "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", ""]
+    return lines
+
+
+def summers_and_slicers(params, thresholds):
+    """rx_dfe's own wiring of summers, h1 DAC and slicers, with static threshold sources."""
+    lines = ["* Summers, each fed back by the other phase's decision",
+             "Xsum_even ctle_p ctle_n d_odd qo_n cal sume_p sume_n ih1_even nbias vdd 0 rx_summer "
+             + params["xsum_even"],
+             "Xsum_odd ctle_p ctle_n d_even qe_n cal sumo_p sumo_n ih1_odd nbias vdd 0 rx_summer "
+             + params["xsum_odd"], "",
+             "* h1 tap current",
+             "Xh1dac h1c4 h1c3 h1c2 h1c1 h1c0 nbias ih1_even ih1_odd 0 rx_h1dac " + params["xh1dac"], ""]
+    lines += ["* Threshold DACs at a static code, as Thevenin sources from the operating point"]
+    for kind, tag in (("even", "the"), ("odd", "tho"), ("err", "thx")):
+        resistance = thevenin_resistance(params.get(f"xthdac_{kind}", ""))
+        for side in ("p", "n"):
+            lines += [f"V{tag}_{side} {tag}_{side}_src 0 {thresholds[f'{tag}_{side}']:.6f}",
+                      f"R{tag}_{side} {tag}_{side}_src {tag}_{side} {{{resistance:.6g}*rscale}}",
+                      f"C{tag}_{side} {tag}_{side} 0 {HOLD_C}"]
+    lines += ["", "* Slicers",
+              "Xslc_even sume_p sume_n the_p the_n cke d_even qe_n vdd 0 rx_slicer " + params["xslc_even"],
+              "Xslc_odd sumo_p sumo_n tho_p tho_n cko d_odd qo_n vdd 0 rx_slicer " + params["xslc_odd"],
+              "Xslc_err sume_p sume_n thx_p thx_n cke d_err qx_n vdd 0 rx_slicer " + params["xslc_err"], ""]
+    return lines
+
+
+def nodesets(seed, prefix_map=None):
+    """Initial guesses from the seed operating point, renamed for this deck's hierarchy.
+
+    The cold corners and the bistable latches otherwise send every operating point through
+    gmin stepping, which costs about 0.6 s a point.
+    """
+    lines = ["* Initial guesses from the seed operating point"]
+    for name, value in seed.items():
+        for old, new in (prefix_map or {}).items():
+            if name.startswith(old):
+                name = new + name[len(old):]
+                break
+        lines.append(f".nodeset v({name})={value:.6g}")
+    return lines + [""]
+
+
+def control(body):
+    return [".control", "set wr_singlescale", "set wr_vecnames"] + body + [
+        "echo tuba-run-complete", ".endc", ".end", ""]
+
+
+def differential_lets(names):
+    lines = []
+    for name in names:
+        p, n = DIFFERENTIALS[name]
+        lines += [f"let {name}_re = real(v({p}) - v({n}))", f"let {name}_im = imag(v({p}) - v({n}))"]
+    return lines
+
+
+def ac_columns(names):
+    return " ".join(f"{name}_re {name}_im" for name in names)
+
+
+# Seed operating point
+
+def seed_deck(header, netlist, vdd, data_file):
+    """The AC deck's circuit at boost 0 and h1 0, every node printed."""
+    lines = preamble("Seed operating point", header, netlist, dfe=True)
+    lines += ac_circuit(vdd)
+    lines += control(["op", f"print all > {data_file}"])
+    return "\n".join(lines)
+
+
+def read_seed(path):
+    """{node: volts} of a seed print, branch currents and OSDI internal nodes left out."""
+    text = Path(path).read_text()
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        found[match[1].lower()] = float(match[2])
+    if len(found) < 20:
+        raise DeckError(f"{Path(path).name} holds only {len(found)} node voltages")
+    return found
+
+
+# AC runs
+
+def ac_circuit(vdd):
+    """Pads driven by ideal sources, termination, CTLEs and rx_dfe with held decisions.
+
+    The h1 code pins follow the Gray code of v(step) and the held decisions follow v(held),
+    so that a DC sweep of the two steps through every code with one DAC bit moving a point.
+    """
+    lines = ["* Pads driven differentially about the termination's own centre",
+             "Vpad_p pad_p vcm DC 0 AC 0.5", "Vpad_n pad_n vcm DC 0 AC -0.5", ""]
+    lines += supply_and_bias() + front_end()
+    lines += code_sources("boost", 4, 0) + ["Vcal cal 0 0", "Vcke cke 0 0", "Vcko cko 0 0", ""]
+    lines += ["* h1 code as the Gray code of v(step)", "Vstep step 0 0"]
+    for bit in range(5):
+        lines.append(f"Bh1c{bit} h1c{bit} 0 V={vdd:.6g}*({gray_bit('V(step)', bit)})")
+    lines += ["", "* Decisions held on both outputs of each slicer, so that no latch is left to settle",
+              "Vheld held 0 0",
+              f"Bhold_even d_even 0 V={vdd:.6g}*V(held)", f"Bhold_even_n xdfe.qe_n 0 V={vdd:.6g}*(1-V(held))",
+              f"Bhold_odd d_odd 0 V={vdd:.6g}*V(held)", f"Bhold_odd_n xdfe.qo_n 0 V={vdd:.6g}*(1-V(held))",
+              "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
+    lines += dfe_instance()
+    return lines
+
+
+def gray_bit(variable, bit):
+    """Expression for bit of the Gray code of the integer in variable."""
+    def plain(position):
+        return (f"(floor(({variable}+0.5)/{2 ** position}) - 2*floor(({variable}+0.5)/{2 ** (position + 1)}))")
+    low, high = plain(bit), plain(bit + 1)
+    return f"{low} + {high} - 2*{low}*{high}"
+
+
+def alter_code(prefix, width, variable, vdd):
+    lines = []
+    for bit in range(width):
+        lines.append(f"  let level = floor({variable} / {2 ** bit}) - 2 * floor({variable} / {2 ** (bit + 1)})")
+        lines.append(f"  alter v{prefix}{bit} dc = level * {vdd:.6g}")
+    return lines
+
+
+def ac_codes_deck(header, netlist, seed, vdd, cal_code):
+    """CTLE and summer responses at every boost code, the cal leak, and h1 by operating points.
+
+    Files: ac_boost_<code>.txt, ac_cal.txt, h1.txt.
+    """
+    names = ["in", "mid", "ctle", "sume", "sumo"]
+    lines = preamble("Block responses at every boost code and h1 at every code", header, netlist, dfe=True)
+    lines += ac_circuit(vdd) + nodesets(seed)
+    sweep = f"ac lin {BLOCK_POINTS} 0 {BLOCK_STEP * (BLOCK_POINTS - 1):.6e}"
+
+    # An operating point first: its gmin stepping costs less than that of the first AC run
+    body = ["op", "destroy all", "let code = 0", "while code < 16"]
+    body += alter_code("boost", 4, "code", vdd)
+    body += [f"  {sweep}"] + ["  " + line for line in differential_lets(names)]
+    body += [f"  wrdata ac_boost_{{$&code}}.txt {ac_columns(names)}", "  destroy all",
+             "  let code = code + 1", "end"]
+
+    # Assert cal at one boost code
+    body += [f"let code = {cal_code}"] + alter_code("boost", 4, "code", vdd)
+    body += ["alter vcal dc = " + f"{vdd:.6g}", sweep] + differential_lets(names)
+    body += [f"wrdata ac_cal.txt {ac_columns(names)}", "destroy all", "alter vcal dc = 0"]
+
+    # Sweep the h1 code and the held decisions, each point starting from the last
+    body += ["dc vstep 0 31 1 vheld 0 1 1",
+             "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
+             "let cm_even = (v(sume_p) + v(sume_n)) / 2", "let cm_odd = (v(sumo_p) + v(sumo_n)) / 2",
+             "wrdata h1.txt v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo cm_even cm_odd"]
+    lines += control(body)
+    return "\n".join(lines)
+
+
+def ac_channel_deck(header, netlist, seed, boost):
+    """Transmitter source to pad and pad to termination output, at one boost code.
+
+    Files: ac_channel.txt (uniform grid from CHANNEL_STEP), ac_channel_dc.txt (CHANNEL_DC).
+    """
+    names = ["pad", "in"]
+    lines = preamble("Channel and termination responses", header, netlist, channel=True, dfe=True)
+    lines += ["* Transmitter, 1 V differential source behind 2 x 50 ohm and its pads",
+              f"Vtx_p txs_p 0 DC {lane_deck.TX_COMMON} AC 0.5",
+              f"Vtx_n txs_n 0 DC {lane_deck.TX_COMMON} AC -0.5",
+              f"Rtx_p txs_p tx_p {lane_deck.TX_SOURCE}", f"Rtx_n txs_n tx_n {lane_deck.TX_SOURCE}",
+              f"Ctx_p tx_p 0 {lane_deck.TX_PAD}", f"Ctx_n tx_n 0 {lane_deck.TX_PAD}", "",
+              "Xchannel tx_p tx_n pad_p pad_n channel", ""]
+    lines += supply_and_bias() + front_end()
+    lines += code_sources("boost", 4, boost) + code_sources("h1c", 5, 0)
+    lines += ["Vcal cal 0 0", "Vcke cke 0 0", "Vcko cko 0 0",
+              "Vhold_even d_even 0 0", "Vhold_even_n xdfe.qe_n 0 {vdd}",
+              "Vhold_odd d_odd 0 0", "Vhold_odd_n xdfe.qo_n 0 {vdd}",
+              "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
+    lines += dfe_instance() + nodesets(seed)
+    top = CHANNEL_STEP * CHANNEL_POINTS
+    body = [f"ac lin {CHANNEL_POINTS} {CHANNEL_STEP:.6e} {top:.6e}"] + differential_lets(names)
+    body += [f"wrdata ac_channel.txt {ac_columns(names)}", "destroy all",
+             f"ac lin 4 {CHANNEL_DC:.6e} {4 * CHANNEL_DC:.6e}"] + differential_lets(names)
+    body += [f"wrdata ac_channel_dc.txt {ac_columns(names)}"]
+    lines += control(body)
+    return "\n".join(lines)
+
+
+# Transients
+
+def transient(stop, step, probes, data_file, max_step=MAX_STEP):
+    return ([f".tran {step:.3e} {stop:.6e} 0 {max_step:.3e}", ".save " + " ".join(probes)]
+            + control(["run", "linearize " + " ".join(probes), f"wrdata {data_file} " + " ".join(probes)]))
+
+
+def compression_deck(header, netlist, seed, params, thresholds, bits, schedule, phase, stop, vdd,
+                     data_file):
+    """Transmitter, channel, front end and summers with clocked slicers, h1 at 0.
+
+    schedule switches the boost code during the run; phase is the bench clock delay.
+    """
+    lines = preamble("Front end compression, PRBS-7 at two boost codes", header, netlist, channel=True)
+    lines += [lane_deck.transmitter_text(bits, lane_deck.START_BITS * UI), "* Channel",
+              "Xchannel tx_p tx_n pad_p pad_n channel", ""]
+    lines += supply_and_bias() + front_end()
+    lines += ["* Boost code, switched once"] + code_schedule("boost", 4, schedule, vdd) + [""]
+    lines += ["* h1 at code 0, cal off"] + code_sources("h1c", 5, 0) + ["Vcal cal 0 0", ""]
+    lines += summers_and_slicers(params, thresholds)
+    lines += bench_clocks(phase)
+    lines += ["* Clock buffer, the divider's clock pin as its gate load",
+              "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", "Cdiv ckdiv 0 {0.6f*cscale}", ""]
+    lines += ["* Flip-flop and demux inputs on the decisions",
+              "Cret_even d_even 0 {0.2f*cscale}", "Cret_err d_err 0 {0.2f*cscale}",
+              "Cdmx_odd d_odd 0 {0.2f*cscale}", ""]
+    lines += nodesets(seed, {"xdfe.": ""})
+    probes = ["v(pad_p)", "v(pad_n)", "v(in_p)", "v(in_n)", "v(mid_p)", "v(mid_n)", "v(ctle_p)",
+              "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)", "v(cke)", "v(cko)"]
+    lines += ["* A 3 ps ceiling moved every compression fit error by under 0.005 against 2 ps at",
+              "* tt_25c, at four fifths of the CPU time"]
+    lines += transient(stop, 1e-12, probes, data_file, max_step=3e-12)
+    return "\n".join(lines)
+
+
+def dfe_deck(header, netlist, seed, params, thresholds, mid_pwl, h1_schedule, phase, stop, vdd,
+             data_file, max_step=MAX_STEP):
+    """Clock buffer, divider, summers, h1 DAC, slicers and retiming flops on the bench clocks.
+
+    The second CTLE is driven at its input by mid_pwl, (time, differential) points about its
+    operating point, and h1_schedule switches the tap code during the run.
+    """
+    lines = preamble("DFE timing: clock delays, clock-to-q, tap settling, kickback", header, netlist)
+    common = (seed["mid_p"] + seed["mid_n"]) / 2
+    lines += ["* Second CTLE input, ideal, about its operating point"]
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{time:.6e} {common + sign * value / 2:.6f}" for time, value in mid_pwl)
+        lines.append(f"Vmid_{side} mid_{side} 0 PWL({text})")
+    lines += [""] + supply_and_bias()
+    lines += ["* Second CTLE at boost 0",
+              "Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle"]
+    lines += code_sources("boost", 4, 0) + [""]
+    lines += ["* h1 code, switched during the run"] + code_schedule("h1c", 5, h1_schedule, vdd)
+    lines += ["Vcal cal 0 0", ""]
+    lines += summers_and_slicers(params, thresholds)
+    lines += bench_clocks(phase)
+    lines += ["* Clock buffer and divider", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf",
+              "Vrst rst 0 PWL(0 {vdd} 100p {vdd} 115p 0)",
+              "Xdiv ckdiv rst ck3 ck1p5 ck750 vdd 0 rx_div", "",
+              "* Retiming flops on the odd clock, demux input on the odd decision",
+              "Xret_even d_even cko r_even vdd 0 rx_retime", "Xret_err d_err cko r_err vdd 0 rx_retime",
+              "Cdmx_odd d_odd 0 {0.2f*cscale}", ""]
+    lines += nodesets(seed, {"xdfe.": ""})
+    probes = ["v(ctle_p)", "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)",
+              "v(ck_p)", "v(ck_n)", "v(cke)", "v(cko)", "v(d_even)", "v(d_odd)", "v(d_err)"]
+    lines += transient(stop, 0.5e-12, probes, data_file, max_step=max_step)
+    return "\n".join(lines)
+
+
+def aperture_deck(header, netlist, seed, params, thresholds, clock_pwl, step_times, amplitude, common,
+                  stop, data_file):
+    """Slicer copies on one clock edge, each with its input stepping at its own time."""
+    lines = preamble("Slicer aperture from input steps around the clock edge", header, netlist)
+    lines += ["Vdd vdd 0 {vdd}", ""]
+    text = " ".join(f"{time:.6e} {value:.5f}" for time, value in clock_pwl)
+    lines += ["* cke edge from the DFE run, ideal so that every copy sees the same edge",
+              f"Vclk clk 0 PWL({text})", ""]
+    lines += ["* Threshold at code 64, ideal so that no copy kicks another"]
+    for side in ("p", "n"):
+        lines.append(f"Vth_{side} th_{side} 0 {thresholds[f'the_{side}']:.6f}")
+    lines += ["", "* Copies, input from minus to plus the amplitude with a 2 ps edge"]
+    for index, time in enumerate(step_times):
+        for side, sign in (("p", 1), ("n", -1)):
+            low = common - sign * amplitude / 2
+            high = common + sign * amplitude / 2
+            lines.append(f"Vin{index}_{side} in{index}_{side} 0 PWL(0 {low:.5f} {time - 1e-12:.6e} "
+                         f"{low:.5f} {time + 1e-12:.6e} {high:.5f})")
+        lines.append(f"Xslc{index} in{index}_p in{index}_n th_p th_n clk q{index}_p q{index}_n vdd 0 "
+                     f"rx_slicer {params['xslc_even']}")
+    lines.append("")
+    for index in range(len(step_times)):
+        lines += nodesets(slicer_seed(seed), {"xslc_even.": f"xslc{index}."})[1:-1]
+        lines += [f".nodeset v(q{index}_p)=0", f".nodeset v(q{index}_n)={{vdd}}"]
+    probes = ["v(clk)"] + [f"v(q{index}_p)" for index in range(len(step_times))]
+    lines += [""] + transient(stop, 0.5e-12, probes, data_file, max_step=1e-12)
+    return "\n".join(lines)
+
+
+def slicer_seed(seed):
+    """The even slicer's own nodes from the seed, named for a top-level copy."""
+    return {name[len("xdfe."):]: value for name, value in seed.items()
+            if name.startswith("xdfe.xslc_even.")}
+
+
+def thdac_deck(header, netlist, params, first, second, when, stop, vdd, data_file):
+    """Even and error threshold DACs with their slicers' threshold pairs as load, one code step."""
+    lines = preamble("Threshold DAC settling after a code step", header, netlist)
+    lines += ["Vdd vdd 0 {vdd}", "Vclk clk 0 0", "Vin in 0 {0.72*vdd}", ""]
+    lines += ["* Code step"] + code_schedule("tr", 7, [(0.0, first), (when, second)], vdd) + [""]
+    pins = " ".join(f"tr{bit}" for bit in range(6, -1, -1))
+    for kind, dac in (("even", "xthdac_even"), ("err", "xthdac_err")):
+        lines += [f"X{kind}_dac {pins} th{kind}_p th{kind}_n nbias vdd 0 rx_thdac {params.get(dac, '')}",
+                  f"X{kind}_slc in in th{kind}_p th{kind}_n clk q{kind}_p q{kind}_n vdd 0 rx_slicer "
+                  f"{params['xslc_' + kind]}"]
+    lines += ["Vnbias nbias 0 0", ""]
+    probes = ["v(theven_p)", "v(theven_n)", "v(therr_p)", "v(therr_n)"]
+    lines += transient(stop, 5e-12, probes, data_file, max_step=20e-12)
+    return "\n".join(lines)
+
+
+def pulse_source(points):
+    """Transmitter sources for differential (time, volts) points, behind 50 ohm and the pads."""
+    lines = ["* Transmitter, one small pulse"]
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{time:.6e} {lane_deck.TX_COMMON + sign * value / 2:.6f}" for time, value in points)
+        lines += [f"Vtx_{side} txs_{side} 0 PWL({text})",
+                  f"Rtx_{side} txs_{side} tx_{side} {lane_deck.TX_SOURCE}",
+                  f"Ctx_{side} tx_{side} 0 {lane_deck.TX_PAD}"]
+    return lines + [""]
+
+
+def pulse_deck(header, netlist, seed, params, points, boost, stop, data_file):
+    """Small pulse through transmitter, channel, front end and the summers' inputs."""
+    lines = preamble("Cascade pulse response, small signal", header, netlist, channel=True)
+    lines += pulse_source(points) + ["Xchannel tx_p tx_n pad_p pad_n channel", ""]
+    lines += supply_and_bias() + front_end() + code_sources("boost", 4, boost) + [""]
+    lines += ["* Summers as the second CTLE's load, no tap current",
+              "Xsum_even ctle_p ctle_n 0 vdd cal sume_p sume_n ih1_even nbias vdd 0 rx_summer "
+              + params["xsum_even"],
+              "Xsum_odd ctle_p ctle_n vdd 0 cal sumo_p sumo_n ih1_odd nbias vdd 0 rx_summer "
+              + params["xsum_odd"], "Vcal cal 0 0", ""]
+    lines += nodesets(seed, {"xdfe.": ""})
+    probes = ["v(pad_p)", "v(pad_n)", "v(in_p)", "v(in_n)", "v(mid_p)", "v(mid_n)", "v(ctle_p)", "v(ctle_n)"]
+    lines += transient(stop, 1e-12, probes, data_file)
+    return "\n".join(lines)

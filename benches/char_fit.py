@@ -1,0 +1,523 @@
+"""Characterisation measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+from scipy.signal import lfilter
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tools import measure  # noqa: E402
+from tools.measure import MeasurementError  # noqa: E402
+
+UI = 1 / 12e9
+SAMPLES_PER_UI = 16
+DT = UI / SAMPLES_PER_UI
+
+# Every block response is rolled off above three times the bit rate, where the channel has
+# left nothing, so that the taps stay short
+TAPER_START = 36e9
+TAPER_STOP = 72e9
+
+
+class FitError(MeasurementError):
+    pass
+
+
+def _finite(name, values):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasurementError(f"{name} is empty or not one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds NaN or infinite values")
+    return array
+
+
+# AC tables
+
+def read_ac(path, names):
+    """Frequency and complex differential responses of an AC table (name_re, name_im columns)."""
+    columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
+    data = measure.read_wrdata(path, columns)
+    freq = data["time"]
+    return freq, {name: data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names}
+
+
+def ratio(numerator, denominator, name="ratio"):
+    numerator = _finite(f"{name} numerator", numerator)
+    denominator = _finite(f"{name} denominator", denominator)
+    if numerator.size != denominator.size:
+        raise MeasurementError(f"{name}: {numerator.size} against {denominator.size} points")
+    if np.any(denominator == 0):
+        raise MeasurementError(f"{name}: the reference node is at zero")
+    return numerator / denominator
+
+
+# Impulse responses
+
+def grid_step(freq):
+    """Step of a uniform grid that starts at 0 or at its own step, checked."""
+    freq = _finite("frequency", freq).real
+    if freq.size < 4:
+        raise MeasurementError("too few frequency points")
+    step = freq[1] - freq[0] if freq[0] == 0 else freq[0]
+    expected = (np.arange(freq.size) + (0 if freq[0] == 0 else 1)) * step
+    if step <= 0 or np.max(np.abs(freq - expected)) > 1e-6 * step:
+        raise MeasurementError("frequency points are not a uniform grid")
+    return step
+
+
+def taper(freq, start=TAPER_START, stop=TAPER_STOP):
+    freq = np.asarray(freq, dtype=float)
+    phase = np.clip((freq - start) / (stop - start), 0.0, 1.0)
+    return 0.5 * (1 + np.cos(np.pi * phase))
+
+
+def impulse_response(freq, response, dc=None, triangle=False, stop=TAPER_STOP):
+    """Taps at DT from a response on a uniform grid, over the window 1 / step.
+
+    y[n] = sum_m h[m] x[n - m] reproduces the block for inputs with nothing above the
+    taper. With triangle the taps are those of a linearly interpolated input, which is
+    how the model's transmitter samples its edges. dc gives the zero bin when the grid
+    starts above 0.
+    """
+    step = grid_step(freq)
+    response = _finite("response", response)
+    if response.size != np.asarray(freq).size:
+        raise MeasurementError("response and frequency differ in length")
+    count = 1 / (step * DT)
+    if abs(count - round(count)) > 1e-6 or round(count) % 2:
+        raise MeasurementError(f"grid step {step:g} Hz does not divide the sample rate evenly")
+    count = int(round(count))
+    bins = np.arange(count // 2 + 1) * step
+    spectrum = np.zeros(bins.size, dtype=complex)
+    first = 0 if np.asarray(freq)[0] == 0 else 1
+    if first == 1:
+        if dc is None:
+            raise MeasurementError("the grid starts above 0 and no DC value was given")
+        spectrum[0] = dc
+    top = min(bins.size, first + response.size)
+    spectrum[first:top] = response[:top - first]
+    spectrum[0] = spectrum[0].real
+    spectrum *= taper(bins, min(TAPER_START, stop), stop)
+    if triangle:
+        spectrum *= np.sinc(bins * DT) ** 2
+    if bins[top - 1] < stop - 1e-3 * step and top < bins.size:
+        raise MeasurementError(f"the grid ends at {bins[top - 1] / 1e9:.1f} GHz, below the taper")
+    return np.fft.irfft(spectrum, count)
+
+
+def fit_fir(freq, response, count, band=TAPER_START, weight=0.01):
+    """Causal taps at DT whose response follows the block inside band.
+
+    Least squares over the measured grid, with the response above band and zero above the
+    grid kept at a small weight so that the taps stay bounded; the zero bin is pinned.
+    Returns the taps and the relative rms error inside band.
+    """
+    step = grid_step(freq)
+    freq = np.asarray(freq, dtype=float)
+    response = _finite("response", response)
+    if freq[0] != 0:
+        raise MeasurementError("a tap fit needs the zero bin")
+    if freq[-1] < band:
+        raise MeasurementError(f"the grid ends at {freq[-1] / 1e9:.1f} GHz, inside the band")
+    above = np.arange(freq[-1] + step, 0.5 / DT + step / 2, step)
+    points = np.concatenate([freq, above])
+    target = np.concatenate([response, np.zeros(above.size)])
+    weights = np.where(points <= band, 1.0, weight)
+    weights[0] = 10.0
+    basis = np.exp(-2j * np.pi * np.outer(points, np.arange(count)) * DT) * weights[:, None]
+    matrix = np.concatenate([basis.real, basis.imag])
+    goal = np.concatenate([(target * weights).real, (target * weights).imag])
+    taps, *_ = np.linalg.lstsq(matrix, goal, rcond=None)
+    inside = points <= band
+    fitted = basis[inside] @ taps / weights[inside]
+    error = np.sqrt(np.sum(np.abs(fitted - target[inside]) ** 2) / np.sum(np.abs(target[inside]) ** 2))
+    return taps, float(error)
+
+
+def shortest_fir(freq, responses, tolerance=3e-3, step=16, limit=1024):
+    """Fewest taps, a multiple of step, that fit every response within tolerance; the taps and worst error."""
+    for count in range(step, limit + 1, step):
+        fits = [fit_fir(freq, response, count) for response in responses]
+        error = max(error for _, error in fits)
+        if error <= tolerance:
+            return [taps for taps, _ in fits], error
+    raise FitError(f"no FIR of {limit} taps fits within {tolerance:.1%}")
+
+
+def split_delay(taps, threshold=1e-3, margin=8):
+    """Whole-sample delay before the response rises above threshold of its peak, less margin."""
+    taps = _finite("taps", taps)
+    peak = np.max(np.abs(taps))
+    if peak == 0:
+        raise MeasurementError("the response is zero")
+    delay = max(0, int(np.argmax(np.abs(taps) > threshold * peak)) - margin)
+    return delay, taps[delay:]
+
+
+def causal_length(taps, tolerance=1e-3, minimum=16, step=16, limit=None):
+    """Shortest length, a multiple of step, past which the taps stay below tolerance.
+
+    Both the largest remaining tap against the peak and the remaining sum against the whole
+    sum must be within tolerance. The second half of the window is the wrapped negative
+    time and is never counted.
+    """
+    taps = _finite("taps", taps)
+    half = taps.size // 2
+    causal = taps[:half]
+    peak = np.max(np.abs(causal))
+    total = abs(np.sum(causal))
+    scale = max(total, peak)
+    limit = half if limit is None else min(limit, half)
+    tail_sum = np.cumsum(causal[::-1])[::-1]
+    tail_peak = np.maximum.accumulate(np.abs(causal[::-1]))[::-1]
+    for length in range(minimum, min(limit, half - 1) + 1, step):
+        if abs(tail_sum[length]) <= tolerance * scale and tail_peak[length] <= tolerance * peak:
+            return length
+    raise MeasurementError(f"the response has not settled within {limit} samples")
+
+
+# One-pole fit
+
+def fit_one_pole(freq, response, weight):
+    """Gain and time constant of gain / (1 + j w tau) fitted under a weight; relative rms error."""
+    freq = _finite("frequency", freq).real
+    response = _finite("response", response)
+    weight = _finite("weight", weight).real
+    if not freq.size == response.size == weight.size:
+        raise MeasurementError("one-pole fit inputs differ in length")
+    keep = weight > 0
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError("too few weighted points for a one-pole fit")
+    w = 2 * np.pi * freq[keep]
+    h = response[keep]
+    root = np.sqrt(weight[keep])
+    # h (1 + j w tau) = gain is linear in gain and tau
+    matrix = np.concatenate([np.column_stack([np.ones_like(w), w * h.imag]) * root[:, None],
+                             np.column_stack([np.zeros_like(w), -w * h.real]) * root[:, None]])
+    target = np.concatenate([h.real * root, h.imag * root])
+    (gain, tau), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    model = gain / (1 + 1j * w * tau)
+    error = float(np.sqrt(np.sum(weight[keep] * np.abs(model - h) ** 2)
+                          / np.sum(weight[keep] * np.abs(h) ** 2)))
+    return float(gain), float(tau), error
+
+
+def nrz_weight(freq, cascade):
+    """Power of random NRZ at the node that cascade leads to, as a fitting weight."""
+    freq = np.asarray(freq, dtype=float)
+    return (np.sinc(freq * UI) ** 2) * np.abs(_finite("cascade", cascade)) ** 2
+
+
+# Model replay, the equations of model/*.sv
+
+def fir(signal, taps):
+    return np.convolve(signal, taps)[:len(signal)]
+
+
+def fir_switched(signal, taps_by_code, codes):
+    """FIR whose taps follow the code of each output sample."""
+    codes = np.asarray(codes, dtype=int)
+    out = np.zeros(len(signal))
+    for code in np.unique(codes):
+        chosen = codes == code
+        out[chosen] = fir(signal, taps_by_code[code])[chosen]
+    return out
+
+
+def compress(signal, vsat):
+    return vsat * np.tanh(np.asarray(signal) / vsat)
+
+
+def one_pole(target, tau):
+    """Output pole with the target linear between samples, starting at rest."""
+    if tau <= 0:
+        return np.asarray(target, dtype=float)
+    decay = np.exp(-DT / tau)
+    ramp = tau / DT * (1 - decay)
+    return lfilter([1 - ramp, ramp - decay], [1, -decay], target)
+
+
+def linear_input(source, model):
+    """Pad and termination output of the model for a transmitter source at DT."""
+    delay = model["channel_delay"]
+    shifted = np.concatenate([np.zeros(delay), source])[:len(source)]
+    pad = fir(shifted, model["channel_taps"])
+    return pad, fir(pad, model["term_taps"])
+
+
+def front_end(source, model, codes, vsat1, vsat2, summer_vsat, linear=None):
+    """Node waveforms of the model's front end at DT: pad, in, mid, ctle and summer output."""
+    pad, inner = linear if linear is not None else linear_input(source, model)
+    codes = np.asarray(codes, dtype=int)
+    mid = compress(fir_switched(inner, model["ctle1_taps"], codes), np.asarray(vsat1)[codes])
+    ctle = compress(fir_switched(mid, model["ctle2_taps"], codes), np.asarray(vsat2)[codes])
+    target = summer_vsat * np.tanh(model["summer_gain"] * ctle / summer_vsat)
+    return {"pad": pad, "in": inner, "mid": mid, "ctle": ctle,
+            "sum": one_pole(target, model["summer_tau"])}
+
+
+def sample_pwl(points, count):
+    """A PWL (time, value) list at the model's samples n DT."""
+    points = np.asarray(points, dtype=float)
+    time = np.arange(count) * DT
+    return np.interp(time, points[:, 0], points[:, 1], right=points[-1, 1])
+
+
+def on_grid(time, values, count):
+    time, values = measure._waveform(time, values)
+    grid = np.arange(count) * DT
+    if grid[-1] > time[-1] + 1e-15:
+        raise MeasurementError("the run ends before the model grid")
+    return np.interp(grid, time, values)
+
+
+# Fit errors
+
+def relative_rms(reference, model):
+    reference = _finite("reference", reference)
+    model = _finite("model", model)
+    if reference.size != model.size:
+        raise MeasurementError(f"{model.size} model samples against {reference.size}")
+    power = np.sqrt(np.mean(reference ** 2))
+    if power == 0:
+        raise MeasurementError("the reference waveform is zero")
+    return float(np.sqrt(np.mean((model - reference) ** 2)) / power)
+
+
+def worst(errors):
+    """Largest of named errors, with its name."""
+    if not errors:
+        raise MeasurementError("no errors to compare")
+    name = max(errors, key=lambda key: errors[key])
+    return name, errors[name]
+
+
+def fit_compression(source, model, codes, windows, reference, groups, start):
+    """vsat of both CTLE stages for each group of codes, and one summer vsat.
+
+    windows are sample masks, reference holds the transistor waveforms on the model grid
+    ("mid", "ctle", "sume", "sumo"), groups maps each code to a group index. Returns the
+    vsat arrays by code, the summer vsat and the model waveforms.
+    """
+    count = max(groups.values()) + 1
+    mask = np.zeros(len(source), dtype=bool)
+    for window in windows:
+        mask |= window
+    scales = {name: np.sqrt(np.mean(reference[name][mask] ** 2)) for name in ("mid", "ctle", "sume", "sumo")}
+    if min(scales.values()) == 0:
+        raise MeasurementError("a reference waveform is zero inside the fit windows")
+
+    def unpack(logs):
+        values = np.exp(logs)
+        vsat1 = np.array([values[groups[code]] for code in range(16)])
+        vsat2 = np.array([values[count + groups[code]] for code in range(16)])
+        return vsat1, vsat2, values[-1]
+
+    linear = linear_input(source, model)
+
+    def residual(logs):
+        vsat1, vsat2, summer = unpack(logs)
+        waves = front_end(source, model, codes, vsat1, vsat2, summer, linear)
+        parts = [(waves["mid"] - reference["mid"]) / scales["mid"],
+                 (waves["ctle"] - reference["ctle"]) / scales["ctle"],
+                 (waves["sum"] - reference["sume"]) / scales["sume"],
+                 (waves["sum"] - reference["sumo"]) / scales["sumo"]]
+        return np.concatenate([part[mask] for part in parts])
+
+    start = np.log(np.concatenate([np.full(count, start[0]), np.full(count, start[1]), [start[2]]]))
+    result = least_squares(residual, start, x_scale=0.5, max_nfev=400)
+    if not result.success:
+        raise FitError(f"compression fit did not converge: {result.message}")
+    vsat1, vsat2, summer = unpack(result.x)
+    return vsat1, vsat2, summer, front_end(source, model, codes, vsat1, vsat2, summer, linear)
+
+
+def interpolate_codes(codes, values):
+    """Values at every code 0 to 15 from values at a few codes, held flat beyond them."""
+    codes = np.asarray(codes, dtype=float)
+    values = _finite("values", values)
+    if codes.size != values.size or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("codes must rise and match their values")
+    return np.interp(np.arange(16), codes, values)
+
+
+# Eyes at the sampling instants
+
+def sample_at(time, values, instants):
+    time, values = measure._waveform(time, values)
+    instants = _finite("instants", instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("instants outside the waveform")
+    return np.interp(instants, time, values)
+
+
+def inner_eye(levels, labels):
+    """Lowest one minus highest zero."""
+    levels = _finite("levels", levels)
+    labels = np.asarray(labels, dtype=int)
+    if labels.size != levels.size:
+        raise MeasurementError(f"{labels.size} labels for {levels.size} levels")
+    if not (np.any(labels == 1) and np.any(labels == 0)):
+        raise MeasurementError("eye labels hold only one level")
+    return float(levels[labels == 1].min() - levels[labels == 0].max())
+
+
+def bit_labels(instants, bits, start, latency):
+    """Transmitted bit that each instant samples, bit n sent over [start + n UI, start + (n+1) UI]."""
+    index = np.rint((np.asarray(instants) - start - latency) / UI).astype(int)
+    valid = (index >= 0) & (index < len(bits))
+    return index, valid, np.asarray(bits)[np.clip(index, 0, len(bits) - 1)]
+
+
+def eye_error(model, transistor, floor):
+    """Eye height error against the transistors' eye, or against floor where that is smaller.
+
+    floor keeps a nearly closed eye from turning a small difference into a large share.
+    """
+    if not floor > 0:
+        raise MeasurementError("the eye error needs a positive floor")
+    return abs(model - transistor) / max(transistor, floor)
+
+
+# Timing
+
+def delays_after(edges, events):
+    """Time from the latest edge before each event; events before the first edge are left out."""
+    edges = np.sort(_finite("edges", edges))
+    events = _finite("events", events)
+    owner = np.searchsorted(edges, events, side="right") - 1
+    keep = owner >= 0
+    if not np.any(keep):
+        raise MeasurementError("no event after the first edge")
+    return events[keep] - edges[owner[keep]], owner[keep]
+
+
+def flip_time(step_times, decisions):
+    """Step time where a rising step stops reaching the decision: the middle of the last one and first zero.
+
+    decisions must be ones for every early step and zeros for every late one.
+    """
+    step_times = _finite("step times", step_times)
+    decisions = np.asarray(decisions, dtype=int)
+    if decisions.size != step_times.size or step_times.size < 2:
+        raise MeasurementError("one decision per step time, two or more")
+    if np.any(np.diff(step_times) <= 0):
+        raise MeasurementError("step times must rise")
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size != 1 or decisions[0] != 1 or decisions[-1] != 0:
+        raise MeasurementError("decisions do not go from ones to zeros exactly once: "
+                               + "".join(str(value) for value in decisions))
+    index = changes[0]
+    return float((step_times[index] + step_times[index + 1]) / 2)
+
+
+def two_pole_step(time, first, second):
+    """Unit step through two poles, zero before time 0."""
+    time = np.asarray(time, dtype=float)
+    positive = np.maximum(time, 0.0)
+    if abs(first - second) < 1e-3 * max(first, second):
+        second = first * 1.001
+    value = 1 - (first * np.exp(-positive / first) - second * np.exp(-positive / second)) / (first - second)
+    return np.where(time > 0, value, 0.0)
+
+
+def fit_tap_tau(time, wave, edge, output_tau, stop):
+    """Tap time constant from a summer output step that starts at a decision edge.
+
+    The output is start + size * step(t - edge), with the step passing the tap pole and
+    then the known output pole. Returns tau, size and the relative rms error.
+    """
+    time, wave = measure._waveform(time, wave)
+    keep = (time >= edge - 5e-12) & (time <= edge + stop)
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError("too few points around the decision edge")
+    t, v = time[keep] - edge, wave[keep]
+    before = float(np.interp(0.0, t, v))
+
+    def residual(params):
+        size, log_tau = params
+        return before + size * two_pole_step(t, np.exp(log_tau), output_tau) - v
+
+    size0 = v[-1] - before
+    if size0 == 0:
+        raise MeasurementError("the summer output does not move after the decision edge")
+    result = least_squares(residual, [size0, np.log(5e-12)])
+    size, tau = result.x[0], float(np.exp(result.x[1]))
+    error = float(np.sqrt(np.mean(result.fun ** 2)) / abs(size))
+    return tau, float(size), error
+
+
+def fit_settling(time, wave, start, stop):
+    """Final value and time constant of an exponential settling from start."""
+    time, wave = measure._waveform(time, wave)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError("too few points in the settling window")
+    t, v = time[keep] - start, wave[keep]
+    first = v[0]
+
+    def residual(params):
+        final, log_tau = params
+        return final + (first - final) * np.exp(-t / np.exp(log_tau)) - v
+
+    result = least_squares(residual, [v[-1], np.log((stop - start) / 3)])
+    final, tau = result.x[0], float(np.exp(result.x[1]))
+    if final == first:
+        raise MeasurementError("the waveform does not move")
+    error = float(np.sqrt(np.mean(result.fun ** 2)) / abs(final - first))
+    return tau, float(final), error
+
+
+# h1 and the cal leak
+
+def h1_tables(rows, vdd):
+    """Signed h1 at both summers and the common mode at every code from the DC sweep rows.
+
+    Each row holds held, the five code pins (code4 first), sume, sumo, cm_even, cm_odd;
+    h1 = (output with the decision held at zero - output held at one) / 2.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 10:
+        raise MeasurementError("h1 rows need 10 columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError("h1 rows hold NaN")
+    pins = rows[:, 1:6] > vdd / 2
+    codes = pins.astype(int) @ (2 ** np.arange(4, -1, -1))
+    held = rows[:, 0] > 0.5
+    tables = {}
+    for name, column in (("even", 6), ("odd", 7)):
+        one = np.full(32, np.nan)
+        zero = np.full(32, np.nan)
+        one[codes[held]] = rows[held, column]
+        zero[codes[~held]] = rows[~held, column]
+        if np.any(np.isnan(one)) or np.any(np.isnan(zero)):
+            raise MeasurementError(f"h1 sweep misses codes at the {name} summer")
+        tables[name] = (zero - one) / 2
+    common = np.full(32, np.nan)
+    for code in range(32):
+        chosen = codes == code
+        common[code] = np.mean(rows[chosen][:, 8:10])
+    tables["cm"] = common
+    return tables
+
+
+def leak_share(freq, leaked, reference, weight):
+    """Real scalar that best maps reference onto leaked under a weight; and the misfit."""
+    leaked = _finite("leaked", leaked)
+    reference = _finite("reference", reference)
+    weight = _finite("weight", weight).real
+    if not (leaked.size == reference.size == weight.size == np.asarray(freq).size):
+        raise MeasurementError("leak inputs differ in length")
+    power = np.sum(weight * np.abs(reference) ** 2)
+    if power == 0:
+        raise MeasurementError("the reference carries no weight")
+    share = float(np.sum(weight * (leaked * np.conj(reference)).real) / power)
+    misfit = float(np.sqrt(np.sum(weight * np.abs(leaked - share * reference) ** 2)
+                           / max(np.sum(weight * np.abs(leaked) ** 2), 1e-300)))
+    return share, misfit

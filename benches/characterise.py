@@ -1,0 +1,666 @@
+#!/usr/bin/env python3
+"""Model characterisation"""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import char_decks  # noqa: E402
+import char_fit  # noqa: E402
+import char_params  # noqa: E402
+import lane_deck  # noqa: E402
+import threshold  # noqa: E402
+from char_fit import DT, UI  # noqa: E402
+from tools import measure, spice  # noqa: E402
+
+START = lane_deck.START_BITS * UI
+PARAMETER_FILE = "model_params.txt"
+
+# Channel, termination, summer and cal leak are taken at the middle boost code
+BLOCK_BOOST = 8
+CHANNEL_TOLERANCE = 5e-3
+CHANNEL_LIMIT = 4096
+BLOCK_TOLERANCE = 3e-3
+
+# Compression run: PRBS-7 with the boost code switched once, and the share of each part
+# left out after the switch while the bank settles
+CHECK_CODES = (3, 10)
+CHECK_BITS = 20
+SWITCH_SETTLE = 3 * UI
+FIT_LIMIT = 0.10
+
+# An eye smaller than this share of the distance between the mean one and mean zero is
+# compared against that distance instead
+EYE_FLOOR = 0.25
+
+# Estimates that place the DFE run's pattern and the compression run's clocks before the
+# measured values exist; only the margins around them depend on these
+CLOCK_DELAY_GUESS = 17e-12
+APERTURE_GUESS = 5e-12
+PATH_GUESS = 15e-12
+
+# DFE run: slicer input for clock-to-q, and the tap code for its settling
+SLICER_LEVEL = 0.05
+TAP_CODE = 31
+APERTURE_OFFSETS = np.arange(-10, 28, 2) * 1e-12
+APERTURE_EDGE = 80e-12
+APERTURE_CLOCK_STEP = 3e-12
+DFE_PHASE = 30e-12
+
+# DFE run pattern: every decision flips at the small level, then runs of three at the large
+# level after the tap code has switched and settled. In a run starting at bit k the tap edges
+# follow bits k and k + 1, and bit k + 2 is quiet for its own summer.
+SMALL_BITS = [1, 1, 0, 0, 1, 1]
+SETTLE_BITS = 4
+TAP_BITS = [0] * SETTLE_BITS + [1] * 3 + [0] * 3 + [1] * 3
+
+# The large level is three times the top h1 before the summer compresses it, because the tap
+# step grows with the signal and the decisions must still follow the pattern at ff_m40c
+LARGE_SHARE = 3.0
+KICKBACK_BITS = (12, 15, 18)
+KICKBACK_WINDOW = 25e-12
+PULSE_SCALE = 0.1
+THDAC_STEP = (64, 96)
+THDAC_TIME = 0.2e-9
+THDAC_STOP = 6e-9
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+class Runner:
+    """Decks in one folder, one ngspice process at a time.
+
+    Sign-off runs one bench a core, so the decks of a run take turns rather than share it.
+    """
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header, self.netlist = header, netlist
+        self.pool = ThreadPoolExecutor(max_workers=1)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def deck(self, name, text):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def run(self, decks):
+        """Run {name: text} decks, two at a time; returns when every one has finished."""
+        for name in decks:
+            print(f"characterise: running {name}", flush=True)
+        jobs = {name: self.pool.submit(self.timed, self.deck(name, text)) for name, text in decks.items()}
+        for name, job in jobs.items():
+            print(f"characterise: {name} took {job.result():.1f} s", flush=True)
+
+    def timed(self, deck):
+        begin = time.monotonic()
+        spice.run(deck, self.folder)
+        return time.monotonic() - begin
+
+    def call(self, function, *args):
+        return self.pool.submit(function, *args)
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# Linear responses, h1 and the cal leak
+
+def linear_model(runner, seed, vdd):
+    header, netlist = runner.header, runner.netlist
+    runner.run({"ac_codes": char_decks.ac_codes_deck(header, netlist, seed, vdd, BLOCK_BOOST),
+                "ac_channel": char_decks.ac_channel_deck(header, netlist, seed, BLOCK_BOOST)})
+    folder = runner.folder
+    names = ["in", "mid", "ctle", "sume", "sumo"]
+    blocks = [char_fit.read_ac(folder / f"ac_boost_{code}.txt", names) for code in range(16)]
+    freq = blocks[0][0]
+    for other, _ in blocks[1:]:
+        if other.size != freq.size or np.any(other != freq):
+            raise measure.MeasurementError("boost code runs differ in frequency points")
+    responses = [response for _, response in blocks]
+    model = {}
+
+    # Fit the CTLE stages and termination as short FIRs
+    stage1 = [char_fit.ratio(response["mid"], response["in"], "ctle1") for response in responses]
+    stage2 = [char_fit.ratio(response["ctle"], response["mid"], "ctle2") for response in responses]
+    ctle_taps, ctle_error = char_fit.shortest_fir(freq, stage1 + stage2, BLOCK_TOLERANCE)
+    model["ctle1_taps"] = np.array(ctle_taps[:16])
+    model["ctle2_taps"] = np.array(ctle_taps[16:])
+    term = responses[BLOCK_BOOST]["in"]
+    (model["term_taps"],), term_error = char_fit.shortest_fir(freq, [term], BLOCK_TOLERANCE)
+    print(f"characterise: {len(ctle_taps[0])} CTLE taps a code, {model['term_taps'].size} termination taps")
+    show("fit_ctle_taps", ctle_error)
+    show("fit_term_taps", term_error)
+
+    # Turn the channel into taps after its pure delay
+    chan_freq, chan = char_fit.read_ac(folder / "ac_channel.txt", ["pad", "in"])
+    _, chan_dc = char_fit.read_ac(folder / "ac_channel_dc.txt", ["pad", "in"])
+    dc = float(chan_dc["pad"][0].real)
+    taps = char_fit.impulse_response(chan_freq, chan["pad"], dc=dc, triangle=True, stop=chan_freq[-1])
+    delay, taps = char_fit.split_delay(taps)
+    length = char_fit.causal_length(taps, CHANNEL_TOLERANCE, limit=CHANNEL_LIMIT)
+    model["channel_delay"] = delay
+    model["channel_taps"] = taps[:length]
+    print(f"characterise: channel delay {delay} samples, {length} taps")
+    show("channel_dc_gain", dc)
+    show("channel_taps_sum", float(np.sum(model["channel_taps"])))
+    on_block = np.interp(freq, chan_freq, chan["pad"].real) + 1j * np.interp(freq, chan_freq, chan["pad"].imag)
+    on_block[0] = dc
+
+    # Fit the summer's pole under the spectrum of random data at its input
+    summer = char_fit.ratio(responses[BLOCK_BOOST]["sume"], responses[BLOCK_BOOST]["ctle"], "summer")
+    weight = char_fit.nrz_weight(freq, on_block * responses[BLOCK_BOOST]["ctle"]) * (freq <= char_fit.TAPER_START)
+    gain, tau, summer_error = char_fit.fit_one_pole(freq, summer, weight)
+    model["summer_gain"], model["summer_tau"] = gain, tau
+    show("summer_dc_gain", float(summer[0].real))
+    show("fit_summer_pole", summer_error)
+
+    # Compare the summer output with cal asserted and released
+    _, cal = char_fit.read_ac(folder / "ac_cal.txt", names)
+    leak, leak_error = char_fit.leak_share(freq, cal["sume"], responses[BLOCK_BOOST]["sume"], weight)
+    model["cal_leak"] = leak
+    show("cal_leak_misfit", leak_error)
+
+    # Read h1 and the summer common mode from the DC sweep
+    rows = measure.read_wrdata(folder / "h1.txt", ["v(held)", "sume", "sumo", "cm_even", "cm_odd"])
+    table = np.column_stack([rows["v(held)"]] + [rows[f"v(h1c{bit})"] for bit in range(4, -1, -1)]
+                            + [rows["sume"], rows["sumo"], rows["cm_even"], rows["cm_odd"]])
+    model["h1"] = char_fit.h1_tables(table, vdd)
+    return model
+
+
+def pulse_peak(model, code):
+    """Latency from the start of a bit to the peak of its pulse at the summer output."""
+    count = model["channel_delay"] + model["channel_taps"].size + 32 * 16
+    points = [(0, 0), (START - 12.5e-12, 0), (START + 12.5e-12, 1), (START + UI - 12.5e-12, 1),
+              (START + UI + 12.5e-12, 0), (count * DT, 0)]
+    big = np.full(16, 1e3)
+    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, code), big, big, 1e3)
+    return float(np.argmax(waves["sum"]) * DT - START)
+
+
+# Compression
+
+def compression_run(runner, seed, dfe, thresholds, model, vdd):
+    latency = pulse_peak(model, BLOCK_BOOST)
+    phase = (START + latency - lane_deck.CLOCK_EDGE / 2 - CLOCK_DELAY_GUESS - APERTURE_GUESS) % (2 * UI)
+    bits = measure.prbs7(len(CHECK_CODES) * CHECK_BITS)
+    arrival = START + model["channel_delay"] * DT
+    schedule = [(0.0, CHECK_CODES[0])] + [(arrival + index * CHECK_BITS * UI, code)
+                                         for index, code in enumerate(CHECK_CODES) if index]
+    stop = arrival + (len(bits) + 2) * UI
+    text = char_decks.compression_deck(runner.header, runner.netlist, seed, dfe, thresholds, bits, schedule,
+                                       phase, stop, vdd, "compression.txt")
+    return text, {"bits": bits, "schedule": schedule, "stop": stop, "arrival": arrival, "phase": phase}
+
+
+def compression_fit(folder, plan, model, aperture, vdd):
+    """vsat of both CTLE stages and the summer from the PRBS run; errors of every node and eye."""
+    data = measure.read_wrdata(folder / "compression.txt")
+    count = int(plan["stop"] / DT)
+    time = np.arange(count) * DT
+    source = char_fit.sample_pwl(lane_deck.transmitter_pwl(plan["bits"], START), count)
+    codes = np.zeros(count, dtype=int)
+    for switch, code in plan["schedule"]:
+        codes[time >= switch + char_decks.CODE_EDGE / 2] = code
+    reference = {name: char_fit.on_grid(data["time"], data[f"v({name}_p)"] - data[f"v({name}_n)"], count)
+                 for name in ("mid", "ctle", "sume", "sumo")}
+    bounds = [plan["arrival"]] + [switch for switch, _ in plan["schedule"][1:]] + [plan["stop"]]
+    windows = [(time > first + (SWITCH_SETTLE if index else 0)) & (time < last)
+               for index, (first, last) in enumerate(zip(bounds[:-1], bounds[1:]))]
+    check_codes = [code for _, code in plan["schedule"]]
+
+    # Find the sampling instants
+    instants = {}
+    for phase, clock in (("even", "cke"), ("odd", "cko")):
+        instants[phase] = measure.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise") + aperture
+
+    def errors(waves):
+        found = {}
+        for index, code in enumerate(check_codes):
+            window = windows[index]
+            for node, wave in (("mid", "mid"), ("ctle", "ctle"), ("sume", "sum"), ("sumo", "sum")):
+                found[f"{node}_code{code}"] = char_fit.relative_rms(reference[node][window], waves[wave][window])
+            latency = pulse_peak(model, code)
+            for phase, node in (("even", "sume"), ("odd", "sumo")):
+                chosen = instants[phase][(instants[phase] > time[window][0]) & (instants[phase] < time[window][-1])]
+                _, valid, labels = char_fit.bit_labels(chosen, plan["bits"], START, latency)
+                chosen, labels = chosen[valid], labels[valid]
+                levels = char_fit.sample_at(time, reference[node], chosen)
+                eye = char_fit.inner_eye(levels, labels)
+                floor = EYE_FLOOR * (levels[labels == 1].mean() - levels[labels == 0].mean())
+                mine = char_fit.inner_eye(char_fit.sample_at(time, waves["sum"], chosen), labels)
+                found[f"eye_{phase}_code{code}"] = char_fit.eye_error(mine, eye, floor)
+                found[f"eye_{phase}_code{code}_mv"] = eye * 1e3
+        return found
+
+    # Fit one vsat a stage for every code, then one a check code if that is not enough
+    fits = {}
+    for mode, groups in (("shared", {code: 0 for code in range(16)}),
+                         ("by_code", {code: int(np.argmin([abs(code - c) for c in check_codes])) for code in range(16)})):
+        vsat1, vsat2, summer, waves = char_fit.fit_compression(
+            source, model, codes, windows, reference, groups, (0.5, 0.5, 0.4))
+        found = errors(waves)
+        scored = {name: value for name, value in found.items() if not name.endswith("_mv")}
+        fits[mode] = (vsat1, vsat2, summer, found, char_fit.worst(scored))
+        print(f"characterise: compression fit {mode}, worst {fits[mode][4][0]} {fits[mode][4][1]:.3f}")
+        if fits[mode][4][1] <= FIT_LIMIT:
+            break
+    mode = min(fits, key=lambda key: fits[key][4][1])
+    vsat1, vsat2, summer, found, worst = fits[mode]
+    if mode == "by_code":
+        # Interpolate the compression strength 1/vsat between the check codes
+        vsat1 = 1 / char_fit.interpolate_codes(check_codes, 1 / vsat1[check_codes])
+        vsat2 = 1 / char_fit.interpolate_codes(check_codes, 1 / vsat2[check_codes])
+    return {"ctle1_vsat": vsat1, "ctle2_vsat": vsat2, "summer_vsat": summer, "errors": found,
+            "worst": worst, "mode": mode, "fits": fits}
+
+
+# DFE timing
+
+def dfe_plan(model):
+    """Bits, amplitudes and times of the DFE run, from the estimated sampling instants."""
+    phase = DFE_PHASE
+    first = phase + lane_deck.CLOCK_EDGE / 2 + CLOCK_DELAY_GUESS + APERTURE_GUESS
+    gain = float(np.sum(model["ctle2_taps"][0])) * model["summer_gain"]
+    h1_top = float(np.max(np.abs(model["h1"]["even"])))
+    small = SLICER_LEVEL / gain
+    large = LARGE_SHARE * h1_top / gain
+    bits = SMALL_BITS + TAP_BITS
+    levels = [small] * len(SMALL_BITS) + [large] * len(TAP_BITS)
+    values = [level * (2 * bit - 1) for bit, level in zip(bits, levels)]
+    boundary = [first + (index - 0.5) * UI - PATH_GUESS for index in range(len(bits))]
+    points = [(0.0, values[0])]
+    for index in range(1, len(bits)):
+        if values[index] != values[index - 1]:
+            points += [(boundary[index] - 5e-12, values[index - 1]), (boundary[index] + 5e-12, values[index])]
+    stop = first + (len(bits) - 1) * UI + 70e-12
+    points.append((stop, values[-1]))
+    switch = first + (len(SMALL_BITS) - 0.5) * UI
+    starts = [index for index in range(len(SMALL_BITS) + SETTLE_BITS, len(bits)) if bits[index] != bits[index - 1]]
+    return {"phase": phase, "first": first, "points": points, "bits": bits, "stop": stop,
+            "h1_schedule": [(0.0, 0), (switch, TAP_CODE)],
+            "tap_bits": [index + offset for index in starts for offset in (0, 1)]}
+
+
+def clock_delays(data, phase, vdd):
+    delays = {}
+    for clock, reference in (("cke", phase), ("cko", phase + UI)):
+        edges = measure.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise")
+        if edges.size < 4:
+            raise measure.MeasurementError(f"{clock} rose only {edges.size} times")
+        cycles = np.rint((edges - reference - lane_deck.CLOCK_EDGE / 2) / (2 * UI))
+        delays[clock] = float(np.median(edges - reference - lane_deck.CLOCK_EDGE / 2 - cycles * 2 * UI))
+    return delays
+
+
+def decisions(data, vdd, name):
+    return np.sort(np.concatenate([measure.crossings(data["time"], data[f"v({name})"], vdd / 2, edge)
+                                   for edge in ("rise", "fall")]))
+
+
+def dfe_timing(folder, plan, model, vdd):
+    """Clock delays, clock-to-q from the clock crossing, tap settling and kickback of the DFE run."""
+    data = measure.read_wrdata(folder / "dfe.txt")
+    time = data["time"]
+    results = clock_delays(data, plan["phase"], vdd)
+    clocks = {name: measure.crossings(time, data[f"v({name})"], vdd / 2, "rise") for name in ("cke", "cko")}
+
+    # Time each decision from its clock crossing on the small pattern. The first decision is
+    # left out, because it starts from the operating point's balanced latch.
+    small_end = plan["h1_schedule"][1][0]
+    for kind, clock, node in (("even", "cke", "sume"), ("odd", "cko", "sumo"), ("err", "cke", "sume")):
+        events = decisions(data, vdd, f"d_{kind}")
+        events = events[(events > clocks[clock][1]) & (events < small_end)]
+        delays, owner = char_fit.delays_after(clocks[clock], events)
+        rising = data[f"v(d_{kind})"][np.searchsorted(time, events + 5e-12)] > vdd / 2
+        if np.all(rising) or not np.any(rising):
+            raise measure.MeasurementError(f"the {kind} slicer did not decide both ways on the small pattern")
+        differential = data[f"v({node}_p)"] - data[f"v({node}_n)"]
+        levels = np.abs(char_fit.sample_at(time, differential, clocks[clock][owner] + APERTURE_GUESS))
+        results[f"crossing_to_q_{kind}"] = float(np.mean(delays))
+        results[f"crossing_to_q_{kind}_spread"] = float(np.ptp(delays))
+        results[f"slicer_level_{kind}"] = float(np.mean(levels))
+
+    # Check that every decision after the tap code has settled follows the pattern
+    first = plan["first"]
+    for index in range(len(SMALL_BITS) + SETTLE_BITS, len(plan["bits"])):
+        kind, clock = ("even", "cke") if index % 2 == 0 else ("odd", "cko")
+        edge = clocks[clock][np.argmin(np.abs(clocks[clock] - (first + index * UI - APERTURE_GUESS)))]
+        level = char_fit.sample_at(time, data[f"v(d_{kind})"], [edge + 0.6 * UI])[0]
+        if (level > vdd / 2) != bool(plan["bits"][index]):
+            raise measure.MeasurementError(f"the {kind} slicer missed bit {index} of the DFE run")
+
+    # Fit the tap settling on the summer that each changed decision feeds back into
+    taus, sizes, misfits = [], [], []
+    for index in plan["tap_bits"]:
+        kind, clock, node = ("even", "cke", "sumo") if index % 2 == 0 else ("odd", "cko", "sume")
+        edge = clocks[clock][np.argmin(np.abs(clocks[clock] - (first + index * UI - APERTURE_GUESS)))]
+        events = decisions(data, vdd, f"d_{kind}")
+        events = events[(events > edge) & (events < edge + UI / 2)]
+        if events.size != 1:
+            raise measure.MeasurementError(f"bit {index} of the DFE run changed its decision {events.size} times")
+        differential = data[f"v({node}_p)"] - data[f"v({node}_n)"]
+        tau, size, misfit = char_fit.fit_tap_tau(time, differential, events[0], model["summer_tau"], 45e-12)
+        taus.append(tau)
+        sizes.append(abs(size))
+        misfits.append(misfit)
+    results["tap_tau"] = float(np.median(taus))
+    results["tap_tau_spread"] = float(np.ptp(taus))
+    results["tap_step"] = float(np.median(sizes))
+    results["fit_tap"] = float(np.max(misfits))
+
+    # Measure kickback at edges a bit after the summer's tap edge and before the next input step
+    kicks, at_instant, common = [], [], []
+    for index in KICKBACK_BITS:
+        clock, node = ("cke", "sume") if index % 2 == 0 else ("cko", "sumo")
+        edge = clocks[clock][np.argmin(np.abs(clocks[clock] - (first + index * UI - APERTURE_GUESS)))]
+        differential = data[f"v({node}_p)"] - data[f"v({node}_n)"]
+        middle = (data[f"v({node}_p)"] + data[f"v({node}_n)"]) / 2
+        window = (time >= edge) & (time <= edge + KICKBACK_WINDOW)
+        before = char_fit.sample_at(time, differential, [edge - 10e-12])[0]
+        before_middle = char_fit.sample_at(time, middle, [edge - 10e-12])[0]
+        kicks.append(np.max(np.abs(differential[window] - before)))
+        common.append(np.max(np.abs(middle[window] - before_middle)))
+        at_instant.append(abs(char_fit.sample_at(time, differential, [edge + APERTURE_GUESS])[0] - before))
+    results["kickback_peak"] = float(np.max(kicks))
+    results["kickback_common_peak"] = float(np.max(common))
+    results["kickback_at_sample"] = float(np.max(at_instant))
+
+    # Keep one cke edge for the aperture run
+    edge = clocks["cke"][2]
+    window = (time >= edge - 25e-12) & (time <= edge + 40e-12)
+    results["cke_edge"] = list(zip(time[window] - edge, data["v(cke)"][window]))
+    return results
+
+
+def aperture_run(runner, seed, dfe, thresholds, edge_shape, common):
+    # Resample the edge coarsely, because every PWL corner is a breakpoint that cuts the step
+    shape = np.array(edge_shape)
+    grid = np.arange(shape[0, 0], shape[-1, 0], APERTURE_CLOCK_STEP)
+    clock = [(0.0, shape[0, 1])] + [(APERTURE_EDGE + t, float(np.interp(t, shape[:, 0], shape[:, 1])))
+                                     for t in grid]
+    steps = APERTURE_EDGE + APERTURE_OFFSETS
+    stop = APERTURE_EDGE + 70e-12
+    return char_decks.aperture_deck(runner.header, runner.netlist, seed, dfe, thresholds, clock, steps,
+                                    SLICER_LEVEL, common, stop, "aperture.txt")
+
+
+def aperture_fit(folder, vdd):
+    data = measure.read_wrdata(folder / "aperture.txt")
+    crossing = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    if crossing.size != 1:
+        raise measure.MeasurementError(f"the aperture clock crosses {crossing.size} times")
+    final = np.array([data[f"v(q{index}_p)"][-1] > vdd / 2 for index in range(APERTURE_OFFSETS.size)])
+    return char_fit.flip_time(APERTURE_EDGE + APERTURE_OFFSETS, final) - crossing[0]
+
+
+# Settling of the threshold DAC and the small-signal pulse check
+
+def thdac_fit(folder):
+    data = measure.read_wrdata(folder / "thdac.txt")
+    found = {}
+    for kind in ("even", "err"):
+        step = data[f"v(th{kind}_p)"] - data[f"v(th{kind}_n)"]
+        found[kind] = char_fit.fit_settling(data["time"], step, THDAC_TIME + 2 * char_decks.CODE_EDGE,
+                                            THDAC_STOP)
+    return found
+
+
+def pulse_points():
+    level = PULSE_SCALE * lane_deck.TX_SWING
+    half = lane_deck.TX_EDGE / 2
+    return [(0.0, 0.0), (START - half, 0.0), (START + half, level), (START + UI - half, level),
+            (START + UI + half, 0.0)]
+
+
+def pulse_check(folder, model, stop):
+    data = measure.read_wrdata(folder / "pulse.txt")
+    count = int(stop / DT)
+    points = pulse_points() + [(stop, 0.0)]
+    big = np.full(16, 1e3)
+    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, BLOCK_BOOST),
+                               big, big, 1e3)
+    start = START + model["channel_delay"] * DT
+    window = np.arange(count) * DT > start
+    found = {}
+    for node in ("pad", "in", "mid", "ctle"):
+        reference = char_fit.on_grid(data["time"], data[f"v({node}_p)"] - data[f"v({node}_n)"], count)
+        found[node] = char_fit.relative_rms(reference[window], waves[node][window])
+        if node == "ctle":
+            peak = np.argmax(reference)
+            cursors = peak + 16 * np.arange(-1, 4)
+            found["cursors_transistor"] = reference[cursors]
+            found["cursors_model"] = waves[node][cursors]
+    return found
+
+
+# Thresholds
+
+def threshold_tables(folder, header, netlist, common_modes):
+    """Input-referred thresholds of the three slicers at every code, from benches/threshold.py.
+
+    The tables carry each slicer's own offset with the DAC's zero error, so the offset records
+    stay zero and the model adds nothing twice.
+    """
+    function = threshold.threshold_tables
+    print(f"characterise: threshold tables from {function.__module__}", flush=True)
+    found = function(folder, header, netlist, common_modes)
+    tables = {kind: np.asarray(found[kind], dtype=float) for kind in ("even", "odd", "err")}
+    for kind, table in tables.items():
+        if table.shape != (len(common_modes), char_params.THRESHOLD_CODES):
+            raise measure.MeasurementError(f"{kind} threshold table is {table.shape}")
+    tables["offset"] = {kind: 0.0 for kind in ("even", "odd", "err")}
+    tables["source"] = found.get("source", f"benches/{function.__module__}.py")
+    return tables
+
+
+# Whole characterisation
+
+def characterise(folder, header, netlist, vdd, params):
+    """Measure the slice at the header's corner and write the model's parameter file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = cpu_seconds()
+    try:
+        with Runner(folder, header, netlist) as runner:
+            measured = measure_all(runner, vdd)
+        model, compressed, timing, aperture, settling, pulse, tables = measured
+        records = assemble(model, compressed, timing, aperture, settling, tables)
+        path = char_params.write(folder / PARAMETER_FILE, records, comments(params, header, tables))
+    except (char_decks.DeckError, char_params.ParameterError) as error:
+        raise CharacterisationError(str(error)) from error
+    report(model, compressed, timing, aperture, settling, pulse, tables)
+    show("cpu_s", cpu_seconds() - started)
+    check(compressed, pulse)
+    print(f"characterise: wrote {path}")
+    return path
+
+
+def measure_all(runner, vdd):
+    """Every deck and fit, in the order that their inputs need."""
+    folder, header, netlist = runner.folder, runner.header, runner.netlist
+    dfe = char_decks.dfe_parameters()
+
+    # Find the seed operating point
+    runner.run({"seed": char_decks.seed_deck(header, netlist, vdd, "seed.txt")})
+    seed = char_decks.read_seed(folder / "seed.txt")
+    thresholds = {name: seed[f"xdfe.{name}"] for name in
+                  ("the_p", "the_n", "tho_p", "tho_n", "thx_p", "thx_n")}
+
+    # Measure the linear responses, h1 and cal leak
+    model = linear_model(runner, seed, vdd)
+    common_modes = model["h1"]["cm"]
+
+    # Run compression and DFE timing, then DAC settling and the pulse check
+    compression_text, compression = compression_run(runner, seed, dfe, thresholds, model, vdd)
+    timing_plan = dfe_plan(model)
+    runner.run({"compression": compression_text,
+                "dfe": char_decks.dfe_deck(header, netlist, seed, dfe, thresholds, timing_plan["points"],
+                                           timing_plan["h1_schedule"], timing_plan["phase"],
+                                           timing_plan["stop"], vdd, "dfe.txt")})
+    timing = dfe_timing(folder, timing_plan, model, vdd)
+    pulse_stop = START + model["channel_delay"] * DT + 24 * UI
+    runner.run({"thdac": char_decks.thdac_deck(header, netlist, dfe, THDAC_STEP[0], THDAC_STEP[1],
+                                               THDAC_TIME, THDAC_STOP, vdd, "thdac.txt"),
+                "pulse": char_decks.pulse_deck(header, netlist, seed, dfe, pulse_points() + [(pulse_stop, 0.0)],
+                                               BLOCK_BOOST, pulse_stop, "pulse.txt")})
+
+    # Run the aperture beside the threshold tables
+    tables_job = runner.call(threshold_tables, folder, header, netlist, common_modes)
+    runner.run({"aperture": aperture_run(runner, seed, dfe, thresholds, timing["cke_edge"], common_modes[0])})
+    tables = tables_job.result()
+
+    # Fit what the transients hold
+    aperture = aperture_fit(folder, vdd)
+    settling = thdac_fit(folder)
+    pulse = pulse_check(folder, model, pulse_stop)
+    compressed = compression_fit(folder, compression, model, aperture, vdd)
+    return model, compressed, timing, aperture, settling, pulse, tables
+
+
+def assemble(model, compressed, timing, aperture, settling, tables):
+    offsets = tables["offset"]
+    threshold = {kind: (np.asarray(tables[kind]) - offsets[kind]).ravel() for kind in ("even", "odd", "err")}
+    return {
+        "samples_per_ui": 16, "ui_s": UI,
+        "channel_delay_samples": model["channel_delay"], "channel_taps": model["channel_taps"],
+        "term_taps": model["term_taps"], "ctle_taps_per_code": model["ctle1_taps"].shape[1],
+        "ctle1_taps": model["ctle1_taps"].ravel(), "ctle2_taps": model["ctle2_taps"].ravel(),
+        "ctle1_vsat": compressed["ctle1_vsat"], "ctle2_vsat": compressed["ctle2_vsat"],
+        "summer_gain": model["summer_gain"], "summer_vsat": compressed["summer_vsat"],
+        "summer_tau_s": model["summer_tau"],
+        "h1_even_v": model["h1"]["even"], "h1_odd_v": model["h1"]["odd"], "tap_tau_s": timing["tap_tau"],
+        "summer_cm_v": model["h1"]["cm"],
+        "thr_even_v": threshold["even"], "thr_odd_v": threshold["odd"], "thr_err_v": threshold["err"],
+        "thdac_tau_s": settling["even"][0],
+        "offset_even_v": offsets["even"], "offset_odd_v": offsets["odd"], "offset_err_v": offsets["err"],
+        "clk_to_q_even_s": timing["crossing_to_q_even"] - aperture,
+        "clk_to_q_odd_s": timing["crossing_to_q_odd"] - aperture,
+        "clk_to_q_err_s": timing["crossing_to_q_err"] - aperture,
+        "clock_to_cke_s": timing["cke"], "clock_to_cko_s": timing["cko"],
+        "aperture_s": aperture, "cal_leak": max(model["cal_leak"], 0.0),
+    }
+
+
+def comments(params, header, tables):
+    corner = params.get("corner") or os.environ.get("SIGNOFF_CORNER") or header_corner(header)
+    return [f"generated by benches/characterise.py at corner {corner}, lscale {params.get('lscale', 1.0)}; do not edit, rerun the script",
+            "h1: summer output = main - h1 (2 d - 1), d the other phase's last decision",
+            f"threshold tables from {tables.get('source', 'benches/threshold.py')}; "
+            "thr = input-referred threshold less the slicer's offset at code 64"]
+
+
+def header_corner(header):
+    first = Path(header).read_text().splitlines()[0]
+    return first.lstrip("* ").strip() if first.startswith("*") else "unknown"
+
+
+def report(model, compressed, timing, aperture, settling, pulse, tables):
+    for node in ("pad", "in", "mid", "ctle"):
+        show(f"fit_pulse_{node}", pulse[node])
+    for index, label in enumerate(("pre1", "main", "post1", "post2", "post3")):
+        show(f"pulse_{label}_transistor_mv", pulse["cursors_transistor"][index] * 1e3)
+        show(f"pulse_{label}_model_mv", pulse["cursors_model"][index] * 1e3)
+    for mode, (vsat1, vsat2, summer, found, worst) in compressed["fits"].items():
+        for name, value in found.items():
+            show(f"{'eye' if name.endswith('_mv') else 'fit'}_{mode}_{name}", value)
+    show("ctle1_vsat_code0", compressed["ctle1_vsat"][0])
+    show("ctle1_vsat_code15", compressed["ctle1_vsat"][15])
+    show("ctle2_vsat_code0", compressed["ctle2_vsat"][0])
+    show("ctle2_vsat_code15", compressed["ctle2_vsat"][15])
+    show("summer_vsat", compressed["summer_vsat"])
+    show("summer_gain", model["summer_gain"])
+    show("summer_tau_ps", model["summer_tau"] * 1e12)
+    show("h1_even_top_mv", model["h1"]["even"][31] * 1e3)
+    show("h1_odd_top_mv", model["h1"]["odd"][31] * 1e3)
+    show("h1_even_zero_mv", model["h1"]["even"][0] * 1e3)
+    show("summer_cm_code0", model["h1"]["cm"][0])
+    show("summer_cm_code31", model["h1"]["cm"][31])
+    show("tap_tau_ps", timing["tap_tau"] * 1e12)
+    show("tap_tau_spread_ps", timing["tap_tau_spread"] * 1e12)
+    show("tap_step_mv", timing["tap_step"] * 1e3)
+    show("fit_tap", timing["fit_tap"])
+    show("clock_to_cke_ps", timing["cke"] * 1e12)
+    show("clock_to_cko_ps", timing["cko"] * 1e12)
+    show("aperture_ps", aperture * 1e12)
+    for kind in ("even", "odd", "err"):
+        show(f"clk_to_q_{kind}_ps", (timing[f"crossing_to_q_{kind}"] - aperture) * 1e12)
+        show(f"clk_to_q_{kind}_spread_ps", timing[f"crossing_to_q_{kind}_spread"] * 1e12)
+        show(f"slicer_level_{kind}_mv", timing[f"slicer_level_{kind}"] * 1e3)
+    show("kickback_peak_mv", timing["kickback_peak"] * 1e3)
+    show("kickback_at_sample_mv", timing["kickback_at_sample"] * 1e3)
+    show("kickback_common_peak_mv", timing["kickback_common_peak"] * 1e3)
+    show("thdac_tau_even_ns", settling["even"][0] * 1e9)
+    show("thdac_tau_err_ns", settling["err"][0] * 1e9)
+    show("fit_thdac_even", settling["even"][2])
+    show("fit_thdac_err", settling["err"][2])
+    show("cal_leak", model["cal_leak"])
+    for kind in ("even", "odd", "err"):
+        show(f"offset_{kind}_mv", tables["offset"][kind] * 1e3)
+
+
+def check(compressed, pulse):
+    """Raise when a response misses the share of the model's agreement that it may take."""
+    failures = [f"pulse at {node} {pulse[node]:.3f}" for node in ("pad", "in", "mid", "ctle")
+                if pulse[node] > FIT_LIMIT]
+    name, value = compressed["worst"]
+    if value > FIT_LIMIT:
+        failures.append(f"compression {name} {value:.3f}")
+    if failures:
+        raise CharacterisationError(f"fit worse than {FIT_LIMIT:.0%}: " + ", ".join(failures))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the slice and write the model's parameter file.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
+    parser.add_argument("--param", action="append", default=[], help="name=value override")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+
+    folder = Path(args.folder or ROOT / "build" / "runs" / "characterise" / args.corner).resolve()
+    overrides = dict(item.split("=", 1) for item in args.param)
+    header, netlist = spice.setup(folder, args.corner, **overrides)
+    values = lane_deck.header_values(header)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
+    params = {name: values[name] for name in ("rscale", "cscale", "lscale", "cwire") if name in values}
+    params["corner"] = args.corner
+    try:
+        path = characterise(folder, header, netlist, vdd, params)
+    except (spice.SimulationError, measure.MeasurementError, CharacterisationError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(path.read_text())
+    print(f"characterise: copied to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

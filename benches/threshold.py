@@ -1,0 +1,542 @@
+#!/usr/bin/env python3
+"""Slicer threshold tables"""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import measure, spice  # noqa: E402
+
+UI = 1 / 12e9
+CLOCK_PERIOD = 2 * UI
+CLOCK_EDGE = 15e-12
+CLOCK_DELAY = 40e-12
+CODES = 128
+MID_CODE = 64
+DFE = ROOT / "circuits" / "rx_dfe.sp"
+KINDS = ("even", "odd", "err")
+
+SLICER_INSTANCE = {"even": "xslc_even", "odd": "xslc_odd", "err": "xslc_err"}
+DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err"}
+CLOCK = {"even": "cke", "odd": "cko", "err": "cke"}
+
+# Each input moves once a clock period, in the low half after its decision has settled
+WINDOW_START = 110e-12
+WINDOW_WIDTH = 30e-12
+WINDOW_EDGE = 5e-12
+WINDOW_AREA = WINDOW_WIDTH + WINDOW_EDGE
+
+# The ladders are linear, so the codes with one bit set give every other code by
+# superposition, and two more codes check it
+BASIS_CODES = [0] + [1 << bit for bit in range(7)]
+CHECK_CODES = [63, 127]
+SUPERPOSITION_TOLERANCE = 20e-6
+
+# The data slicers are measured where their trim lives and the error slicer where its
+# level lives. Each search starts from where this design puts the threshold: a gain
+# (threshold over DAC differential) that falls exponentially as the input common mode rises
+# above the DAC's, less at the error slicer's upper code, where its threshold pair saturates.
+# A search that misses costs one wider search.
+DATA_CODE = 84
+ERROR_CODES = (80, 116)
+GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (2.6, 7.0)}
+SATURATION = {80: 1.0, 116: 0.72}
+GAIN_SPREAD = {"even": 0.25, "odd": 0.25, "err": 0.3}
+SEARCH_STEPS = 6
+RETRY_STEPS = 9
+
+
+class ThresholdError(RuntimeError):
+    pass
+
+
+# Circuit facts
+
+def instance_parameters(path=DFE):
+    """{instance name: 'name=value ...'} of the X lines of rx_dfe, names in lower case."""
+    path = Path(path)
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = {}
+    for line in text.splitlines():
+        code = line.split("$")[0].strip()
+        if code[:1].lower() != "x":
+            continue
+        words = code.split()
+        found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
+    for kind in KINDS:
+        for name in (SLICER_INSTANCE[kind], DAC_INSTANCE[kind]):
+            if name not in found:
+                raise ThresholdError(f"{name} is missing from {path.name}")
+    return found
+
+
+def code_pins(code, high="vdd_dac"):
+    """Nets that set a 7-bit code on a DAC, code6 first."""
+    if not 0 <= code < CODES:
+        raise ThresholdError(f"threshold code {code} is out of range")
+    return [high if (code >> bit) & 1 else "0" for bit in range(6, -1, -1)]
+
+
+def corner_vdd(header):
+    match = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([-+.\deE]+)", Path(header).read_text())
+    if not match:
+        raise ThresholdError(f"{header} sets no vdd")
+    return float(match[1])
+
+
+# DAC output at every code
+
+def dac_deck(header, netlist, variants, data_file):
+    """One copy of each DAC variant at each basis and check code, in one operating point."""
+    lines = ["* Threshold DAC outputs", f".include {header}", f".include {netlist}", "",
+             "* The first Newton pass does not converge on these inverters and only costs",
+             "* time, so the operating point starts with gmin stepping",
+             ".option rshunt=1e10 noopiter", "", "Vdac vdd_dac 0 {vdd}", ""]
+    names = []
+    for index, variant in enumerate(variants):
+        lines.append(f"* rx_thdac {variant}")
+        for code in BASIS_CODES + CHECK_CODES:
+            name = f"v{index}c{code}"
+            lines.append(f"X{name} {' '.join(code_pins(code))} p_{name} n_{name} 0 vdd_dac 0 "
+                         f"rx_thdac {variant}")
+            names.append((index, code, name))
+        lines.append("")
+    lines += [".control", "op", f"echo variant code difference common > {data_file}"]
+    for index, code, name in names:
+        lines += [f"let difference = v(p_{name}) - v(n_{name})",
+                  f"let common = (v(p_{name}) + v(n_{name})) / 2",
+                  f"echo {index} {code} $&difference $&common >> {data_file}"]
+    lines += ["echo tuba-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def superpose(measured):
+    """Every code from the basis codes; measured maps a code to its th_p - th_n."""
+    missing = [code for code in BASIS_CODES + CHECK_CODES if code not in measured]
+    if missing:
+        raise ThresholdError(f"DAC outputs lack codes {missing}")
+    codes = np.arange(CODES)
+    table = np.full(CODES, float(measured[0]))
+    for bit in range(7):
+        table += ((codes >> bit) & 1) * (measured[1 << bit] - measured[0])
+    for code in CHECK_CODES:
+        if abs(table[code] - measured[code]) > SUPERPOSITION_TOLERANCE:
+            raise ThresholdError(f"DAC code {code} reads {measured[code] * 1e3:.4f} mV against "
+                                 f"{table[code] * 1e3:.4f} mV by superposition")
+    return table
+
+
+def dac_tables(folder, header, netlist, params, kinds=KINDS):
+    """th_p - th_n of each slicer's DAC at every code, volts, and the DAC's output common
+    mode at code 64 under the key "common"."""
+    folder = Path(folder).resolve()
+    variants = sorted({params[DAC_INSTANCE[kind]] for kind in kinds})
+    data_file = folder / "dac.txt"
+    deck = folder / "dac.sp"
+    deck.write_text(dac_deck(header, netlist, variants, data_file))
+    spice.run(deck, folder)
+    data = measure.read_wrdata(data_file, ["variant", "code", "difference", "common"])
+    tables, commons = [], []
+    for index in range(len(variants)):
+        chosen = data["variant"] == index
+        codes = data["code"][chosen].astype(int)
+        tables.append(superpose(dict(zip(codes, data["difference"][chosen]))))
+        commons.append(float(data["common"][chosen][codes == MID_CODE][0]))
+    found = {kind: tables[variants.index(params[DAC_INSTANCE[kind]])] for kind in kinds}
+    found["common"] = {kind: commons[variants.index(params[DAC_INSTANCE[kind]])] for kind in kinds}
+    return found
+
+
+# Input-referred threshold by binary search
+
+class Probe:
+    """One slicer at one DAC code and input common mode, its input walked by a search.
+
+    The search starts at start and its first step is span / 2. Probes that name the same
+    share sit on one DAC. A span of zero holds the input at start.
+    """
+
+    def __init__(self, kind, code, common, start, span, share=None):
+        if kind not in KINDS:
+            raise ThresholdError(f"unknown slicer {kind}")
+        code_pins(code)
+        self.kind, self.code, self.common = kind, code, common
+        self.start, self.span, self.share = start, span, share
+        self.inputs = self.decisions = None
+        self.low = self.high = self.threshold = None
+
+
+def sets_of(probes):
+    """Slicers grouped on clock buffers as rx_dfe loads one: even and error slicer on cke,
+    odd slicer on cko."""
+    queues = {kind: [probe for probe in probes if probe.kind == kind] for kind in KINDS}
+    sets = []
+    while any(queues.values()):
+        early = [queues[kind].pop(0) for kind in ("even", "err") if queues[kind]]
+        while len(early) < 2 and (queues["even"] or queues["err"]):
+            early.append((queues["even"] or queues["err"]).pop(0))
+        sets.append(early + ([queues["odd"].pop(0)] if queues["odd"] else []))
+    return sets
+
+
+def window_starts(kind, steps):
+    """Bench times of the decisions that the search uses, one a clock period.
+
+    The decision in the first period is not used, because the latch starts from its
+    balanced operating point and can resolve either way.
+    """
+    delay = UI if CLOCK[kind] == "cko" else 0.0
+    return CLOCK_DELAY + delay + WINDOW_START + np.arange(1, steps + 1) * CLOCK_PERIOD
+
+
+def servo_deck(header, netlist, params, probes, steps, data_file):
+    """Slicers with their DACs, each input walked by a binary search under a running clock."""
+    lines = ["* Slicer thresholds by binary search", f".include {header}", f".include {netlist}", "",
+             "* Latch nodes float at -40 C and leave no operating point, so every node gets",
+             "* 10 Gohm to ground (at most 70 pA)", ".option rshunt=1e10 noopiter",
+             ".param ja=1.2e-15 jp=1.4e-7", "",
+             "* Supplies, and the summer output that the tap gates hang from",
+             "Vslc vdd_slc 0 {vdd}", "Vdac vdd_dac 0 {vdd}", "Vckbuf vdd_ckbuf 0 {vdd}",
+             "Vtap tap 0 {0.75*vdd}", "",
+             "* Bench clocks at 6 GHz",
+             f"Vck_p cks_p 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})",
+             f"Vck_n cks_n 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})", ""]
+
+    # Search step of each clock, zero in the first period and then halved each period
+    lines.append("* Search steps and the windows in which the inputs move")
+    for clock, delay in (("cke", 0.0), ("cko", UI)):
+        begin = CLOCK_DELAY + delay + WINDOW_START
+        points = ["0 0"]
+        for index in range(steps + 1):
+            edge = begin - WINDOW_START / 2 + index * CLOCK_PERIOD
+            size = f"{2.0 ** -index if index else 0:.6g}"
+            points += [f"{edge:.4e} {size}", f"{edge + CLOCK_PERIOD - 1e-12:.4e} {size}"]
+        lines += [f"Vstep_{clock} step_{clock} 0 PWL(" + " ".join(points) + ")",
+                  f"Vwin_{clock} win_{clock} 0 PULSE(0 1 {begin:.4e} {WINDOW_EDGE:.4e} "
+                  f"{WINDOW_EDGE:.4e} {WINDOW_WIDTH:.4e} {CLOCK_PERIOD:.4e})"]
+    lines += ["", "* DACs"]
+
+    dacs = {}
+    for index, probe in enumerate(probes):
+        variant = params[DAC_INSTANCE[probe.kind]]
+        key = (probe.kind, probe.code, probe.share) if probe.share else index
+        if key not in dacs:
+            dacs[key] = f"dac{len(dacs)}"
+            name = dacs[key]
+            lines.append(f"X{name} {' '.join(code_pins(probe.code))} th_p_{name} th_n_{name} 0 vdd_dac 0 "
+                         f"rx_thdac {variant}")
+        probe.dac_name = dacs[key]
+    lines.append("")
+
+    saves = ["v(cke0)", "v(cko0)"]
+    lines += ["* The retiming flops' clock gates are left off cko, because they move the odd",
+              "* slicer's threshold by 0.06 mV at tt_25c", ""]
+    for number, chosen in enumerate(sets_of(probes)):
+        lines += [f"* Clock buffer {number} and its slicers",
+                  f"Rck_p{number} cks_p ck_p{number} 50", f"Rck_n{number} cks_n ck_n{number} 50",
+                  f"Xckbuf{number} ck_p{number} ck_n{number} cke{number} cko{number} ckdiv{number} "
+                  "vdd_ckbuf 0 rx_ckbuf"]
+        for probe in chosen:
+            name = f"{probe.kind}{probes.index(probe)}"
+            clock = CLOCK[probe.kind]
+            dac = probe.dac_name
+            lines += [f"Xslc_{name} in_p_{name} in_n_{name} th_p_{dac} th_n_{dac} {clock}{number} "
+                      f"q_p_{name} q_n_{name} vdd_slc 0 rx_slicer {params[SLICER_INSTANCE[probe.kind]]}",
+                      f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
+                      f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
+                      f"Cacc_{name} acc_{name} 0 1",
+                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v(step_{clock}) * v(win_{clock}) "
+                      f"/ {WINDOW_AREA:.4e} * (v(q_p_{name}) > {{vdd / 2}} ? -1 : 1)",
+                      f"Bin_p_{name} src_p_{name} 0 V = {probe.common:.6g} + ({probe.start:.6g} + v(acc_{name})) / 2",
+                      f"Bin_n_{name} src_n_{name} 0 V = {probe.common:.6g} - ({probe.start:.6g} + v(acc_{name})) / 2"]
+            if probe.kind != "err":
+                junctions = "asej={20*ja} adej={20*ja} psej={20*jp} pdej={20*jp}"
+                lines += [f"Ntap_p_{name} tap q_p_{name} tap 0 nmos_lvt l=20n nfin=20 {junctions}",
+                          f"Ntap_n_{name} tap q_n_{name} tap 0 nmos_lvt l=20n nfin=20 {junctions}"]
+            saves += [f"v(acc_{name})", f"v(q_p_{name})"]
+        lines.append("")
+    stop = window_starts("odd", steps)[-1] + 5e-12
+    lines += [f".tran 1p {stop:.4e} 0 2p", ".save " + " ".join(saves), ".control",
+              "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves),
+              "echo tuba-run-complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_servo(path, probes, vdd, steps):
+    """Each probe's inputs and decisions, and its bracket: the highest input decided low and
+    the lowest decided high. A probe whose decisions never change gets no threshold."""
+    names = [f"{probe.kind}{index}" for index, probe in enumerate(probes)]
+    data = measure.read_wrdata(path, ["v(cke0)", "v(cko0)"] + [f"v(acc_{name})" for name in names]
+                               + [f"v(q_p_{name})" for name in names])
+    time = data["time"]
+    for clock in ("cke", "cko"):
+        count = measure.crossings(time, data[f"v({clock}0)"], vdd / 2, "rise").size
+        if count < steps:
+            raise ThresholdError(f"{clock} rose {count} times for {steps} search steps")
+    for probe, name in zip(probes, names):
+        starts = window_starts(probe.kind, steps)
+        if starts[-1] > time[-1]:
+            raise ThresholdError(f"{Path(path).name} stops before the last decision")
+        probe.inputs = probe.start + np.interp(starts - 1e-12, time, data[f"v(acc_{name})"])
+        probe.decisions = np.interp(starts, time, data[f"v(q_p_{name})"]) > vdd / 2
+        probe.low = probe.high = probe.threshold = None
+        if probe.decisions.all() or not probe.decisions.any():
+            continue
+        probe.low = probe.inputs[~probe.decisions].max()
+        probe.high = probe.inputs[probe.decisions].min()
+        probe.threshold = 0.5 * (probe.low + probe.high)
+    return probes
+
+
+def run_servo(folder, header, netlist, params, probes, steps, name="servo"):
+    folder = Path(folder).resolve()
+    data_file = folder / f"{name}.txt"
+    deck = folder / f"{name}.sp"
+    deck.write_text(servo_deck(header, netlist, params, probes, steps, data_file))
+    spice.run(deck, folder)
+    return read_servo(data_file, probes, corner_vdd(header), steps)
+
+
+# Table fits
+
+def prior(kind, code, difference, common, dac_common, steps=SEARCH_STEPS):
+    """Start and span whose decisions reach the expected threshold less and more its spread.
+    The last bracket is span / 2^(steps - 1) wide."""
+    base, slope = GAIN[kind]
+    gain = base * np.exp(-slope * (common - dac_common)) * (SATURATION.get(code, 1.0) if kind == "err" else 1.0)
+    expected = gain * difference
+    return expected, GAIN_SPREAD[kind] * abs(expected) / (1 - 2.0 ** (1 - steps))
+
+
+def plan(dacs, low, high):
+    """Probes of one search. Each data slicer is measured at both ends of the common-mode
+    range on one DAC, which moves the even threshold by under 0.05 mV and the odd one by about
+    1 % against a slicer alone on its DAC. The error slicer's larger pair kicks back harder,
+    so each of its probes gets a DAC of its own: two codes at the top of the range and the
+    lower code at the bottom."""
+    ends = (high,) if abs(high - low) < 1e-3 else (low, high)
+
+    def probe(kind, code, common, share=None):
+        start, span = prior(kind, code, dacs[kind][code], common, dacs["common"][kind])
+        return Probe(kind, code, common, start, span, share)
+
+    probes = [probe(kind, DATA_CODE, common, kind) for kind in ("even", "odd") for common in ends]
+    probes += [probe("err", code, high) for code in ERROR_CODES]
+    if len(ends) > 1:
+        probes.append(probe("err", ERROR_CODES[0], low))
+    return probes
+
+
+def saturating(difference, gain, scale):
+    """T = gain * scale * tanh(d / scale), a straight line for an infinite scale."""
+    difference = np.asarray(difference, dtype=float)
+    if not np.isfinite(scale):
+        return gain * difference
+    return gain * scale * np.tanh(difference / scale)
+
+
+def saturating_fit(first, second):
+    """Gain and scale of the saturating curve through two (d, T) points of one sign."""
+    (d1, t1), (d2, t2) = sorted([first, second], key=lambda point: abs(point[0]))
+    if d1 * d2 <= 0 or t1 * d1 <= 0 or t2 * d2 <= 0 or abs(d2) - abs(d1) < 1e-6:
+        raise ThresholdError(f"cannot fit a saturating curve through {first} and {second}")
+    target = (t2 / d2) / (t1 / d1)
+    if target >= 1.0:
+        return t2 / d2, np.inf
+
+    def shape(scale, d):
+        x = abs(d) / scale
+        return np.tanh(x) / x
+
+    scales = np.geomspace(abs(d2) / 20, abs(d2) * 200, 800)
+    ratios = np.array([shape(scale, d2) / shape(scale, d1) for scale in scales])
+    if target < ratios[0]:
+        raise ThresholdError(f"threshold falls too fast between {first} and {second}")
+    scale = float(np.interp(target, ratios, scales))
+    return (t1 / d1) / shape(scale, d1), scale
+
+
+def interpolate(commons, measured, values, logarithm=False):
+    """Values at the common modes, straight between the measured ones and held beyond."""
+    measured = np.asarray(measured, dtype=float)
+    values = np.asarray(values, dtype=float)
+    order = np.argsort(measured)
+    measured, values = measured[order], values[order]
+    commons = np.asarray(commons, dtype=float)
+    if measured.size == 1 or np.ptp(measured) < 1e-6:
+        return np.full(commons.shape, np.mean(values))
+    if logarithm:
+        return np.exp(np.interp(commons, measured, np.log(values)))
+    return np.interp(commons, measured, values)
+
+
+def fit_tables(dacs, probes, commons):
+    """Tables [common mode][code] from the measured probes.
+
+    Each data slicer's gain is straight in its logarithm against the common mode. The error
+    slicer follows T = A tanh(g d / A): its threshold pair saturates at about the same
+    threshold A whatever the common mode, which sets only the gain g.
+    """
+    commons = np.asarray(commons, dtype=float)
+    missing = [f"{probe.kind} code {probe.code}" for probe in probes if probe.threshold is None]
+    if missing:
+        raise ThresholdError("no threshold for " + ", ".join(missing))
+    tables = {}
+
+    # Data slicers
+    for kind in ("even", "odd"):
+        chosen = [probe for probe in probes if probe.kind == kind]
+        gain = interpolate(commons, [probe.common for probe in chosen],
+                           [probe.threshold / dacs[kind][probe.code] for probe in chosen], logarithm=True)
+        tables[kind] = gain[:, None] * dacs[kind][None, :]
+
+    # Error slicer, its saturation from the two codes at the top common mode
+    errors = [probe for probe in probes if probe.kind == "err"]
+    top = max(probe.common for probe in errors)
+    pair = [(dacs["err"][probe.code], probe.threshold) for probe in errors if probe.common == top]
+    if len(pair) != 2:
+        raise ThresholdError(f"error slicer has {len(pair)} codes at {top:.3f} V")
+    gain, scale = saturating_fit(*pair)
+    limit = gain * scale
+    measured, gains = [], []
+    for probe in errors:
+        if probe.code != ERROR_CODES[0]:
+            continue
+        ratio = probe.threshold / limit
+        if not abs(ratio) < 1:
+            raise ThresholdError(f"error slicer threshold {probe.threshold * 1e3:.1f} mV at "
+                                 f"{probe.common:.3f} V is beyond its saturation, {limit * 1e3:.1f} mV")
+        measured.append(probe.common)
+        gains.append(limit * np.arctanh(ratio) / dacs["err"][probe.code] if np.isfinite(limit)
+                     else probe.threshold / dacs["err"][probe.code])
+    gain = interpolate(commons, measured, gains, logarithm=True)
+    tables["err"] = np.array([saturating(dacs["err"], value, limit / value) for value in gain])
+    return tables
+
+
+def measure_probes(folder, header, netlist, params, probes, steps=SEARCH_STEPS):
+    """Run the search; a probe that ends outside its span is searched again, wider and alone."""
+    run_servo(folder, header, netlist, params, probes, steps)
+    missed = [probe for probe in probes if probe.threshold is None]
+    if not missed:
+        return probes
+    print(f"threshold: {len(missed)} probes ended outside their span, searching again", flush=True)
+    for probe in missed:
+        edge = probe.inputs[-1]
+        probe.start = edge + np.sign(edge - probe.start) * probe.span
+        probe.span, probe.share = 4 * probe.span, None
+    run_servo(folder, header, netlist, params, missed, RETRY_STEPS, name="retry")
+    return probes
+
+
+def threshold_tables(folder, header, netlist, common_modes):
+    """Input-referred threshold of each slicer at every code, volts, [common mode][code].
+
+    Each table holds the whole threshold at that input common mode, the DAC's own offset
+    included. The slicers here carry no mismatch, so their own offset is zero by symmetry,
+    and the tables are odd about code 64 up to the DAC's offset. Also returned: the DAC
+    tables ("dac"), the measured probes ("probes") and the ngspice CPU time ("cpu_seconds").
+    """
+    before = cpu_children()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    commons = [float(value) for value in common_modes]
+    if not commons:
+        raise ThresholdError("no common mode given")
+    params = instance_parameters()
+    dacs = dac_tables(folder, header, netlist, params)
+    probes = measure_probes(folder, header, netlist, params, plan(dacs, min(commons), max(commons)))
+    tables = fit_tables(dacs, probes, commons)
+    tables.update(dac=dacs, probes=probes, cpu_seconds=cpu_children() - before)
+    return tables
+
+
+def slicer_offsets(folder, header, netlist, common_mode, steps=8, span=0.04):
+    """Threshold of each slicer at code 64, volts. Less the table's value at code 64, this
+    is the slicer's own offset (decision = v - offset - threshold > 0)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = instance_parameters()
+    probes = [Probe(kind, MID_CODE, common_mode, 0.0, span) for kind in KINDS]
+    run_servo(folder, header, netlist, params, probes, steps, name="offset")
+    lost = [probe.kind for probe in probes if probe.threshold is None]
+    if lost:
+        raise ThresholdError(f"offset of {', '.join(lost)} is beyond {span * 1e3:.0f} mV")
+    return {probe.kind: probe.threshold for probe in probes}
+
+
+def cpu_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Figures of the tables
+
+def trim_figures(table, center=MID_CODE, reach=20):
+    """Largest step within reach codes of the centre, and the thresholds at codes 0 and 127."""
+    steps = np.abs(np.diff(table[center - reach:center + reach + 1]))
+    return float(steps.max()), float(table[0]), float(table[-1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="slicer thresholds against their codes")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
+    parser.add_argument("--common-mode", type=float, action="append",
+                        help="input common mode, V (repeat); the summer's at h1 codes 0 and 31 if none")
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+
+    folder = Path(args.folder or ROOT / "build" / "runs" / "threshold" / args.corner).resolve()
+    header, netlist = spice.setup(folder, args.corner)
+    try:
+        commons = args.common_mode
+        if not commons:
+            sys.path.insert(0, str(ROOT / "benches"))
+            import reach
+            print("threshold: summer common modes", flush=True)
+            points = reach.summer_points(folder, header, netlist, corner_vdd(header), reach.lane_boost())
+            commons = [points[code][0] for code in reach.H1_CODES]
+        print(f"threshold: {args.corner}, common modes {', '.join(f'{value:.4f}' for value in commons)} V",
+              flush=True)
+        tables = threshold_tables(folder, header, netlist, commons)
+    except (spice.SimulationError, measure.MeasurementError, ThresholdError) as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+
+    for probe in tables["probes"]:
+        print(f"probe_{probe.kind}_code_{probe.code}_cm_{probe.common:.4f}_mv = {probe.threshold * 1e3:.2f}")
+    for index, common in enumerate(commons):
+        for kind in KINDS:
+            step, bottom, top = trim_figures(tables[kind][index])
+            tag = f"{kind}_cm_{common:.4f}"
+            print(f"step_{tag}_mv = {step * 1e3:.3f}")
+            print(f"code_0_{tag}_mv = {bottom * 1e3:.1f}")
+            print(f"code_127_{tag}_mv = {top * 1e3:.1f}")
+    print(f"cpu_seconds = {tables['cpu_seconds']:.1f}")
+
+    # Trims are set in calibration, where h1 is zero and the common mode is at its highest
+    calibration = int(np.argmax(commons))
+    short = []
+    for kind in ("even", "odd"):
+        step, bottom, top = trim_figures(tables[kind][calibration])
+        if step > 2.5e-3 or min(-bottom, top) < 40e-3:
+            short.append(kind)
+    if short:
+        print(f"threshold: {', '.join(short)} trim step above 2.5 mV or range inside 40 mV at "
+              f"{commons[calibration]:.4f} V", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

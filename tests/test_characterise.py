@@ -1,0 +1,484 @@
+"""Characterisation measurements and the model parameter file"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import char_decks  # noqa: E402
+import char_fit  # noqa: E402
+import char_params  # noqa: E402
+import characterise  # noqa: E402
+from char_fit import DT, UI  # noqa: E402
+from tools.measure import MeasurementError  # noqa: E402
+
+PS = 1e-12
+
+
+def one_pole(freq, gain, tau):
+    return gain / (1 + 2j * np.pi * freq * tau)
+
+
+def block_grid():
+    return np.arange(char_decks.BLOCK_POINTS) * char_decks.BLOCK_STEP
+
+
+# AC tables and impulse responses
+
+def test_read_ac_known_columns(tmp_path):
+    print("two complex differentials by name")
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency in_re in_im mid_re mid_im\n0 1 0 0.5 0\n1e9 0.9 -0.1 0.4 -0.3\n")
+    freq, data = char_fit.read_ac(path, ["in", "mid"])
+    assert np.allclose(freq, [0, 1e9])
+    assert data["mid"][1] == pytest.approx(0.4 - 0.3j)
+
+
+def test_read_ac_missing_part_fails(tmp_path):
+    print("a table without the imaginary column")
+    path = tmp_path / "ac.txt"
+    path.write_text("frequency in_re\n0 1\n1e9 0.9\n")
+    with pytest.raises(MeasurementError):
+        char_fit.read_ac(path, ["in"])
+
+
+def test_ratio_rejects_zero_and_length():
+    print("zero reference node, unequal lengths")
+    assert char_fit.ratio([2.0], [4.0])[0] == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        char_fit.ratio([1.0, 2.0], [1.0, 0.0])
+    with pytest.raises(MeasurementError):
+        char_fit.ratio([1.0, 2.0], [1.0])
+
+
+def test_grid_step_from_zero_or_step():
+    print("uniform grids pass, a bent one fails")
+    assert char_fit.grid_step([0, 2, 4, 6]) == pytest.approx(2)
+    assert char_fit.grid_step([2, 4, 6, 8]) == pytest.approx(2)
+    with pytest.raises(MeasurementError):
+        char_fit.grid_step([0, 2, 4, 7])
+
+
+def test_impulse_response_of_a_delay():
+    print("a 40-sample delay: a 3 GHz tone comes out 40 samples late and whole")
+    freq = np.arange(1, 4000) * 25e6
+    response = 0.5 * np.exp(-2j * np.pi * freq * 40 * DT)
+    taps = char_fit.impulse_response(freq, response, dc=0.5, stop=freq[-1])
+    assert np.argmax(taps) == 40
+    assert np.sum(taps) == pytest.approx(0.5, rel=1e-9)
+    tone = np.sin(2 * np.pi * 3e9 * np.arange(3000) * DT)
+    out = char_fit.fir(tone, taps[:200])
+    assert np.max(np.abs(out[300:] - 0.5 * tone[260:-40])) < 1e-3
+    delay, rest = char_fit.split_delay(taps, threshold=0.05, margin=8)
+    assert 28 <= delay <= 32 and np.argmax(rest) == 40 - delay
+    with pytest.raises(MeasurementError):
+        char_fit.split_delay(np.zeros(10))
+
+
+def test_impulse_response_needs_dc():
+    print("a grid above zero without its DC value")
+    freq = np.arange(1, 4000) * 25e6
+    with pytest.raises(MeasurementError):
+        char_fit.impulse_response(freq, np.ones(freq.size), stop=freq[-1])
+
+
+def test_causal_length_of_a_decay():
+    print("exp(-n/20) settles to 1e-3 near 20 ln 1000 = 138 samples")
+    taps = np.concatenate([np.exp(-np.arange(512) / 20), np.zeros(512)])
+    length = char_fit.causal_length(taps, 1e-3, step=16)
+    assert 128 < length <= 160
+    with pytest.raises(MeasurementError):
+        char_fit.causal_length(np.concatenate([np.ones(512), np.zeros(512)]), 1e-3)
+
+
+def test_fit_fir_follows_a_pole():
+    print("a 10 ps pole of gain 0.8 as 64 taps, checked at 5 and 20 GHz")
+    freq = block_grid()
+    taps, error = char_fit.fit_fir(freq, one_pole(freq, 0.8, 10 * PS), 64)
+    assert error < 1e-3
+    assert np.sum(taps) == pytest.approx(0.8, rel=1e-3)
+    for tone in (5e9, 20e9):
+        response = np.sum(taps * np.exp(-2j * np.pi * tone * np.arange(64) * DT))
+        assert response == pytest.approx(one_pole(tone, 0.8, 10 * PS), rel=2e-3)
+    with pytest.raises(MeasurementError):
+        char_fit.fit_fir(freq[1:], one_pole(freq[1:], 0.8, 10 * PS), 64)
+
+
+def test_shortest_fir_grows_with_the_pole():
+    print("a slower pole needs more taps")
+    freq = block_grid()
+    fast, _ = char_fit.shortest_fir(freq, [one_pole(freq, 1.0, 5 * PS)])
+    slow, _ = char_fit.shortest_fir(freq, [one_pole(freq, 1.0, 40 * PS)])
+    assert len(slow[0]) > len(fast[0])
+
+
+def test_fit_one_pole_known_answer():
+    print("gain 2 and 6 ps recovered, not 1 or -6 ps")
+    freq = block_grid()
+    gain, tau, error = char_fit.fit_one_pole(freq, one_pole(freq, 2.0, 6 * PS), np.ones(freq.size))
+    assert gain == pytest.approx(2.0, rel=1e-6)
+    assert tau == pytest.approx(6 * PS, rel=1e-6)
+    assert error < 1e-9
+    with pytest.raises(MeasurementError):
+        char_fit.fit_one_pole(freq, one_pole(freq, 2.0, 6 * PS), np.zeros(freq.size))
+
+
+def test_nrz_weight_shape():
+    print("random NRZ power: the cascade squared under sinc squared, nothing at the bit rate")
+    weight = char_fit.nrz_weight([0.0, 6e9, 12e9], [2.0, 1.0, 1.0])
+    assert weight[0] == pytest.approx(4.0)
+    assert weight[1] == pytest.approx((2 / np.pi) ** 2)
+    assert weight[2] == pytest.approx(0.0, abs=1e-30)
+
+
+# Model replay
+
+def test_one_pole_lags_a_ramp_by_tau():
+    print("a ramp through a 7 ps pole comes out 7 ps late")
+    count = 400
+    ramp = np.arange(count) * DT * 1e9
+    out = char_fit.one_pole(ramp, 7 * PS)
+    assert ramp[-1] - out[-1] == pytest.approx(7 * PS * 1e9, rel=1e-6)
+
+
+def test_front_end_passes_and_compresses():
+    print("unit taps pass the source; vsat bounds the summer")
+    count = 200
+    unit = np.zeros(4)
+    unit[0] = 1.0
+    model = {"channel_delay": 3, "channel_taps": unit, "term_taps": unit,
+             "ctle1_taps": np.tile(unit, (16, 1)), "ctle2_taps": np.tile(unit, (16, 1)),
+             "summer_gain": 2.0, "summer_tau": 0.0}
+    source = np.full(count, 0.1)
+    big = np.full(16, 1e3)
+    waves = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 1e3)
+    assert waves["ctle"][2] == 0.0 and waves["ctle"][3] == pytest.approx(0.1, rel=1e-6)
+    assert waves["sum"][-1] == pytest.approx(0.2, rel=1e-4)
+    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 0.05)
+    assert squeezed["sum"][-1] == pytest.approx(0.05 * np.tanh(4.0), rel=1e-6)
+
+
+def test_fir_switched_follows_the_code():
+    print("taps follow the code of each output sample")
+    signal = np.ones(10)
+    taps = np.zeros((16, 1))
+    taps[2, 0], taps[5, 0] = 2.0, -1.0
+    codes = np.array([2] * 5 + [5] * 5)
+    assert np.allclose(char_fit.fir_switched(signal, taps, codes), [2] * 5 + [-1] * 5)
+
+
+def test_sample_pwl_and_grid():
+    print("PWL on the model grid, and a run too short for the grid")
+    values = char_fit.sample_pwl([(0, 0), (16 * DT, 1.0)], 33)
+    assert values[8] == pytest.approx(0.5) and values[32] == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        char_fit.on_grid([0, DT], [0, 1], 10)
+
+
+def synthetic_model():
+    taps = np.array([0.5, 0.3, 0.2])
+    return {"channel_delay": 5, "channel_taps": np.array([0.2, 0.4, 0.2]), "term_taps": np.array([1.0]),
+            "ctle1_taps": np.tile(taps, (16, 1)), "ctle2_taps": np.tile([1.2, -0.2, 0.0], (16, 1)),
+            "summer_gain": 1.9, "summer_tau": 6 * PS}
+
+
+def test_fit_compression_recovers_vsat():
+    print("vsat 0.3, 0.25 and summer 0.35 recovered from the model's own waves")
+    model = synthetic_model()
+    bits = np.random.default_rng(1).integers(0, 2, 60)
+    source = np.repeat(2.0 * bits - 1, 16)
+    codes = np.zeros(source.size, dtype=int)
+    truth = char_fit.front_end(source, model, codes, np.full(16, 0.3), np.full(16, 0.25), 0.35)
+    reference = {"mid": truth["mid"], "ctle": truth["ctle"], "sume": truth["sum"], "sumo": truth["sum"]}
+    window = np.arange(source.size) > 20
+    vsat1, vsat2, summer, waves = char_fit.fit_compression(
+        source, model, codes, [window], reference, {code: 0 for code in range(16)}, (0.5, 0.5, 0.5))
+    assert vsat1[0] == pytest.approx(0.3, rel=0.02)
+    assert vsat2[7] == pytest.approx(0.25, rel=0.02)
+    assert summer == pytest.approx(0.35, rel=0.02)
+    assert char_fit.relative_rms(reference["sume"][window], waves["sum"][window]) < 1e-3
+
+
+def test_interpolate_codes():
+    print("between two codes, flat beyond, codes must rise")
+    values = char_fit.interpolate_codes([3, 11], [1.0, 3.0])
+    assert values[3] == 1.0 and values[7] == pytest.approx(2.0) and values[15] == 3.0 and values[0] == 1.0
+    with pytest.raises(MeasurementError):
+        char_fit.interpolate_codes([11, 3], [1.0, 3.0])
+
+
+# Fit errors and eyes
+
+def test_relative_rms_known_and_bad():
+    print("10 % error, a zero reference, unequal lengths")
+    reference = np.sin(np.linspace(0, 10, 500))
+    assert char_fit.relative_rms(reference, 1.1 * reference) == pytest.approx(0.1)
+    with pytest.raises(MeasurementError):
+        char_fit.relative_rms(np.zeros(5), np.ones(5))
+    with pytest.raises(MeasurementError):
+        char_fit.relative_rms(np.ones(5), np.ones(4))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_in_both_orders(order):
+    print("the larger error wins whichever comes first")
+    errors = {order[0]: 0.05 if order[0] == "a" else 0.12, order[1]: 0.05 if order[1] == "a" else 0.12}
+    assert char_fit.worst(errors) == ("b", 0.12)
+
+
+def test_inner_eye_and_labels():
+    print("ones at 0.2 and 0.1, zeros at -0.15: eye 0.25")
+    assert char_fit.inner_eye([0.2, -0.15, 0.1, -0.3], [1, 0, 1, 0]) == pytest.approx(0.25)
+    with pytest.raises(MeasurementError):
+        char_fit.inner_eye([0.2, 0.1], [1, 1])
+    index, valid, labels = char_fit.bit_labels([2 * UI + 30 * PS + 3 * UI], [0, 1, 0, 1, 1], 2 * UI, 30 * PS)
+    assert index[0] == 3 and valid[0] and labels[0] == 1
+
+
+def test_eye_error_uses_the_floor():
+    print("a nearly shut eye is compared against the floor")
+    assert char_fit.eye_error(0.11, 0.10, 0.05) == pytest.approx(0.1)
+    assert char_fit.eye_error(0.03, 0.01, 0.1) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError):
+        char_fit.eye_error(0.1, 0.1, 0.0)
+
+
+# Timing
+
+def test_delays_after_edges():
+    print("events 20 and 25 ps after edges, one before the first edge")
+    edges = np.array([100, 266, 433]) * PS
+    delays, owner = char_fit.delays_after(edges, np.array([50, 120, 291]) * PS)
+    assert np.allclose(delays, [20 * PS, 25 * PS]) and list(owner) == [0, 1]
+    with pytest.raises(MeasurementError):
+        char_fit.delays_after(edges, np.array([10]) * PS)
+
+
+def test_flip_time_and_bad_orders():
+    print("ones up to 6 ps, zeros from 8 ps: 7 ps")
+    times = np.arange(-4, 16, 2) * PS
+    decisions = (times <= 6 * PS).astype(int)
+    assert char_fit.flip_time(times, decisions) == pytest.approx(7 * PS)
+    with pytest.raises(MeasurementError):
+        char_fit.flip_time(times, 1 - decisions)
+    broken = decisions.copy()
+    broken[-1] = 1
+    with pytest.raises(MeasurementError):
+        char_fit.flip_time(times, broken)
+
+
+@pytest.mark.parametrize("size", [0.2, -0.2])
+def test_fit_tap_tau_known(size):
+    print(f"3 ps tap behind a 6 ps output pole, step {size} V")
+    time = np.arange(-20, 80, 0.25) * PS
+    wave = 0.1 + size * char_fit.two_pole_step(time - 10 * PS, 3 * PS, 6 * PS)
+    tau, fitted, error = char_fit.fit_tap_tau(time, wave, 10 * PS, 6 * PS, 45 * PS)
+    assert tau == pytest.approx(3 * PS, rel=0.02)
+    assert fitted == pytest.approx(size, rel=0.01)
+    assert error < 1e-3
+    with pytest.raises(MeasurementError):
+        char_fit.fit_tap_tau(time, np.full(time.size, 0.1), 10 * PS, 6 * PS, 45 * PS)
+
+
+def test_fit_settling_known():
+    print("2 ns settling from 0 to 30 mV")
+    time = np.linspace(0, 8e-9, 800)
+    wave = np.where(time > 1e-9, 0.03 * (1 - np.exp(-(time - 1e-9) / 2e-9)), 0.0)
+    tau, final, error = char_fit.fit_settling(time, wave, 1e-9, 8e-9)
+    assert tau == pytest.approx(2e-9, rel=0.01) and final == pytest.approx(0.03, rel=0.01)
+    with pytest.raises(MeasurementError):
+        char_fit.fit_settling(time, wave, 9e-9, 10e-9)
+
+
+def test_clock_delays_known():
+    print("cke 17 ps and cko 15 ps after their bench edges")
+    phase = 30 * PS
+    time = np.arange(0, 1.2e-9, 0.5 * PS)
+
+    def clock(first):
+        edges = first + np.arange(8) * 2 * UI
+        level = np.zeros(time.size)
+        for edge in edges:
+            level = np.where((time > edge - 5 * PS) & (time < edge + UI - 5 * PS),
+                             np.clip((time - edge + 5 * PS) / (10 * PS), 0, 1), level)
+        return 0.7 * level
+
+    data = {"time": time, "v(cke)": clock(phase + 7.5 * PS + 17 * PS),
+            "v(cko)": clock(phase + UI + 7.5 * PS + 15 * PS)}
+    delays = characterise.clock_delays(data, phase, 0.7)
+    assert delays["cke"] == pytest.approx(17 * PS, abs=0.05 * PS)
+    assert delays["cko"] == pytest.approx(15 * PS, abs=0.05 * PS)
+    data["v(cko)"] = np.zeros(time.size)
+    with pytest.raises(MeasurementError):
+        characterise.clock_delays(data, phase, 0.7)
+
+
+# h1 and the cal leak
+
+def h1_rows(sign=1.0, skip=None):
+    rows = []
+    for held in (0, 1):
+        for code in range(32):
+            if code == skip:
+                continue
+            pins = [0.7 * ((code >> bit) & 1) for bit in range(4, -1, -1)]
+            tap = sign * 0.003 * code * (1 if held == 0 else -1)
+            rows.append([held] + pins + [tap, 1.1 * tap, 0.5 - 0.002 * code, 0.5 - 0.002 * code])
+    return np.array(rows)
+
+
+def test_h1_tables_sign_and_scale():
+    print("3 mV a code that cancels reads positive; a swapped pair reads negative")
+    tables = char_fit.h1_tables(h1_rows(), 0.7)
+    assert tables["even"][31] == pytest.approx(0.093)
+    assert tables["odd"][31] == pytest.approx(0.1023)
+    assert tables["cm"][10] == pytest.approx(0.48)
+    swapped = char_fit.h1_tables(h1_rows(-1.0), 0.7)
+    assert swapped["even"][31] == pytest.approx(-0.093)
+
+
+def test_h1_tables_missing_code_fails():
+    print("a sweep without code 17")
+    with pytest.raises(MeasurementError):
+        char_fit.h1_tables(h1_rows(skip=17), 0.7)
+
+
+def test_leak_share_known_and_signed():
+    print("a third of the reference leaks, then minus a third")
+    freq = block_grid()
+    reference = one_pole(freq, 1.5, 8 * PS)
+    weight = np.ones(freq.size)
+    share, misfit = char_fit.leak_share(freq, reference / 3, reference, weight)
+    assert share == pytest.approx(1 / 3) and misfit < 1e-9
+    assert char_fit.leak_share(freq, -reference / 3, reference, weight)[0] == pytest.approx(-1 / 3)
+    with pytest.raises(MeasurementError):
+        char_fit.leak_share(freq, reference, np.zeros(freq.size), weight)
+
+
+# Deck pieces
+
+def test_gray_bits_step_one_at_a_time():
+    print("the h1 pins follow the Gray code of the step")
+    codes = []
+    for step in range(32):
+        bits = [eval(char_decks.gray_bit("V", bit), {"floor": np.floor, "V": float(step)}) for bit in range(5)]
+        assert all(value in (0, 1) for value in bits)
+        codes.append(sum(int(value) << bit for bit, value in enumerate(bits)))
+    assert sorted(codes) == list(range(32))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def test_code_schedule_edges():
+    print("code 3 to 6 at 1 ns: bit 0 falls, bit 2 rises, bits 1 and 3 stay")
+    lines = char_decks.code_schedule("b", 4, [(0.0, 3), (1e-9, 6)], 0.7)
+    assert lines[0] == "Vb0 b0 0 PWL(0.000000e+00 0.7000 1.000000e-09 0.7000 1.020000e-09 0.0000)"
+    assert lines[1].endswith("PWL(0.000000e+00 0.7000)")
+    assert lines[2].endswith("PWL(0.000000e+00 0.0000 1.000000e-09 0.0000 1.020000e-09 0.7000)")
+    assert lines[3].endswith("PWL(0.000000e+00 0.0000)")
+    with pytest.raises(char_decks.DeckError):
+        char_decks.code_schedule("b", 4, [(1e-9, 3)], 0.7)
+    with pytest.raises(char_decks.DeckError):
+        char_decks.code_schedule("b", 4, [(0.0, 16)], 0.7)
+
+
+def test_dfe_parameters_and_thevenin(tmp_path):
+    print("instance words from a parent, and the DAC's output resistance")
+    dfe = tmp_path / "dfe.sp"
+    dfe.write_text("* dfe\n.subckt rx_dfe a b\n"
+                   + "".join(f"X{name} a b rx_x\n" for name in ("sum_even", "sum_odd", "h1dac", "slc_even", "slc_odd"))
+                   + "Xslc_err a b\n+ rx_slicer threshold_fingers=2 $ reach\n.ends\n")
+    params = char_decks.dfe_parameters(dfe)
+    assert params["xslc_err"] == "threshold_fingers=2" and params["xslc_even"] == ""
+    assert char_decks.thevenin_resistance("") == pytest.approx(36.59e3, rel=1e-3)
+    assert char_decks.thevenin_resistance("pull_up=85.7k pull_down=1.8meg") == pytest.approx(45.0e3, rel=1e-3)
+    dfe.write_text("* dfe\nXsum_even a b rx_x\n")
+    with pytest.raises(char_decks.DeckError):
+        char_decks.dfe_parameters(dfe)
+
+
+def test_read_seed_known_and_short(tmp_path):
+    print("node voltages without branches or internal nodes")
+    path = tmp_path / "seed.txt"
+    path.write_text("".join(f"n{index} = {index / 10:.3e}\n" for index in range(25))
+                    + "vdd#branch = -1e-3\nxdfe.tail = 1.5e-01\n")
+    seed = char_decks.read_seed(path)
+    assert seed["n3"] == pytest.approx(0.3) and seed["xdfe.tail"] == pytest.approx(0.15)
+    assert "vdd#branch" not in seed
+    path.write_text("n0 = 0.1\n")
+    with pytest.raises(char_decks.DeckError):
+        char_decks.read_seed(path)
+
+
+# Pass and fail
+
+def test_check_raises_on_a_poor_fit():
+    print("an 11 % compression error fails, 9 % passes")
+    pulse = {"pad": 0.01, "in": 0.01, "mid": 0.02, "ctle": 0.02}
+    characterise.check({"worst": ("sume_code10", 0.09)}, pulse)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check({"worst": ("sume_code10", 0.11)}, pulse)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check({"worst": ("sume_code10", 0.05)}, {**pulse, "ctle": 0.2})
+
+
+# Parameter file
+
+def records(taps=4):
+    values = {name: np.linspace(0.1, 0.2, count) if count else None for name, count in char_params.RECORDS.items()}
+    values.update({"samples_per_ui": 16, "ui_s": UI, "channel_delay_samples": 239, "channel_taps": [0.1, 0.2, 0.05],
+                   "term_taps": [0.3, 0.6, 0.1], "ctle_taps_per_code": taps,
+                   "ctle1_taps": np.arange(16 * taps) / 100, "ctle2_taps": -np.arange(16 * taps) / 100})
+    return values
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("write then read: every record and count comes back")
+    path = char_params.write(tmp_path / "p.txt", records(), ["written by a test", "second line"])
+    text = path.read_text()
+    assert text.startswith("# written by a test\n")
+    assert "ui_s 1 8.33333e-11\n" in text
+    back = char_params.read(path)
+    assert set(back) == set(char_params.RECORDS)
+    assert back["channel_delay_samples"][0] == 239
+    assert back["ctle2_taps"].size == 64 and back["thr_err_v"].size == 4096
+    assert back["h1_odd_v"][-1] == pytest.approx(0.2)
+
+
+def test_writer_refuses_missing_and_bad_records(tmp_path):
+    print("a missing record, an unknown one, a wrong count, a NaN")
+    for change in ({"drop": "cal_leak"}, {"add": "gain_db"}, {"set": ("ctle1_vsat", np.ones(15))},
+                   {"set": ("summer_tau_s", float("nan"))}, {"set": ("ctle_taps_per_code", 5)}):
+        values = records()
+        if "drop" in change:
+            values.pop(change["drop"])
+        if "add" in change:
+            values[change["add"]] = 1.0
+        if "set" in change:
+            values[change["set"][0]] = change["set"][1]
+        with pytest.raises(char_params.ParameterError):
+            char_params.write(tmp_path / "p.txt", values, ["test"])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cal_leak")),
+    lambda text: text.replace("summer_gain 1 ", "summer_gain 2 "),
+    lambda text: text.replace("summer_vsat 1 ", "summer_vsat 1 x"),
+    lambda text: text + "cal_leak 1 0.1\n",
+    lambda text: text + "unknown_record 1 0.1\n",
+    lambda text: text.replace("aperture_s 1 ", "aperture_s one "),
+])
+def test_reader_refuses_garbled_files(tmp_path, edit):
+    print("missing, miscounted, garbled, repeated and unknown records")
+    path = char_params.write(tmp_path / "p.txt", records(), ["test"])
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(char_params.ParameterError):
+        char_params.read(path)
+
+
+def test_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(char_params.ParameterError):
+        char_params.read(tmp_path / "none.txt")

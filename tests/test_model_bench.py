@@ -1,0 +1,69 @@
+"""Rails and error slicer reach of the model bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+CODES = {"boost": 5, "h1": 3, "thr_even": 64, "thr_odd": 66, "thr_err": 90, "level": 26}
+
+
+def test_inner_codes_are_not_on_rails():
+    print("codes inside their ranges")
+    assert model.codes_on_rail(CODES) == []
+
+
+@pytest.mark.parametrize("name, value", [("boost", 15), ("boost", 0), ("h1", 0), ("h1", 31),
+                                         ("thr_err", 127), ("thr_odd", 0), ("level", 0)])
+def test_each_rail_is_named(name, value):
+    print(f"{name} at {value}")
+    assert model.codes_on_rail({**CODES, name: value}) == [name]
+
+
+def test_missing_code_fails():
+    print("a code that training did not print fails")
+    codes = dict(CODES)
+    del codes["level"]
+    with pytest.raises(KeyError):
+        model.codes_on_rail(codes)
+
+
+def table_file(path, slope_low, slope_high):
+    """A parameter file stand-in holding a linear error threshold table: slope a code, per h1."""
+    table = np.zeros((32, 128))
+    for h1 in range(32):
+        slope = slope_low + (slope_high - slope_low) * h1 / 31
+        table[h1] = slope * (np.arange(128) - 64)
+    return {"thr_err_v": table.ravel()}
+
+
+def test_reach_and_level(monkeypatch):
+    print("10 mV a code at h1 0, 15 mV at h1 31, trim 62, trained code 90 at h1 0")
+    records = table_file(None, 0.010, 0.015)
+    monkeypatch.setattr(model.char_params, "read", lambda path: records)
+    found = model.error_reach("params", {"trim_err": 62, "thr_err": 90, "h1": 0})
+    assert found["level_mv"] == pytest.approx(280.0)
+    assert found["err_reach_h1_0_mv"] == pytest.approx(650.0)
+    assert found["err_reach_h1_31_mv"] == pytest.approx(975.0)
+    assert found["err_reach_margin"] == pytest.approx(650.0 / 280.0)
+
+
+def test_reach_takes_the_lower_h1_either_way(monkeypatch):
+    print("the margin uses the smaller reach, whichever h1 code gives it")
+    records = table_file(None, 0.015, 0.010)
+    monkeypatch.setattr(model.char_params, "read", lambda path: records)
+    found = model.error_reach("params", {"trim_err": 64, "thr_err": 80, "h1": 31})
+    assert found["level_mv"] == pytest.approx(160.0)
+    assert found["err_reach_margin"] == pytest.approx(630.0 / 160.0)
+
+
+def test_missing_table_fails(tmp_path):
+    print("a parameter file that does not exist fails")
+    with pytest.raises(model.char_params.ParameterError):
+        model.error_reach(tmp_path / "none.txt", {"trim_err": 64, "thr_err": 80, "h1": 0})

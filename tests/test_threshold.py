@@ -1,0 +1,342 @@
+"""Slicer threshold tables"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import threshold  # noqa: E402
+from tools import measure, spice  # noqa: E402
+
+RUNS = ROOT / "build" / "runs" / "threshold" / "test"
+
+
+# Circuit facts
+
+def test_code_pins():
+    print("code 64 sets only code6, code 1 only code0")
+    assert threshold.code_pins(64) == ["vdd_dac"] + ["0"] * 6
+    assert threshold.code_pins(1) == ["0"] * 6 + ["vdd_dac"]
+    for code in (-1, 128):
+        with pytest.raises(threshold.ThresholdError):
+            threshold.code_pins(code)
+
+
+def test_instance_parameters_of_rx_dfe(tmp_path):
+    print("error slicer carries its own sizes, a missing instance fails")
+    params = threshold.instance_parameters()
+    assert "threshold_fingers" in params["xslc_err"]
+    assert params["xslc_even"] == params["xslc_odd"]
+    assert params["xthdac_even"] == params["xthdac_odd"]
+    broken = tmp_path / "rx_dfe.sp"
+    broken.write_text("\n".join(line for line in threshold.DFE.read_text().splitlines()
+                                if not line.startswith("Xslc_err")))
+    with pytest.raises(threshold.ThresholdError):
+        threshold.instance_parameters(broken)
+
+
+def test_corner_vdd(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* c\n.param vdd=0.665\n")
+    assert threshold.corner_vdd(header) == pytest.approx(0.665)
+    header.write_text("* c\n.param rscale=1\n")
+    with pytest.raises(threshold.ThresholdError):
+        threshold.corner_vdd(header)
+
+
+# DAC tables
+
+def ladder(code, weights, offset):
+    return offset + sum(weight * ((code >> bit) & 1) for bit, weight in enumerate(weights))
+
+
+def test_superposition_gives_every_code():
+    print("a ladder with uneven bit weights is rebuilt exactly from its basis codes")
+    weights = [0.004 * 2 ** bit * (1 + 0.003 * bit) for bit in range(7)]
+    measured = {code: ladder(code, weights, -0.256) for code in threshold.BASIS_CODES + threshold.CHECK_CODES}
+    table = threshold.superpose(measured)
+    assert table == pytest.approx([ladder(code, weights, -0.256) for code in range(128)], abs=1e-12)
+
+
+def test_superposition_check_and_missing_code():
+    print("a check code off by 50 uV fails, a missing basis code fails")
+    weights = [0.004 * 2 ** bit for bit in range(7)]
+    measured = {code: ladder(code, weights, -0.256) for code in threshold.BASIS_CODES + threshold.CHECK_CODES}
+    bent = dict(measured)
+    bent[63] += 50e-6
+    with pytest.raises(threshold.ThresholdError):
+        threshold.superpose(bent)
+    del measured[8]
+    with pytest.raises(threshold.ThresholdError):
+        threshold.superpose(measured)
+
+
+# Search and its reading
+
+def probe(kind, code=84, common=0.5, start=0.05, span=0.04, share=None):
+    return threshold.Probe(kind, code, common, start, span, share)
+
+
+@pytest.mark.parametrize("order", [["even", "err", "odd", "even", "err", "err", "err"],
+                                   ["err", "err", "err", "err", "odd", "even", "even"]])
+def test_clock_buffer_sets(order):
+    print("each buffer drives an even and an error slicer on cke and an odd one on cko")
+    sets = threshold.sets_of([probe(kind) for kind in order])
+    kinds = [sorted(item.kind for item in chosen) for chosen in sets]
+    assert kinds == [["err", "even", "odd"], ["err", "even"], ["err", "err"]]
+
+
+def search_waveform(probes, thresholds, steps, vdd=0.7):
+    """A waveform file as the servo deck writes it, for slicers with known thresholds."""
+    time = np.arange(0.0, threshold.window_starts("odd", steps)[-1] + 10e-12, 0.5e-12)
+    clocks = {}
+    for name, delay in (("cke", threshold.CLOCK_DELAY + 25e-12), ("cko", threshold.CLOCK_DELAY + 25e-12 + threshold.UI)):
+        phase = ((time - delay) % threshold.CLOCK_PERIOD) < threshold.CLOCK_PERIOD / 2
+        clocks[name] = np.where((time > delay) & phase, vdd, 0.0)
+    columns = {"v(cke0)": clocks["cke"], "v(cko0)": clocks["cko"]}
+    for index, (item, level) in enumerate(zip(probes, thresholds)):
+        starts = threshold.window_starts(item.kind, steps)
+        accumulated = np.zeros_like(time)
+        decided = np.zeros_like(time)
+        value = 0.0
+        for step, start in enumerate(starts):
+            high = item.start + value > level
+            decided[time >= start - 60e-12] = vdd if high else 0.0
+            value += -item.span * 2.0 ** -(step + 1) if high else item.span * 2.0 ** -(step + 1)
+            accumulated[time >= start + 20e-12] = value
+        columns[f"v(acc_{item.kind}{index})"] = accumulated
+        columns[f"v(q_p_{item.kind}{index})"] = decided
+    return time, columns
+
+
+def write_waveform(path, time, columns):
+    names = list(columns)
+    table = np.column_stack([time] + [columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(["time"] + names), comments="")
+    return path
+
+
+@pytest.mark.parametrize("level", [0.03717, -0.02153])
+def test_search_bracket_known_threshold(tmp_path, level):
+    print(f"a slicer with its threshold at {level * 1e3:.1f} mV is bracketed within the last step")
+    steps = 8
+    probes = [probe("even", start=0.0, span=0.064), probe("odd", start=0.0, span=0.064)]
+    time, columns = search_waveform(probes, [level, level + 0.002], steps)
+    threshold.read_servo(write_waveform(tmp_path / "servo.txt", time, columns), probes, 0.7, steps)
+    for item, expected in zip(probes, [level, level + 0.002]):
+        assert item.low < expected < item.high
+        assert item.high - item.low <= 0.064 * 2.0 ** (1 - steps) + 1e-9
+        assert item.threshold == pytest.approx(expected, abs=0.064 * 2.0 ** -steps)
+
+
+def test_search_outside_span_gives_no_threshold(tmp_path):
+    print("a threshold beyond the span leaves every decision the same")
+    steps = 6
+    probes = [probe("err", start=0.1, span=0.05)]
+    time, columns = search_waveform(probes, [0.4], steps)
+    threshold.read_servo(write_waveform(tmp_path / "servo.txt", time, columns), probes, 0.7, steps)
+    assert probes[0].threshold is None
+    assert not probes[0].decisions.any()
+
+
+def test_search_reading_fails_on_bad_files(tmp_path):
+    print("a missing vector, a missing file, a stopped clock and a short run all fail")
+    steps = 6
+    probes = [probe("even")]
+    time, columns = search_waveform(probes, [0.05], steps)
+    short = dict(columns)
+    del short["v(q_p_even0)"]
+    with pytest.raises(measure.MeasurementError):
+        threshold.read_servo(write_waveform(tmp_path / "a.txt", time, short), probes, 0.7, steps)
+    with pytest.raises(measure.MeasurementError):
+        threshold.read_servo(tmp_path / "absent.txt", probes, 0.7, steps)
+    stopped = dict(columns, **{"v(cko0)": np.zeros_like(time)})
+    with pytest.raises(threshold.ThresholdError):
+        threshold.read_servo(write_waveform(tmp_path / "b.txt", time, stopped), probes, 0.7, steps)
+    keep = time < threshold.window_starts("even", steps)[-2]
+    cut = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(threshold.ThresholdError):
+        threshold.read_servo(write_waveform(tmp_path / "c.txt", time[keep], cut), probes, 0.7, steps)
+
+
+def test_prior_reaches_its_spread():
+    print("the search reaches the expected threshold less and more its spread")
+    for kind in threshold.KINDS:
+        for code in (threshold.DATA_CODE,) + threshold.ERROR_CODES:
+            start, span = threshold.prior(kind, code, 0.08, 0.5, 0.5)
+            reach = span * (1 - 2.0 ** (1 - threshold.SEARCH_STEPS))
+            assert reach == pytest.approx(threshold.GAIN_SPREAD[kind] * start)
+
+
+def test_prior_gain_falls_with_common_mode():
+    print("a higher input common mode expects a lower threshold, the top error code less gain")
+    low, _ = threshold.prior("even", 84, 0.08, 0.47, 0.5)
+    high, _ = threshold.prior("even", 84, 0.08, 0.53, 0.5)
+    assert low > high > 0
+    small, _ = threshold.prior("err", 80, 0.1, 0.5, 0.5)
+    top, _ = threshold.prior("err", 116, 0.1, 0.5, 0.5)
+    assert top < small
+    negative, _ = threshold.prior("even", 84, -0.08, 0.47, 0.5)
+    assert negative == pytest.approx(-low)
+
+
+# Fits
+
+def test_saturating_fit_known_curve():
+    print("gain 1.7 and scale 0.38 V come back from two points in either order")
+    points = [(d, float(threshold.saturating(d, 1.7, 0.38))) for d in (0.157, 0.280)]
+    for first, second in (points, points[::-1]):
+        gain, scale = threshold.saturating_fit(first, second)
+        assert gain == pytest.approx(1.7, rel=1e-3)
+        assert scale == pytest.approx(0.38, rel=2e-3)
+    negative = [(-d, -t) for d, t in points]
+    assert threshold.saturating_fit(*negative)[0] == pytest.approx(1.7, rel=1e-3)
+
+
+def test_saturating_fit_straight_and_bad_points():
+    print("a straight line has no bend, points of mixed sign fail")
+    gain, scale = threshold.saturating_fit((0.1, 0.05), (0.2, 0.1))
+    assert gain == pytest.approx(0.5) and not np.isfinite(scale)
+    assert threshold.saturating(0.3, gain, scale) == pytest.approx(0.15)
+    with pytest.raises(threshold.ThresholdError):
+        threshold.saturating_fit((0.1, 0.05), (-0.2, -0.1))
+    with pytest.raises(threshold.ThresholdError):
+        threshold.saturating_fit((0.1, 0.05), (0.1, 0.06))
+
+
+def test_interpolate_between_common_modes():
+    print("logarithmic interpolation gives the geometric mean half way, held beyond")
+    values = threshold.interpolate([0.44, 0.47, 0.50, 0.53], [0.50, 0.44], [0.5, 0.8], logarithm=True)
+    assert values == pytest.approx([0.8, np.sqrt(0.4), 0.5, 0.5])
+    straight = threshold.interpolate([0.47], [0.44, 0.50], [0.8, 0.5])
+    assert straight == pytest.approx([0.65])
+    assert threshold.interpolate([0.3, 0.6], [0.5], [0.7]) == pytest.approx([0.7, 0.7])
+
+
+def synthetic_probes(dacs, low, high, limit=0.7):
+    """Probes of the plan with thresholds from a known model."""
+    def gain(common):
+        return 0.5 * np.exp(-6.0 * (common - 0.5))
+
+    def error(d, common):
+        return limit * np.tanh(5 * gain(common) * d / limit)
+
+    probes = threshold.plan(dacs, low, high)
+    for item in probes:
+        d = dacs[item.kind][item.code]
+        scale = {"even": 1.0, "odd": 1.03}.get(item.kind)
+        item.threshold = scale * gain(item.common) * d if scale else error(d, item.common)
+    return probes, gain, error
+
+
+def test_fit_tables_known_model():
+    print("tables rebuild a known model at the measured common modes and between them")
+    difference = np.linspace(-0.256, 0.252, 128)
+    dacs = {"even": difference, "odd": difference, "err": 1.23 * difference,
+            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
+    probes, gain, error = synthetic_probes(dacs, 0.47, 0.53)
+    commons = [0.47, 0.50, 0.53]
+    tables = threshold.fit_tables(dacs, probes, commons)
+    for index, common in enumerate(commons):
+        assert tables["even"][index] == pytest.approx(gain(common) * difference, rel=1e-9)
+        assert tables["odd"][index] == pytest.approx(1.03 * gain(common) * difference, rel=1e-9)
+        assert tables["err"][index] == pytest.approx(error(dacs["err"], common), rel=2e-3, abs=1e-6)
+    assert np.all(np.diff(tables["err"][1]) > 0)
+
+
+def test_fit_tables_swapped_data_slicers():
+    print("an odd slicer 3 % above the even one stays above it in its own table")
+    difference = np.linspace(-0.256, 0.252, 128)
+    dacs = {"even": difference, "odd": difference, "err": difference,
+            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
+    probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
+    tables = threshold.fit_tables(dacs, probes, [0.5])
+    assert tables["odd"][0][127] == pytest.approx(1.03 * tables["even"][0][127])
+    for item in probes:
+        item.kind = {"even": "odd", "odd": "even"}.get(item.kind, item.kind)
+    swapped = threshold.fit_tables(dacs, probes, [0.5])
+    assert swapped["even"][0][127] == pytest.approx(tables["odd"][0][127])
+
+
+def test_fit_tables_needs_every_threshold():
+    difference = np.linspace(-0.256, 0.252, 128)
+    dacs = {"even": difference, "odd": difference, "err": difference,
+            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
+    probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
+    probes[-1].threshold = None
+    with pytest.raises(threshold.ThresholdError):
+        threshold.fit_tables(dacs, probes, [0.5])
+
+
+def test_trim_figures():
+    print("a 2 mV step table reads 2 mV and its ends")
+    table = 0.002 * (np.arange(128) - 64)
+    step, bottom, top = threshold.trim_figures(table)
+    assert step == pytest.approx(0.002)
+    assert bottom == pytest.approx(-0.128) and top == pytest.approx(0.126)
+
+
+# Against direct measurement on transistors
+
+# The error slicer is held to the codes where its threshold stays within 1.5 times the summer's
+# full-steering swing, because no data level reaches beyond
+DIRECT = [("even", 40, 0.497), ("even", 110, 0.510), ("odd", 72, 0.480), ("odd", 100, 0.525),
+          ("err", 72, 0.468), ("err", 90, 0.497), ("err", 100, 0.525), ("err", 48, 0.510)]
+TOLERANCE = {"even": (0.6e-3, 0.02), "odd": (0.6e-3, 0.02), "err": (2e-3, 0.03)}
+
+
+def test_tables_against_direct_measurement():
+    """Tables at tt_25c against searches run at codes and common modes that the fit did not see."""
+    folder = RUNS / "tables"
+    header, netlist = spice.setup(folder, "tt_25c")
+    commons = sorted({0.468, 0.525} | {common for _, _, common in DIRECT})
+    print(f"tables at {commons}", flush=True)
+    tables = threshold.threshold_tables(folder, header, netlist, commons)
+    print(f"table CPU time {tables['cpu_seconds']:.1f} s")
+
+    # Search each point alone on its own DAC, started away from the table value
+    probes = []
+    for kind, code, common in DIRECT:
+        expected = tables[kind][commons.index(common)][code]
+        probes.append(threshold.Probe(kind, code, common, 1.06 * expected, 0.15 * abs(expected) + 2e-3))
+    print("direct searches", flush=True)
+    threshold.run_servo(RUNS / "tables", header, netlist, threshold.instance_parameters(), probes, 10,
+                        name="direct")
+
+    failures = []
+    for item in probes:
+        table = tables[item.kind][commons.index(item.common)][item.code]
+        assert item.threshold is not None, f"{item.kind} code {item.code}: direct search found no threshold"
+        error = table - item.threshold
+        absolute, relative = TOLERANCE[item.kind]
+        print(f"{item.kind} code {item.code} at {item.common:.3f} V: table {table * 1e3:.2f} mV, "
+              f"direct {item.threshold * 1e3:.2f} mV, error {error * 1e3:+.2f} mV")
+        if abs(error) > max(absolute, relative * abs(item.threshold)):
+            failures.append(f"{item.kind} code {item.code}")
+    assert not failures, "table off the direct measurement at " + ", ".join(failures)
+
+
+def test_held_inputs_either_side_of_the_table():
+    """An input held 1 mV either side of the even slicer's table value decides low, then high."""
+    folder = RUNS / "held"
+    header, netlist = spice.setup(folder, "tt_25c")
+    common = 0.525
+    tables = threshold.threshold_tables(folder, header, netlist, [0.468, common])
+    level = tables["even"][1][threshold.DATA_CODE]
+    probes = [threshold.Probe("even", threshold.DATA_CODE, common, level + offset, 0.0, share="held")
+              for offset in (-1e-3, 1e-3)]
+    print(f"inputs held at {level * 1e3 - 1:.2f} and {level * 1e3 + 1:.2f} mV", flush=True)
+    threshold.run_servo(folder, header, netlist, threshold.instance_parameters(), probes, 5, name="held")
+    assert not probes[0].decisions.any()
+    assert probes[1].decisions.all()
+
+    # Without mismatch each slicer's own offset is nil, so code 64 reads what the table says
+    offsets = threshold.slicer_offsets(folder, header, netlist, common)
+    for kind, value in offsets.items():
+        table = tables[kind][1][threshold.MID_CODE]
+        print(f"{kind} at code 64: {value * 1e3:+.2f} mV, table {table * 1e3:+.2f} mV")
+        assert abs(value - table) < 1e-3
