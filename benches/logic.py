@@ -19,11 +19,11 @@ from tools import measure  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt_25c.txt"
 
-# Channel passes of the unreachable case. A pass loses about 13 dB at 6 GHz, and the two CTLE
-# stages together peak by 12 to 17 dB at boost 15. At four passes (about 53 dB) boost sits on
-# its top code with the loop still asking for more, so adaptation never settles. Three passes
-# close the eye, but the sign-sign loops settle on inner codes and only the PRBS check fails.
-# Two passes are within reach of a front end that peaks by 17 dB.
+# Channel passes of the unreachable case. In the tt_25c file a pass loses 13.5 dB at 6 GHz, and
+# the two CTLE stages peak by at most 16.5 dB (boost 15). Two passes still train. At three the
+# loops settle on inner codes (boost 12, h1 20) and only the PRBS check fails. Four passes are the
+# fewest at which boost sits on its top code with its loop still asking for more, so adaptation
+# never settles and times out.
 UNREACHABLE_PASSES = 4
 
 BUILD = ROOT / "build" / "logic"

@@ -39,7 +39,9 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - The first lane runs without mismatch. Later the lane and its characterisation share
        one per-device draw written by name, the model carries an offset for each slicer
        path, and the CTLE keeps its offset under 3 mV at the summer input.
-     - Not yet run. The lane has no mismatch and no model codes yet.
+     - The lane runs on the codes that rx_ctrl found on the model in the same bench run, and
+       the model carries an offset record for each slicer path. The lane has no mismatch yet,
+       so the shared draw and the residual check before the PRBS run are not yet run.
    * - 3
      - The first demux stage samples on a race. Even decisions change 37 ps after the
        clock and odd ones 120 ps after, so a ck3 edge between them pairs bit 2m with bit
@@ -65,7 +67,9 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Blocks the lane in that mode
      - The sequencer forces the h1 and level codes to zero during calibration whatever the
        overrides say.
-     - Not yet run. The logic does not exist yet.
+     - The logic bench (``benches/logic.py``, sign-off bench logic) overrides h1 to the codes
+       nearest 40 mV and 80 mV before calibration and retrains after a completed training,
+       and requires trims within 1 LSB of the plain run each time.
    * - 6
      - A transient with no input cannot show ringing, because ngspice devices are silent.
        At ff with L at 1.15 and C at 0.9 the two stages overshoot 40 to 49 %.
@@ -79,7 +83,10 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - False pass
      - The model bench prints ``trained`` = 1 only when the sequencer reached done with a
        clean PRBS check, and the row ``training_done`` holds it.
-     - Not yet run. The model does not exist yet.
+     - The model bench (``benches/model.py``, sign-off bench model) prints ``trained`` from
+       the testbench's done flag, rx_ctrl's PRBS count and a check of its own, at every
+       corner and spread. The logic bench's unreachable channel must end in fail, and the
+       planted patch ``fault_model_row`` must fail ``training_done`` at every corner.
    * - 8
      - Without mismatch every binary h1 step equals one LSB, so the step row passes by
        construction. With 4-fin units the 15 to 16 step exceeds 5 mV in about 22 % of
@@ -101,7 +108,10 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Misses model agreement at the slow corners
      - Summer time constant of 7.5 ps or less, and a model with a one-pole summer for the
        main and tap paths.
-     - Not yet run. The summer bench and the model do not exist yet.
+     - The model carries a one-pole summer, the tap's time constant and the decision instant,
+       all characterised in every run, and ``model_agreement`` holds at every corner and
+       spread in the sign-off lane. The summer bench and its residual figure are not yet
+       built.
    * - 11
      - With one series inductor behind all 200 fF, return loss to 9 GHz is -13.0 dB at
        best, and more than 0.9 nH breaks the 6 GHz row.
@@ -115,7 +125,9 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
        run, about 50 CPU minutes for a model-row fault aimed at the lane.
      - Threatens the 30-minute CI
      - The model-row fault aims at the model bench, and every bench prints its CPU time.
-     - The lane prints ``cpu_seconds`` and CI prints each run's CPU time and the total.
+     - ``fault_model_row`` aims at the model bench. The lane prints ``cpu_seconds``,
+       ``model_cpu_seconds`` and ``lane_cpu_seconds``, the model and logic benches print
+       their CPU time, and CI prints each run's CPU time and the total.
    * - 13
      - No corner combined 0.665 V with -40 C, where low-overdrive devices are slowest.
      - Could hide a slow-corner miss
@@ -123,3 +135,77 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
        both slow corners.
      - The lane runs at ss_m40c at every inductor spread in every sign-off run, and the
        eye rows hold there. The block rows at ss_m40c wait for their benches.
+
+Second review
+-------------
+
+After the first transistor lane one reviewer read the specification, the plan, the locked
+limits, the landed design and the work that followed, hunting faults between the parts.
+Finding 19 came from lane runs outside sign-off. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The error slicer could not reach the data level. One DAC holds its trim and level,
+       its input-referred step falls as the summer's common mode rises, and the top code
+       reached about 110 to 140 mV against ones near 170 to 220 mV. The level stuck at its
+       rail and the h1 and boost loops stopped learning.
+     - Blocks training
+     - The error slicer's threshold pair is five times the data slicers', and its DAC sits
+       at 0.75 vdd with a ladder gain of 0.45. The model takes the threshold at the summer's
+       common mode of the h1 code in use.
+     - ``benches/reach.py`` at every corner with h1 at 0 and 31 (``make reach``). The model
+       bench prints the trained level and the reach at h1 0 and 31 at every corner and
+       spread, and the row ``model_codes_inside`` fails when a code ends on a rail.
+   * - 15
+     - Calibration was wrong with data running, because the short across the summer gates
+       worked against the CTLE's output impedance and left most of the swing.
+     - False pass
+     - Series switches open in calibration and tie the summer gates to the common mode of
+       the CTLE output. The characterisation measures the leak in every run and the model
+       applies it.
+     - ``make cal-search``: a transistor trim search at tt_25c with PRBS running and with the
+       transmitter quiet. Every characterisation prints ``cal_leak``.
+   * - 16
+     - A wrong LMS sign could still end in done, because the eye stays open over wide ranges
+       of boost and h1.
+     - False pass
+     - The logic bench compares every adapted code with a brute-force sweep of the same
+       model, including a case with boost held low so that the best h1 is mid-scale.
+     - Logic bench, and the planted patch ``fault_logic``, which reverses the h1 update and
+       must fail ``logic_bench``.
+   * - 17
+     - A dead data path passed the PRBS check, because a self-synchronising checker locks on
+       the all-zero state.
+     - False pass
+     - The checker locks only on a valid state with ones near half, and a failure to lock is
+       a failure.
+     - Logic bench stuck-at-0 and stuck-at-1 cases.
+   * - 18
+     - Block benches in transistor time broke the CI budget.
+     - Threatens CI time
+     - DAC responses come from operating points, threshold searches from short transients
+       replayed on tables, and every bench prints its CPU time.
+     - The lane, model and logic benches print their CPU time. The summer and offset benches
+       are not yet built.
+   * - 19
+     - The demux capture failed at twice the wire load, and the clocking bench printed the
+       gap between data and clock edges as a setup margin.
+     - Degrades margin
+     - Each capture's setup and hold requirement is characterised on the latch with its real
+       load and edges, and the bench prints margin = gap - requirement.
+     - ``make clocking-corners`` (part of ``make test``) at every corner. The runs at twice
+       the wire load and the sizing for 15 ps of margin are not yet done.
+
+Work on the model found one more fault in the plan, which no review has read yet. On this
+channel the boost code that zeroes the second post-cursor leaves a negative first
+post-cursor, which the unipolar h1 tap cannot cancel, so the two loops of the plan never
+settle. rx_ctrl now holds h1 at a floor and backs the boost code off instead, as the
+datasheet describes. The model bench trains at every corner and spread with that rule.

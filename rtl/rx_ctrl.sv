@@ -40,6 +40,7 @@ module rx_ctrl (
   logic [15:0] settle_window;
   logic [3:0]  settle_band;
   logic [4:0]  h1_floor;
+  logic [4:0]  boost_margin;
 
   logic        cal_done;
   logic [6:0]  cal_trim_even, cal_trim_odd, cal_trim_err;
@@ -132,7 +133,8 @@ module rx_ctrl (
     .boost_shift_o       (boost_shift),
     .settle_window_o     (settle_window),
     .settle_band_o       (settle_band),
-    .h1_floor_o          (h1_floor)
+    .h1_floor_o          (h1_floor),
+    .boost_margin_o      (boost_margin)
   );
 
   rx_ctrl_seq u_seq (
@@ -188,6 +190,7 @@ module rx_ctrl (
     .settle_window_i (settle_window),
     .settle_band_i   (settle_band),
     .h1_floor_i      (h1_floor),
+    .boost_margin_i  (boost_margin),
     .word_i          (rx_word_q),
     .err_i           (err_q),
     .boost_i         (boost),

@@ -71,6 +71,7 @@ module rx_ctrl_cal (
     logic [6:0]  low_q;
     logic [11:0] ones_q;
     logic [11:0] ones_low_q;
+    logic        climbed_q;
     logic [11:0] ones_total;
     logic [3:0]  ones_now;
     logic        above;
@@ -97,6 +98,7 @@ module rx_ctrl_cal (
         low_q      <= '0;
         ones_q     <= '0;
         ones_low_q <= '0;
+        climbed_q  <= 1'b0;
       end else if (!enable_i || restart_i) begin
         if (skip_i[s]) begin
           search_q <= SearchDone;
@@ -108,6 +110,7 @@ module rx_ctrl_cal (
         low_q      <= '0;
         ones_q     <= '0;
         ones_low_q <= '0;
+        climbed_q  <= 1'b0;
       end else if (counting_q) begin
         ones_q <= measured ? '0 : ones_total;
         if (measured) begin
@@ -131,6 +134,12 @@ module rx_ctrl_cal (
                 search_q   <= SearchHigh;
                 code_q     <= low_q + 7'd1;
                 ones_low_q <= ones_total;
+              end else if (!above && climbed_q) begin
+                // A code read as above just after its DAC stepped up can read as not above
+                // once settled. The pair below was measured on the way up, so the walk ends
+                // there rather than stepping back down, which could repeat until the time-out.
+                search_q <= SearchDone;
+                code_q   <= (margin_high < margin_low) ? code_q : low_q - 7'd1;
               end else if (!above && low_q != 7'd0) begin
                 low_q  <= low_q - 7'd1;
                 code_q <= low_q - 7'd1;
@@ -143,8 +152,9 @@ module rx_ctrl_cal (
                 search_q <= SearchDone;
                 code_q   <= (margin_high < margin_low) ? code_q : low_q;
               end else begin
-                search_q <= SearchLow;
-                low_q    <= code_q;
+                search_q  <= SearchLow;
+                low_q     <= code_q;
+                climbed_q <= 1'b1;
               end
             end
 

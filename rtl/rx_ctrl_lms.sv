@@ -13,6 +13,7 @@ module rx_ctrl_lms (
   input  logic [15:0] settle_window_i,
   input  logic [3:0]  settle_band_i,
   input  logic [4:0]  h1_floor_i,
+  input  logic [4:0]  boost_margin_i,
 
   input  logic [15:0] word_i,
   input  logic [7:0]  err_i,
@@ -90,11 +91,12 @@ module rx_ctrl_lms (
 
   // The tap cannot go negative, so the CTLE must leave it a positive h1. When the h1 loop asks
   // for less tap at its floor the CTLE code steps down instead, and the CTLE code may step up
-  // only while the tap is above its floor. Without both loops the tap may reach zero.
+  // only while the tap is more than a margin above its floor, so that the two loops do not
+  // chase each other round a limit cycle. Without both loops the tap may reach zero.
   assign h1_floor = (hold_i[0] || hold_i[1]) ? 5'd0 : h1_floor_i;
   assign backoff  = h1_step_down && (h1_i <= h1_floor) && enable_i && !restart_i &&
                     !hold_i[1] && !hold_i[0];
-  assign boost_up_ok = (h1_i > h1_floor) || hold_i[1];
+  assign boost_up_ok = ({1'b0, h1_i} > {1'b0, h1_floor} + {1'b0, boost_margin_i}) || hold_i[1];
 
   // One loop per code, each with its own accumulator
   for (genvar c = 0; c < 3; c++) begin : g_loop

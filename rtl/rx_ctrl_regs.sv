@@ -56,7 +56,8 @@ module rx_ctrl_regs (
   output logic [3:0]  boost_shift_o,
   output logic [15:0] settle_window_o,
   output logic [3:0]  settle_band_o,
-  output logic [4:0]  h1_floor_o
+  output logic [4:0]  h1_floor_o,
+  output logic [4:0]  boost_margin_o
 );
 
   // Addresses
@@ -81,6 +82,7 @@ module rx_ctrl_regs (
   localparam logic [4:0] AddrSettleWindow = 5'h12;
   localparam logic [4:0] AddrSettleBand   = 5'h13;
   localparam logic [4:0] AddrH1Floor      = 5'h14;
+  localparam logic [4:0] AddrBoostMargin  = 5'h15;
 
   // Reset codes. Boost starts at mid-scale so that adaptation can move either way, h1 and
   // the level at zero because neither is known before the error slicer has a level, and the
@@ -102,6 +104,7 @@ module rx_ctrl_regs (
   localparam logic [15:0] WindowReset   = 16'd1024;
   localparam logic [3:0]  BandReset     = 4'd3;
   localparam logic [4:0]  FloorReset    = 5'd2;
+  localparam logic [4:0]  MarginReset   = 5'd2;
 
   logic        start_q, retrain_q, loopback_q;
   logic [5:0]  override_q;
@@ -115,6 +118,7 @@ module rx_ctrl_regs (
   logic [15:0] settle_window_q;
   logic [3:0]  settle_band_q;
   logic [4:0]  h1_floor_q;
+  logic [4:0]  boost_margin_q;
   logic [15:0] rdata_d, rdata_q;
   logic        write_control, write_prbs_errors;
 
@@ -200,6 +204,7 @@ module rx_ctrl_regs (
       settle_window_q <= WindowReset;
       settle_band_q   <= BandReset;
       h1_floor_q      <= FloorReset;
+      boost_margin_q  <= MarginReset;
     end else if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrSettleClocks: settle_clocks_q <= reg_wdata_i;
@@ -213,6 +218,7 @@ module rx_ctrl_regs (
         AddrSettleWindow: settle_window_q <= reg_wdata_i;
         AddrSettleBand:   settle_band_q   <= reg_wdata_i[3:0];
         AddrH1Floor:      h1_floor_q      <= reg_wdata_i[4:0];
+        AddrBoostMargin:  boost_margin_q  <= reg_wdata_i[4:0];
         default: ;
       endcase
     end
@@ -242,6 +248,7 @@ module rx_ctrl_regs (
       AddrSettleWindow: rdata_d = settle_window_q;
       AddrSettleBand:   rdata_d = {12'd0, settle_band_q};
       AddrH1Floor:      rdata_d = {11'd0, h1_floor_q};
+      AddrBoostMargin:  rdata_d = {11'd0, boost_margin_q};
       default:          rdata_d = '0;
     endcase
   end
@@ -280,5 +287,6 @@ module rx_ctrl_regs (
   assign settle_window_o     = settle_window_q;
   assign settle_band_o       = settle_band_q;
   assign h1_floor_o          = h1_floor_q;
+  assign boost_margin_o      = boost_margin_q;
 
 endmodule

@@ -19,9 +19,11 @@ module tb_logic
   localparam int  MidAdaptClocks  = 512;
   localparam int  LowBoost        = 0;
   localparam int  MidScaleH1      = 8;
+  localparam int  StepCode        = 72;
+  localparam real StepLevel       = 0.25;
   localparam real WordClock       = 16.0 * Ui;
 
-  // A sweep point averages 127 word clocks, which places every PRBS-7 bit on an even
+  // A scan point averages 127 word clocks, which places every PRBS-7 bit on an even
   // position exactly eight times
   localparam int  MeasureClocks   = PrbsPeriod;
 
@@ -37,7 +39,11 @@ module tb_logic
   localparam logic [4:0] AddrPrbsErrors   = 5'h08;
   localparam logic [4:0] AddrTrainClocks  = 5'h09;
   localparam logic [4:0] AddrSettleClocks = 5'h0A;
-  localparam logic [4:0] AddrLastSetting  = 5'h13;
+  localparam logic [4:0] AddrCalTimeout   = 5'h0B;
+  localparam logic [4:0] AddrSettleBand   = 5'h13;
+  localparam logic [4:0] AddrH1Floor      = 5'h14;
+  localparam logic [4:0] AddrBoostMargin  = 5'h15;
+  localparam logic [4:0] AddrLastSetting  = 5'h15;
 
   // Control bits
   localparam logic [15:0] Start     = 16'h0001;
@@ -49,11 +55,15 @@ module tb_logic
   localparam logic [15:0] HoldTrims = 16'h3800;
   localparam logic [15:0] HoldLoops = HoldBoost | HoldH1 | HoldLevel;
 
-  // Sequencer states
+  // Sequencer states and reset settings
   localparam int StateReset = 0;
+  localparam int StateCal   = 1;
   localparam int StateAdapt = 2;
   localparam int StatePrbs  = 3;
   localparam int StateDone  = 4;
+  localparam int BandReset  = 3;
+  localparam int FloorReset = 2;
+  localparam int MarginReset = 2;
 
   // Products of the sign-sign update, as rx_ctrl forms them
   localparam int LoopBoost = 0;
@@ -105,6 +115,7 @@ module tb_logic
 
   // Transmitter and channel
   real source_v;
+  real first_v;
   real pad_v;
 
   bench_tx_m u_tx (
@@ -116,36 +127,54 @@ module tb_logic
     .source_o  (source_v)
   );
 
+  channel_m u_channel (
+    .clk_i,
+    .sample_i (sample_q),
+    .enable_i (1'b1),
+    .x_i      (source_v),
+    .y_o      (first_v)
+  );
+
+  // Channel passed several times, as one filter of the combined response in step form. Chained
+  // channel_m passes would cost a full convolution each, because their inputs change every
+  // sample, while the source changes only on its edges. The sum over the changes runs in
+  // logic_main.cpp.
+  import "DPI-C" function void combined_step_set(input int index, input real value);
+  import "DPI-C" function real combined_sample(input int sample, input int delay, input real source,
+                                               input bit enabled);
+
+  real combined_taps [MaxPasses * MaxChannel];
+  real combined_scratch [MaxPasses * MaxChannel];
+  real combined_q;
+  int  combined_count;
+  int  combined_delay;
+
   // Further passes divide by the taps' sum so that the termination divider is taken once
-  for (genvar index = 0; index < MaxPasses; index++) begin : g_pass
-    real in_v;
-    real out_v;
-
-    if (index == 0) begin : g_first
-      assign in_v = source_v;
-    end else begin : g_further
-      assign in_v = g_pass[index - 1].out_v / channel_sum;
+  function automatic void combine_passes(int count);
+    real step = 0.0;
+    combined_count = channel_count;
+    for (int tap = 0; tap < channel_count; tap++) combined_taps[tap] = channel_taps[tap];
+    for (int pass = 1; pass < count; pass++) begin
+      for (int tap = 0; tap < combined_count + channel_count - 1; tap++) combined_scratch[tap] = 0.0;
+      for (int tap = 0; tap < combined_count; tap++) begin
+        for (int other = 0; other < channel_count; other++) begin
+          combined_scratch[tap + other] += combined_taps[tap] * channel_taps[other] / channel_sum;
+        end
+      end
+      combined_count += channel_count - 1;
+      for (int tap = 0; tap < combined_count; tap++) combined_taps[tap] = combined_scratch[tap];
     end
+    for (int tap = 0; tap < combined_count; tap++) begin
+      step += combined_taps[tap];
+      combined_step_set(tap, step);
+    end
+    combined_delay = count * channel_delay;
+  endfunction
 
-    channel_m u_channel (
-      .clk_i,
-      .sample_i (sample_q),
-      .enable_i (passes > index),
-      .x_i      (in_v),
-      .y_o      (out_v)
-    );
-  end
+  // Every sample passes through, so that the changes are on record when the passes switch in
+  always_ff @(posedge clk_i) combined_q <= combined_sample(sample_q, combined_delay, source_v, passes > 1);
 
-  always_comb begin
-    case (passes)
-      1:       pad_v = g_pass[0].out_v;
-      2:       pad_v = g_pass[1].out_v;
-      3:       pad_v = g_pass[2].out_v;
-      4:       pad_v = g_pass[3].out_v;
-      5:       pad_v = g_pass[4].out_v;
-      default: pad_v = g_pass[5].out_v;
-    endcase
-  end
+  assign pad_v = passes > 1 ? combined_q : first_v;
 
   // Slice and training logic
   logic [7:0]  word;
@@ -385,12 +414,14 @@ module tb_logic
     return loop == LoopBoost ? "boost" : loop == LoopH1 ? "h1" : "level";
   endfunction
 
-  // Mean of one loop's sign product over even bits with d(k) = 1
-  task automatic measure(input int loop, output real mean);
+  // Means of the three sign products over even bits with d(k) = 1
+  task automatic measure(output real boost_mean, output real h1_mean, output real level_mean);
     logic [17:0] bits;
     logic [1:0]  history;
     logic        error;
-    int          sum = 0;
+    int          boost_sum = 0;
+    int          h1_sum = 0;
+    int          level_sum = 0;
     int          count = 0;
     history = pair_word_q[15:14];
     repeat (MeasureClocks) begin
@@ -400,55 +431,121 @@ module tb_logic
         if (bits[2 * j + 2]) begin
           error = pair_err_q[j];
           count++;
-          case (loop)
-            LoopBoost: sum += (error == bits[2 * j]) ? 1 : -1;
-            LoopH1:    sum += (error == bits[2 * j + 1]) ? 1 : -1;
-            default:   sum += error ? 1 : -1;
-          endcase
+          boost_sum += (error == bits[2 * j]) ? 1 : -1;
+          h1_sum    += (error == bits[2 * j + 1]) ? 1 : -1;
+          level_sum += error ? 1 : -1;
         end
       end
       history = pair_word_q[15:14];
     end
-    mean = count > 0 ? real'(sum) / real'(count) : 0.0;
+    boost_mean = count > 0 ? real'(boost_sum) / real'(count) : 0.0;
+    h1_mean    = count > 0 ? real'(h1_sum) / real'(count) : 0.0;
+    level_mean = count > 0 ? real'(level_sum) / real'(count) : 0.0;
   endtask
 
-  // Step one overridden code over its range; the result is the code nearest the zero of the
-  // mean, found from the first code whose mean is no longer positive
+  // One overridden code at one value, settled, then the means of the products
   int settle_clocks;
 
-  task automatic sweep(input int loop, input int high, output int code);
-    real means [$];
-    real mean;
-    real fraction;
-    means.delete();
-    for (int value = 0; value <= high; value++) begin
-      write_reg(AddrBoost + 5'(loop), 16'(value));
-      clocks(settle_clocks);
-      measure(loop, mean);
-      means.push_back(mean);
-      $display("logic:     %s %0d: mean %7.4f", loop_name(loop), value, mean);
-    end
-    code = high;
-    for (int index = 0; index < means.size(); index++) begin
-      if (means[index] <= 0.0) begin
-        if (index == 0) begin
-          code = 0;
-        end else begin
-          fraction = means[index - 1] / (means[index - 1] - means[index]);
-          code = index - 1 + (fraction >= 0.5 ? 1 : 0);
-        end
-        break;
-      end
-    end
+  task automatic point(input int loop, input int value, input string label, output real mean,
+                       output real boost_mean);
+    real h1_mean;
+    real level_mean;
+    write_reg(AddrBoost + 5'(loop), 16'(value));
+    clocks(settle_clocks);
+    measure(boost_mean, h1_mean, level_mean);
+    mean = loop == LoopBoost ? boost_mean : loop == LoopH1 ? h1_mean : level_mean;
+    $display("logic:     %s%s %0d: e(k) %7.4f, e(k) d'(k-1) %7.4f, e(k) d'(k-2) %7.4f", label, loop_name(loop),
+             value, level_mean, h1_mean, boost_mean);
   endtask
 
-  // Sweep one loop, put its adapted code back and compare
-  task automatic compare_sweep(input int loop, input int adapted, input int high, input string label,
-                               output int code);
-    sweep(loop, high, code);
-    write_reg(AddrBoost + 5'(loop), 16'(adapted));
-    check($sformatf("%s%s against its sweep", loop_name(loop), label), near(adapted, code, 2),
-          $sformatf("adapted %0d, sweep %0d, difference %0d", adapted, code, adapted - code));
+  // Code nearer the zero of the mean, from the first code whose mean is no longer positive
+  function automatic int nearer(int first, real below, real mean);
+    real fraction;
+    if (first == 0) return 0;
+    fraction = below / (below - mean);
+    return first - 1 + (fraction >= 0.5 ? 1 : 0);
+  endfunction
+
+  // Step one code up from zero until the mean of its own product is no longer positive, which
+  // is where a sweep of the whole range finds its first sign change. The boost product's mean
+  // is returned at the resulting code.
+  task automatic scan(input int loop, input int high, input string label, output int code,
+                      output real boost_at_code);
+    real means [$];
+    real boost_means [$];
+    real mean;
+    real boost_mean;
+    for (int value = 0; value <= high; value++) begin
+      point(loop, value, label, mean, boost_mean);
+      means.push_back(mean);
+      boost_means.push_back(boost_mean);
+      if (mean <= 0.0) break;
+    end
+    code = means[$] > 0.0 ? high : nearer(means.size() - 1, means.size() > 1 ? means[$ - 1] : 0.0, means[$]);
+    boost_at_code = boost_means[code];
+  endtask
+
+  // The error slicer feeds nothing back, so the mean of e(k) falls monotonically with the level
+  // code and a bisection finds the same first sign change as a scan
+  task automatic bisect_level(input int high, input string label, output int code);
+    real means [int];
+    real mean;
+    real boost_mean;
+    int  low = 0;
+    int  top = high;
+    int  middle;
+    while (low < top) begin
+      middle = (low + top) / 2;
+      point(LoopLevel, middle, label, mean, boost_mean);
+      means[middle] = mean;
+      if (mean <= 0.0) top = middle;
+      else low = middle + 1;
+    end
+    for (int value = low - 1; value <= low; value++) begin
+      if (value >= 0 && !means.exists(value)) begin
+        point(LoopLevel, value, label, mean, boost_mean);
+        means[value] = mean;
+      end
+    end
+    code = means[low] > 0.0 ? high : nearer(low, low > 0 ? means[low - 1] : 0.0, means[low]);
+  endtask
+
+  function automatic string compared(int adapted, int reference, string name);
+    return $sformatf("adapted %0d, %s %0d, difference %0d", adapted, name, reference, adapted - reference);
+  endfunction
+
+  // Boost equilibrium of the loops with the h1 floor. For each boost code the level is first
+  // brought to its own sign change with h1 at its adapted code, as the fastest loop does in
+  // training; then h1*(b) is where e(k) d'(k-1) changes sign and D2(b) is the mean of
+  // e(k) d'(k-2) there. Boost steps up while D2 is positive and h1*(b) is more than the margin
+  // above the floor, and backs off when h1 would go below the floor. A level held at its adapted code would leave the error
+  // slicer deciding one way at distant boost codes, where every product averages to about zero.
+  int  h1_best [BoostCodes];
+  int  level_best [BoostCodes];
+  real boost_d2 [BoostCodes];
+
+  task automatic boost_target(input codes_t adapted, input int floor_code, input int margin,
+                              output int target);
+    string label;
+    int    highest;
+    for (int boost_code = 0; boost_code < BoostCodes; boost_code++) begin
+      label = $sformatf("boost %0d, ", boost_code);
+      write_reg(AddrBoost, 16'(boost_code));
+      write_reg(AddrH1, 16'(adapted.h1));
+      bisect_level(ThrCodes - 1 - adapted.trim_err, label, level_best[boost_code]);
+      write_reg(AddrLevel, 16'(level_best[boost_code]));
+      scan(LoopH1, H1Codes - 1, label, h1_best[boost_code], boost_d2[boost_code]);
+      $display("logic:   boost %2d: level %3d, h1* %2d, D2 %7.4f", boost_code, level_best[boost_code],
+               h1_best[boost_code], boost_d2[boost_code]);
+    end
+    // First code from which boost may not step up, one lower when h1 would sit under the floor
+    highest = BoostCodes - 1;
+    for (int boost_code = BoostCodes - 1; boost_code >= 0; boost_code--) begin
+      if (boost_d2[boost_code] <= 0.0 || h1_best[boost_code] <= floor_code + margin) highest = boost_code;
+    end
+    target = (h1_best[highest] < floor_code && highest > 0) ? highest - 1 : highest;
+    $display("logic:   boost target %0d: no step up from boost %0d (floor %0d, margin %0d)",
+             target, highest, floor_code, margin);
   endtask
 
   function automatic real magnitude(real volts);
@@ -482,7 +579,12 @@ module tb_logic
   int          plain_clocks;
   int          count;
   int          errors;
-  int          sweep_code;
+  int          h1_floor;
+  int          boost_margin;
+  int          target;
+  int          level_code;
+  int          h1_code;
+  real         d2_mean;
   int          code_40;
   int          code_80;
   int          earlier;
@@ -504,6 +606,10 @@ module tb_logic
     if (unreachable_passes < 2 || unreachable_passes > MaxPasses) begin
       $fatal(1, "tb_logic: +unreachable_passes=%0d lies outside 2..%0d", unreachable_passes, MaxPasses);
     end
+    if (channel_delay < 1) begin
+      $fatal(1, "tb_logic: the combined channel needs a channel delay of one sample or more");
+    end
+    combine_passes(unreachable_passes);
     settle_clocks = SettleClocks + int'($ceil(10.0 * thdac_tau / WordClock));
     code_40 = h1_code_near(0.040);
     code_80 = h1_code_near(0.080);
@@ -551,15 +657,36 @@ module tb_logic
     read_reg(AddrPrbsErrors, value);
     check("error counter cleared by a write", value == 16'd0, $sformatf("errors %0d", value));
 
-    // Each adapted code against a sweep of the same model with the others held
-    $display("logic: case i, adapted codes against sweeps at the plain codes");
+    // Each adapted code against the equilibrium of its loop, found on the same model with the
+    // other codes held
+    $display("logic: case i, adapted codes against scans at the plain codes");
     write_reg(AddrControl, Start | HoldLoops);
+    read_reg(AddrH1Floor, value);
+    h1_floor = int'(value);
+    read_reg(AddrBoostMargin, value);
+    boost_margin = int'(value);
 
-    // Levels past 127 - trim_err saturate the error slicer's code, so the sweep stops there
-    for (int loop = LoopBoost; loop <= LoopLevel; loop++) begin
-      compare_sweep(loop, loop == LoopBoost ? plain.boost : loop == LoopH1 ? plain.h1 : plain.level,
-                    loop == LoopBoost ? 15 : loop == LoopH1 ? 31 : 127 - plain.trim_err, "", sweep_code);
-    end
+    // Levels past 127 - trim_err saturate the error slicer's code, so the scan stops there
+    scan(LoopLevel, ThrCodes - 1 - plain.trim_err, "", level_code, d2_mean);
+    write_reg(AddrLevel, 16'(plain.level));
+    scan(LoopH1, H1Codes - 1, "", h1_code, d2_mean);
+    write_reg(AddrH1, 16'(plain.h1));
+
+    boost_target(plain, h1_floor, boost_margin, target);
+    write_reg(AddrBoost, 16'(plain.boost));
+    write_reg(AddrH1, 16'(plain.h1));
+    write_reg(AddrLevel, 16'(plain.level));
+
+    $display("logic:   code   adapted  target  difference");
+    $display("logic:   boost  %7d  %6d  %10d", plain.boost, target, plain.boost - target);
+    $display("logic:   h1     %7d  %6d  %10d", plain.h1, h1_code, plain.h1 - h1_code);
+    $display("logic:   level  %7d  %6d  %10d", plain.level, level_code, plain.level - level_code);
+    check("boost against the equilibrium of both loops", near(plain.boost, target, 2),
+          compared(plain.boost, target, "target"));
+    check("h1 against h1* at the adapted boost", near(plain.h1, h1_code, 2),
+          compared(plain.h1, h1_code, "h1*"));
+    check("level against its scan", near(plain.level, level_code, 2),
+          compared(plain.level, level_code, "scan"));
 
     // Boost held low, so that h1 has a post-cursor of mid-scale to cancel
     $display("logic: case i, boost held at %0d", LowBoost);
@@ -571,9 +698,13 @@ module tb_logic
     $display("logic:   ended after %0d word clocks, done %0b, fail %0b, fail_state %0d, %s", count,
              done, fail, fail_state, codes_text(codes));
     write_reg(AddrControl, Start | HoldLoops);
-    compare_sweep(LoopH1, codes.h1, 31, " at low boost", sweep_code);
-    check("best h1 at low boost is mid-scale", sweep_code > MidScaleH1 && sweep_code < 31,
-          $sformatf("sweep %0d, above %0d and below 31 wanted", sweep_code, MidScaleH1));
+    scan(LoopH1, H1Codes - 1, "", h1_code, d2_mean);
+    write_reg(AddrH1, 16'(codes.h1));
+    $display("logic:   code   adapted  scan    difference");
+    $display("logic:   h1     %7d  %6d  %10d", codes.h1, h1_code, codes.h1 - h1_code);
+    check("h1 at low boost against its scan", near(codes.h1, h1_code, 2), compared(codes.h1, h1_code, "scan"));
+    check("best h1 at low boost is mid-scale", h1_code > MidScaleH1 && h1_code < H1Codes - 1,
+          $sformatf("scan %0d, above %0d and below %0d wanted", h1_code, MidScaleH1, H1Codes - 1));
 
     // Retrain after that training, with h1 mid-scale in its register
     $display("logic: case d, retrain after a completed training, h1 register at %0d", codes.h1);
@@ -624,8 +755,27 @@ module tb_logic
              reach * 1e3);
     reset_ctrl();
     run_to_end(TrainLimit, count);
-    check("offset beyond the trims flags calibration", fail && !done && fail_state == 3'd1,
+    check("offset beyond the trims flags calibration", fail && !done && int'(fail_state) == StateCal,
           $sformatf("after %0d clocks done %0b, fail %0b, fail_state %0d", count, done, fail, fail_state));
+    offset_v[SlicerEven] = offset_saved;
+
+    // Even slicer threshold on the step of one code. While cal is asserted the even summer holds
+    // minus the tap of h1 code 0, because the odd slicer decides ones at its trim, plus the data
+    // that leaks through. Raised by the leak of StepLevel at the CTLE output, the threshold lets
+    // the settled code read under half ones but over half while its DAC settles from below.
+    offset_v[SlicerEven] = -thr_v[SlicerEven][StepCode] - h1_v[SlicerEven][0] +
+                           StepLevel * summer_gain * cal_leak;
+    $display("logic: case j, even slicer offset %.6f mV, on the step of code %0d", offset_v[SlicerEven] * 1e3,
+             StepCode);
+    read_reg(AddrCalTimeout, value);
+    reset_ctrl();
+    run_calibration(count);
+    read_reg(AddrStatus, status);
+    read_codes(codes);
+    check("calibration on a code step ends", !fail && int'(status[2:0]) == StateAdapt &&
+          near(codes.trim_even, StepCode, 1),
+          $sformatf("even trim %0d after %0d clocks, time-out %0d, state %0d", codes.trim_even, count, value,
+                    status[2:0]));
     offset_v[SlicerEven] = offset_saved;
 
     // Channel beyond the reach of every code
@@ -634,7 +784,7 @@ module tb_logic
     reset_ctrl();
     run_to_end(TrainLimit, count);
     read_codes(codes);
-    unreachable_flagged = int'(fail && !done && fail_state == 3'd2);
+    unreachable_flagged = int'(fail && !done && int'(fail_state) == StateAdapt);
     $display("logic:   %s", codes_text(codes));
     check("unreachable channel flags adaptation", unreachable_flagged == 1,
           $sformatf("after %0d clocks done %0b, fail %0b, fail_state %0d", count, done, fail, fail_state));
@@ -672,7 +822,7 @@ module tb_logic
       earlier = count;
       run_to_end(TrainLimit, count);
       check($sformatf("stuck at %0d", polarity),
-            reached && watched_done == 0 && watched_locked == 0 && fail && fail_state == 3'd3,
+            reached && watched_done == 0 && watched_locked == 0 && fail && int'(fail_state) == StatePrbs,
             $sformatf("PRBS check at clock %0d, then %0d clocks: locked %0d, done %0d, fail_state %0d",
                       earlier, count, watched_locked, watched_done, fail_state));
     end
@@ -747,7 +897,14 @@ module tb_logic
           codes.trim_err == 90, $sformatf("%s after %0d clocks", codes_text(codes), count));
     write_reg(AddrControl, 16'h0000);
 
-    // Loop settings, written with every bit set and read back through their widths
+    // Loop settings, reset values of the two that set the equilibrium, then every bit set and
+    // read back through their widths
+    read_reg(AddrSettleBand, value);
+    read_reg(AddrH1Floor, previous);
+    read_reg(AddrBoostMargin, status);
+    check("settle band, h1 floor and boost margin reset values",
+          value == 16'(BandReset) && previous == 16'(FloorReset) && status == 16'(MarginReset),
+          $sformatf("band %0d, floor %0d, margin %0d", value, previous, status));
     for (int addr = int'(AddrSettleClocks); addr <= int'(AddrLastSetting); addr++) begin
       read_reg(5'(addr), previous);
       write_reg(5'(addr), 16'hFFFF);
@@ -787,6 +944,7 @@ module tb_logic
     reg_addr            = AddrStatus;
     reg_wdata           = 16'h0000;
     flip_request        = 1'b0;
+    combined_q          = 0.0;
     flip_rise_q         = 1'b0;
     flip_fall_q         = 1'b0;
     cal_h1_clocks_q     = 0;
