@@ -158,7 +158,7 @@ def main():
 
     if args.plot:
         plot_trace(args.plot, final["trace"],
-                   f"rx_ctrl training on the model, {args.corner}, {Path(final['params']).name}")
+                   f"rx_ctrl training from reset on the model, {args.corner}, benches/model.py")
     if rails:
         print("model: trained codes on their rail: " + ", ".join(rails), file=sys.stderr)
     return 0

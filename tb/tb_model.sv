@@ -334,6 +334,7 @@ module tb_model
     $display("prbs_errors = %0d", prbs_errors);
     $display("check_bits = %0d", checking_q ? CheckWords * 16 : 0);
     $display("check_errors = %0d", check_errors);
+    write_trace(train_clocks_q, ctrl_codes);
     if (trace_file != 0) $fclose(trace_file);
     $finish;
   endfunction
