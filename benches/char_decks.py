@@ -455,13 +455,7 @@ def thdac_deck(header, netlist, params, first, second, when, stop, vdd, data_fil
 
 def pulse_source(points):
     """Transmitter sources for differential (time, volts) points, behind 50 ohm and the pads."""
-    lines = ["* Transmitter, one small pulse"]
-    for side, sign in (("p", 1), ("n", -1)):
-        text = " ".join(f"{time:.6e} {lane_deck.TX_COMMON + sign * value / 2:.6f}" for time, value in points)
-        lines += [f"Vtx_{side} txs_{side} 0 PWL({text})",
-                  f"Rtx_{side} txs_{side} tx_{side} {lane_deck.TX_SOURCE}",
-                  f"Ctx_{side} tx_{side} 0 {lane_deck.TX_PAD}"]
-    return lines + [""]
+    return lane_deck.transmitter_sources(points, "* Transmitter, one small pulse") + [""]
 
 
 def pulse_deck(header, netlist, seed, params, points, boost, stop, data_file):

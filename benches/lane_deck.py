@@ -71,16 +71,21 @@ def transmitter_pwl(bits, start, hold=True):
     return points
 
 
-def transmitter_text(bits, start, hold=True):
-    """Two PWL sources behind 50 ohm each with the transmitter's own pad capacitance."""
-    points = transmitter_pwl(bits, start, hold)
-    lines = ["* Transmitter, PRBS-7"]
+def transmitter_sources(points, title):
+    """Two PWL sources for differential (time, volts) points, behind 50 ohm each with the
+    transmitter's own pad capacitance, as deck lines."""
+    lines = [title]
     for side, sign in (("p", 1), ("n", -1)):
         pwl = " ".join(f"{time:.6e} {TX_COMMON + sign * level / 2:.6f}" for time, level in points)
         lines += [f"Vtx_{side} txs_{side} 0 PWL({pwl})",
                   f"Rtx_{side} txs_{side} tx_{side} {TX_SOURCE}",
                   f"Ctx_{side} tx_{side} 0 {TX_PAD}"]
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def transmitter_text(bits, start, hold=True):
+    """The transmitter sending bits from start."""
+    return "\n".join(transmitter_sources(transmitter_pwl(bits, start, hold), "* Transmitter, PRBS-7")) + "\n"
 
 
 def pad_amplitude(rscale):

@@ -3,9 +3,11 @@ tuba-port datasheet
 
 tuba-port is a 12 Gb/s NRZ receiver slice for switch and retimer ports. It runs from the pads
 to 8-bit words at 1.5 GHz, which rx_ctrl registers two at a time into 16-bit words at
-750 MHz. It is a pre-layout design on the predictive ASAP7 FinFET models at 0.7 V, with the
-supply 5 % either way and -40 to 105 C. Every figure below is from a schematic simulation in
-ngspice unless it says otherwise. Nothing is drawn yet.
+750 MHz. rx_ctrl trains the slice from reset on a real-number model whose parameters are
+measured on the transistors in the same run, and the transistor lane then runs on the codes
+and sampling phase that it found. It is a pre-layout design on the predictive ASAP7 FinFET
+models at 0.7 V, with the supply 5 % either way and -40 to 105 C. Every figure says whether
+it comes from a schematic simulation in ngspice or from the model. Nothing is drawn yet.
 
 Shunt-series peaking at 0.7 V
 -----------------------------
@@ -49,7 +51,8 @@ pad_p, pad_n                      differential input, AC coupled by the channel
 ck_p, ck_n                        6 GHz complementary clocks, full swing
 ibias                             100 uA bias current from the bench
 rst                               divider reset, active high
-cal                               shorts the summer inputs for offset calibration
+cal                               isolates the summer inputs and ties them to the CTLE
+                                  output's common mode, for offset calibration
 boost3..boost0                    CTLE code, both stages
 h1c4..h1c0                        h1 tap code
 tre6..tre0, tro6..tro0            even and odd slicer threshold codes, 64 is zero
@@ -69,103 +72,353 @@ Block          Design
 =============  ===========================================================================
 rx_term        120 fF at the pad, 0.5 nH series peaking, 80 fF and 2 x 50 ohm to vcm
 rx_ctle        degenerated CML, 320-fin pair, Rs = 360 ohm, 4-bit bank of 30 to 240 fF
-rx_summer      40-fin pair into 600 ohm loads, 20-fin h1 tap pair, cal transmission gate
+rx_summer      40-fin pair into 600 ohm loads, 20-fin h1 tap pair, 16-fin series input
+               switches that open in calibration and tie the gates to a 100 kohm midpoint
 rx_h1dac       5-bit binary sink, degenerated two-device cells, one per bit and output
-rx_slicer      StrongARM with a crossed threshold pair and direct output drivers
-rx_thdac       7-bit offset-binary threshold DAC, code 64 gives zero
+rx_slicer      StrongARM with a crossed threshold pair and direct output drivers; the error
+               slicer's threshold pair and reset devices have five and three fingers
+rx_thdac       7-bit offset-binary threshold DAC, code 64 gives zero; the error slicer's
+               sits at 0.75 vdd with a ladder gain of 0.45
 rx_ckbuf       two inverters per phase, a third branch for the divider
 rx_div         three divide-by-2 stages with reset
-rx_retime      flip-flop on cko for the even and error decisions
+rx_retime      flip-flop on cko for the even and error decisions, 4-fin master
 rx_dmx2        1:2 demux, both outputs update on the rising edge
 rx_bias        10-fin diode for nbias, resistive divider for vcm
 =============  ===========================================================================
 
+Training logic
+--------------
+
+rx_ctrl is synthesisable SystemVerilog in ``rtl/`` and runs on ck750, the 750 MHz word clock
+from rx_div. Reset is asserted asynchronously on ``rst_ni`` and released through a two-flop
+synchroniser. The logic captures ``word_i`` and ``err_i`` on both edges of ck750 and packs the
+word of the falling edge, which is the earlier one, into ``rx_word_o[7:0]`` and the word of the
+next rising edge into ``rx_word_o[15:8]``. Training starts by itself when reset is released.
+
+==================  =========  ================================================================
+Port                Direction  Function
+==================  =========  ================================================================
+clk_i               in         ck750
+rst_ni              in         asynchronous reset, active low
+word_i[7:0]         in         decisions at 1.5 GHz, word_i[0] the earliest bit
+err_i[3:0]          in         error slicer decisions, err_i[j] belongs to word_i[2j]
+reg_we_i            in         register write strobe
+reg_addr_i[4:0]     in         register address
+reg_wdata_i[15:0]   in         register write data
+reg_rdata_o[15:0]   out        data of the register addressed one clock earlier
+boost_o[3:0]        out        CTLE code, both stages
+h1_o[4:0]           out        h1 tap code, forced to 0 during calibration
+thr_even_o[6:0]     out        even data slicer threshold, 64 is zero
+thr_odd_o[6:0]      out        odd data slicer threshold
+thr_err_o[6:0]      out        error slicer threshold, min(127, trim + level), level 0 during
+                               calibration
+cal_o               out        isolates the summer inputs for offset calibration
+done_o              out        training ended with a clean PRBS check
+fail_o              out        a state timed out or the PRBS check saw errors
+fail_state_o[2:0]   out        the state that failed
+prbs_errors_o       out        PRBS error count, saturating
+rx_word_o[15:0]     out        two words, the earlier in [7:0]
+==================  =========  ================================================================
+
+Registers are written synchronously and read one clock after the address is presented.
+Writes in the first two clocks after reset is released are ignored, because the
+synchroniser still holds reset.
+
+=====  ===============================================  ==========  ===========================
+Addr   Field                                            Reset       Access
+=====  ===============================================  ==========  ===========================
+0x00   [0] start, [1] retrain, [2] PRBS loopback,       0x0001      read and write, retrain
+       [13:8] override of boost, h1, level, trim                    is a one-clock pulse
+       even, trim odd, trim error
+0x01   [2:0] state, [3] done, [4] fail,                 0           read only
+       [7:5] fail state, [8] PRBS locked
+0x02   boost [3:0]                                      8           written only under override
+0x03   h1 [4:0]                                         0           written only under override
+0x04   level [6:0]                                      0           written only under override
+0x05   trim even [6:0]                                  64          written only under override
+0x06   trim odd [6:0]                                   64          written only under override
+0x07   trim error [6:0]                                 64          written only under override
+0x08   PRBS error count                                 0           read only, a write clears it
+0x09   word clocks from the start of training to done   0           read only, 0xFFFF on a fail
+0x0A   reset settle, word clocks                        16          read and write
+0x0B   calibration time-out, word clocks                2000        read and write
+0x0C   adaptation time-out, word clocks                 12000       read and write
+0x0D   PRBS check time-out, word clocks                 3000        read and write
+0x0E   PRBS check length, bits                          16384       read and write
+0x0F   wait after a trim step, word clocks              8           read and write
+0x10   decision count window, word clocks               16          read and write
+0x11   accumulator sizes as powers of 2:                0x864       read and write
+       [3:0] level, [7:4] h1, [11:8] boost
+0x12   settle window, word clocks                       1024        read and write
+0x13   settle band, codes                               3           read and write
+0x14   h1 floor, codes                                  2           read and write
+0x15   boost step-up margin above the h1 floor, codes   2           read and write
+=====  ===============================================  ==========  ===========================
+
+The sequencer steps through reset (state 0), calibration (1), adaptation (2) and the PRBS
+check (3) to done (4). Each of calibration, adaptation and the PRBS check has its own
+time-out, and one that runs out sends the sequencer to fail (5) with ``fail_state`` set to
+that state. The settle time and the three default time-outs add up to 17,016 word clocks,
+inside the 20,000 that training may take.
+
+Calibration asserts ``cal``, which opens the summer's input switches and ties its gates to
+the common mode of the CTLE output, and forces h1 and the level to zero whatever the
+overrides say. The three slicers are trimmed together by a binary search from code 64,
+followed by a walk over neighbouring codes until the lower code gives more ones than half
+and the upper one fewer. Each step waits for the wait register plus three clocks of logic
+latency, because the threshold DAC settles with a time constant near 1.9 ns, and then counts
+decisions over the window. A slicer whose offset lies beyond the trim range never finds its
+50 % point, and the calibration time-out flags it.
+
+Adaptation is sign-sign LMS on the even bits whose decision is a one, because the error
+slicer sits on the even phase and compares with +level. With e(k) = +1 when the error slicer
+is high and d'(k) = +1 for a one:
+
+* the level steps by the sign of e(k), so that it follows the median of the ones;
+* h1 steps by the sign of e(k) d'(k-1);
+* the boost code steps by the sign of e(k) d'(k-2);
+* each code has its own accumulator (16, 64 and 256 by default), so the level is fastest and
+  boost slowest.
+
+The tap cannot go negative, and on this channel the boost code that zeroes the second
+post-cursor leaves a negative first post-cursor. While both loops adapt, h1 therefore stops
+at its floor (register 0x14), a request for less tap at the floor steps the boost code down
+instead, and the boost code steps up only while h1 is more than a margin (register 0x15)
+above the floor, so that the two loops do not chase each other round a limit cycle.
+Adaptation moves on to the PRBS check when, over one settle window, every adapted code stays
+within the settle band and asks for no more net steps than the band. A code held on a rail
+while its loop keeps pushing never settles, so a channel that no code can equalise times out
+in adaptation.
+
+The PRBS checker seeds its LFSR (x^7 + x^6 + 1) only from a non-zero state and locks after
+eight clean words with 56 to 72 ones in 128 bits, so a dead input of zeros or ones never
+locks. After lock it runs on its own LFSR, so one wrong bit counts one error. Done needs a
+lock and no error over the check length. The checker keeps counting after done.
+
+Real-number model
+-----------------
+
+The model in ``model/`` stands in for the transistors while rx_ctrl trains and for long
+runs. It is SystemVerilog with real numbers, runs at 16 samples a UI (5.21 ps) in Verilator
+with the real rx_ctrl, and starts at time 0 of the lane deck, so its instants are the deck's.
+Each module implements one block:
+
+================  ==============================================================================
+Module            Equation
+================  ==============================================================================
+bench_tx_m        0 V until 2 UI, then +-0.8 V open circuit with 25 ps linear edges centred on
+                  the bit boundaries, as the lane's transmitter
+channel_m         pad[n] = sum_m h[m] tx[n - D - m], transmitter source to the pads, D a pure
+                  delay
+rx_term_m         in[n] = sum_k g[k] pad[n - k]
+rx_ctle_m         y[n] = sum_m c[boost][m] x[n - m], out = vsat tanh(y / vsat); used twice
+rx_summer_m       u = vsat tanh(gain x / vsat) - tap, x = cal_leak ctle while cal is asserted,
+                  then one output pole of time constant tau
+rx_h1dac_m        tap(t) = T + (tap(t0) - T) exp(-(t - t0) / tap_tau), T = h1[code] d', from
+                  the instant t0 at which the other phase's decision changed
+rx_thdac_m        thr[n] = T + (thr[n-1] - T) exp(-dt / thdac_tau), T = thr[h1][code] at the
+                  summer common mode of that h1 code
+rx_slicer_m       decision = v(t_s) - offset - thr > 0, v linear between samples, output at
+                  t_s + clock-to-Q; used three times
+rx_ckbuf_m        t_cke = phase + 7.5 ps + clock_to_cke + 2k UI, cko one UI later with
+                  clock_to_cko; the slicer samples aperture_s after its clock
+rx_div_m          ck3, ck1p5 and ck750 from cke, resting high in reset like rx_div
+rx_retime_m,      word[7:0] and err[3:0] in the lane's order, changing on one edge of ck1p5,
+rx_dmx2_m,        with ck750 edges half a word from each change
+rx_dmx4_m
+rx_lane_m         the blocks wired like ``circuits/rx_lane.sp``
+================  ==============================================================================
+
+``benches/characterise.py`` measures every parameter on the transistors at the bench's
+corner, in about 40 to 70 CPU seconds, and writes them into the run folder:
+
+* one AC run per boost code gives the transmitter-to-pad, pad-to-termination and both CTLE
+  stages' responses, each a ratio of node voltages with its real load, turned into impulse
+  responses at 16 samples a UI;
+* a PRBS-7 transient through the transmitter, channel, front end and DFE, with the boost code
+  stepped from 3 to 10, fits the three compression levels;
+* an operating-point sweep of rx_dfe with the slicer outputs held gives h1 at each code on
+  both outputs, signed, and the summer's common mode;
+* ``benches/threshold.py`` gives each slicer's threshold at every code and common mode from
+  operating points of the DAC and short transients of the slicers;
+* short transients give the tap's time constant, the DAC's settling, the clock delays, the
+  aperture and each slicer's clock-to-Q.
+
+It prints the fit error of each response and stops the run when one is worse than 10 %,
+half of what the model's agreement with the transistors may use.
+
 Results
 -------
 
-The lane figures come from one ``signoff run signoff/tuba.toml``, which runs
-``benches/lane.py`` at every corner and inductor spread. Each run simulates 220 bits of
-PRBS-7 from the transmitter through the channel and compares 128 of them, so it proves no low
-error rate. They are schematic figures. The codes and sampling phase are set by hand and the
-lane has no mismatch yet.
+The lane and model figures come from one ``signoff run signoff/tuba.toml`` of this release,
+which runs ``benches/lane.py`` and ``benches/model.py`` at every corner and inductor spread.
+Each lane run characterises the blocks, trains rx_ctrl on the model from reset, and then
+simulates 218 bits of PRBS-7 from the transmitter through the channel on the transistors
+with the codes and sampling phase found, comparing every word after settling (128 bits). A
+run this short proves no low error rate. The lane has no mismatch yet, so every threshold
+code trains to 64.
 
-==========  ======  ==========  ===========  ==========  ===========
-Corner      lscale  Errors      Eye (mV)     Eye (UI)    pJ/bit
-==========  ======  ==========  ===========  ==========  ===========
-tt_25c      0.85    0 of 128    265          0.91        0.375
-tt_25c      1.0     0 of 128    265          0.91        0.375
-tt_25c      1.15    0 of 128    264          0.91        0.375
-ss_105c     0.85    0 of 128    184          0.90        0.318
-ss_105c     1.0     0 of 128    182          0.90        0.318
-ss_105c     1.15    0 of 128    180          0.90        0.318
-ss_m40c     0.85    0 of 128    325          0.90        0.314
-ss_m40c     1.0     0 of 128    323          0.90        0.314
-ss_m40c     1.15    0 of 128    321          0.91        0.314
-ff_m40c     0.85    0 of 128    259          0.92        0.420
-ff_m40c     1.0     0 of 128    228          0.92        0.419
-ff_m40c     1.15    0 of 128    191          0.90        0.418
-==========  ======  ==========  ===========  ==========  ===========
+==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
+Corner      lscale  Errors    Eye    Eye    Model  Error   Boost, h1,   Phase (ps)  pJ/bit
+                              (mV)   (UI)   (mV)   (%)     error code
+==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
+tt_25c      0.85    0 of 128  450    0.85   439    2.4     4, 4, 84     45.0        0.376
+tt_25c      1.0     0 of 128  437    0.84   443    1.2     4, 1, 85     45.6        0.374
+tt_25c      1.15    0 of 128  366    0.80   368    0.4     3, 4, 82     48.4        0.375
+ss_105c     0.85    0 of 128  380    0.86   393    3.6     5, 3, 85     48.6        0.318
+ss_105c     1.0     0 of 128  425    0.88   432    1.6     6, 1, 88     48.8        0.317
+ss_105c     1.15    0 of 128  383    0.86   395    3.1     5, 2, 86     49.8        0.317
+ss_m40c     0.85    0 of 128  520    0.80   514    1.0     4, 3, 93     48.2        0.314
+ss_m40c     1.0     0 of 128  528    0.81   521    1.3     4, 3, 93     48.8        0.314
+ss_m40c     1.15    0 of 128  536    0.81   529    1.3     4, 3, 93     49.4        0.314
+ff_m40c     0.85    0 of 128  459    0.84   449    2.2     4, 4, 84     41.7        0.422
+ff_m40c     1.0     0 of 128  380    0.79   376    0.9     3, 5, 82     42.4        0.423
+ff_m40c     1.15    0 of 128  384    0.78   379    1.4     3, 2, 83     45.8        0.421
+==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
 
 The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
-phases. Energy at tt_25c, lscale 1.0, from each block's own supply source:
+phases, at the instants where cke and cko cross vdd/2 (schematic). "Model" is the model's eye
+on the same codes, phase and pattern, measured the same way at the same instants, and
+"Error" is its difference from the transistors' as a share of theirs. The phase is the delay
+of the bench clocks after the transmitter. The summers run in compression, so the ones sit
+near 250 to 340 mV whatever the channel leaves. ``make lane-long`` ran 1000 bits at ss_105c
+with lscale 1.15 on the codes it trained (boost 5, h1 2): 0 errors in 912 compared bits, an
+eye of 362 mV and 0.84 UI, and a model error of 4.4 % (schematic and model, 18 CPU minutes).
+
+The model bench trains from reset at every corner and spread, and then runs the trained
+codes for 445 bits to build the statistical eye. Its figures are model figures:
+
+==========  ======  =======  ===========  ============  ==========  ============  ========
+Corner      lscale  Trained  Word clocks  Level (mV)    Reach (mV)  Reach over    Bathtub
+                                                        h1 0 / 31   level         (UI)
+==========  ======  =======  ===========  ============  ==========  ============  ========
+tt_25c      0.85    yes      3349         276           611 / 708   2.21          0.73
+tt_25c      1.0     yes      3349         277           610 / 708   2.20          0.72
+tt_25c      1.15    yes      6421         250           610 / 707   2.44          0.67
+ss_105c     0.85    yes      3349         244           507 / 576   2.08          0.73
+ss_105c     1.0     yes      3349         266           506 / 575   1.90          0.75
+ss_105c     1.15    yes      3349         250           506 / 575   2.02          0.73
+ss_m40c     0.85    yes      3349         329           533 / 624   1.62          0.68
+ss_m40c     1.0     yes      3349         329           533 / 624   1.62          0.68
+ss_m40c     1.15    yes      3349         328           533 / 624   1.62          0.69
+ff_m40c     0.85    yes      4373         292           648 / 735   2.22          0.72
+ff_m40c     1.0     yes      3349         268           647 / 735   2.41          0.66
+ff_m40c     1.15    yes      3349         273           647 / 735   2.37          0.64
+==========  ======  =======  ===========  ============  ==========  ============  ========
+
+"Level" is the error slicer's threshold at the trained code, above its trim, and "Reach" is
+what its top code offers above the trim at h1 codes 0 and 31, both from the transistor
+threshold tables of the run. No trained code ends at an end of its range in any run. The
+bathtub is an estimate: the width of the model's statistical eye at a bit error rate of
+1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
+jitter added, the narrower of the two summers. The model is otherwise noiseless.
+
+.. image:: training_trace.png
+
+The trace above is ``make train`` (the model bench at tt_25c): calibration holds cal for
+about 250 word clocks and trims every slicer to code 64, the level climbs to the ones, boost
+backs off from 8 to 4 because h1 cannot go negative, h1 settles at 1, and done follows the
+PRBS check at word clock 3349.
+
+The logic bench (``benches/logic.py``, sign-off bench logic, RTL around the model with the
+committed tt_25c parameters) ran 48 checks with no failure: plain training, a channel of four
+passes that no boost code can equalise (adaptation times out and flags it), a slicer offset
+beyond the trim range (calibration times out and flags it), an offset exactly on a code step,
+h1 overridden to 39 mV and 81 mV before calibration and a retrain after done (trims
+unchanged), the registers, one flipped bit (counted once), a reset during adaptation, data
+stuck at 0 and at 1 (never locks), and every adapted code against the equilibrium of its
+loop on the same model:
+
+=========================  =======  ======  ==========
+Code                       Adapted  Target  Difference
+=========================  =======  ======  ==========
+boost                      4        3       1
+h1                         1        1       0
+level                      20       21      -1
+h1 with boost held at 0    25       26      -1
+=========================  =======  ======  ==========
+
+Its Icarus reset test, with every input unknown during reset, leaves no output unknown
+after reset. The planted patch ``tests/faults/fault_logic.patch`` (the h1 update's sign
+reversed) makes the logic bench fail, and ``tests/faults/fault_model_row.patch`` (both
+summers' feedback pairs wired the wrong way round) makes ``training_done`` fail at every
+corner. The sign-off run checked both.
+
+Energy at tt_25c, lscale 1.0, from each block's own supply source (schematic):
 
 ============================  =========  ===========
 Block                         Current    pJ/bit
 ============================  =========  ===========
-CTLE, two stages              4.67 mA    0.272
-Summers and h1 DAC            1.21 mA    0.071
-Slicers, three                0.215 mA   0.013
+CTLE, two stages              4.61 mA    0.269
+Summers and h1 DAC            1.21 mA    0.070
+Slicers, three                0.270 mA   0.016
 Bias (with ibias at vdd)      0.120 mA   0.007
-Clock buffers                 0.086 mA   0.005
-Demux, three trees            0.050 mA   0.003
+Clock buffers                 0.090 mA   0.005
+Demux, three trees            0.036 mA   0.002
 Divider                       0.030 mA   0.002
-Threshold DACs, three         0.023 mA   0.001
-Retiming flip-flops           0.016 mA   0.001
-Sum                                      0.375
+Threshold DACs, three         0.031 mA   0.002
+Retiming flip-flops           0.012 mA   0.001
+Sum                                      0.374
 ============================  =========  ===========
 
-The clocking bench (``make clocking``, and ``make clocking-corners`` in CI) checks the word order with 5 mV and 200 mV slicer
-inputs and prints the setup and hold margin at every level of the retiming and demux tree.
-These are its figures at tt_25c (schematic, 56 bits, one run):
+The clocking bench (``make clocking``, and ``make clocking-corners`` in CI) checks the word
+order with 5 mV and 200 mV slicer inputs and finds each capture's own setup and hold
+requirement by bisection on the latch with its real load and its recorded clock and data
+edges. The word capture by rx_ctrl takes its requirement from the kit's Liberty
+(DFFHQNx1 and DFFLQNx1, RVT, at the corner's process), and each word bit is loaded by the D
+pins of both flip-flops. Its margins (gap less requirement, schematic, 56 bits a run):
 
-==========================  ==========  =========
-Level                       Setup (ps)  Hold (ps)
-==========================  ==========  =========
-rx_retime on cko            51.2        104.0
-first rx_dmx2 on ck3        75.8        62.5
-second rx_dmx2 on ck1p5     187.6       135.3
-word sampled on ck750       340.6       315.7
-==========================  ==========  =========
+===========================  =============  =============  =============  =============
+Setup / hold margin (ps)     tt_25c         ss_105c        ss_m40c        ff_m40c
+===========================  =============  =============  =============  =============
+rx_retime on cko             24.3 / 111.2   1.6 / 119.7    14.0 / 115.5   39.2 / 103.1
+first rx_dmx2 on ck3         32.3 / 80.1    9.4 / 79.2     20.9 / 78.2    49.6 / 78.1
+second rx_dmx2 on ck1p5      143.6 / 150.3  129.9 / 146.2  138.1 / 146.9  150.7 / 153.3
+word captured on ck750       349.2 / 271.5  353.4 / 243.1  348.4 / 257.1  346.9 / 290.0
+===========================  =============  =============  =============  =============
 
-The slicer's clock-to-Q in that run is 29.8 ps with 5 mV and 22.3 ps with 200 mV.
+The word order is right at every corner. Each row is the worse of the rising and falling
+capture edges. The smallest margins are those of the retiming flop and the first demux stage
+at ss_105c, on the late decision of a 5 mV input (the error slicer's clock-to-Q there is
+46 ps). A run costs 170 to 180 CPU seconds.
+
+Offset calibration with data running was checked with ``make cal-search`` at tt_25c. CAL_TEXT
 
 Not yet measured
 ----------------
 
 Return loss, CTLE boost and ringing, slicer offset after trim, the h1 range and step, the
-model's training and its agreement with the transistors, the logic and its flow, and every
-margin at twice the wire load have no bench yet. They stand in ``signoff/pending``.
+logic's flow, the crossed corners and every margin at twice the wire load have no bench or
+run yet. The lane and its characterisation run without mismatch. They stand in
+``signoff/pending``.
 
 Open points
 -----------
 
-These were seen in the block design runs and are not yet closed. None of them stops the lane
-at any corner, and none is a row of the specification by itself.
+These were seen in design runs and are not yet closed. None of them stops the lane at any
+corner, and none is a row of the specification by itself.
 
-* The slicer's clock-to-Q with a 5 mV input is 37.9 ps at ss_m40c and 40.9 ps at ss_105c,
-  against 37 ps in the h1 loop budget. The clocking bench measures 29.8 ps at tt_25c.
-* The threshold DAC's input-referred step follows the slicer's input common mode (code 96
-  gives 116 mV at 0.40 V and 43 mV at 0.60 V at tt_25c), because the threshold pair runs at
-  a different overdrive from the input pair. Trim and level adaptation absorb it, so the model
-  must take it at the summer's real common mode.
-* A code change on the threshold DAC settles with a time constant of about 1.9 ns, so
-  calibration must wait about 7 word clocks after each step.
-* The CTLE output swing through the channel exceeds the 0.3 V peak differential of the
-  conventions, and the summers compress. The CTLE offset is not yet analysed against its
-  3 mV budget.
-* The h1 tap residual one UI after the slicer clock is 1.19 mV at ff_m40c at the top code,
-  just over the 1 mV budget.
-* The word outputs of the second demux level hold dynamically for 333 ps; the real rx_ctrl
-  load has not been checked. ck3, ck1p5 and ck750 rest high while rst is asserted.
+* The retiming flop has 1.6 ps of setup margin at ss_105c on a 5 mV error slicer
+  decision, whose clock-to-Q there is 46 ps against 34 ps for a data slicer. The five
+  threshold fingers load the error slicer's integration nodes.
+* The compression fit of the characterisation is checked at boost codes 3 and 10, where it
+  stays under 10 %. At code 15 it reaches about 13 %, because the transitions compress more
+  than the long runs, which one tanh after each stage cannot follow. Training ends at codes
+  3 to 6 at every corner.
+* The threshold step of the data slicers follows the summer's common mode, which h1 moves
+  by about 57 mV from code 0 to 31 at tt_25c: a trim found at h1 0 rises by 35 to 40 % at
+  h1 31. Without mismatch this moves nothing. With mismatch, the trim that calibration finds
+  at h1 0 leaves about a third of a slicer's offset at high h1 codes.
+* The error slicer's threshold moves by 1 to 2 % with its previous decision, and its step is
+  about 13 mV a code near its trim, so the level dithers by a code or two.
+* The slicers' kickback moves the summer outputs by 5 to 10 mV differential within 25 ps of
+  a sampling edge, and the characterisation finds 3 to 8 mV of it left at the sampling
+  instant. The model leaves it out, and its eye still agrees with the transistors' within
+  3.6 %.
+* The h1 tap residual one UI after the slicer clock was 1.19 mV at ff_m40c at the top code in
+  the block design runs, just over the 1 mV budget. The summer bench will measure it.
+* The h1 tap at code 0 is 2.3 uV, not zero, so with data leaking through calibration at
+  about 1e-6 of the CTLE output the other phase's decision still sets which way an even
+  slicer reads at a code step.
 * The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
   room to grow if the slicer clock edges need it.

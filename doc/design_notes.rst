@@ -252,6 +252,30 @@ Decks in a sub-folder found no model
    ngspice reads .spiceinit from the run folder, so decks written to a sub-folder ran without
    the OSDI model. tools/spice.py now writes the start-up file into every folder it runs in.
 
+Logic
+-----
+
+Calibration walk looping at a code step
+   When a slicer's threshold fell exactly on a code step, a code read as above half just
+   after its DAC stepped up read as not above once the DAC had settled, and the walk between
+   neighbouring codes stepped back and forth until calibration timed out, with the offset
+   well inside the trim range. The walk now ends when it turns back onto a pair that it has
+   already crossed and keeps the code nearer the 50 % point. A logic bench case places an
+   offset on the step of code 72 and requires calibration to end with trim 72.
+
+Loops chasing each other round the h1 floor
+   With the boost code allowed up as soon as h1 was above its floor, boost and h1 went round
+   a limit cycle of two codes each at ff_m40c with lscale 0.85, and the level followed by four
+   codes, so adaptation never settled. Boost now steps up only while h1 is more than a margin
+   (register 0x15, two codes) above the floor.
+
+Unreachable channel that still settled
+   With the model's channel passed three times the eye closes, but the sign-sign loops still
+   settle on inner codes and only the PRBS check fails. The logic bench's unreachable case
+   passes the channel four times (about 54 dB at 6 GHz against at most 16.5 dB of CTLE peaking
+   in the tt_25c parameters), where boost sits on code 15 with its loop still asking for more
+   and adaptation times out.
+
 Lane
 ----
 

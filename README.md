@@ -4,51 +4,71 @@ tuba-port is a 12 Gb/s NRZ receiver slice for the ports of a network switch or r
 takes a differential signal from the pads, equalises it with two CTLE stages whose loads use
 shunt-series inductive peaking, and resolves it in a half-rate one-tap DFE with StrongARM
 slicers. A divider and a 1:8 transistor demux deliver 8-bit words at 1.5 GHz, which the logic
-registers two at a time into 16-bit words at 750 MHz. The design is pre-layout, on the
+(rx_ctrl) registers two at a time into 16-bit words at 750 MHz. rx_ctrl also trains the
+slice from reset: it trims the slicers, adapts the CTLE code, the h1 tap and the error
+slicer's level, and checks PRBS-7. It is trained on a real-number model of the slice whose
+parameters are measured on the transistors in the same run. The design is pre-layout, on the
 predictive ASAP7 FinFET models at 0.7 V (supply 5 % either way, -40 to 105 C), simulated in
-ngspice.
+ngspice, with the logic and the model in SystemVerilog.
 
 ```
-pad_p/n -> rx_term -> rx_ctle -> rx_ctle -> rx_summer (even) -> rx_slicer (even) -> rx_retime -> rx_dmx4 -> word[0,2,4,6]
-                                        \-> rx_summer (odd)  -> rx_slicer (odd)  -------------> rx_dmx4 -> word[1,3,5,7]
-                                             even summer      -> rx_slicer (error) -> rx_retime -> rx_dmx4 -> err[3:0]
-                                             (h1 crosses between the phases, rx_h1dac sets its weight, rx_thdac trims each slicer)
-ck_p/n (6 GHz) -> rx_ckbuf -> cke, cko, rx_div (ck3, ck1p5, ck750)          ibias -> rx_bias -> nbias, vcm
+pad_p/n -> rx_term -> rx_ctle -> rx_ctle -> rx_summer (even) -> rx_slicer (even) -> rx_retime -> rx_dmx4 -> word[0,2,4,6] -\
+                                        \-> rx_summer (odd)  -> rx_slicer (odd)  -------------> rx_dmx4 -> word[1,3,5,7] --> rx_ctrl -> rx_word[15:0]
+                                             even summer      -> rx_slicer (error) -> rx_retime -> rx_dmx4 -> err[3:0] ------/      |
+                                             (h1 crosses between the phases, rx_h1dac sets its weight, rx_thdac trims each slicer)  |
+ck_p/n (6 GHz) -> rx_ckbuf -> cke, cko, rx_div (ck3, ck1p5, ck750 to rx_ctrl)     ibias -> rx_bias -> nbias, vcm              |
+boost, h1, thresholds, cal <-----------------------------------------------------------------------------------------------------/
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice unless the row says
-otherwise. Nothing is drawn yet, and no figure comes from a layout or from the model, which
-does not exist yet. The lane rows come from one `signoff run signoff/tuba.toml` (`make test`),
-which runs `benches/lane.py` at each corner and inductor spread: 220 bits of PRBS-7 are
-simulated per run and 128 of them are compared. A run this short proves no low error rate.
+The rows below come from one `signoff run signoff/tuba.toml` on this release (the run that
+`make test` ends with), unless the Run column names a make target. "Schematic" figures are
+ngspice runs of the transistor netlists with estimated wire loads; nothing is drawn yet.
+"Model" figures come from the real-number model in Verilator, with parameters measured on
+the transistors at the same corner. Each lane run simulates 218 bits of PRBS-7 from the
+transmitter through the channel and compares every word after settling (128 bits), on the
+codes and sampling phase that rx_ctrl found on the model in the same run. A run this short
+proves no low error rate.
 
 | Figure | Value | Limit | Run | Kind |
 |---|---|---|---|---|
 | PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
 | PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
-| Summer eye height, tt_25c | 265 mV | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | 180 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
-| Summer eye width, worst of ss_105c and ss_m40c | 0.90 UI (ss_105c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
-| Energy, tt_25c, block by block with clock buffers | 0.375 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Mean pad differential against the PRBS-7 mean, tt_25c | 1.42 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
-| Word order and smallest setup / hold margin in the retiming and demux tree, every corner | correct, 41.2 ps / 54.5 ps (ss_105c) | positive | `make clocking-corners` | schematic |
-| Lane CPU time, 12 runs on 8 cores | 31.2 to 42.7 CPU minutes over three sign-off runs of this release | | sign-off lane | |
+| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits | | `make lane-long` | schematic |
+| Summer eye, tt_25c | 437 mV, 0.84 UI | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | 380 mV (ss_105c, lscale 0.85) | 40 mV or more | sign-off lane | schematic |
+| Summer eye width, worst of ss_105c and ss_m40c | 0.80 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
+| Energy, tt_25c, block by block with clock buffers | 0.374 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
+| Model eye height against the transistors, worst run | 3.6 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
+| Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
+| Training time from reset, worst run | 6421 word clocks (tt_25c, lscale 1.15) | 20,000 or less | sign-off model | model |
+| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.64 to 0.75 UI (worst ff_m40c, lscale 1.15) | 0.3 UI, stretch | sign-off model | model |
+| Trained codes at an end of their range | none in 12 runs | 0 | sign-off model | model |
+| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.62 (ss_m40c) | | sign-off model | model, tables from the transistors |
+| Logic bench failures | 0 of 48 checks | 0 | sign-off logic | RTL and model |
+| Channel no code can reach: adaptation times out and flags it | flagged | 1 | sign-off logic | RTL and model |
+| Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
+| Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
+| Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
+| Trim search with PRBS running and with the transmitter quiet, tt_25c | CAL_FIGURES | within 1 code | `make cal-search` | schematic |
+| CPU time of a lane run, model and transistors | 4.6 to 5.7 CPU minutes (50 to 74 s of it characterisation and training) | | sign-off lane | |
+| CPU time of a model bench run | 49 to 63 CPU seconds | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
 
 ![Summer eye](doc/lane_eye.png)
 
-The summer eye above comes from `make lane` at tt_25c (schematic, 220 bits simulated). The
-channel's loss is plotted in `doc/channel_loss.png` (`make channel`, analytic RLGC and the
-ngspice ladder). The datasheet in `doc/datasheet.rst` gives every corner.
+The summer eye above comes from `make lane` at tt_25c (schematic, 218 bits simulated), on
+the codes that rx_ctrl found on the model. The training trace of the same corner is in
+`doc/training_trace.png` (`make train`, model), and the channel's loss in
+`doc/channel_loss.png` (`make channel`, analytic RLGC and the ngspice ladder). The datasheet
+in `doc/datasheet.rst` gives every corner.
 
-The codes and the sampling phase of the lane are set by hand in `benches/lane_codes.toml`
-until the model finds them. The lane runs without mismatch. Return loss, CTLE boost, slicer
-offset, the h1 rows, the model, the logic and its flow have no bench yet. Every row that is
-not met or not built stands in `signoff/pending` with its reason.
+The lane runs without mismatch. Return loss, CTLE boost, slicer offset, the h1 rows and the
+logic's flow have no bench yet, and no margin has been rerun at twice the wire load. Every
+row that is not met or not built stands in `signoff/pending` with its reason.
 
 ## What you need
 
@@ -58,7 +78,10 @@ The project runs on a Debian machine with these tools on the path:
 |---|---|
 | ngspice 45 with OSDI | every circuit simulation |
 | ASAP7 PDK under `$PDK_ROOT` (BSIM-CMG OSDI model and model cards) | devices |
-| Python 3.11 with numpy, scipy, matplotlib and pytest | benches, measurements, budget, tests |
+| Verilator 5 (5.046 here) and a C++ compiler | rx_ctrl with the real-number model, the model and logic benches |
+| Icarus Verilog 13 | the reset test of rx_ctrl |
+| Yosys with `read_slang` | the synthesis check of rx_ctrl |
+| Python 3.11 with numpy, scipy, matplotlib and pytest | benches, characterisation, measurements, budget, tests |
 | GNU make | the commands below |
 | `signoff` | the project's sign-off |
 
@@ -70,35 +93,48 @@ failed stands in `signoff/pending`, which is the one list of what is not met yet
 ## Commands
 
 On a fresh machine these two commands do all the set-up (they install the Python packages
-first):
+first and build rx_ctrl and the model from source):
 
 ```
-make lane     # the whole transistor lane with PRBS-7 at tt_25c, writes doc/lane_eye.png
-make test     # pytest, then signoff run on every configuration in signoff/
+make lane     # trains rx_ctrl on the model, then runs the whole transistor lane with PRBS-7
+              # at tt_25c on the codes it found; writes doc/lane_eye.png
+make test     # pytest, the clocking bench at every corner, then signoff run on every
+              # configuration in signoff/
 ```
 
-`.ci/run` installs the system and Python packages and runs `make test`, which runs pytest,
-the clocking bench at every corner and sign-off, and prints each lane run's CPU time. It then
-prints `signoff/pending`. Other targets:
+`.ci/run` installs the system and Python packages and runs `make test`, which prints each
+bench run's CPU time, and then prints `signoff/pending`. Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order and setup and hold margins at one corner |
+| `make models` | builds rx_ctrl and the model in Verilator |
+| `make train` | the model bench at tt_25c: characterisation, training from reset, `doc/training_trace.png` |
+| `make model` | the model bench at one corner |
+| `make logic` | rx_ctrl's self-checking bench around the model and its Icarus reset test |
+| `make params` | regenerates `model/params_tt_25c.txt`, the logic bench's parameters, from the transistors |
+| `make lane-long` | 1000 bits at ss_105c with lscale 1.15, outside CI (about 18 CPU minutes) |
+| `make reach` | the error slicer's threshold against the data level at one corner |
+| `make cal-search` | the calibration leak and a transistor trim search with and without data (about 20 CPU minutes) |
+| `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
 | `make budget` | the link budget: peaking gains, return-loss sweep of the termination, energy table |
 | `make pending` | prints `signoff/pending` |
 
-Pass `CORNER=ss_m40c` (or any corner of the limits file) to `make lane` or `make clocking`.
+Pass `CORNER=ss_m40c` (or any corner of the limits file) to `make lane`, `make model`,
+`make reach` or `make clocking`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, with the reason for each size beside the device; `rx_dfe.sp`, `rx_dmx4.sp` and `rx_lane.sp` are parents |
+| `rtl/` | rx_ctrl, one SystemVerilog module a file |
+| `model/` | the real-number model, one module a block, and the generated tt_25c parameter file of the logic bench |
+| `tb/` | the model, logic, unit and reset testbenches of rx_ctrl |
 | `channel/` | the channel generator and the ladder it writes |
-| `benches/` | the lane and clocking benches, and the lane's codes |
-| `tools/` | ngspice runner, measurements, budget |
-| `tests/` | pytest cases; self-written inputs in `tests/cases/` |
+| `benches/` | the lane, model, logic, clocking, reach and calibration benches, the characterisation and the threshold tables |
+| `tools/` | ngspice runner, measurements, statistical eye, budget |
+| `tests/` | pytest cases; self-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `tuba.toml`, the locked `tuba.limits.toml` and `pending` |
-| `doc/` | conventions, design review, design notes and plots |
+| `doc/` | datasheet, conventions, design review, design notes and plots |
