@@ -382,7 +382,12 @@ capture edges. The smallest margins are those of the retiming flop and the first
 at ss_105c, on the late decision of a 5 mV input (the error slicer's clock-to-Q there is
 46 ps). A run costs 170 to 180 CPU seconds.
 
-Offset calibration with data running was checked with ``make cal-search`` at tt_25c. CAL_TEXT
+Offset calibration with data running was checked with ``make cal-search`` at tt_25c
+(schematic, 16 ngspice runs, 775 CPU seconds). With cal asserted and the transmitter sending
+PRBS-7 at the start codes (boost 8, h1 0), 1.1e-6 of the second CTLE's output reaches the
+summer gates, and the summer outputs move by at most 0.024 mV at the sampling instants. A
+binary search of the even slicer's threshold code over runs of 48 decisions ends on code 65
+with PRBS running and on code 65 with the transmitter quiet.
 
 Not yet measured
 ----------------

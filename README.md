@@ -51,7 +51,7 @@ proves no low error rate.
 | Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
 | Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
-| Trim search with PRBS running and with the transmitter quiet, tt_25c | CAL_FIGURES | within 1 code | `make cal-search` | schematic |
+| Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways; 0.024 mV of data left at the summer outputs | within 1 code | `make cal-search` | schematic |
 | CPU time of a lane run, model and transistors | 4.6 to 5.7 CPU minutes (50 to 74 s of it characterisation and training) | | sign-off lane | |
 | CPU time of a model bench run | 49 to 63 CPU seconds | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
