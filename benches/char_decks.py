@@ -20,8 +20,6 @@ CHANNEL = lane_deck.CHANNEL
 CODE_EDGE = 20e-12
 
 THDAC = ROOT / "circuits" / "rx_thdac.sp"
-LADDER_R = 100e3
-HOLD_C = "{50f*cscale}"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # AC grids: every block on 375 MHz steps, the channel on 25 MHz steps for its slow tail
@@ -62,17 +60,6 @@ def spice_number(text):
     if not match:
         raise DeckError(f"{text} is not a number")
     return float(match[1]) * SUFFIXES.get(match[2] or "", 1.0)
-
-
-def thevenin_resistance(words, path=THDAC):
-    """Output resistance of rx_thdac at a static code: the R-2R ladder's R against both pulls."""
-    header = re.search(r"(?im)^\.subckt\s+rx_thdac\b(.*)$", Path(path).read_text())
-    if not header:
-        raise DeckError(f"{Path(path).name} defines no rx_thdac")
-    values = dict(re.findall(r"(\w+)=(\S+)", header[1].lower()))
-    values.update(re.findall(r"(\w+)=(\S+)", words.lower()))
-    pulls = [spice_number(values.get(name, "")) for name in ("pull_up", "pull_down")]
-    return 1 / (1 / LADDER_R + 1 / pulls[0] + 1 / pulls[1])
 
 
 def preamble(title, header, netlist, channel=False, dfe=False):
@@ -156,27 +143,25 @@ def dfe_instance(thresholds=(64, 64, 64)):
     return lines
 
 
-def summers_and_slicers(params, thresholds):
-    """rx_dfe's own wiring of summers, h1 DAC and slicers, with static threshold sources."""
-    lines = ["* Summers, each fed back by the other phase's decision",
-             "Xsum_even ctle_p ctle_n d_odd qo_n cal sume_p sume_n ih1_even nbias vdd 0 rx_summer "
-             + params["xsum_even"],
-             "Xsum_odd ctle_p ctle_n d_even qe_n cal sumo_p sumo_n ih1_odd nbias vdd 0 rx_summer "
-             + params["xsum_odd"], "",
-             "* h1 tap current",
-             "Xh1dac h1c4 h1c3 h1c2 h1c1 h1c0 nbias ih1_even ih1_odd 0 rx_h1dac " + params["xh1dac"], ""]
-    lines += ["* Threshold DACs at a static code, as Thevenin sources from the operating point"]
-    for kind, tag in (("even", "the"), ("odd", "tho"), ("err", "thx")):
-        resistance = thevenin_resistance(params.get(f"xthdac_{kind}", ""))
-        for side in ("p", "n"):
-            lines += [f"V{tag}_{side} {tag}_{side}_src 0 {thresholds[f'{tag}_{side}']:.6f}",
-                      f"R{tag}_{side} {tag}_{side}_src {tag}_{side} {{{resistance:.6g}*rscale}}",
-                      f"C{tag}_{side} {tag}_{side} 0 {HOLD_C}"]
-    lines += ["", "* Slicers",
-              "Xslc_even sume_p sume_n the_p the_n cke d_even qe_n vdd 0 rx_slicer " + params["xslc_even"],
-              "Xslc_odd sumo_p sumo_n tho_p tho_n cko d_odd qo_n vdd 0 rx_slicer " + params["xslc_odd"],
-              "Xslc_err sume_p sume_n thx_p thx_n cke d_err qx_n vdd 0 rx_slicer " + params["xslc_err"], ""]
+def running_dfe():
+    """rx_dfe on the second CTLE with its own DACs at code 64 and its slicers running."""
+    lines = ["* DFE with its own threshold DACs at code 64"]
+    for prefix in ("tre", "tro", "trx"):
+        lines += code_sources(prefix, 7, 64)
+    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
+    lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
+              f"+ {codes} nbias",
+              "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", ""]
     return lines
+
+
+def decision_loads():
+    """The decisions' next stages as in rx_lane: retiming flops and the odd demux's first stage."""
+    return ["* Divider for the demux clock, retiming flops and the first odd demux stage",
+            "Vrst rst 0 PWL(0 {vdd} 100p {vdd} 115p 0)",
+            "Xdiv ckdiv rst ck3 ck1p5 ck750 vdd 0 rx_div",
+            "Xret_even d_even cko r_even vdd 0 rx_retime", "Xret_err d_err cko r_err vdd 0 rx_retime",
+            "Xdmx_odd d_odd ck3 s_odd0 s_odd1 vdd 0 rx_dmx2", ""]
 
 
 def nodesets(seed, prefix_map=None):
@@ -340,26 +325,23 @@ def transient(stop, step, probes, data_file, max_step=MAX_STEP):
             + control(["run", "linearize " + " ".join(probes), f"wrdata {data_file} " + " ".join(probes)]))
 
 
-def compression_deck(header, netlist, seed, params, thresholds, bits, schedule, phase, stop, vdd,
-                     data_file):
+def compression_deck(header, netlist, seed, bits, schedule, phase, stop, vdd, data_file):
     """Transmitter, channel, front end and summers with clocked slicers, h1 at 0.
 
     schedule switches the boost code during the run; phase is the bench clock delay.
     """
-    lines = preamble("Front end compression, PRBS-7 at two boost codes", header, netlist, channel=True)
+    lines = preamble("Front end compression, PRBS-7 at two boost codes", header, netlist, channel=True,
+                     dfe=True)
     lines += [lane_deck.transmitter_text(bits, lane_deck.START_BITS * UI), "* Channel",
               "Xchannel tx_p tx_n pad_p pad_n channel", ""]
     lines += supply_and_bias() + front_end()
     lines += ["* Boost code, switched once"] + code_schedule("boost", 4, schedule, vdd) + [""]
     lines += ["* h1 at code 0, cal off"] + code_sources("h1c", 5, 0) + ["Vcal cal 0 0", ""]
-    lines += summers_and_slicers(params, thresholds)
+    lines += running_dfe()
     lines += bench_clocks(phase)
-    lines += ["* Clock buffer, the divider's clock pin as its gate load",
-              "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", "Cdiv ckdiv 0 {0.6f*cscale}", ""]
-    lines += ["* Flip-flop and demux inputs on the decisions",
-              "Cret_even d_even 0 {0.2f*cscale}", "Cret_err d_err 0 {0.2f*cscale}",
-              "Cdmx_odd d_odd 0 {0.2f*cscale}", ""]
-    lines += nodesets(seed, {"xdfe.": ""})
+    lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
+    lines += decision_loads()
+    lines += nodesets(seed)
     probes = ["v(pad_p)", "v(pad_n)", "v(in_p)", "v(in_n)", "v(mid_p)", "v(mid_n)", "v(ctle_p)",
               "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)", "v(cke)", "v(cko)"]
     lines += ["* A 3 ps ceiling moved every compression fit error by under 0.005 against 2 ps at",
@@ -368,60 +350,60 @@ def compression_deck(header, netlist, seed, params, thresholds, bits, schedule, 
     return "\n".join(lines)
 
 
-def dfe_deck(header, netlist, seed, params, thresholds, mid_pwl, h1_schedule, phase, stop, vdd,
-             data_file, max_step=MAX_STEP):
+def dfe_deck(header, netlist, seed, mid_pwl, h1_schedule, phase, stop, vdd, data_file,
+             max_step=MAX_STEP):
     """Clock buffer, divider, summers, h1 DAC, slicers and retiming flops on the bench clocks.
 
     The second CTLE is driven at its input by mid_pwl, (time, differential) points about its
     operating point, and h1_schedule switches the tap code during the run.
     """
-    lines = preamble("DFE timing: clock delays, clock-to-q, tap settling, kickback", header, netlist)
+    lines = preamble("DFE timing: clock delays, clock-to-q, tap settling, kickback", header, netlist,
+                     dfe=True)
     common = (seed["mid_p"] + seed["mid_n"]) / 2
-    lines += ["* Second CTLE input, ideal, about its operating point"]
+    lines += ["* Second CTLE input about its operating point, through the first stage's load resistance"]
     for side, sign in (("p", 1), ("n", -1)):
         text = " ".join(f"{time:.6e} {common + sign * value / 2:.6f}" for time, value in mid_pwl)
-        lines.append(f"Vmid_{side} mid_{side} 0 PWL({text})")
+        lines += [f"Vmid_{side} mids_{side} 0 PWL({text})", f"Rmid_{side} mids_{side} mid_{side} {{170*rscale}}"]
     lines += [""] + supply_and_bias()
     lines += ["* Second CTLE at boost 0",
               "Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle"]
     lines += code_sources("boost", 4, 0) + [""]
     lines += ["* h1 code, switched during the run"] + code_schedule("h1c", 5, h1_schedule, vdd)
     lines += ["Vcal cal 0 0", ""]
-    lines += summers_and_slicers(params, thresholds)
+    lines += running_dfe()
     lines += bench_clocks(phase)
-    lines += ["* Clock buffer and divider", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf",
-              "Vrst rst 0 PWL(0 {vdd} 100p {vdd} 115p 0)",
-              "Xdiv ckdiv rst ck3 ck1p5 ck750 vdd 0 rx_div", "",
-              "* Retiming flops on the odd clock, demux input on the odd decision",
-              "Xret_even d_even cko r_even vdd 0 rx_retime", "Xret_err d_err cko r_err vdd 0 rx_retime",
-              "Cdmx_odd d_odd 0 {0.2f*cscale}", ""]
-    lines += nodesets(seed, {"xdfe.": ""})
+    lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
+    lines += decision_loads()
+    lines += nodesets(seed)
     probes = ["v(ctle_p)", "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)",
               "v(ck_p)", "v(ck_n)", "v(cke)", "v(cko)", "v(d_even)", "v(d_odd)", "v(d_err)"]
     lines += transient(stop, 0.5e-12, probes, data_file, max_step=max_step)
     return "\n".join(lines)
 
 
-def aperture_deck(header, netlist, seed, params, thresholds, clock_pwl, step_times, amplitude, common,
+def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitude, common,
                   stop, data_file):
     """Slicer copies on one clock edge, each with its input stepping at its own time."""
     lines = preamble("Slicer aperture from input steps around the clock edge", header, netlist)
     lines += ["Vdd vdd 0 {vdd}", ""]
     text = " ".join(f"{time:.6e} {value:.5f}" for time, value in clock_pwl)
-    lines += ["* cke edge from the DFE run, ideal so that every copy sees the same edge",
+    lines += ["* The cke edge recorded at the slicer's clock pin in the DFE run, with its real buffer",
+              "* and loads, replayed so that every copy sees that same edge",
               f"Vclk clk 0 PWL({text})", ""]
-    lines += ["* Threshold at code 64, ideal so that no copy kicks another"]
-    for side in ("p", "n"):
-        lines.append(f"Vth_{side} th_{side} 0 {thresholds[f'the_{side}']:.6f}")
-    lines += ["", "* Copies, input from minus to plus the amplitude with a 2 ps edge"]
+    lines += ["* One threshold DAC at code 64 for every copy"]
+    lines += code_sources("tre", 7, 64) + ["Vnbias nbias 0 0"]
+    pins = " ".join(f"tre{bit}" for bit in range(6, -1, -1))
+    lines += [f"Xdac {pins} th_p th_n nbias vdd 0 rx_thdac {params.get('xthdac_even', '')}", ""]
+    lines += ["* Copies, each input stepping from minus to plus the amplitude through the summer's load"]
     for index, time in enumerate(step_times):
         for side, sign in (("p", 1), ("n", -1)):
             low = common - sign * amplitude / 2
             high = common + sign * amplitude / 2
-            lines.append(f"Vin{index}_{side} in{index}_{side} 0 PWL(0 {low:.5f} {time - 1e-12:.6e} "
-                         f"{low:.5f} {time + 1e-12:.6e} {high:.5f})")
-        lines.append(f"Xslc{index} in{index}_p in{index}_n th_p th_n clk q{index}_p q{index}_n vdd 0 "
-                     f"rx_slicer {params['xslc_even']}")
+            lines += [f"Vin{index}_{side} ins{index}_{side} 0 PWL(0 {low:.5f} {time - 1e-12:.6e} "
+                      f"{low:.5f} {time + 1e-12:.6e} {high:.5f})",
+                      f"Rin{index}_{side} ins{index}_{side} in{index}_{side} {{600*rscale}}"]
+        lines.append(f"Xslc{index} in{index}_p in{index}_n th_p th_n clk q{index}_p q{index}_n "
+                     f"vdd 0 rx_slicer {params['xslc_even']}")
     lines.append("")
     for index in range(len(step_times)):
         lines += nodesets(slicer_seed(seed), {"xslc_even.": f"xslc{index}."})[1:-1]

@@ -205,7 +205,7 @@ def pulse_peak(model, code):
 
 # Compression
 
-def compression_run(runner, seed, dfe, thresholds, model, vdd):
+def compression_run(runner, seed, model, vdd):
     latency = pulse_peak(model, BLOCK_BOOST)
     phase = (START + latency - lane_deck.CLOCK_EDGE / 2 - CLOCK_DELAY_GUESS - APERTURE_GUESS) % (2 * UI)
     bits = measure.prbs7(len(CHECK_CODES) * CHECK_BITS)
@@ -213,7 +213,7 @@ def compression_run(runner, seed, dfe, thresholds, model, vdd):
     schedule = [(0.0, CHECK_CODES[0])] + [(arrival + index * CHECK_BITS * UI, code)
                                          for index, code in enumerate(CHECK_CODES) if index]
     stop = arrival + (len(bits) + 2) * UI
-    text = char_decks.compression_deck(runner.header, runner.netlist, seed, dfe, thresholds, bits, schedule,
+    text = char_decks.compression_deck(runner.header, runner.netlist, seed, bits, schedule,
                                        phase, stop, vdd, "compression.txt")
     return text, {"bits": bits, "schedule": schedule, "stop": stop, "arrival": arrival, "phase": phase}
 
@@ -398,7 +398,7 @@ def dfe_timing(folder, plan, model, vdd):
     return results
 
 
-def aperture_run(runner, seed, dfe, thresholds, edge_shape, common):
+def aperture_run(runner, seed, dfe, edge_shape, common):
     # Resample the edge coarsely, because every PWL corner is a breakpoint that cuts the step
     shape = np.array(edge_shape)
     grid = np.arange(shape[0, 0], shape[-1, 0], APERTURE_CLOCK_STEP)
@@ -406,7 +406,7 @@ def aperture_run(runner, seed, dfe, thresholds, edge_shape, common):
                                      for t in grid]
     steps = APERTURE_EDGE + APERTURE_OFFSETS
     stop = APERTURE_EDGE + 70e-12
-    return char_decks.aperture_deck(runner.header, runner.netlist, seed, dfe, thresholds, clock, steps,
+    return char_decks.aperture_deck(runner.header, runner.netlist, seed, dfe, clock, steps,
                                     SLICER_LEVEL, common, stop, "aperture.txt")
 
 
@@ -509,18 +509,16 @@ def measure_all(runner, vdd):
     # Find the seed operating point
     runner.run({"seed": char_decks.seed_deck(header, netlist, vdd, "seed.txt")})
     seed = char_decks.read_seed(folder / "seed.txt")
-    thresholds = {name: seed[f"xdfe.{name}"] for name in
-                  ("the_p", "the_n", "tho_p", "tho_n", "thx_p", "thx_n")}
 
     # Measure the linear responses, h1 and cal leak
     model = linear_model(runner, seed, vdd)
     common_modes = model["h1"]["cm"]
 
     # Run compression and DFE timing, then DAC settling and the pulse check
-    compression_text, compression = compression_run(runner, seed, dfe, thresholds, model, vdd)
+    compression_text, compression = compression_run(runner, seed, model, vdd)
     timing_plan = dfe_plan(model)
     runner.run({"compression": compression_text,
-                "dfe": char_decks.dfe_deck(header, netlist, seed, dfe, thresholds, timing_plan["points"],
+                "dfe": char_decks.dfe_deck(header, netlist, seed, timing_plan["points"],
                                            timing_plan["h1_schedule"], timing_plan["phase"],
                                            timing_plan["stop"], vdd, "dfe.txt")})
     timing = dfe_timing(folder, timing_plan, model, vdd)
@@ -532,7 +530,7 @@ def measure_all(runner, vdd):
 
     # Run the aperture beside the threshold tables
     tables_job = runner.call(threshold_tables, folder, header, netlist, common_modes)
-    runner.run({"aperture": aperture_run(runner, seed, dfe, thresholds, timing["cke_edge"], common_modes[0])})
+    runner.run({"aperture": aperture_run(runner, seed, dfe, timing["cke_edge"], common_modes[0])})
     tables = tables_job.result()
 
     # Fit what the transients hold

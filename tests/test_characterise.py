@@ -385,16 +385,14 @@ def test_code_schedule_edges():
         char_decks.code_schedule("b", 4, [(0.0, 16)], 0.7)
 
 
-def test_dfe_parameters_and_thevenin(tmp_path):
-    print("instance words from a parent, and the DAC's output resistance")
+def test_dfe_parameters(tmp_path):
+    print("instance words from a parent")
     dfe = tmp_path / "dfe.sp"
     dfe.write_text("* dfe\n.subckt rx_dfe a b\n"
                    + "".join(f"X{name} a b rx_x\n" for name in ("sum_even", "sum_odd", "h1dac", "slc_even", "slc_odd"))
                    + "Xslc_err a b\n+ rx_slicer threshold_fingers=2 $ reach\n.ends\n")
     params = char_decks.dfe_parameters(dfe)
     assert params["xslc_err"] == "threshold_fingers=2" and params["xslc_even"] == ""
-    assert char_decks.thevenin_resistance("") == pytest.approx(36.59e3, rel=1e-3)
-    assert char_decks.thevenin_resistance("pull_up=85.7k pull_down=1.8meg") == pytest.approx(45.0e3, rel=1e-3)
     dfe.write_text("* dfe\nXsum_even a b rx_x\n")
     with pytest.raises(char_decks.DeckError):
         char_decks.dfe_parameters(dfe)
