@@ -58,8 +58,10 @@ reach: $(DEPS)
 cal-search: $(DEPS)
 	$(PYTHON) benches/cal_leak.py --corner tt_25c
 
-# Tests, then sign-off of every configuration
-test: pytest clocking-corners signoff
+# Tests and the clocking bench side by side, then sign-off of every configuration
+test: $(DEPS)
+	@$(MAKE) --no-print-directory -j 2 pytest clocking-corners
+	@$(MAKE) --no-print-directory signoff JOBS=$(JOBS)
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests

@@ -22,6 +22,9 @@ START_BITS = lane_deck.START_BITS
 # rx_ctrl calibrates at its start codes (boost 8, h1 0); the bench clocks sit near the
 # model's eye centre at those codes at tt_25c
 CODES = {"boost": 8, "h1": 0, "clock_phase_ps": 41.0}
+
+# Time step ceiling of the leak and search decks
+MAX_STEP = 2e-12
 SETTLE_BITS = 28
 LEAK_BITS = 128
 SEARCH_DECISIONS = 48
@@ -228,7 +231,7 @@ def deck_text(header, netlist, codes, cal, quiet, thresholds, stop, probes, data
               "Xdiv ckdiv rst ck3 ck1p5 ck750 vdd 0 rx_div", "",
               "* Latch nodes float at -40 C and leave no operating point without a shunt",
               ".option rshunt=1e10",
-              f".tran 1p {stop:.6e} 0 {lane_deck.MAX_STEP:.0e}", ".save " + " ".join(probes),
+              f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}", ".save " + " ".join(probes),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} " + " ".join(probes), "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -14,7 +14,8 @@ import lane_deck  # noqa: E402
 UI = lane_deck.UI
 CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = lane_deck.CLOCK_EDGE
-MAX_STEP = lane_deck.MAX_STEP
+# Timing decks keep a 2 ps ceiling, because they measure clock delays to a picosecond
+MAX_STEP = 2e-12
 DFE = ROOT / "circuits" / "rx_dfe.sp"
 CHANNEL = lane_deck.CHANNEL
 CODE_EDGE = 20e-12

@@ -20,6 +20,7 @@ DT = UI / SAMPLES_PER_UI
 
 # Every block response is rolled off above three times the bit rate, where the channel has
 # left nothing, so that the taps stay short
+VSAT_LIMITS = (1e-3, 100.0)
 TAPER_START = 36e9
 TAPER_STOP = 72e9
 
@@ -330,8 +331,11 @@ def fit_compression(source, model, codes, windows, reference, groups, start):
                  (waves["sum"] - reference["sumo"]) / scales["sumo"]]
         return np.concatenate([part[mask] for part in parts])
 
+    # Bound vsat to 1 mV .. 100 V: past 100 V a stage is linear at these swings, and an unbounded
+    # fit of a stage that does not compress runs off without end
     start = np.log(np.concatenate([np.full(count, start[0]), np.full(count, start[1]), [start[2]]]))
-    result = least_squares(residual, start, x_scale=0.5, max_nfev=400)
+    result = least_squares(residual, start, x_scale=0.5, max_nfev=400,
+                           bounds=(np.log(VSAT_LIMITS[0]), np.log(VSAT_LIMITS[1])))
     if not result.success:
         raise FitError(f"compression fit did not converge: {result.message}")
     vsat1, vsat2, summer = unpack(result.x)

@@ -24,8 +24,10 @@ TX_EDGE = 25e-12
 BIAS_CURRENT = 100e-6
 
 # A 2 ps ceiling on the time step gave the same decisions and an eye within 0.7 mV of a
-# 1 ps ceiling at tt_25c, at half the CPU time; print steps stay at 1 ps
-MAX_STEP = 2e-12
+# 1 ps ceiling at tt_25c, at half the CPU time, and 3 ps kept the decisions and the eye within
+# 0.9 mV of 2 ps at ss_105c with lscale 1.15, at four fifths of the CPU time; print steps stay
+# at 1 ps
+MAX_STEP = 3e-12
 START_BITS = 2
 
 SUPPLIES = ["ctle", "sum", "slc", "dac", "ckbuf", "div", "ret", "dmx", "bias"]

@@ -332,8 +332,10 @@ Lane too slow for CI
    The first transistor lane took 859 CPU seconds for 220 bits at tt_25c, nearly 4 s a bit,
    because each 1 ps step evaluated about 1300 devices. The DACs, divider and demux were
    rebuilt with fewer devices (about 640 in all) and the step ceiling was raised to 2 ps,
-   which gave the same decisions and an eye within 0.7 mV. A run now takes about 135 to 250
-   CPU seconds.
+   which gave the same decisions and an eye within 0.7 mV. Characterisation and training on
+   the model later added about 1.5 to 2.5 CPU minutes to every lane run, so the ceiling went to
+   3 ps, which kept the decisions and moved the eye by 0.9 mV against 2 ps at ss_105c with
+   lscale 1.15, for four fifths of the CPU time.
 
 CTLE over-equalises before the second post-cursor is zero
    On the model at tt_25c the second post-cursor crosses zero at boost 7, where the first
