@@ -245,7 +245,33 @@ corner, in about 40 to 70 CPU seconds, and writes them into the run folder:
   aperture and each slicer's clock-to-Q.
 
 It prints the fit error of each response and stops the run when one is worse than 10 %,
-half of what the model's agreement with the transistors may use.
+half of what the model's agreement with the transistors may use. These are the parameters of
+``model/params_tt_25c.txt``, which ``make params`` generates at tt_25c and the logic bench
+reads (schematic figures through the model's equations):
+
+======================================  ===================================================
+Parameter                               Value at tt_25c, lscale 1.0
+======================================  ===================================================
+Channel delay, response                 239 samples (1.245 ns), 2736 taps, DC gain 0.489
+CTLE responses                          48 taps a code a stage, in-band fit error 0.22 %
+Compression, CTLE 1, CTLE 2, summer     vsat 0.742 V, 0.545 V, 0.442 V
+Summer gain, time constant              1.88, 6.40 ps
+h1 at code 31, code 0                   107.5 mV, 2.3 uV, both outputs
+Summer common mode, h1 code 0 and 31    0.525 V, 0.468 V
+Tap time constant                       2.1 ps
+bench clock to cke, to cko              17.9 ps, 15.0 ps
+Aperture after the clock crossing       6.9 ps
+Clock-to-Q, even, odd, error            15.4 ps, 14.7 ps, 19.0 ps at about 46 mV
+Threshold DAC settling                  1.85 ns (the error DAC settles in 2.3 ns)
+Calibration leak                        4e-8 of the second CTLE's output
+======================================  ===================================================
+
+The compression fit's worst error is 8.9 % (the even summer at boost 10), and the
+small-signal cascade agrees with a transistor pulse within 0.42 %. The slicers' threshold
+tables hold 32 h1 codes by 128 codes each. The bench supplies the clocks, so the sampling
+phase of every run is the centre of the model's eye, found by sweeping the bench clock phase
+over one UI at the start codes and again at the trained codes; a CDR with a phase
+interpolator will take its place.
 
 Results
 -------
