@@ -230,7 +230,7 @@ rx_lane_m         the blocks wired like ``circuits/rx_lane.sp``
 ================  ==============================================================================
 
 ``benches/characterise.py`` measures every parameter on the transistors at the bench's
-corner, in about 40 to 70 CPU seconds, and writes them into the run folder:
+corner, in about 80 to 125 CPU seconds, and writes them into the run folder:
 
 * one AC run per boost code gives the transmitter-to-pad, pad-to-termination and both CTLE
   stages' responses, each a ratio of node voltages with its real load, turned into impulse
@@ -288,18 +288,18 @@ code trains to 64.
 Corner      lscale  Errors    Eye    Eye    Model  Error   Boost, h1,   Phase (ps)  pJ/bit
                               (mV)   (UI)   (mV)   (%)     error code
 ==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
-tt_25c      0.85    0 of 128  450    0.85   439    2.4     4, 4, 84     45.0        0.376
-tt_25c      1.0     0 of 128  437    0.84   443    1.2     4, 1, 85     45.6        0.374
+tt_25c      0.85    0 of 128  450    0.85   439    2.3     4, 4, 84     45.0        0.376
+tt_25c      1.0     0 of 128  438    0.84   443    1.1     4, 1, 85     45.6        0.374
 tt_25c      1.15    0 of 128  366    0.80   368    0.4     3, 4, 82     48.4        0.375
-ss_105c     0.85    0 of 128  380    0.86   393    3.6     5, 3, 85     48.6        0.318
-ss_105c     1.0     0 of 128  425    0.88   432    1.6     6, 1, 88     48.8        0.317
-ss_105c     1.15    0 of 128  383    0.86   395    3.1     5, 2, 86     49.8        0.317
-ss_m40c     0.85    0 of 128  520    0.80   514    1.0     4, 3, 93     48.2        0.314
-ss_m40c     1.0     0 of 128  528    0.81   521    1.3     4, 3, 93     48.8        0.314
-ss_m40c     1.15    0 of 128  536    0.81   529    1.3     4, 3, 93     49.4        0.314
-ff_m40c     0.85    0 of 128  459    0.84   449    2.2     4, 4, 84     41.7        0.422
-ff_m40c     1.0     0 of 128  380    0.79   376    0.9     3, 5, 82     42.4        0.423
-ff_m40c     1.15    0 of 128  384    0.78   379    1.4     3, 2, 83     45.8        0.421
+ss_105c     0.85    0 of 128  376    0.86   391    3.9     5, 3, 85     48.2        0.318
+ss_105c     1.0     0 of 128  425    0.88   433    1.8     6, 1, 88     48.8        0.317
+ss_105c     1.15    0 of 128  382    0.86   395    3.4     5, 2, 86     49.8        0.318
+ss_m40c     0.85    0 of 128  519    0.80   515    0.7     4, 3, 93     48.2        0.314
+ss_m40c     1.0     0 of 128  527    0.81   522    1.0     4, 3, 93     48.8        0.314
+ss_m40c     1.15    0 of 128  535    0.81   529    1.1     4, 3, 93     49.4        0.314
+ff_m40c     0.85    0 of 128  366    0.78   364    0.5     3, 4, 82     41.7        0.422
+ff_m40c     1.0     0 of 128  379    0.79   376    0.7     3, 5, 82     42.4        0.423
+ff_m40c     1.15    0 of 128  384    0.78   379    1.2     3, 2, 83     45.8        0.421
 ==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
 
 The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
@@ -309,7 +309,7 @@ on the same codes, phase and pattern, measured the same way at the same instants
 of the bench clocks after the transmitter. The summers run in compression, so the ones sit
 near 250 to 340 mV whatever the channel leaves. ``make lane-long`` ran 1000 bits at ss_105c
 with lscale 1.15 on the codes it trained (boost 5, h1 2): 0 errors in 912 compared bits, an
-eye of 362 mV and 0.84 UI, and a model error of 4.4 % (schematic and model, 18 CPU minutes).
+eye of 362 mV and 0.84 UI, and a model error of 4.6 % (schematic and model, 1180 CPU seconds).
 
 The model bench trains from reset at every corner and spread, and then runs the trained
 codes for 445 bits to build the statistical eye. Its figures are model figures:
@@ -327,7 +327,7 @@ ss_105c     1.15    yes      3349         250           506 / 575   2.02        
 ss_m40c     0.85    yes      3349         329           533 / 624   1.62          0.68
 ss_m40c     1.0     yes      3349         329           533 / 624   1.62          0.68
 ss_m40c     1.15    yes      3349         328           533 / 624   1.62          0.69
-ff_m40c     0.85    yes      4373         292           648 / 735   2.22          0.72
+ff_m40c     0.85    yes      4373         265           648 / 735   2.44          0.65
 ff_m40c     1.0     yes      3349         268           647 / 735   2.41          0.66
 ff_m40c     1.15    yes      3349         273           647 / 735   2.37          0.64
 ==========  ======  =======  ===========  ============  ==========  ============  ========
@@ -338,6 +338,12 @@ threshold tables of the run. No trained code ends at an end of its range in any 
 bathtub is an estimate: the width of the model's statistical eye at a bit error rate of
 1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
 jitter added, the narrower of the two summers. The model is otherwise noiseless.
+
+In the same sign-off run, with eight benches at a time on eight cores, a model bench run cost
+87 to 121 CPU seconds, of which the characterisation took 77 to 110, and a lane run cost 339
+to 375 CPU seconds: 93 to 125 for the characterisation, 104 to 136 for the characterisation,
+training and phase sweeps together, and 220 to 247 for the transistor lane. Every bench
+prints its CPU time, and ``make test`` ends with a table of them.
 
 .. image:: training_trace.png
 
@@ -445,11 +451,16 @@ corner, and none is a row of the specification by itself.
 * The slicers' kickback moves the summer outputs by 5 to 10 mV differential within 25 ps of
   a sampling edge, and the characterisation finds 3 to 8 mV of it left at the sampling
   instant. The model leaves it out, and its eye still agrees with the transistors' within
-  3.6 %.
+  3.9 %.
 * The h1 tap residual one UI after the slicer clock was 1.19 mV at ff_m40c at the top code in
   the block design runs, just over the 1 mV budget. The summer bench will measure it.
 * The h1 tap at code 0 is 2.3 uV, not zero, so with data leaking through calibration at
   about 1e-6 of the CTLE output the other phase's decision still sets which way an even
   slicer reads at a code step.
+* The characterisation is meant to cost at most 2 CPU minutes a run. In the sign-off run it
+  cost 77 to 125 CPU seconds, over 120 in three of 24 runs: 125 s in the lane at ff_m40c,
+  lscale 0.85, and 121 s for the whole model bench at tt_25c, lscale 1.15, and at ff_m40c,
+  lscale 0.85. Alone on an idle machine it took 78 to 110 s. Half of it is the PRBS transient
+  that fits the compression (about 60 s with the whole DFE on 60 bits).
 * The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
   room to grow if the slicer clock edges need it.

@@ -36,11 +36,11 @@ proves no low error rate.
 | PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
 | PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
 | PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits | | `make lane-long` | schematic |
-| Summer eye, tt_25c | 437 mV, 0.84 UI | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | 380 mV (ss_105c, lscale 0.85) | 40 mV or more | sign-off lane | schematic |
+| Summer eye, tt_25c | 438 mV, 0.84 UI | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | 376 mV (ss_105c, lscale 0.85) | 40 mV or more | sign-off lane | schematic |
 | Summer eye width, worst of ss_105c and ss_m40c | 0.80 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
 | Energy, tt_25c, block by block with clock buffers | 0.374 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Model eye height against the transistors, worst run | 3.6 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
+| Model eye height against the transistors, worst run | 3.9 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
 | Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
 | Training time from reset, worst run | 6421 word clocks (tt_25c, lscale 1.15) | 20,000 or less | sign-off model | model |
 | Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.64 to 0.75 UI (worst ff_m40c, lscale 1.15) | 0.3 UI, stretch | sign-off model | model |
@@ -52,8 +52,8 @@ proves no low error rate.
 | Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways; 0.024 mV of data left at the summer outputs | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors | 4.6 to 5.7 CPU minutes (50 to 74 s of it characterisation and training) | | sign-off lane | |
-| CPU time of a model bench run | 49 to 63 CPU seconds | 2 CPU minutes | sign-off model | |
+| CPU time of a lane run, model and transistors | 5.6 to 6.2 CPU minutes (104 to 136 s of it characterisation, training and phase sweeps) | | sign-off lane | |
+| CPU time of a model bench run | 87 to 121 CPU seconds (over 120 in 2 of 12 runs) | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
@@ -112,7 +112,7 @@ bench run's CPU time, and then prints `signoff/pending`. Other targets:
 | `make model` | the model bench at one corner |
 | `make logic` | rx_ctrl's self-checking bench around the model and its Icarus reset test |
 | `make params` | regenerates `model/params_tt_25c.txt`, the logic bench's parameters, from the transistors |
-| `make lane-long` | 1000 bits at ss_105c with lscale 1.15, outside CI (about 18 CPU minutes) |
+| `make lane-long` | 1000 bits at ss_105c with lscale 1.15, outside CI (about 20 CPU minutes) |
 | `make reach` | the error slicer's threshold against the data level at one corner |
 | `make cal-search` | the calibration leak and a transistor trim search with and without data (about 20 CPU minutes) |
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
