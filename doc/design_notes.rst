@@ -45,6 +45,14 @@ Slow droop from the bank's bias resistors
    path with the bank capacitors between 30 and 300 MHz and gave a 5 % droop after a step.
    100 kohm removes it.
 
+Compression fit without a bound
+   The characterisation fits one tanh level (vsat) after each CTLE stage and the summer. With
+   the planted fault of both summers' feedback pairs swapped, one sign-off corner gave a
+   summer waveform that the fit matched best with no compression at all, and vsat ran off to
+   an absurd value that the parameter file's reader rejects. The model bench then stopped
+   with an error instead of reporting trained = 0. The fit now holds vsat between 1 mV and
+   100 V; under the same fault the bench finishes and reports trained = 0.
+
 Slicer and threshold DAC
 ------------------------
 
