@@ -18,9 +18,11 @@ UI = 1 / 12e9
 SAMPLES_PER_UI = 16
 DT = UI / SAMPLES_PER_UI
 
+# Bounds of every compression level (vsat), in volts
+VSAT_LIMITS = (1e-3, 100.0)
+
 # Every block response is rolled off above three times the bit rate, where the channel has
 # left nothing, so that the taps stay short
-VSAT_LIMITS = (1e-3, 100.0)
 TAPER_START = 36e9
 TAPER_STOP = 72e9
 

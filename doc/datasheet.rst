@@ -209,7 +209,7 @@ Module            Equation
 bench_tx_m        0 V until 2 UI, then +-0.8 V open circuit with 25 ps linear edges centred on
                   the bit boundaries, as the lane's transmitter
 channel_m         pad[n] = sum_m h[m] tx[n - D - m], transmitter source to the pads, D a pure
-                  delay
+                  delay; for P passes (logic and unit benches) h * (h / S) * ... with P D
 rx_term_m         in[n] = sum_k g[k] pad[n - k]
 rx_ctle_m         y[n] = sum_m c[boost][m] x[n - m], out = vsat tanh(y / vsat); used twice
 rx_summer_m       u = vsat tanh(gain x / vsat) - tap, x = cal_leak ctle while cal is asserted,
@@ -412,14 +412,19 @@ word captured on ck750       349.2 / 271.5  353.4 / 243.1  348.4 / 257.1  346.9 
 The word order is right at every corner. Each row is the worse of the rising and falling
 capture edges. The smallest margins are those of the retiming flop and the first demux stage
 at ss_105c, on the late decision of a 5 mV input (the error slicer's clock-to-Q there is
-46 ps). A run costs 170 to 180 CPU seconds.
+46 ps). A run cost 198 to 207 CPU seconds in CI, beside pytest.
 
 Offset calibration with data running was checked with ``make cal-search`` at tt_25c
 (schematic, 16 ngspice runs, 775 CPU seconds). With cal asserted and the transmitter sending
 PRBS-7 at the start codes (boost 8, h1 0), 1.1e-6 of the second CTLE's output reaches the
 summer gates, and the summer outputs move by at most 0.024 mV at the sampling instants. A
 binary search of the even slicer's threshold code over runs of 48 decisions ends on code 65
-with PRBS running and on code 65 with the transmitter quiet.
+with PRBS running and on code 65 with the transmitter quiet. The characterisation's leak of
+4e-8 is a different measure: the ratio of the summer outputs with cal asserted and released,
+from the AC run at the middle boost code, fitted over the band, whereas ``make cal-search``
+regresses the transient across the summer gates on the CTLE output. The factor of about 27
+between them has not been traced. Both leave far less than half a trim LSB at the summer
+outputs (0.024 mV at most in the transient).
 
 Not yet measured
 ----------------
@@ -449,7 +454,7 @@ corner, and none is a row of the specification by itself.
 * The error slicer's threshold moves by 1 to 2 % with its previous decision, and its step is
   about 13 mV a code near its trim, so the level dithers by a code or two.
 * The slicers' kickback moves the summer outputs by 5 to 10 mV differential within 25 ps of
-  a sampling edge, and the characterisation finds 3 to 8 mV of it left at the sampling
+  a sampling edge, and the characterisation finds 5 to 8 mV of it left at the sampling
   instant. The model leaves it out, and its eye still agrees with the transistors' within
   3.9 %.
 * The h1 tap residual one UI after the slicer clock was 1.19 mV at ff_m40c at the top code in
@@ -460,7 +465,7 @@ corner, and none is a row of the specification by itself.
 * The characterisation is meant to cost at most 2 CPU minutes a run. In the sign-off run it
   cost 77 to 125 CPU seconds, over 120 in three of 24 runs: 125 s in the lane at ff_m40c,
   lscale 0.85, and 121 s for the whole model bench at tt_25c, lscale 1.15, and at ff_m40c,
-  lscale 0.85. Alone on an idle machine it took 78 to 110 s. Half of it is the PRBS transient
-  that fits the compression (about 60 s with the whole DFE on 60 bits).
+  lscale 0.85. Half of it is the PRBS transient that fits the compression (about 60 s of
+  the 125 at ff_m40c, with the whole DFE on 60 bits).
 * The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
   room to grow if the slicer clock edges need it.

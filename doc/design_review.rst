@@ -177,8 +177,11 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - A wrong LMS sign could still end in done, because the eye stays open over wide ranges
        of boost and h1.
      - False pass
-     - The logic bench compares every adapted code with a brute-force sweep of the same
-       model, including a case with boost held low so that the best h1 is mid-scale.
+     - The logic bench compares every adapted code, within 2 codes, with the equilibrium of
+       its loop found by stepping the code on the same model with the loops held: the level
+       and h1 where their sign products first reach zero, and boost by a sweep of all 16
+       codes, each with the level and h1 brought to their own zeros. A case holds boost low
+       so that h1's zero is mid-scale.
      - Logic bench, and the planted patch ``fault_logic``, which reverses the h1 update and
        must fail ``logic_bench``.
    * - 17

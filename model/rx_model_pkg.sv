@@ -11,6 +11,8 @@ package rx_model_pkg;
   localparam int    ThrTable      = H1Codes * ThrCodes;
   localparam int    MaxDelay      = 4096;
   localparam int    MaxChannel    = 4096;
+  localparam int    MaxPasses     = 6;
+  localparam int    MaxCombined   = MaxPasses * MaxChannel;
   localparam int    MaxTerm       = 1024;
   localparam int    MaxCtle       = 1024;
   localparam int    Records       = 31;
@@ -51,12 +53,15 @@ package rx_model_pkg;
   real aperture;
   real cal_leak;
 
-  // Derived at load
+  // Derived at load: the channel sum, and the channel passed once (index 0) or more often
+  // (index passes - 1, built on request) in step form
   real channel_sum;
-  real channel_lead;
-  int  channel_shift;
-  int  channel_span;
-  real channel_step [MaxChannel];
+  bit  channel_built [MaxPasses];
+  real channel_lead [MaxPasses];
+  int  channel_shift [MaxPasses];
+  int  channel_span [MaxPasses];
+  real channel_step [MaxPasses][MaxCombined];
+  real channel_scratch [MaxCombined];
   real summer_decay;
   real summer_ramp;
   real tap_decay;
@@ -341,18 +346,45 @@ package rx_model_pkg;
     need_count("ctle2_taps", record_counts[record_index("ctle2_taps")], BoostCodes * ctle_count);
     channel_sum = 0.0;
     for (int tap = 0; tap < channel_count; tap++) channel_sum += channel_taps[tap];
-
-    // Without a pure delay the first tap acts at once; the others form a channel delayed by one
-    channel_lead  = channel_delay == 0 ? channel_taps[0] : 0.0;
-    channel_shift = channel_delay == 0 ? 1 : channel_delay;
-    channel_span  = channel_delay == 0 ? channel_count - 1 : channel_count;
-    for (int tap = 0; tap < channel_span; tap++) begin
-      channel_step[tap] = (tap > 0 ? channel_step[tap - 1] : 0.0) + channel_taps[tap + (channel_delay == 0 ? 1 : 0)];
-    end
+    foreach (channel_built[index]) channel_built[index] = 1'b0;
+    build_channel(1);
     summer_decay = pole_decay(summer_tau);
     summer_ramp  = pole_ramp(summer_tau);
     tap_decay    = pole_decay(tap_tau);
     thdac_decay  = pole_decay(thdac_tau);
+  endfunction
+
+  // The channel passed `passes` times: h_P = h * (h / S) * ... * (h / S), with P - 1 further
+  // passes each divided by the taps' sum S, so that the termination divider that the taps hold
+  // is taken once, and a pure delay of P D samples. Stored in step form, s[a] = h_P[0] + ... +
+  // h_P[a]; without a pure delay the first tap acts at once and the others form a channel
+  // delayed by one sample.
+  function automatic void build_channel(int passes);
+    int index = passes - 1;
+    int count = channel_count;
+    int delay = passes * channel_delay;
+    int skip;
+    if (passes < 1 || passes > MaxPasses) $fatal(1, "model: %0d channel passes, 1 to %0d", passes, MaxPasses);
+    if (channel_built[index]) return;
+    for (int tap = 0; tap < count; tap++) channel_scratch[tap] = channel_taps[tap];
+    for (int pass = 1; pass < passes; pass++) begin
+      for (int tap = count + channel_count - 2; tap >= 0; tap--) begin
+        automatic real sum = 0.0;
+        for (int other = 0; other < channel_count; other++) begin
+          if (tap - other >= 0 && tap - other < count) sum += channel_scratch[tap - other] * channel_taps[other];
+        end
+        channel_scratch[tap] = sum / channel_sum;
+      end
+      count += channel_count - 1;
+    end
+    skip = delay == 0 ? 1 : 0;
+    channel_lead[index]  = delay == 0 ? channel_scratch[0] : 0.0;
+    channel_shift[index] = delay == 0 ? 1 : delay;
+    channel_span[index]  = count - skip;
+    for (int tap = 0; tap < count - skip; tap++) begin
+      channel_step[index][tap] = (tap > 0 ? channel_step[index][tap - 1] : 0.0) + channel_scratch[tap + skip];
+    end
+    channel_built[index] = 1'b1;
   endfunction
 
   // Read the file named by +params and apply the offset plusargs

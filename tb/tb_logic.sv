@@ -9,7 +9,6 @@ module tb_logic
   localparam int  ResetWordClocks = 8;
   localparam int  ResetHoldClocks = 4;
   localparam real DividerRelease  = 107.5e-12;
-  localparam int  MaxPasses       = 6;
   localparam int  PrbsPeriod      = 127;
   localparam int  TrainLimit      = 20000;
   localparam int  CalLimit        = 4000;
@@ -131,50 +130,25 @@ module tb_logic
     .clk_i,
     .sample_i (sample_q),
     .enable_i (1'b1),
+    .passes_i (1),
     .x_i      (source_v),
     .y_o      (first_v)
   );
 
-  // Channel passed several times, as one filter of the combined response in step form. Chained
-  // channel_m passes would cost a full convolution each, because their inputs change every
-  // sample, while the source changes only on its edges. The sum over the changes runs in
-  // logic_main.cpp.
-  import "DPI-C" function void combined_step_set(input int index, input real value);
-  import "DPI-C" function real combined_sample(input int sample, input int delay, input real source,
-                                               input bit enabled);
+  // The same channel passed unreachable_passes times. It keeps its history from the start, so
+  // that it is whole when the bench switches to it, and sums only while it is in use.
+  real passed_v;
 
-  real combined_taps [MaxPasses * MaxChannel];
-  real combined_scratch [MaxPasses * MaxChannel];
-  real combined_q;
-  int  combined_count;
-  int  combined_delay;
+  channel_m u_channel_passes (
+    .clk_i,
+    .sample_i (sample_q),
+    .enable_i (passes > 1),
+    .passes_i (unreachable_passes),
+    .x_i      (source_v),
+    .y_o      (passed_v)
+  );
 
-  // Further passes divide by the taps' sum so that the termination divider is taken once
-  function automatic void combine_passes(int count);
-    real step = 0.0;
-    combined_count = channel_count;
-    for (int tap = 0; tap < channel_count; tap++) combined_taps[tap] = channel_taps[tap];
-    for (int pass = 1; pass < count; pass++) begin
-      for (int tap = 0; tap < combined_count + channel_count - 1; tap++) combined_scratch[tap] = 0.0;
-      for (int tap = 0; tap < combined_count; tap++) begin
-        for (int other = 0; other < channel_count; other++) begin
-          combined_scratch[tap + other] += combined_taps[tap] * channel_taps[other] / channel_sum;
-        end
-      end
-      combined_count += channel_count - 1;
-      for (int tap = 0; tap < combined_count; tap++) combined_taps[tap] = combined_scratch[tap];
-    end
-    for (int tap = 0; tap < combined_count; tap++) begin
-      step += combined_taps[tap];
-      combined_step_set(tap, step);
-    end
-    combined_delay = count * channel_delay;
-  endfunction
-
-  // Every sample passes through, so that the changes are on record when the passes switch in
-  always_ff @(posedge clk_i) combined_q <= combined_sample(sample_q, combined_delay, source_v, passes > 1);
-
-  assign pad_v = passes > 1 ? combined_q : first_v;
+  assign pad_v = passes > 1 ? passed_v : first_v;
 
   // Slice and training logic
   logic [7:0]  word;
@@ -606,10 +580,7 @@ module tb_logic
     if (unreachable_passes < 2 || unreachable_passes > MaxPasses) begin
       $fatal(1, "tb_logic: +unreachable_passes=%0d lies outside 2..%0d", unreachable_passes, MaxPasses);
     end
-    if (channel_delay < 1) begin
-      $fatal(1, "tb_logic: the combined channel needs a channel delay of one sample or more");
-    end
-    combine_passes(unreachable_passes);
+    rx_model_pkg::build_channel(unreachable_passes);
     settle_clocks = SettleClocks + int'($ceil(10.0 * thdac_tau / WordClock));
     code_40 = h1_code_near(0.040);
     code_80 = h1_code_near(0.080);
@@ -944,7 +915,6 @@ module tb_logic
     reg_addr            = AddrStatus;
     reg_wdata           = 16'h0000;
     flip_request        = 1'b0;
-    combined_q          = 0.0;
     flip_rise_q         = 1'b0;
     flip_fall_q         = 1'b0;
     cal_h1_clocks_q     = 0;

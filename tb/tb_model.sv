@@ -10,7 +10,6 @@ module tb_model
   localparam int  CheckWords      = 128;
   localparam int  PrbsPeriod      = 127;
   localparam real DividerRelease  = 107.5e-12;
-  localparam int  MaxPasses       = 3;
 
   typedef struct packed {
     logic       cal;
@@ -118,6 +117,7 @@ module tb_model
     if (channel_passes < 1 || channel_passes > MaxPasses) begin
       $fatal(1, "tb_model: +channel_passes=%0d lies outside 1..%0d", channel_passes, MaxPasses);
     end
+    rx_model_pkg::build_channel(channel_passes);
 
     // Default to zero thresholds, h1 off and a middle boost
     start = '{cal: 1'b0, boost: 4'd8, h1: 5'd0, thr_even: 7'd64, thr_odd: 7'd64, thr_err: 7'd64};
@@ -171,9 +171,6 @@ module tb_model
 
   // Transmitter and channel
   real source_v;
-  real first_v;
-  real second_v;
-  real third_v;
   real pad_v;
 
   bench_tx_m u_tx (
@@ -185,39 +182,15 @@ module tb_model
     .source_o  (source_v)
   );
 
+  // The channel, passed channel_passes times (each further pass adds its loss once more)
   channel_m u_channel (
     .clk_i,
     .sample_i (sample_q),
     .enable_i (1'b1),
+    .passes_i (channel_passes),
     .x_i      (source_v),
-    .y_o      (first_v)
+    .y_o      (pad_v)
   );
-
-  // Each further pass adds the channel's loss once more; dividing by the taps' sum keeps the
-  // termination divider, which the taps hold, from being applied again
-  channel_m u_channel_second (
-    .clk_i,
-    .sample_i (sample_q),
-    .enable_i (channel_passes > 1),
-    .x_i      (first_v / channel_sum),
-    .y_o      (second_v)
-  );
-
-  channel_m u_channel_third (
-    .clk_i,
-    .sample_i (sample_q),
-    .enable_i (channel_passes > 2),
-    .x_i      (second_v / channel_sum),
-    .y_o      (third_v)
-  );
-
-  always_comb begin
-    case (channel_passes)
-      1:       pad_v = first_v;
-      2:       pad_v = second_v;
-      default: pad_v = third_v;
-    endcase
-  end
 
   // Codes from rx_ctrl in training, from plusargs otherwise
   codes_t codes;

@@ -186,21 +186,35 @@ def synthetic_model():
             "summer_gain": 1.9, "summer_tau": 6 * PS}
 
 
-def test_fit_compression_recovers_vsat():
-    print("vsat 0.3, 0.25 and summer 0.35 recovered from the model's own waves")
+def fit_synthetic(seed, summer_vsat):
+    """Fit the compression to the model's own waves with vsat 0.3, 0.25 and summer_vsat."""
     model = synthetic_model()
-    bits = np.random.default_rng(1).integers(0, 2, 60)
+    bits = np.random.default_rng(seed).integers(0, 2, 60)
     source = np.repeat(2.0 * bits - 1, 16)
     codes = np.zeros(source.size, dtype=int)
-    truth = char_fit.front_end(source, model, codes, np.full(16, 0.3), np.full(16, 0.25), 0.35)
+    truth = char_fit.front_end(source, model, codes, np.full(16, 0.3), np.full(16, 0.25), summer_vsat)
     reference = {"mid": truth["mid"], "ctle": truth["ctle"], "sume": truth["sum"], "sumo": truth["sum"]}
     window = np.arange(source.size) > 20
     vsat1, vsat2, summer, waves = char_fit.fit_compression(
         source, model, codes, [window], reference, {code: 0 for code in range(16)}, (0.5, 0.5, 0.5))
+    return vsat1, vsat2, summer, char_fit.relative_rms(reference["sume"][window], waves["sum"][window])
+
+
+def test_fit_compression_recovers_vsat():
+    print("vsat 0.3, 0.25 and summer 0.35 recovered from the model's own waves")
+    vsat1, vsat2, summer, error = fit_synthetic(1, 0.35)
     assert vsat1[0] == pytest.approx(0.3, rel=0.02)
     assert vsat2[7] == pytest.approx(0.25, rel=0.02)
     assert summer == pytest.approx(0.35, rel=0.02)
-    assert char_fit.relative_rms(reference["sume"][window], waves["sum"][window]) < 1e-3
+    assert error < 1e-3
+
+
+def test_fit_compression_bounds_a_linear_stage():
+    print("a summer that does not compress: its vsat stops at the 100 V bound instead of running off")
+    vsat1, vsat2, summer, _ = fit_synthetic(2, 1e9)
+    assert char_fit.VSAT_LIMITS == (1e-3, 100.0)
+    assert 5.0 < summer <= 100.0 * (1 + 1e-9)
+    assert vsat1[0] == pytest.approx(0.3, rel=0.02) and vsat2[0] == pytest.approx(0.25, rel=0.02)
 
 
 def test_interpolate_codes():
