@@ -339,11 +339,12 @@ bathtub is an estimate: the width of the model's statistical eye at a bit error 
 1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
 jitter added, the narrower of the two summers. The model is otherwise noiseless.
 
-In the same sign-off run, with eight benches at a time on eight cores, a model bench run cost
-87 to 121 CPU seconds, of which the characterisation took 77 to 110, and a lane run cost 339
-to 375 CPU seconds: 93 to 125 for the characterisation, 104 to 136 for the characterisation,
-training and phase sweeps together, and 220 to 247 for the transistor lane. Every bench
-prints its CPU time, and ``make test`` ends with a table of them.
+CPU time varies with the machine's load, so these figures span the sign-off runs of two CI
+runs of this release on clean clones, each with eight benches at a time on eight cores. A
+model bench run cost 87 to 138 CPU seconds, of which the characterisation took 77 to 125. A
+lane run cost 325 to 375 CPU seconds: 90 to 125 for the characterisation, 100 to 136 for the
+characterisation, training and phase sweeps together, and 213 to 247 for the transistor
+lane. Every bench prints its CPU time, and ``make test`` ends with a table of them.
 
 .. image:: training_trace.png
 
@@ -412,7 +413,7 @@ word captured on ck750       349.2 / 271.5  353.4 / 243.1  348.4 / 257.1  346.9 
 The word order is right at every corner. Each row is the worse of the rising and falling
 capture edges. The smallest margins are those of the retiming flop and the first demux stage
 at ss_105c, on the late decision of a 5 mV input (the error slicer's clock-to-Q there is
-46 ps). A run cost 198 to 207 CPU seconds in CI, beside pytest.
+46 ps). A run cost 198 to 240 CPU seconds in the two CI runs, beside pytest.
 
 Offset calibration with data running was checked with ``make cal-search`` at tt_25c
 (schematic, 16 ngspice runs, 775 CPU seconds). With cal asserted and the transmitter sending
@@ -462,10 +463,11 @@ corner, and none is a row of the specification by itself.
 * The h1 tap at code 0 is 2.3 uV, not zero, so with data leaking through calibration at
   about 1e-6 of the CTLE output the other phase's decision still sets which way an even
   slicer reads at a code step.
-* The characterisation is meant to cost at most 2 CPU minutes a run. In the sign-off run it
-  cost 77 to 125 CPU seconds, over 120 in three of 24 runs: 125 s in the lane at ff_m40c,
-  lscale 0.85, and 121 s for the whole model bench at tt_25c, lscale 1.15, and at ff_m40c,
-  lscale 0.85. Half of it is the PRBS transient that fits the compression (about 60 s of
-  the 125 at ff_m40c, with the whole DFE on 60 bits).
+* The model bench and the characterisation inside the lane are meant to cost at most 2 CPU
+  minutes a run. In the two CI runs they cost 77 to 138 CPU seconds and went over 120 in 8
+  of 48 runs: the characterisation inside the lane in 3 of 24 (at most 125 s, ff_m40c with
+  lscale 0.85), and the whole model bench in 5 of 24 (at most 138 s, ff_m40c with lscale
+  0.85). Half of the characterisation is the PRBS transient that fits the compression (about
+  60 s of 125 at ff_m40c, with the whole DFE on 60 bits).
 * The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
   room to grow if the slicer clock edges need it.

@@ -196,10 +196,10 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - Threatens CI time
      - DAC responses come from operating points, threshold searches from short transients
        replayed on tables, and every bench prints its CPU time.
-     - The lane, model and logic benches print their CPU time (sign-off run: model bench 87
-       to 121 CPU seconds, the characterisation inside the lane 93 to 125, over the 2-minute
-       budget in three of 24 runs under a full CI load). The summer and
-       offset benches are not yet built.
+     - The lane, model and logic benches print their CPU time. In two CI runs the model
+       bench cost 87 to 138 CPU seconds and the characterisation inside the lane 90 to 125,
+       over the 2-minute budget in 8 of 48 runs under a full CI load. The summer and offset
+       benches are not yet built.
    * - 19
      - The demux capture failed at twice the wire load, and the clocking bench printed the
        gap between data and clock edges as a setup margin.

@@ -52,8 +52,8 @@ proves no low error rate.
 | Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways; 0.024 mV of data left at the summer outputs | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors | 5.6 to 6.2 CPU minutes (104 to 136 s of it characterisation, training and phase sweeps) | | sign-off lane | |
-| CPU time of a model bench run | 87 to 121 CPU seconds (over 120 in 2 of 12 runs) | 2 CPU minutes | sign-off model | |
+| CPU time of a lane run, model and transistors, two CI runs | 5.4 to 6.2 CPU minutes (100 to 136 s of it characterisation, training and phase sweeps) | | sign-off lane | |
+| CPU time of a model bench run, two CI runs | 87 to 138 CPU seconds (over 120 in 5 of 24 runs) | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
