@@ -8,7 +8,7 @@ DEPS := build/.deps
 CORNERS := tt_25c ss_105c ss_m40c ff_m40c
 
 .PHONY: all deps models lane lane-long train model logic params reach cal-search test pytest \
-        signoff clocking clocking-corners channel budget pending clean
+        signoff clocking clocking-corners crossed channel budget pending clean
 
 all: test
 
@@ -90,6 +90,10 @@ clocking-corners: $(DEPS)
 	  grep -iE "error|fail" build/clocking_$$corner.log || true; \
 	done; \
 	exit $$status
+
+# Block benches and the clocking bench at the crossed corners, outside CI, about 90 CPU minutes
+crossed: $(DEPS)
+	$(PYTHON) -m tools.crossed --jobs 4
 
 # Regenerate the channel ladder and its loss plot
 channel: $(DEPS)

@@ -428,7 +428,7 @@ def edge_times(time, volts, vdd, edge, after, count):
     return found[:count]
 
 
-def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS):
+def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS, overrides=None):
     """Setup and hold requirement of one capture path on recorded clock and data edges.
 
     path holds: cell (key of CELLS), clock (recorded net at the clock pin), edge (capturing
@@ -440,7 +440,7 @@ def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = spice.setup(folder, corner)
+    header, netlist = spice.setup(folder, corner, **(overrides or {}))
 
     # Take three capture edges and the rising edges that release their outputs
     time, clock = waves["time"], waves[path["clock"]]

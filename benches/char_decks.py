@@ -260,9 +260,10 @@ def alter_code(prefix, width, variable, vdd):
 
 
 def ac_codes_deck(header, netlist, seed, vdd, cal_code):
-    """CTLE and summer responses at every boost code, the cal leak, and h1 by operating points.
+    """CTLE and summer responses at every boost code, the cal leak, offsets, and h1 by operating
+    points.
 
-    Files: ac_boost_<code>.txt, ac_cal.txt, h1.txt.
+    Files: ac_boost_<code>.txt, ac_cal.txt, offset.txt, h1.txt.
     """
     names = ["in", "mid", "ctle", "sume", "sumo"]
     lines = preamble("Block responses at every boost code and h1 at every code", header, netlist, dfe=True)
@@ -279,7 +280,13 @@ def ac_codes_deck(header, netlist, seed, vdd, cal_code):
     # Assert cal at one boost code
     body += [f"let code = {cal_code}"] + alter_code("boost", 4, "code", vdd)
     body += ["alter vcal dc = " + f"{vdd:.6g}", sweep] + differential_lets(names)
-    body += [f"wrdata ac_cal.txt {ac_columns(names)}", "destroy all", "alter vcal dc = 0"]
+    body += [f"wrdata ac_cal.txt {ac_columns(names)}", "destroy all"]
+
+    # Hold h1 at code 0 with cal asserted and the decisions in both states: the summers' own
+    # output offsets, and the CTLE's with the pads at zero differential
+    body += ["dc vheld 0 1 1", "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
+             "let ctle = v(ctle_p) - v(ctle_n)", "wrdata offset.txt v(held) sume sumo ctle",
+             "destroy all", "alter vcal dc = 0"]
 
     # Sweep the h1 code and the held decisions, each point starting from the last
     body += ["dc vstep 0 31 1 vheld 0 1 1",

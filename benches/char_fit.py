@@ -254,15 +254,24 @@ def linear_input(source, model):
     return pad, fir(pad, model["term_taps"])
 
 
-def front_end(source, model, codes, vsat1, vsat2, summer_vsat, linear=None):
-    """Node waveforms of the model's front end at DT: pad, in, mid, ctle and summer output."""
+def front_end(source, model, codes, vsat1, vsat2, summer_vsat, linear=None, offsets=None):
+    """Node waveforms of the model's front end at DT: pad, in, mid, ctle and both summer outputs.
+
+    offsets holds the CTLE's own offset at its output ("ctle") and each summer's output offset
+    ("even", "odd"), which the summer's compression acts on as it does on the signal. "sum" is
+    the even summer.
+    """
+    offsets = {"ctle": 0.0, "even": 0.0, "odd": 0.0, **(offsets or {})}
     pad, inner = linear if linear is not None else linear_input(source, model)
     codes = np.asarray(codes, dtype=int)
     mid = compress(fir_switched(inner, model["ctle1_taps"], codes), np.asarray(vsat1)[codes])
-    ctle = compress(fir_switched(mid, model["ctle2_taps"], codes), np.asarray(vsat2)[codes])
-    target = summer_vsat * np.tanh(model["summer_gain"] * ctle / summer_vsat)
-    return {"pad": pad, "in": inner, "mid": mid, "ctle": ctle,
-            "sum": one_pole(target, model["summer_tau"])}
+    ctle = compress(fir_switched(mid, model["ctle2_taps"], codes), np.asarray(vsat2)[codes]) + offsets["ctle"]
+    waves = {"pad": pad, "in": inner, "mid": mid, "ctle": ctle}
+    for phase in ("even", "odd"):
+        target = summer_vsat * np.tanh((model["summer_gain"] * ctle + offsets[phase]) / summer_vsat)
+        waves[f"sum{phase[0]}"] = one_pole(target, model["summer_tau"])
+    waves["sum"] = waves["sume"]
+    return waves
 
 
 def sample_pwl(points, count):
@@ -301,7 +310,7 @@ def worst(errors):
     return name, errors[name]
 
 
-def fit_compression(source, model, codes, windows, reference, groups, start):
+def fit_compression(source, model, codes, windows, reference, groups, start, offsets=None):
     """vsat of both CTLE stages for each group of codes, and one summer vsat.
 
     windows are sample masks, reference holds the transistor waveforms on the model grid
@@ -326,11 +335,11 @@ def fit_compression(source, model, codes, windows, reference, groups, start):
 
     def residual(logs):
         vsat1, vsat2, summer = unpack(logs)
-        waves = front_end(source, model, codes, vsat1, vsat2, summer, linear)
+        waves = front_end(source, model, codes, vsat1, vsat2, summer, linear, offsets)
         parts = [(waves["mid"] - reference["mid"]) / scales["mid"],
                  (waves["ctle"] - reference["ctle"]) / scales["ctle"],
-                 (waves["sum"] - reference["sume"]) / scales["sume"],
-                 (waves["sum"] - reference["sumo"]) / scales["sumo"]]
+                 (waves["sume"] - reference["sume"]) / scales["sume"],
+                 (waves["sumo"] - reference["sumo"]) / scales["sumo"]]
         return np.concatenate([part[mask] for part in parts])
 
     # Bound vsat to 1 mV .. 100 V: past 100 V a stage is linear at these swings, and an unbounded
@@ -341,7 +350,7 @@ def fit_compression(source, model, codes, windows, reference, groups, start):
     if not result.success:
         raise FitError(f"compression fit did not converge: {result.message}")
     vsat1, vsat2, summer = unpack(result.x)
-    return vsat1, vsat2, summer, front_end(source, model, codes, vsat1, vsat2, summer, linear)
+    return vsat1, vsat2, summer, front_end(source, model, codes, vsat1, vsat2, summer, linear, offsets)
 
 
 def interpolate_codes(codes, values):

@@ -24,6 +24,8 @@ RECORDS = {
     "summer_gain": 1,
     "summer_vsat": 1,
     "summer_tau_s": 1,
+    "summer_offset_v": 2,
+    "ctle_offset_v": 1,
     "h1_even_v": H1_CODES,
     "h1_odd_v": H1_CODES,
     "tap_tau_s": 1,

@@ -22,7 +22,7 @@ import char_params  # noqa: E402
 import lane_deck  # noqa: E402
 import threshold  # noqa: E402
 from char_fit import DT, UI  # noqa: E402
-from tools import measure, spice  # noqa: E402
+from tools import mismatch, measure, spice  # noqa: E402
 
 START = lane_deck.START_BITS * UI
 PARAMETER_FILE = "model_params.txt"
@@ -80,15 +80,45 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+def deck_mapping(name):
+    """Prefixes of the lane's draw and the deck instances that stand for them.
+
+    The decks name their instances as rx_lane does (rx_term has no transistor). The decision loads' single rx_dmx2 stands
+    for the first stage of the lane's odd demultiplexer, and block copies take the values of
+    the lane's block that they stand for.
+    """
+    def same(*names):
+        return [(f"{item}.", f"{item}.") for item in names]
+
+    front = ("xbias", "xctle1", "xctle2")
+    loads = same("xckbuf", "xdiv", "xret_even", "xret_err") + [("xdmx_odd.xfirst.", "xdmx_odd.")]
+    mappings = {
+        "seed": same(*front, "xdfe"),
+        "ac_codes": same(*front, "xdfe"),
+        "ac_channel": same(*front, "xdfe"),
+        "compression": same(*front, "xdfe") + loads,
+        "dfe": same("xbias", "xctle2", "xdfe") + loads,
+        "thdac": [("xdfe.xthdac_even.", "xeven_dac."), ("xdfe.xslc_even.", "xeven_slc."),
+                  ("xdfe.xthdac_err.", "xerr_dac."), ("xdfe.xslc_err.", "xerr_slc.")],
+        "pulse": same(*front) + [("xdfe.xsum_even.", "xsum_even."), ("xdfe.xsum_odd.", "xsum_odd.")],
+        "aperture": [("xdfe.xthdac_even.", "xdac.")] + [("xdfe.xslc_even.", f"xslc{index}.")
+                                                        for index in range(APERTURE_OFFSETS.size)],
+    }
+    if name not in mappings:
+        raise CharacterisationError(f"deck {name} has no mismatch mapping")
+    return mappings[name]
+
+
 class Runner:
-    """Decks in one folder, one ngspice process at a time.
+    """Decks in one folder, one ngspice process at a time, each with the draw's mismatch.
 
     Sign-off runs one bench a core, so the decks of a run take turns rather than share it.
     """
 
-    def __init__(self, folder, header, netlist):
+    def __init__(self, folder, header, netlist, draw=None):
         self.folder = Path(folder)
         self.header, self.netlist = header, netlist
+        self.draw = draw
         self.pool = ThreadPoolExecutor(max_workers=1)
 
     def __enter__(self):
@@ -98,6 +128,8 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
     def deck(self, name, text):
+        if self.draw is not None:
+            text = self.draw.apply(name, text, deck_mapping(name))
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         return path
@@ -185,6 +217,14 @@ def linear_model(runner, seed, vdd):
     model["cal_leak"] = leak
     show("cal_leak_misfit", leak_error)
 
+    # Take each summer's output offset with cal asserted as the mean over the held decisions,
+    # and the CTLE's own offset from the same points
+    rows = measure.read_wrdata(folder / "offset.txt", ["v(held)", "sume", "sumo", "ctle"])
+    if rows["v(held)"].size != 2:
+        raise measure.MeasurementError(f"offset sweep holds {rows['v(held)'].size} points, not 2")
+    model["summer_offset"] = {"even": float(np.mean(rows["sume"])), "odd": float(np.mean(rows["sumo"]))}
+    model["ctle_offset"] = float(np.mean(rows["ctle"]))
+
     # Read h1 and the summer common mode from the DC sweep
     rows = measure.read_wrdata(folder / "h1.txt", ["v(held)", "sume", "sumo", "cm_even", "cm_odd"])
     table = np.column_stack([rows["v(held)"]] + [rows[f"v(h1c{bit})"] for bit in range(4, -1, -1)]
@@ -204,6 +244,15 @@ def pulse_peak(model, code):
 
 
 # Compression
+
+def without_offset(wave, time, arrival, guard=20e-12):
+    """A differential less its mean before the signal arrives, the blocks' own offset under
+    mismatch, which the model carries at the slicers instead."""
+    before = time < arrival - guard
+    if np.sum(before) < 4:
+        raise measure.MeasurementError("no quiet time before the signal arrives")
+    return wave - np.mean(wave[before])
+
 
 def compression_run(runner, seed, model, vdd):
     latency = pulse_peak(model, BLOCK_BOOST)
@@ -227,8 +276,13 @@ def compression_fit(folder, plan, model, aperture, vdd):
     codes = np.zeros(count, dtype=int)
     for switch, code in plan["schedule"]:
         codes[time >= switch + char_decks.CODE_EDGE / 2] = code
+    # The first CTLE's own offset is in no record of the model, so it is taken out of its
+    # output; the second CTLE's and the summers' are carried by the model, inside the summers'
+    # compression, which squeezes an offset as it squeezes the signal
     reference = {name: char_fit.on_grid(data["time"], data[f"v({name}_p)"] - data[f"v({name}_n)"], count)
                  for name in ("mid", "ctle", "sume", "sumo")}
+    reference["mid"] = without_offset(reference["mid"], time, plan["arrival"])
+    offsets = model_summer_offsets(model)
     bounds = [plan["arrival"]] + [switch for switch, _ in plan["schedule"][1:]] + [plan["stop"]]
     windows = [(time > first + (SWITCH_SETTLE if index else 0)) & (time < last)
                for index, (first, last) in enumerate(zip(bounds[:-1], bounds[1:]))]
@@ -243,7 +297,7 @@ def compression_fit(folder, plan, model, aperture, vdd):
         found = {}
         for index, code in enumerate(check_codes):
             window = windows[index]
-            for node, wave in (("mid", "mid"), ("ctle", "ctle"), ("sume", "sum"), ("sumo", "sum")):
+            for node, wave in (("mid", "mid"), ("ctle", "ctle"), ("sume", "sume"), ("sumo", "sumo")):
                 found[f"{node}_code{code}"] = char_fit.relative_rms(reference[node][window], waves[wave][window])
             latency = pulse_peak(model, code)
             for phase, node in (("even", "sume"), ("odd", "sumo")):
@@ -253,7 +307,7 @@ def compression_fit(folder, plan, model, aperture, vdd):
                 levels = char_fit.sample_at(time, reference[node], chosen)
                 eye = char_fit.inner_eye(levels, labels)
                 floor = EYE_FLOOR * (levels[labels == 1].mean() - levels[labels == 0].mean())
-                mine = char_fit.inner_eye(char_fit.sample_at(time, waves["sum"], chosen), labels)
+                mine = char_fit.inner_eye(char_fit.sample_at(time, waves[node], chosen), labels)
                 found[f"eye_{phase}_code{code}"] = char_fit.eye_error(mine, eye, floor)
                 found[f"eye_{phase}_code{code}_mv"] = eye * 1e3
         return found
@@ -263,7 +317,7 @@ def compression_fit(folder, plan, model, aperture, vdd):
     for mode, groups in (("shared", {code: 0 for code in range(16)}),
                          ("by_code", {code: int(np.argmin([abs(code - c) for c in check_codes])) for code in range(16)})):
         vsat1, vsat2, summer, waves = char_fit.fit_compression(
-            source, model, codes, windows, reference, groups, (0.5, 0.5, 0.4))
+            source, model, codes, windows, reference, groups, (0.5, 0.5, 0.4), offsets)
         found = errors(waves)
         scored = {name: value for name, value in found.items() if not name.endswith("_mv")}
         fits[mode] = (vsat1, vsat2, summer, found, char_fit.worst(scored))
@@ -449,7 +503,8 @@ def pulse_check(folder, model, stop):
     window = np.arange(count) * DT > start
     found = {}
     for node in ("pad", "in", "mid", "ctle"):
-        reference = char_fit.on_grid(data["time"], data[f"v({node}_p)"] - data[f"v({node}_n)"], count)
+        reference = without_offset(char_fit.on_grid(data["time"], data[f"v({node}_p)"] - data[f"v({node}_n)"], count),
+                                   np.arange(count) * DT, START)
         found[node] = char_fit.relative_rms(reference[window], waves[node][window])
         if node == "ctle":
             peak = np.argmax(reference)
@@ -461,33 +516,37 @@ def pulse_check(folder, model, stop):
 
 # Thresholds
 
-def threshold_tables(folder, header, netlist, common_modes):
+def threshold_tables(folder, header, netlist, common_modes, draw=None):
     """Input-referred thresholds of the three slicers at every code, from benches/threshold.py.
 
-    The tables carry each slicer's own offset with the DAC's zero error, so the offset records
-    stay zero and the model adds nothing twice.
+    The tables carry each slicer's whole threshold, its own offset and the DAC's included;
+    "slicer_offset" keeps each slicer's own offset at the highest common mode for the report.
     """
     function = threshold.threshold_tables
     print(f"characterise: threshold tables from {function.__module__}", flush=True)
-    found = function(folder, header, netlist, common_modes)
+    found = function(folder, header, netlist, common_modes, draw=draw)
     tables = {kind: np.asarray(found[kind], dtype=float) for kind in ("even", "odd", "err")}
     for kind, table in tables.items():
         if table.shape != (len(common_modes), char_params.THRESHOLD_CODES):
             raise measure.MeasurementError(f"{kind} threshold table is {table.shape}")
-    tables["offset"] = {kind: 0.0 for kind in ("even", "odd", "err")}
+    top = int(np.argmax(common_modes))
+    tables["slicer_offset"] = {kind: float(found["offset"][kind][top]) for kind in ("even", "odd", "err")}
     tables["source"] = found.get("source", f"benches/{function.__module__}.py")
     return tables
 
 
 # Whole characterisation
 
-def characterise(folder, header, netlist, vdd, params):
-    """Measure the slice at the header's corner and write the model's parameter file."""
+def characterise(folder, header, netlist, vdd, params, draw=None):
+    """Measure the slice at the header's corner and write the model's parameter file.
+
+    A draw of the lane's mismatch reaches every deck under the deck's own instance names.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
     try:
-        with Runner(folder, header, netlist) as runner:
+        with Runner(folder, header, netlist, draw) as runner:
             measured = measure_all(runner, vdd)
         model, compressed, timing, aperture, settling, pulse, tables = measured
         records = assemble(model, compressed, timing, aperture, settling, tables)
@@ -529,7 +588,7 @@ def measure_all(runner, vdd):
                                                BLOCK_BOOST, pulse_stop, "pulse.txt")})
 
     # Run the aperture beside the threshold tables
-    tables_job = runner.call(threshold_tables, folder, header, netlist, common_modes)
+    tables_job = runner.call(threshold_tables, folder, header, netlist, common_modes, runner.draw)
     runner.run({"aperture": aperture_run(runner, seed, dfe, timing["cke_edge"], common_modes[0])})
     tables = tables_job.result()
 
@@ -541,9 +600,16 @@ def measure_all(runner, vdd):
     return model, compressed, timing, aperture, settling, pulse, tables
 
 
+def model_summer_offsets(model):
+    """The offsets that the model carries in its summers: each summer's output offset with cal
+    asserted, and the second CTLE's output offset with the pads at zero differential."""
+    return {"ctle": model["ctle_offset"], "even": model["summer_offset"]["even"],
+            "odd": model["summer_offset"]["odd"]}
+
+
 def assemble(model, compressed, timing, aperture, settling, tables):
-    offsets = tables["offset"]
-    threshold = {kind: (np.asarray(tables[kind]) - offsets[kind]).ravel() for kind in ("even", "odd", "err")}
+    offsets = model_summer_offsets(model)
+    threshold = {kind: np.asarray(tables[kind]).ravel() for kind in ("even", "odd", "err")}
     return {
         "samples_per_ui": 16, "ui_s": UI,
         "channel_delay_samples": model["channel_delay"], "channel_taps": model["channel_taps"],
@@ -552,11 +618,12 @@ def assemble(model, compressed, timing, aperture, settling, tables):
         "ctle1_vsat": compressed["ctle1_vsat"], "ctle2_vsat": compressed["ctle2_vsat"],
         "summer_gain": model["summer_gain"], "summer_vsat": compressed["summer_vsat"],
         "summer_tau_s": model["summer_tau"],
+        "summer_offset_v": [offsets["even"], offsets["odd"]], "ctle_offset_v": offsets["ctle"],
         "h1_even_v": model["h1"]["even"], "h1_odd_v": model["h1"]["odd"], "tap_tau_s": timing["tap_tau"],
         "summer_cm_v": model["h1"]["cm"],
         "thr_even_v": threshold["even"], "thr_odd_v": threshold["odd"], "thr_err_v": threshold["err"],
         "thdac_tau_s": settling["even"][0],
-        "offset_even_v": offsets["even"], "offset_odd_v": offsets["odd"], "offset_err_v": offsets["err"],
+        "offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
         "clk_to_q_even_s": timing["crossing_to_q_even"] - aperture,
         "clk_to_q_odd_s": timing["crossing_to_q_odd"] - aperture,
         "clk_to_q_err_s": timing["crossing_to_q_err"] - aperture,
@@ -570,7 +637,10 @@ def comments(params, header, tables):
     return [f"generated by benches/characterise.py at corner {corner}, lscale {params.get('lscale', 1.0)}; do not edit, rerun the script",
             "h1: summer output = main - h1 (2 d - 1), d the other phase's last decision",
             f"threshold tables from {tables.get('source', 'benches/threshold.py')}; "
-            "thr = input-referred threshold less the slicer's offset at code 64"]
+            "thr = the slicer's whole input-referred threshold, its own offset included",
+            "summer_offset: each summer's output offset with cal asserted, inside its compression; "
+            "ctle_offset: the second CTLE's output offset, added to the summer input outside cal; "
+            "offset records stay 0, because the tables hold each slicer's own offset"]
 
 
 def header_corner(header):
@@ -618,8 +688,11 @@ def report(model, compressed, timing, aperture, settling, pulse, tables):
     show("fit_thdac_even", settling["even"][2])
     show("fit_thdac_err", settling["err"][2])
     show("cal_leak", model["cal_leak"])
-    for kind in ("even", "odd", "err"):
-        show(f"offset_{kind}_mv", tables["offset"][kind] * 1e3)
+    for kind, value in model["summer_offset"].items():
+        show(f"summer_offset_{kind}_mv", value * 1e3)
+    for kind, value in tables["slicer_offset"].items():
+        show(f"slicer_offset_{kind}_mv", value * 1e3)
+    show("ctle_offset_mv", model["ctle_offset"] * 1e3)
 
 
 def check(compressed, pulse):
@@ -639,6 +712,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="name=value override")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--no-mismatch", action="store_true", help="leave out the lane's mismatch draw")
     args = parser.parse_args()
 
     folder = Path(args.folder or ROOT / "build" / "runs" / "characterise" / args.corner).resolve()
@@ -649,8 +723,10 @@ def main():
     params = {name: values[name] for name in ("rscale", "cscale", "lscale", "cwire") if name in values}
     params["corner"] = args.corner
     try:
-        path = characterise(folder, header, netlist, vdd, params)
-    except (spice.SimulationError, measure.MeasurementError, CharacterisationError) as error:
+        draw = None if args.no_mismatch else lane_deck.lane_draw(folder, header, netlist)
+        path = characterise(folder, header, netlist, vdd, params, draw)
+    except (spice.SimulationError, measure.MeasurementError, CharacterisationError,
+            mismatch.MismatchError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

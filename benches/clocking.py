@@ -248,7 +248,7 @@ def h1_pins(code):
     return " ".join("vdd_sum" if code >> bit & 1 else "0" for bit in range(4, -1, -1))
 
 
-def requirements(waves, figures, vdd, corner, folder, loads):
+def requirements(waves, figures, vdd, corner, folder, loads, overrides=None):
     """Setup and hold requirement of every capture, in seconds, and the slews they were found at."""
     found, slews = {}, {}
     for (level, kind), path in CAPTURES.items():
@@ -265,7 +265,8 @@ def requirements(waves, figures, vdd, corner, folder, loads):
         print(f"capture {level} on the {kind} edge of {clock}", flush=True)
         try:
             result = capture.search_path(spec, waves, vdd, folder / f"{level}_{kind}", corner,
-                                         {"setup": SETUP_RANGE, "hold": HOLD_RANGE})
+                                         {"setup": SETUP_RANGE, "hold": HOLD_RANGE},
+                                         overrides=overrides)
         except MeasurementError as error:
             raise MeasurementError(f"{level} capture on the {kind} edge of {clock}: {error}") from None
         found[(level, kind)] = (result["setup"], result["hold"])
@@ -312,10 +313,14 @@ def negative_margins(figures):
             if name.startswith(("setup_margin_", "hold_margin_")) and value < 0]
 
 
-def run(folder, corner):
-    """One transient of the whole clocking path, the capture searches, then the figures."""
+def run(folder, corner, overrides=None):
+    """One transient of the whole clocking path, the capture searches, then the figures.
+
+    overrides move the corner's parameters, temperature or supply (crossed corners).
+    """
+    overrides = dict(overrides or {})
     folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = spice.setup(folder, corner)
+    header, netlist = spice.setup(folder, corner, **overrides)
     process = spice.corners()[corner]["process"]
     flops = capture.flop_loads(process)
     loads = {"word": flops["rise_flop_d"] + flops["fall_flop_d"],
@@ -345,7 +350,7 @@ def run(folder, corner):
 
     print("measuring", flush=True)
     data = measure.read_wrdata(waves)
-    vdd = spice.corners()[corner]["vdd"]
+    vdd = float(overrides.get("vdd", spice.corners()[corner]["vdd"]))
     figures = analyse(data, pattern, amplitude, vdd, stop)
     start = SETTLE
     end = start + int((stop - start) / (4 * CLOCK_PERIOD)) * 4 * CLOCK_PERIOD
@@ -354,7 +359,7 @@ def run(folder, corner):
         figures[f"i_{block}_ua"] = current * 1e6
         figures[f"energy_{block}_pj_per_bit"] = current * vdd / 12e9 * 1e12
 
-    found, slews = requirements(data, figures, vdd, corner, folder / "capture", loads)
+    found, slews = requirements(data, figures, vdd, corner, folder / "capture", loads, overrides)
     ordered = timing(figures, found)
     ordered.update(slews)
     ordered.update({name: value for name, value in figures.items() if name not in ordered})
@@ -365,10 +370,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_25c")
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--param", action="append", default=[],
+                        help="name=value override of a corner parameter, temp or vdd")
     args = parser.parse_args()
     folder = (args.folder or ROOT / "build" / "runs" / "clocking" / args.corner).resolve()
+    overrides = dict(item.split("=", 1) for item in args.param)
     try:
-        figures = run(folder, args.corner)
+        figures = run(folder, args.corner, overrides)
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"clocking: {error}", file=sys.stderr)
         print("word_order_ok = 0")

@@ -16,8 +16,9 @@ import lane_deck  # noqa: E402
 import lane_measure  # noqa: E402
 import model  # noqa: E402
 import model_run  # noqa: E402
+import residual  # noqa: E402
 from lane_deck import CHANNEL, START_BITS, UI  # noqa: E402
-from tools import measure, spice  # noqa: E402
+from tools import measure, mismatch, spice  # noqa: E402
 
 SETTLE_BITS = 40
 LATENCY_BITS = 40
@@ -42,14 +43,14 @@ def model_eye(trained, codes, bits, folder, time, phases, labels):
     return lane_measure.summer_eyes(result["time"], replayed, labels)
 
 
-def run_lane(folder, header, netlist, codes, phase, bits, vdd, rscale):
+def run_lane(folder, header, netlist, codes, phase, bits, vdd, rscale, mismatch_include):
     """One transistor lane run; returns its figures and the summer waveforms."""
     includes = lane_deck.parent_includes()
     pattern = measure.prbs7(bits)
     stop = (START_BITS + bits) * UI
     deck = folder / "lane.sp"
     deck.write_text(lane_deck.lane_deck(header, netlist, includes, CHANNEL, codes, phase,
-                                        pattern, stop, "lane.txt"))
+                                        pattern, stop, "lane.txt", mismatch_include))
     print(f"lane: {bits} bits, clock phase {phase * 1e12:.1f} ps, {folder}", file=sys.stderr)
     spice.run(deck, folder)
     data = measure.read_wrdata(folder / "lane.txt", lane_deck.PROBES)
@@ -99,24 +100,35 @@ def main():
         header, netlist, vdd, values = model.corner_setup(folder, args.corner, overrides)
         rscale = float(os.environ.get("SIGNOFF_RSCALE") or values.get("rscale", 1.0))
 
+        # One draw of mismatch for the characterisation and the lane
+        draw = lane_deck.lane_draw(folder, header, netlist)
+        include = draw.include("lane", lane_deck.LANE_MAPPING)
+
         # Codes and sampling phase from rx_ctrl on the model
-        trained = model.train_slice(folder / "model", header, netlist, vdd, values)
+        trained = model.train_slice(folder / "model", header, netlist, vdd, values, draw)
         if not trained["trained"]:
             print(f"lane: training on the model failed in state {trained['fail_state']}", file=sys.stderr)
             return 1
         codes = model.trained_codes(trained)
+        phase = trained["phase_ps"] * 1e-12
         model_cpu = model.cpu_seconds() - start
+
+        # Check each slicer's residual on the lane netlist with the model's trims, the error
+        # slicer at the trim that calibration found for it
+        trims = dict(codes, thr_err=trained["trim_err"])
+        checked = residual.check(folder / "residual", header, netlist, draw, trims, phase,
+                                 trained["params"], vdd)
 
         # Transistor lane on those codes
         before = cpu_children()
-        results, data, phases, labels = run_lane(folder, header, netlist, codes,
-                                                 trained["phase_ps"] * 1e-12, args.bits, vdd, rscale)
+        results, data, phases, labels = run_lane(folder, header, netlist, codes, phase, args.bits, vdd,
+                                                 rscale, include)
         lane_cpu = cpu_children() - before
 
         # Model on the same codes, phase and pattern
         replay = model_eye(trained, codes, args.bits, folder / "replay", data["time"], phases, labels)
     except (spice.SimulationError, measure.MeasurementError, model_run.ModelError,
-            characterise.CharacterisationError) as error:
+            characterise.CharacterisationError, residual.ResidualError, mismatch.MismatchError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
 
@@ -127,6 +139,18 @@ def main():
     for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err", "level", "train_word_clocks"):
         results[name] = trained[name]
     results["clock_phase_ps"] = trained["phase_ps"]
+    results.update(residual.figures(checked["residual"]))
+    for kind, value in checked["trips"].items():
+        results[f"trip_{kind}_mv"] = value * 1e3
+        results[f"trip_bracket_{kind}_mv"] = checked["widths"][kind] * 1e3
+    for kind, value in checked["summer_offsets"].items():
+        results[f"summer_offset_{kind}_mv"] = value * 1e3
+    results["model_threshold_err_mv"] = checked["model_threshold"]["err"] * 1e3
+    results["trim_err"] = trained["trim_err"]
+    results["ctle_offset_mv"] = abs(checked["ctle_offset"]) * 1e3
+    results["ctle_offset_signed_mv"] = checked["ctle_offset"] * 1e3
+    results["residual_cpu_seconds"] = checked["cpu_seconds"]
+    results["mismatch_seed"] = draw.seed
     results["bits_simulated"] = args.bits
     results["model_cpu_seconds"] = model_cpu
     results["lane_cpu_seconds"] = lane_cpu

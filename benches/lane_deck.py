@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from tools import measure, spice  # noqa: E402
+from tools import measure, mismatch, spice  # noqa: E402
 
 UI = 1 / 12e9
 BIT_RATE = 12e9
@@ -29,6 +29,10 @@ BIAS_CURRENT = 100e-6
 # at 1 ps
 MAX_STEP = 3e-12
 START_BITS = 2
+
+# The lane, its characterisation and the model bench share this one draw of mismatch
+LANE_MISMATCH_SEED = 7
+LANE_MAPPING = [("", "xlane.")]
 
 SUPPLIES = ["ctle", "sum", "slc", "dac", "ckbuf", "div", "ret", "dmx", "bias"]
 PARENT_FILES = ["rx_dfe", "rx_dmx4", "rx_lane"]
@@ -145,7 +149,12 @@ def code_pins(codes):
     return pins
 
 
-def lane_deck(header, netlist, includes, channel, codes, phase, bits, stop, data_file):
+def lane_draw(folder, header, netlist, seed=LANE_MISMATCH_SEED):
+    """The lane's mismatch draw, written by device name into folder."""
+    return mismatch.cell_draw(folder, "rx_lane", seed, header, netlist)
+
+
+def lane_deck(header, netlist, includes, channel, codes, phase, bits, stop, data_file, mismatch_include=None):
     """Whole lane from the transmitter to the words; phase is the bench clock delay in s."""
     start = START_BITS * UI
     half = CLOCK_PERIOD / 2 - CLOCK_EDGE
@@ -169,7 +178,10 @@ def lane_deck(header, netlist, includes, channel, codes, phase, bits, stop, data
               "* 10 Gohm to ground (at most 70 pA)",
               ".option rshunt=1e10",
               f".tran 1p {stop:.6e} 0 {MAX_STEP:.0e}", ".save " + " ".join(PROBES),
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control"]
+    if mismatch_include:
+        lines.append(f".include {mismatch_include}")
+    lines += ["set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_file} " + " ".join(PROBES), "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -18,7 +18,7 @@ import char_params  # noqa: E402
 import characterise  # noqa: E402
 import lane_deck  # noqa: E402
 import model_run  # noqa: E402
-from tools import measure, spice  # noqa: E402
+from tools import measure, mismatch, spice  # noqa: E402
 
 # Codes before training: boost at mid-scale, no tap, thresholds at zero
 START_CODES = {"cal": 0, "boost": 8, "h1": 0, "thr_even": 64, "thr_odd": 64, "thr_err": 64}
@@ -68,14 +68,15 @@ def trained_codes(figures):
     return {"cal": 0, **{name: figures[name] for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err")}}
 
 
-def train_slice(folder, header, netlist, vdd, values):
-    """Characterise the blocks, find the sampling phase and train rx_ctrl on the model.
+def train_slice(folder, header, netlist, vdd, values, draw):
+    """Characterise the blocks under the lane's draw of mismatch, find the sampling phase and
+    train rx_ctrl on the model.
 
     The phase is the centre of the model's eye, first at the start codes and then again at
     the trained codes; the figures are those of a training from reset at that final phase.
     """
     folder = Path(folder)
-    params = characterise.characterise(folder / "characterise", header, netlist, vdd, values)
+    params = characterise.characterise(folder / "characterise", header, netlist, vdd, values, draw)
     binary = model_run.build()
     phase = model_run.sweep_phase(binary, params, START_CODES, folder / "sweep_start")
     first = model_run.train(binary, params, phase, folder / "train_start")
@@ -133,14 +134,15 @@ def main():
     start = cpu_seconds()
     try:
         header, netlist, vdd, values = corner_setup(folder, args.corner, overrides)
-        final = train_slice(folder, header, netlist, vdd, values)
+        draw = lane_deck.lane_draw(folder, header, netlist)
+        final = train_slice(folder, header, netlist, vdd, values, draw)
         codes = trained_codes(final)
         result = model_run.fixed(final["binary"], final["params"], codes, final["phase_ps"],
                                  BATHTUB_BITS, folder / "bathtub")
         bathtub = model_run.bathtub_ui(result)
         reach = error_reach(final["params"], final)
     except (spice.SimulationError, measure.MeasurementError, model_run.ModelError,
-            characterise.CharacterisationError, char_params.ParameterError) as error:
+            characterise.CharacterisationError, char_params.ParameterError, mismatch.MismatchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -152,6 +154,7 @@ def main():
     figures["codes_on_rail"] = len(rails)
     figures.update(reach)
     figures["bathtub_ui"] = bathtub
+    figures["mismatch_seed"] = draw.seed
     figures["cpu_seconds"] = cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lane_deck  # noqa: E402
 import threshold  # noqa: E402
-from tools import measure, spice  # noqa: E402
+from tools import measure, mismatch, spice  # noqa: E402
 
 H1_CODES = (0, 31)
 REPORT_CODES = (64, 96, 115, 127)
@@ -61,7 +62,7 @@ def summer_deck(header, netlist, boost, h1_codes, vdd, data_file):
     return "\n".join(lines)
 
 
-def summer_points(folder, header, netlist, vdd, boost, h1_codes=H1_CODES):
+def summer_points(folder, header, netlist, vdd, boost, h1_codes=H1_CODES, draw=None):
     """{h1 code: (common mode, full-steering swing)} of the even summer, volts.
 
     The full-steering swing is the tail current times the load, read at h1 code 0 where no
@@ -71,7 +72,10 @@ def summer_points(folder, header, netlist, vdd, boost, h1_codes=H1_CODES):
     codes = sorted(set(h1_codes) | {0})
     data_file = folder / "summer.txt"
     deck = folder / "summer.sp"
-    deck.write_text(summer_deck(header, netlist, boost, codes, vdd, data_file))
+    text = summer_deck(header, netlist, boost, codes, vdd, data_file)
+    if draw is not None:
+        text = draw.apply("summer", text, [(f"{name}.", f"{name}.") for name in ("xbias", "xctle1", "xctle2", "xdfe")])
+    deck.write_text(text)
     spice.run(deck, folder)
     data = measure.read_wrdata(data_file, ["h1", "sume_p", "sume_n"])
     found = {int(code): (high, low) for code, high, low in zip(data["h1"], data["sume_p"], data["sume_n"])}
@@ -87,7 +91,6 @@ def summer_points(folder, header, netlist, vdd, boost, h1_codes=H1_CODES):
 def lane_level(folder):
     """Median of the ones at the even summer's sampling instants of a lane run's waveforms."""
     import lane
-    import lane_deck
     import lane_measure
 
     folder = Path(folder)
@@ -101,16 +104,16 @@ def lane_level(folder):
 
 # Error slicer threshold at the reported codes
 
-def error_thresholds(folder, header, netlist, commons, codes=REPORT_CODES, steps=10):
+def error_thresholds(folder, header, netlist, commons, codes=REPORT_CODES, steps=10, draw=None):
     """{(common mode, code): probe} by binary search, each probe on a DAC of its own."""
     params = threshold.instance_parameters()
-    dacs = threshold.dac_tables(folder, header, netlist, params, kinds=("err",))["err"]
+    dacs = threshold.dac_tables(folder, header, netlist, params, kinds=("err",), draw=draw)["err"]
     probes = []
     for code in codes:
         low, high = (gain * dacs[code] for gain in (0.5, 4.0))
         start, span = 0.5 * (low + high), 0.5 * abs(high - low) + 0.02
         probes += [threshold.Probe("err", code, common, start, span) for common in commons]
-    threshold.run_servo(folder, header, netlist, params, probes, steps, name="reach")
+    threshold.run_servo(folder, header, netlist, params, probes, steps, name="reach", draw=draw)
     return {(probe.common, probe.code): probe for probe in probes}
 
 
@@ -119,6 +122,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
     parser.add_argument("--lane", help="folder of a lane run at this corner (lane.txt), for the data level")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--no-mismatch", action="store_true", help="leave out the lane's draw of mismatch")
     args = parser.parse_args()
 
     folder = Path(args.folder or ROOT / "build" / "runs" / "reach" / args.corner).resolve()
@@ -128,9 +132,11 @@ def main():
     print(f"reach: {args.corner}, {folder}", flush=True)
 
     try:
+        draw = None if args.no_mismatch else lane_deck.lane_draw(folder, header, netlist)
+
         # Summer common mode at each h1 code
         print("reach: summer operating points", flush=True)
-        points = summer_points(folder, header, netlist, vdd, boost)
+        points = summer_points(folder, header, netlist, vdd, boost, draw=draw)
 
         # Data level
         if args.lane:
@@ -144,8 +150,9 @@ def main():
         # Error slicer thresholds at both common modes
         print("reach: error slicer thresholds", flush=True)
         commons = [points[code][0] for code in H1_CODES]
-        found = error_thresholds(folder, header, netlist, commons)
-    except (spice.SimulationError, measure.MeasurementError, threshold.ThresholdError) as error:
+        found = error_thresholds(folder, header, netlist, commons, draw=draw)
+    except (spice.SimulationError, measure.MeasurementError, threshold.ThresholdError,
+            mismatch.MismatchError) as error:
         print(f"reach: {error}", file=sys.stderr)
         return 1
 

@@ -50,8 +50,13 @@ ERROR_CODES = (80, 116)
 GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (2.6, 7.0)}
 SATURATION = {80: 1.0, 116: 0.72}
 GAIN_SPREAD = {"even": 0.25, "odd": 0.25, "err": 0.3}
-SEARCH_STEPS = 6
+SEARCH_STEPS = 7
 RETRY_STEPS = 9
+
+# Each slicer's own offset under mismatch widens every search, and a probe at code 64 at the
+# calibration common mode measures it; the error slicer's larger threshold pair gives it about
+# twice the data slicers' 10 mV sigma
+OFFSET_SPAN = {"even": 0.04, "odd": 0.04, "err": 0.08}
 
 
 class ThresholdError(RuntimeError):
@@ -134,14 +139,25 @@ def superpose(measured):
     return table
 
 
-def dac_tables(folder, header, netlist, params, kinds=KINDS):
+def dac_tables(folder, header, netlist, params, kinds=KINDS, draw=None):
     """th_p - th_n of each slicer's DAC at every code, volts, and the DAC's output common
-    mode at code 64 under the key "common"."""
+    mode at code 64 under the key "common". With a draw each slicer's DAC gets copies of its
+    own, carrying the mismatch of the lane's DAC of that slicer."""
     folder = Path(folder).resolve()
-    variants = sorted({params[DAC_INSTANCE[kind]] for kind in kinds})
+    if draw is None:
+        variants = sorted({params[DAC_INSTANCE[kind]] for kind in kinds})
+        owner = {kind: variants.index(params[DAC_INSTANCE[kind]]) for kind in kinds}
+    else:
+        variants = [params[DAC_INSTANCE[kind]] for kind in kinds]
+        owner = {kind: index for index, kind in enumerate(kinds)}
     data_file = folder / "dac.txt"
     deck = folder / "dac.sp"
-    deck.write_text(dac_deck(header, netlist, variants, data_file))
+    text = dac_deck(header, netlist, variants, data_file)
+    if draw is not None:
+        mapping = [(f"xdfe.{DAC_INSTANCE[kind]}.", f"xv{owner[kind]}c{code}.")
+                   for kind in kinds for code in BASIS_CODES + CHECK_CODES]
+        text = draw.apply("dac", text, mapping)
+    deck.write_text(text)
     spice.run(deck, folder)
     data = measure.read_wrdata(data_file, ["variant", "code", "difference", "common"])
     tables, commons = [], []
@@ -150,8 +166,8 @@ def dac_tables(folder, header, netlist, params, kinds=KINDS):
         codes = data["code"][chosen].astype(int)
         tables.append(superpose(dict(zip(codes, data["difference"][chosen]))))
         commons.append(float(data["common"][chosen][codes == MID_CODE][0]))
-    found = {kind: tables[variants.index(params[DAC_INSTANCE[kind]])] for kind in kinds}
-    found["common"] = {kind: commons[variants.index(params[DAC_INSTANCE[kind]])] for kind in kinds}
+    found = {kind: tables[owner[kind]] for kind in kinds}
+    found["common"] = {kind: commons[owner[kind]] for kind in kinds}
     return found
 
 
@@ -272,6 +288,19 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
     return "\n".join(lines)
 
 
+def servo_mapping(probes):
+    """Draw prefixes of the lane for the servo deck's copies: each slicer and DAC copy takes the
+    values of the lane's slicer and DAC that it stands for, each clock buffer those of the lane's.
+    The tap gates that load the decisions are left out, because they stand for no one device."""
+    mapping = [("xckbuf.", f"xckbuf{number}.") for number in range(len(sets_of(probes)))]
+    dacs = {}
+    for index, probe in enumerate(probes):
+        mapping.append((f"xdfe.{SLICER_INSTANCE[probe.kind]}.", f"xslc_{probe.kind}{index}."))
+        dacs[probe.dac_name] = probe.kind
+    mapping += [(f"xdfe.{DAC_INSTANCE[kind]}.", f"x{name}.") for name, kind in dacs.items()]
+    return mapping
+
+
 def read_servo(path, probes, vdd, steps):
     """Each probe's inputs and decisions, and its bracket: the highest input decided low and
     the lowest decided high. A probe whose decisions never change gets no threshold."""
@@ -298,11 +327,14 @@ def read_servo(path, probes, vdd, steps):
     return probes
 
 
-def run_servo(folder, header, netlist, params, probes, steps, name="servo"):
+def run_servo(folder, header, netlist, params, probes, steps, name="servo", draw=None):
     folder = Path(folder).resolve()
     data_file = folder / f"{name}.txt"
     deck = folder / f"{name}.sp"
-    deck.write_text(servo_deck(header, netlist, params, probes, steps, data_file))
+    text = servo_deck(header, netlist, params, probes, steps, data_file)
+    if draw is not None:
+        text = draw.apply(name, text, servo_mapping(probes))
+    deck.write_text(text)
     spice.run(deck, folder)
     return read_servo(data_file, probes, corner_vdd(header), steps)
 
@@ -319,21 +351,23 @@ def prior(kind, code, difference, common, dac_common, steps=SEARCH_STEPS):
 
 
 def plan(dacs, low, high):
-    """Probes of one search. Each data slicer is measured at both ends of the common-mode
-    range on one DAC, which moves the even threshold by under 0.05 mV and the odd one by about
-    1 % against a slicer alone on its DAC. The error slicer's larger pair kicks back harder,
-    so each of its probes gets a DAC of its own: two codes at the top of the range and the
-    lower code at the bottom."""
+    """Probes of one search. Each data slicer is measured at its data code at both ends of the
+    common-mode range on one DAC, which moves the even threshold by under 0.05 mV and the odd
+    one by about 1 % against a slicer alone on its DAC, and at code 64 at the top, where
+    calibration runs. The error slicer's larger pair kicks back harder, so each of its probes
+    gets a DAC of its own: the lower code at both ends, code 64 and the upper code at the top."""
     ends = (high,) if abs(high - low) < 1e-3 else (low, high)
 
     def probe(kind, code, common, share=None):
         start, span = prior(kind, code, dacs[kind][code], common, dacs["common"][kind])
-        return Probe(kind, code, common, start, span, share)
+        return Probe(kind, code, common, start, span + OFFSET_SPAN[kind], share)
 
-    probes = [probe(kind, DATA_CODE, common, kind) for kind in ("even", "odd") for common in ends]
-    probes += [probe("err", code, high) for code in ERROR_CODES]
-    if len(ends) > 1:
-        probes.append(probe("err", ERROR_CODES[0], low))
+    probes = []
+    for kind in ("even", "odd"):
+        probes += [probe(kind, DATA_CODE, common, kind) for common in ends]
+        probes.append(probe(kind, MID_CODE, high))
+    probes += [probe("err", ERROR_CODES[0], common) for common in ends]
+    probes += [probe("err", code, high) for code in (MID_CODE, ERROR_CODES[1])]
     return probes
 
 
@@ -380,53 +414,77 @@ def interpolate(commons, measured, values, logarithm=False):
     return np.interp(commons, measured, values)
 
 
-def fit_tables(dacs, probes, commons):
-    """Tables [common mode][code] from the measured probes.
+def pick(probes, kind, code, common):
+    found = [probe for probe in probes if probe.kind == kind and probe.code == code
+             and abs(probe.common - common) < 1e-9]
+    if len(found) != 1:
+        raise ThresholdError(f"{kind} slicer has {len(found)} probes at code {code}, {common:.4f} V")
+    return found[0]
 
-    Each data slicer's gain is straight in its logarithm against the common mode. The error
-    slicer follows T = A tanh(g d / A): its threshold pair saturates at about the same
-    threshold A whatever the common mode, which sets only the gain g.
+
+def fit_tables(dacs, probes, commons):
+    """Tables [common mode][code] from the measured probes, each slicer's own offset included.
+
+    A data slicer's threshold is its offset plus a gain times the DAC difference. The offset is
+    taken at the top common mode from code 64 and the data code and held at every common mode,
+    and the gain at each end from the data code; it is straight in its logarithm against the
+    common mode. The error slicer follows T = offset + A tanh(g d / A): its threshold pair
+    saturates at about the same threshold A whatever the common mode, which sets only the gain
+    g. Its offset comes from code 64, less the curve's small value there, refined over a few
+    passes, and is held at every common mode.
     """
     commons = np.asarray(commons, dtype=float)
     missing = [f"{probe.kind} code {probe.code}" for probe in probes if probe.threshold is None]
     if missing:
         raise ThresholdError("no threshold for " + ", ".join(missing))
-    tables = {}
+    tables, offsets = {}, {}
 
     # Data slicers
     for kind in ("even", "odd"):
-        chosen = [probe for probe in probes if probe.kind == kind]
-        gain = interpolate(commons, [probe.common for probe in chosen],
-                           [probe.threshold / dacs[kind][probe.code] for probe in chosen], logarithm=True)
-        tables[kind] = gain[:, None] * dacs[kind][None, :]
+        ends = sorted({probe.common for probe in probes if probe.kind == kind})
+        top = ends[-1]
+        middle, data = pick(probes, kind, MID_CODE, top), pick(probes, kind, DATA_CODE, top)
+        gain = (data.threshold - middle.threshold) / (dacs[kind][DATA_CODE] - dacs[kind][MID_CODE])
+        own = middle.threshold - gain * dacs[kind][MID_CODE]
+        gains = [(pick(probes, kind, DATA_CODE, common).threshold - own) / dacs[kind][DATA_CODE]
+                 for common in ends]
+        if not min(gains) > 0:
+            raise ThresholdError(f"{kind} slicer threshold does not rise with its code")
+        gain = interpolate(commons, ends, gains, logarithm=True)
+        tables[kind] = own + gain[:, None] * dacs[kind][None, :]
+        offsets[kind] = np.full(commons.shape, own)
 
     # Error slicer, its saturation from the two codes at the top common mode
     errors = [probe for probe in probes if probe.kind == "err"]
-    top = max(probe.common for probe in errors)
-    pair = [(dacs["err"][probe.code], probe.threshold) for probe in errors if probe.common == top]
-    if len(pair) != 2:
-        raise ThresholdError(f"error slicer has {len(pair)} codes at {top:.3f} V")
-    gain, scale = saturating_fit(*pair)
+    ends = sorted({probe.common for probe in errors})
+    top = ends[-1]
+    middle = pick(errors, "err", MID_CODE, top).threshold
+    upper = pick(errors, "err", ERROR_CODES[1], top).threshold
+    d_mid, d_low, d_high = (dacs["err"][code] for code in (MID_CODE,) + ERROR_CODES)
+    own = middle
+    for _ in range(4):
+        lower = pick(errors, "err", ERROR_CODES[0], top).threshold
+        gain, scale = saturating_fit((d_low, lower - own), (d_high, upper - own))
+        own = middle - saturating(d_mid, gain, scale)
     limit = gain * scale
-    measured, gains = [], []
-    for probe in errors:
-        if probe.code != ERROR_CODES[0]:
-            continue
-        ratio = probe.threshold / limit
+    gains = []
+    for common in ends:
+        target = pick(errors, "err", ERROR_CODES[0], common).threshold - own
+        ratio = target / limit
         if not abs(ratio) < 1:
-            raise ThresholdError(f"error slicer threshold {probe.threshold * 1e3:.1f} mV at "
-                                 f"{probe.common:.3f} V is beyond its saturation, {limit * 1e3:.1f} mV")
-        measured.append(probe.common)
-        gains.append(limit * np.arctanh(ratio) / dacs["err"][probe.code] if np.isfinite(limit)
-                     else probe.threshold / dacs["err"][probe.code])
-    gain = interpolate(commons, measured, gains, logarithm=True)
-    tables["err"] = np.array([saturating(dacs["err"], value, limit / value) for value in gain])
+            raise ThresholdError(f"error slicer threshold {target * 1e3:.1f} mV at {common:.3f} V "
+                                 f"is beyond its saturation, {limit * 1e3:.1f} mV")
+        gains.append(limit * np.arctanh(ratio) / d_low if np.isfinite(limit) else target / d_low)
+    gain = interpolate(commons, ends, gains, logarithm=True)
+    tables["err"] = np.array([own + saturating(dacs["err"], local, limit / local) for local in gain])
+    offsets["err"] = np.full(commons.shape, own)
+    tables["offset"] = offsets
     return tables
 
 
-def measure_probes(folder, header, netlist, params, probes, steps=SEARCH_STEPS):
+def measure_probes(folder, header, netlist, params, probes, steps=SEARCH_STEPS, draw=None):
     """Run the search; a probe that ends outside its span is searched again, wider and alone."""
-    run_servo(folder, header, netlist, params, probes, steps)
+    run_servo(folder, header, netlist, params, probes, steps, draw=draw)
     missed = [probe for probe in probes if probe.threshold is None]
     if not missed:
         return probes
@@ -435,17 +493,17 @@ def measure_probes(folder, header, netlist, params, probes, steps=SEARCH_STEPS):
         edge = probe.inputs[-1]
         probe.start = edge + np.sign(edge - probe.start) * probe.span
         probe.span, probe.share = 4 * probe.span, None
-    run_servo(folder, header, netlist, params, missed, RETRY_STEPS, name="retry")
+    run_servo(folder, header, netlist, params, missed, RETRY_STEPS, name="retry", draw=draw)
     return probes
 
 
-def threshold_tables(folder, header, netlist, common_modes):
+def threshold_tables(folder, header, netlist, common_modes, draw=None):
     """Input-referred threshold of each slicer at every code, volts, [common mode][code].
 
-    Each table holds the whole threshold at that input common mode, the DAC's own offset
-    included. The slicers here carry no mismatch, so their own offset is zero by symmetry,
-    and the tables are odd about code 64 up to the DAC's offset. Also returned: the DAC
-    tables ("dac"), the measured probes ("probes") and the ngspice CPU time ("cpu_seconds").
+    Each table holds the whole threshold at that input common mode: the slicer's own offset
+    and the DAC's, under the draw's mismatch when one is given. Also returned: each slicer's
+    own offset at every common mode ("offset"), the DAC tables ("dac"), the measured probes
+    ("probes") and the ngspice CPU time ("cpu_seconds").
     """
     before = cpu_children()
     folder = Path(folder).resolve()
@@ -454,21 +512,22 @@ def threshold_tables(folder, header, netlist, common_modes):
     if not commons:
         raise ThresholdError("no common mode given")
     params = instance_parameters()
-    dacs = dac_tables(folder, header, netlist, params)
-    probes = measure_probes(folder, header, netlist, params, plan(dacs, min(commons), max(commons)))
+    dacs = dac_tables(folder, header, netlist, params, draw=draw)
+    probes = measure_probes(folder, header, netlist, params, plan(dacs, min(commons), max(commons)),
+                            draw=draw)
     tables = fit_tables(dacs, probes, commons)
     tables.update(dac=dacs, probes=probes, cpu_seconds=cpu_children() - before)
     return tables
 
 
-def slicer_offsets(folder, header, netlist, common_mode, steps=8, span=0.04):
-    """Threshold of each slicer at code 64, volts. Less the table's value at code 64, this
-    is the slicer's own offset (decision = v - offset - threshold > 0)."""
+def slicer_offsets(folder, header, netlist, common_mode, steps=8, span=0.04, draw=None):
+    """Threshold of each slicer at code 64, volts, the slicer's own offset with the DAC's at
+    code 64 (decision = v - threshold > 0)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = instance_parameters()
     probes = [Probe(kind, MID_CODE, common_mode, 0.0, span) for kind in KINDS]
-    run_servo(folder, header, netlist, params, probes, steps, name="offset")
+    run_servo(folder, header, netlist, params, probes, steps, name="offset", draw=draw)
     lost = [probe.kind for probe in probes if probe.threshold is None]
     if lost:
         raise ThresholdError(f"offset of {', '.join(lost)} is beyond {span * 1e3:.0f} mV")
@@ -504,7 +563,7 @@ def main():
             sys.path.insert(0, str(ROOT / "benches"))
             import reach
             print("threshold: summer common modes", flush=True)
-            points = reach.summer_points(folder, header, netlist, corner_vdd(header), reach.lane_boost())
+            points = reach.summer_points(folder, header, netlist, corner_vdd(header), reach.BOOST)
             commons = [points[code][0] for code in reach.H1_CODES]
         print(f"threshold: {args.corner}, common modes {', '.join(f'{value:.4f}' for value in commons)} V",
               flush=True)

@@ -11,11 +11,13 @@ L2p vdd l2p {0.25n*lscale} $ L2 = L1/2
 R2p l2p tp {2*3.14159265*6e9*0.25n*lscale/10} $ Q = 10 at 6 GHz
 RDp tp dn {170*rscale} $ 0.2 V drop at 1.18 mA, output CM near 0.5 V
 L1p dn l1p {0.5n*lscale} $ L1 = RD^2 C2
+Rq1p dn l1p {300*rscale} $ damps L1 with C1 and C2 near 60 GHz, 16 times its reactance at 6 GHz
 R1p l1p out_n {2*3.14159265*6e9*0.5n*lscale/10} $ Q = 10 at 6 GHz
 L2n vdd l2n {0.25n*lscale} $ matches L2p
 R2n l2n tn {2*3.14159265*6e9*0.25n*lscale/10} $ Q = 10 at 6 GHz
 RDn tn dp {170*rscale} $ matches RDp
 L1n dp l1n {0.5n*lscale} $ matches L1p
+Rq1n dp l1n {300*rscale} $ matches Rq1p
 R1n l1n out_p {2*3.14159265*6e9*0.5n*lscale/10} $ Q = 10 at 6 GHz
 C2p out_p vss {10f*cscale} $ pads C2 up to C1
 C2n out_n vss {10f*cscale} $ matches C2p
@@ -25,6 +27,7 @@ Nin_p dn in_p sp vss nmos_lvt l=20n nfin=320 asej={320*ja} adej={320*ja} psej={3
 Nin_n dp in_n sn vss nmos_lvt l=20n nfin=320 asej={320*ja} adej={320*ja} psej={320*jp} pdej={320*jp} $ matches Nin_p
 
 * Tails on nbias
+Cnb nbias vss {1p*cscale} $ holds nbias against source steps coupled through the tails' gate to drain
 Ntail_p sp nbias vss vss nmos_lvt l=20n nfin=132 asej={132*ja} adej={132*ja} psej={132*jp} pdej={132*jp} $ 13.2 x nbias, 1.18 mA at 0.18 V drain
 Ntail_n sn nbias vss vss nmos_lvt l=20n nfin=132 asej={132*ja} adej={132*ja} psej={132*jp} pdej={132*jp} $ matches Ntail_p
 

@@ -69,7 +69,7 @@ module rx_lane_m
   );
 
   // Summers, each fed back by the other phase's decision
-  rx_summer_m u_sum_even (
+  rx_summer_m #(.Phase(0)) u_sum_even (
     .clk_i,
     .cal_i,
     .in_i  (ctle_v),
@@ -77,7 +77,7 @@ module rx_lane_m
     .out_o (sum_even_v)
   );
 
-  rx_summer_m u_sum_odd (
+  rx_summer_m #(.Phase(1)) u_sum_odd (
     .clk_i,
     .cal_i,
     .in_i  (ctle_v),

@@ -15,7 +15,7 @@ package rx_model_pkg;
   localparam int    MaxCombined   = MaxPasses * MaxChannel;
   localparam int    MaxTerm       = 1024;
   localparam int    MaxCtle       = 1024;
-  localparam int    Records       = 31;
+  localparam int    Records       = 33;
 
   // Slicer index of every per-slicer table
   localparam int    SlicerEven    = 0;
@@ -36,6 +36,8 @@ package rx_model_pkg;
   real ctle_vsat [2][BoostCodes];
   real summer_gain;
   real summer_vsat;
+  real summer_offset [2];
+  real ctle_offset;
   real summer_tau;
   real h1_v [2][H1Codes];
   real tap_tau;
@@ -71,7 +73,8 @@ package rx_model_pkg;
   string record_names [Records] = '{
     "samples_per_ui", "ui_s", "channel_delay_samples", "channel_taps", "term_taps",
     "ctle_taps_per_code", "ctle1_taps", "ctle2_taps", "ctle1_vsat", "ctle2_vsat",
-    "summer_gain", "summer_vsat", "summer_tau_s", "h1_even_v", "h1_odd_v", "tap_tau_s",
+    "summer_gain", "summer_vsat", "summer_tau_s", "summer_offset_v", "ctle_offset_v",
+    "h1_even_v", "h1_odd_v", "tap_tau_s",
     "summer_cm_v", "thr_even_v", "thr_odd_v", "thr_err_v", "thdac_tau_s",
     "offset_even_v", "offset_odd_v", "offset_err_v",
     "clk_to_q_even_s", "clk_to_q_odd_s", "clk_to_q_err_s",
@@ -214,6 +217,18 @@ package rx_model_pkg;
         need_count(name, count, 1);
         need_range(name, values[0], 1e-6, 1e3);
         summer_vsat = values[0];
+      end
+      "summer_offset_v": begin
+        need_count(name, count, 2);
+        for (int index = 0; index < count; index++) begin
+          need_range(name, values[index], -0.2, 0.2);
+          summer_offset[index] = values[index];
+        end
+      end
+      "ctle_offset_v": begin
+        need_count(name, count, 1);
+        need_range(name, values[0], -0.2, 0.2);
+        ctle_offset = values[0];
       end
       "summer_tau_s": begin
         need_count(name, count, 1);

@@ -117,6 +117,7 @@ module rx_ctrl_lms (
     logic [Width-1:0] code_next;
     logic [Width-1:0] floor;
     logic             move_up, move_down;
+    logic             raise;
 
     if (c == 0) begin : g_boost
       assign code  = boost_i;
@@ -199,8 +200,15 @@ module rx_ctrl_lms (
     end else begin : g_no_floor
       assign floor = '0;
     end
-    assign code_we   = enabled && ((move_up && code != '1) || (move_down && code > floor));
-    assign code_next = move_up ? code + Width'(1) : code - Width'(1);
+    // A tap below its floor is raised to it, so that the CTLE backs off rather than the tap
+    // resting on zero where the two loops stop pulling against each other
+    if (c == 1) begin : g_h1_raise
+      assign raise = enabled && (code < floor);
+    end else begin : g_no_raise
+      assign raise = 1'b0;
+    end
+    assign code_we   = enabled && (raise || (move_up && code != '1) || (move_down && code > floor));
+    assign code_next = raise ? floor : move_up ? code + Width'(1) : code - Width'(1);
 
     if (c == 0) begin : g_boost_out
       assign boost_we_o = code_we;

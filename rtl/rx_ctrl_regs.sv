@@ -104,7 +104,7 @@ module rx_ctrl_regs (
   localparam logic [15:0] WindowReset   = 16'd1024;
   localparam logic [3:0]  BandReset     = 4'd3;
   localparam logic [4:0]  FloorReset    = 5'd2;
-  localparam logic [4:0]  MarginReset   = 5'd2;
+  localparam logic [4:0]  MarginReset   = 5'd6;
 
   logic        start_q, retrain_q, loopback_q;
   logic [5:0]  override_q;

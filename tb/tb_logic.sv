@@ -62,7 +62,7 @@ module tb_logic
   localparam int StateDone  = 4;
   localparam int BandReset  = 3;
   localparam int FloorReset = 2;
-  localparam int MarginReset = 2;
+  localparam int MarginReset = 6;
 
   // Products of the sign-sign update, as rx_ctrl forms them
   localparam int LoopBoost = 0;
@@ -731,11 +731,13 @@ module tb_logic
     offset_v[SlicerEven] = offset_saved;
 
     // Even slicer threshold on the step of one code. While cal is asserted the even summer holds
-    // minus the tap of h1 code 0, because the odd slicer decides ones at its trim, plus the data
-    // that leaks through. Raised by the leak of StepLevel at the CTLE output, the threshold lets
-    // the settled code read under half ones but over half while its DAC settles from below.
+    // its own offset and the data that leaks through, through its compression, less the tap of
+    // h1 code 0, because the odd slicer decides ones at its trim. Raised by the leak of StepLevel
+    // at the CTLE output, the threshold lets the settled code read under half ones but over half
+    // while its DAC settles from below.
     offset_v[SlicerEven] = -thr_v[SlicerEven][StepCode] - h1_v[SlicerEven][0] +
-                           StepLevel * summer_gain * cal_leak;
+                           summer_vsat * $tanh((StepLevel * summer_gain * cal_leak + summer_offset[0]) /
+                                               summer_vsat);
     $display("logic: case j, even slicer offset %.6f mV, on the step of code %0d", offset_v[SlicerEven] * 1e3,
              StepCode);
     read_reg(AddrCalTimeout, value);

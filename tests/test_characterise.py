@@ -14,6 +14,7 @@ import char_fit  # noqa: E402
 import char_params  # noqa: E402
 import characterise  # noqa: E402
 from char_fit import DT, UI  # noqa: E402
+from tools import measure, mismatch, spice  # noqa: E402
 from tools.measure import MeasurementError  # noqa: E402
 
 PS = 1e-12
@@ -494,3 +495,57 @@ def test_reader_refuses_garbled_files(tmp_path, edit):
 def test_reader_refuses_a_missing_file(tmp_path):
     with pytest.raises(char_params.ParameterError):
         char_params.read(tmp_path / "none.txt")
+
+
+# Mismatch in the decks
+
+@pytest.mark.parametrize("name", ["seed", "ac_codes", "ac_channel", "compression", "dfe", "thdac", "pulse",
+                                  "aperture"])
+def test_every_deck_maps_onto_lane_devices(tmp_path, name):
+    print(f"{name}: every prefix of its mapping holds devices of the lane's draw")
+    texts = [(spice.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in spice.LEAVES + spice.PARENTS]
+    values = mismatch.draw(characterise.lane_deck.LANE_MISMATCH_SEED, mismatch.devices("rx_lane", texts), 0.027)
+    lines = mismatch.alter_lines(values, characterise.deck_mapping(name))
+    assert len(lines) > 10
+
+
+def test_unknown_deck_has_no_mapping():
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.deck_mapping("lane")
+
+
+def test_model_carries_each_summer_offset():
+    print("the model's summer offsets are the measured ones, each on its own summer")
+    offsets = characterise.model_summer_offsets({"summer_offset": {"even": 0.012, "odd": -0.005},
+                                                 "ctle_offset": 0.002})
+    assert offsets == {"ctle": 0.002, "even": 0.012, "odd": -0.005}
+
+
+def test_summer_offsets_compress_with_the_signal():
+    print("offsets at rest: CTLE offset times the gain plus the summer's own, squeezed by its vsat")
+    count = 400
+    model = {"channel_delay": 0, "channel_taps": np.array([1.0]), "term_taps": np.array([1.0]),
+             "ctle1_taps": np.ones((16, 1)), "ctle2_taps": np.ones((16, 1)), "summer_gain": 2.0,
+             "summer_tau": 1e-12}
+    source = np.zeros(count)
+    big = np.full(16, 1e3)
+    offsets = {"ctle": 0.003, "even": 0.010, "odd": -0.020}
+    linear = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 1e3, offsets=offsets)
+    assert linear["ctle"][-1] == pytest.approx(0.003)
+    assert linear["sume"][-1] == pytest.approx(0.016, rel=1e-4)
+    assert linear["sumo"][-1] == pytest.approx(-0.014, rel=1e-4)
+    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 0.01, offsets=offsets)
+    assert squeezed["sume"][-1] == pytest.approx(0.01 * np.tanh(1.6), rel=1e-4)
+    assert squeezed["sumo"][-1] == pytest.approx(0.01 * np.tanh(-1.4), rel=1e-4)
+    assert squeezed["sum"][-1] == squeezed["sume"][-1]
+
+
+def test_offset_is_taken_out_before_the_signal():
+    print("the mean before the arrival comes out; too little quiet time fails")
+    time = np.arange(100) * 1e-12
+    wave = 0.006 + np.where(time > 50e-12, 0.1, 0.0)
+    clean = characterise.without_offset(wave, time, 50e-12)
+    assert clean[:20] == pytest.approx(np.zeros(20))
+    assert clean[-1] == pytest.approx(0.1)
+    with pytest.raises(measure.MeasurementError):
+        characterise.without_offset(wave, time, 22e-12)

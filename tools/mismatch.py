@@ -206,9 +206,11 @@ def read_draw(path):
 
 def alter_lines(values, mapping):
     """ngspice alter commands for a deck; mapping renames a prefix of the draw's paths to the
-    deck's instance path ({"xdfe.xslc_even.": "xslc0."}), and only mapped devices are set."""
+    deck's instance path ({"xdfe.xslc_even.": "xslc0."}), and only mapped devices are set.
+    A list of (old, new) pairs lets one device of the draw stand for several copies."""
+    pairs = mapping.items() if isinstance(mapping, dict) else mapping
     lines = []
-    for old, new in mapping.items():
+    for old, new in pairs:
         chosen = sorted(name for name in values if name.startswith(old))
         if not chosen:
             raise MismatchError(f"no device of the draw lies under {old}")
@@ -222,6 +224,53 @@ def write_include(path, values, mapping):
     lines = alter_lines(values, mapping)
     Path(path).write_text("* Threshold mismatch of this deck's devices\n" + "\n".join(lines) + "\n")
     return len(lines)
+
+
+def insert_include(text, include):
+    """A deck's text with `.include include` as the first line of its .control block."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index + 1] + [f".include {include}"] + lines[index + 1:])
+    raise MismatchError("the deck has no .control block for its mismatch include")
+
+
+class Draw:
+    """One draw of a cell's devices by name, and the include files that carry it into decks."""
+
+    def __init__(self, seed, values, folder):
+        self.seed, self.values, self.folder = seed, values, Path(folder)
+
+    def include(self, name, mapping):
+        """Write name.mismatch.inc for a deck; returns its path."""
+        path = self.folder / f"{name}.mismatch.inc"
+        write_include(path, self.values, mapping)
+        return path
+
+    def apply(self, name, text, mapping):
+        """The deck text with the draw included under its own instance names."""
+        return insert_include(text, self.include(name, mapping))
+
+    def planted(self, shifts):
+        """A copy with extra shifts added to named devices, for planted faults and tests."""
+        unknown = sorted(set(shifts) - set(self.values))
+        if unknown:
+            raise MismatchError("no such device in the draw: " + ", ".join(unknown))
+        values = dict(self.values)
+        for name, shift in shifts.items():
+            values[name] += shift
+        return Draw(self.seed, values, self.folder)
+
+
+def cell_draw(folder, cell, seed, header, netlist, name="mismatch_draw.txt"):
+    """Draw every transistor under cell from seed at the header's sigma, and write it by name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sigma = sigma_from_header(header)
+    device_list = devices(cell, netlist_texts(netlist))
+    values = draw(seed, device_list, sigma)
+    write_draw(folder / name, seed, device_list, values, sigma)
+    return Draw(seed, values, folder)
 
 
 def sigma_from_header(header):

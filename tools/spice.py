@@ -34,15 +34,22 @@ def corners():
 
 
 def header_text(corner="tt_25c", **overrides):
-    """The model include, temperature and corner parameters, as sign-off writes them."""
+    """The model include, temperature and corner parameters, as sign-off writes them.
+
+    temp and vdd among the overrides move the corner's temperature and supply, for the
+    crossed corners that the locked ones leave out.
+    """
     entry = corners()[corner]
     params = dict(entry.get("params", {}))
+    overrides = dict(overrides)
+    temp = overrides.pop("temp", entry["temp"])
+    vdd = overrides.pop("vdd", entry["vdd"])
     params.update(overrides)
     lines = [f"* {corner}",
              f".include {PDK_ROOT}/asap7/models/ngspice/{MODEL_FILES[entry['process']]}",
              ".option seed=1",
-             f".temp {entry['temp']}",
-             f".param vdd={entry['vdd']}"]
+             f".temp {temp}",
+             f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
