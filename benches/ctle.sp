@@ -14,8 +14,10 @@ Rbias vbias_src vdd_bias 0.5 $ as Rctle
 Vhi hi 0 {vdd} $ logic high for code pins and tap gates
 Vlo lo 0 0
 
-* Inductor spread of the run, printed with the figures
+* Spreads of the run's passives, printed with the figures
 Vspread spread 0 {lscale}
+Vrspread rspread 0 {rscale}
+Vcspread cspread 0 {cscale}
 
 * Bias from a bench current source
 Ibias 0 ibias 100u
@@ -53,7 +55,9 @@ set wr_vecnames
 
 op
 let inductor_spread = v(spread)
-print inductor_spread
+let resistor_spread = v(rspread)
+let capacitor_spread = v(cspread)
+print inductor_spread resistor_spread capacitor_spread
 
 * Gain from the first stage's gates on a 100 MHz grid, index 59 at 6 GHz
 ac lin 200 100e6 20e9

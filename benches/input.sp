@@ -14,8 +14,10 @@ Rbias vbias_src vdd_bias 0.5 $ as Rctle
 Vhi hi 0 {vdd} $ logic high for code pins and tap gates
 Vlo lo 0 0
 
-* Inductor spread of the run, printed with the figures
+* Spreads of the run's passives, printed with the figures
 Vspread spread 0 {lscale}
+Vrspread rspread 0 {rscale}
+Vcspread cspread 0 {cscale}
 
 * Bias from a bench current source
 Ibias 0 ibias 100u
@@ -59,7 +61,9 @@ set wr_vecnames
 
 op
 let inductor_spread = v(spread)
-print inductor_spread
+let resistor_spread = v(rspread)
+let capacitor_spread = v(cspread)
+print inductor_spread resistor_spread capacitor_spread
 
 * Differential return loss against 100 ohm on a 100 MHz grid, index 59 at 6 GHz and 89 at 9 GHz
 * The gate load moves with the boost code by up to 1.5 dB of return loss, and either end of the

@@ -65,10 +65,13 @@ def _finite(name, value):
 
 
 def residuals(trips, summer_offsets):
-    """Input-referred threshold left after trim, volts, by slicer, and the worst magnitude.
+    """Input-referred threshold left after trim, volts, by slicer, and the worst magnitude of
+    the data slicers ("max").
 
     Each slicer is measured at its trim code, and its residual is its trip point at the summer
-    output less that summer's own output offset. The error slicer sits on the even summer.
+    output less that summer's own output offset. The error slicer sits on the even summer. Its
+    trim only starts the level, which adaptation then moves to the data, so it is printed but
+    left out of the worst.
     """
     if not trips:
         raise ResidualError("no slicer was measured")
@@ -82,7 +85,10 @@ def residuals(trips, summer_offsets):
         trip = _finite(f"{kind} trip point", trips[kind])
         summer = "even" if kind == "err" else kind
         found[kind] = trip - _finite(f"{summer} summer offset", summer_offsets.get(summer))
-    found["max"] = max(abs(value) for value in found.values())
+    data = [abs(found[kind]) for kind in ("even", "odd") if kind in found]
+    if not data:
+        raise ResidualError("no data slicer was measured")
+    found["max"] = max(data)
     return found
 
 

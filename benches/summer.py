@@ -46,6 +46,17 @@ SETTLE_PERIODS = 2
 TAP_STEP = 0.5e-12
 TAP_MAX_STEP = 2e-12
 
+# h1 sweep: v(step) moves in eighths and each (code, decision) state sits on a step value of
+# its own. Where a code pin falls, the code leaves 0 or the held decisions swap, the change
+# ramps over FALL_POINTS sweep points. At ff_m40c Newton cannot take those changes as a
+# whole-rail step: a DAC branch that turns off must collapse its stack nodes against the
+# gate tunnelling of its mirror fins, and each fallback to gmin stepping costs about 1.5 s.
+# Ramps of 2 to 4 points fail as well, and 6 converge at every corner.
+SWEEP_STEP = 1 / 8
+FALL_POINTS = 6
+RELTOL = 1e-4
+STATE_MATCH = 1e-6
+
 COPIES = {"top": TOP_CODE, "zero": 0}
 LOAD_CELLS = ("rx_div", "rx_retime", "rx_dmx2")
 
@@ -62,13 +73,27 @@ def bits_of(code, width=5):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def gray_bit(variable, bit):
-    """Expression for one bit of the Gray code of the integer in variable."""
-    def plain(position):
-        return (f"(floor(({variable}+0.5)/{2 ** position})"
-                f" - 2*floor(({variable}+0.5)/{2 ** (position + 1)}))")
-    low, high = plain(bit), plain(bit + 1)
-    return f"{low} + {high} - 2*{low}*{high}"
+def sweep_states(codes=CODES):
+    """(code, held decision) in sweep order: Gray code up with the decisions at 0, then the
+    decisions at 1 and the Gray code back down, so that one pin changes between states."""
+    gray = [index ^ (index >> 1) for index in range(codes)]
+    return [(code, 0) for code in gray] + [(code, 1) for code in reversed(gray)]
+
+
+def state_steps(states):
+    """v(step) of each state: FALL_POINTS sweep steps after a state where a code pin falls,
+    the code leaves 0 or the decisions change, one sweep step after any other."""
+    steps = [0.0]
+    for (code, held), (following, held_next) in zip(states, states[1:]):
+        slow = code & ~following or code == 0 and following or held != held_next
+        steps.append(steps[-1] + (FALL_POINTS if slow else 1) * SWEEP_STEP)
+    return steps
+
+
+def step_pwl(steps, levels, scale=1.0):
+    """B-source pwl of V(step) through (step, level) pairs."""
+    points = ", ".join(f"{step:g},{scale * level:.6g}" for step, level in zip(steps, levels))
+    return f"pwl(V(step), {points})"
 
 
 def preamble(title, header, netlist):
@@ -122,15 +147,19 @@ def control(body):
 # h1 at every code from operating points
 
 def codes_circuit(vdd):
-    """rx_dfe behind both CTLEs, its h1 code on the Gray code of v(step) and its decisions on v(held)."""
+    """rx_dfe behind both CTLEs, its h1 code and held decisions following v(step) through
+    sweep_states."""
+    states = sweep_states()
+    steps = state_steps(states)
     lines = ["* Supply", "Vdd vdd 0 {vdd}", ""]
     lines += front_end("", "0") + static_codes()
     lines += ["* Clocks low and cal off", "Vcke cke 0 0", "Vcko cko 0 0", "Vcal cal 0 0", ""]
-    lines += ["* h1 code as the Gray code of v(step), so that one DAC bit moves a point", "Vstep step 0 0"]
+    lines += ["* h1 code and held decisions against v(step), one pin ramping between states",
+              "Vstep step 0 0"]
     for bit in range(5):
-        lines.append(f"Bh1c{bit} h1c{bit} 0 V={vdd:.6g}*({gray_bit('V(step)', bit)})")
+        lines.append(f"Bh1c{bit} h1c{bit} 0 V={step_pwl(steps, [code >> bit & 1 for code, _ in states], vdd)}")
+    lines.append(f"Bheld held 0 V={step_pwl(steps, [held for _, held in states])}")
     lines += ["", "* Decisions held on both outputs of each slicer, so that no latch is left to settle",
-              "Vheld held 0 0",
               f"Bhold_even d_even 0 V={vdd:.6g}*V(held)", f"Bhold_even_n xdfe.qe_n 0 V={vdd:.6g}*(1-V(held))",
               f"Bhold_odd d_odd 0 V={vdd:.6g}*V(held)", f"Bhold_odd_n xdfe.qo_n 0 V={vdd:.6g}*(1-V(held))",
               "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
@@ -162,15 +191,19 @@ def codes_deck(header, netlist, vdd, runs, guess):
     """One DC sweep over the codes and both decisions a seed; runs is [(include, data file)],
     each include setting every device's mismatch, and guess the nodesets."""
     lines = preamble("h1 at every code with the decisions held, over the mismatch seeds", header, netlist)
+    lines += ["* At the default reltol of 1e-3 the outputs at a state move by up to 20 uV with the path",
+              "* to it, more than h1 at code 0. 1e-4 agrees with 1e-5 within 0.2 uV.",
+              f".option reltol={RELTOL:g}", ""]
     lines += codes_circuit(vdd)
     lines += ["* Initial guesses from the operating point without mismatch; without them every sweep",
               "* starts with gmin stepping, about half of its CPU time"]
     lines += [f".nodeset v({name})={value:.6g}" for name, value in guess.items()] + [""]
+    last = state_steps(sweep_states())[-1]
     body = []
     for include, data_file in runs:
-        body += [f".include {include}", "dc vstep 0 31 1 vheld 0 1 1",
+        body += [f".include {include}", f"dc vstep 0 {last:g} {SWEEP_STEP:g}",
                  "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-                 f"wrdata {data_file} v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo",
+                 f"wrdata {data_file} v(step) v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo",
                  "destroy all"]
     lines += control(body)
     return "\n".join(lines)
@@ -179,17 +212,24 @@ def codes_deck(header, netlist, vdd, runs, guess):
 def read_h1(path, vdd):
     """Signed h1 of both summers at every code, volts, from one seed's sweep.
 
-    h1 = (output with the decision held at 0 - output held at 1) / 2.
+    h1 = (output with the decision held at 0 - output held at 1) / 2. Only the points at the
+    states' step values count; the points between them are ramps.
     """
-    data = measure.read_wrdata(path, ["v(held)", "v(h1c4)", "v(h1c3)", "v(h1c2)", "v(h1c1)",
-                                      "v(h1c0)", "sume", "sumo"])
+    data = measure.read_wrdata(path, ["v(step)", "v(held)", "v(h1c4)", "v(h1c3)", "v(h1c2)",
+                                      "v(h1c1)", "v(h1c0)", "sume", "sumo"])
+    distance = np.abs(data["v(step)"][:, None] - np.array(state_steps(sweep_states()))[None, :])
+    chosen = np.min(distance, axis=1) < STATE_MATCH
+    if np.count_nonzero(chosen) != distance.shape[1]:
+        raise MeasurementError(f"{Path(path).name}: {np.count_nonzero(chosen)} points at the states' "
+                               f"steps, {distance.shape[1]} wanted")
+    data = {name: column[chosen] for name, column in data.items()}
     pins = np.column_stack([data[f"v(h1c{bit})"] for bit in range(4, -1, -1)])
     if np.any((pins > 0.1 * vdd) & (pins < 0.9 * vdd)):
-        raise MeasurementError(f"{Path(path).name}: a code pin sits between the rails")
+        raise MeasurementError(f"{Path(path).name}: a code pin sits between the rails at a state")
     codes = (pins > vdd / 2).astype(int) @ (2 ** np.arange(4, -1, -1))
     held = data["v(held)"]
     if np.any((held > 0.1) & (held < 0.9)):
-        raise MeasurementError(f"{Path(path).name}: a held decision is neither 0 nor 1")
+        raise MeasurementError(f"{Path(path).name}: a held decision is neither 0 nor 1 at a state")
     ones = held > 0.5
     tables = {}
     for name, column in (("even", "sume"), ("odd", "sumo")):
@@ -400,6 +440,12 @@ def mismatch_include(path, seed, device_list, sigma, prefixes):
     return count
 
 
+def fallbacks(log):
+    """Fallbacks of a DC run from Newton to gmin stepping, source stepping or the transient op."""
+    return len(re.findall(r"(?m)^Note: Starting (dynamic gmin|true gmin|source) stepping|"
+                          r"^Note: Transient op started", log))
+
+
 def show(results):
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
@@ -417,7 +463,9 @@ def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
     for seed in seeds:
         include = folder / f"seed_{seed}.inc"
         mismatch_include(include, seed, device_list, sigma, ["xdfe."])
-        runs.append((include, folder / f"h1_{seed}.txt"))
+        data_file = folder / f"h1_{seed}.txt"
+        data_file.unlink(missing_ok=True)
+        runs.append((include, data_file))
     guess_file = folder / "guess.txt"
     deck = folder / "h1_guess.sp"
     deck.write_text(guess_deck(header, netlist, vdd, guess_file))
@@ -425,9 +473,10 @@ def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
     deck = folder / "h1_codes.sp"
     deck.write_text(codes_deck(header, netlist, vdd, runs, read_guess(guess_file)))
     print(f"h1 sweep over {len(seeds)} seeds", flush=True)
-    spice.run(deck, folder)
+    log = spice.run(deck, folder)
     tables = {seed: read_h1(data_file, vdd) for seed, (_, data_file) in zip(seeds, runs)}
     figures = h1_figures(tables)
+    figures["h1_fallbacks"] = fallbacks(log)
     figures["h1_cpu_s"] = cpu_children() - started
     show(figures)
     results.update(figures)

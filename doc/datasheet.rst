@@ -152,7 +152,7 @@ Addr   Field                                            Reset       Access
 0x12   settle window, word clocks                       1024        read and write
 0x13   settle band, codes                               3           read and write
 0x14   h1 floor, codes                                  2           read and write
-0x15   boost step-up margin above the h1 floor, codes   2           read and write
+0x15   boost step-up margin above the h1 floor, codes   6           read and write
 =====  ===============================================  ==========  ===========================
 
 The sequencer steps through reset (state 0), calibration (1), adaptation (2) and the PRBS
@@ -182,9 +182,11 @@ is high and d'(k) = +1 for a one:
 
 The tap cannot go negative, and on this channel the boost code that zeroes the second
 post-cursor leaves a negative first post-cursor. While both loops adapt, h1 therefore stops
-at its floor (register 0x14), a request for less tap at the floor steps the boost code down
-instead, and the boost code steps up only while h1 is more than a margin (register 0x15)
-above the floor, so that the two loops do not chase each other round a limit cycle.
+at its floor (register 0x14): a tap below the floor is raised to it, a request for less tap
+at the floor steps the boost code down instead, and the boost code steps up only while h1 is
+more than a margin (register 0x15) above the floor, so that the two loops do not chase each
+other round a limit cycle. One boost code moves the best h1 by about five codes at tt_25c,
+so the margin is six codes.
 Adaptation moves on to the PRBS check when, over one settle window, every adapted code stays
 within the settle band and asks for no more net steps than the band. A code held on a rail
 while its loop keeps pushing never settles, so a channel that no code can equalise times out

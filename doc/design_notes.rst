@@ -53,6 +53,36 @@ Compression fit without a bound
    with an error instead of reporting trained = 0. The fit now holds vsat between 1 mV and
    100 V; under the same fault the bench finishes and reports trained = 0.
 
+CTLE load ringing near 60 GHz
+   The first ctle bench kicked both stages with a 20 mV supply step and read a ring ratio of
+   1.82 at tt_25c and 0.78 at ff_m40c with lscale 1.15, against 0.25. Each stage peaked by
+   11 dB near 60 to 65 GHz, where L1 resonates with C1 and C2, the second stage's gates showed
+   about -75 ohm in common mode at 40 to 60 GHz, and the supply-to-output common-mode gain
+   peaked at +23 dB with a Q near 27. At code 0 the ff cascade overshot by 41 %, as the design
+   review had worked out. A 300 ohm resistor across each L1 (16 times its reactance at 6 GHz)
+   removed the peak and moved the boost by under 0.01 dB, which left 0.37. The rest was a slow
+   tail on nbias, coupled through the tails' gate-to-drain capacitance, and 1 pF from nbias to
+   vss in each stage brought the worst case to 0.08 (ctle) and 0.23 (input, at tt_25c with
+   lscale 0.85, a 25 GHz ring of the termination's pi).
+
+An L1 slip that no longer rings
+   With the damping resistors in place, L1 sized on the wrong capacitance (0.69, 1.2, 2 and
+   5 nH for 0.5 nH) rings at 0.13 to 0.18 at ff_m40c with lscale 1.15, inside 0.25, so the
+   planted fault that raises L1 (``tests/faults/fault_ring_l1.patch``) is not caught. It stays
+   in the sign-off configuration as a listed miss. Leaving the damping resistors out
+   (``tests/faults/fault_ring_damping.patch``) reads 0.61 there and is caught.
+
+Compression fit over its limit under mismatch
+   With the lane's mismatch draw the characterisation at ff_m40c fitted the odd summer's eye
+   at boost 3 with a 10.5 % error, over the 10 % that it allows itself (the odd summer's
+   waveform at boost 10 read 10.4 %); without mismatch the worst was 9.6 %, the even summer
+   at boost 10. The summers' own offsets had been taken out of the transistor waveforms as their
+   value at rest, but the summers' compression squeezes an offset as it squeezes the signal:
+   the odd summer's 27.5 mV at rest fell to about 13 mV under PRBS. The model now carries each
+   summer's output offset inside its tanh and the second CTLE's offset at the summer input,
+   and the fit compares the waveforms as they are; the worst error at ff_m40c fell to 9.6 %
+   (the odd summer's eye at boost 3), and the odd summer's waveform at boost 10 to 8.6 %.
+
 Slicer and threshold DAC
 ------------------------
 
@@ -284,6 +314,25 @@ Unreachable channel that still settled
    in the tt_25c parameters), where boost sits on code 15 with its loop still asking for more
    and adaptation times out.
 
+h1 resting on its rail
+   With the lane's mismatch draw, training at tt_25c ended with boost 4 and h1 on code 0, so
+   the model bench's own row of codes on a rail failed: the h1 loop's requests were balanced at
+   zero tap, below the two-code floor, and the floor only stopped downward steps. The h1 code is
+   now raised to the floor while both loops adapt, so that a request for less tap at the floor
+   steps the CTLE down instead. With the step-up margin at two codes this made boost and h1 go
+   round a limit cycle between boost 3 and 4 in the logic bench, because one boost code moves
+   the best h1 by about five codes at tt_25c. The margin's reset value is now six codes; the
+   logic bench trains to boost 3 and h1 6, on its targets. The unit bench's stand-in channel
+   "beyond reach" then settles at boost 8 with an open eye and no PRBS error instead of timing
+   out, and stays in ``tests/test_rtl.py`` as a listed miss; the logic bench's four-pass
+   channel on the real model still times out and is flagged.
+
+Code-step case off by the summer's offset
+   Once the model carried the summers' offsets, the logic bench's case that places the even
+   slicer's threshold on the step of code 72 ended on trim 62, because the planted offset had
+   left out the even summer's own output offset (-16.6 mV in the tt_25c parameters). The case
+   now adds that offset through the summer's compression, as the model does.
+
 Lane
 ----
 
@@ -358,3 +407,28 @@ CTLE over-equalises before the second post-cursor is zero
    h1 is above the floor. Training at every corner then settles with boost 3 to 5 and h1 1
    to 2. The settle band went from 2 to 3 codes, because the level follows the boost code
    by up to three codes.
+
+Model trims against the transistors' offsets
+   The first shared draw gave the model tables that assumed a slicer's own offset is zero,
+   so the trims that rx_ctrl found on the model could not correct the transistors. Each
+   slicer's table now holds its whole threshold: a probe at code 64 gives the offset, held at
+   every common mode, and the data code or the two error codes give the gain. The summers'
+   offsets come from an operating point with cal asserted and the decisions held each way.
+
+Pulse check failing on the blocks' offsets
+   Under mismatch the small-signal pulse check read a 0.735 fit error at the CTLE output,
+   because the transistor waveform carried the CTLE's offset and the linear model did not. The
+   pulse check now takes each node's value before the pulse arrives out of the waveform.
+
+Residual check too slow on the whole lane
+   The first residual check ran its searches on rx_lane with the lane's include file and cost
+   178 CPU s. It now runs on the lane's own front end, rx_dfe, clock buffer and the decisions'
+   loads, named as in rx_lane and under the same draw, for about 65 CPU s.
+
+Error slicer level against its table
+   At tt_25c the error slicer at its trained level code tripped 17 mV above its table, on the
+   lane's own blocks. The even slicer samples the same summer on the same edge, and the summer
+   output moves by about 26 mV between 5 ps before the edge and the decision at a 268 mV
+   level, which the threshold search with the error slicer alone on a 600 ohm source does
+   not see. The residual check now measures the error slicer at its trim code, as the data
+   slicers, where its residual is an offset; the error at the level is an open point.

@@ -30,6 +30,9 @@ def test_known_residuals():
     assert found["odd"] == pytest.approx(-0.002)
     assert found["err"] == pytest.approx(0.003)
     assert found["max"] == pytest.approx(0.004)
+    larger = residual.residuals({"even": 0.010, "odd": -0.004, "err": 0.030},
+                                {"even": 0.006, "odd": -0.002})
+    assert larger["err"] == pytest.approx(0.024) and larger["max"] == pytest.approx(0.004)
     figures = residual.figures(found)
     assert figures["residual_even_mv"] == pytest.approx(4.0)
     assert figures["residual_max_mv"] == pytest.approx(4.0)
@@ -58,6 +61,7 @@ def test_worst_slicer_in_either_order(even, odd, worst):
     ({"even": 0.01}, {"even": float("nan")}),
     ({"even": None}, {"even": 0.0}),
     ({"err": 0.1}, {"odd": 0.0}),
+    ({"err": 0.1}, {"even": 0.0}),
     ({"err": "high"}, {"even": 0.0}),
     ({"lost": 0.1}, {"even": 0.0}),
 ])

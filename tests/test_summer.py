@@ -1,5 +1,6 @@
 """h1 tap bench figures"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -17,26 +18,30 @@ VDD = 0.7
 UI = summer.UI
 
 
-def gray(value):
-    return value ^ (value >> 1)
-
-
 def write_sweep(path, even, odd, common=0.02, skip=None):
-    """A DC sweep file as the bench writes it: held outer, Gray code inner, code4 pin first."""
-    lines = ["v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo"]
-    index = 0
-    for held in (0, 1):
-        for step in range(32):
-            code = gray(step)
-            if code == skip:
-                continue
-            pins = [VDD * ((code >> bit) & 1) for bit in range(4, -1, -1)]
-            sign = 1 - 2 * held
-            values = [held] + pins + [common + sign * even[code], -common + sign * odd[code]]
-            lines.append(f"{index} " + " ".join(f"{value:.9e}" for value in values))
-            index += 1
-    # wr_singlescale writes the sweep variable first
-    lines[0] = "v-sweep " + lines[0]
+    """A DC sweep file as the bench writes it: the states in sweep order at their step values,
+    with ramp points between them where one pin sits between the rails."""
+    states = summer.sweep_states()
+    steps = summer.state_steps(states)
+    lines = ["v-sweep v(step) v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo"]
+
+    def row(step, held, pins, even_value, odd_value):
+        values = [step, step, held] + pins + [even_value, odd_value]
+        lines.append(" ".join(f"{value:.9e}" for value in values))
+
+    for index, ((code, held), step) in enumerate(zip(states, steps)):
+        pins = [VDD * ((code >> bit) & 1) for bit in range(4, -1, -1)]
+        sign = 1 - 2 * held
+        if code != skip:
+            row(step, held, pins, common + sign * even[code], -common + sign * odd[code])
+        if index + 1 < len(states):
+            following, held_next = states[index + 1]
+            after = [VDD * ((following >> bit) & 1) for bit in range(4, -1, -1)]
+            count = round((steps[index + 1] - step) / summer.SWEEP_STEP)
+            for point in range(1, count):
+                share = point / count
+                middle = [a + (b - a) * share for a, b in zip(pins, after)]
+                row(step + point * summer.SWEEP_STEP, held + (held_next - held) * share, middle, 0.3, -0.3)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -92,17 +97,138 @@ def test_sweep_missing_a_code_fails(tmp_path):
         summer.read_h1(path, VDD)
 
 
+def state_row(path, step):
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines[1:], start=1):
+        if abs(float(line.split()[1]) - step) < 1e-9:
+            return lines, index
+    raise AssertionError(f"no row at step {step}")
+
+
 def test_code_pin_between_rails_fails(tmp_path):
-    print("a code pin at half the supply fails")
+    print("a code pin at half the supply at a state fails")
     path = tmp_path / "h1.txt"
     write_sweep(path, ramp(100.0), ramp(100.0))
-    lines = path.read_text().splitlines()
-    words = lines[3].split()
-    words[2] = f"{VDD / 2:.6e}"
-    lines[3] = " ".join(words)
+    lines, index = state_row(path, summer.state_steps(summer.sweep_states())[3])
+    words = lines[index].split()
+    words[4] = f"{VDD / 2:.6e}"
+    lines[index] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         summer.read_h1(path, VDD)
+
+
+def test_held_decision_between_rails_fails(tmp_path):
+    print("a held decision at one half at a state fails")
+    path = tmp_path / "h1.txt"
+    write_sweep(path, ramp(100.0), ramp(100.0))
+    lines, index = state_row(path, summer.state_steps(summer.sweep_states())[40])
+    words = lines[index].split()
+    words[2] = "5.0e-01"
+    lines[index] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        summer.read_h1(path, VDD)
+
+
+def test_ramp_points_are_left_out(tmp_path):
+    print("ramp points between states, with outputs of 300 mV, leave h1 exact")
+    path = tmp_path / "h1.txt"
+    even, odd = ramp(95.0, 0.1), ramp(85.0, -0.2)
+    write_sweep(path, even, odd)
+    rows = len(path.read_text().splitlines()) - 1
+    assert rows > 2 * len(summer.sweep_states())
+    tables = summer.read_h1(path, VDD)
+    assert np.allclose(tables["even"], even, atol=1e-9)
+    assert np.allclose(tables["odd"], odd, atol=1e-9)
+
+
+def test_sweep_cut_short_fails(tmp_path):
+    print("a sweep that stopped half way, as after an aborted point, fails")
+    path = tmp_path / "h1.txt"
+    write_sweep(path, ramp(100.0), ramp(100.0))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+    with pytest.raises(MeasurementError):
+        summer.read_h1(path, VDD)
+
+
+def test_old_file_without_step_fails(tmp_path):
+    print("a sweep without v(step), written on whole steps only, fails")
+    path = tmp_path / "h1.txt"
+    write_sweep(path, ramp(100.0), ramp(100.0))
+    lines = [" ".join(line.split()[:1] + line.split()[2:]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        summer.read_h1(path, VDD)
+
+
+# Sweep order and ramps
+
+def test_states_cover_every_code_in_both_decisions_once():
+    print("64 states, every code at both held decisions once, one pin changing a state")
+    states = summer.sweep_states()
+    assert len(states) == 64 and len(set(states)) == 64
+    assert states[0] == (0, 0)
+    for (code, held), (following, held_next) in zip(states, states[1:]):
+        changed = bin(code ^ following).count("1") + (held != held_next)
+        assert changed == 1
+
+
+def test_falls_ramp_and_rises_step():
+    print("a falling pin, the rise out of code 0 and the held swap ramp over FALL_POINTS points")
+    states = summer.sweep_states()
+    steps = np.array(summer.state_steps(states))
+    gaps = np.round(np.diff(steps) / summer.SWEEP_STEP).astype(int)
+    assert np.all(np.diff(steps) > 0)
+    assert np.allclose(steps / summer.SWEEP_STEP, np.round(steps / summer.SWEEP_STEP), atol=0)
+    for gap, (code, held), (following, held_next) in zip(gaps, states, states[1:]):
+        falls = code & ~following
+        slow = bool(falls) or (code == 0 and following > 0) or held != held_next
+        assert gap == (summer.FALL_POINTS if slow else 1), (code, held, following, held_next)
+    assert summer.FALL_POINTS >= 6
+    # 31 falls, the rise out of 0 and the held swap
+    assert np.count_nonzero(gaps == summer.FALL_POINTS) == 33
+
+
+def pwl_levels(line):
+    numbers = [float(word) for word in re.findall(r"[-+0-9.e]+", line.split("V(step),")[1])]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_deck_pins_follow_the_states():
+    print("the deck's pin and held sources give every state's code at its step, rails only")
+    lines = summer.codes_circuit(VDD)
+    states = summer.sweep_states()
+    steps = np.array(summer.state_steps(states))
+    for bit in range(5):
+        line = next(item for item in lines if item.startswith(f"Bh1c{bit} "))
+        at, levels = pwl_levels(line)
+        assert np.allclose(np.interp(steps, at, levels), [VDD * (code >> bit & 1) for code, _ in states])
+    line = next(item for item in lines if item.startswith("Bheld "))
+    at, levels = pwl_levels(line)
+    assert np.allclose(np.interp(steps, at, levels), [held for _, held in states])
+    assert not any(item.startswith("Vheld") for item in lines)
+
+
+def test_deck_sweeps_every_state():
+    print("the DC sweep runs from 0 to the last state in SWEEP_STEP with the tighter reltol")
+    runs = [(Path("/tmp/a.inc"), Path("/tmp/h1_a.txt"))]
+    deck = summer.codes_deck(Path("/tmp/h.spice"), Path("/tmp/n.spice"), VDD, runs, {"nbias": 0.37})
+    last = summer.state_steps(summer.sweep_states())[-1]
+    assert f"dc vstep 0 {last:g} {summer.SWEEP_STEP:g}" in deck
+    assert f".option reltol={summer.RELTOL:g}" in deck
+    assert "wrdata /tmp/h1_a.txt v(step) v(held)" in deck
+    assert ".nodeset v(nbias)=0.37" in deck
+
+
+def test_fallbacks_are_counted():
+    print("two gmin fallbacks, one source stepping and a transient op count 4")
+    log = "\n".join(["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                     "Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                     "Note: Starting source stepping", "Note: Transient op started", "tuba-run-complete"])
+    assert summer.fallbacks(log) == 4
+    assert summer.fallbacks("tuba-run-complete") == 0
 
 
 # Worst over seeds and summers
