@@ -1,0 +1,930 @@
+#!/usr/bin/env python3
+"""Slicer offset after trim"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tools import measure, mismatch, spice  # noqa: E402
+
+# Fixed mismatch seeds, each a per-device draw by name in the lane's hierarchy
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20)
+NOMINAL = 0
+
+UI = 1 / 12e9
+CLOCK_PERIOD = 2 * UI
+CLOCK_EDGE = 15e-12
+CLOCK_DELAY = 40e-12
+BIAS_CURRENT = 100e-6
+CODES = 128
+MID_CODE = 64
+KINDS = ("even", "odd", "err")
+DATA_KINDS = ("even", "odd")
+
+DFE = ROOT / "circuits" / "rx_dfe.sp"
+CAL_RTL = ROOT / "rtl" / "rx_ctrl_cal.sv"
+REGS_RTL = ROOT / "rtl" / "rx_ctrl_regs.sv"
+
+SLICER_INSTANCE = {"even": "xslc_even", "odd": "xslc_odd", "err": "xslc_err"}
+DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err"}
+CLOCK = {"even": "cke", "odd": "cko", "err": "cke"}
+
+# rx_lane paths of the devices that the decks draw
+SLICER_PATHS = {kind: f"xdfe.{SLICER_INSTANCE[kind]}." for kind in KINDS}
+DAC_PATHS = {kind: f"xdfe.{DAC_INSTANCE[kind]}." for kind in KINDS}
+FRONT_PATHS = {"xctle1.": "rx_ctle", "xctle2.": "rx_ctle", "xdfe.xsum_even.": "rx_summer",
+               "xdfe.xsum_odd.": "rx_summer"}
+
+# rx_ctrl calibrates at boost 8 with h1 and the level forced to zero
+BOOST = 8
+
+# Each seeded slicer is measured at code 64. The copy without mismatch is also measured at
+# two codes either side of the trims that 3 sigma of offset needs, which give the gain that
+# carries each seed's threshold to the other codes. The error slicer's step is about six
+# times the data slicers', so its codes are closer.
+GAIN_CODES = {"even": (48, 80), "odd": (48, 80), "err": (60, 68)}
+
+# Search priors: gain (threshold over DAC differential) falls exponentially as the input
+# common mode rises above the DAC's. The reach covers 4 sigma of offset or the gain spread.
+GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (2.6, 7.0)}
+REACH = {"even": 0.048, "odd": 0.048, "err": 0.096}
+SEARCH_STEPS = 7
+RETRY_STEPS = 11
+
+# Probes in one deck, so that a latch that stalls the time step costs only its own deck
+DECK_PROBES = 22
+
+# Slicer nets in reset, in units of vdd, the operating point's first guess
+RESET_STATE = {"dn": 1.0, "dp": 1.0, "outn": 1.0, "outp": 1.0, "rn": 0.0, "rp": 0.0, "tail": 0.3}
+
+# Each input moves once a clock period, in the low half after its decision has settled
+WINDOW_START = 110e-12
+WINDOW_WIDTH = 30e-12
+WINDOW_EDGE = 5e-12
+WINDOW_AREA = WINDOW_WIDTH + WINDOW_EDGE
+
+# A 2 ps ceiling moves thresholds by at most 0.6 mV against 1 ps; 5 ps moved them by 0.8 mV
+MAX_STEP = 2e-12
+
+# The ladders are linear, so the codes with one bit set give every other code by
+# superposition, and one more code checks it. Each side alone carries the inverters' drop,
+# which is not linear in the leg currents (0.2 mV at code 127 at ss_105c) but cancels in the
+# difference; the sides set only the threshold pair's common mode.
+BASIS_CODES = [0] + [1 << bit for bit in range(7)]
+CHECK_CODES = [127]
+SUPERPOSITION_TOLERANCE = {"difference": 20e-6, "side": 1e-3}
+
+# A test current into a copy of each DAC variant gives its output resistance
+TEST_CURRENT = 1e-6
+
+# The next stages of each decision in rx_dfe and rx_lane: (cell, its input port, slicer output)
+DECISION_LOADS = {"even": [("rx_summer", "fb_p", "q_p"), ("rx_summer", "fb_n", "q_n"),
+                           ("rx_retime", "d", "q_p")],
+                  "odd": [("rx_summer", "fb_p", "q_p"), ("rx_summer", "fb_n", "q_n"),
+                          ("rx_dmx2", "d", "q_p")],
+                  "err": [("rx_retime", "d", "q_p")]}
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+# Calibration settings from the RTL
+
+def rtl_settings(cal_path=CAL_RTL, regs_path=REGS_RTL):
+    """Wait, window, capture latency and time-out of rx_ctrl's calibration, in word clocks."""
+    found = {}
+    patterns = {"latency": (cal_path, r"CaptureLatency\s*=\s*(\d+)"),
+                "wait": (regs_path, r"CalWaitReset\s*=\s*\d+'d(\d+)"),
+                "window": (regs_path, r"CalWindowReset\s*=\s*\d+'d(\d+)"),
+                "timeout": (regs_path, r"CalTimeReset\s*=\s*\d+'d(\d+)")}
+    for name, (path, pattern) in patterns.items():
+        path = Path(path)
+        if not path.exists():
+            raise OffsetError(f"{path} does not exist")
+        match = re.search(pattern, path.read_text())
+        if not match:
+            raise OffsetError(f"{path.name} sets no {name}")
+        found[name] = int(match[1])
+    return found
+
+
+# rx_ctrl's search, replayed
+
+SEARCH_SAR, SEARCH_LOW, SEARCH_HIGH, SEARCH_DONE = range(4)
+WORD_SAMPLES = 8
+COUNT_MASK = 0xFFF
+CODE_MASK = 0x7F
+
+
+class Search:
+    """One slicer's search in rx_ctrl_cal, advanced once for each measured window."""
+
+    def __init__(self, window):
+        if not 0 <= window < 256:
+            raise OffsetError(f"window {window} does not fit 8 bits")
+        self.half = (window << 2) & COUNT_MASK
+        self.state, self.bit, self.code = SEARCH_SAR, 6, 64
+        self.low, self.ones_low, self.climbed = 0, 0, False
+
+    def measure(self, ones_total):
+        """Next state from one window's count of ones, as the flops take it when measured."""
+        ones_total &= COUNT_MASK
+        above = ones_total > self.half
+        margin_low = (self.ones_low - self.half) & COUNT_MASK
+        margin_high = (self.half - ones_total) & COUNT_MASK
+        code = self.code
+
+        # Binary search, more ones than zeros keeps the bit
+        if self.state == SEARCH_SAR:
+            if self.bit == 0:
+                self.state = SEARCH_LOW
+                self.code = self.low = code if above else code & ~1 & CODE_MASK
+            else:
+                kept = code if above else code & ~(1 << self.bit) & CODE_MASK
+                self.code = kept | (1 << (self.bit - 1))
+                self.bit -= 1
+
+        # Lower code of the pair; a slicer beyond the range stays here at a rail
+        elif self.state == SEARCH_LOW:
+            if above and self.low != 127:
+                self.state = SEARCH_HIGH
+                self.code = self.low + 1
+                self.ones_low = ones_total
+            elif not above and self.climbed:
+                self.state = SEARCH_DONE
+                self.code = code if margin_high < margin_low else (self.low - 1) & CODE_MASK
+            elif not above and self.low != 0:
+                self.low -= 1
+                self.code = self.low
+
+        # Upper code of the pair, keep the one nearer the 50 % point
+        elif self.state == SEARCH_HIGH:
+            if not above:
+                self.state = SEARCH_DONE
+                self.code = code if margin_high < margin_low else self.low
+            else:
+                self.state = SEARCH_LOW
+                self.low = code
+                self.climbed = True
+
+    @property
+    def done(self):
+        return self.state == SEARCH_DONE
+
+
+def window_ones(threshold, window, noise=0.0):
+    """Ones counted over a window of words at zero differential input. The decision is one
+    when the input exceeds the threshold. noise is an input-referred rms, zero in ngspice."""
+    samples = WORD_SAMPLES * window
+    if noise > 0:
+        return int(round(0.5 * math.erfc(threshold / (noise * math.sqrt(2))) * samples))
+    return samples if threshold < 0 else 0
+
+
+def replay(table, settings, noise=0.0):
+    """Final code, whether the search finished before the sequencer's time-out, and the
+    codes measured, on a table of input-referred thresholds against code."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+        raise OffsetError("a threshold table holds 128 finite values")
+    window = settings["window"]
+    limit = settings["timeout"] // (settings["wait"] + settings["latency"] + window)
+    search = Search(window)
+    measured = []
+    while not search.done and len(measured) < limit:
+        measured.append(search.code)
+        search.measure(window_ones(table[search.code], window, noise))
+    return search.code, search.done, measured
+
+
+def trim(table, settings):
+    """Input-referred threshold left at the final code, the code and whether it finished."""
+    code, done, _ = replay(table, settings)
+    return float(table[code]), code, done
+
+
+# Tables and figures
+
+def gain_of(dac, first, second):
+    """Threshold over DAC differential between two measured (code, threshold) points."""
+    (code_a, threshold_a), (code_b, threshold_b) = first, second
+    spread = dac[code_b] - dac[code_a]
+    if code_a == code_b or spread == 0:
+        raise OffsetError(f"codes {code_a} and {code_b} give no DAC difference")
+    return (threshold_b - threshold_a) / spread
+
+
+def seeded_table(dac, threshold_mid, gain):
+    """Thresholds at every code from the one measured at code 64 and the gain."""
+    dac = np.asarray(dac, dtype=float)
+    if dac.shape != (CODES,):
+        raise OffsetError("a DAC table holds 128 values")
+    return threshold_mid + gain * (dac - dac[MID_CODE])
+
+
+def worst(values):
+    """Value of largest magnitude, as a magnitude."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise OffsetError("no finite values to take the worst of")
+    return float(np.max(np.abs(values)))
+
+
+def rms(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise OffsetError("no finite values to take the rms of")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def largest_step(table, low, high):
+    return float(np.max(np.abs(np.diff(np.asarray(table, dtype=float)[low:high + 1]))))
+
+
+def trim_results(tables, settings, shifts=None):
+    """{(kind, seed): residual, code, done, offset} of every seeded table. A shift is the
+    differential input that the slicer sees in calibration, zero unless given."""
+    results = {}
+    for (kind, seed), table in tables.items():
+        if seed == NOMINAL:
+            continue
+        table = np.asarray(table, dtype=float) - (shifts or {}).get((kind, seed), 0.0)
+        residual, code, done = trim(table, settings)
+        results[(kind, seed)] = {"residual": residual, "code": code, "done": done,
+                                 "offset": float(table[MID_CODE])}
+    return results
+
+
+def slicer_figures(tables, settings, shifts=None):
+    """Figures of the data slicers together and of the error slicer on its own.
+
+    tables maps (kind, seed) to a threshold table; seed NOMINAL is the copy without mismatch,
+    which gives the trim step.
+    """
+    results = trim_results(tables, settings, shifts)
+    seeds = sorted({seed for _, seed in results})
+    if not seeds:
+        raise OffsetError("no seeded slicer table")
+    for kind in KINDS:
+        missing = [seed for seed in seeds if (kind, seed) not in results]
+        if missing:
+            raise OffsetError(f"{kind} slicer lacks seeds {missing}")
+    figures = {"seeds": len(seeds)}
+    for kinds, suffix in ((DATA_KINDS, ""), (("err",), "_err")):
+        chosen = [results[(kind, seed)] for kind in kinds for seed in seeds]
+        figures[f"residual{suffix}_mv"] = 1e3 * worst(item["residual"] for item in chosen)
+        figures[f"residual{suffix}_rms_mv"] = 1e3 * rms(item["residual"] for item in chosen)
+        figures[f"offset{suffix}_max_mv"] = 1e3 * worst(item["offset"] for item in chosen)
+        figures[f"rails{suffix}"] = sum(not item["done"] for item in chosen)
+        nominal = [tables[(kind, NOMINAL)] for kind in kinds if (kind, NOMINAL) in tables]
+        if len(nominal) != len(kinds):
+            raise OffsetError(f"no table without mismatch for {', '.join(kinds)}")
+        low, high = GAIN_CODES[kinds[0]]
+        figures[f"step{suffix}_mv"] = 1e3 * max(largest_step(table, low, high) for table in nominal)
+    return figures, results
+
+
+# Circuit facts
+
+def instance_parameters(path=DFE):
+    """{instance name: 'name=value ...'} of the X lines of rx_dfe, names in lower case."""
+    path = Path(path)
+    if not path.exists():
+        raise OffsetError(f"{path} does not exist")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = {}
+    for line in text.splitlines():
+        code = line.split("$")[0].strip()
+        if code[:1].lower() != "x":
+            continue
+        words = code.split()
+        found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
+    for kind in KINDS:
+        for name in (SLICER_INSTANCE[kind], DAC_INSTANCE[kind]):
+            if name not in found:
+                raise OffsetError(f"{name} is missing from {path.name}")
+    return found
+
+
+def input_loads(texts, cell, port, capacitors_only=False):
+    """Transistors whose gate is the port of the cell, and capacitors on it, as (kind, item):
+    a transistor's item holds its drain, source and bulk nets and the rest of its line, a
+    capacitor's its value."""
+    loads, ports, inside = [], None, False
+    for line in mismatch.logical_lines("\n".join(texts)):
+        words = mismatch.split_words(line)
+        if words[0] == ".subckt" and words[1] == cell:
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif words[0] == ".ends" and inside:
+            break
+        elif inside and not capacitors_only and words[0][0] == "n" and len(words) > 5 and words[2] == port:
+            loads.append(("device", {"drain": words[1], "source": words[3], "bulk": words[4],
+                                     "rest": " ".join(words[5:])}))
+        elif inside and words[0][0] == "c" and port in words[1:3]:
+            loads.append(("capacitor", {"value": words[3]}))
+    if ports is None:
+        raise OffsetError(f"subcircuit {cell} is not defined")
+    if port not in ports:
+        raise OffsetError(f"{cell} has no port {port}")
+    if not loads:
+        raise OffsetError(f"nothing in {cell} loads {port}")
+    return loads
+
+
+def load_lines(loads, name, net, supply, bias):
+    """A next stage's input as its own gates on net. Drain and source sit on their rail where
+    the stage has one and on bias (the summer output under a tap gate) where it has none."""
+    rails = {"vdd": supply, "vss": "0"}
+    lines = []
+    for index, (kind, item) in enumerate(loads):
+        if kind == "capacitor":
+            lines.append(f"Cld{index}_{name} {net} 0 {item['value']}")
+            continue
+        ends = [rails.get(item[end]) for end in ("drain", "source")]
+        tie = next((end for end in ends if end), bias)
+        ends = [end or tie for end in ends]
+        bulk = rails.get(item["bulk"], "0")
+        lines.append(f"Nld{index}_{name} {ends[0]} {net} {ends[1]} {bulk} {item['rest']}")
+    return lines
+
+
+def header_value(header, name):
+    match = re.search(rf"(?mi)^\.param\s+{name}\s*=\s*([-+.\deE]+)", Path(header).read_text())
+    if not match:
+        raise OffsetError(f"{Path(header).name} sets no {name}")
+    return float(match[1])
+
+
+def code_pins(code, high="vdd_dac"):
+    """Nets that set a 7-bit code on a DAC, code6 first."""
+    if not 0 <= code < CODES:
+        raise OffsetError(f"threshold code {code} is out of range")
+    return [high if (code >> bit) & 1 else "0" for bit in range(6, -1, -1)]
+
+
+def copies():
+    return (NOMINAL,) + tuple(SEEDS)
+
+
+def lane_devices(texts, params):
+    """[(lane path, fins)] of the devices that the decks draw, each cell read on its own so
+    that the netlist needs only the cells the decks hold. The paths are those of rx_lane,
+    so a seed draws the same values as in any deck of the lane."""
+    found = []
+    for kind in KINDS:
+        for cell, instance, prefix in (("rx_slicer", SLICER_INSTANCE[kind], SLICER_PATHS[kind]),
+                                       ("rx_thdac", DAC_INSTANCE[kind], DAC_PATHS[kind])):
+            scope = {name: mismatch.spice_number(value) for name, value in
+                     (word.split("=", 1) for word in params[instance].lower().split())}
+            found += mismatch.devices(cell, texts, scope, prefix)
+    for prefix, cell in FRONT_PATHS.items():
+        found += mismatch.devices(cell, texts, None, prefix)
+    return found
+
+
+def draws(netlist, params, sigma):
+    """{seed: {lane path: V}} over the slicers, their DACs, the CTLE stages and the summers."""
+    device_list = lane_devices([Path(netlist).read_text()], params)
+    return {seed: mismatch.draw(seed, device_list, sigma) for seed in SEEDS}
+
+
+def write_alters(path, values, mappings):
+    """One include of alter commands for every seeded copy in a deck."""
+    lines = ["* Threshold mismatch of this deck's seeded copies"]
+    for seed, mapping in mappings:
+        lines += mismatch.alter_lines(values[seed], mapping)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(lines) - 1
+
+
+def deck_head(title, header, netlist, newton=False):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", "",
+             "* Latch nodes float at -40 C and leave no operating point, so every node gets",
+             "* 10 Gohm to ground (at most 70 pA)"]
+    if newton:
+        return lines + [".option rshunt=1e10", ".param ja=1.2e-15 jp=1.4e-7", ""]
+    return lines + ["* The first Newton pass fails on the DAC inverters and only costs time, so",
+                    "* operating points start with gmin stepping",
+                    ".option rshunt=1e10 noopiter", ".param ja=1.2e-15 jp=1.4e-7", ""]
+
+
+def deck_tail(body):
+    return [".control", "set wr_singlescale", "set wr_vecnames"] + body + [
+        "echo tuba-run-complete", ".endc", ".end", ""]
+
+
+def read_point(path, names):
+    """{name: V} from the wrdata file of one operating point; a missing file or name and a
+    garbled or ragged table fail."""
+    path = Path(path)
+    if not path.exists():
+        raise OffsetError(f"{path.name} was not written")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise OffsetError(f"{path.name} is not one operating point")
+    try:
+        values = [float(word) for word in rows[1]]
+    except ValueError:
+        raise OffsetError(f"{path.name} is garbled") from None
+    found = dict(zip((name.lower() for name in rows[0]), values))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise OffsetError(f"{path.name} lacks {', '.join(missing[:3])}")
+    if not all(math.isfinite(found[name.lower()]) for name in names):
+        raise OffsetError(f"{path.name} holds values that are not finite")
+    return {name: found[name.lower()] for name in names}
+
+
+# Front end in calibration
+
+def front_deck(header, netlist, include, data_file):
+    """Termination, both CTLE stages and both summers with cal asserted and h1 at code 0,
+    one copy without mismatch and one for each seed, pads at zero differential."""
+    lines = deck_head("Front end offset and summer common mode in calibration", header, netlist)
+    lines += ["* Supply, bias and codes", "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT:g}",
+              "Xbias ibias nbias vcm vdd 0 rx_bias", "Vcal cal 0 {vdd}"]
+    lines += [f"Vboost{bit} boost{bit} 0 {'{vdd}' if (BOOST >> bit) & 1 else 0}" for bit in range(4)]
+    lines.append("")
+    for copy in copies():
+        lines += [f"* Copy {copy}, pads open as behind the coupling capacitors",
+                  f"Xterm_{copy} pad_p_{copy} pad_n_{copy} in_p_{copy} in_n_{copy} vcm 0 rx_term",
+                  f"Xctle1_{copy} in_p_{copy} in_n_{copy} mid_p_{copy} mid_n_{copy} "
+                  f"boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle",
+                  f"Xctle2_{copy} mid_p_{copy} mid_n_{copy} ctle_p_{copy} ctle_n_{copy} "
+                  f"boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle",
+                  f"Xsume_{copy} ctle_p_{copy} ctle_n_{copy} vdd 0 cal sume_p_{copy} sume_n_{copy} "
+                  f"ih1e_{copy} nbias vdd 0 rx_summer",
+                  f"Xsumo_{copy} ctle_p_{copy} ctle_n_{copy} vdd 0 cal sumo_p_{copy} sumo_n_{copy} "
+                  f"ih1o_{copy} nbias vdd 0 rx_summer",
+                  f"Xh1dac_{copy} 0 0 0 0 0 nbias ih1e_{copy} ih1o_{copy} 0 rx_h1dac", ""]
+    body = [f".include {include}", "op", f"wrdata {data_file} " + " ".join(front_vectors())]
+    return "\n".join(lines + deck_tail(body))
+
+
+def front_vectors():
+    return [f"v({net}_{side}_{copy})" for copy in copies()
+            for net in ("ctle", "sume", "sumo") for side in ("p", "n")]
+
+
+def front_mappings():
+    return [(seed, {"xctle1.": f"xctle1_{seed}.", "xctle2.": f"xctle2_{seed}.",
+                    "xdfe.xsum_even.": f"xsume_{seed}.", "xdfe.xsum_odd.": f"xsumo_{seed}."})
+            for seed in SEEDS]
+
+
+def read_front(path):
+    """{copy: ctle, summer_even, summer_odd (differential), common (even summer)} in V."""
+    point = read_point(path, front_vectors())
+    found = {}
+    for copy in copies():
+        value = {net: (point[f"v({net}_p_{copy})"], point[f"v({net}_n_{copy})"])
+                 for net in ("ctle", "sume", "sumo")}
+        found[copy] = {"ctle": value["ctle"][0] - value["ctle"][1],
+                       "summer_even": value["sume"][0] - value["sume"][1],
+                       "summer_odd": value["sumo"][0] - value["sumo"][1],
+                       "common": 0.5 * sum(value["sume"])}
+    return found
+
+
+# Threshold DACs at every code
+
+def dac_deck(header, netlist, params, include, vdd, stem):
+    """Each slicer's DAC, one copy without mismatch and one for each seed, stepped through
+    the basis and check codes, one operating point and one file a code. A further copy of
+    each variant takes a test current for its output resistance."""
+    lines = deck_head("Threshold DAC outputs over the seeds", header, netlist)
+    lines += ["Vdac vdd_dac 0 {vdd}"] + [f"Vc{bit} c{bit} 0 0" for bit in range(7)] + [""]
+    pins = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+    for kind in KINDS:
+        variant = params[DAC_INSTANCE[kind]]
+        lines.append(f"* rx_thdac of the {kind} slicer")
+        for copy in copies():
+            lines.append(f"Xdac_{kind}_{copy} {pins} p_{kind}_{copy} n_{kind}_{copy} 0 vdd_dac 0 "
+                         f"rx_thdac {variant}")
+        lines += [f"Xdz_{kind} {pins} z_{kind} zn_{kind} 0 vdd_dac 0 rx_thdac {variant}",
+                  f"Iz_{kind} 0 z_{kind} {TEST_CURRENT:g}", ""]
+    body = [f".include {include}"]
+    for code in BASIS_CODES + CHECK_CODES:
+        body += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+        body += ["op", f"wrdata {dac_file(stem, code)} " + " ".join(dac_vectors())]
+    return "\n".join(lines + deck_tail(body))
+
+
+def dac_vectors():
+    return ([f"v({side}_{kind}_{copy})" for kind in KINDS for copy in copies() for side in ("p", "n")]
+            + [f"v(z_{kind})" for kind in KINDS])
+
+
+def dac_file(stem, code):
+    stem = Path(stem)
+    return stem.with_name(f"{stem.stem}_{code}{stem.suffix}")
+
+
+def dac_mappings():
+    return [(seed, {DAC_PATHS[kind]: f"xdac_{kind}_{seed}."}) for seed in SEEDS for kind in KINDS]
+
+
+def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE["difference"]):
+    """Every code from the basis codes; measured maps a code to a DAC output."""
+    missing = [code for code in BASIS_CODES + CHECK_CODES if code not in measured]
+    if missing:
+        raise OffsetError(f"DAC outputs lack codes {missing}")
+    codes = np.arange(CODES)
+    table = np.full(CODES, float(measured[0]))
+    for bit in range(7):
+        table += ((codes >> bit) & 1) * (measured[1 << bit] - measured[0])
+    for code in CHECK_CODES:
+        if abs(table[code] - measured[code]) > tolerance:
+            raise OffsetError(f"DAC code {code} reads {measured[code] * 1e3:.4f} mV against "
+                              f"{table[code] * 1e3:.4f} mV by superposition")
+    return table
+
+
+def read_dacs(stem):
+    """{(kind, copy): {"p": th_p, "n": th_n, "difference": th_p - th_n}} at every code, V."""
+    points = {code: read_point(dac_file(stem, code), dac_vectors()) for code in BASIS_CODES + CHECK_CODES}
+    tables = {}
+    for kind in KINDS:
+        for copy in copies():
+            sides = {}
+            for side in ("p", "n"):
+                measured = {code: point[f"v({side}_{kind}_{copy})"] for code, point in points.items()}
+                sides[side] = superpose(measured, SUPERPOSITION_TOLERANCE["side"])
+            sides["difference"] = superpose({code: point[f"v(p_{kind}_{copy})"] - point[f"v(n_{kind}_{copy})"]
+                                             for code, point in points.items()})
+            tables[(kind, copy)] = sides
+    return tables
+
+
+def output_resistance(stem):
+    """{kind: ohm} of each DAC variant's th_p, from the test current at code 64."""
+    point = read_point(dac_file(stem, MID_CODE), dac_vectors())
+    found = {}
+    for kind in KINDS:
+        resistance = (point[f"v(z_{kind})"] - point[f"v(p_{kind}_{NOMINAL})"]) / TEST_CURRENT
+        if not resistance > 0:
+            raise OffsetError(f"the {kind} DAC's output reads {resistance:g} ohm")
+        found[kind] = resistance
+    return found
+
+
+def header_parameters(header):
+    """{name: value} of the header's .param lines."""
+    found = {}
+    for line in Path(header).read_text().lower().splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", line[6:]):
+                found[name] = float(value)
+    return found
+
+
+def capacitance(texts, cell, port, scope):
+    """Farads of the capacitors on a port of a cell, with the corner's parameters."""
+    total = 0.0
+    for _, item in input_loads(texts, cell, port, capacitors_only=True):
+        value = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])(?!\w)",
+                       lambda match: repr(mismatch.spice_number(match[0])), item["value"])
+        total += mismatch.evaluate(value, scope)
+    return total
+
+
+def dac_impedance(stem, texts, header):
+    """{kind: (ohm, F)} of each DAC's output, its resistance measured and its capacitors read."""
+    resistance = output_resistance(stem)
+    load = capacitance(texts, "rx_thdac", "th_p", header_parameters(header))
+    if not load > 0:
+        raise OffsetError("rx_thdac has no capacitance on th_p")
+    return {kind: (resistance[kind], load) for kind in KINDS}
+
+
+# Input-referred threshold by binary search
+
+class Probe:
+    """One slicer copy at one DAC code, its input walked by a binary search that starts at
+    start and whose first step is span / 2."""
+
+    def __init__(self, kind, copy, code, common, start, span):
+        if kind not in KINDS:
+            raise OffsetError(f"unknown slicer {kind}")
+        code_pins(code)
+        self.kind, self.copy, self.code = kind, copy, code
+        self.common, self.start, self.span = common, start, span
+        self.inputs = self.decisions = None
+        self.low = self.high = self.threshold = None
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.copy}_{self.code}"
+
+
+def prior(kind, difference, common, dac_common):
+    base, slope = GAIN[kind]
+    return base * math.exp(-slope * (common - dac_common)) * difference
+
+
+def plan(dacs, common):
+    """Every seeded slicer at code 64, the copies without mismatch at the gain codes."""
+    def probe(kind, copy, code):
+        table = dacs[(kind, copy)]
+        dac_common = 0.5 * (table["p"][MID_CODE] + table["n"][MID_CODE])
+        return Probe(kind, copy, code, common, prior(kind, table["difference"][code], common, dac_common),
+                     REACH[kind])
+
+    probes = [probe(kind, NOMINAL, code) for code_index in range(2) for kind in KINDS
+              for code in [GAIN_CODES[kind][code_index]]]
+    return probes + [probe(kind, seed, MID_CODE) for seed in SEEDS for kind in KINDS]
+
+
+def window_starts(kind, steps):
+    """Bench times of the decisions that the search uses, one a clock period from the first."""
+    delay = UI if CLOCK[kind] == "cko" else 0.0
+    return CLOCK_DELAY + delay + WINDOW_START + np.arange(steps) * CLOCK_PERIOD
+
+
+def sets_of(probes):
+    """Probes in threes on clock buffers as rx_dfe loads one: even and error slicers on cke,
+    the odd slicer on cko."""
+    queues = {kind: [probe for probe in probes if probe.kind == kind] for kind in KINDS}
+    sets = []
+    while any(queues.values()):
+        sets.append([queues[kind].pop(0) for kind in KINDS if queues[kind]])
+    return sets
+
+
+def servo_deck(header, netlist, texts, params, dacs, impedance, probes, steps, include, data_file):
+    """Slicers with their DACs' outputs and their decisions' next stages, each input walked by
+    a binary search under a running clock, every seeded copy side by side.
+
+    Each DAC is its Thevenin equivalent, the operating point of that copy at that code
+    behind the variant's output resistance and capacitance, because the ladder is linear and
+    the DAC's transistors would double the deck's cost.
+    """
+    lines = deck_head("Slicer thresholds over the seeds by binary search", header, netlist, newton=True)
+    common = probes[0].common
+    lines += ["* Supplies, and the other summer's output that the tap gates hang from",
+              "Vslc vdd_slc 0 {vdd}", "Vckbuf vdd_ckbuf 0 {vdd}", "Vnext vdd_next 0 {vdd}",
+              f"Vtap tap 0 {common:.6g}", "",
+              "* Bench clocks at 6 GHz through 50 ohm. ck_n is held low until ck_p is high, so",
+              "* that the operating point finds every slicer in reset: a latch evaluating there",
+              "* can sit on its balanced point and take hundreds of tiny steps to leave it. ck_n is",
+              "* taken from ck_p, because edges a few fs apart each restart the time step.",
+              f"Vck_p cks_p 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+              f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})",
+              f"Vck_hold ck_hold 0 PWL(0 0 {CLOCK_DELAY + CLOCK_EDGE + 5e-12:.4e} 0 "
+              f"{CLOCK_DELAY + CLOCK_EDGE + 15e-12:.4e} 1)",
+              "Bck_n cks_n 0 V = ({vdd} - v(cks_p)) * v(ck_hold)", ""]
+
+    # Search step of each clock, halved each period
+    lines.append("* Search steps and the windows in which the inputs move")
+    for clock, delay in (("cke", 0.0), ("cko", UI)):
+        begin = CLOCK_DELAY + delay + WINDOW_START
+        points = []
+        for index in range(steps):
+            edge = max(begin - WINDOW_START / 2 + index * CLOCK_PERIOD, 0.0)
+            size = f"{2.0 ** -(index + 1):.6g}"
+            points += [f"{edge:.4e} {size}", f"{edge + CLOCK_PERIOD - 1e-12:.4e} {size}"]
+        lines += [f"Vstep_{clock} step_{clock} 0 PWL(" + " ".join(points) + ")",
+                  f"Vwin_{clock} win_{clock} 0 PULSE(0 1 {begin:.4e} {WINDOW_EDGE:.4e} "
+                  f"{WINDOW_EDGE:.4e} {WINDOW_WIDTH:.4e} {CLOCK_PERIOD:.4e})"]
+    lines.append("")
+
+    loads = {kind: [(input_loads(texts, cell, port), output) for cell, port, output in DECISION_LOADS[kind]]
+             for kind in KINDS}
+    vdd = header_value(header, "vdd")
+    saves, starts, guesses = [], [], []
+    for number, chosen in enumerate(sets_of(probes)):
+        lines += [f"* Clock buffer {number}",
+                  f"Rck_p{number} cks_p ck_p{number} 50", f"Rck_n{number} cks_n ck_n{number} 50",
+                  f"Xckbuf{number} ck_p{number} ck_n{number} cke{number} cko{number} ckdiv{number} "
+                  "vdd_ckbuf 0 rx_ckbuf"]
+        saves += [f"v(cke{number})", f"v(cko{number})"]
+        guesses.append(f"v(cke{number})=0 v(cko{number})=0 v(xckbuf{number}.ckpb)={vdd:.6g} "
+                       f"v(xckbuf{number}.cknb)={vdd:.6g}")
+        for probe in chosen:
+            name, clock = probe.name, f"{CLOCK[probe.kind]}{number}"
+            step, window = f"step_{CLOCK[probe.kind]}", f"win_{CLOCK[probe.kind]}"
+            resistance, capacitance = impedance[probe.kind]
+            table = dacs[(probe.kind, probe.copy)]
+            lines.append(f"* {probe.kind} slicer, copy {probe.copy}, code {probe.code}")
+            for side in ("p", "n"):
+                lines += [f"Vth{side}_{name} ths_{side}_{name} 0 {table[side][probe.code]:.9g}",
+                          f"Rth{side}_{name} ths_{side}_{name} th_{side}_{name} {resistance:.6g}",
+                          f"Cth{side}_{name} th_{side}_{name} 0 {capacitance:.6g}"]
+            lines += [f"Xslc_{name} in_p_{name} in_n_{name} th_p_{name} th_n_{name} {clock} "
+                      f"q_p_{name} q_n_{name} vdd_slc 0 rx_slicer {params[SLICER_INSTANCE[probe.kind]]}",
+                      f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
+                      f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
+                      f"Cacc_{name} acc_{name} 0 1",
+                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v({step}) * v({window}) "
+                      f"/ {WINDOW_AREA:.4e} * (v(q_p_{name}) > {{vdd / 2}} ? -1 : 1)",
+                      f"Bin_p_{name} src_p_{name} 0 V = {probe.common:.6g} + ({probe.start:.6g} + v(acc_{name})) / 2",
+                      f"Bin_n_{name} src_n_{name} 0 V = {probe.common:.6g} - ({probe.start:.6g} + v(acc_{name})) / 2"]
+            for index, (stage, output) in enumerate(loads[probe.kind]):
+                lines += load_lines(stage, f"{name}_{index}", f"{output}_{name}", "vdd_next", "tap")
+            saves += [f"v(acc_{name})", f"v(q_p_{name})"]
+            starts.append(f"v(q_p_{name})={vdd:.6g} v(q_n_{name})=0")
+            guesses.append(" ".join(f"v(xslc_{name}.{net})={level * vdd:.4g}" for net, level in RESET_STATE.items()))
+        lines.append("")
+    lines += ["* Each SR latch starts in a state, because its balanced point takes hundreds of",
+              "* tiny time steps to leave. Slicers and clock buffers start from their reset state,",
+              "* which saves the operating point a thousand iterations of gmin stepping."]
+    lines += [f".ic {start}" for start in starts] + [f".nodeset {guess}" for guess in guesses]
+    stop = window_starts("odd", steps)[-1] + 5e-12
+    lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.4g}", ".save " + " ".join(saves)]
+    body = [f".include {include}", "run", f"wrdata {data_file} " + " ".join(saves)]
+    return "\n".join(lines + deck_tail(body))
+
+
+def servo_mappings(probes):
+    return [(probe.copy, {SLICER_PATHS[probe.kind]: f"xslc_{probe.name}."})
+            for probe in probes if probe.copy != NOMINAL]
+
+
+def read_servo(path, probes, vdd, steps):
+    """Each probe's inputs and decisions, and its bracket: the highest input decided low and
+    the lowest decided high. A probe whose decisions never change gets no threshold."""
+    count = len(sets_of(probes))
+    names = [f"v({clock}{number})" for number in range(count) for clock in ("cke", "cko")]
+    names += [f"v(acc_{probe.name})" for probe in probes] + [f"v(q_p_{probe.name})" for probe in probes]
+    data = measure.read_wrdata(path, names)
+    time = data["time"]
+    for number in range(count):
+        for clock in ("cke", "cko"):
+            rises = measure.crossings(time, data[f"v({clock}{number})"], vdd / 2, "rise").size
+            if rises < steps:
+                raise OffsetError(f"{clock}{number} rose {rises} times for {steps} search steps")
+    for probe in probes:
+        starts = window_starts(probe.kind, steps)
+        if starts[-1] > time[-1]:
+            raise OffsetError(f"{Path(path).name} stops before the last decision")
+        probe.inputs = probe.start + np.interp(starts - 1e-12, time, data[f"v(acc_{probe.name})"])
+        levels = np.interp(starts, time, data[f"v(q_p_{probe.name})"])
+        if np.any((levels > 0.25 * vdd) & (levels < 0.75 * vdd)):
+            raise OffsetError(f"{probe.name} has a decision between the logic levels")
+        probe.decisions = levels > vdd / 2
+        probe.low = probe.high = probe.threshold = None
+        if probe.decisions.all() or not probe.decisions.any():
+            continue
+        probe.low = probe.inputs[~probe.decisions].max()
+        probe.high = probe.inputs[probe.decisions].min()
+        probe.threshold = 0.5 * (probe.low + probe.high)
+    return probes
+
+
+def run_servo(folder, header, netlist, values, dacs, impedance, probes, steps, name):
+    folder = Path(folder).resolve()
+    include = folder / f"{name}_mismatch.inc"
+    write_alters(include, values, servo_mappings(probes))
+    deck = folder / f"{name}.sp"
+    data_file = folder / f"{name}.txt"
+    texts = [Path(netlist).read_text()]
+    deck.write_text(servo_deck(header, netlist, texts, instance_parameters(), dacs, impedance, probes,
+                               steps, include, data_file))
+    spice.run(deck, folder)
+    return read_servo(data_file, probes, header_value(header, "vdd"), steps)
+
+
+def measure_probes(folder, header, netlist, values, dacs, impedance, probes):
+    """Run the search in decks of a few clock buffers each; a probe that ends outside its
+    reach is searched again, four times wider."""
+    for index in range(0, len(probes), DECK_PROBES):
+        run_servo(folder, header, netlist, values, dacs, impedance, probes[index:index + DECK_PROBES],
+                  SEARCH_STEPS, f"servo{index // DECK_PROBES}")
+    missed = [probe for probe in probes if probe.threshold is None]
+    if not missed:
+        return probes
+    print(f"offset: {len(missed)} probes ended outside their reach, searching again", flush=True)
+    for probe in missed:
+        edge = probe.inputs[-1]
+        probe.start = edge + np.sign(edge - probe.start) * probe.span
+        probe.span *= 4
+    for index in range(0, len(missed), DECK_PROBES):
+        run_servo(folder, header, netlist, values, dacs, impedance, missed[index:index + DECK_PROBES],
+                  RETRY_STEPS, f"retry{index // DECK_PROBES}")
+    lost = [probe.name for probe in missed if probe.threshold is None]
+    if lost:
+        raise OffsetError(f"no threshold for {', '.join(lost)}")
+    return probes
+
+
+def threshold_tables(dacs, probes):
+    """{(kind, copy): input-referred threshold at every code} and {kind: gain}. The copy
+    without mismatch gives the gain between its two codes, and each seed's table runs
+    through its threshold at code 64 with that gain over its own DAC."""
+    found = {(probe.kind, probe.copy, probe.code): probe.threshold for probe in probes}
+    tables, gains = {}, {}
+    for kind in KINDS:
+        low, high = GAIN_CODES[kind]
+        dac = dacs[(kind, NOMINAL)]["difference"]
+        points = [(code, found.get((kind, NOMINAL, code))) for code in (low, high)]
+        if any(threshold is None for _, threshold in points):
+            raise OffsetError(f"the {kind} slicer without mismatch lacks a gain code")
+        gains[kind] = gain_of(dac, *points)
+        tables[(kind, NOMINAL)] = points[0][1] + gains[kind] * (dac - dac[low])
+        for seed in SEEDS:
+            threshold = found.get((kind, seed, MID_CODE))
+            if threshold is None:
+                raise OffsetError(f"the {kind} slicer of seed {seed} has no threshold")
+            tables[(kind, seed)] = seeded_table(dacs[(kind, seed)]["difference"], threshold, gains[kind])
+    return tables, gains
+
+
+# Front-end figures
+
+def front_figures(front):
+    """CTLE offset at the summer input and the summers' own offset in calibration, V."""
+    ctle = [front[seed]["ctle"] for seed in SEEDS]
+    summers = [front[seed][name] for seed in SEEDS for name in ("summer_even", "summer_odd")]
+    return {"ctle_offset_3sigma_mv": 3e3 * rms(ctle), "ctle_offset_max_mv": 1e3 * worst(ctle),
+            "summer_offset_max_mv": 1e3 * worst(summers)}
+
+
+def summer_shifts(front):
+    """Differential input of each data slicer in calibration, its summer's own offset."""
+    return {(kind, seed): front[seed][f"summer_{kind}"] for kind in DATA_KINDS for seed in SEEDS}
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="slicer offset after rx_ctrl's trim search")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args()
+
+    start = cpu_seconds()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                  or ROOT / "build" / "runs" / "offset" / args.corner).resolve()
+    print(f"offset: {args.corner}, {folder}", flush=True)
+    try:
+        header, netlist = spice.setup(folder, args.corner)
+        vdd = header_value(header, "vdd")
+        sigma = mismatch.sigma_from_header(header)
+        settings = rtl_settings()
+        params = instance_parameters()
+        values = draws(netlist, params, sigma)
+
+        # Front end and summer common mode in calibration
+        print("offset: front end operating point", flush=True)
+        include = folder / "front_mismatch.inc"
+        write_alters(include, values, front_mappings())
+        deck = folder / "front.sp"
+        deck.write_text(front_deck(header, netlist, include, folder / "front.txt"))
+        spice.run(deck, folder)
+        front = read_front(folder / "front.txt")
+        common = front[NOMINAL]["common"]
+
+        # DAC outputs at every code
+        print("offset: threshold DAC operating points", flush=True)
+        include = folder / "dac_mismatch.inc"
+        write_alters(include, values, dac_mappings())
+        deck = folder / "dac.sp"
+        deck.write_text(dac_deck(header, netlist, params, include, vdd, folder / "dac.txt"))
+        spice.run(deck, folder)
+        dacs = read_dacs(folder / "dac.txt")
+        impedance = dac_impedance(folder / "dac.txt", [Path(netlist).read_text()], header)
+
+        # Thresholds and the search replayed on them
+        print(f"offset: slicer thresholds at {common:.4f} V", flush=True)
+        probes = measure_probes(folder, header, netlist, values, dacs, impedance, plan(dacs, common))
+        tables, gains = threshold_tables(dacs, probes)
+        figures, results = slicer_figures(tables, settings)
+        lane, _ = slicer_figures(tables, settings, summer_shifts(front))
+    except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError, OffsetError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+
+    for kind, seed in sorted(results, key=lambda key: (KINDS.index(key[0]), key[1])):
+        item = results[(kind, seed)]
+        print(f"offset: {kind} seed {seed:2d} offset {item['offset'] * 1e3:+7.2f} mV, code {item['code']:3d}, "
+              f"residual {item['residual'] * 1e3:+6.2f} mV{'' if item['done'] else ', on a rail'}")
+    printed = dict(figures)
+    printed.update(front_figures(front))
+    printed["offset_with_summer_max_mv"] = lane["offset_max_mv"]
+    printed["residual_with_summer_mv"] = lane["residual_mv"]
+    printed["rails_with_summer"] = lane["rails"]
+    printed["common_mode_v"] = common
+    for kind in KINDS:
+        printed[f"gain_{kind}"] = gains[kind]
+    printed["cpu_s"] = cpu_seconds() - start
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
