@@ -58,10 +58,10 @@ reach: $(DEPS)
 cal-search: $(DEPS)
 	$(PYTHON) benches/cal_leak.py --corner tt_25c
 
-# Tests and the clocking bench side by side, then sign-off of every configuration
+# Tests, the clocking bench and sign-off of every configuration side by side, so that the
+# short jobs fill the cores that the last lane runs leave idle
 test: $(DEPS)
-	@$(MAKE) --no-print-directory -j 2 pytest clocking-corners
-	@$(MAKE) --no-print-directory signoff JOBS=$(JOBS)
+	@$(MAKE) --no-print-directory -j 3 pytest clocking-corners signoff JOBS=$(JOBS)
 
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
