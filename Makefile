@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 JOBS ?= 8
+# signoff shares its jobs out among the planted faults, so it gets half again as many as there
+# are cores, which keeps the model-row fault's twelve runs from queueing two at a time
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 CORNER ?= tt_25c
 DEPS := build/.deps
 
@@ -69,8 +72,8 @@ pytest: $(DEPS)
 signoff: $(DEPS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config -j $(JOBS)"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
+	  echo "signoff run $$config -j $(SIGNOFF_JOBS)"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 	@$(PYTHON) -m tools.cputime build/signoff
 

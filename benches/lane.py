@@ -113,11 +113,10 @@ def main():
         phase = trained["phase_ps"] * 1e-12
         model_cpu = model.cpu_seconds() - start
 
-        # Check each slicer's residual on the lane netlist with the model's trims, the error
-        # slicer at the trim that calibration found for it
-        trims = dict(codes, thr_err=trained["trim_err"])
-        checked = residual.check(folder / "residual", header, netlist, draw, trims, phase,
-                                 trained["params"], vdd)
+        # Check each data slicer's residual on the lane netlist with the model's trims. The
+        # error slicer's trim only starts its level, and the offset bench holds it over seeds.
+        checked = residual.check(folder / "residual", header, netlist, draw, codes, phase,
+                                 trained["params"], vdd, kinds=("even", "odd"))
 
         # Transistor lane on those codes
         before = cpu_children()
@@ -146,7 +145,6 @@ def main():
     for kind, value in checked["summer_offsets"].items():
         results[f"summer_offset_{kind}_mv"] = value * 1e3
     results["model_threshold_err_mv"] = checked["model_threshold"]["err"] * 1e3
-    results["trim_err"] = trained["trim_err"]
     results["ctle_offset_mv"] = abs(checked["ctle_offset"]) * 1e3
     results["ctle_offset_signed_mv"] = checked["ctle_offset"] * 1e3
     results["residual_cpu_seconds"] = checked["cpu_seconds"]

@@ -36,7 +36,7 @@ HELD_KIND = {"sume": "even", "sumo": "odd"}
 # Binary search at the summer output: span either side of the model's threshold, one decision
 # a clock period, the input moving in a window after each decision
 SPAN = 0.064
-STEPS = 9
+STEPS = 7
 RETRY_SPAN = 4.0
 SETTLE_PERIODS = 2
 MOVE_DELAY = 50e-12

@@ -255,25 +255,66 @@ reads (schematic figures through the model's equations):
 Parameter                               Value at tt_25c, lscale 1.0
 ======================================  ===================================================
 Channel delay, response                 239 samples (1.245 ns), 2736 taps, DC gain 0.489
-CTLE responses                          48 taps a code a stage, in-band fit error 0.22 %
-Compression, CTLE 1, CTLE 2, summer     vsat 0.742 V, 0.545 V, 0.442 V
-Summer gain, time constant              1.88, 6.40 ps
-h1 at code 31, code 0                   107.5 mV, 2.3 uV, both outputs
+CTLE responses                          48 taps a code a stage, in-band fit error 0.26 %
+Compression, CTLE 1, CTLE 2, summer     vsat 0.758 V, 0.536 V, 0.439 V
+Summer gain, time constant              1.88, 6.32 ps
+Summer output offsets, even and odd     -16.6 mV, +5.9 mV (cal asserted, h1 code 0)
+CTLE offset at the summer input         +6.2 mV (pads at zero differential)
+h1 at code 31, code 0                   106.9 mV and 106.5 mV, 2.8 uV and 2.2 uV
 Summer common mode, h1 code 0 and 31    0.525 V, 0.468 V
 Tap time constant                       2.1 ps
-bench clock to cke, to cko              17.9 ps, 15.0 ps
+bench clock to cke, to cko              17.9 ps, 14.6 ps
 Aperture after the clock crossing       6.9 ps
-Clock-to-Q, even, odd, error            15.4 ps, 14.7 ps, 19.0 ps at about 46 mV
+Clock-to-Q, even, odd, error            15.6 ps, 14.9 ps, 20.0 ps at about 46 mV
 Threshold DAC settling                  1.85 ns (the error DAC settles in 2.3 ns)
-Calibration leak                        4e-8 of the second CTLE's output
+Calibration leak                        0 (the AC measure reads -1.9e-8 with a misfit of 1.0)
 ======================================  ===================================================
 
-The compression fit's worst error is 8.9 % (the even summer at boost 10), and the
-small-signal cascade agrees with a transistor pulse within 0.42 %. The slicers' threshold
+The parameters are those of the transistors with the lane's mismatch draw (seed 7, below).
+The slicers' own offsets at code 64 are -0.9 mV (even), +1.6 mV (odd) and +28.3 mV (error),
+and each slicer's threshold table holds them.
+The compression fit's worst error at tt_25c is 9.0 % (the even summer at boost 10), and the
+small-signal cascade agrees with a transistor pulse within 0.51 %. The slicers' threshold
 tables hold 32 h1 codes by 128 codes each. The bench supplies the clocks, so the sampling
 phase of every run is the centre of the model's eye, found by sweeping the bench clock phase
 over one UI at the start codes and again at the trained codes; a CDR with a phase
 interpolator will take its place.
+
+Mismatch and calibration
+------------------------
+
+Every transistor carries a threshold offset (BSIM-CMG delvtrand) with a sigma of
+vt_sigma_fin / sqrt(nfin x nf), 27 mV for one fin. ``tools/mismatch.py`` draws each device's
+value from a named seed and the device's own name, so that a value does not depend on the
+order of a netlist, and writes it as an ngspice ``alter`` command into an include file that a
+deck reads at the top of its control block. The lane bench and the model bench draw seed 7
+(``LANE_MISMATCH_SEED`` in ``benches/lane_deck.py``) over the 642 devices of rx_lane and
+write the draw by name into the run folder (``mismatch_draw.txt``). Every characterisation
+deck of the same run reads it under its own instance names, and a copy of a block (a slicer
+in the aperture or threshold decks, say) takes the values of the lane device that it stands
+for. The model that rx_ctrl trains on is therefore the model of the same transistors that the
+lane then runs.
+
+The model carries the offsets where they act. Each slicer's threshold table holds its whole
+threshold, its own offset included, from a probe at code 64 and the probes that fix its gain.
+Each summer's output offset, measured with cal asserted and h1 at code 0, sits inside the
+summer's compression, and the second CTLE's offset is added to the summer input outside
+calibration, because cal cuts the summer gates from the CTLE. Calibration on the model
+therefore trims each slicer against its summer's offset and its own, as it does on the
+transistors.
+
+Before the PRBS run the lane bench checks the trims (``benches/residual.py``). With the
+model's trim codes, the trained h1 code and the summer common mode that goes with it, it finds
+each slicer's trip point at the summer output by a binary search of the pad differential,
+with the other phase's decisions held so that the tap is static, and takes each summer's
+offset from two operating points with cal asserted and the held decision each way. The
+residual is the trip point less the summer's offset, and the project's row lane_residual holds
+the worse data slicer at 12 mV. The check runs on the lane's own front end, rx_dfe, clock
+buffer and decision loads, named as in rx_lane and under the same draw, because the whole lane
+cost 178 CPU seconds for it. The error slicer is not searched there, because adaptation moves
+its code to the data level; the offset bench holds its trim over 20 seeds. ``tests/test_residual.py`` plants 60 mV on one device of the even slicer's input pair,
+finds each slicer's trim from measured thresholds, and shows that the check passes with those
+trims and fails with the even and odd trims swapped.
 
 Results
 -------
@@ -283,8 +324,8 @@ which runs ``benches/lane.py`` and ``benches/model.py`` at every corner and indu
 Each lane run characterises the blocks, trains rx_ctrl on the model from reset, and then
 simulates 218 bits of PRBS-7 from the transmitter through the channel on the transistors
 with the codes and sampling phase found, comparing every word after settling (128 bits). A
-run this short proves no low error rate. The lane has no mismatch yet, so every threshold
-code trains to 64.
+run this short proves no low error rate. The lane and its characterisation carry the
+mismatch draw of seed 7.
 
 ==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
 Corner      lscale  Errors    Eye    Eye    Model  Error   Boost, h1,   Phase (ps)  pJ/bit
@@ -429,47 +470,148 @@ regresses the transient across the summer gates on the CTLE output. The factor o
 between them has not been traced. Both leave far less than half a trim LSB at the summer
 outputs (0.024 mV at most in the transient).
 
-Not yet measured
-----------------
+Block benches
+-------------
 
-Return loss, CTLE boost and ringing, slicer offset after trim, the h1 range and step, the
-logic's flow, the crossed corners and every margin at twice the wire load have no bench or
-run yet. The lane and its characterisation run without mismatch. They stand in
-``signoff/pending``.
+The block benches run in the same sign-off run at every corner, and at lscale 0.85, 1.0 and
+1.15 where their rows name the spread (schematic).
+
+The input bench (``benches/input.sp``) drives the pads from the bench transmitter's 2 x 50 ohm
+and 150 fF, AC coupled, into rx_term with its centre tap on rx_bias, then both rx_ctle stages
+loaded by both summers (cal low, tap gates held, rx_h1dac at code 16). Return loss is taken
+from the pad voltage and current against 100 ohm on a 100 MHz grid, the worse of boost codes
+0 and 15. The ctle bench (``benches/ctle.sp``) drives both stages at code 15 from a source
+standing for the termination (50 ohm against the line's 50 ohm and 80 fF per side) with the
+same load, and takes the boost as the gain at 6 GHz over the gain at 1 kHz. Both benches kick
+the stages with a 10 mV differential step through their source impedance at codes 15 and 0
+and with a 20 mV step on the CTLE supply through 0.5 ohm, all with 15 ps edges, because
+ngspice's devices are silent and a transient without a kick shows no ringing.
+``benches/ring.py`` reads each output's settling error after the kick: the first peak is the
+largest overshoot past the final value, the second the largest excursion of the other sign
+after it, and ring_ratio is their ratio, 0 when the response never overshoots by 5 % of the
+step.
+
+@INPUT_TABLE@
+
+The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
+CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
+(1101 to 1120, drawn over rx_dfe). One DC sweep per seed walks every h1 code with the
+decisions held each way, and h1 = (v_out(d = 0) - v_out(d = 1)) / 2, positive when the tap
+cancels a positive post-cursor. Each figure is the worst over the seeds and both summers. The
+tap residual comes from one transient of two full copies (h1 codes 31 and 0, seed 1101) on
+the bench clocks: the difference of the two summer outputs one UI after the clock edge of
+the slicer that drives the tap, against the same difference two clock periods later.
+
+@SUMMER_TABLE@
+
+The offset bench (``benches/offset.py``) measures each slicer with its own threshold DAC
+variant over 20 fixed seeds (drawn by the lane's device names): the DAC tables from operating
+points by superposition, each slicer's threshold at code 64 from a binary search in one
+transient of all copies on rx_ckbuf and the bench clocks, its inputs through the summer's
+600 ohm at the summer's common mode in calibration, and its outputs loaded as in the lane.
+The search that ``rtl/rx_ctrl_cal.sv`` runs is then replayed step by step on those tables at
+zero input, with the summer's own offset in calibration added, and the residual is the
+threshold left at the final code. The same seeds give the CTLE's offset at the summer input
+from one operating point each. ngspice's decisions carry no noise, so the final compare of a
+search is a tie and the residual lies between one LSB below and zero.
+
+@OFFSET_TABLE@
+
+Crossed corners
+---------------
+
+``make crossed`` (``tools/crossed.py``, outside CI) runs the input, ctle, summer and offset
+benches with ``signoff sim`` and the clocking bench at six crossings that the specification's
+ranges allow and the locked corners leave out: slow devices cold and hot against fast
+passives (rscale and cscale 0.9), slow devices cold at the high supply, fast devices hot at
+the low supply with fast and with slow passives, and fast devices cold against slow passives.
+Every figure is in ``doc/crossed_corners.md`` (schematic; the clocking bench's word capture
+still takes its requirement from the Liberty of the process corner, which has no such
+temperature and supply). Every block keeps working: the word order is right everywhere and
+every clocking margin is positive (the smallest is 2.1 ps of setup at rx_retime, slow devices
+hot with fast passives). These rows miss at a crossing and are listed here with their figures:
+
+=====================================  ================================  ==============  ==========
+Row                                    Crossing                          Figure          Limit
+=====================================  ================================  ==============  ==========
+ctle_boost                             ss_105c, rscale and cscale 0.9    11.76 to        12 dB or
+                                                                         11.93 dB        more
+ring_ratio_input                       ss_m40c at 0.735 V, lscale 1.0    0.30            0.25
+ring_ratio_input                       ff_m40c, rscale and cscale 1.1    0.26            0.25
+ring_ratio_ctle                        ff_m40c, rscale and cscale 1.1,   0.253           0.25
+                                       lscale 0.85
+error_slicer_offset (pending at the    ff_m40c, rscale and cscale 1.1    17.8 mV         12 mV
+locked corners too)
+=====================================  ================================  ==============  ==========
+
+The boost falls at the slow hot corner with fast passives because the smaller Rs gives less
+degeneration at DC for the same gain at 6 GHz; a larger Rs would mend it at the cost of the
+trained codes, and it was not changed in this release. The input bench's ringing is the
+code-0 differential kick, the termination's pi at about 25 GHz. Not run at the crossings:
+the lane and model benches.
+
+Not yet built
+-------------
+
+The logic's OpenROAD flow, the layout fault and every margin at twice the wire load have no
+bench or run yet. They stand in ``signoff/pending``.
 
 Open points
 -----------
 
-These were seen in design runs and are not yet closed. None of them stops the lane at any
-corner, and none is a row of the specification by itself.
+These were seen in design runs or in the benches above and are not yet closed. None of them
+stops the lane at any corner. Those that miss a budget or a row of the project's own stand in
+``signoff/pending``.
 
-* The retiming flop has 1.6 ps of setup margin at ss_105c on a 5 mV error slicer
-  decision, whose clock-to-Q there is 46 ps against 34 ps for a data slicer. The five
-  threshold fingers load the error slicer's integration nodes.
-* The compression fit of the characterisation is checked at boost codes 3 and 10, where it
-  stays under 10 %. At code 15 it reaches about 13 %, because the transitions compress more
-  than the long runs, which one tanh after each stage cannot follow. Training ends at codes
-  3 to 6 at every corner.
-* The threshold step of the data slicers follows the summer's common mode, which h1 moves
-  by about 57 mV from code 0 to 31 at tt_25c: a trim found at h1 0 rises by 35 to 40 % at
-  h1 31. Without mismatch this moves nothing. With mismatch, the trim that calibration finds
-  at h1 0 leaves about a third of a slicer's offset at high h1 codes.
-* The error slicer's threshold moves by 1 to 2 % with its previous decision, and its step is
-  about 13 mV a code near its trim, so the level dithers by a code or two.
+* The CTLE's own offset at the summer input is 17 to 26 mV, 3 sigma over the offset bench's
+  20 seeds, against the architecture's 3 mV budget (the lane's draw gives 6.2 mV at tt_25c).
+  At tt_25c the split tails alone give 15.8 mV and the input pairs 9.8 mV. Calibration cannot
+  trim it, because cal cuts the summer gates from the CTLE, so it reaches the slicers through
+  the summer's gain. Meeting the budget needs a change of the CTLE's tails or a calibration
+  that shorts the CTLE's input instead.
+* The h1 tap is @TAP@ from its settled value one UI after the slicer clock at the top code,
+  against the 1 mV budget of finding 10. The tap current overshoots after each switch and
+  decays over 150 to 200 ps, because a large summer swing takes the on tap device near triode
+  and the DAC's large internal nodes (the drain of a 1024-fin mirror) follow and then
+  recharge through the tap pair. The model's 2.1 ps tap time constant, fitted over the first
+  45 ps, does not see the tail. A saturated cascode at the DAC output or more headroom for
+  its switches would mend it, and would change the lane and the model.
+* The error slicer's trim leaves up to one of its steps (11 to 14 mV input-referred), 10.5 to
+  13.1 mV over 20 seeds at the locked corners and up to 17.8 mV at the crossings, over the
+  12 mV row that the project holds it to. Its threshold DAC is coarse because the same code
+  sets the data level. At its trained level code, the error slicer on the lane's own blocks
+  tripped 17 mV above its table at tt_25c in a design run, because the even slicer samples
+  the same summer on the same edge and moves it, which the table's search with the error
+  slicer alone does not see. The level loop re-centres the error slicer on the data, so
+  neither moves a data decision.
+* The error slicer's table fit, offset plus A tanh(g d / A) through codes 64, 80 and 116,
+  reads 15 to 16 mV (about 4 %) above direct searches at codes 90 and 100 at tt_25c without
+  mismatch, over the 3 % that ``tests/test_threshold.py`` allows, which stays there as a
+  listed miss.
+* h1_step at ss_105c is 4.993 mV against 5 mV, because the tap compresses hot: the mean step
+  falls from 4.3 mV at code 0 to 2.3 mV at code 31. 3 sigma of the even to odd difference at
+  the top code is 3.06 mV at ss_105c and 2.28 mV at ss_m40c, against half a step of about
+  1.7 mV (finding 9).
+* The compression fit at ff_m40c is within 0.4 points of its 10 % limit (9.6 %, the odd
+  summer's eye at boost 3) with the lane's draw. At code 15 it reaches about 13 %, because the
+  transitions compress more than the long runs, which one tanh after each stage cannot
+  follow. Training ends at codes 3 to 5.
+* The threshold step of the data slicers follows the summer's common mode, which h1 moves by
+  about 57 mV from code 0 to 31 at tt_25c, so a trim found at h1 0 leaves part of a slicer's
+  offset at high h1 codes. The lane's residual check measures it at the trained h1 code.
 * The slicers' kickback moves the summer outputs by 5 to 10 mV differential within 25 ps of
-  a sampling edge, and the characterisation finds 5 to 8 mV of it left at the sampling
-  instant. The model leaves it out, and its eye still agrees with the transistors' within
-  3.9 %.
-* The h1 tap residual one UI after the slicer clock was 1.19 mV at ff_m40c at the top code in
-  the block design runs, just over the 1 mV budget. The summer bench will measure it.
-* The h1 tap at code 0 is 2.3 uV, not zero, so with data leaking through calibration at
-  about 1e-6 of the CTLE output the other phase's decision still sets which way an even
-  slicer reads at a code step.
+  a sampling edge, and the characterisation finds about 6 mV of it left at the sampling
+  instant. The model leaves it out.
+* The characterisation's AC measure of the calibration leak reads -1.9e-8 with a misfit of
+  1.0 under the lane's draw, so the model takes no leak. ``make cal-search`` found 1.1e-6 in
+  a transient before the mismatch draw and the CTLE's damping resistors, and was not rerun.
+* The retiming flop has 1.6 ps of setup margin at ss_105c (2.1 ps at the slow hot crossing)
+  on a 5 mV error slicer decision, whose clock-to-Q there is 46 ps against 34 ps for a data
+  slicer.
 * The model bench and the characterisation inside the lane are meant to cost at most 2 CPU
-  minutes a run. In the two CI runs they cost 77 to 138 CPU seconds and went over 120 in 8
-  of 48 runs: the characterisation inside the lane in 3 of 24 (at most 125 s, ff_m40c with
-  lscale 0.85), and the whole model bench in 5 of 24 (at most 138 s, ff_m40c with lscale
-  0.85). Half of the characterisation is the PRBS transient that fits the compression (about
-  60 s of 125 at ff_m40c, with the whole DFE on 60 bits).
+  minutes a run: @MODELCPU@
+* The unit bench's stand-in channel "beyond reach" settles at boost 8 with an open eye since
+  the boost step-up margin went to six codes, and stays in ``tests/test_rtl.py`` as a listed
+  miss. The logic bench's four-pass channel on the model still times out and is flagged.
 * The clock buffers spend 0.005 pJ/bit against a 0.20 pJ/bit budget, so their drive has
   room to grow if the slicer clock edges need it.

@@ -430,5 +430,15 @@ Error slicer level against its table
    lane's own blocks. The even slicer samples the same summer on the same edge, and the summer
    output moves by about 26 mV between 5 ps before the edge and the decision at a 268 mV
    level, which the threshold search with the error slicer alone on a 600 ohm source does
-   not see. The residual check now measures the error slicer at its trim code, as the data
-   slicers, where its residual is an offset; the error at the level is an open point.
+   not see. Measured at its trim code instead, it left -12.6 to -13.4 mV at tt_25c and
+   ff_m40c, most of it the common-mode shift of the trained h1 code, which the level loop
+   absorbs. The lane's check now holds the data slicers, and the offset bench holds the error
+   slicer's trim over 20 seeds; the error at the level is an open point.
+
+Sign-off over 30 minutes
+   With the block benches and three more planted faults the first CI run took over 35
+   minutes. Sign-off shares its jobs out among the faults, so with five faults the model-row
+   fault ran its twelve model benches two at a time for 13 minutes after the rest had ended.
+   The two ringing faults now run once each in pytest at the corner and spread where they
+   act (ff_m40c, lscale 1.15), sign-off gets half again as many jobs as there are cores, and
+   the lane's residual check searches the data slicers only, with seven steps instead of nine.

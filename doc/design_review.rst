@@ -8,8 +8,8 @@ worst corner, the logic's sequences, the CPU time of the longest run) and report
 faults that they could show with a failing case. No circuit was simulated in the review.
 The plan and the locked limits were then fixed, and no requirement was eased.
 
-The last column names what covers each finding in this release. "Not yet run" means that
-the bench or test does not exist yet and that the item stands in ``signoff/pending``.
+The last column names what covers each finding in this release. An item that is not met
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,14 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - The first lane runs without mismatch. Later the lane and its characterisation share
        one per-device draw written by name, the model carries an offset for each slicer
        path, and the CTLE keeps its offset under 3 mV at the summer input.
-     - The lane runs on the codes that rx_ctrl found on the model in the same bench run, and
-       the model carries an offset record for each slicer path. The lane has no mismatch yet,
-       so the shared draw and the residual check before the PRBS run are not yet run.
+     - The sign-off lane and model benches share one draw (seed 7) written by device name
+       into an include file for every deck of the run, and the model carries the slicers'
+       and summers' offsets. Before each PRBS run the lane checks each slicer's residual with
+       the model's trims at the trained h1 code (``benches/residual.py``) and the row
+       ``lane_residual`` holds the data slicers at 12 mV at every corner and spread;
+       ``tests/test_residual.py`` shows that swapped even and odd trims fail it. The offset
+       bench prints the CTLE's offset over 20 seeds: 17 to 26 mV, 3 sigma, over the 3 mV
+       budget, which stands in ``signoff/pending``.
    * - 3
      - The first demux stage samples on a race. Even decisions change 37 ps after the
        clock and odd ones 120 ps after, so a ck3 edge between them pairs bit 2m with bit
@@ -59,8 +64,10 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Blocks the lane
      - rx_dfe holds both summers, the slicers, the DAC and the crossed wiring, and serves
        both the lane and the summer bench. h1 is reported signed.
-     - The lane uses rx_dfe with the tap in use (h1 code 3). The summer bench and its
-       planted swap of ``fb_p`` and ``fb_n`` are not yet run.
+     - The summer bench (``benches/summer.py``, sign-off bench summer) measures h1 through
+       rx_dfe at every corner, and the planted patch ``fault_h1_sign``, which swaps one
+       summer's ``fb_p`` and ``fb_n``, must fail ``h1_top`` at every corner (h1 reads
+       -108 mV at tt_25c).
    * - 5
      - Offset calibration is blind when h1 is not zero. With h1 overridden to 40 mV and
        cal asserted, the slicers lock to constants and the trims end 40 mV off.
@@ -76,7 +83,13 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Risk to the lane at ff
      - Kick the stages with a 10 mV differential step and a 20 mV supply step through
        real source impedances at every corner and spread, and print ``ring_ratio``.
-     - Not yet run. The input and ctle benches do not exist yet.
+     - The input and ctle benches kick the stages at every corner and spread and print
+       ``ring_ratio``; the project's rows ``ring_ratio_input`` and ``ring_ratio_ctle`` hold
+       it at 0.25. The first ctle bench read 1.82, which two damping resistors across L1 and
+       1 pF on nbias in each stage mended. ``tests/test_fault_ring.py`` applies two planted
+       patches to a copy and runs the ctle bench at ff_m40c with lscale 1.15: the damping
+       resistors left out read 0.61 and fail the row, and L1 on the wrong capacitance reads
+       0.17, a listed miss.
    * - 7
      - ``training_time`` can pass on a failed training, because a settle count still
        reads under 20,000 after a time-out.
@@ -94,14 +107,17 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - False pass
      - The summer bench runs over fixed mismatch seeds and reports the worst step over
        seeds and both outputs. Units are sized for a step sigma of 0.2 LSB.
-     - Not yet run. The summer bench does not exist yet.
+     - The summer bench over 20 fixed seeds at every corner prints the worst step over
+       seeds and both outputs, and its step spread in LSB (0.06 to 0.14).
    * - 9
      - Even and odd h1 differ and the single error slicer sees only the even phase. Three
        sigma of the difference at 80 mV is 8 mV for 124-fin outputs.
      - Degrades margin
      - Matched, degenerated DAC outputs, so that three sigma of the difference stays under
        half a step.
-     - Not yet run. The seeded summer bench does not exist yet.
+     - The summer bench prints ``h1_even_odd_mv`` and its 3 sigma at every corner: 3 sigma
+       is 1.4 mV at tt_25c, but 3.1 mV at ss_105c and 2.3 mV at ss_m40c against half a step
+       of about 1.7 mV, an open point of the datasheet.
    * - 10
      - The h1 loop residual is in neither the eye budget nor the model. With 45 ps fixed
        and a 10 ps time constant the tap settles 3.8 tau and leaves 3.5 mV per side.
@@ -110,16 +126,18 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
        main and tap paths.
      - The model carries a one-pole summer, the tap's time constant and the decision instant,
        all characterised in every run, and ``model_agreement`` holds at every corner and
-       spread in the sign-off lane. The summer bench and its residual figure are not yet
-       built.
+       spread in the sign-off lane. The summer bench prints ``tap_residual_mv``: 3 to 22 mV
+       at the top code against the 1 mV budget, because the DAC's internal nodes recharge
+       through the tap pair for 150 to 200 ps. It stands in ``signoff/pending``.
    * - 11
      - With one series inductor behind all 200 fF, return loss to 9 GHz is -13.0 dB at
        best, and more than 0.9 nH breaks the 6 GHz row.
      - Misses the stretch row
      - rx_term splits the capacitance as a pi: 120 fF at the pad, about 0.5 nH, and 80 fF
        at the termination.
-     - rx_term is a pi. ``tools/budget.py`` reproduces the sweep and its tests hold the
-       return-loss arithmetic. The input bench is not yet run.
+     - rx_term is a pi. ``tools/budget.py`` reproduces the sweep, and the input bench holds
+       ``return_loss`` and prints ``return_loss_9g`` at every corner and spread in every
+       sign-off run.
    * - 12
      - The CI budget left out the fault reruns and the characterisation inside every lane
        run, about 50 CPU minutes for a model-row fault aimed at the lane.
@@ -133,8 +151,9 @@ the bench or test does not exist yet and that the item stands in ``signoff/pendi
      - Could hide a slow-corner miss
      - A fourth corner, ss_m40c, in the locked limits. The eye and boost rows hold at
        both slow corners.
-     - The lane runs at ss_m40c at every inductor spread in every sign-off run, and the
-       eye rows hold there. The block rows at ss_m40c wait for their benches.
+     - Every row runs at ss_m40c in every sign-off run, the eye and boost rows at every
+       inductor spread. ``make crossed`` runs the block benches at six crossings outside CI
+       (slow devices cold at the high supply among them), recorded in the datasheet.
 
 Second review
 -------------
@@ -199,7 +218,8 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - The lane, model and logic benches print their CPU time. In two CI runs the model
        bench cost 87 to 138 CPU seconds and the characterisation inside the lane 90 to 125,
        over the 2-minute budget in 8 of 48 runs under a full CI load. The summer and offset
-       benches are not yet built.
+       benches take DAC tables from operating points and thresholds from short transients
+       replayed on tables, and print their CPU time.
    * - 19
      - The demux capture failed at twice the wire load, and the clocking bench printed the
        gap between data and clock edges as a setup margin.

@@ -98,8 +98,8 @@ first and build rx_ctrl and the model from source):
 ```
 make lane     # trains rx_ctrl on the model, then runs the whole transistor lane with PRBS-7
               # at tt_25c on the codes it found; writes doc/lane_eye.png
-make test     # pytest, the clocking bench at every corner, then signoff run on every
-              # configuration in signoff/
+make test     # pytest, the clocking bench at every corner and signoff run on every
+              # configuration in signoff/, side by side
 ```
 
 `.ci/run` installs the system and Python packages and runs `make test`, which prints each
@@ -117,6 +117,7 @@ bench run's CPU time, and then prints `signoff/pending`. Other targets:
 | `make cal-search` | the calibration leak and a transistor trim search with and without data (about 20 CPU minutes) |
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
+| `make crossed` | the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 90 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
 | `make budget` | the link budget: peaking gains, return-loss sweep of the termination, energy table |
 | `make pending` | prints `signoff/pending` |
@@ -133,8 +134,8 @@ Pass `CORNER=ss_m40c` (or any corner of the limits file) to `make lane`, `make m
 | `model/` | the real-number model, one module a block, and the generated tt_25c parameter file of the logic bench |
 | `tb/` | the model, logic, unit and reset testbenches of rx_ctrl |
 | `channel/` | the channel generator and the ladder it writes |
-| `benches/` | the lane, model, logic, clocking, reach and calibration benches, the characterisation and the threshold tables |
-| `tools/` | ngspice runner, measurements, statistical eye, budget |
+| `benches/` | the lane, model, logic, input, ctle, summer, offset, clocking, reach and calibration benches, the residual check, the characterisation and the threshold tables |
+| `tools/` | ngspice runner, mismatch draw, measurements, statistical eye, budget, crossed-corner runner |
 | `tests/` | pytest cases; self-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `tuba.toml`, the locked `tuba.limits.toml` and `pending` |
 | `doc/` | datasheet, conventions, design review, design notes and plots |
