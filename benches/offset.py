@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+
+import threshold  # noqa: E402
 from tools import measure, mismatch, spice  # noqa: E402
 
 # Fixed mismatch seeds, each a per-device draw by name in the lane's hierarchy
@@ -80,7 +84,7 @@ MAX_STEP = 2e-12
 # superposition, and one more code checks it. Each side alone carries the inverters' drop,
 # which is not linear in the leg currents (0.2 mV at code 127 at ss_105c) but cancels in the
 # difference; the sides set only the threshold pair's common mode.
-BASIS_CODES = [0] + [1 << bit for bit in range(7)]
+BASIS_CODES = threshold.BASIS_CODES
 CHECK_CODES = [127]
 SUPERPOSITION_TOLERANCE = {"difference": 20e-6, "side": 1e-3}
 
@@ -299,22 +303,12 @@ def slicer_figures(tables, settings, shifts=None):
 
 def instance_parameters(path=DFE):
     """{instance name: 'name=value ...'} of the X lines of rx_dfe, names in lower case."""
-    path = Path(path)
-    if not path.exists():
+    if not Path(path).exists():
         raise OffsetError(f"{path} does not exist")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    found = {}
-    for line in text.splitlines():
-        code = line.split("$")[0].strip()
-        if code[:1].lower() != "x":
-            continue
-        words = code.split()
-        found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
-    for kind in KINDS:
-        for name in (SLICER_INSTANCE[kind], DAC_INSTANCE[kind]):
-            if name not in found:
-                raise OffsetError(f"{name} is missing from {path.name}")
-    return found
+    try:
+        return threshold.instance_parameters(path)
+    except threshold.ThresholdError as error:
+        raise OffsetError(str(error)) from None
 
 
 def input_loads(texts, cell, port, capacitors_only=False):
@@ -368,9 +362,10 @@ def header_value(header, name):
 
 def code_pins(code, high="vdd_dac"):
     """Nets that set a 7-bit code on a DAC, code6 first."""
-    if not 0 <= code < CODES:
-        raise OffsetError(f"threshold code {code} is out of range")
-    return [high if (code >> bit) & 1 else "0" for bit in range(6, -1, -1)]
+    try:
+        return threshold.code_pins(code, high)
+    except threshold.ThresholdError as error:
+        raise OffsetError(str(error)) from None
 
 
 def copies():
@@ -537,18 +532,10 @@ def dac_mappings():
 
 def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE["difference"]):
     """Every code from the basis codes; measured maps a code to a DAC output."""
-    missing = [code for code in BASIS_CODES + CHECK_CODES if code not in measured]
-    if missing:
-        raise OffsetError(f"DAC outputs lack codes {missing}")
-    codes = np.arange(CODES)
-    table = np.full(CODES, float(measured[0]))
-    for bit in range(7):
-        table += ((codes >> bit) & 1) * (measured[1 << bit] - measured[0])
-    for code in CHECK_CODES:
-        if abs(table[code] - measured[code]) > tolerance:
-            raise OffsetError(f"DAC code {code} reads {measured[code] * 1e3:.4f} mV against "
-                              f"{table[code] * 1e3:.4f} mV by superposition")
-    return table
+    try:
+        return threshold.superpose(measured, tolerance, CHECK_CODES)
+    except threshold.ThresholdError as error:
+        raise OffsetError(str(error)) from None
 
 
 def read_dacs(stem):

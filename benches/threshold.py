@@ -123,17 +123,18 @@ def dac_deck(header, netlist, variants, data_file):
     return "\n".join(lines)
 
 
-def superpose(measured):
-    """Every code from the basis codes; measured maps a code to its th_p - th_n."""
-    missing = [code for code in BASIS_CODES + CHECK_CODES if code not in measured]
+def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE, checks=CHECK_CODES):
+    """Every code from the basis codes; measured maps a code to a DAC output, and the codes
+    in checks must agree within tolerance."""
+    missing = [code for code in BASIS_CODES + list(checks) if code not in measured]
     if missing:
         raise ThresholdError(f"DAC outputs lack codes {missing}")
     codes = np.arange(CODES)
     table = np.full(CODES, float(measured[0]))
     for bit in range(7):
         table += ((codes >> bit) & 1) * (measured[1 << bit] - measured[0])
-    for code in CHECK_CODES:
-        if abs(table[code] - measured[code]) > SUPERPOSITION_TOLERANCE:
+    for code in checks:
+        if abs(table[code] - measured[code]) > tolerance:
             raise ThresholdError(f"DAC code {code} reads {measured[code] * 1e3:.4f} mV against "
                                  f"{table[code] * 1e3:.4f} mV by superposition")
     return table

@@ -415,10 +415,16 @@ h1 with boost held at 0    25       26      -1
 =========================  =======  ======  ==========
 
 Its Icarus reset test, with every input unknown during reset, leaves no output unknown
-after reset. The planted patch ``tests/faults/fault_logic.patch`` (the h1 update's sign
-reversed) makes the logic bench fail, and ``tests/faults/fault_model_row.patch`` (both
-summers' feedback pairs wired the wrong way round) makes ``training_done`` fail at every
-corner. The sign-off run checked both.
+after reset.
+
+The sign-off run plants three faults, each in a copy of the project:
+``tests/faults/fault_logic.patch`` (the h1 update's sign reversed) makes the logic bench
+fail, ``tests/faults/fault_model_row.patch`` (both summers' feedback pairs wired the wrong way
+round) makes ``training_done`` fail, and ``tests/faults/fault_h1_sign.patch`` (one summer's
+feedback pair swapped) turns h1 negative and fails ``h1_top``. ``tests/test_fault_ring.py``
+plants two slips of the CTLE load and runs the ctle bench once each at ff_m40c with lscale
+1.15: the damping resistors left out ring at 0.61 and fail the row, and L1 sized on both
+nodes' capacitance rings at 0.17, inside it, which stays as a listed miss.
 
 Energy at tt_25c, lscale 1.0, from each block's own supply source (schematic):
 
@@ -491,7 +497,26 @@ largest overshoot past the final value, the second the largest excursion of the 
 after it, and ring_ratio is their ratio, 0 when the response never overshoots by 5 % of the
 step.
 
-@INPUT_TABLE@
+==========  ======  =========  =========  ======  =======  ======
+Corner      lscale  RL 6 GHz   RL 9 GHz   Ring    Boost    Ring  
+==========  ======  =========  =========  ======  =======  ======
+tt_25c      0.85    -26.7      -25.1      0.225   16.36    0.041 
+tt_25c      1.0     -30.3      -27.0      0.147   16.45    0.040 
+tt_25c      1.15    -27.4      -22.7      0.114   16.54    0.039 
+ss_105c     0.85    -20.1      -18.7      0.017   12.38    0.017 
+ss_105c     1.0     -21.5      -20.6      0.016   12.47    0.016 
+ss_105c     1.15    -22.2      -20.9      0.016   12.55    0.016 
+ss_m40c     0.85    -20.0      -18.6      0.029   14.13    0.029 
+ss_m40c     1.0     -21.4      -20.6      0.028   14.21    0.028 
+ss_m40c     1.15    -22.2      -20.9      0.028   14.30    0.028 
+ff_m40c     0.85    -29.1      -29.1      0.106   18.59    0.067 
+ff_m40c     1.0     -28.5      -24.6      0.100   18.69    0.068 
+ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078 
+==========  ======  =========  =========  ======  =======  ======
+
+"RL" is the input return loss (dB) to 6 GHz and to 9 GHz, "Ring" the ring ratio of each
+bench, and "Boost" the ctle bench's gain at 6 GHz over DC at code 15 (dB); the boost row holds
+at the slow corners. Each run cost 14 to 33 CPU seconds.
 
 The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
 CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
@@ -502,7 +527,20 @@ tap residual comes from one transient of two full copies (h1 codes 31 and 0, see
 the bench clocks: the difference of the two summer outputs one UI after the clock edge of
 the slicer that drives the tap, against the same difference two clock periods later.
 
-@SUMMER_TABLE@
+==========  =======  ======  =======  ==================  ======  ======  =====
+Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     CPU  
+==========  =======  ======  =======  ==================  ======  ======  =====
+tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.3    126  
+ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     90   
+ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    100  
+ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    22.0    100  
+==========  =======  ======  =======  ==================  ======  ======  =====
+
+"h1 top" is the smallest h1 at code 31 (mV), "Step" the largest step between adjacent codes
+(mV), "Code 0" the largest h1 at code 0 (uV), "Even-odd" the largest difference between the
+two summers at code 31 and its 3 sigma (mV), the second "Step" the step spread in LSB, "Tap"
+the tap residual (mV), and "CPU" the run's CPU seconds. The step at ss_105c passes by 7 uV,
+because the tap compresses hot.
 
 The offset bench (``benches/offset.py``) measures each slicer with its own threshold DAC
 variant over 20 fixed seeds (drawn by the lane's device names): the DAC tables from operating
@@ -515,7 +553,20 @@ threshold left at the final code. The same seeds give the CTLE's offset at the s
 from one operating point each. ngspice's decisions carry no noise, so the final compare of a
 search is a tie and the residual lies between one LSB below and zero.
 
-@OFFSET_TABLE@
+==========  ========  =====  ======  =====  ======  ======  ======  =====
+Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU  
+==========  ========  =====  ======  =====  ======  ======  ======  =====
+tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    118  
+ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    110  
+ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    114  
+ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    147  
+==========  ========  =====  ======  =====  ======  ======  ======  =====
+
+"Residual" is the worst data slicer's offset after the search (mV) and "rms" its rms over
+the seeds and both slicers, "Before" the worst offset before trim, "LSB" the trim step at the
+common mode in calibration, the two "Error" columns the error slicer's worst residual and its
+step, "CTLE" 3 sigma of the CTLE's offset at the summer input (all mV), and "CPU" the run's
+CPU seconds. No search ended on a rail.
 
 Crossed corners
 ---------------
@@ -569,7 +620,7 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   trim it, because cal cuts the summer gates from the CTLE, so it reaches the slicers through
   the summer's gain. Meeting the budget needs a change of the CTLE's tails or a calibration
   that shorts the CTLE's input instead.
-* The h1 tap is @TAP@ from its settled value one UI after the slicer clock at the top code,
+* The h1 tap is 3.1 to 22.0 mV (ss_105c and ff_m40c) from its settled value one UI after the slicer clock at the top code,
   against the 1 mV budget of finding 10. The tap current overshoots after each switch and
   decays over 150 to 200 ps, because a large summer swing takes the on tap device near triode
   and the DAC's large internal nodes (the drain of a 1024-fin mirror) follow and then

@@ -35,25 +35,38 @@ proves no low error rate.
 |---|---|---|---|---|
 | PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
 | PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
-| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits | | `make lane-long` | schematic |
-| Summer eye, tt_25c | 438 mV, 0.84 UI | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | 376 mV (ss_105c, lscale 0.85) | 40 mV or more | sign-off lane | schematic |
-| Summer eye width, worst of ss_105c and ss_m40c | 0.80 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
-| Energy, tt_25c, block by block with clock buffers | 0.374 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Model eye height against the transistors, worst run | 3.9 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
+| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | @LONG@ | | `make lane-long` | schematic |
+| Summer eye, tt_25c | @EYETT@ | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | @EYEH@ | 40 mV or more | sign-off lane | schematic |
+| Summer eye width, worst of ss_105c and ss_m40c | @EYEW@ | 0.3 UI or more | sign-off lane | schematic |
+| Energy, tt_25c, block by block with clock buffers | @PJ@ | 1.5 pJ/bit or less | sign-off lane | schematic |
+| Model eye height against the transistors, worst run | @MERR@ | 20 % or less | sign-off lane | model and schematic |
+| Data slicer offset left by the model's trims on the lane's own blocks, worst run | @RES@ | 12 mV or less (the project's row) | sign-off lane | schematic |
 | Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
-| Training time from reset, worst run | 6421 word clocks (tt_25c, lscale 1.15) | 20,000 or less | sign-off model | model |
-| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.64 to 0.75 UI (worst ff_m40c, lscale 1.15) | 0.3 UI, stretch | sign-off model | model |
+| Training time from reset, worst run | @WC@ | 20,000 or less | sign-off model | model |
+| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | @BATH@ | 0.3 UI, stretch | sign-off model | model |
 | Trained codes at an end of their range | none in 12 runs | 0 | sign-off model | model |
-| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.62 (ss_m40c) | | sign-off model | model, tables from the transistors |
+| Return loss to 6 GHz, worst corner and spread | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | sign-off input | schematic |
+| Return loss to 9 GHz, worst corner and spread | -18.6 dB (ss_m40c, lscale 0.85) | -15 dB, stretch | sign-off input | schematic |
+| CTLE boost at 6 GHz, code 15, worst of ss_105c and ss_m40c | 12.38 dB (ss_105c, lscale 0.85) | 12 dB or more | sign-off ctle | schematic |
+| Ringing after a 10 mV and a 20 mV supply kick, worst | 0.225 input (tt_25c, lscale 0.85), 0.078 ctle (ff_m40c, lscale 1.15) | 0.25 or less (the project's rows) | sign-off input, ctle | schematic |
+| h1 at code 31, worst of 20 seeds and both summers | 87.1 mV (ff_m40c) | 80 mV or more | sign-off summer | schematic |
+| Largest h1 step, 20 seeds | 4.993 mV (ss_105c) | 5 mV or less | sign-off summer | schematic |
+| h1 at code 0, 20 seeds | 0.033 mV (ss_105c) | 0.5 mV or less | sign-off summer | schematic |
+| Data slicer offset after rx_ctrl's trim search, worst of 20 seeds | 2.05 mV (ff_m40c) | 12 mV or less | sign-off offset | schematic |
+| Error slicer offset after the same search, worst of 20 seeds | 13.1 mV (tt_25c), not met | 12 mV or less (the project's row) | sign-off offset | schematic |
+| CTLE offset at the summer input, 3 sigma of 20 seeds | 16.7 to 25.6 mV, not met | 3 mV budget | sign-off offset | schematic |
+| h1 tap left one UI after the slicer clock, code 31 | 3.1 to 22.0 mV, not met | 1 mV budget | sign-off summer | schematic |
+| Error slicer reach over the trained level, worst of h1 0 and 31 | @REACH@ | | sign-off model | model, tables from the transistors |
 | Logic bench failures | 0 of 48 checks | 0 | sign-off logic | RTL and model |
 | Channel no code can reach: adaptation times out and flags it | flagged | 1 | sign-off logic | RTL and model |
 | Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
-| Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
+| Mean pad differential against the PRBS-7 mean, tt_25c | @PAD@ | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
-| Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways; 0.024 mV of data left at the summer outputs | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors, two CI runs | 5.4 to 6.2 CPU minutes (100 to 136 s of it characterisation, training and phase sweeps) | | sign-off lane | |
-| CPU time of a model bench run, two CI runs | 87 to 138 CPU seconds (over 120 in 5 of 24 runs) | 2 CPU minutes | sign-off model | |
+| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
+| Trim search with PRBS running and with the transmitter quiet, tt_25c | @CALSEARCH@ | within 1 code | `make cal-search` | schematic |
+| CPU time of a lane run, model and transistors | @LANECPU@ | | sign-off lane | |
+| CPU time of a model bench run | @MODELCPU@ | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
@@ -66,9 +79,11 @@ the codes that rx_ctrl found on the model. The training trace of the same corner
 `doc/channel_loss.png` (`make channel`, analytic RLGC and the ngspice ladder). The datasheet
 in `doc/datasheet.rst` gives every corner.
 
-The lane runs without mismatch. Return loss, CTLE boost, slicer offset, the h1 rows and the
-logic's flow have no bench yet, and no margin has been rerun at twice the wire load. Every
-row that is not met or not built stands in `signoff/pending` with its reason.
+The lane, its characterisation and the model bench carry one fixed mismatch draw (seed 7),
+written by device name, so the trims that rx_ctrl finds on the model correct the offsets
+that the transistors have. The logic's flow has no bench yet, and no margin has been rerun
+at twice the wire load. Every row, budget and fault that is not met or not built stands in
+`signoff/pending` with its reason.
 
 ## What you need
 
