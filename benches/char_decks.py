@@ -10,6 +10,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import lane_deck  # noqa: E402
+import summer as summer_bench  # noqa: E402
 
 UI = lane_deck.UI
 CLOCK_PERIOD = 2 * UI
@@ -224,31 +225,27 @@ def read_seed(path):
 def ac_circuit(vdd):
     """Pads driven by ideal sources, termination, CTLEs and rx_dfe with held decisions.
 
-    The h1 code pins follow the Gray code of v(step) and the held decisions follow v(held),
-    so that a DC sweep of the two steps through every code with one DAC bit moving a point.
+    The h1 code pins and the held decisions follow v(step) along the summer bench's path, one
+    pin ramping between states, so that one DC sweep of v(step) visits every code with the
+    decisions held each way. v(heldset) adds to the held decisions at step 0.
     """
     lines = ["* Pads driven differentially about the termination's own centre",
              "Vpad_p pad_p vcm DC 0 AC 0.5", "Vpad_n pad_n vcm DC 0 AC -0.5", ""]
     lines += supply_and_bias() + front_end()
     lines += code_sources("boost", 4, 0) + ["Vcal cal 0 0", "Vcke cke 0 0", "Vcko cko 0 0", ""]
-    lines += ["* h1 code as the Gray code of v(step)", "Vstep step 0 0"]
+    states = summer_bench.sweep_states()
+    steps = summer_bench.state_steps(states)
+    lines += ["* h1 code and held decisions against v(step), one pin ramping between states",
+              "Vstep step 0 0", "Vheldset heldset 0 0"]
     for bit in range(5):
-        lines.append(f"Bh1c{bit} h1c{bit} 0 V={vdd:.6g}*({gray_bit('V(step)', bit)})")
+        lines.append(f"Bh1c{bit} h1c{bit} 0 V={summer_bench.step_pwl(steps, [code >> bit & 1 for code, _ in states], vdd)}")
     lines += ["", "* Decisions held on both outputs of each slicer, so that no latch is left to settle",
-              "Vheld held 0 0",
+              f"Bheld held 0 V={summer_bench.step_pwl(steps, [held for _, held in states])} + V(heldset)",
               f"Bhold_even d_even 0 V={vdd:.6g}*V(held)", f"Bhold_even_n xdfe.qe_n 0 V={vdd:.6g}*(1-V(held))",
               f"Bhold_odd d_odd 0 V={vdd:.6g}*V(held)", f"Bhold_odd_n xdfe.qo_n 0 V={vdd:.6g}*(1-V(held))",
               "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
     lines += dfe_instance()
     return lines
-
-
-def gray_bit(variable, bit):
-    """Expression for bit of the Gray code of the integer in variable."""
-    def plain(position):
-        return (f"(floor(({variable}+0.5)/{2 ** position}) - 2*floor(({variable}+0.5)/{2 ** (position + 1)}))")
-    low, high = plain(bit), plain(bit + 1)
-    return f"{low} + {high} - 2*{low}*{high}"
 
 
 def alter_code(prefix, width, variable, vdd):
@@ -284,15 +281,18 @@ def ac_codes_deck(header, netlist, seed, vdd, cal_code):
 
     # Hold h1 at code 0 with cal asserted and the decisions in both states: the summers' own
     # output offsets, and the CTLE's with the pads at zero differential
-    body += ["dc vheld 0 1 1", "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
+    body += ["dc vheldset 0 1 1", "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
              "let ctle = v(ctle_p) - v(ctle_n)", "wrdata offset.txt v(held) sume sumo ctle",
              "destroy all", "alter vcal dc = 0"]
 
     # Sweep the h1 code and the held decisions, each point starting from the last
-    body += ["dc vstep 0 31 1 vheld 0 1 1",
+    # The summer bench's path through the codes: Newton takes a falling DAC pin at ff_m40c
+    # under mismatch only as a ramp
+    last = summer_bench.state_steps(summer_bench.sweep_states())[-1]
+    body += [f"dc vstep 0 {last:g} {summer_bench.SWEEP_STEP:g}",
              "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
              "let cm_even = (v(sume_p) + v(sume_n)) / 2", "let cm_odd = (v(sumo_p) + v(sumo_n)) / 2",
-             "wrdata h1.txt v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo cm_even cm_odd"]
+             "wrdata h1.txt v(step) v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo cm_even cm_odd"]
     lines += control(body)
     return "\n".join(lines)
 

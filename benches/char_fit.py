@@ -491,6 +491,17 @@ def fit_settling(time, wave, start, stop):
 
 # h1 and the cal leak
 
+def state_points(steps, states, match=1e-6):
+    """Mask of the sweep points that sit on the states' step values; the points between them
+    are ramps. Every state must be there once."""
+    steps = _finite("steps", steps)
+    distance = np.abs(steps[:, None] - np.asarray(states, dtype=float)[None, :])
+    chosen = np.min(distance, axis=1) < match
+    if np.count_nonzero(chosen) != len(states):
+        raise MeasurementError(f"{np.count_nonzero(chosen)} sweep points at the states, {len(states)} wanted")
+    return chosen
+
+
 def h1_tables(rows, vdd):
     """Signed h1 at both summers and the common mode at every code from the DC sweep rows.
 

@@ -20,6 +20,7 @@ import char_decks  # noqa: E402
 import char_fit  # noqa: E402
 import char_params  # noqa: E402
 import lane_deck  # noqa: E402
+import summer as summer_bench  # noqa: E402
 import threshold  # noqa: E402
 from char_fit import DT, UI  # noqa: E402
 from tools import mismatch, measure, spice  # noqa: E402
@@ -226,9 +227,10 @@ def linear_model(runner, seed, vdd):
     model["ctle_offset"] = float(np.mean(rows["ctle"]))
 
     # Read h1 and the summer common mode from the DC sweep
-    rows = measure.read_wrdata(folder / "h1.txt", ["v(held)", "sume", "sumo", "cm_even", "cm_odd"])
+    rows = measure.read_wrdata(folder / "h1.txt", ["v(step)", "v(held)", "sume", "sumo", "cm_even", "cm_odd"])
     table = np.column_stack([rows["v(held)"]] + [rows[f"v(h1c{bit})"] for bit in range(4, -1, -1)]
                             + [rows["sume"], rows["sumo"], rows["cm_even"], rows["cm_odd"]])
+    table = table[char_fit.state_points(rows["v(step)"], summer_bench.state_steps(summer_bench.sweep_states()))]
     model["h1"] = char_fit.h1_tables(table, vdd)
     return model
 

@@ -232,5 +232,6 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
 Work on the model found one more fault in the plan, which no review has read yet. On this
 channel the boost code that zeroes the second post-cursor leaves a negative first
 post-cursor, which the unipolar h1 tap cannot cancel, so the two loops of the plan never
-settle. rx_ctrl now holds h1 at a floor and backs the boost code off instead, as the
-datasheet describes. The model bench trains at every corner and spread with that rule.
+settle. rx_ctrl now holds h1 at a floor, raises a tap below it to it, and backs the boost
+code off instead, with a step-up margin of six codes, as the datasheet describes. The model
+bench trains at every corner and spread with that rule, to boost 3 to 5 and h1 2 to 6.

@@ -376,16 +376,14 @@ def test_leak_share_known_and_signed():
 
 # Deck pieces
 
-def test_gray_bits_step_one_at_a_time():
-    print("the h1 pins follow the Gray code of the step")
-    codes = []
-    for step in range(32):
-        bits = [eval(char_decks.gray_bit("V", bit), {"floor": np.floor, "V": float(step)}) for bit in range(5)]
-        assert all(value in (0, 1) for value in bits)
-        codes.append(sum(int(value) << bit for bit, value in enumerate(bits)))
-    assert sorted(codes) == list(range(32))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
-
+def test_state_points_of_the_sweep():
+    print("the sweep's points on the states are kept, ramp points dropped, a missing state fails")
+    states = [0.0, 0.125, 0.875, 1.0]
+    steps = np.array([0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 1.0])
+    assert char_fit.state_points(steps, states).tolist() == [True, True, False, False, False, False,
+                                                             False, True, True]
+    with pytest.raises(measure.MeasurementError):
+        char_fit.state_points(steps[:-1], states)
 
 def test_code_schedule_edges():
     print("code 3 to 6 at 1 ns: bit 0 falls, bit 2 rises, bits 1 and 3 stay")
