@@ -327,23 +327,23 @@ with the codes and sampling phase found, comparing every word after settling (12
 run this short proves no low error rate. The lane and its characterisation carry the
 mismatch draw of seed 7.
 
-==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
-Corner      lscale  Errors    Eye    Eye    Model  Error   Boost, h1,   Phase (ps)  pJ/bit
-                              (mV)   (UI)   (mV)   (%)     error code
-==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
-tt_25c      0.85    0 of 128  450    0.85   439    2.3     4, 4, 84     45.0        0.376
-tt_25c      1.0     0 of 128  438    0.84   443    1.1     4, 1, 85     45.6        0.374
-tt_25c      1.15    0 of 128  366    0.80   368    0.4     3, 4, 82     48.4        0.375
-ss_105c     0.85    0 of 128  376    0.86   391    3.9     5, 3, 85     48.2        0.318
-ss_105c     1.0     0 of 128  425    0.88   433    1.8     6, 1, 88     48.8        0.317
-ss_105c     1.15    0 of 128  382    0.86   395    3.4     5, 2, 86     49.8        0.318
-ss_m40c     0.85    0 of 128  519    0.80   515    0.7     4, 3, 93     48.2        0.314
-ss_m40c     1.0     0 of 128  527    0.81   522    1.0     4, 3, 93     48.8        0.314
-ss_m40c     1.15    0 of 128  535    0.81   529    1.1     4, 3, 93     49.4        0.314
-ff_m40c     0.85    0 of 128  366    0.78   364    0.5     3, 4, 82     41.7        0.422
-ff_m40c     1.0     0 of 128  379    0.79   376    0.7     3, 5, 82     42.4        0.423
-ff_m40c     1.15    0 of 128  384    0.78   379    1.2     3, 2, 83     45.8        0.421
-==========  ======  ========  =====  =====  =====  ======  ===========  ==========  ==========
+==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
+Corner      lscale  Errors    Eye    Eye    Model  Error  Boost, h1,   Trims      Residual     Phase   pJ/bit
+                              (mV)   (UI)   (mV)   (%)    error code   even, odd  mV           (ps)
+==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
+tt_25c      0.85    0 of 128  357    0.81   362    1.5    3, 5, 79     55, 66     +0.5, -0.5   46.8    0.372
+tt_25c      1.0     0 of 128  358    0.80   362    1.2    3, 4, 80     55, 66     +0.8, -1.4   47.5    0.371
+tt_25c      1.15    0 of 128  364    0.81   368    1.0    3, 4, 79     55, 66     +0.7, -1.4   48.1    0.371
+ss_105c     0.85    0 of 128  373    0.86   388    3.9    5, 2, 83     55, 66     +0.3, -0.9   48.8    0.316
+ss_105c     1.0     0 of 128  379    0.86   393    3.7    5, 2, 83     55, 66     +0.3, -0.9   49.4    0.316
+ss_105c     1.15    0 of 128  322    0.83   335    3.9    4, 3, 81     55, 66     -0.3, +0.5   49.9    0.316
+ss_m40c     0.85    0 of 128  519    0.82   518    0.3    4, 3, 88     53, 67     +0.1, -0.1   47.7    0.312
+ss_m40c     1.0     0 of 128  527    0.82   525    0.3    4, 3, 89     53, 67     +0.2, -0.1   48.3    0.312
+ss_m40c     1.15    0 of 128  528    0.82   525    0.5    4, 2, 89     53, 67     +0.5, -0.1   48.9    0.311
+ff_m40c     0.85    0 of 128  385    0.80   386    0.2    3, 6, 79     54, 66     +1.5, -2.1   44.6    0.415
+ff_m40c     1.0     0 of 128  387    0.80   388    0.0    3, 5, 78     54, 66     +1.6, -2.1   45.2    0.414
+ff_m40c     1.15    0 of 128  395    0.80   394    0.2    3, 5, 79     54, 66     +1.7, -2.0   45.9    0.414
+==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
 
 The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
 phases, at the instants where cke and cko cross vdd/2 (schematic). "Model" is the model's eye
@@ -353,27 +353,29 @@ of the bench clocks after the transmitter. The summers run in compression, so th
 near 250 to 340 mV whatever the channel leaves. ``make lane-long`` ran 1000 bits at ss_105c
 with lscale 1.15 on the codes it trained (boost 5, h1 2): 0 errors in 912 compared bits, an
 eye of 362 mV and 0.84 UI, and a model error of 4.6 % (schematic and model, 1180 CPU seconds).
+That run was made on the previous release, before the mismatch draw and the CTLE's damping
+resistors, and was not repeated for this one.
 
 The model bench trains from reset at every corner and spread, and then runs the trained
 codes for 445 bits to build the statistical eye. Its figures are model figures:
 
-==========  ======  =======  ===========  ============  ==========  ============  ========
-Corner      lscale  Trained  Word clocks  Level (mV)    Reach (mV)  Reach over    Bathtub
-                                                        h1 0 / 31   level         (UI)
-==========  ======  =======  ===========  ============  ==========  ============  ========
-tt_25c      0.85    yes      3349         276           611 / 708   2.21          0.73
-tt_25c      1.0     yes      3349         277           610 / 708   2.20          0.72
-tt_25c      1.15    yes      6421         250           610 / 707   2.44          0.67
-ss_105c     0.85    yes      3349         244           507 / 576   2.08          0.73
-ss_105c     1.0     yes      3349         266           506 / 575   1.90          0.75
-ss_105c     1.15    yes      3349         250           506 / 575   2.02          0.73
-ss_m40c     0.85    yes      3349         329           533 / 624   1.62          0.68
-ss_m40c     1.0     yes      3349         329           533 / 624   1.62          0.68
-ss_m40c     1.15    yes      3349         328           533 / 624   1.62          0.69
-ff_m40c     0.85    yes      4373         265           648 / 735   2.44          0.65
-ff_m40c     1.0     yes      3349         268           647 / 735   2.41          0.66
-ff_m40c     1.15    yes      3349         273           647 / 735   2.37          0.64
-==========  ======  =======  ===========  ============  ==========  ============  ========
+==========  ======  =======  ===========  ==========  ==========  ==========  =======
+Corner      lscale  Trained  Word clocks  Level (mV)  Reach (mV)  Reach over  Bathtub
+                                                      h1 0 / 31   level       (UI)
+==========  ======  =======  ===========  ==========  ==========  ==========  =======
+tt_25c      0.85    yes      3349         270         702 / 861   2.60        0.65
+tt_25c      1.0     yes      3349         279         702 / 861   2.52        0.65
+tt_25c      1.15    yes      3349         266         702 / 860   2.64        0.65
+ss_105c     0.85    yes      3349         258         587 / 739   2.27        0.73
+ss_105c     1.0     yes      3349         258         587 / 739   2.27        0.73
+ss_105c     1.15    yes      3349         241         586 / 738   2.43        0.69
+ss_m40c     0.85    yes      3349         342         622 / 757   1.82        0.68
+ss_m40c     1.0     yes      3349         353         622 / 757   1.76        0.68
+ss_m40c     1.15    yes      3349         348         622 / 757   1.79        0.68
+ff_m40c     0.85    yes      3349         300         778 / 916   2.60        0.62
+ff_m40c     1.0     yes      3349         281         778 / 915   2.77        0.62
+ff_m40c     1.15    yes      3349         296         778 / 915   2.63        0.62
+==========  ======  =======  ===========  ==========  ==========  ==========  =======
 
 "Level" is the error slicer's threshold at the trained code, above its trim, and "Reach" is
 what its top code offers above the trim at h1 codes 0 and 31, both from the transistor
@@ -382,19 +384,20 @@ bathtub is an estimate: the width of the model's statistical eye at a bit error 
 1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
 jitter added, the narrower of the two summers. The model is otherwise noiseless.
 
-CPU time varies with the machine's load, so these figures span the sign-off runs of two CI
-runs of this release on clean clones, each with eight benches at a time on eight cores. A
-model bench run cost 87 to 138 CPU seconds, of which the characterisation took 77 to 125. A
-lane run cost 325 to 375 CPU seconds: 90 to 125 for the characterisation, 100 to 136 for the
-characterisation, training and phase sweeps together, and 213 to 247 for the transistor
-lane. Every bench prints its CPU time, and ``make test`` ends with a table of them.
+CPU time varies with the machine's load. In the sign-off run of this release, on a clean
+clone with twelve sign-off jobs, pytest and the clocking bench on eight cores, a model bench
+run cost 121 to 154 CPU seconds, of which the characterisation took 109 to 143. A lane run
+cost 393 to 441 CPU seconds: 124 to 138 for the characterisation, training and phase sweeps
+together, 27 to 35 for the residual check, and 234 to 278 for the transistor lane. Every
+bench prints its CPU time, and ``make test`` ends with a table of them.
 
 .. image:: training_trace.png
 
-The trace above is ``make train`` (the model bench at tt_25c): calibration holds cal for
-about 250 word clocks and trims every slicer to code 64, the level climbs to the ones, boost
-backs off from 8 to 4 because h1 cannot go negative, h1 settles at 1, and done follows the
-PRBS check at word clock 3349.
+The trace above is ``make train`` (the model bench at tt_25c with the lane's mismatch draw):
+calibration holds cal for about 250 word clocks and trims the slicers to codes 55 (even), 66
+(odd) and 60 (error), h1 is raised to its floor of 2 as adaptation starts, boost backs off from
+8 to 3 because h1 cannot go negative, the level climbs to the ones, h1 settles at 4, and done
+follows the PRBS check at word clock 3349.
 
 The logic bench (``benches/logic.py``, sign-off bench logic, RTL around the model with the
 committed tt_25c parameters) ran 48 checks with no failure: plain training, a channel of four
@@ -465,7 +468,8 @@ at ss_105c, on the late decision of a 5 mV input (the error slicer's clock-to-Q 
 46 ps). A run cost 198 to 240 CPU seconds in the two CI runs, beside pytest.
 
 Offset calibration with data running was checked with ``make cal-search`` at tt_25c
-(schematic, 16 ngspice runs, 775 CPU seconds). With cal asserted and the transmitter sending
+(schematic, 16 ngspice runs, 775 CPU seconds) on the previous release, before the mismatch
+draw and the CTLE's damping resistors; it was not repeated for this one. With cal asserted and the transmitter sending
 PRBS-7 at the start codes (boost 8, h1 0), 1.1e-6 of the second CTLE's output reaches the
 summer gates, and the summer outputs move by at most 0.024 mV at the sampling instants. A
 binary search of the even slicer's threshold code over runs of 48 decisions ends on code 65
@@ -498,25 +502,25 @@ after it, and ring_ratio is their ratio, 0 when the response never overshoots by
 step.
 
 ==========  ======  =========  =========  ======  =======  ======
-Corner      lscale  RL 6 GHz   RL 9 GHz   Ring    Boost    Ring  
+Corner      lscale  RL 6 GHz   RL 9 GHz   Ring    Boost    Ring
 ==========  ======  =========  =========  ======  =======  ======
-tt_25c      0.85    -26.7      -25.1      0.225   16.36    0.041 
-tt_25c      1.0     -30.3      -27.0      0.147   16.45    0.040 
-tt_25c      1.15    -27.4      -22.7      0.114   16.54    0.039 
-ss_105c     0.85    -20.1      -18.7      0.017   12.38    0.017 
-ss_105c     1.0     -21.5      -20.6      0.016   12.47    0.016 
-ss_105c     1.15    -22.2      -20.9      0.016   12.55    0.016 
-ss_m40c     0.85    -20.0      -18.6      0.029   14.13    0.029 
-ss_m40c     1.0     -21.4      -20.6      0.028   14.21    0.028 
-ss_m40c     1.15    -22.2      -20.9      0.028   14.30    0.028 
-ff_m40c     0.85    -29.1      -29.1      0.106   18.59    0.067 
-ff_m40c     1.0     -28.5      -24.6      0.100   18.69    0.068 
-ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078 
+tt_25c      0.85    -26.7      -25.1      0.225   16.36    0.041
+tt_25c      1.0     -30.3      -27.0      0.147   16.45    0.040
+tt_25c      1.15    -27.4      -22.7      0.114   16.54    0.039
+ss_105c     0.85    -20.1      -18.7      0.017   12.38    0.017
+ss_105c     1.0     -21.5      -20.6      0.016   12.47    0.016
+ss_105c     1.15    -22.2      -20.9      0.016   12.55    0.016
+ss_m40c     0.85    -20.0      -18.6      0.029   14.13    0.029
+ss_m40c     1.0     -21.4      -20.6      0.028   14.21    0.028
+ss_m40c     1.15    -22.2      -20.9      0.028   14.30    0.028
+ff_m40c     0.85    -29.1      -29.1      0.106   18.59    0.067
+ff_m40c     1.0     -28.5      -24.6      0.100   18.69    0.068
+ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078
 ==========  ======  =========  =========  ======  =======  ======
 
 "RL" is the input return loss (dB) to 6 GHz and to 9 GHz, "Ring" the ring ratio of each
 bench, and "Boost" the ctle bench's gain at 6 GHz over DC at code 15 (dB); the boost row holds
-at the slow corners. Each run cost 14 to 33 CPU seconds.
+at the slow corners. Each run cost 14 to 39 CPU seconds.
 
 The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
 CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
@@ -528,12 +532,12 @@ the bench clocks: the difference of the two summer outputs one UI after the cloc
 the slicer that drives the tap, against the same difference two clock periods later.
 
 ==========  =======  ======  =======  ==================  ======  ======  =====
-Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     CPU  
+Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     CPU
 ==========  =======  ======  =======  ==================  ======  ======  =====
-tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.3    126  
-ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     90   
-ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    100  
-ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    22.0    100  
+tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.3    136
+ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     93
+ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    104
+ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    22.0    110
 ==========  =======  ======  =======  ==================  ======  ======  =====
 
 "h1 top" is the smallest h1 at code 31 (mV), "Step" the largest step between adjacent codes
@@ -554,12 +558,12 @@ from one operating point each. ngspice's decisions carry no noise, so the final 
 search is a tie and the residual lies between one LSB below and zero.
 
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
-Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU  
+Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
-tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    118  
-ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    110  
-ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    114  
-ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    147  
+tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    123
+ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    112
+ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    125
+ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    154
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
 
 "Residual" is the worst data slicer's offset after the search (mV) and "rms" its rms over
@@ -660,7 +664,10 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   on a 5 mV error slicer decision, whose clock-to-Q there is 46 ps against 34 ps for a data
   slicer.
 * The model bench and the characterisation inside the lane are meant to cost at most 2 CPU
-  minutes a run: @MODELCPU@
+  minutes a run. In the sign-off run of this release the model bench cost 121 to 154 CPU
+  seconds, over 120 in all 12 runs, and the characterisation inside the lane 124 to 138. About
+  half of the characterisation is the PRBS transient that fits the compression (53 s at
+  tt_25c, with the whole DFE on 60 bits).
 * The unit bench's stand-in channel "beyond reach" settles at boost 8 with an open eye since
   the boost step-up margin went to six codes, and stays in ``tests/test_rtl.py`` as a listed
   miss. The logic bench's four-pass channel on the model still times out and is flagged.

@@ -435,6 +435,17 @@ Error slicer level against its table
    absorbs. The lane's check now holds the data slicers, and the offset bench holds the error
    slicer's trim over 20 seeds; the error at the level is an open point.
 
+h1 sweep failing at ff_m40c under mismatch
+   The summer bench's DC sweep of the h1 codes fell back from Newton to gmin stepping about
+   five times a seed from code 21 up at ff_m40c, and one seed failed outright, because a DAC
+   branch that turns off must collapse its stack nodes against the gate tunnelling of its
+   1024-fin mirrors. The bench now walks the codes in Gray order with the decisions held at 0
+   and back down with them at 1, and ramps each falling pin, the rise out of code 0 and the
+   swap of the decisions over six sweep points; no point falls back at any corner. The
+   characterisation's own h1 sweep had the same weakness and stopped the model bench at
+   ff_m40c with lscale 0.85 under the planted model-row fault, so that sign-off counted the
+   fault as not caught. It now walks the same path.
+
 Sign-off over 30 minutes
    With the block benches and three more planted faults the first CI run took over 35
    minutes. Sign-off shares its jobs out among the faults, so with five faults the model-row
@@ -442,3 +453,4 @@ Sign-off over 30 minutes
    The two ringing faults now run once each in pytest at the corner and spread where they
    act (ff_m40c, lscale 1.15), sign-off gets half again as many jobs as there are cores, and
    the lane's residual check searches the data slicers only, with seven steps instead of nine.
+   A clean clone's CI then took 1694 s on eight cores.

@@ -215,11 +215,11 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - Threatens CI time
      - DAC responses come from operating points, threshold searches from short transients
        replayed on tables, and every bench prints its CPU time.
-     - The lane, model and logic benches print their CPU time. In two CI runs the model
-       bench cost 87 to 138 CPU seconds and the characterisation inside the lane 90 to 125,
-       over the 2-minute budget in 8 of 48 runs under a full CI load. The summer and offset
-       benches take DAC tables from operating points and thresholds from short transients
-       replayed on tables, and print their CPU time.
+     - Every bench prints its CPU time. The summer and offset benches take DAC tables from
+       operating points and thresholds from short transients replayed on tables: 93 to 154
+       CPU seconds a corner in the sign-off run, under the 3-minute budget. The model bench
+       cost 121 to 154 CPU seconds, over its 2-minute budget in all 12 runs, which stands in
+       ``signoff/pending``.
    * - 19
      - The demux capture failed at twice the wire load, and the clocking bench printed the
        gap between data and clock edges as a setup margin.

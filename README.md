@@ -35,16 +35,16 @@ proves no low error rate.
 |---|---|---|---|---|
 | PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
 | PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
-| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | @LONG@ | | `make lane-long` | schematic |
-| Summer eye, tt_25c | @EYETT@ | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | @EYEH@ | 40 mV or more | sign-off lane | schematic |
-| Summer eye width, worst of ss_105c and ss_m40c | @EYEW@ | 0.3 UI or more | sign-off lane | schematic |
-| Energy, tt_25c, block by block with clock buffers | @PJ@ | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Model eye height against the transistors, worst run | @MERR@ | 20 % or less | sign-off lane | model and schematic |
-| Data slicer offset left by the model's trims on the lane's own blocks, worst run | @RES@ | 12 mV or less (the project's row) | sign-off lane | schematic |
+| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits (previous release, before the mismatch draw and the CTLE damping; not rerun) | | `make lane-long` | schematic |
+| Summer eye, tt_25c | 358 mV, 0.80 UI | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | 322 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
+| Summer eye width, worst of ss_105c and ss_m40c | 0.82 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
+| Energy, tt_25c, block by block with clock buffers | 0.371 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
+| Model eye height against the transistors, worst run | 3.9 % (ss_105c, lscale 1.15) | 20 % or less | sign-off lane | model and schematic |
+| Data slicer offset left by the model's trims on the lane's own blocks, worst run | 2.1 mV (ff_m40c, lscale 0.85) | 12 mV or less (the project's row) | sign-off lane | schematic |
 | Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
-| Training time from reset, worst run | @WC@ | 20,000 or less | sign-off model | model |
-| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | @BATH@ | 0.3 UI, stretch | sign-off model | model |
+| Training time from reset, worst run | 3349 word clocks (every run) | 20,000 or less | sign-off model | model |
+| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.62 to 0.73 UI (worst ff_m40c) | 0.3 UI, stretch | sign-off model | model |
 | Trained codes at an end of their range | none in 12 runs | 0 | sign-off model | model |
 | Return loss to 6 GHz, worst corner and spread | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | sign-off input | schematic |
 | Return loss to 9 GHz, worst corner and spread | -18.6 dB (ss_m40c, lscale 0.85) | -15 dB, stretch | sign-off input | schematic |
@@ -57,16 +57,16 @@ proves no low error rate.
 | Error slicer offset after the same search, worst of 20 seeds | 13.1 mV (tt_25c), not met | 12 mV or less (the project's row) | sign-off offset | schematic |
 | CTLE offset at the summer input, 3 sigma of 20 seeds | 16.7 to 25.6 mV, not met | 3 mV budget | sign-off offset | schematic |
 | h1 tap left one UI after the slicer clock, code 31 | 3.1 to 22.0 mV, not met | 1 mV budget | sign-off summer | schematic |
-| Error slicer reach over the trained level, worst of h1 0 and 31 | @REACH@ | | sign-off model | model, tables from the transistors |
+| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.76 (ss_m40c, lscale 1.0) | | sign-off model | model, tables from the transistors |
 | Logic bench failures | 0 of 48 checks | 0 | sign-off logic | RTL and model |
 | Channel no code can reach: adaptation times out and flags it | flagged | 1 | sign-off logic | RTL and model |
 | Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
-| Mean pad differential against the PRBS-7 mean, tt_25c | @PAD@ | within 5 mV | sign-off lane | schematic |
+| Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
 | Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
-| Trim search with PRBS running and with the transmitter quiet, tt_25c | @CALSEARCH@ | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors | @LANECPU@ | | sign-off lane | |
-| CPU time of a model bench run | @MODELCPU@ | 2 CPU minutes | sign-off model | |
+| Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
+| CPU time of a lane run, model and transistors | 393 to 441 CPU seconds: 124 to 138 of characterisation, training and phase sweeps, 27 to 35 of the residual check, 234 to 278 of the transistor lane | | sign-off lane | |
+| CPU time of a model bench run | 121 to 154 CPU seconds, over 120 in all 12 runs | 2 CPU minutes | sign-off model | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
