@@ -491,7 +491,8 @@ and 150 fF, AC coupled, into rx_term with its centre tap on rx_bias, then both r
 loaded by both summers (cal low, tap gates held, rx_h1dac at code 16). Return loss is taken
 from the pad voltage and current against 100 ohm on a 100 MHz grid, the worse of boost codes
 0 and 15. The ctle bench (``benches/ctle.sp``) drives both stages at code 15 from a source
-standing for the termination (50 ohm against the line's 50 ohm and 80 fF per side) with the
+standing for the termination (50 ohm against the line's 50 ohm and 80 fF per side, centred
+by an ideal buffer of rx_bias's vcm, a bench stimulus that stands where rx_term would be) with the
 same load, and takes the boost as the gain at 6 GHz over the gain at 1 kHz. Both benches kick
 the stages with a 10 mV differential step through their source impedance at codes 15 and 0
 and with a 20 mV step on the CTLE supply through 0.5 ohm, all with 15 ps edges, because
@@ -551,6 +552,10 @@ variant over 20 fixed seeds (drawn by the lane's device names): the DAC tables f
 points by superposition, each slicer's threshold at code 64 from a binary search in one
 transient of all copies on rx_ckbuf and the bench clocks, its inputs through the summer's
 600 ohm at the summer's common mode in calibration, and its outputs loaded as in the lane.
+In that transient each copy's threshold DAC is not transistors but its Thevenin equivalent
+(the DAC's own operating point at that code behind its measured output resistance and hold
+capacitance), because the transistor DACs doubled the deck's cost; the kickback that the
+DAC's inverters would see is therefore not in the offset figures.
 The search that ``rtl/rx_ctrl_cal.sv`` runs is then replayed step by step on those tables at
 zero input, with the summer's own offset in calibration added, and the residual is the
 threshold left at the final code. The same seeds give the CTLE's offset at the summer input
