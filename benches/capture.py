@@ -1,6 +1,7 @@
 """Capture setup and hold requirements"""
 
 import gzip
+import itertools
 import os
 import re
 import sys
@@ -35,7 +36,18 @@ EDGE_BAND = 0.05
 # A capture is missed when its output crosses mid-supply more than 10 % later than the
 # slowest clock-to-q of the whole bench, because the next level's gap assumes that delay
 PUSHOUT = 0.1
-STEPS = 5
+
+# Search: four trials a bracket, and a bracket that misses the requirement moves by its own
+# width, at most twice
+STEPS = 4
+SHIFTS = 2
+
+# Trial step ceiling. Against 1 ps steps, 2 ps steps moved a requirement by 0.2 ps or less
+# at ss_105c and ff_m40c, well inside the search resolution.
+TRIAL_STEP = 2 * PS
+
+# Largest jump allowed where one tiled clock period meets the next
+TILE_JOIN = 0.02
 
 
 # Liberty
@@ -311,6 +323,26 @@ def replay(time, volts, start, stop):
     return simplify(list(zip(grid - start, np.interp(grid, time, volts))))
 
 
+def tile(time, volts, start, period, count, vdd):
+    """PWL points of count copies of one recorded period from start, the first at zero.
+
+    The clocks of the bench are periodic once settled, so one period replayed end to end
+    stands for a longer recording. A period whose ends differ by more than TILE_JOIN of the
+    supply is not steady and fails.
+    """
+    time, volts = measure._waveform(time, volts, "tile")
+    if count < 1:
+        raise MeasurementError("tile count must be at least one")
+    ends = np.interp([start, start + period], time, volts)
+    if abs(ends[1] - ends[0]) > TILE_JOIN * vdd:
+        raise MeasurementError(f"clock is not periodic over {period / PS:.1f} ps from {start * 1e9:.3f} ns")
+    one = replay(time, volts, start, start + period)
+    points = list(one)
+    for copy in range(1, count):
+        points += [(t + copy * period, v) for t, v in one[1:]]
+    return points
+
+
 def data_points(shapes, events, vdd, stop):
     """PWL points of a data pin that starts low and changes at the given crossing times.
 
@@ -361,27 +393,44 @@ def capture_ok(time, output, release, expected, vdd, limit, end):
 
 # Search
 
-def bisect(trial, brackets, steps=STEPS):
-    """Smallest passing offset of each search by bisection with a fixed count of trials.
+def bisect(trial, brackets, steps=STEPS, shifts=SHIFTS):
+    """Smallest passing offset of each search, by bisection in a bracket that can move.
 
-    brackets maps a name to (failing, passing) offsets. trial takes a dict of offsets and
-    returns a dict of pass flags, so that searches sharing a deck run together. A search
-    that never passes raises, because its requirement lies beyond the passing end.
+    brackets maps a name to (failing, passing) offsets that should hold the requirement.
+    trial takes a dict of offsets and returns a dict of pass flags, so that searches sharing
+    a deck run together. A search whose probes all pass moves its bracket one width towards
+    the failing side, one whose probes all fail one width towards the passing side, each
+    keeping the probe that bounded it, and searches again; after shifts moves it raises.
     """
-    bounds = {name: tuple(pair) for name, pair in brackets.items()}
-    for _ in range(steps):
-        probes = {name: (failing + passing) / 2 for name, (failing, passing) in bounds.items()}
-        passed = trial(probes)
-        if set(passed) != set(probes):
-            raise MeasurementError("trial did not judge every search")
-        for name, probe in probes.items():
-            failing, passing = bounds[name]
-            bounds[name] = (failing, probe) if passed[name] else (probe, passing)
+    active = {name: (float(failing), float(passing)) for name, (failing, passing) in brackets.items()}
+    moves = dict.fromkeys(active, 0)
     found = {}
-    for name, (failing, passing) in bounds.items():
-        if passing == brackets[name][1]:
-            raise MeasurementError(f"{name}: capture fails across the whole search range")
-        found[name] = passing
+    while active:
+        bounds = dict(active)
+        outcomes = {name: set() for name in active}
+        for _ in range(steps):
+            probes = {name: (failing + passing) / 2 for name, (failing, passing) in bounds.items()}
+            passed = trial(probes)
+            if set(passed) != set(probes):
+                raise MeasurementError("trial did not judge every search")
+            for name, probe in probes.items():
+                failing, passing = bounds[name]
+                bounds[name] = (failing, probe) if passed[name] else (probe, passing)
+                outcomes[name].add(bool(passed[name]))
+        for name in list(active):
+            failing, passing = bounds[name]
+            if outcomes[name] == {True, False}:
+                found[name] = passing
+                del active[name]
+                continue
+            if moves[name] == shifts:
+                raise MeasurementError(f"{name}: capture {'passes' if True in outcomes[name] else 'fails'} "
+                                       f"across every search range")
+            moves[name] += 1
+            width = active[name][1] - active[name][0]
+            active[name] = (passing - width, passing) if True in outcomes[name] else (failing, failing + width)
+            print(f"  {name}: requirement outside the bracket, moved to "
+                  f"{active[name][0] / PS:.2f} .. {active[name][1] / PS:.2f} ps", flush=True)
     return found
 
 
@@ -394,8 +443,8 @@ CELLS = {
 }
 
 
-def trial_deck(title, header, netlist, clocks, data, cell, clock, load, stop, waves):
-    """A short transient of a setup copy and a hold copy of one capture latch."""
+def trial_deck(title, header, netlist, clocks, data, cell, clock, load, stop, waves, step=TRIAL_STEP):
+    """A short transient of the setup and hold copies of one capture latch."""
     lines = [f"* {title}", "", f".include {header}", f".include {netlist}", "", "Vdd vdd 0 {vdd}", "",
              "* Clocks as recorded at the pins of the whole bench, through its source resistance",
              "* Behavioural sources set no breakpoints, which in a pwl source cut the step at every corner"]
@@ -414,27 +463,21 @@ def trial_deck(title, header, netlist, clocks, data, cell, clock, load, stop, wa
     saved = " ".join([*clocks, *(f"q_{copy}" for copy in data), *(f"d_{copy}" for copy in data)])
     lines += ["", "* Start from zero volts, because stepping finds no operating point for these latch",
               "* copies; the first capture edge sets every state",
-              f".tran 1p {stop / PS:.1f}p 0 1p uic", "", ".control", f"save time {saved}", "run",
+              f".tran 1p {stop / PS:.1f}p 0 {step / PS:g}p uic", "", ".control", f"save time {saved}", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} {saved}",
               "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def edge_times(time, volts, vdd, edge, after, count):
-    found = measure.crossings(time, volts, vdd / 2, edge)
-    found = found[found > after]
-    if found.size < count:
-        raise MeasurementError(f"fewer than {count} {edge} clock edges after {after * 1e9:.2f} ns")
-    return found[:count]
 
 
 def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS, overrides=None):
     """Setup and hold requirement of one capture path on recorded clock and data edges.
 
     path holds: cell (key of CELLS), clock (recorded net at the clock pin), edge (capturing
-    clock edge), nets (recorded data nets at the pin), after (first usable time), limit
-    (latest output crossing after its release edge), load (netlist lines of the next stage
-    on {q} for each {copy}) and load_clocks (recorded nets that clock the load).
+    clock edge), period (a whole period of that clock and of every load clock), nets
+    (recorded data nets at the pin), after (first usable time), limit (latest output
+    crossing after its release edge), load (netlist lines of the next stage on {q} for each
+    {copy}) and load_clocks (recorded nets that clock the load). brackets maps "setup" and
+    "hold" to (failing, passing) offsets for bisect.
     The setup copy sees the data change s before the second and third capture edges, the
     hold copy h after them, so that each copy tests a rising and a falling data edge.
     """
@@ -442,20 +485,33 @@ def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS, overrid
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = spice.setup(folder, corner, **(overrides or {}))
 
-    # Take three capture edges and the rising edges that release their outputs
+    # Last recorded period that begins just before a capture edge
     time, clock = waves["time"], waves[path["clock"]]
-    captures = edge_times(time, clock, vdd, path["edge"], path["after"], 3)
-    rising = measure.crossings(time, clock, vdd / 2, "rise")
-    releases = np.array([rising[rising >= edge - 1 * PS][0] for edge in captures])
-    start = captures[0] - START_BEFORE
-    stop = releases[-1] + END_AFTER
+    period = path["period"]
+    edges = measure.crossings(time, clock, vdd / 2, path["edge"])
+    fits = edges[(edges - START_BEFORE >= path["after"]) & (edges - START_BEFORE + period <= time[-1])]
+    if not fits.size:
+        raise MeasurementError(f"no whole {period / PS:.0f} ps period of {path['clock']} after "
+                               f"{path['after'] * 1e9:.2f} ns")
+    start = fits[-1] - START_BEFORE
 
-    # Record the slowest data edges and the clocks over the window
+    # Capture and release edges of that period replayed end to end
+    clock_names = list(dict.fromkeys([path["clock"], *path.get("load_clocks", [])]))
+    trial_clock = np.array(tile(time, clock, start, period, 4, vdd))
+    captures = measure.crossings(trial_clock[:, 0], trial_clock[:, 1], vdd / 2, path["edge"])
+    rising = measure.crossings(trial_clock[:, 0], trial_clock[:, 1], vdd / 2, "rise")
+    captures = captures[captures > START_BEFORE - 1 * PS][:3]
+    if captures.size < 3:
+        raise MeasurementError(f"fewer than three {path['edge']} edges of {path['clock']} in the trial")
+    releases = np.array([rising[rising >= edge - 1 * PS][0] for edge in captures])
+    stop = releases[-1] + END_AFTER
+    copies = int(np.ceil(stop / period))
+    clocks = {net: tile(time, waves[net], start, period, copies, vdd) for net in clock_names}
+
+    # Slowest recorded data edges
     shapes, slews = {}, {}
     for edge in ("rise", "fall"):
-        shapes[edge], slews[edge] = slowest_edge(waves, path["nets"], vdd, edge, path["after"], time[-1])
-    clocks = {net: replay(time, waves[net], start, stop)
-              for net in dict.fromkeys([path["clock"], *path.get("load_clocks", [])])}
+        shapes[edge], slews[edge] = slowest_edge(waves, path["nets"], vdd, edge, path["after"], time[-1] - END_AFTER)
     steady = time > path["after"]
     clock_slew = transition_times(time[steady], clock[steady], vdd, path["edge"])
     print(f"  data edges {slews['rise'] / PS:.1f} ps rising, {slews['fall'] / PS:.1f} ps falling, "
@@ -463,33 +519,31 @@ def search_path(path, waves, vdd, folder, corner, brackets, steps=STEPS, overrid
           flush=True)
     expected = (1, 0)
     ends = [releases[2] - 5 * PS, stop - 1 * PS]
-    runs = iter(range(steps))
+    runs = itertools.count()
 
     def trial(probes):
-        setup, hold = probes["setup"], probes["hold"]
-        events = {"setup": [captures[1] - setup, captures[2] - setup],
-                  "hold": [(captures[0] + captures[1]) / 2, captures[1] + hold, captures[2] + hold]}
-        data = {copy: data_points(shapes, [t - start for t in times], vdd, stop - start)
-                for copy, times in events.items()}
+        events = {"setup": lambda s: [captures[1] - s, captures[2] - s],
+                  "hold": lambda h: [(captures[0] + captures[1]) / 2, captures[1] + h, captures[2] + h]}
+        data = {copy: data_points(shapes, events[copy](offset), vdd, stop) for copy, offset in probes.items()}
 
-        # Run one short transient of both copies
+        # Run one short transient of the copies still searching
         name = f"trial{next(runs)}"
         deck = folder / f"{name}.sp"
-        deck.write_text(trial_deck(f"Capture trial, setup {setup / PS:.2f} ps, hold {hold / PS:.2f} ps",
-                                   header, netlist, clocks, data, path["cell"], path["clock"],
-                                   path["load"], stop - start, folder / f"{name}.txt"))
+        title = ", ".join(f"{copy} {offset / PS:.2f} ps" for copy, offset in probes.items())
+        deck.write_text(trial_deck(f"Capture trial, {title}", header, netlist, clocks, data, path["cell"],
+                                   path["clock"], path["load"], stop, folder / f"{name}.txt", TRIAL_STEP))
         spice.run(deck, folder)
         result = measure.read_wrdata(folder / f"{name}.txt")
 
         # Judge the second and third captures of each copy
         passed = {}
-        for copy in ("setup", "hold"):
-            passed[copy] = all(capture_ok(result["time"], result[f"q_{copy}"], release - start, level,
-                                          vdd, path["limit"], end - start)
+        for copy in probes:
+            passed[copy] = all(capture_ok(result["time"], result[f"q_{copy}"], release, level,
+                                          vdd, path["limit"], end)
                                for release, level, end in zip(releases[1:], expected, ends))
         verdict = {True: "captured", False: "missed"}
-        print(f"  {name}: setup {setup / PS:6.2f} ps {verdict[passed['setup']]}, "
-              f"hold {hold / PS:6.2f} ps {verdict[passed['hold']]}", flush=True)
+        print(f"  {name}: " + ", ".join(f"{copy} {offset / PS:6.2f} ps {verdict[passed[copy]]}"
+                                        for copy, offset in probes.items()), flush=True)
         return passed
 
     return bisect(trial, brackets, steps)

@@ -21,10 +21,19 @@ CLOCK_EDGE = CLOCK_DELAY + 7.5e-12
 BUFFER_DELAY = 20e-12
 DATA_EDGE = 25e-12
 COMMON_MODE = 0.5
-BITS = 56
-RESET_RELEASE = CLOCK_EDGE + CLOCK_PERIOD + 50e-12
-SETTLE = 1.2e-9
 AMPLITUDES = (0.2, 0.005)
+MARGIN_FLOOR_PS = 15
+
+# Run length. The divider leaves reset before the first ckdiv edge, every level is measured
+# from SETTLE on, and the first word after reset, which the tree fills before the slicers'
+# bits reach it, is not read. The run ends once two words are read. This short run relies on
+# its 28 bits holding every slicer timing case of TIMING_CASES inside the measured window:
+# the marker's seed and its 5 mV bits were chosen for that, and the run checks it.
+BITS = 28
+RESET_RELEASE = CLOCK_DELAY - 50e-12
+SETTLE = 0.45e-9
+FIRST_WORD = 0.75e-9
+SMALL_BITS = (3, 4, 9, 10, 13, 15)
 SUPPLIES = {"slicers": "vslc#branch", "ckbuf": "vckbuf#branch", "div": "vdiv#branch",
             "retime": "vretime#branch", "dmx": "vdmx#branch"}
 
@@ -40,19 +49,28 @@ LEVELS = {
     "word": ("ck1p5", "ck750", ("rise", "fall"), WORD_NETS),
 }
 
-# Transistor captures: latch, clock-to-q figure of its cell, and the clock of the rx_dmx2 that
-# follows it; the second demux stage drives the flip-flop D pins instead
+# Transistor captures: latch, clock-to-q figure of its cell, the clock of the rx_dmx2 that
+# follows it (the second demux stage drives the flip-flop D pins instead), and the expected
+# setup and hold requirement as a multiple of the capture's output limit
 CAPTURES = {
-    ("retime", "rise"): {"cell": "rx_retime", "tcq": "retime", "next_clock": "ck3"},
-    ("stage1", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage1", "next_clock": "ck1p5"},
-    ("stage1", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage1", "next_clock": "ck1p5"},
-    ("stage2", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage2"},
-    ("stage2", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage2"},
+    ("retime", "rise"): {"cell": "rx_retime", "tcq": "retime", "next_clock": "ck3", "guess": (-0.07, 0.42)},
+    ("stage1", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage1", "next_clock": "ck1p5", "guess": (1.95, -0.65)},
+    ("stage1", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage1", "next_clock": "ck1p5", "guess": (1.5, -0.86)},
+    ("stage2", "rise"): {"cell": "rx_dmx2_rise", "tcq": "dmx_stage2", "guess": (1.4, -0.5)},
+    ("stage2", "fall"): {"cell": "rx_dmx2_fall", "tcq": "dmx_stage2", "guess": (1.09, -0.62)},
 }
 
-# Search ranges, failing end first, 3 ps and 2.5 ps after five trials
-SETUP_RANGE = (-16e-12, 80e-12)
-HOLD_RANGE = (-40e-12, 40e-12)
+# The first demux edge lands close to the next cko edge, before it at the fast corner and
+# after it at the slow one, so it samples the bit launched half a clock period or more before it
+LEADS = {"stage1": CLOCK_PERIOD / 2}
+
+# Period of each recorded clock, for the capture trials that replay one period end to end
+PERIODS = {"cko": CLOCK_PERIOD, "ck3": 2 * CLOCK_PERIOD, "ck1p5": 4 * CLOCK_PERIOD}
+
+# Search brackets, centred on the expected requirement as a multiple of the capture's output
+# limit (found at ss_105c and ff_m40c at both wire loads), 1.5 ps and 1.25 ps after four trials
+SETUP_WIDTH = 24e-12
+HOLD_WIDTH = 20e-12
 
 
 # Tap current of the loading summers at the top code, the heaviest switching on a decision
@@ -61,7 +79,7 @@ TAP_CODE = 31
 MeasurementError = measure.MeasurementError
 
 
-def marker(count, seed=0x5A):
+def marker(count, seed=0x38):
     """PRBS-7 bits from a fixed seed; every 8-bit window of a period is distinct."""
     return measure.prbs7(count, seed)
 
@@ -72,13 +90,13 @@ def crossings(time_s, volts, level):
             measure.crossings(time_s, volts, level, "fall"))
 
 
-def margins(launch, capture, transitions):
+def margins(launch, capture, transitions, lead=0.0):
     """Worst setup and hold of capture edges against data launched by launch edges.
 
-    Each capture edge samples the bit launched by the latest launch edge before it, and each
-    data transition belongs to the latest launch edge before it. Setup is the capture edge
-    less the transition of its own bit, negative when that bit arrives late; hold is the next
-    bit's transition less the capture edge.
+    Each capture edge samples the bit launched by the latest launch edge at least lead
+    before it, and each data transition belongs to the latest launch edge before it. Setup
+    is the capture edge less the transition of its own bit, negative when that bit arrives
+    late; hold is the next bit's transition less the capture edge.
     """
     launch = np.sort(np.asarray(launch, dtype=float))
     capture = np.asarray(capture, dtype=float)
@@ -88,7 +106,7 @@ def margins(launch, capture, transitions):
     owner = np.searchsorted(launch, transitions, side="right") - 1
     setup, hold = [], []
     for edge in capture:
-        cycle = np.searchsorted(launch, edge, side="left") - 1
+        cycle = np.searchsorted(launch, edge - lead, side="left") - 1
         if cycle < 0 or cycle + 1 >= launch.size:
             continue
         own = transitions[owner == cycle]
@@ -138,8 +156,52 @@ def word_order(words, errors, pattern):
 
 
 def amplitudes(count):
-    """Differential amplitude of each bit, in runs of three so that both slicer phases see both."""
-    return np.array([AMPLITUDES[(n // 3) % 2] for n in range(count)])
+    """Differential amplitude of each bit: 5 mV on SMALL_BITS, 200 mV elsewhere."""
+    amplitude = np.full(count, AMPLITUDES[0])
+    amplitude[[n for n in SMALL_BITS if n < count]] = AMPLITUDES[1]
+    return amplitude
+
+
+def timing_cases(bits, amplitude, first, last):
+    """Phase, decision edge, amplitude, amplitude of the bit before, its sign against this
+    one and the bit's place in four, for every decision change of bits first to last."""
+    found = set()
+    for n in range(max(first, 2), min(last, len(bits) - 1) + 1):
+        if bits[n] == bits[n - 2]:
+            continue
+        found.add(("even" if n % 2 == 0 else "odd", "rise" if bits[n] else "fall",
+                   float(amplitude[n]), float(amplitude[n - 1]),
+                   "opposite" if bits[n - 1] != bits[n] else "same", n % 4))
+    return found
+
+
+def matching(cases, found):
+    """The cases, None a wildcard, that some found decision change matches."""
+    return {case for case in cases
+            if any(all(want is None or want == have for want, have in zip(case, change)) for change in found)}
+
+
+# Decision changes that the measured window must hold, for each slicer phase and edge. The
+# slowest decision is a 5 mV bit right after an opposite bit, at 200 mV on the odd phase. On
+# the even phase that bit is at 5 mV too, because the error slicer keeps up to 7 mV of its
+# last decision and decided a 5 mV bit wrongly after an opposite 200 mV one at ss_105c with
+# twice the wire load. The fastest is any 200 mV change (within 0.3 ps whatever the bit
+# before); on the odd phase it must come at both places in four, because the two ck3 edges
+# take alternate odd bits and each sees that change as its earliest.
+TIMING_CASES = {case for edge in ("rise", "fall") for case in (
+    ("even", edge, AMPLITUDES[1], AMPLITUDES[1], "opposite", None),
+    ("odd", edge, AMPLITUDES[1], AMPLITUDES[0], "opposite", None),
+    ("even", edge, AMPLITUDES[0], None, None, None),
+    ("odd", edge, AMPLITUDES[0], None, None, 1),
+    ("odd", edge, AMPLITUDES[0], None, None, 3))}
+AVOIDED_CASES = {("even", None, AMPLITUDES[1], AMPLITUDES[0], "opposite", None)}
+
+
+def measured_bits(stop):
+    """First and last bit whose decisions fall inside the measured window of every level."""
+    first = int(np.ceil((SETTLE - CLOCK_EDGE - BUFFER_DELAY) / UI))
+    last = int(np.floor((stop - 2 * CLOCK_PERIOD - CLOCK_EDGE - BUFFER_DELAY) / UI))
+    return first, last
 
 
 def sampled_bit(edge):
@@ -148,7 +210,8 @@ def sampled_bit(edge):
 
 
 def data_pwl(bits, amplitude, sign):
-    """PWL points of one side of the slicer input, bit n centred on the n-th sampling edge."""
+    """pwl(time, ...) points of one side of the slicer input, bit n centred on the n-th
+    sampling edge."""
     level = [COMMON_MODE + sign * a / 2 * (2 * bit - 1) for bit, a in zip(bits, amplitude)]
     first = CLOCK_EDGE + BUFFER_DELAY - UI / 2
     points = [(0.0, level[0])]
@@ -157,15 +220,7 @@ def data_pwl(bits, amplitude, sign):
         points.append((edge - DATA_EDGE / 2, level[n - 1]))
         points.append((edge + DATA_EDGE / 2, level[n]))
     points.append((first + (len(bits) + 1) * UI, level[-1]))
-    lines, row = [], []
-    for t, v in points:
-        row.append(f"{t * 1e12:.3f}p {v:.5f}")
-        if len(row) == 6:
-            lines.append(" ".join(row))
-            row = []
-    if row:
-        lines.append(" ".join(row))
-    return "\n+ ".join(lines)
+    return capture.pwl_text(points)
 
 
 def analyse(waves, pattern, amplitude, vdd, stop):
@@ -186,7 +241,7 @@ def analyse(waves, pattern, amplitude, vdd, stop):
         transitions = np.concatenate([changes(net) for net in nets])
         for kind in kinds:
             capture_edges = window(edges[clock][0 if kind == "rise" else 1])
-            setup, hold = margins(edges[launch][0], capture_edges, transitions)
+            setup, hold = margins(edges[launch][0], capture_edges, transitions, LEADS.get(level, 0.0))
             figures[f"setup_gap_{level}_{kind}_ps"] = setup * 1e12
             figures[f"hold_gap_{level}_{kind}_ps"] = hold * 1e12
 
@@ -198,7 +253,7 @@ def analyse(waves, pattern, amplitude, vdd, stop):
         "dmx_stage2": (edges["ck1p5"][0], WORD_NETS),
     }
     for name, (launch, nets) in delays.items():
-        fastest, slowest = clock_to_q(launch, np.concatenate([changes(net) for net in nets]))
+        fastest, slowest = clock_to_q(launch, window(np.concatenate([changes(net) for net in nets])))
         figures[f"tcq_{name}_min_ps"] = fastest * 1e12
         figures[f"tcq_{name}_max_ps"] = slowest * 1e12
 
@@ -206,7 +261,7 @@ def analyse(waves, pattern, amplitude, vdd, stop):
     for clock, nets in (("cke", ["d_even", "d_err"]), ("cko", ["d_odd"])):
         launch = edges[clock][0]
         for net in nets:
-            moves = changes(net)
+            moves = window(changes(net))
             owner = np.searchsorted(launch, moves, side="right") - 1
             keep = owner >= 0
             bit = sampled_bit(launch[owner[keep]])
@@ -228,9 +283,10 @@ def analyse(waves, pattern, amplitude, vdd, stop):
         figures[f"{name}_after_cke_ps"] = np.median(skew) * 1e12
 
     # Read the words half a word after each change
-    word_change = window(edges["ck1p5"][0])[:-1]
     delay = figures["tcq_dmx_stage2_max_ps"] * 1e-12
-    samples = word_change + 2 * CLOCK_PERIOD + delay
+    word_changes = window(edges["ck1p5"][0])
+    samples = word_changes[word_changes > FIRST_WORD] + 2 * CLOCK_PERIOD + delay
+    samples = samples[samples < stop - 10e-12]
     def levels_at(nets):
         return np.array([[np.interp(t, waves["time"], waves[net]) > half for net in nets]
                          for t in samples], dtype=int)
@@ -259,13 +315,16 @@ def requirements(waves, figures, vdd, corner, folder, loads, overrides=None):
         else:
             load = [f"Cload_{{copy}} {{q}} 0 {loads['word']:.6g}"]
             load_clocks = []
+        limit = (1 + capture.PUSHOUT) * figures[f"tcq_{path['tcq']}_max_ps"] * 1e-12
         spec = {"cell": path["cell"], "clock": clock, "edge": kind, "nets": nets, "after": SETTLE,
-                "limit": (1 + capture.PUSHOUT) * figures[f"tcq_{path['tcq']}_max_ps"] * 1e-12,
-                "load": load, "load_clocks": load_clocks}
+                "limit": limit, "load": load, "load_clocks": load_clocks,
+                "period": max(PERIODS[net] for net in [clock, *load_clocks])}
+        setup_guess, hold_guess = (ratio * limit for ratio in path["guess"])
+        brackets = {"setup": (setup_guess - SETUP_WIDTH / 2, setup_guess + SETUP_WIDTH / 2),
+                    "hold": (hold_guess - HOLD_WIDTH / 2, hold_guess + HOLD_WIDTH / 2)}
         print(f"capture {level} on the {kind} edge of {clock}", flush=True)
         try:
-            result = capture.search_path(spec, waves, vdd, folder / f"{level}_{kind}", corner,
-                                         {"setup": SETUP_RANGE, "hold": HOLD_RANGE},
+            result = capture.search_path(spec, waves, vdd, folder / f"{level}_{kind}", corner, brackets,
                                          overrides=overrides)
         except MeasurementError as error:
             raise MeasurementError(f"{level} capture on the {kind} edge of {clock}: {error}") from None
@@ -309,8 +368,13 @@ def timing(figures, found):
 
 
 def negative_margins(figures):
+    return below_floor(figures, 0.0)
+
+
+def below_floor(figures, floor=MARGIN_FLOOR_PS):
+    """Names of the setup and hold margins under floor picoseconds."""
     return [name for name, value in figures.items()
-            if name.startswith(("setup_margin_", "hold_margin_")) and value < 0]
+            if name.startswith(("setup_margin_", "hold_margin_")) and value < floor]
 
 
 def run(folder, corner, overrides=None):
@@ -332,6 +396,10 @@ def run(folder, corner, overrides=None):
     pattern = marker(BITS)
     amplitude = amplitudes(BITS)
     stop = CLOCK_EDGE + BITS * UI
+    if len(matching(TIMING_CASES, timing_cases(pattern, amplitude, *measured_bits(stop)))) < len(TIMING_CASES):
+        raise MeasurementError("marker pattern lacks a slicer timing case in its window")
+    if matching(AVOIDED_CASES, timing_cases(pattern, amplitude, 0, BITS)):
+        raise MeasurementError("marker pattern has a 5 mV even bit after an opposite 200 mV bit")
     waves = folder / "waves.txt"
     text = (ROOT / "benches" / "clocking.sp").read_text()
     for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
@@ -389,6 +457,10 @@ def main():
     negative = negative_margins(figures)
     if negative:
         print("clocking: negative margin in " + ", ".join(negative), file=sys.stderr)
+        return 1
+    short = below_floor(figures)
+    if short:
+        print(f"clocking: margin under {MARGIN_FLOOR_PS} ps in " + ", ".join(short), file=sys.stderr)
         return 1
     return 0
 

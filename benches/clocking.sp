@@ -22,13 +22,14 @@ Vck_n ck_n_src 0 pulse({vdd} 0 @CLOCK_DELAY@ 15p 15p 68.333p 166.667p)
 Rck_p ck_p_src ck_p 50
 Rck_n ck_n_src ck_n 50
 
-* Divider reset, released inside the high phase of ckdiv
+* Divider reset, released before the first rising edge of ckdiv
 Vrst rst_src 0 pwl(0 {vdd} @RESET_RELEASE@ {vdd} '@RESET_RELEASE@+20p' 0)
 Rrst rst_src rst 200
 
-* Slicer input, marker pattern at 12 Gb/s from the summer load resistance
-Vin_p in_p_src 0 pwl(@DATA_P@)
-Vin_n in_n_src 0 pwl(@DATA_N@)
+* Slicer input, marker pattern at 12 Gb/s from the summer load resistance; behavioural
+* sources set no breakpoint at each bit, which would cut the time step there
+Bin_p in_p_src 0 V=pwl(time, @DATA_P@)
+Bin_n in_n_src 0 V=pwl(time, @DATA_N@)
 Rin_p in_p_src in_p 400
 Rin_n in_n_src in_n 400
 

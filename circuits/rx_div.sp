@@ -10,19 +10,36 @@ Nrstb_p rstb rst vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*j
 * Divide by 2 to ck3, toggles on the rising edge of ck
 Nd1_cb_n d1_cb ck vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ two latch clock gates
 Nd1_cb_p d1_cb ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
-Nd1m_dp d1m_pi ck3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ toggle path, open while ck is low
+Nd1m_dp d1m_pi d1_x1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ toggle path from ahead of the ck3 delay, open while ck is low
 Nd1m_ep d1m ck d1m_pi vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ clock device next to the storage node
 Nd1m_en d1m d1_cb d1m_ni vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ clock device next to the storage node
-Nd1m_dn d1m_ni ck3 d1m_ri vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ three-stack, NMOS is strong enough
+Nd1m_dn d1m_ni d1_x1 d1m_ri vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ three-stack, NMOS is strong enough
 Nd1m_rn d1m_ri rstb vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ opens the pull-down in reset
 Nd1m_rp d1m rstb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ sets the master high in reset
-Nd1s_dp d1s_pi d1m vdd vdd pmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp} $ drives the ck3 inverter
+Nd1s_dp d1s_pi d1m vdd vdd pmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp} $ drives the ck3 delay chain
 Nd1s_ep d1s d1_cb d1s_pi vdd pmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp} $ clock device next to the storage node
 Nd1s_en d1s ck d1s_ni vss nmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp} $ clock device next to the storage node
 Nd1s_dn d1s_ni d1m vss vss nmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp} pdej={3*jp} $ matches the pull-up stack
 Nd1s_rn d1s rst vss vss nmos_lvt l=20n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp} pdej={1*jp} $ clears the closed slave in reset
-Nd1_o_n ck3 d1s vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ three demux cells and the next stage
-Nd1_o_p ck3 d1s vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ equal rise and fall
+
+* ck3 delay, about 48 ps at ss_105c and 25 ps at ff_m40c, puts the first demux edges near the
+* middle of their data window
+Nd1_x1_n d1_x1 d1s vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ also the toggle feedback, ahead of the rest of the chain
+Nd1_x1_p d1_x1 d1s vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+Nd1_x2_n d1_x2 d1_x1 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ 2 fins, so that wire load sets under a fifth of the delay
+Nd1_x2_p d1_x2 d1_x1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+Nd1_x3_n d1_x3 d1_x2 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ 2 fins, so that wire load sets under a fifth of the delay
+Nd1_x3_p d1_x3 d1_x2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+Nd1_x4_n d1_x4 d1_x3 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ 2 fins, so that wire load sets under a fifth of the delay
+Nd1_x4_p d1_x4 d1_x3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+Nd1_x5_n d1_x5 d1_x4 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ 2 fins, so that wire load sets under a fifth of the delay
+Nd1_x5_p d1_x5 d1_x4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+Nd1_x6_n d1_x6 d1_x5 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ drives the ck3 inverter
+Nd1_x6_p d1_x6 d1_x5 vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ equal rise and fall
+
+* ck3 driver
+Nd1_o_n ck3 d1_x6 vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ three demux cells and the next stage
+Nd1_o_p ck3 d1_x6 vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ equal rise and fall
 
 * Divide by 2 to ck1p5, toggles on the falling edge of ck3
 Nd2_cb_n d2_cb ck3 vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp} pdej={2*jp} $ two latch clock gates
@@ -64,6 +81,12 @@ Cw_d1m d1m vss {cwire*cscale}
 Cw_d1s_pi d1s_pi vss {cwire*cscale}
 Cw_d1s_ni d1s_ni vss {cwire*cscale}
 Cw_d1s d1s vss {cwire*cscale}
+Cw_d1_x1 d1_x1 vss {cwire*cscale}
+Cw_d1_x2 d1_x2 vss {cwire*cscale}
+Cw_d1_x3 d1_x3 vss {cwire*cscale}
+Cw_d1_x4 d1_x4 vss {cwire*cscale}
+Cw_d1_x5 d1_x5 vss {cwire*cscale}
+Cw_d1_x6 d1_x6 vss {cwire*cscale}
 Cw_ck3 ck3 vss {cwire*cscale}
 Cw_d2_cb d2_cb vss {cwire*cscale}
 Cw_d2m_pi d2m_pi vss {cwire*cscale}

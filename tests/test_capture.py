@@ -300,6 +300,37 @@ def test_data_points_cross_at_events():
         capture.data_points(shapes, [100 * PS, 390 * PS], VDD, 400 * PS)
 
 
+def clock_wave(period, stop, shift=0.0):
+    """A 50 % clock of the given period with 20 ps ramps, rising at shift + k period."""
+    rises = np.arange(shift, stop, period)
+    edges = sorted([(t, 20 * PS) for t in rises] + [(t + period / 2, 20 * PS) for t in rises])
+    return ramps([edge for edge in edges if edge[0] > 10 * PS], stop)
+
+
+def test_tile_repeats_one_period():
+    print("a 333 ps clock, one period from 450 ps replayed three times")
+    period = 1e-9 / 3
+    time, level = clock_wave(period, 1.5e-9, shift=100 * PS)
+    points = np.array(capture.tile(time, level, 450 * PS, period, 3, VDD))
+    assert points[0, 0] == 0.0 and points[-1, 0] == pytest.approx(3 * period)
+    rising = measure.crossings(points[:, 0], points[:, 1], VDD / 2, "rise")
+    falling = measure.crossings(points[:, 0], points[:, 1], VDD / 2, "fall")
+    assert np.allclose(rising, 100 * PS + np.arange(2, 5) * period - 450 * PS, atol=0.2 * PS)
+    assert np.allclose(falling, 100 * PS + period / 2 + np.arange(1, 4) * period - 450 * PS, atol=0.2 * PS)
+
+
+def test_tile_rejects_an_unsteady_or_missing_period():
+    print("a period that ends on the other rail, a window past the recording, no copies")
+    period = 1e-9 / 3
+    time, level = clock_wave(period, 1.5e-9, shift=100 * PS)
+    with pytest.raises(capture.MeasurementError):
+        capture.tile(time, level, 450 * PS, period * 0.75, 2, VDD)
+    with pytest.raises(capture.MeasurementError):
+        capture.tile(time, level, 1.3e-9, period, 2, VDD)
+    with pytest.raises(capture.MeasurementError):
+        capture.tile(time, level, 450 * PS, period, 0, VDD)
+
+
 # Judging
 
 def output(crossings, stop=400 * PS, start_high=False):
@@ -353,15 +384,51 @@ def test_bisect_finds_both_requirements(setup_need, hold_need):
     assert hold_need <= found["hold"] <= hold_need + 2.5 * PS
 
 
-def test_bisect_always_passing_is_conservative():
-    print("a capture that passes everywhere reports the first step above the failing end")
-    found = capture.bisect(lambda probes: {"setup": True}, {"setup": (-16 * PS, 80 * PS)}, steps=5)
-    assert found["setup"] == pytest.approx(-13 * PS)
+@pytest.mark.parametrize("setup_need, hold_need", [(31e-12, -27e-12), (-9e-12, 13e-12)])
+def test_bisect_moves_a_bracket_that_misses(setup_need, hold_need):
+    print(f"brackets of 24 and 20 ps around 10 and 0 ps, needs of {setup_need / PS} and {hold_need / PS} ps")
+    calls = []
+
+    def trial(probes):
+        calls.append(sorted(probes))
+        return {name: probes[name] >= need for name, need in (("setup", setup_need), ("hold", hold_need))
+                if name in probes}
+
+    found = capture.bisect(trial, {"setup": (-2 * PS, 22 * PS), "hold": (-10 * PS, 10 * PS)}, steps=4)
+    assert len(calls) == 8 and calls[-1] == ["hold", "setup"]
+    assert setup_need <= found["setup"] <= setup_need + 1.5 * PS
+    assert hold_need <= found["hold"] <= hold_need + 1.25 * PS
+
+
+def test_bisect_finished_search_leaves_the_deck():
+    print("setup inside its bracket, hold one width above")
+    calls = []
+
+    def trial(probes):
+        calls.append(sorted(probes))
+        return {name: probes[name] >= need for name, need in (("setup", 5e-12), ("hold", 14e-12)) if name in probes}
+
+    found = capture.bisect(trial, {"setup": (-2 * PS, 22 * PS), "hold": (-10 * PS, 10 * PS)}, steps=4)
+    assert calls[:4] == [["hold", "setup"]] * 4 and calls[4:] == [["hold"]] * 4
+    assert 5 * PS <= found["setup"] <= 6.5 * PS and 14 * PS <= found["hold"] <= 15.25 * PS
+
+
+def test_bisect_always_passing_raises_after_its_moves():
+    print("a capture that passes everywhere moves twice, then fails")
+    calls = []
+
+    def trial(probes):
+        calls.append(probes)
+        return {"setup": True}
+
+    with pytest.raises(capture.MeasurementError, match="passes across every search range"):
+        capture.bisect(trial, {"setup": (-16 * PS, 80 * PS)}, steps=4, shifts=2)
+    assert len(calls) == 12 and calls[-1]["setup"] < -16 * PS
 
 
 def test_bisect_never_passing_or_garbled_raises():
     print("no passing offset, then a trial that drops a search")
-    with pytest.raises(capture.MeasurementError):
+    with pytest.raises(capture.MeasurementError, match="fails across every search range"):
         capture.bisect(lambda probes: {"setup": False}, {"setup": (-16 * PS, 80 * PS)}, steps=5)
     with pytest.raises(capture.MeasurementError):
         capture.bisect(lambda probes: {"setup": True}, {"setup": (0, 1), "hold": (0, 1)}, steps=2)
@@ -380,5 +447,6 @@ def test_trial_deck_wiring():
     assert "Xhold d_hold ck3 idle_hold q_hold vdd 0 rx_dmx2" in rise
     assert "Xload_hold q_hold ck1p5 a_hold b_hold vdd 0 rx_dmx2" in rise
     assert "uic" in rise and "Bck3 ck3_src 0 V=pwl(time, " in rise
+    assert f" 0 {capture.TRIAL_STEP / PS:g}p uic" in rise and capture.TRIAL_STEP <= 15 * PS
     control = rise[rise.index(".control"):]
     assert control.strip().splitlines()[-3] == "echo tuba-run-complete"

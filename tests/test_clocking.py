@@ -71,6 +71,20 @@ def test_margins_pick_worst_in_both_orders(slow_first):
     assert hold == pytest.approx(76 * PS)
 
 
+@pytest.mark.parametrize("after", [4 * PS, 30 * PS])
+def test_margins_lead_takes_the_bit_launched_before(after):
+    print(f"capture {after / PS:.0f} ps after the next launch edge, data 40 to 60 ps after launch")
+    period = 166 * PS
+    launch = np.arange(10) * period
+    transitions = np.sort(np.concatenate([launch + 40 * PS, launch + 60 * PS]))
+    capture = launch[2:8] + period + after
+    setup, hold = clocking.margins(launch, capture, transitions, lead=period / 2)
+    assert setup == pytest.approx(period + after - 60 * PS)
+    assert hold == pytest.approx(40 * PS - after)
+    setup, _ = clocking.margins(launch, capture, transitions)
+    assert setup < 0
+
+
 def test_margins_reject_missing_data():
     print("no transitions, no edges")
     launch = np.arange(10) * 166 * PS
@@ -185,6 +199,85 @@ def test_negative_margin_only_from_margins():
         "setup_margin_stage1_fall_ps", "setup_margin_stage1_ps",
         "setup_margin_stage2_fall_ps", "setup_margin_stage2_ps",
         "setup_margin_word_fall_ps", "setup_margin_word_ps"]
+
+
+@pytest.mark.parametrize("rise, fall", [(44.9, 70.0), (70.0, 44.9)])
+def test_floor_catches_a_margin_just_under(rise, fall):
+    print("setup gaps giving 14.9 and 40 ps of margin, in either edge order")
+    lines = clocking.timing(gaps(rise, fall, hold=60.0), needs(30.0, -10.0))
+    short = clocking.below_floor(lines)
+    worse = "rise" if rise < fall else "fall"
+    assert lines["setup_margin_stage1_ps"] == pytest.approx(14.9)
+    assert "setup_margin_stage1_ps" in short and f"setup_margin_stage1_{worse}_ps" in short
+    assert not any(name.startswith("hold_") for name in short)
+    assert clocking.negative_margins(lines) == []
+
+
+def test_floor_passes_a_margin_just_over():
+    print("every margin 15.1 ps or more")
+    lines = clocking.timing(gaps(45.1, 60.0, hold=5.1), needs(30.0, -10.0))
+    assert min(value for name, value in lines.items() if "_margin_" in name) == pytest.approx(15.1)
+    assert clocking.below_floor(lines) == []
+    assert clocking.MARGIN_FLOOR_PS == 15
+
+
+def test_floor_catches_a_short_hold():
+    print("hold gap 4 ps against a hold requirement of -10 ps")
+    lines = clocking.timing(gaps(60.0, 60.0, hold=4.0), needs(30.0, -10.0))
+    assert "hold_margin_retime_ps" in clocking.below_floor(lines)
+    assert lines["hold_margin_retime_ps"] == pytest.approx(14.0)
+
+
+def test_amplitudes_small_bits():
+    print("5 mV on the listed bits, 200 mV on every other")
+    amplitude = clocking.amplitudes(clocking.BITS)
+    assert amplitude.size == clocking.BITS
+    assert [n for n, value in enumerate(amplitude) if value == 0.005] == list(clocking.SMALL_BITS)
+    assert np.count_nonzero(amplitude == 0.2) == clocking.BITS - len(clocking.SMALL_BITS)
+
+
+def test_timing_cases_known_answer():
+    print("bits 0 1 1 0 0 1 1 0 with 5 mV on bit 3: the cases of bits 3 and 4")
+    bits = [0, 1, 1, 0, 0, 1, 1, 0]
+    amplitude = np.where(np.arange(8) == 3, 0.005, 0.2)
+    cases = clocking.timing_cases(bits, amplitude, 3, 4)
+    assert cases == {("odd", "fall", 0.005, 0.2, "opposite", 3), ("even", "fall", 0.2, 0.005, "same", 0)}
+    wanted = {("even", "fall", 0.2, None, None, None), ("even", "rise", 0.2, None, None, None),
+              ("odd", "fall", 0.005, None, None, 1)}
+    assert clocking.matching(wanted, cases) == {("even", "fall", 0.2, None, None, None)}
+
+
+def test_marker_covers_every_timing_case():
+    print("the bench pattern holds the slowest and a fast decision of both phases in its window")
+    pattern = clocking.marker(clocking.BITS)
+    amplitude = clocking.amplitudes(clocking.BITS)
+    stop = clocking.CLOCK_EDGE + clocking.BITS * clocking.UI
+    first, last = clocking.measured_bits(stop)
+    found = clocking.timing_cases(pattern, amplitude, first, last)
+    assert clocking.matching(clocking.TIMING_CASES, found) == clocking.TIMING_CASES
+    assert len(clocking.TIMING_CASES) == 10
+    assert not clocking.matching(clocking.AVOIDED_CASES, clocking.timing_cases(pattern, amplitude, 0, clocking.BITS))
+
+    print("200 mV only, 5 mV moved one bit later, and a window one bit shorter each miss a case")
+    flat = np.full(pattern.size, 0.2)
+    assert clocking.matching(clocking.TIMING_CASES, clocking.timing_cases(pattern, flat, first, last)) < \
+        clocking.TIMING_CASES
+    moved = np.roll(amplitude, 1)
+    assert clocking.matching(clocking.TIMING_CASES, clocking.timing_cases(pattern, moved, first, last)) < \
+        clocking.TIMING_CASES or clocking.matching(clocking.AVOIDED_CASES,
+                                                   clocking.timing_cases(pattern, moved, 0, clocking.BITS))
+    for window in ((first + 1, last), (first, last - 1)):
+        shorter = clocking.timing_cases(pattern, amplitude, *window)
+        assert clocking.matching(clocking.TIMING_CASES, shorter) < clocking.TIMING_CASES
+
+
+def test_avoided_case_is_caught():
+    print("a 5 mV even change right after an opposite 200 mV bit")
+    bits = [0, 0, 0, 0, 1]
+    amplitude = np.array([0.2, 0.2, 0.2, 0.2, 0.005])
+    assert clocking.matching(clocking.AVOIDED_CASES, clocking.timing_cases(bits, amplitude, 0, 4))
+    amplitude[3] = 0.005
+    assert not clocking.matching(clocking.AVOIDED_CASES, clocking.timing_cases(bits, amplitude, 0, 4))
 
 
 def test_every_transistor_capture_is_searched():
