@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
@@ -30,6 +32,13 @@ BLOCK_POINTS = 214
 CHANNEL_STEP = 25e6
 CHANNEL_POINTS = 1920
 CHANNEL_DC = 1e6
+
+# Outputs of the seed deck's clock buffer, which no other deck has
+SEED_ONLY = {"cke_seed", "cko_seed"}
+
+# The clock buffer and decision loads, which the AC decks leave out
+LOAD_PREFIXES = ("xckbuf.", "xdiv.", "xret_even.", "xret_err.", "xdmx_odd.")
+LOAD_NETS = {"ck_p", "ck_n", "ckdiv", "rst", "ck3", "ck1p5", "ck750", "r_even", "r_err", "s_odd0", "s_odd1"}
 
 DIFFERENTIALS = {"pad": ("pad_p", "pad_n"), "in": ("in_p", "in_n"), "mid": ("mid_p", "mid_n"),
                  "ctle": ("ctle_p", "ctle_n"), "sume": ("sume_p", "sume_n"),
@@ -111,6 +120,11 @@ def code_schedule(prefix, width, schedule, vdd):
     return lines
 
 
+def exact(value):
+    """A time written to full double precision."""
+    return f"{value:.17g}"
+
+
 def bench_clocks(phase):
     """6 GHz complementary clocks through 50 ohm, ck_p rising at phase.
 
@@ -118,11 +132,12 @@ def bench_clocks(phase):
     phase on, so that the operating point finds every slicer in reset.
     """
     half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    timing = f"{exact(CLOCK_EDGE)} {exact(CLOCK_EDGE)} {exact(half)} {exact(CLOCK_PERIOD)}"
     return ["* Bench clocks at 6 GHz through 50 ohm, both low at the operating point",
-            f"Vck_p cks_p 0 PULSE(0 {{vdd}} {phase:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
-            f"{half:.6e} {CLOCK_PERIOD:.6e})",
-            f"Vck_n cks_n 0 PULSE(0 {{vdd}} {phase + UI:.6e} {CLOCK_EDGE} {CLOCK_EDGE} "
-            f"{half:.6e} {CLOCK_PERIOD:.6e})",
+            "* Times are written in full, because each edge of ck_p falls on an edge of ck_n, and",
+            "* two breakpoints a rounding apart cut the next time step to a few attoseconds",
+            f"Vck_p cks_p 0 PULSE(0 {{vdd}} {exact(phase)} {timing})",
+            f"Vck_n cks_n 0 PULSE(0 {{vdd}} {exact(phase + UI)} {timing})",
             "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50", ""]
 
 
@@ -166,20 +181,27 @@ def decision_loads():
             "Xdmx_odd d_odd ck3 s_odd0 s_odd1 vdd 0 rx_dmx2", ""]
 
 
-def nodesets(seed, prefix_map=None):
+def nodesets(seed, prefix_map=None, loads=True):
     """Initial guesses from the seed operating point, renamed for this deck's hierarchy.
 
     The cold corners and the bistable latches otherwise send every operating point through
-    gmin stepping, which costs about 0.6 s a point.
+    gmin stepping, which costs about 0.6 s a point. loads=False leaves out the clock buffer
+    and the decision loads.
     """
     lines = ["* Initial guesses from the seed operating point"]
     for name, value in seed.items():
+        if name in SEED_ONLY or (not loads and is_load(name)):
+            continue
         for old, new in (prefix_map or {}).items():
             if name.startswith(old):
                 name = new + name[len(old):]
                 break
         lines.append(f".nodeset v({name})={value:.6g}")
     return lines + [""]
+
+
+def is_load(name):
+    return name.startswith(LOAD_PREFIXES) or name in LOAD_NETS
 
 
 def control(body):
@@ -202,9 +224,18 @@ def ac_columns(names):
 # Seed operating point
 
 def seed_deck(header, netlist, vdd, data_file):
-    """The AC deck's circuit at boost 0 and h1 0, every node printed."""
+    """The AC deck's circuit at boost 0 and h1 0, and the clock buffer and decision loads as
+    the transient decks start them, every node printed.
+
+    The clock buffer's outputs go to nets of their own here, because the AC circuit holds the
+    slicer clocks low from sources; the loads hang on the held decisions.
+    """
     lines = preamble("Seed operating point", header, netlist, dfe=True)
     lines += ac_circuit(vdd)
+    lines += ["* Bench clocks low, clock buffer and the decisions' loads with the divider in reset",
+              "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50",
+              "Xckbuf ck_p ck_n cke_seed cko_seed ckdiv vdd 0 rx_ckbuf", ""]
+    lines += decision_loads()
     lines += control(["op", f"print all > {data_file}"])
     return "\n".join(lines)
 
@@ -264,7 +295,7 @@ def ac_codes_deck(header, netlist, seed, vdd, cal_code):
     """
     names = ["in", "mid", "ctle", "sume", "sumo"]
     lines = preamble("Block responses at every boost code and h1 at every code", header, netlist, dfe=True)
-    lines += ac_circuit(vdd) + nodesets(seed)
+    lines += ac_circuit(vdd) + nodesets(seed, loads=False)
     sweep = f"ac lin {BLOCK_POINTS} 0 {BLOCK_STEP * (BLOCK_POINTS - 1):.6e}"
 
     # An operating point first: its gmin stepping costs less than that of the first AC run
@@ -316,7 +347,7 @@ def ac_channel_deck(header, netlist, seed, boost):
               "Vhold_even d_even 0 0", "Vhold_even_n xdfe.qe_n 0 {vdd}",
               "Vhold_odd d_odd 0 0", "Vhold_odd_n xdfe.qo_n 0 {vdd}",
               "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
-    lines += dfe_instance() + nodesets(seed)
+    lines += dfe_instance() + nodesets(seed, loads=False)
     top = CHANNEL_STEP * CHANNEL_POINTS
     body = [f"ac lin {CHANNEL_POINTS} {CHANNEL_STEP:.6e} {top:.6e}"] + differential_lets(names)
     body += [f"wrdata ac_channel.txt {ac_columns(names)}", "destroy all",
@@ -333,15 +364,51 @@ def transient(stop, step, probes, data_file, max_step=MAX_STEP):
             + control(["run", "linearize " + " ".join(probes), f"wrdata {data_file} " + " ".join(probes)]))
 
 
-def compression_deck(header, netlist, seed, bits, schedule, phase, stop, vdd, data_file):
-    """Transmitter, channel, front end and summers with clocked slicers, h1 at 0.
+def open_pads_deck(header, bits, start, stop, data_file):
+    """Transmitter and channel with nothing at the receive end: the channel's open-circuit
+    voltage at each pad, printed every picosecond."""
+    lines = ["* Open-circuit pad voltage of the channel", f".include {header}", f".include {CHANNEL}", "",
+             "* Every node gets 10 Gohm to ground, as in the decks that use this voltage",
+             ".option rshunt=1e10", ""]
+    lines += [lane_deck.transmitter_text(bits, start), "* Channel, its receive end open",
+              "Xchannel tx_p tx_n pad_p pad_n channel", ""]
+    lines += transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, max_step=1e-12)
+    return "\n".join(lines)
+
+
+def thevenin_pads(open_voltage):
+    """The channel behind a series source at each pad that carries its open-circuit voltage.
+
+    open_voltage maps "p" and "n" to (times, volts) on the deck's own time axis, each the
+    change from its value at the operating point. The transmitter rests at its common mode
+    behind its own 50 ohm and pad, so the pads see the channel's whole source impedance.
+    """
+    lines = ["* Transmitter at rest and the channel, with the pattern's open-circuit voltage in",
+             "* series at each pad. A B source sets no breakpoints, where a PWL source would set",
+             "* one at every point and cut the time step after each."]
+    for side in ("p", "n"):
+        lines += [f"Vtx_{side} txs_{side} 0 DC {lane_deck.TX_COMMON}",
+                  f"Rtx_{side} txs_{side} tx_{side} {lane_deck.TX_SOURCE}",
+                  f"Ctx_{side} tx_{side} 0 {lane_deck.TX_PAD}"]
+    lines.append("Xchannel tx_p tx_n open_p open_n channel")
+    for side in ("p", "n"):
+        times, volts = (np.asarray(item, dtype=float) for item in open_voltage[side])
+        if times.size < 2 or times.size != volts.size or times[0] != 0 or np.any(np.diff(times) <= 0):
+            raise DeckError(f"open-circuit voltage at pad_{side} needs rising times from 0")
+        points = ", ".join(f"{time:.6e}, {volt:.6e}" for time, volt in zip(times, volts))
+        lines.append(f"Bopen_{side} pad_{side} open_{side} V = pwl(time, {points})")
+    return lines + [""]
+
+
+def compression_deck(header, netlist, seed, open_voltage, schedule, phase, stop, vdd, data_file):
+    """Channel, front end and summers with clocked slicers, h1 at 0, the pattern arriving as
+    the channel's open-circuit voltage at the pads.
 
     schedule switches the boost code during the run; phase is the bench clock delay.
     """
     lines = preamble("Front end compression, PRBS-7 at two boost codes", header, netlist, channel=True,
                      dfe=True)
-    lines += [lane_deck.transmitter_text(bits, lane_deck.START_BITS * UI), "* Channel",
-              "Xchannel tx_p tx_n pad_p pad_n channel", ""]
+    lines += thevenin_pads(open_voltage)
     lines += supply_and_bias() + front_end()
     lines += ["* Boost code, switched once"] + code_schedule("boost", 4, schedule, vdd) + [""]
     lines += ["* h1 at code 0, cal off"] + code_sources("h1c", 5, 0) + ["Vcal cal 0 0", ""]
@@ -393,6 +460,9 @@ def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitud
                   stop, data_file):
     """Slicer copies on one clock edge, each with its input stepping at its own time."""
     lines = preamble("Slicer aperture from input steps around the clock edge", header, netlist)
+    lines += ["* Breakpoints under 0.1 ps apart are merged. The resampled clock's corners fall a few",
+              "* tens of femtoseconds from the input steps' corners, and each such pair would otherwise",
+              "* cut the time step to femtoseconds.", ".option minbreak=1e-13", ""]
     lines += ["Vdd vdd 0 {vdd}", ""]
     text = " ".join(f"{time:.6e} {value:.5f}" for time, value in clock_pwl)
     lines += ["* The cke edge recorded at the slicer's clock pin in the DFE run, with its real buffer",
@@ -413,6 +483,7 @@ def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitud
         lines.append(f"Xslc{index} in{index}_p in{index}_n th_p th_n clk q{index}_p q{index}_n "
                      f"vdd 0 rx_slicer {params['xslc_even']}")
     lines.append("")
+    lines += nodesets(dac_seed(seed))[1:-1]
     for index in range(len(step_times)):
         lines += nodesets(slicer_seed(seed), {"xslc_even.": f"xslc{index}."})[1:-1]
         lines += [f".nodeset v(q{index}_p)=0", f".nodeset v(q{index}_n)={{vdd}}"]
@@ -425,6 +496,17 @@ def slicer_seed(seed):
     """The even slicer's own nodes from the seed, named for a top-level copy."""
     return {name[len("xdfe."):]: value for name, value in seed.items()
             if name.startswith("xdfe.xslc_even.")}
+
+
+def dac_seed(seed):
+    """The even threshold DAC's nodes from the seed, at code 64 as there, named for the
+    aperture deck's one DAC."""
+    found = {"xdac." + name[len("xdfe.xthdac_even."):]: value for name, value in seed.items()
+             if name.startswith("xdfe.xthdac_even.")}
+    for side in ("p", "n"):
+        if f"xdfe.the_{side}" in seed:
+            found[f"th_{side}"] = seed[f"xdfe.the_{side}"]
+    return found
 
 
 def thdac_deck(header, netlist, params, first, second, when, stop, vdd, data_file):
@@ -458,7 +540,7 @@ def pulse_deck(header, netlist, seed, params, points, boost, stop, data_file):
               + params["xsum_even"],
               "Xsum_odd ctle_p ctle_n vdd 0 cal sumo_p sumo_n ih1_odd nbias vdd 0 rx_summer "
               + params["xsum_odd"], "Vcal cal 0 0", ""]
-    lines += nodesets(seed, {"xdfe.": ""})
+    lines += nodesets(seed, {"xdfe.": ""}, loads=False)
     probes = ["v(pad_p)", "v(pad_n)", "v(in_p)", "v(in_n)", "v(mid_p)", "v(mid_n)", "v(ctle_p)", "v(ctle_n)"]
     lines += transient(stop, 1e-12, probes, data_file)
     return "\n".join(lines)

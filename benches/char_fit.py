@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
-from scipy.signal import lfilter
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -239,11 +238,31 @@ def compress(signal, vsat):
 
 def one_pole(target, tau):
     """Output pole with the target linear between samples, starting at rest."""
+    target = np.asarray(target, dtype=float)
     if tau <= 0:
-        return np.asarray(target, dtype=float)
+        return target
     decay = np.exp(-DT / tau)
     ramp = tau / DT * (1 - decay)
-    return lfilter([1 - ramp, ramp - decay], [1, -decay], target)
+    drive = (1 - ramp) * target
+    drive[1:] += (ramp - decay) * target[:-1]
+    return recursion(drive, decay)
+
+
+def recursion(drive, decay, block=64):
+    """y[n] = decay y[n - 1] + drive[n] from rest, one block of samples at a time.
+
+    Each block is a lower-triangular product, and the last output of a block carries into the
+    next, so the result is exact without a loop over samples.
+    """
+    drive = np.asarray(drive, dtype=float)
+    lag = np.subtract.outer(np.arange(block), np.arange(block))
+    weights = np.where(lag >= 0, decay ** np.maximum(lag, 0), 0.0)
+    carry = decay ** np.arange(1, block + 1)
+    padded = np.concatenate([drive, np.zeros(-drive.size % block)]).reshape(-1, block)
+    out = padded @ weights.T
+    for row in range(1, out.shape[0]):
+        out[row] += carry * out[row - 1, -1]
+    return out.ravel()[:drive.size]
 
 
 def linear_input(source, model):

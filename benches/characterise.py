@@ -41,6 +41,12 @@ CHECK_BITS = 20
 SWITCH_SETTLE = 3 * UI
 FIT_LIMIT = 0.10
 
+# The compression run skips whole clock periods of the channel's delay and keeps this many
+# periods of running clocks before the pattern arrives; its open-circuit pad voltage is
+# sampled at this step
+LEAD_PERIODS = 2
+OPEN_STEP = 1e-12
+
 # An eye smaller than this share of the distance between the mean one and mean zero is
 # compared against that distance instead
 EYE_FLOOR = 0.25
@@ -55,7 +61,7 @@ PATH_GUESS = 15e-12
 SLICER_LEVEL = 0.05
 TAP_CODE = 31
 APERTURE_OFFSETS = np.arange(-10, 28, 2) * 1e-12
-APERTURE_EDGE = 80e-12
+APERTURE_EDGE = 40e-12
 APERTURE_CLOCK_STEP = 3e-12
 DFE_PHASE = 30e-12
 
@@ -86,7 +92,7 @@ def deck_mapping(name):
 
     The decks name their instances as rx_lane does (rx_term has no transistor). The decision loads' single rx_dmx2 stands
     for the first stage of the lane's odd demultiplexer, and block copies take the values of
-    the lane's block that they stand for.
+    the lane's block that they stand for. The open-pads deck holds the channel alone.
     """
     def same(*names):
         return [(f"{item}.", f"{item}.") for item in names]
@@ -94,7 +100,8 @@ def deck_mapping(name):
     front = ("xbias", "xctle1", "xctle2")
     loads = same("xckbuf", "xdiv", "xret_even", "xret_err") + [("xdmx_odd.xfirst.", "xdmx_odd.")]
     mappings = {
-        "seed": same(*front, "xdfe"),
+        "seed": same(*front, "xdfe") + loads,
+        "open_pads": [],
         "ac_codes": same(*front, "xdfe"),
         "ac_channel": same(*front, "xdfe"),
         "compression": same(*front, "xdfe") + loads,
@@ -129,8 +136,9 @@ class Runner:
         self.pool.shutdown(wait=True, cancel_futures=True)
 
     def deck(self, name, text):
-        if self.draw is not None:
-            text = self.draw.apply(name, text, deck_mapping(name))
+        mapping = deck_mapping(name)
+        if self.draw is not None and mapping:
+            text = self.draw.apply(name, text, mapping)
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         return path
@@ -247,16 +255,17 @@ def pulse_peak(model, code):
 
 # Compression
 
-def without_offset(wave, time, arrival, guard=20e-12):
-    """A differential less its mean before the signal arrives, the blocks' own offset under
-    mismatch, which the model carries at the slicers instead."""
-    before = time < arrival - guard
+def without_offset(wave, time, arrival, guard=20e-12, start=0.0):
+    """A differential less its mean from start until the signal arrives, the blocks' own
+    offset under mismatch, which the model carries at the slicers instead."""
+    before = (time >= start) & (time < arrival - guard)
     if np.sum(before) < 4:
         raise measure.MeasurementError("no quiet time before the signal arrives")
     return wave - np.mean(wave[before])
 
 
-def compression_run(runner, seed, model, vdd):
+def compression_plan(model):
+    """Pattern, boost schedule, clock phase and the part of the channel's delay to skip."""
     latency = pulse_peak(model, BLOCK_BOOST)
     phase = (START + latency - lane_deck.CLOCK_EDGE / 2 - CLOCK_DELAY_GUESS - APERTURE_GUESS) % (2 * UI)
     bits = measure.prbs7(len(CHECK_CODES) * CHECK_BITS)
@@ -264,14 +273,44 @@ def compression_run(runner, seed, model, vdd):
     schedule = [(0.0, CHECK_CODES[0])] + [(arrival + index * CHECK_BITS * UI, code)
                                          for index, code in enumerate(CHECK_CODES) if index]
     stop = arrival + (len(bits) + 2) * UI
-    text = char_decks.compression_deck(runner.header, runner.netlist, seed, bits, schedule,
-                                       phase, stop, vdd, "compression.txt")
-    return text, {"bits": bits, "schedule": schedule, "stop": stop, "arrival": arrival, "phase": phase}
+    periods = int((arrival - phase) // (2 * UI)) - LEAD_PERIODS
+    return {"bits": bits, "schedule": schedule, "stop": stop, "arrival": arrival, "phase": phase,
+            "shift": max(periods, 0) * 2 * UI}
+
+
+def open_pads_run(runner, plan):
+    return char_decks.open_pads_deck(runner.header, plan["bits"], START, plan["stop"] + 2 * OPEN_STEP,
+                                     "open_pads.txt")
+
+
+def open_voltage(folder, plan):
+    """Each pad's open-circuit voltage on the compression deck's time axis, which starts
+    plan["shift"] later, as the change from its value at the operating point."""
+    data = measure.read_wrdata(Path(folder) / "open_pads.txt", ["v(pad_p)", "v(pad_n)"])
+    if data["time"][0] != 0 or data["time"][-1] < plan["stop"]:
+        raise measure.MeasurementError("the open-circuit run does not cover the compression run")
+    end = plan["stop"] - plan["shift"]
+    times = np.arange(0.0, end, OPEN_STEP)
+    times = np.append(times[times < end - OPEN_STEP / 2], end)
+    found = {}
+    for side in ("p", "n"):
+        wave = data[f"v(pad_{side})"]
+        found[side] = (times, np.interp(times + plan["shift"], data["time"], wave) - wave[0])
+    return found
+
+
+def compression_run(runner, seed, plan, vdd):
+    """The compression deck on its own time axis, plan["shift"] behind the plan's."""
+    shift = plan["shift"]
+    schedule = [(0.0, plan["schedule"][0][1])] + [(time - shift, code) for time, code in plan["schedule"][1:]]
+    return char_decks.compression_deck(runner.header, runner.netlist, seed, open_voltage(runner.folder, plan),
+                                       schedule, plan["phase"], plan["stop"] - shift, vdd, "compression.txt")
 
 
 def compression_fit(folder, plan, model, aperture, vdd):
     """vsat of both CTLE stages and the summer from the PRBS run; errors of every node and eye."""
     data = measure.read_wrdata(folder / "compression.txt")
+    data["time"] = data["time"] + plan["shift"]
     count = int(plan["stop"] / DT)
     time = np.arange(count) * DT
     source = char_fit.sample_pwl(lane_deck.transmitter_pwl(plan["bits"], START), count)
@@ -283,7 +322,7 @@ def compression_fit(folder, plan, model, aperture, vdd):
     # compression, which squeezes an offset as it squeezes the signal
     reference = {name: char_fit.on_grid(data["time"], data[f"v({name}_p)"] - data[f"v({name}_n)"], count)
                  for name in ("mid", "ctle", "sume", "sumo")}
-    reference["mid"] = without_offset(reference["mid"], time, plan["arrival"])
+    reference["mid"] = without_offset(reference["mid"], time, plan["arrival"], start=plan["shift"])
     offsets = model_summer_offsets(model)
     bounds = [plan["arrival"]] + [switch for switch, _ in plan["schedule"][1:]] + [plan["stop"]]
     windows = [(time > first + (SWITCH_SETTLE if index else 0)) & (time < last)
@@ -576,9 +615,10 @@ def measure_all(runner, vdd):
     common_modes = model["h1"]["cm"]
 
     # Run compression and DFE timing, then DAC settling and the pulse check
-    compression_text, compression = compression_run(runner, seed, model, vdd)
+    compression = compression_plan(model)
+    runner.run({"open_pads": open_pads_run(runner, compression)})
     timing_plan = dfe_plan(model)
-    runner.run({"compression": compression_text,
+    runner.run({"compression": compression_run(runner, seed, compression, vdd),
                 "dfe": char_decks.dfe_deck(header, netlist, seed, timing_plan["points"],
                                            timing_plan["h1_schedule"], timing_plan["phase"],
                                            timing_plan["stop"], vdd, "dfe.txt")})

@@ -28,11 +28,11 @@ SLICER_INSTANCE = {"even": "xslc_even", "odd": "xslc_odd", "err": "xslc_err"}
 DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err"}
 CLOCK = {"even": "cke", "odd": "cko", "err": "cke"}
 
-# Each input moves once a clock period, in the low half after its decision has settled
+# Each input moves once a clock period, in the low half after its decision has settled, along
+# a sine-squared bump of this width
 WINDOW_START = 110e-12
-WINDOW_WIDTH = 30e-12
-WINDOW_EDGE = 5e-12
-WINDOW_AREA = WINDOW_WIDTH + WINDOW_EDGE
+WINDOW_WIDTH = 40e-12
+WINDOW_AREA = WINDOW_WIDTH / 2
 
 # The ladders are linear, so the codes with one bit set give every other code by
 # superposition, and two more codes check it
@@ -222,25 +222,15 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
              ".param ja=1.2e-15 jp=1.4e-7", "",
              "* Supplies, and the summer output that the tap gates hang from",
              "Vslc vdd_slc 0 {vdd}", "Vdac vdd_dac 0 {vdd}", "Vckbuf vdd_ckbuf 0 {vdd}",
-             "Vtap tap 0 {0.75*vdd}", "",
-             "* Bench clocks at 6 GHz",
-             f"Vck_p cks_p 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-             f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})",
-             f"Vck_n cks_n 0 PULSE({{vdd}} 0 {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-             f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.4e} {CLOCK_PERIOD:.4e})", ""]
-
-    # Search step of each clock, zero in the first period and then halved each period
-    lines.append("* Search steps and the windows in which the inputs move")
-    for clock, delay in (("cke", 0.0), ("cko", UI)):
-        begin = CLOCK_DELAY + delay + WINDOW_START
-        points = ["0 0"]
-        for index in range(steps + 1):
-            edge = begin - WINDOW_START / 2 + index * CLOCK_PERIOD
-            size = f"{2.0 ** -index if index else 0:.6g}"
-            points += [f"{edge:.4e} {size}", f"{edge + CLOCK_PERIOD - 1e-12:.4e} {size}"]
-        lines += [f"Vstep_{clock} step_{clock} 0 PWL(" + " ".join(points) + ")",
-                  f"Vwin_{clock} win_{clock} 0 PULSE(0 1 {begin:.4e} {WINDOW_EDGE:.4e} "
-                  f"{WINDOW_EDGE:.4e} {WINDOW_WIDTH:.4e} {CLOCK_PERIOD:.4e})"]
+             "Vtap tap 0 {0.75*vdd}", ""]
+    stop = window_starts("odd", steps)[-1] + 5e-12
+    lines += ["* Bench clocks at 6 GHz, and the search steps, each a bump in the window in which the",
+              "* inputs move. B sources set no breakpoints, where PULSE and PWL sources would cut the",
+              "* time step at every corner.",
+              f"Bck_p cks_p 0 V = {clock_expression(False, stop)}",
+              f"Bck_n cks_n 0 V = {clock_expression(True, stop)}"]
+    for clock in ("cke", "cko"):
+        lines.append(f"Bmove_{clock} move_{clock} 0 V = {move_expression(clock, steps)}")
     lines += ["", "* DACs"]
 
     dacs = {}
@@ -272,7 +262,7 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
                       f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
                       f"Cacc_{name} acc_{name} 0 1",
-                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v(step_{clock}) * v(win_{clock}) "
+                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v(move_{clock}) "
                       f"/ {WINDOW_AREA:.4e} * (v(q_p_{name}) > {{vdd / 2}} ? -1 : 1)",
                       f"Bin_p_{name} src_p_{name} 0 V = {probe.common:.6g} + ({probe.start:.6g} + v(acc_{name})) / 2",
                       f"Bin_n_{name} src_n_{name} 0 V = {probe.common:.6g} - ({probe.start:.6g} + v(acc_{name})) / 2"]
@@ -282,11 +272,43 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
                           f"Ntap_n_{name} tap q_n_{name} tap 0 nmos_lvt l=20n nfin=20 {junctions}"]
             saves += [f"v(acc_{name})", f"v(q_p_{name})"]
         lines.append("")
-    stop = window_starts("odd", steps)[-1] + 5e-12
     lines += [f".tran 1p {stop:.4e} 0 2p", ".save " + " ".join(saves), ".control",
               "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves),
               "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def exact(value):
+    return f"{value:.17g}"
+
+
+def clock_expression(high_first, stop):
+    """A full-swing square wave whose edges start at CLOCK_DELAY and every half period after,
+    each CLOCK_EDGE long, as the pwl() of a B source."""
+    levels = ["{vdd}", "0"] if high_first else ["0", "{vdd}"]
+    corners = [f"0, {levels[0]}"]
+    edge = 0
+    while CLOCK_DELAY + edge * CLOCK_PERIOD / 2 <= stop:
+        start = CLOCK_DELAY + edge * CLOCK_PERIOD / 2
+        corners += [f"{exact(start)}, {levels[edge % 2]}",
+                    f"{exact(start + CLOCK_EDGE)}, {levels[(edge + 1) % 2]}"]
+        edge += 1
+    return "pwl(time, " + ", ".join(corners) + ")"
+
+
+def move_starts(clock, steps):
+    """Bench times at which the inputs of the slicers on one clock start to move, one a
+    clock period after each decision that the search uses."""
+    delay = UI if clock == "cko" else 0.0
+    return CLOCK_DELAY + delay + WINDOW_START + np.arange(1, steps + 1) * CLOCK_PERIOD
+
+
+def move_expression(clock, steps):
+    """Sum of sine-squared bumps, the k-th of height 2^-k and area 2^-k WINDOW_AREA."""
+    terms = [f"(time > {exact(start)} && time < {exact(start + WINDOW_WIDTH)} ? "
+             f"{2.0 ** -(index + 1):.17g} * sin({np.pi / WINDOW_WIDTH:.17g} * (time - {exact(start)})) ^ 2 : 0)"
+             for index, start in enumerate(move_starts(clock, steps))]
+    return " + ".join(terms)
 
 
 def servo_mapping(probes):

@@ -146,6 +146,19 @@ def test_one_pole_lags_a_ramp_by_tau():
     assert ramp[-1] - out[-1] == pytest.approx(7 * PS * 1e9, rel=1e-6)
 
 
+@pytest.mark.parametrize("decay", [0.1, 0.5, 0.999])
+def test_recursion_matches_the_sample_loop(decay):
+    print(f"decay {decay}: blocked recursion against the loop over samples, a step against its sum")
+    drive = np.random.default_rng(3).standard_normal(200)
+    expected = np.zeros(drive.size)
+    for index, value in enumerate(drive):
+        expected[index] = value + (decay * expected[index - 1] if index else 0.0)
+    assert char_fit.recursion(drive, decay) == pytest.approx(expected, rel=1e-9, abs=1e-12)
+    steps = char_fit.recursion(np.ones(130), decay)
+    assert steps == pytest.approx((1 - decay ** np.arange(1, 131)) / (1 - decay), rel=1e-9)
+    assert char_fit.recursion(np.ones(3), decay, block=2) == pytest.approx([1, 1 + decay, 1 + decay + decay ** 2])
+
+
 def test_front_end_passes_and_compresses():
     print("unit taps pass the source; vsat bounds the summer")
     count = 200
@@ -398,6 +411,94 @@ def test_code_schedule_edges():
         char_decks.code_schedule("b", 4, [(0.0, 16)], 0.7)
 
 
+def pulse_times(line):
+    """Delay, edges, width and period of a PULSE source line, as floats."""
+    words = line.split("PULSE(")[1].rstrip(")").split()
+    return [float(word) for word in words[2:7]]
+
+
+def test_bench_clocks_share_their_edges():
+    print("every ck_n edge falls on a ck_p edge to the last bit, ck_n one UI behind")
+    lines = char_decks.bench_clocks(4.341666666666667e-11)
+    delay_p, rise, fall, width, period = pulse_times(lines[3])
+    delay_n, *rest_n = pulse_times(lines[4])
+    assert rest_n == [rise, fall, width, period]
+    assert period == 2 * UI and rise == fall == 15e-12 and width == pytest.approx(UI - 15e-12)
+    assert delay_n - delay_p == pytest.approx(UI, rel=1e-12)
+
+    # ngspice merges breakpoints closer than 1e-10 of the step ceiling, 3e-22 s at 3 ps
+    def apart(delay_p, delay_n, width, period):
+        return max(max(abs(delay_n + cycle * period + rise + width - (delay_p + (cycle + 1) * period)),
+                       abs(delay_p + cycle * period + rise + width - (delay_n + cycle * period)))
+                   for cycle in range(40))
+
+    assert apart(delay_p, delay_n, width, period) < 3e-22
+    rounded = [float(f"{value:.6e}") for value in (delay_p, delay_n, width, period)]
+    assert apart(*rounded) > 1e-18
+    assert "{vdd}" in lines[3] and lines[5] == "Rck_p cks_p ck_p 50"
+
+
+def test_nodesets_leave_out_seed_nets_and_loads():
+    print("the seed's own clock buffer outputs get no guess; loads only where asked")
+    seed = {"boost2": 0.7, "cko_seed": 0.0, "mid_p": 0.45, "xdfe.xslc_even.tail": 0.5, "xdiv.n1": 0.3,
+            "ck3": 0.7, "xdmx_odd.n2": 0.1}
+    with_loads = char_decks.nodesets(seed)
+    assert with_loads[1:-1] == [".nodeset v(boost2)=0.7", ".nodeset v(mid_p)=0.45",
+                                ".nodeset v(xdfe.xslc_even.tail)=0.5", ".nodeset v(xdiv.n1)=0.3",
+                                ".nodeset v(ck3)=0.7", ".nodeset v(xdmx_odd.n2)=0.1"]
+    without = char_decks.nodesets(seed, {"xdfe.": ""}, loads=False)
+    assert without[1:-1] == [".nodeset v(boost2)=0.7", ".nodeset v(mid_p)=0.45", ".nodeset v(xslc_even.tail)=0.5"]
+
+
+def test_seed_deck_holds_the_loads(tmp_path):
+    print("the seed deck carries the clock buffer and decision loads, clocks low, divider in reset")
+    text = char_decks.seed_deck(tmp_path / "h.sp", tmp_path / "n.sp", 0.7, "seed.txt")
+    for line in ("Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Xckbuf ck_p ck_n cke_seed cko_seed ckdiv vdd 0 rx_ckbuf",
+                 "Xret_even d_even cko r_even vdd 0 rx_retime", "Xdmx_odd d_odd ck3 s_odd0 s_odd1 vdd 0 rx_dmx2"):
+        assert line in text.splitlines()
+    assert "Vcke cke 0 0" in text and "print all > seed.txt" in text
+
+
+def test_aperture_deck_merges_close_breakpoints(tmp_path):
+    print("the aperture deck merges breakpoints under 0.1 ps apart, and its DAC starts from the seed")
+    seed = {"xdfe.xthdac_even.n3": 0.2, "xdfe.the_p": 0.41, "xdfe.the_n": 0.39, "xdfe.xslc_even.tail": 0.5}
+    text = char_decks.aperture_deck(tmp_path / "h.sp", tmp_path / "n.sp", seed, {"xslc_even": ""},
+                                    [(0.0, 0.0), (1e-11, 0.7)], [1e-11, 2e-11], 0.05, 0.5, 5e-11, "a.txt")
+    lines = text.splitlines()
+    assert ".option minbreak=1e-13" in lines
+    assert lines.index(".option minbreak=1e-13") < lines.index(".tran 5.000e-13 5.000000e-11 0 1.000e-12")
+    assert ".nodeset v(xdac.n3)=0.2" in lines and ".nodeset v(th_p)=0.41" in lines
+    assert ".nodeset v(xslc1.tail)=0.5" in lines
+
+
+def test_dac_seed_names_the_aperture_dac():
+    print("the even DAC's nodes and outputs from the seed, renamed; other nodes left out")
+    seed = {"xdfe.xthdac_even.n3": 0.2, "xdfe.the_p": 0.41, "xdfe.the_n": 0.39, "xdfe.xthdac_err.n3": 0.9,
+            "xdfe.tho_p": 0.5}
+    assert char_decks.dac_seed(seed) == {"xdac.n3": 0.2, "th_p": 0.41, "th_n": 0.39}
+
+
+def thevenin_source(line):
+    """Times and volts of a pwl(time, ...) B source line."""
+    numbers = [float(word) for word in line.split("pwl(time,")[1].rstrip(")").split(",")]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_thevenin_pads_carry_the_open_voltage():
+    print("transmitter at rest behind its own impedance, each pad's source in series with the channel")
+    times = np.array([0.0, 1e-12, 2e-12, 5e-12])
+    lines = char_decks.thevenin_pads({"p": (times, [0.0, 0.01, 0.03, -0.02]), "n": (times, [0.0, -0.01, -0.03, 0.02])})
+    assert "Vtx_p txs_p 0 DC 0.4" in lines and "Rtx_n txs_n tx_n 50.0" in lines and "Ctx_p tx_p 0 1.5e-13" in lines
+    assert "Xchannel tx_p tx_n open_p open_n channel" in lines
+    source = [line for line in lines if line.startswith("Bopen_p pad_p open_p V = pwl(time,")]
+    assert len(source) == 1
+    found_times, found_volts = thevenin_source(source[0])
+    assert found_times == pytest.approx(times) and found_volts == pytest.approx([0.0, 0.01, 0.03, -0.02])
+    for bad in ((times[::-1], [0.0] * 4), (times + 1e-12, [0.0] * 4), (times, [0.0] * 3), (times[:1], [0.0])):
+        with pytest.raises(char_decks.DeckError):
+            char_decks.thevenin_pads({"p": bad, "n": (times, [0.0] * 4)})
+
+
 def test_dfe_parameters(tmp_path):
     print("instance words from a parent")
     dfe = tmp_path / "dfe.sp"
@@ -547,3 +648,110 @@ def test_offset_is_taken_out_before_the_signal():
     assert clean[-1] == pytest.approx(0.1)
     with pytest.raises(measure.MeasurementError):
         characterise.without_offset(wave, time, 22e-12)
+
+
+# Compression run through the channel's open-circuit voltage
+
+def simple_model(delay):
+    return {"channel_delay": delay, "channel_taps": np.array([1.0]), "term_taps": np.array([1.0]),
+            "ctle1_taps": np.ones((16, 1)), "ctle2_taps": np.ones((16, 1)), "summer_gain": 2.0,
+            "summer_tau": 5e-12}
+
+
+def test_compression_plan_skips_whole_clock_periods():
+    print("the skipped part of the delay is whole clock periods and leaves two of them before the arrival")
+    period = 2 * UI
+    plan = characterise.compression_plan(simple_model(239))
+    assert plan["arrival"] == pytest.approx(characterise.START + 239 * DT)
+    assert plan["shift"] / period == pytest.approx(round(plan["shift"] / period)) and plan["shift"] > 0
+    lead = plan["arrival"] - plan["shift"] - plan["phase"]
+    assert characterise.LEAD_PERIODS * period <= lead < (characterise.LEAD_PERIODS + 1) * period
+    assert plan["schedule"][1] == (pytest.approx(plan["arrival"] + characterise.CHECK_BITS * UI), 10)
+    assert characterise.compression_plan(simple_model(0))["shift"] == 0
+
+
+def write_open_pads(path, stop, step=1e-12):
+    time = np.arange(0.0, stop + step / 2, step)
+    wave = np.where(time > 1e-9, (time - 1e-9) * 1e8, 0.0)
+    np.savetxt(path, np.column_stack([time, 0.1 + wave, 0.1 - wave]), header="time v(pad_p) v(pad_n)", comments="")
+
+
+def test_open_voltage_is_shifted_and_taken_from_rest(tmp_path):
+    print("a ramp from 1 ns seen 0.5 ns early, less the value at rest; a short or missing run fails")
+    write_open_pads(tmp_path / "open_pads.txt", 3e-9)
+    plan = {"stop": 2.5e-9, "shift": 0.5e-9}
+    found = characterise.open_voltage(tmp_path, plan)
+    times, volts = found["p"]
+    assert times[0] == 0 and times[-1] == pytest.approx(2e-9) and np.all(np.diff(times) > 0)
+    assert np.interp(0.4e-9, times, volts) == pytest.approx(0.0, abs=1e-12)
+    assert np.interp(1.5e-9, times, volts) == pytest.approx(0.1, rel=1e-6)
+    assert np.interp(1.5e-9, *found["n"]) == pytest.approx(-0.1, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        characterise.open_voltage(tmp_path, {"stop": 3.5e-9, "shift": 0.5e-9})
+    with pytest.raises(measure.MeasurementError):
+        characterise.open_voltage(tmp_path / "none", plan)
+
+
+def test_quiet_time_starts_where_asked():
+    print("the mean from start to the arrival; a start past the arrival fails")
+    time = np.arange(100) * 1e-12
+    wave = np.where(time < 30e-12, 0.5, 0.006) + np.where(time > 80e-12, 0.1, 0.0)
+    clean = characterise.without_offset(wave, time, 80e-12, start=30e-12)
+    assert clean[40] == pytest.approx(0.0) and clean[-1] == pytest.approx(0.1)
+    with pytest.raises(measure.MeasurementError):
+        characterise.without_offset(wave, time, 80e-12, start=70e-12)
+
+
+def test_open_pads_deck_carries_no_draw(tmp_path):
+    print("the channel alone maps no device and gets no mismatch include")
+    assert characterise.deck_mapping("open_pads") == []
+    texts = [(spice.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in spice.LEAVES + spice.PARENTS]
+    values = mismatch.draw(characterise.lane_deck.LANE_MISMATCH_SEED, mismatch.devices("rx_lane", texts), 0.027)
+    draw = mismatch.Draw(7, values, tmp_path)
+    with characterise.Runner(tmp_path, tmp_path / "h.sp", tmp_path / "n.sp", draw) as runner:
+        assert ".include" not in runner.deck("open_pads", ".control\nrun\n.endc\n").read_text()
+        assert "seed.mismatch.inc" in runner.deck("seed", ".control\nrun\n.endc\n").read_text()
+
+
+def loaded_pads(title, header, source_lines, stop, data_file):
+    """Pads loaded by 50 ohm to a common mode and 200 fF each, as a linear stand-in for rx_term."""
+    lines = [f"* {title}", f".include {header}", f".include {char_decks.CHANNEL}", ".option rshunt=1e10", ""]
+    lines += source_lines
+    lines += ["Vcm vcm 0 0.35", "Rl_p pad_p vcm 50", "Rl_n pad_n vcm 50", "Cl_p pad_p 0 200f", "Cl_n pad_n 0 200f", ""]
+    lines += char_decks.transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, max_step=1e-12)
+    return "\n".join(lines)
+
+
+def test_thevenin_pads_match_the_channel(tmp_path):
+    print("pads behind the channel's open-circuit voltage match the pads driven through the channel")
+    header, _ = spice.setup(tmp_path, "tt_25c")
+    bits = measure.prbs7(12)
+    stop = characterise.START + (239 + 16 * 14) * DT
+    shift = 12 * UI
+    plan = {"bits": bits, "stop": stop, "shift": shift}
+    direct = [characterise.lane_deck.transmitter_text(bits, characterise.START),
+              "Xchannel tx_p tx_n pad_p pad_n channel"]
+    (tmp_path / "direct.sp").write_text(loaded_pads("Through the channel", header, direct, stop, "direct.txt"))
+    spice.run(tmp_path / "direct.sp", tmp_path)
+    (tmp_path / "open_pads.sp").write_text(char_decks.open_pads_deck(header, bits, characterise.START,
+                                                                     stop + 2e-12, "open_pads.txt"))
+    spice.run(tmp_path / "open_pads.sp", tmp_path)
+    thevenin = char_decks.thevenin_pads(characterise.open_voltage(tmp_path, plan))
+    (tmp_path / "thevenin.sp").write_text(loaded_pads("Open-circuit voltage", header, thevenin, stop - shift,
+                                                      "thevenin.txt"))
+    spice.run(tmp_path / "thevenin.sp", tmp_path)
+
+    reference = measure.read_wrdata(tmp_path / "direct.txt", ["v(pad_p)", "v(pad_n)"])
+    found = measure.read_wrdata(tmp_path / "thevenin.txt", ["v(pad_p)", "v(pad_n)"])
+    grid = np.arange(shift + 50e-12, stop - 5e-12, 1e-12)
+    want = np.interp(grid, reference["time"], reference["v(pad_p)"] - reference["v(pad_n)"])
+    scale = np.sqrt(np.mean(want ** 2))
+
+    def misfit(offset):
+        got = np.interp(grid - offset, found["time"], found["v(pad_p)"] - found["v(pad_n)"])
+        return np.sqrt(np.mean((got - want) ** 2)) / scale
+
+    print(f"pad rms {scale * 1e3:.1f} mV, misfit {misfit(shift):.2e}")
+    assert scale > 0.05
+    assert misfit(shift) < 2e-3
+    assert misfit(shift - UI) > 0.2 and misfit(shift + UI) > 0.2

@@ -1,5 +1,6 @@
 """Slicer threshold tables"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -88,6 +89,60 @@ def test_clock_buffer_sets(order):
     sets = threshold.sets_of([probe(kind) for kind in order])
     kinds = [sorted(item.kind for item in chosen) for chosen in sets]
     assert kinds == [["err", "even", "odd"], ["err", "even"], ["err", "err"]]
+
+
+def bumps(expression):
+    """(start, end, height, frequency) of each term of a move expression."""
+    number = r"([-+.\deE]+)"
+    pattern = (rf"\(time > {number} && time < {number} \? {number} \* sin\({number} \* "
+               rf"\(time - {number}\)\) \^ 2 : 0\)")
+    found = [tuple(float(value) for value in match) for match in re.findall(pattern, expression)]
+    assert len(found) == expression.count("time >"), "a term of the move expression was not read"
+    return found
+
+
+def evaluate_moves(expression, time):
+    total = np.zeros_like(time)
+    for start, end, height, frequency, origin in bumps(expression):
+        inside = (time > start) & (time < end)
+        total[inside] += height * np.sin(frequency * (time[inside] - origin)) ** 2
+    return total
+
+
+@pytest.mark.parametrize("clock, kind", [("cke", "even"), ("cko", "odd")])
+def test_moves_halve_between_decisions(clock, kind):
+    print(f"{clock}: bump k moves 2^-k of the span, starts at the decision read and ends before the next edge")
+    steps = 5
+    expression = threshold.move_expression(clock, steps)
+    time = np.arange(0.0, threshold.window_starts(kind, steps)[-1] + threshold.CLOCK_PERIOD, 0.05e-12)
+    moves = evaluate_moves(expression, time)
+    starts = threshold.window_starts(kind, steps)
+    delay = threshold.UI if clock == "cko" else 0.0
+    for index, start in enumerate(starts):
+        inside = (time >= start) & (time <= start + threshold.WINDOW_WIDTH)
+        area = np.trapezoid(moves[inside], time[inside]) / threshold.WINDOW_AREA
+        assert area == pytest.approx(2.0 ** -(index + 1), rel=1e-4)
+        edge = threshold.CLOCK_DELAY + delay + (index + 2) * threshold.CLOCK_PERIOD
+        assert start + threshold.WINDOW_WIDTH < edge - 5e-12
+    for read in starts - 1e-12:
+        assert np.interp(read, time, moves) == 0.0
+    assert np.all(moves >= 0) and moves[time < starts[0]].max() == 0.0
+
+
+def test_servo_deck_moves_without_breakpoints(tmp_path):
+    print("no source sets a breakpoint: clocks and searches are B sources; the searches follow the bumps")
+    probes = [probe("even"), probe("odd"), probe("err")]
+    params = threshold.instance_parameters()
+    for item in probes:
+        item.dac_name = None
+    text = threshold.servo_deck(tmp_path / "h.sp", tmp_path / "n.sp", params, probes, 4, "servo.txt")
+    cornered = [line.split()[0] for line in text.splitlines() if "PWL(" in line or "PULSE(" in line]
+    assert cornered == []
+    first = "3.9999999999999998e-11, {}, 5.4999999999999997e-11, {}"
+    assert text.count("Bck_p cks_p 0 V = pwl(time, 0, 0, " + first.format("0", "{vdd}")) == 1
+    assert text.count("Bck_n cks_n 0 V = pwl(time, 0, {vdd}, " + first.format("{vdd}", "0")) == 1
+    assert f"* v(move_cko) / {threshold.WINDOW_AREA:.4e} *" in text
+    assert text.count("Bmove_") == 2 and text.count("v(move_cke)") == 2
 
 
 def search_waveform(probes, thresholds, steps, vdd=0.7):
@@ -322,18 +377,27 @@ DIRECT = [("even", 40, 0.497), ("even", 110, 0.510), ("odd", 72, 0.480), ("odd",
 TOLERANCE = {"even": (0.6e-3, 0.02), "odd": (0.6e-3, 0.02), "err": (2e-3, 0.03)}
 
 
-@pytest.mark.xfail(reason="listed miss: with the error slicer's own offset taken from code 64, the "
-                          "fitted curve offset + A tanh(g d / A) through codes 64, 80 and 116 reads 15 to "
-                          "16 mV (3.7 to 3.8 %) above direct searches at codes 90 and 100 at tt_25c, over "
-                          "the 3 % tolerance; the data slicers stay within it")
-def test_tables_against_direct_measurement():
-    """Tables at tt_25c against searches run at codes and common modes that the fit did not see."""
+@pytest.fixture(scope="module")
+def tables_tt():
+    """Tables at tt_25c at every common mode that the checks below use, measured once: every
+    common mode between the two ends gives the same searches, because the plan takes its
+    probes at the ends."""
     folder = RUNS / "tables"
     header, netlist = spice.setup(folder, "tt_25c")
     commons = sorted({0.468, 0.525} | {common for _, _, common in DIRECT})
     print(f"tables at {commons}", flush=True)
     tables = threshold.threshold_tables(folder, header, netlist, commons)
     print(f"table CPU time {tables['cpu_seconds']:.1f} s")
+    return folder, header, netlist, commons, tables
+
+
+@pytest.mark.xfail(reason="listed miss: with the error slicer's own offset taken from code 64, the "
+                          "fitted curve offset + A tanh(g d / A) through codes 64, 80 and 116 reads 15 to "
+                          "16 mV (3.7 to 3.8 %) above direct searches at codes 90 and 100 at tt_25c, over "
+                          "the 3 % tolerance; the data slicers stay within it")
+def test_tables_against_direct_measurement(tables_tt):
+    """Tables at tt_25c against searches run at codes and common modes that the fit did not see."""
+    folder, header, netlist, commons, tables = tables_tt
 
     # Search each point alone on its own DAC, started away from the table value
     probes = []
@@ -341,8 +405,7 @@ def test_tables_against_direct_measurement():
         expected = tables[kind][commons.index(common)][code]
         probes.append(threshold.Probe(kind, code, common, 1.06 * expected, 0.15 * abs(expected) + 2e-3))
     print("direct searches", flush=True)
-    threshold.run_servo(RUNS / "tables", header, netlist, threshold.instance_parameters(), probes, 10,
-                        name="direct")
+    threshold.run_servo(folder, header, netlist, threshold.instance_parameters(), probes, 10, name="direct")
 
     failures = []
     for item in probes:
@@ -357,13 +420,12 @@ def test_tables_against_direct_measurement():
     assert not failures, "table off the direct measurement at " + ", ".join(failures)
 
 
-def test_held_inputs_either_side_of_the_table():
+def test_held_inputs_either_side_of_the_table(tables_tt):
     """An input held 1 mV either side of the even slicer's table value decides low, then high."""
-    folder = RUNS / "held"
-    header, netlist = spice.setup(folder, "tt_25c")
+    folder, header, netlist, commons, tables = tables_tt
     common = 0.525
-    tables = threshold.threshold_tables(folder, header, netlist, [0.468, common])
-    level = tables["even"][1][threshold.DATA_CODE]
+    row = commons.index(common)
+    level = tables["even"][row][threshold.DATA_CODE]
     probes = [threshold.Probe("even", threshold.DATA_CODE, common, level + offset, 0.0, share="held")
               for offset in (-1e-3, 1e-3)]
     print(f"inputs held at {level * 1e3 - 1:.2f} and {level * 1e3 + 1:.2f} mV", flush=True)
@@ -374,6 +436,6 @@ def test_held_inputs_either_side_of_the_table():
     # Code 64 searched alone reads what the table says
     offsets = threshold.slicer_offsets(folder, header, netlist, common)
     for kind, value in offsets.items():
-        table = tables[kind][1][threshold.MID_CODE]
+        table = tables[kind][row][threshold.MID_CODE]
         print(f"{kind} at code 64: {value * 1e3:+.2f} mV, table {table * 1e3:+.2f} mV")
         assert abs(value - table) < 1e-3
