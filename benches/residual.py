@@ -30,20 +30,31 @@ HELD = {"sume": ("d_odd", "xdfe.qo_n"), "sumo": ("d_even", "xdfe.qe_n")}
 MAPPING = ([(f"{name}.", f"{name}.") for name in ("xbias", "xctle1", "xctle2", "xdfe", "xckbuf", "xdiv",
                                                   "xret_even", "xret_err")]
            + [("xdmx_odd.xfirst.", "xdmx_odd.")])
-GROUPS = {"sume": ("even", "err"), "sumo": ("odd",)}
-HELD_KIND = {"sume": "even", "sumo": "odd"}
 
-# Binary search at the summer output: span either side of the model's threshold, one decision
-# a clock period, the input moving in a window after each decision
-SPAN = 0.064
-STEPS = 7
-RETRY_SPAN = 4.0
-SETTLE_PERIODS = 2
-MOVE_DELAY = 50e-12
-MOVE_WIDTH = 30e-12
-MOVE_EDGE = 5e-12
-MOVE_AREA = MOVE_WIDTH + MOVE_EDGE
-STEP_EDGE = 1e-12
+# Search at the summer output from the model's trip point, one decision a clock period: the
+# step doubles until a decision differs from the first, then halves, and the run stops once a
+# step of RESOLUTION has brought a decision against the first. A search that has not turned
+# after DOUBLINGS steps, FIRST_STEP * (2**DOUBLINGS - 1) from its start, gives up and is run
+# again with steps RETRY_STEP times longer.
+FIRST_STEP = 1e-3
+RESOLUTION = 1e-3
+DOUBLINGS = 6
+RETRY_STEP = 8.0
+MAX_STEP = 3e-12
+
+# Windows after each decision instant, (delay, width): the decision's sign is taken, the input
+# moves and the step's scale follows. The decision is read for the trip at READ, where the
+# stop flag rises. The sign waits 50 ps because a decision within a fraction of a mV of the
+# trip can take 40 ps at ss_105c.
+SIGN = (50e-12, 10e-12)
+READ = 60e-12
+DONE = (60e-12, 5e-12)
+MOVE = (65e-12, 30e-12)
+SCALE = (100e-12, 10e-12)
+
+# Cal is asserted in the operating point, which then matches the seed's, and released at once
+RELEASE = 5e-12
+RAMP = 20e-12
 
 
 class ResidualError(RuntimeError):
@@ -115,7 +126,11 @@ def bracket(levels, decisions):
 # Model facts
 
 def model_facts(params, codes):
-    """Front-end DC gain from pad to summer output, h1, offsets and thresholds at the codes."""
+    """Front-end DC gain from pad to summer output, h1, offsets and thresholds at the codes.
+
+    A slicer's offset here is its own in the model less the summer's output offset and the
+    CTLE's offset carried through the summer, because cal leaves the CTLE out of the summer's.
+    """
     records = char_params.read(params)
     per_code = int(records["ctle_taps_per_code"][0])
     boost = int(codes["boost"])
@@ -125,10 +140,11 @@ def model_facts(params, codes):
     if not gain > 0:
         raise ResidualError(f"front-end DC gain {gain} is not positive")
     h1 = int(codes["h1"])
+    ctle = float(records["ctle_offset_v"][0] * records["summer_gain"][0])
     facts = {"gain": gain, "aperture": float(records["aperture_s"][0]),
              "clock": {"cke": float(records["clock_to_cke_s"][0]), "cko": float(records["clock_to_cko_s"][0])},
              "h1": {"sume": float(records["h1_even_v"][h1]), "sumo": float(records["h1_odd_v"][h1])},
-             "offset": {kind: float(records[f"offset_{kind}_v"][0])
+             "offset": {kind: float(records[f"offset_{kind}_v"][0]) - ctle
                         - float(records["summer_offset_v"][1 if kind == "odd" else 0]) for kind in KINDS},
              "threshold": {}}
     for kind, name in (("even", "thr_even"), ("odd", "thr_odd"), ("err", "thr_err")):
@@ -137,108 +153,166 @@ def model_facts(params, codes):
     return facts
 
 
-# Deck
+# Searches
 
 class Search:
-    """One slicer's binary search at the summer output, driven from the pads."""
+    """One slicer's search: start and first step at the pads in volts, first decision instant,
+    and the first step against FIRST_STEP."""
 
-    def __init__(self, kind, start, span, first):
-        self.kind, self.start, self.span, self.first = kind, start, span, first
+    def __init__(self, kind, start, step, first, scale=1.0):
+        self.kind, self.start, self.step, self.first, self.scale = kind, start, step, first, scale
+        self.count = 2 * DOUBLINGS + int(round(np.log2(scale * FIRST_STEP / RESOLUTION)))
         self.trip = self.width = None
         self.levels = self.decisions = None
 
-    def instants(self):
-        return self.first + np.arange(STEPS) * PERIOD
+    def instants(self, count=None):
+        return self.first + np.arange(self.count if count is None else count) * PERIOD
 
 
-def plan(facts, summer, kinds, phase, spans=None):
-    """Searches of one summer, one after another, each started where the model puts the trip."""
-    searches = []
-    period = 0
-    for kind in kinds:
-        clock = SLICERS[kind][2]
-        edge = phase + lane_deck.CLOCK_EDGE / 2 + facts["clock"][clock] + (UI if clock == "cko" else 0.0)
-        period += SETTLE_PERIODS
-        first = edge + facts["aperture"] + period * PERIOD
-        period += STEPS
-        # The held decision is 0, so the tap adds h1 at the summer output
-        main = facts["threshold"][kind] - facts["h1"][summer] + facts["offset"][kind]
-        span = (spans or {}).get(kind, SPAN)
-        searches.append(Search(kind, main / facts["gain"], span / facts["gain"], first))
-    return searches
+def plan(facts, kind, phase, scale=1.0):
+    """The search of one slicer, started at the input where the model puts its trip.
 
+    The slicer's own clock rises first, at the model's phase. Both clocks start low, so that
+    edge finds the slicer after a reset as long as the operating point, and its decision is
+    left out.
+    """
+    _, summer, clock = SLICERS[kind]
+    edge = phase + lane_deck.CLOCK_EDGE / 2 + facts["clock"][clock]
+    # The held decision is 0, so the tap adds h1 at the summer output
+    main = facts["threshold"][kind] - facts["h1"][summer] + facts["offset"][kind]
+    return Search(kind, main / facts["gain"], scale * FIRST_STEP / facts["gain"],
+                  edge + PERIOD + facts["aperture"], scale)
+
+
+# Decks
 
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def deck(header, netlist, codes, phase, summer, searches, vdd, data_file, offset_file):
-    """The lane's front end, rx_dfe, clock buffer and decision loads under the lane's instance
-    names, the pads driven about vcm and the other phase's decisions held; cal asserted for two
-    operating points and released for the searches."""
-    held, held_n = HELD[summer]
-    lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
-    lines += char_decks.supply_and_bias() + char_decks.front_end()
-    lines += ["* Codes from the model, cal by its own source"]
-    lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
-    lines += char_decks.code_sources("h1c", 5, int(codes["h1"])) + ["Vcal cal 0 DC 0", ""]
-    lines += char_decks.dfe_instance(tuple(int(codes[name]) for name in ("thr_even", "thr_odd", "thr_err")))
-    half = PERIOD / 2 - lane_deck.CLOCK_EDGE
+def since(start):
+    """Time since the last clock period boundary counted from start, as a B-source expression."""
+    elapsed = f"(time - {start:.6e})"
+    return f"({elapsed} - {PERIOD:.6e} * floor({elapsed} / {PERIOD:.6e}))"
+
+
+def window(start, timing):
+    """A raised cosine of unit area in every clock period from start, timing = (delay, width)."""
+    delay, width = timing
+    phase = since(start + delay)
+    return (f"(time > {start:.6e}) * ({phase} < {width:.3e}) "
+            f"* (1 - cos({2 * np.pi:.9f} * {phase} / {width:.3e})) / {width:.3e}")
+
+
+def clock_lines(phase, first="p"):
+    """6 GHz clocks through 50 ohm, ck_<first> rising from phase and the other one UI later, both
+    low in the operating point so that it finds every slicer in reset; from there on the lane's."""
     edge = lane_deck.CLOCK_EDGE
-    lines += ["* Clocks at 6 GHz through 50 ohm, as the lane deck drives them",
-              f"Vck_p cks_p 0 PULSE(0 {{vdd}} {phase:.6e} {edge} {edge} {half:.6e} {PERIOD:.6e})",
-              f"Vck_n cks_n 0 PULSE({{vdd}} 0 {phase:.6e} {edge} {edge} {half:.6e} {PERIOD:.6e})",
-              "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50", ""]
+    top = PERIOD / 2 - edge
+    lines = ["* Clocks with the lane deck's edge times; raised-cosine edges set no breakpoints, each of",
+             "* which would cut the time step tenfold"]
+    for side in ("p", "n"):
+        start = phase if side == first else phase + UI
+        cycle = since(start)
+        rise = f"0.5 - 0.5 * cos({np.pi:.9f} * {cycle} / {edge:.3e})"
+        fall = f"0.5 + 0.5 * cos({np.pi:.9f} * ({cycle} - {edge + top:.6e}) / {edge:.3e})"
+        shape = (f"(time < {start:.6e} ? 0 : ({cycle} < {edge:.3e} ? {rise} : "
+                 f"({cycle} < {edge + top:.6e} ? 1 : ({cycle} < {2 * edge + top:.6e} ? {fall} : 0))))")
+        lines += [f"Bck_{side} cks_{side} 0 V = {{vdd}} * {shape}", f"Rck_{side} cks_{side} ck_{side} 50"]
+    return lines + [""]
+
+
+def circuit(codes, phase, cal, first="p"):
+    """Supply, front end, rx_dfe at the model's codes, clocks, clock buffer and decision loads."""
+    lines = char_decks.supply_and_bias() + char_decks.front_end()
+    lines += ["* Codes from the model"]
+    lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
+    lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
+    lines += [f"Vcal cal 0 {cal}", ""]
+    lines += char_decks.dfe_instance(tuple(int(codes[name]) for name in ("thr_even", "thr_odd", "thr_err")))
+    lines += clock_lines(phase, first)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += char_decks.decision_loads()
+    return lines
+
+
+def pads(source):
+    """The pads driven about the termination's centre through the transmitter's source
+    resistance, the sources raised to make up for its divider with the termination."""
+    lift = f"{{({lane_deck.TX_SOURCE:g} + 50 * rscale) / (100 * rscale)}}"
+    return ["* Pads", source,
+            f"Bsrc_p src_p vcm V = v(input) * {lift}", f"Bsrc_n src_n vcm V = -v(input) * {lift}",
+            f"Rsrc_p src_p pad_p {lane_deck.TX_SOURCE:g}", f"Rsrc_n src_n pad_n {lane_deck.TX_SOURCE:g}", ""]
+
+
+def seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file):
+    """Cal asserted, the pads at zero, the clocks still and both phases' decisions held at 0,
+    then at 1: the summers' and the CTLE's offsets, and the node voltages that start each search."""
+    lines = char_decks.preamble("Slicer residual, offsets and starting point", header, netlist, dfe=True)
+    lines += circuit(codes, phase, f"DC {vdd:.6g}")
+    lines += ["* Both phases' decisions held"]
+    for held, held_n in HELD.values():
+        lines += [f"V{held} {held} 0 DC 0", f"V{held}_n {held_n} 0 DC {vdd:.6g}"]
+    lines += [""] + pads("Vinput input 0 DC 0")
+    lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
+              ".option noopiter", ""]
+    body = [f"echo held sume sumo ctle > {offset_file}"]
+    for state in (0, 1):
+        for held, _ in HELD.values():
+            body += [f"alter v{held} dc = {state * vdd:.6g}", f"alter v{held}_n dc = {(1 - state) * vdd:.6g}"]
+        body += ["op"] + ([f"print all > {nodes_file}"] if state == 0 else [])
+        body += ["let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
+                 "let ctle = v(ctle_p) - v(ctle_n)", f"echo {state} $&sume $&sumo $&ctle >> {offset_file}",
+                 "destroy all"]
+    return "\n".join(lines + char_decks.control(body))
+
+
+def search_lines(search, vdd):
+    """The search's state, each on 1 F and moved in its own window: the first decision's sign,
+    the count of decisions against it, the base-2 scale of the last step plus one, the stop flag
+    and the input moved so far."""
+    first = search.first
+    sign = f"(v({SLICERS[search.kind][0]}) > {vdd / 2:.6g} ? -1 : 1)"
+    turned = "(v(search_turns) > 0.5)"
+    limit = np.log2(RESOLUTION / (search.scale * FIRST_STEP)) + 1.5
+    lines = ["* Search state"]
+    for node in ("first", "turns", "scale", "done", "moved"):
+        lines.append(f"C{node} search_{node} 0 1")
+    lines += [f"Bfirst 0 search_first I = {sign} * (time < {first + PERIOD / 2:.6e}) * {window(first, SIGN)}",
+              f"Bturns 0 search_turns I = ({sign} * v(search_first) < -0.5 ? 1 : 0) * {window(first, SIGN)}",
+              f"Bmoved 0 search_moved I = {sign} * {search.step:.6e} * pow(2, v(search_scale) - 1) "
+              f"* ({turned} ? 0.5 : 2) * {window(first, MOVE)}",
+              f"Bdone 0 search_done I = ({turned} ? v(search_scale) < {limit:.3f} : v(search_scale) > "
+              f"{DOUBLINGS - 0.5}) * {window(first, DONE)}",
+              f"Bscale 0 search_scale I = ({turned} ? -1 : 1) * {window(first, SCALE)}", ""]
+    return lines
+
+
+def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
+    """The lane's front end, rx_dfe, clock buffer and decision loads under the lane's instance
+    names, the other phase's decision held and the pads at the search's start; the operating
+    point starts from the seed's node voltages."""
+    decision, summer, _ = SLICERS[search.kind]
+    held, held_n = HELD[summer]
+    lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
+    first = "p" if SLICERS[search.kind][2] == "cke" else "n"
+    lines += circuit(codes, phase, pwl([(0.0, vdd), (RELEASE, vdd), (RELEASE + RAMP, 0.0)]), first)
     lines += ["* Decisions of the other phase held, so that the summer's tap is static",
               f"Vhold {held} 0 DC 0", f"Vhold_n {held_n} 0 DC {vdd:.6g}", ""]
+    lines += search_lines(search, vdd)
+    lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
+    lines += char_decks.nodesets(seed)
+    probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})"]
+    stop = search.instants()[-1] + READ + DONE[1]
+    body = ["stop when v(search_done) > 0.5", f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
+            f"wrdata {data_file} " + " ".join(probes)]
+    return "\n".join(lines + char_decks.control(body))
 
-    # Searches: each accumulates signed steps in the windows after its decisions
-    lines.append("* Searches, the pads driven about the termination's centre")
-    base = [(0.0, 0.0)]
-    terms = []
-    for index, search in enumerate(searches):
-        begin = search.first - SETTLE_PERIODS * PERIOD + MOVE_DELAY + MOVE_WIDTH
-        end = search.first + (STEPS - 1) * PERIOD + MOVE_DELAY + MOVE_WIDTH
-        base += [(begin, base[-1][1]), (begin + STEP_EDGE, search.start)]
-        steps = [(0.0, 0.0)]
-        for number in range(STEPS - 1):
-            at = search.first + number * PERIOD + STEP_EDGE
-            steps += [(at, steps[-1][1]), (at + STEP_EDGE, search.span * 2.0 ** -(number + 1))]
-        at = search.first + (STEPS - 1) * PERIOD + STEP_EDGE
-        steps += [(at, steps[-1][1]), (at + STEP_EDGE, 0.0)]
-        active = [(0.0, 0.0), (begin, 0.0), (begin + STEP_EDGE, 1.0), (end, 1.0), (end + STEP_EDGE, 0.0)]
-        decision = SLICERS[search.kind][0]
-        lines += [f"Vstep{index} step{index} 0 {pwl(steps)}",
-                  f"Vwin{index} win{index} 0 PULSE(0 1 {search.first + MOVE_DELAY:.6e} {MOVE_EDGE:.3e} "
-                  f"{MOVE_EDGE:.3e} {MOVE_WIDTH:.3e} {PERIOD:.6e})",
-                  f"Vact{index} act{index} 0 {pwl(active)}",
-                  f"Cacc{index} acc{index} 0 1",
-                  f"Bacc{index} 0 acc{index} I = v(step{index}) * v(win{index}) / {MOVE_AREA:.4e} "
-                  f"* (v({decision}) > {vdd / 2:.6g} ? -1 : 1)"]
-        terms.append(f"v(act{index}) * v(acc{index})")
-    lines += [f"Vbase base 0 {pwl(base)}", "Binput input 0 V = v(base) + " + " + ".join(terms),
-              "Bpad_p pad_p vcm V = v(input) / 2", "Bpad_n pad_n vcm V = -v(input) / 2", ""]
 
-    stop = searches[-1].first + (STEPS - 1) * PERIOD + MOVE_DELAY + MOVE_WIDTH
-    decisions = sorted({SLICERS[search.kind][0] for search in searches})
-    probes = (["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)"]
-              + [f"v({name})" for name in decisions])
-    body = [".control", "set wr_singlescale", "set wr_vecnames",
-            f"echo held summer ctle > {offset_file}", f"alter vcal dc = {vdd:.6g}"]
-    for state in (0, 1):
-        body += [f"alter vhold dc = {state * vdd:.6g}", f"alter vhold_n dc = {(1 - state) * vdd:.6g}", "op",
-                 f"let summer = v({summer}_p) - v({summer}_n)", "let ctle = v(ctle_p) - v(ctle_n)",
-                 f"echo {state} $&summer $&ctle >> {offset_file}", "destroy all"]
-    body += ["alter vcal dc = 0", "alter vhold dc = 0", f"alter vhold_n dc = {vdd:.6g}",
-             f"tran 1p {stop:.6e} 0 {lane_deck.MAX_STEP:.0e}",
-             f"wrdata {data_file} " + " ".join(probes), "echo tuba-run-complete", ".endc", ".end", ""]
-    return "\n".join(lines + body)
-
+# Reading
 
 def read_offsets(path):
-    """Summer output offset (mean over both held decisions) and the CTLE's offset, volts."""
+    """Each summer's output offset (mean over both held decisions) and the CTLE's, volts."""
     path = Path(path)
     if not path.exists():
         raise ResidualError(f"{path.name} was not written")
@@ -247,83 +321,102 @@ def read_offsets(path):
         values = np.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise ResidualError(f"{path.name} is garbled") from None
-    if values.shape != (2, 3) or sorted(values[:, 0]) != [0.0, 1.0] or not np.all(np.isfinite(values)):
+    if values.shape != (2, 4) or sorted(values[:, 0]) != [0.0, 1.0] or not np.all(np.isfinite(values)):
         raise ResidualError(f"{path.name} does not hold both held states")
-    return float(values[:, 1].mean()), float(values[:, 2].mean())
+    return {"even": float(values[:, 1].mean()), "odd": float(values[:, 2].mean()),
+            "ctle": float(values[:, 3].mean())}
 
 
-def read_searches(path, summer, searches, aperture, vdd):
-    """Each search's summer levels at its decision instants, its decisions and its trip point."""
-    decisions = sorted({SLICERS[search.kind][0] for search in searches})
-    names = [f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)"]
-    data = measure.read_wrdata(path, names + [f"v({name})" for name in decisions])
+def read_nodes(path):
+    try:
+        return char_decks.read_seed(path)
+    except (OSError, char_decks.DeckError) as error:
+        raise ResidualError(f"seed operating point: {error}") from None
+
+
+def read_search(data, search, aperture, vdd, name="run"):
+    """The summer level at each decision instant that the run reached, the decisions and the
+    trip point."""
+    decision, summer, clock = SLICERS[search.kind]
     time = data["time"]
-    differential = data[f"v({summer}_p)"] - data[f"v({summer}_n)"]
-    for search in searches:
-        decision, _, clock = SLICERS[search.kind]
-        edges = measure.crossings(time, data[f"v({clock})"], vdd / 2, "rise") + aperture
-        planned = search.instants()
-        if edges.size == 0 or planned[-1] + MOVE_DELAY > time[-1]:
-            raise ResidualError(f"{Path(path).name} stops before the last {search.kind} decision")
-        nearest = edges[np.argmin(np.abs(edges[None, :] - planned[:, None]), axis=1)]
-        if np.max(np.abs(nearest - planned)) > PERIOD / 4:
-            raise ResidualError(f"{clock} edges lie {np.max(np.abs(nearest - planned)) * 1e12:.0f} ps "
-                                f"from the planned {search.kind} instants")
-        search.levels = np.interp(nearest, time, differential)
-        search.decisions = np.interp(nearest + MOVE_DELAY + MOVE_WIDTH / 2, time,
-                                     data[f"v({decision})"]) > vdd / 2
-        search.trip, search.width = bracket(search.levels, search.decisions)
-    return searches
+    planned = search.instants()
+    planned = planned[planned + READ <= time[-1]]
+    if planned.size < 2:
+        raise ResidualError(f"{name} stops before its second {search.kind} decision")
+    edges = measure.crossings(time, data[f"v({clock})"], vdd / 2, "rise") + aperture
+    if edges.size == 0:
+        raise ResidualError(f"{name} holds no {clock} edge")
+    nearest = edges[np.argmin(np.abs(edges[None, :] - planned[:, None]), axis=1)]
+    if np.max(np.abs(nearest - planned)) > PERIOD / 4:
+        raise ResidualError(f"{clock} edges lie {np.max(np.abs(nearest - planned)) * 1e12:.0f} ps "
+                            f"from the planned {search.kind} instants")
+    search.levels = np.interp(nearest, time, data[f"v({summer}_p)"] - data[f"v({summer}_n)"])
+    search.decisions = np.interp(nearest + READ, time, data[f"v({decision})"]) > vdd / 2
+    search.trip, search.width = bracket(search.levels, search.decisions)
+    return search
 
+
+# Runs
 
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def run_summer(folder, header, netlist, draw, codes, phase, facts, summer, kinds, vdd, name, spans=None):
-    searches = plan(facts, summer, kinds, phase, spans)
-    data_file, offset_file = folder / f"{name}.txt", folder / f"{name}_offset.txt"
-    text = deck(header, netlist, codes, phase, summer, searches, vdd, data_file, offset_file)
+def run_seed(folder, header, netlist, draw, codes, phase, vdd):
+    nodes_file, offset_file = folder / "residual_seed_nodes.txt", folder / "residual_seed_offset.txt"
+    text = seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file)
+    (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, MAPPING))
+    print("residual: offsets and starting point", flush=True)
+    spice.run(folder / "residual_seed.sp", folder)
+    return read_offsets(offset_file), read_nodes(nodes_file)
+
+
+def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd, name, scale=1.0):
+    search = plan(facts, kind, phase, scale)
+    data_file = folder / f"{name}.txt"
+    text = search_deck(header, netlist, codes, phase, search, vdd, seed, data_file)
     (folder / f"{name}.sp").write_text(draw.apply(name, text, MAPPING))
-    print(f"residual: {name}, {', '.join(kinds)} at the {summer} summer", flush=True)
+    print(f"residual: {name}", flush=True)
     spice.run(folder / f"{name}.sp", folder)
-    offset, ctle = read_offsets(offset_file)
-    return read_searches(data_file, summer, searches, facts["aperture"], vdd), offset, ctle
+    decision, summer, _ = SLICERS[kind]
+    try:
+        data = measure.read_wrdata(data_file, [f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)",
+                                               f"v({decision})"])
+    except measure.MeasurementError as error:
+        raise ResidualError(str(error)) from None
+    return read_search(data, search, facts["aperture"], vdd, data_file.name)
 
 
 def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS):
     """Residual of each slicer on the lane's own blocks with the model's codes and sampling
-    phase, under the lane's draw of mismatch. A search whose
-    trip lies outside its span is run again, four times wider. Returns the residuals, the
-    trips, the summer offsets, the CTLE offset and the ngspice CPU time.
+    phase, under the lane's draw of mismatch. A search that never turns is run again with
+    steps RETRY_STEP times longer. Returns the residuals, the trips, the summer levels where the
+    searches started, the summer offsets, the CTLE offset and the ngspice CPU time.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    unknown = sorted(set(kinds) - set(KINDS))
+    if unknown or not kinds:
+        raise ResidualError("slicers to check: " + (", ".join(unknown) + " unknown" if unknown else "none"))
     before = cpu_children()
     facts = model_facts(params, codes)
-    trips, widths, offsets, ctle = {}, {}, {}, []
-    for summer, group in GROUPS.items():
-        chosen = [kind for kind in group if kind in kinds]
-        if not chosen:
-            continue
-        searches, offsets[HELD_KIND[summer]], ctle_offset = run_summer(
-            folder, header, netlist, draw, codes, phase, facts, summer, chosen, vdd, f"residual_{summer}")
-        ctle.append(ctle_offset)
-        missed = [search.kind for search in searches if search.trip is None]
-        if missed:
-            print(f"residual: {', '.join(missed)} outside the span, searching again wider", flush=True)
-            spans = {kind: RETRY_SPAN * SPAN for kind in missed}
-            again, _, _ = run_summer(folder, header, netlist, draw, codes, phase, facts, summer, missed,
-                                     vdd, f"retry_{summer}", spans)
-            searches = [search for search in searches if search.trip is not None] + again
-        for search in searches:
-            if search.trip is None:
-                raise ResidualError(f"the {search.kind} slicer's trip lies beyond "
-                                    f"{RETRY_SPAN * SPAN * 1e3:.0f} mV of the model's threshold")
-            trips[search.kind], widths[search.kind] = search.trip, search.width
-    found = residuals(trips, offsets)
-    return {"residual": found, "trips": trips, "widths": widths, "summer_offsets": offsets,
-            "ctle_offset": float(np.mean(ctle)), "model_threshold": facts["threshold"],
-            "cpu_seconds": cpu_children() - before}
-
+    offsets, seed = run_seed(folder, header, netlist, draw, codes, phase, vdd)
+    trips, widths, counts, starts = {}, {}, {}, {}
+    for kind in (kind for kind in KINDS if kind in kinds):
+        search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
+                            f"residual_{kind}")
+        if search.trip is None:
+            print(f"residual: the {kind} search never turned, searching again wider", flush=True)
+            search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
+                                f"retry_{kind}", RETRY_STEP)
+        if search.trip is None:
+            reach = RETRY_STEP * FIRST_STEP * (2 ** DOUBLINGS - 1)
+            raise ResidualError(f"the {kind} slicer's trip lies more than {reach * 1e3:.0f} mV from the model's")
+        trips[kind], widths[kind], counts[kind] = search.trip, search.width, search.levels.size
+        starts[kind] = float(search.levels[0])
+    summer_offsets = {summer: offsets[summer] for summer in ("even", "odd")
+                      if summer in trips or (summer == "even" and "err" in trips)}
+    return {"residual": residuals(trips, summer_offsets), "trips": trips, "widths": widths,
+            "decisions": counts, "starts": starts, "summer_offsets": summer_offsets, "ctle_offset": offsets["ctle"],
+            "model_threshold": facts["threshold"], "cpu_seconds": cpu_children() - before}

@@ -85,43 +85,85 @@ def test_bracket_between_the_decisions():
 
 
 def test_offsets_file(tmp_path):
-    print("summer offset as the mean of both held states; a missing state or file fails")
+    print("each summer's offset as the mean of both held states; a missing state, value or file fails")
     path = tmp_path / "offset.txt"
-    path.write_text("held summer ctle\n0 0.026 0.006\n1 -0.060 0.006\n")
-    summer, ctle = residual.read_offsets(path)
-    assert summer == pytest.approx(-0.017)
-    assert ctle == pytest.approx(0.006)
-    path.write_text("held summer ctle\n0 0.026 0.006\n")
-    with pytest.raises(residual.ResidualError):
-        residual.read_offsets(path)
-    path.write_text("held summer ctle\n0 0.026 0.006\n1 nope 0.006\n")
-    with pytest.raises(residual.ResidualError):
-        residual.read_offsets(path)
+    path.write_text("held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 -0.010 0.006\n")
+    offsets = residual.read_offsets(path)
+    assert offsets["even"] == pytest.approx(-0.017)
+    assert offsets["odd"] == pytest.approx(-0.003)
+    assert offsets["ctle"] == pytest.approx(0.006)
+    path.write_text("held sume sumo ctle\n1 -0.060 -0.010 0.006\n0 0.026 0.004 0.006\n")
+    assert residual.read_offsets(path)["odd"] == pytest.approx(-0.003)
+    for text in ("held sume sumo ctle\n0 0.026 0.004 0.006\n",
+                 "held sume sumo ctle\n0 0.026 0.004 0.006\n0 -0.060 -0.010 0.006\n",
+                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 nope -0.010 0.006\n",
+                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 0.006\n"):
+        path.write_text(text)
+        with pytest.raises(residual.ResidualError):
+            residual.read_offsets(path)
     with pytest.raises(residual.ResidualError):
         residual.read_offsets(tmp_path / "none.txt")
 
 
-def test_searches_read_from_a_known_waveform(tmp_path):
-    print("levels at clock crossing plus aperture, decisions in the window, trip of a known slicer")
-    vdd, aperture, trip = 0.7, 7e-12, 0.0032
-    search = residual.Search("even", 0.0, 0.01, 100e-12)
-    time = np.arange(0.0, search.instants()[-1] + 150e-12, 0.5e-12)
-    clock = np.where(((time - (100e-12 - aperture)) % residual.PERIOD) < residual.PERIOD / 2, vdd, 0.0)
-    levels = trip + 0.004 * np.cos(np.arange(residual.STEPS) * 1.7)
+def test_seed_nodes_file(tmp_path):
+    print("node voltages of the seed's operating point; a missing or empty print fails")
+    path = tmp_path / "nodes.txt"
+    path.write_text("".join(f"node{index} = {index * 0.01:.4e}\n" for index in range(30)) + "vdd#branch = 1e-3\n")
+    nodes = residual.read_nodes(path)
+    assert nodes["node7"] == pytest.approx(0.07) and "vdd#branch" not in nodes
+    path.write_text("no values here\n")
+    with pytest.raises(residual.ResidualError):
+        residual.read_nodes(path)
+    with pytest.raises(residual.ResidualError):
+        residual.read_nodes(tmp_path / "none.txt")
+
+
+def known_search(tmp_path, vdd=0.7, aperture=7e-12, trip=0.0032, count=6, edge=5e-12):
+    """A written waveform: cke crossing half supply an aperture before each instant, the summer
+    at a level of its own from 20 ps before each instant, the decision from 20 ps after it."""
+    search = residual.Search("even", 0.0, 0.002, 200e-12)
+    time = np.arange(0.0, search.instants(count)[-1] + residual.READ + edge, 0.5e-12)
+    clock = np.where(((time - (200e-12 - aperture)) % residual.PERIOD) < residual.PERIOD / 2, vdd, 0.0)
+    levels = trip + 0.004 * np.cos(np.arange(count) * 1.7)
     summer = np.full(time.size, levels[0])
     decision = np.zeros(time.size)
-    for index, instant in enumerate(search.instants()):
+    for index, instant in enumerate(search.instants(count)):
         summer[time >= instant - 20e-12] = levels[index]
         decision[time >= instant + 20e-12] = vdd * (levels[index] > trip)
-    columns = {"v(sume_p)": 0.5 + summer / 2, "v(sume_n)": 0.5 - summer / 2, "v(cke)": clock,
-               "v(cko)": np.roll(clock, int(residual.UI / 0.5e-12)), "v(d_even)": decision}
-    path = tmp_path / "search.txt"
-    table = np.column_stack([time] + list(columns.values()))
-    np.savetxt(path, table, header="time " + " ".join(columns), comments="")
-    residual.read_searches(path, "sume", [search], aperture, vdd)
-    assert search.trip == pytest.approx(trip, abs=0.5 * search.width + 1e-9)
+    data = {"time": time, "v(sume_p)": 0.5 + summer / 2, "v(sume_n)": 0.5 - summer / 2, "v(cke)": clock,
+            "v(cko)": np.roll(clock, int(residual.UI / 0.5e-12)), "v(d_even)": decision}
+    return search, data, levels
+
+
+def test_search_read_from_a_known_waveform(tmp_path):
+    print("levels at clock crossing plus aperture, decisions once the slicer is in reset, trip of a known slicer")
+    search, data, levels = known_search(tmp_path)
+    residual.read_search(data, search, 7e-12, 0.7)
+    assert search.levels == pytest.approx(levels, abs=1e-9)
+    assert list(search.decisions) == list(levels > 0.0032)
+    assert search.trip == pytest.approx(0.0032, abs=0.5 * search.width + 1e-9)
     assert 0 < search.width < 0.003
-    assert list(search.decisions) == list(levels > trip)
+
+
+def test_search_reads_only_the_decisions_the_run_reached(tmp_path):
+    print("a run stopped early gives as many decisions as it reached; one decision alone fails")
+    search, data, levels = known_search(tmp_path, count=4)
+    residual.read_search(data, search, 7e-12, 0.7)
+    assert search.levels.size == 4
+    short = {name: values[data["time"] < search.first + residual.PERIOD] for name, values in data.items()}
+    with pytest.raises(residual.ResidualError):
+        residual.read_search(short, search, 7e-12, 0.7)
+
+
+def test_search_with_clock_edges_out_of_place_fails(tmp_path):
+    print("instants a quarter period away from the clock edges fail, as does a clock that never rises")
+    search, data, _ = known_search(tmp_path)
+    late = residual.Search("even", 0.0, 0.002, search.first + residual.PERIOD / 3)
+    with pytest.raises(residual.ResidualError):
+        residual.read_search(data, late, 7e-12, 0.7)
+    still = dict(data, **{"v(cke)": np.zeros(data["time"].size)})
+    with pytest.raises(residual.ResidualError):
+        residual.read_search(still, search, 7e-12, 0.7)
 
 
 def test_model_facts_of_the_committed_file():
@@ -133,6 +175,33 @@ def test_model_facts_of_the_committed_file():
     assert facts["threshold"]["odd"] == pytest.approx(records["thr_odd_v"][4 * 128 + 70])
     assert facts["threshold"]["err"] == pytest.approx(records["thr_err_v"][4 * 128 + 78])
     assert 0.3 < facts["gain"] < 5
+
+
+def test_model_offsets_take_the_ctle_through_the_summer(tmp_path):
+    print("slicer offset less the summer's and the CTLE's times the summer gain, each with its own sign")
+    records = char_params.read(PARAMS)
+    records.update(ctle_offset_v=[0.010], summer_gain=[2.0], summer_offset_v=[0.003, -0.004],
+                   offset_even_v=[0.020], offset_odd_v=[-0.030])
+    path = char_params.write(tmp_path / "params.txt", records, ["known offsets"])
+    facts = residual.model_facts(path, {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 64, "thr_err": 64})
+    assert facts["offset"]["even"] == pytest.approx(0.020 - 0.020 - 0.003)
+    assert facts["offset"]["odd"] == pytest.approx(-0.030 - 0.020 + 0.004)
+    assert facts["offset"]["err"] == pytest.approx(0.0 - 0.020 - 0.003)
+
+
+def test_plan_from_the_model_facts():
+    print("start and step at the pads, first counted instant one period after the slicer's clock first rises")
+    facts = {"gain": 2.0, "aperture": 7e-12, "clock": {"cke": 18e-12, "cko": 15e-12},
+             "h1": {"sume": 0.010, "sumo": 0.012}, "offset": {"even": 0.004, "odd": -0.006, "err": 0.0},
+             "threshold": {"even": 0.030, "odd": 0.020, "err": 0.2}}
+    even, odd = residual.plan(facts, "even", 40e-12), residual.plan(facts, "odd", 40e-12)
+    edge = residual.lane_deck.CLOCK_EDGE / 2
+    assert even.first == pytest.approx(40e-12 + edge + 18e-12 + residual.PERIOD + 7e-12)
+    assert odd.first == pytest.approx(40e-12 + edge + 15e-12 + residual.PERIOD + 7e-12)
+    assert even.start == pytest.approx((0.030 - 0.010 + 0.004) / 2.0)
+    assert odd.start == pytest.approx((0.020 - 0.012 - 0.006) / 2.0)
+    assert even.step == pytest.approx(residual.FIRST_STEP / 2.0)
+    assert residual.plan(facts, "even", 40e-12, 8.0).step == pytest.approx(8 * residual.FIRST_STEP / 2.0)
 
 
 # Draw plumbing
@@ -171,49 +240,194 @@ def test_residual_deck_maps_onto_the_lane_draw(tmp_path):
     assert not any("xdmx_even" in line or "xdmx_err" in line for line in lines)
 
 
+# Search on a behavioural slicer
+
+def behavioural_search(folder, trip, start=0.0, polarity=1, scale=1.0):
+    """The deck's search driving an ideal summer (the input, one for one) and a slicer that
+    takes its decision 5 to 15 ps after each instant; polarity -1 swaps its decision."""
+    vdd = 0.7
+    search = residual.Search("even", start, scale * residual.FIRST_STEP, 300e-12, scale)
+    edge = residual.lane_deck.CLOCK_EDGE
+    half = residual.PERIOD / 2 - edge
+    capture = residual.window(search.first - residual.PERIOD, (5e-12, 10e-12))
+    above = f"(v(sume_p) - v(sume_n) > {trip:.6e} ? 1 : 0)"
+    decide = above if polarity > 0 else f"(1 - {above})"
+    lines = ["* Behavioural search", "Vdd vdd 0 0.7",
+             f"Vck cke 0 PULSE(0 {vdd} {search.first - residual.PERIOD - edge / 2:.6e} {edge} {edge} "
+             f"{half:.6e} {residual.PERIOD:.6e})",
+             "Bsum_p sume_p 0 V = 0.5 + v(input) / 2", "Bsum_n sume_n 0 V = 0.5 - v(input) / 2",
+             "Cdecision d_even 0 1",
+             f"Bdecision 0 d_even I = 40 * ({vdd} * {decide} - v(d_even)) * {capture}",
+             f"Binput input 0 V = {start:.6e} + v(search_moved)"]
+    lines += residual.search_lines(search, vdd)
+    stop = search.instants()[-1] + residual.READ + residual.DONE[1]
+    data = folder / "search.txt"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "stop when v(search_done) > 0.5",
+              f"tran 0.1p {stop:.6e} 0 0.5p", f"wrdata {data} v(sume_p) v(sume_n) v(cke) v(d_even)",
+              "echo tuba-run-complete", ".endc", ".end", ""]
+    deck = folder / "search.sp"
+    deck.write_text("\n".join(lines))
+    spice.run(deck, folder)
+    measured = residual.measure.read_wrdata(data)
+    measured["v(cko)"] = measured["v(cke)"]
+    return residual.read_search(measured, search, 0.0, vdd)
+
+
+def test_search_near_its_start(tmp_path):
+    print("trip 2.6 mV above the start: steps of 1 and 2 mV, then back by 1; stops there")
+    search = behavioural_search(tmp_path, 0.0026)
+    assert search.levels * 1e3 == pytest.approx([0, 1, 3, 2], abs=0.01)
+    assert list(search.decisions) == [False, False, True, False]
+    assert search.trip == pytest.approx(0.0025, abs=1e-5) and search.width == pytest.approx(0.001, abs=1e-5)
+
+
+def test_search_stops_at_once_inside_a_step(tmp_path):
+    print("trip 0.4 mV below the start: one step of 1 mV turns the decision, and the search stops")
+    search = behavioural_search(tmp_path, -0.0004)
+    assert search.levels * 1e3 == pytest.approx([0, -1], abs=0.01)
+    assert list(search.decisions) == [True, False]
+    assert search.trip == pytest.approx(-0.0005, abs=1e-5)
+
+
+@pytest.mark.parametrize("trip", [0.0503, -0.0371])
+def test_search_far_from_its_start(tmp_path, trip):
+    print(f"trip {trip * 1e3:+.1f} mV: the steps double until the decision turns, then halve to 1 mV")
+    search = behavioural_search(tmp_path, trip)
+    assert 0.4 * residual.RESOLUTION < search.width <= 1.01 * residual.RESOLUTION
+    assert abs(search.trip - trip) <= 0.5 * search.width + 1e-6
+    assert search.levels.size <= search.count
+
+
+def test_search_with_the_decision_swapped_never_turns(tmp_path):
+    print("a slicer that decides the wrong way round drives the search away: no trip, given up after the doublings")
+    search = behavioural_search(tmp_path, 0.0026, polarity=-1)
+    assert search.trip is None
+    assert search.levels.size == residual.DOUBLINGS + 1
+    assert search.levels[-1] == pytest.approx(-(2 ** residual.DOUBLINGS - 1) * residual.FIRST_STEP, abs=1e-5)
+
+
+def test_search_beyond_its_reach_gives_up_and_the_wider_one_finds_it(tmp_path):
+    print("trip 90 mV away: the first search gives up at its reach, one with steps eight times longer brackets it")
+    search = behavioural_search(tmp_path, 0.090)
+    assert search.trip is None and search.levels.size == residual.DOUBLINGS + 1
+    wider = behavioural_search(tmp_path, 0.090, scale=residual.RETRY_STEP)
+    assert abs(wider.trip - 0.090) <= 0.5 * wider.width + 1e-6
+    assert 0.4 * residual.RESOLUTION < wider.width <= 1.01 * residual.RESOLUTION
+
+
+# Decks
+
+def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path):
+    print("seed and search decks: front end, DFE, clock buffer and decision loads; the seed holds both "
+          "phases; the odd slicer's clock rises first in its own search")
+    codes = {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 70, "thr_err": 78}
+    facts = residual.model_facts(PARAMS, codes)
+    search = residual.plan(facts, "odd", PHASE)
+    seed = residual.seed_deck("h.sp", "n.sp", codes, PHASE, 0.7, tmp_path / "nodes.txt", tmp_path / "offset.txt")
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, {"xdfe.xsum_odd.tail": 0.1},
+                                tmp_path / "data.txt")
+    for text in (seed, deck):
+        for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
+            assert f"\n{instance} " in text
+        assert "Rck_p cks_p ck_p 50" in text and "Rsrc_p src_p pad_p 50" in text
+    assert "Vd_odd d_odd 0" in seed and "Vd_even d_even 0" in seed
+    assert "Vhold d_even 0 DC 0" in deck and "Vhold d_odd" not in deck
+    assert ".nodeset v(xdfe.xsum_odd.tail)=0.1" in deck
+    assert f"Bck_n cks_n 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in deck
+    assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE + residual.UI:.6e} ?" in deck
+    assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in seed
+    ceiling = float(deck.split("\ntran ")[1].split()[3])
+    assert 0 < ceiling <= 3e-12
+
+
+def test_check_without_a_known_slicer_fails(tmp_path):
+    print("no slicer, or an unknown one, fails before any run")
+    for kinds in ((), ("even", "lost")):
+        with pytest.raises(residual.ResidualError):
+            residual.check(tmp_path, "h.sp", "n.sp", None, CODES, PHASE, PARAMS, 0.7, kinds=kinds)
+
+
 # Planted even-to-odd offset on transistors
 
 PLANT = 0.06
-CODES = {"boost": 3, "h1": 4, "thr_err": 78}
-PHASE = 45e-12
+CODES = {"boost": 3, "h1": 4, "thr_err": 78, "thr_even": 64, "thr_odd": 64}
+PHASE = 10e-12
 
 
-def run_check(folder, header, netlist, draw, even, odd):
+def run_check(folder, header, netlist, draw, params, even, odd):
     codes = {**CODES, "thr_even": even, "thr_odd": odd}
-    found = residual.check(folder, header, netlist, draw, codes, PHASE, PARAMS, 0.7, kinds=("even", "odd"))
+    found = residual.check(folder, header, netlist, draw, codes, PHASE, params, 0.7, kinds=("even", "odd"))
     print(f"trims {even} and {odd}: residual even {found['residual']['even'] * 1e3:+.2f} mV, "
-          f"odd {found['residual']['odd'] * 1e3:+.2f} mV, {found['cpu_seconds']:.0f} CPU s", flush=True)
+          f"odd {found['residual']['odd'] * 1e3:+.2f} mV, {found['decisions']} decisions, "
+          f"{found['cpu_seconds']:.0f} CPU s", flush=True)
     return found
 
 
+def model_with(path, predicted, codes, error):
+    """The committed parameter file with each data slicer's offset set so that the check starts
+    at the predicted residual at the codes, less the error of the model's last start."""
+    records = char_params.read(PARAMS)
+    for index, kind in enumerate(("even", "odd")):
+        threshold = records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"], codes[kind]]
+        records[f"offset_{kind}_v"] = [predicted[kind] - error[kind] - threshold + records["summer_offset_v"][index]]
+    return char_params.write(path, records, ["data slicer offsets moved to the predicted residuals"])
+
+
+def start_error(found, predicted, error):
+    """Where the last check started each search against its prediction, in residual terms."""
+    return {kind: error[kind] + found["starts"][kind] - found["summer_offsets"][kind] - predicted[kind]
+            for kind in ("even", "odd")}
+
+
 def test_swapped_trims_fail_the_check(tmp_path):
-    """A 60 mV delvtrand on one input device of the even slicer (about 50 mV input-referred):
-    the trims computed from the measured thresholds pass the check, and the same trims
-    swapped fail it."""
+    """A 60 mV delvtrand on one input device of the even slicer: the trims computed from the
+    measured thresholds pass the check, and the same trims swapped fail it."""
     header, netlist = spice.setup(tmp_path, "tt_25c")
     draw = lane_deck.lane_draw(tmp_path, header, netlist).planted({"xdfe.xslc_even.nin_p": PLANT})
+    records = char_params.read(PARAMS)
+    tables = {kind: records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"]] for kind in ("even", "odd")}
+    offsets = {"even": records["summer_offset_v"][0], "odd": records["summer_offset_v"][1]}
 
-    # Residual at code 64, then each trim from the table's step at the trained h1 code, refined
-    # once from the two measured thresholds when the first guess is not inside the limit
-    middle = run_check(tmp_path / "middle", header, netlist, draw, 64, 64)
+    # Each check starts its searches where the model puts the trips. The committed model knows
+    # nothing of the planted device, which moves the even trip by about -PLANT, so before each
+    # check the model's slicer offsets are set where the measurements so far put the residuals,
+    # as a characterisation under the same draw would set them; that keeps every search short.
+    codes = {"even": 64, "odd": 64}
+    predicted = {kind: tables[kind][64] - offsets[kind] - (PLANT if kind == "even" else 0.0)
+                 for kind in ("even", "odd")}
+    error = {"even": 0.0, "odd": 0.0}
+    middle = run_check(tmp_path / "middle", header, netlist, draw,
+                       model_with(tmp_path / "middle.txt", predicted, codes, error), 64, 64)
+    error = start_error(middle, predicted, error)
     assert abs(middle["residual"]["even"] - middle["residual"]["odd"]) > 24e-3
-    tables = {kind: char_params.read(PARAMS)[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"]]
-              for kind in ("even", "odd")}
+
+    # Each trim from the table's step at the trained h1 code, refined once from the two
+    # measured thresholds when the first guess is not inside the limit
     trims = {kind: int(np.argmin(np.abs(tables[kind] - (tables[kind][64] - middle["residual"][kind]))))
              for kind in ("even", "odd")}
     print(f"trims from the table's step: even {trims['even']}, odd {trims['odd']}")
-    right = run_check(tmp_path / "guess", header, netlist, draw, trims["even"], trims["odd"])
+    aimed = {"even": 0.0, "odd": 0.0}
+    right = run_check(tmp_path / "guess", header, netlist, draw,
+                      model_with(tmp_path / "guess.txt", aimed, trims, error), trims["even"], trims["odd"])
     if right["residual"]["max"] > LIMIT:
         for kind in ("even", "odd"):
             first, second = middle["residual"][kind], right["residual"][kind]
             if trims[kind] != 64 and first != second:
                 trims[kind] = int(round(trims[kind] - second * (trims[kind] - 64) / (second - first)))
         print(f"trims from both measurements: even {trims['even']}, odd {trims['odd']}")
-        right = run_check(tmp_path / "right", header, netlist, draw, trims["even"], trims["odd"])
+        right = run_check(tmp_path / "right", header, netlist, draw,
+                          model_with(tmp_path / "right.txt", aimed, trims, error), trims["even"], trims["odd"])
     assert right["residual"]["max"] <= LIMIT
     assert abs(trims["even"] - trims["odd"]) > 24e-3 / 2e-3
 
-    swapped = run_check(tmp_path / "swapped", header, netlist, draw, trims["odd"], trims["even"])
+    # Residuals at the swapped codes on the line through the two measurements
+    swapped_codes = {"even": trims["odd"], "odd": trims["even"]}
+    for kind in ("even", "odd"):
+        slope = (right["residual"][kind] - middle["residual"][kind]) / (trims[kind] - 64)
+        predicted[kind] = middle["residual"][kind] + slope * (swapped_codes[kind] - 64)
+    swapped = run_check(tmp_path / "swapped", header, netlist, draw,
+                        model_with(tmp_path / "swapped.txt", predicted, swapped_codes, error),
+                        trims["odd"], trims["even"])
     assert swapped["residual"]["max"] > LIMIT
     assert abs(swapped["residual"]["even"]) > LIMIT and abs(swapped["residual"]["odd"]) > LIMIT
     assert swapped["residual"]["even"] * swapped["residual"]["odd"] < 0
