@@ -8,10 +8,15 @@ SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 CORNER ?= tt_25c
 DEPS := build/.deps
 
+# One thread for numpy's BLAS, as for ngspice, because the benches share the cores and idle BLAS
+# threads spin on a loaded machine
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 CORNERS := tt_25c ss_105c ss_m40c ff_m40c
 
 .PHONY: all deps models lane lane-long train model logic params reach cal-search test pytest \
-        signoff clocking clocking-corners crossed channel budget pending clean
+        signoff clocking clocking-corners crossed wire2x channel budget pending clean
 
 all: test
 
@@ -61,13 +66,20 @@ reach: $(DEPS)
 cal-search: $(DEPS)
 	$(PYTHON) benches/cal_leak.py --corner tt_25c
 
-# Tests, the clocking bench and sign-off of every configuration side by side, so that the
-# short jobs fill the cores that the last lane runs leave idle
+# Tests, the clocking bench and sign-off of every configuration. With four cores or more they
+# run side by side, so that the short jobs fill the cores that the last lane runs leave idle;
+# with fewer, pytest and the clocking corners run first, so that they never share the cores
+# with sign-off's own jobs and stretch a bench's wall time towards its time-out. -k runs every
+# part even when an earlier one fails.
 test: $(DEPS)
-	@$(MAKE) --no-print-directory -j 3 pytest clocking-corners signoff JOBS=$(JOBS)
+	@if [ $(JOBS) -ge 4 ]; then parallel=3; else parallel=1; fi; \
+	status=0; $(MAKE) --no-print-directory -k -j $$parallel pytest clocking-corners signoff JOBS=$(JOBS) || status=$$?; \
+	$(PYTHON) -m tools.cputime runs build/signoff || status=1; \
+	grep -H "^cpu_s" build/clocking_*.log || status=1; \
+	exit $$status
 
 pytest: $(DEPS)
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m tools.cputime run --label pytest -- $(PYTHON) -m pytest -q tests
 
 signoff: $(DEPS)
 	@for config in signoff/*.toml; do \
@@ -75,7 +87,6 @@ signoff: $(DEPS)
 	  echo "signoff run $$config -j $(SIGNOFF_JOBS)"; \
 	  signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
-	@$(PYTHON) -m tools.cputime build/signoff
 
 # Slicer, retiming, divider and demux timing with a marker pattern
 clocking: $(DEPS)
@@ -90,13 +101,18 @@ clocking-corners: $(DEPS)
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(CORNERS); do \
 	  echo "clocking $$corner:"; grep -E "^(setup|hold)_margin_[a-z0-9]+_ps|^word_order_ok|^cpu_s" build/clocking_$$corner.log | tr '\n' ' '; echo; \
-	  grep -iE "error|fail" build/clocking_$$corner.log || true; \
+	  grep -E "^clocking:|[Ee]rror|fail" build/clocking_$$corner.log || true; \
 	done; \
 	exit $$status
 
 # Block benches and the clocking bench at the crossed corners, outside CI, about 90 CPU minutes
 crossed: $(DEPS)
 	$(PYTHON) -m tools.crossed --jobs 4
+
+# Every margin at one and two times the wire load, outside CI, about 150 CPU minutes; writes
+# build/wire2x/summary.rst, copied to doc/wire_load.rst
+wire2x: models
+	$(PYTHON) -m tools.wire2x --jobs $(JOBS) --out doc/wire_load.rst
 
 # Regenerate the channel ladder and its loss plot
 channel: $(DEPS)

@@ -18,6 +18,7 @@ Vlo lo 0 0
 Vspread spread 0 {lscale}
 Vrspread rspread 0 {rscale}
 Vcspread cspread 0 {cscale}
+Vwspread wspread 0 {cwire*1e15}
 
 * Bias from a bench current source
 Ibias 0 ibias 100u
@@ -57,7 +58,8 @@ op
 let inductor_spread = v(spread)
 let resistor_spread = v(rspread)
 let capacitor_spread = v(cspread)
-print inductor_spread resistor_spread capacitor_spread
+let wire_load_ff = v(wspread)
+print inductor_spread resistor_spread capacitor_spread wire_load_ff
 
 * Gain from the first stage's gates on a 100 MHz grid, index 59 at 6 GHz
 ac lin 200 100e6 20e9

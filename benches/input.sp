@@ -18,6 +18,7 @@ Vlo lo 0 0
 Vspread spread 0 {lscale}
 Vrspread rspread 0 {rscale}
 Vcspread cspread 0 {cscale}
+Vwspread wspread 0 {cwire*1e15}
 
 * Bias from a bench current source
 Ibias 0 ibias 100u
@@ -63,7 +64,8 @@ op
 let inductor_spread = v(spread)
 let resistor_spread = v(rspread)
 let capacitor_spread = v(cspread)
-print inductor_spread resistor_spread capacitor_spread
+let wire_load_ff = v(wspread)
+print inductor_spread resistor_spread capacitor_spread wire_load_ff
 
 * Differential return loss against 100 ohm on a 100 MHz grid, index 59 at 6 GHz and 89 at 9 GHz
 * The gate load moves with the boost code by up to 1.5 dB of return loss, and either end of the

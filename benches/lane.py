@@ -20,8 +20,10 @@ import residual  # noqa: E402
 from lane_deck import CHANNEL, START_BITS, UI  # noqa: E402
 from tools import measure, mismatch, spice  # noqa: E402
 
+# Bits to settle after the pattern starts, then the demux and word pipeline's latency, then
+# eight 16-bit words and one spare word for the phase of the first ck750 edge
 SETTLE_BITS = 40
-LATENCY_BITS = 40
+LATENCY_BITS = 16
 DEFAULT_BITS = START_BITS + SETTLE_BITS + LATENCY_BITS + 128 + 8
 
 # Names kept for the tests of the pad check

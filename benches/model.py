@@ -29,6 +29,9 @@ RAILS = {"boost": (0, 15), "h1": (0, 31), "thr_even": (0, 127), "thr_odd": (0, 1
 
 BATHTUB_BITS = model_run.SETTLE_BITS + 3 * measure.PRBS7_PERIOD
 
+# Codes that the training trace follows; the error threshold carries the level
+TRACED_CODES = ("boost", "h1", "thr_even", "thr_odd", "thr_err")
+
 
 def cpu_seconds():
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -64,6 +67,25 @@ def error_reach(params, figures, h1_codes=(0, 31)):
     return found
 
 
+def settling(trace, band=0):
+    """Word clock from which each traced code stays within band codes of its final value.
+
+    With band 0 this is the word clock of the code's last move. Sign-sign LMS dithers by a
+    code about its optimum, so band 1 tells when the loop converged.
+    """
+    clocks = np.asarray(trace.get("word_clock", []))
+    if clocks.size == 0:
+        raise model_run.ModelError("the training trace holds no rows")
+    found = {}
+    for name in TRACED_CODES:
+        if name not in trace or len(trace[name]) != clocks.size:
+            raise model_run.ModelError(f"the training trace has no column {name} of {clocks.size} rows")
+        values = np.asarray(trace[name])
+        outside = np.flatnonzero(np.abs(values - values[-1]) > band)
+        found[name] = int(clocks[outside[-1] + 1]) if outside.size else int(clocks[0])
+    return found
+
+
 def trained_codes(figures):
     return {"cal": 0, **{name: figures[name] for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err")}}
 
@@ -93,7 +115,7 @@ def train_slice(folder, header, netlist, vdd, values, draw):
     return final
 
 
-def plot_trace(path, trace, title):
+def plot_trace(path, trace, title, moves=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -108,6 +130,12 @@ def plot_trace(path, trace, title):
         axes[1].step(clocks, trace[name], where="post", label=name)
     axes[1].set_ylabel("threshold code")
     axes[1].legend(loc="upper right", fontsize=8)
+    # Mark each code's last move
+    moves = moves or {}
+    for axis in axes[:2]:
+        for line in list(axis.get_lines()):
+            if line.get_label() in moves:
+                axis.axvline(moves[line.get_label()], color=line.get_color(), linestyle=":", linewidth=1)
     axes[2].step(clocks, trace["cal"], where="post", label="cal")
     axes[2].step(clocks, trace["done"] * 2, where="post", label="done (2)")
     axes[2].step(clocks, trace["fail"] * 3, where="post", label="fail (3)")
@@ -148,6 +176,16 @@ def main():
 
     figures = {"trained": final["trained"], "train_word_clocks": final["train_word_clocks"],
                "fail_state": final["fail_state"], "phase_ps": final["phase_ps"]}
+    try:
+        moves, within = settling(final["trace"]), settling(final["trace"], band=1)
+    except model_run.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name in TRACED_CODES:
+        figures[f"last_move_{name}_word_clocks"] = moves[name]
+        figures[f"within_one_{name}_word_clocks"] = within[name]
+    figures["last_move_word_clocks"] = max(moves.values())
+    figures["within_one_word_clocks"] = max(within.values())
     for name in ("boost", "h1", "level", "thr_even", "thr_odd", "thr_err", "trim_err"):
         figures[name] = final[name]
     rails = codes_on_rail(final)
@@ -161,7 +199,8 @@ def main():
 
     if args.plot:
         plot_trace(args.plot, final["trace"],
-                   f"rx_ctrl training from reset on the model, {args.corner}, benches/model.py")
+                   f"rx_ctrl training from reset on the model, {args.corner}, benches/model.py "
+                   "(dotted: each code's last move)", moves)
     if rails:
         print("model: trained codes on their rail: " + ", ".join(rails), file=sys.stderr)
     return 0

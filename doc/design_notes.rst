@@ -454,3 +454,108 @@ Sign-off over 30 minutes
    act (ff_m40c, lscale 1.15), sign-off gets half again as many jobs as there are cores, and
    the lane's residual check searches the data slicers only, with seven steps instead of nine.
    A clean clone's CI then took 1694 s on eight cores.
+
+Characterisation run time
+-------------------------
+
+Attosecond steps at the bench clock edges
+   The compression and DFE timing decks wrote the bench clocks' delay, width and period to
+   seven digits, so each edge of ck_n fell up to 4e-17 s away from the edge of ck_p that it
+   shares. ngspice kept both breakpoints and cut the step after the first to a tenth of the
+   gap, then needed about a dozen steps to grow back, four times a clock period: 612 of the
+   DFE deck's 1756 time points at tt_25c. The clock times are now written in full, so the
+   two edges merge into one breakpoint. The compression deck went from 3288 to 2101 time
+   points, and no fit error moved by more than 0.0005.
+
+Channel delay before the pattern arrives
+   The compression run sent its pattern through the whole channel, so the first 1.41 ns (the
+   1.28 ns line and the ladder) passed with the slicers clocked before anything reached the
+   pads, a quarter of the run. The pads are now driven by the channel's open-circuit voltage
+   in series with the channel's own network, the transmitter resting behind its 50 ohm and
+   pad, which is exact for the linear channel. That voltage comes from a run of the channel
+   alone and is moved earlier by whole clock periods, so the pattern arrives two periods
+   after the clocks start. It is carried by a B source, because a PWL source would set a
+   breakpoint at each of its points. In a pytest case with a linear load the two ways agree
+   within 1e-5 of the pad swing. On the slice at tt_25c the summer outputs moved by 0.2 mV
+   rms, the eyes by under 0.3 mV and the worst fit error from 0.0897 to 0.0892.
+
+Operating points through gmin stepping
+   The seed held no clock buffer, divider or decision loads, so Newton failed on their
+   bistable nodes, and the operating points of the compression and DFE timing decks fell back
+   to gmin stepping (about 450 iterations each, 8 % and 11 % of those runs). The seed deck now
+   also holds the clock buffer and the loads as the transient decks start them, with the
+   clocks low and the divider in reset, and the aperture deck takes its DAC from the seed as
+   well. Each of these operating points now converges in under ten iterations.
+
+Breakpoints in the threshold search
+   The search moved each input through PWL step and PULSE window sources and ran on PULSE
+   clocks, sixteen corners a clock period, and ngspice cut the time step at each: 794 of the
+   deck's 1102 time points lay within 4 ps of a corner at tt_25c. The inputs now move along
+   sine-squared bumps and the clocks follow the same trapezoids, all from B sources, which set
+   no breakpoints (712 time points at ff_m40c where there were 813). The thresholds are read
+   from the integrated inputs, so the bump's shape does not enter them. At ff_m40c two odd
+   slicer probes now end one final bracket (0.8 mV) away from where they ended, and there
+   they agree with the searches at a 1 ps ceiling. The error slicer at code 116, where its
+   threshold pair saturates, changes by one or more final brackets (3.5 mV each) with almost
+   any change of time step. With the lane's draw at tt_25c it read 125.4 mV on the old deck,
+   132.5 mV on the old deck at a 1 ps ceiling and 136.1 mV on the new deck, measured from the
+   search's start, so the error slicer's table and the trained level now differ by up to a
+   code. The DFE timing deck keeps its PULSE clocks, because without breakpoints at their
+   corners its clock delays moved 0.05 to 0.07 ps away from a 1 ps run.
+
+Femtosecond steps in the aperture deck
+   The aperture deck's clock is the recorded cke edge resampled every 3 ps, and its corners
+   fell a few tens of femtoseconds from the corners of the input steps, which ngspice kept as
+   separate breakpoints. The deck now merges breakpoints under 0.1 ps apart
+   (minbreak=1e-13), which halved its time points at ff_m40c and left every decision and the
+   clock crossing within 4 fs.
+
+Capture timing
+--------------
+
+Capture edges off the middle of their windows
+   The retiming flop took its bit 1.6 ps after its setup requirement at ss_105c with 120 ps
+   of hold to spare, and the first demux stage had 9 ps of setup against 79 ps of hold, so at
+   twice the wire load the word order broke at ss_105c. rx_retime now clocks its latches
+   through four inverters of its own (about 32 ps at ss_105c and 17 ps at ff_m40c), and
+   rx_div delays ck3 through six (about 48 and 25 ps). Both are inverters like the data
+   paths, so they follow the corners, and the smallest margin is now 28.9 ps (first demux
+   stage, ss_105c, twice the wire load).
+
+Divider skipped edges behind its own delay
+   With the toggle feedback taken from ck3 behind the delay chain, the loop no longer fitted
+   in one ck period at ss_105c with twice the wire load and ck3 lost edges. The master now
+   takes its feedback from the first inverter of the chain.
+
+Delay stages of one fin
+   A 1-fin inverter drives mostly wire, so twice the wire load slowed each stage by 28 % at
+   ss_105c, against 15 to 18 % with 2 or 3 fins, while the earliest decisions barely moved,
+   which took hold margin from the first demux stage. Every delay stage has 2 fins.
+
+First demux edge after the next cko edge
+   Centred in its window, the first demux edge falls a few picoseconds after the next cko
+   edge at ss_105c and before it at ff_m40c. The bench took the bit of the latest launch edge
+   before each capture edge and printed -96 ps of setup. That level now takes the bit
+   launched at least half a clock period before the edge.
+
+Requirement outside the search range
+   At ss_105c with twice the wire load the first demux stage needs 79 ps of setup, beyond
+   the fixed range of -16 to 80 ps, and the search stopped. Each search now starts in a
+   24 ps (setup) or 20 ps (hold) bracket centred on a multiple of the capture's output limit,
+   and a bracket whose probes all pass or all fail moves by its width.
+
+Error slicer wrong on a small bit after a large one
+   A 5 mV even bit right after an opposite 200 mV bit was decided wrongly by the error
+   slicer at ss_105c with twice the wire load, because it keeps up to 7 mV of its last
+   decision. The marker puts the bit in front of such an even change at 5 mV as well.
+
+Clocking bench cost
+   At ss_105c the 56-bit transient took 154 s and the 25 capture trials 68 s (wall, four runs
+   at once). The run now has 28 bits whose window holds the slowest and a fast decision of
+   each slicer phase and edge, the fast odd one at both ck3 edges (the 56-bit marker missed
+   that case and read 2.4 ps more hold at the rising ck3 edge). The divider leaves reset
+   before the first ckdiv edge, the slicer inputs come from B sources without breakpoints,
+   and each capture trial replays one recorded clock period at 2 ps steps, four trials in a
+   centred bracket (1.5 and 1.25 ps against 3 and 2.5 ps). The same runs took 41 s and 21 s.
+   2 ps steps moved a requirement by 0.2 ps or less, but moved a gap of the main transient
+   by up to 0.33 ps at ff_m40c, so that transient keeps 1 ps steps.

@@ -67,3 +67,47 @@ def test_missing_table_fails(tmp_path):
     print("a parameter file that does not exist fails")
     with pytest.raises(model.char_params.ParameterError):
         model.error_reach(tmp_path / "none.txt", {"trim_err": 64, "thr_err": 80, "h1": 0})
+
+
+# Settling of the training trace
+
+TRACE = {"word_clock": np.array([0, 20, 50, 300, 400, 900, 1200]),
+         "boost": np.array([8, 8, 8, 7, 6, 6, 6]),
+         "h1": np.array([0, 0, 0, 2, 3, 4, 3]),
+         "thr_even": np.array([64, 32, 55, 55, 55, 55, 55]),
+         "thr_odd": np.array([64, 96, 66, 66, 66, 66, 66]),
+         "thr_err": np.array([64, 32, 60, 80, 79, 80, 80])}
+
+
+def test_last_move_of_each_code():
+    print("the word clock of each code's last change, and of its last time outside one code")
+    moves = model.settling(TRACE)
+    assert moves == {"boost": 400, "h1": 1200, "thr_even": 50, "thr_odd": 50, "thr_err": 900}
+    within = model.settling(TRACE, band=1)
+    assert within == {"boost": 300, "h1": 300, "thr_even": 50, "thr_odd": 50, "thr_err": 300}
+
+
+def test_code_that_never_moves_settles_at_the_first_row():
+    print("a constant code settles at the first traced word clock")
+    trace = {name: np.full(3, 5) for name in model.TRACED_CODES}
+    trace["word_clock"] = np.array([10, 20, 30])
+    assert set(model.settling(trace).values()) == {10}
+
+
+def test_a_move_back_counts_as_a_move():
+    print("a code that leaves its final value and returns moved last on its return")
+    trace = {name: np.array([1, 1, 1]) for name in model.TRACED_CODES}
+    trace["word_clock"] = np.array([0, 100, 700])
+    trace["h1"] = np.array([1, 2, 1])
+    assert model.settling(trace)["h1"] == 700
+    trace["h1"] = np.array([2, 1, 1])
+    assert model.settling(trace)["h1"] == 100
+
+
+@pytest.mark.parametrize("trace", [{}, {"word_clock": np.array([])},
+                                   {**TRACE, "h1": np.array([0, 1])},
+                                   {key: value for key, value in TRACE.items() if key != "thr_err"}])
+def test_missing_or_ragged_trace_fails(trace):
+    print("an empty, ragged or incomplete trace fails")
+    with pytest.raises(model.model_run.ModelError):
+        model.settling(trace)

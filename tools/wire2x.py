@@ -1,0 +1,218 @@
+"""Margins at one and two times the wire load"""
+
+import argparse
+import concurrent.futures
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tools import spice  # noqa: E402
+
+CONFIG = "signoff/tuba.toml"
+CORNERS = ["tt_25c", "ss_105c", "ss_m40c", "ff_m40c"]
+SLOW = ["ss_105c", "ss_m40c"]
+LOADS = {"1x": 1, "2x": 2}
+BLOCK_BENCHES = ["input", "ctle", "summer", "offset", "model"]
+LEVELS = ["retime", "stage1", "stage2", "word"]
+
+# The lane at lscale 1.0 at every corner, and with the largest inductors at the slow corners
+LANE_LSCALE = {corner: ["1.0", "1.15"] if corner in SLOW else ["1.0"] for corner in CORNERS}
+
+
+class Margin:
+    """One figure of the table: its bench, name, which end is worse, and where it is held."""
+
+    def __init__(self, bench, name, worst, label, unit, kind, corners=None):
+        self.bench, self.name, self.worst, self.label, self.unit, self.kind = bench, name, worst, label, unit, kind
+        self.corners = corners or CORNERS
+
+
+MARGINS = [
+    Margin("lane", "bit_errors", "max", "PRBS-7 bit errors", "bits", "schematic"),
+    Margin("lane", "eye_height_mv", "min", "Summer eye height, slow corners", "mV", "schematic", SLOW),
+    Margin("lane", "eye_width_ui", "min", "Summer eye width, slow corners", "UI", "schematic", SLOW),
+    Margin("lane", "energy_pj_per_bit", "max", "Energy, tt_25c", "pJ/bit", "schematic", ["tt_25c"]),
+    Margin("lane", "model_error_pct", "max", "Model eye height against the transistors", "%",
+           "model and schematic"),
+    Margin("lane", "residual_max_mv", "max", "Data slicer residual on the lane's own blocks", "mV", "schematic"),
+    Margin("ctle", "boost_db", "min", "CTLE boost at 6 GHz, slow corners", "dB", "schematic", SLOW),
+    Margin("input", "rl_db", "max", "Return loss to 6 GHz", "dB", "schematic"),
+    Margin("input", "rl_9g_db", "max", "Return loss to 9 GHz", "dB", "schematic"),
+    Margin("input", "ring_ratio", "max", "Ringing, termination and CTLE", "ratio", "schematic"),
+    Margin("ctle", "ring_ratio", "max", "Ringing, CTLE at code 15", "ratio", "schematic"),
+    Margin("summer", "h1_max_mv", "min", "h1 at code 31", "mV", "schematic"),
+    Margin("summer", "h1_step_mv", "max", "Largest h1 step", "mV", "schematic"),
+    Margin("summer", "h1_zero_mv", "max", "h1 at code 0", "mV", "schematic"),
+    Margin("summer", "tap_residual_mv", "max", "h1 tap left one UI after the slicer clock", "mV", "schematic"),
+    Margin("offset", "residual_mv", "max", "Data slicer offset after trim, 20 seeds", "mV", "schematic"),
+    Margin("offset", "residual_err_mv", "max", "Error slicer offset after trim, 20 seeds", "mV", "schematic"),
+    Margin("model", "trained", "min", "Training reaches done with a clean PRBS check", "flag", "model"),
+    Margin("model", "train_word_clocks", "max", "Training time", "word clocks", "model"),
+    Margin("model", "last_move_word_clocks", "max", "Last move of any code", "word clocks", "model"),
+    Margin("model", "within_one_word_clocks", "max", "Every code within one of its final value", "word clocks",
+           "model"),
+    Margin("model", "bathtub_ui", "min", "Eye width at 1e-12, estimate", "UI", "model"),
+] + [Margin("clocking", f"{check}_margin_{level}_ps", "min", f"{check.capitalize()} margin, {level}", "ps",
+            "schematic") for level in LEVELS for check in ("setup", "hold")] + [
+    Margin("clocking", "word_order_ok", "min", "Word order", "flag", "schematic")]
+
+
+class WireError(RuntimeError):
+    pass
+
+
+def cwire(load):
+    """The wire load of a multiple of the locked one, in farads."""
+    with open(ROOT / "signoff" / "tuba.limits.toml", "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    values = {entry["params"]["cwire"] for entry in corners}
+    if len(values) != 1:
+        raise WireError(f"the locked corners hold more than one cwire: {sorted(values)}")
+    return values.pop() * load
+
+
+# Runs
+
+def units(folder, corners, loads):
+    """(name, command, out folder) of every run: sign-off benches through signoff sim, clocking directly."""
+    found = []
+    for load_name in loads:
+        value = f"{cwire(LOADS[load_name]):.4g}"
+        for corner in corners:
+            out = folder / load_name / corner
+            for bench in BLOCK_BENCHES:
+                found.append((f"{load_name} {corner} {bench}",
+                              ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"cwire={value}",
+                               "--out", str(out / bench), "-j", "1"], out / bench))
+            found.append((f"{load_name} {corner} lane",
+                          ["signoff", "sim", CONFIG, "lane", "--corner", corner, "--at", f"cwire={value}",
+                           "--at", "lscale=" + ",".join(LANE_LSCALE[corner]), "--out", str(out / "lane"),
+                           "-j", "1"], out / "lane"))
+            found.append((f"{load_name} {corner} clocking",
+                          [sys.executable, "benches/clocking.py", "--corner", corner, "--param", f"cwire={value}",
+                           "--folder", str(out / "clocking")], out / "clocking"))
+    return found
+
+
+def run_unit(name, command, out):
+    out.mkdir(parents=True, exist_ok=True)
+    print(f"wire2x: {name}: {' '.join(command)}", flush=True)
+    with open(out / "run.log", "w") as log:
+        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    print(f"wire2x: {name} exited {done.returncode}", flush=True)
+    return name, done.returncode
+
+
+# Figures
+
+def run_figures(out, bench):
+    """{where: {figure: value}} of every run of a bench under its out folder."""
+    if bench == "clocking":
+        log = out / "run.log"
+        if not log.exists():
+            raise WireError(f"{log} is missing")
+        return {"": spice.values(log.read_text(errors="replace"))}
+    found = {}
+    for run in sorted((out / "spec" / bench).glob("*")):
+        figures = {}
+        for name in ("command.log", "run.log", "post.log"):
+            if (run / name).exists():
+                figures.update(spice.values((run / name).read_text(errors="replace")))
+        found[run.name] = figures
+    if not found:
+        raise WireError(f"no {bench} runs under {out}")
+    return found
+
+
+def worst(margin, values):
+    """The worst (value, where) of {where: value}, or None when no run printed the figure."""
+    present = {where: value for where, value in values.items() if value is not None}
+    if not present:
+        return None
+    pick = min if margin.worst == "min" else max
+    where = pick(present, key=lambda key: present[key])
+    return present[where], where
+
+
+def collect(folder, corners, loads):
+    """{(margin label, load): (value, where) or None}, and the runs that printed nothing."""
+    table, missing = {}, []
+    for margin in MARGINS:
+        for load_name in loads:
+            values = {}
+            for corner in corners:
+                if corner not in margin.corners:
+                    continue
+                out = folder / load_name / corner / margin.bench
+                try:
+                    runs = run_figures(out, margin.bench)
+                except WireError as error:
+                    missing.append(str(error))
+                    continue
+                for where, figures in runs.items():
+                    key = f"{corner} {where}".strip() if margin.bench == "clocking" or corner not in where else where
+                    values[key] = figures.get(margin.name.lower())
+                    if values[key] is None:
+                        missing.append(f"{load_name} {corner} {margin.bench} {where}: no {margin.name}")
+            table[(margin, load_name)] = worst(margin, values)
+    return table, missing
+
+
+def rst_table(table, loads):
+    """A list-table of every margin, the loads side by side."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Unit"]
+    lines += [f"     - {load_name} wire load (worst, where)" for load_name in loads]
+    lines += ["     - Kind"]
+    for margin in MARGINS:
+        lines += [f"   * - {margin.label}", f"     - {margin.unit}"]
+        for load_name in loads:
+            found = table[(margin, load_name)]
+            lines.append("     - not printed" if found is None else f"     - {found[0]:.4g} ({found[1]})")
+        lines.append(f"     - {margin.kind}")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "wire2x")
+    parser.add_argument("--jobs", type=int, default=8, help="runs at once, one core each")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeat)")
+    parser.add_argument("--load", action="append", choices=sorted(LOADS), help="one load (repeat)")
+    parser.add_argument("--table-only", action="store_true", help="tabulate the runs already in the folder")
+    parser.add_argument("--out", type=Path, help="also write the table to this .rst file")
+    args = parser.parse_args()
+    corners, loads = args.corner or CORNERS, args.load or list(LOADS)
+    folder = args.folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    failed = []
+    if not args.table_only:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            jobs = [pool.submit(run_unit, *unit) for unit in units(folder, corners, loads)]
+            for job in concurrent.futures.as_completed(jobs):
+                name, status = job.result()
+                if status:
+                    failed.append(f"{name} exited {status}")
+
+    table, missing = collect(folder, corners, loads)
+    lines = [f"cwire {', '.join(f'{name} {cwire(LOADS[name]) * 1e15:.2f} fF' for name in loads)}; "
+             f"corners {', '.join(corners)}; written by tools/wire2x.py (`make wire2x`)", ""]
+    lines += rst_table(table, loads)
+    if failed or missing:
+        lines += ["", "Runs that failed or printed no figure:", ""]
+        lines += [f"- {item}" for item in sorted(failed) + missing]
+    text = "\n".join(lines) + "\n"
+    (folder / "summary.rst").write_text(text)
+    if args.out:
+        args.out.write_text(text)
+    print(text)
+    return 1 if failed or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

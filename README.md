@@ -63,7 +63,8 @@ proves no low error rate.
 | Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
 | Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
-| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
+| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 150 CPU minutes); writes `doc/wire_load.rst` |
+| `make crossed` | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
 | CPU time of a lane run, model and transistors | 393 to 441 CPU seconds: 124 to 138 of characterisation, training and phase sweeps, 27 to 35 of the residual check, 234 to 278 of the transistor lane | | sign-off lane | |
 | CPU time of a model bench run | 121 to 154 CPU seconds, over 120 in all 12 runs | 2 CPU minutes | sign-off model | |
@@ -114,11 +115,14 @@ first and build rx_ctrl and the model from source):
 make lane     # trains rx_ctrl on the model, then runs the whole transistor lane with PRBS-7
               # at tt_25c on the codes it found; writes doc/lane_eye.png
 make test     # pytest, the clocking bench at every corner and signoff run on every
-              # configuration in signoff/, side by side
+              # configuration in signoff/: side by side on four cores or more, one after
+              # the other on fewer
 ```
 
 `.ci/run` installs the system and Python packages and runs `make test`, which prints each
-bench run's CPU time, and then prints `signoff/pending`. Other targets:
+bench run's CPU time, and then prints `signoff/pending` and the run's total CPU time (the
+user plus system time of everything it started). CI must stay within 180 CPU minutes, so
+that it also ends within two hours on a machine with two cores. Other targets:
 
 | Target | What it runs |
 |---|---|
