@@ -216,18 +216,17 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - DAC responses come from operating points, threshold searches from short transients
        replayed on tables, and every bench prints its CPU time.
      - Every bench prints its CPU time. The summer and offset benches take DAC tables from
-       operating points and thresholds from short transients replayed on tables: 93 to 154
-       CPU seconds a corner in the sign-off run, under the 3-minute budget. The model bench
-       cost 121 to 154 CPU seconds, over its 2-minute budget in all 12 runs, which stands in
-       ``signoff/pending``.
+       operating points and thresholds from short transients replayed on tables: 80 to 128
+       CPU seconds a corner in the sign-off run of this release, under the 3-minute budget.
+       The model bench cost 65 to 83 CPU seconds, inside its 2-minute budget (finding 22).
    * - 19
      - The demux capture failed at twice the wire load, and the clocking bench printed the
        gap between data and clock edges as a setup margin.
      - Degrades margin
      - Each capture's setup and hold requirement is characterised on the latch with its real
        load and edges, and the bench prints margin = gap - requirement.
-     - ``make clocking-corners`` (part of ``make test``) at every corner. The runs at twice
-       the wire load and the sizing for 15 ps of margin are not yet done.
+     - ``make clocking-corners`` (part of ``make test``) at every corner, failing below 15 ps,
+       and ``make wire2x`` at twice the wire load (finding 21).
 
 Work on the model found one more fault in the plan, which no review has read yet. On this
 channel the boost code that zeroes the second post-cursor leaves a negative first
@@ -235,3 +234,101 @@ post-cursor, which the unipolar h1 tap cannot cancel, so the two loops of the pl
 settle. rx_ctrl now holds h1 at a floor, raises a tap below it to it, and backs the boost
 code off instead, with a step-up margin of six codes, as the datasheet describes. The model
 bench trains at every corner and spread with that rule, to boost 3 to 5 and h1 2 to 6.
+
+Third review
+------------
+
+After the corners one reviewer read the specification, the plan, the locked limits and the
+landed design, and hunted faults between the parts of the work that follows. Runs of the
+landed lane outside sign-off (other mismatch draws, a crossed corner, twice the wire load, a
+harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Threshold codes cannot hold decisions in a DC sweep. With the clocks low a StrongARM
+       is in reset and its output is held only by 1-fin keepers, and with both phases held
+       alike the tap opposes the hold.
+     - Blocks the h1 rows, corrupts the model's h1 table
+     - Hold the two phases opposite and run the DC sweeps with the clocks high from a
+       nodeset on the held side, failing unless the held decision swings more than 0.9 vdd.
+     - Not yet done. The summer bench and the characterisation still hold the decisions
+       with sources on the decision nets. The work on the benches' stand-ins takes it up.
+   * - 21
+     - The capture windows are wide but off centre: at ss_105c 1.6 ps of setup at rx_retime
+       and 9.4 ps at the first demux stage, and a trim pair added to the error slicer
+       (about 2.7 ps more clock-to-Q) would turn the retiming margin negative.
+     - Degrades margin, breaks the word order at twice the wire load
+     - rx_retime clocks its latches through four inverters of its own and rx_div delays ck3
+       through six, which moves each capture edge near the middle of its window.
+     - ``make clocking-corners`` in CI fails below 15 ps at every level and corner at 1x
+       (smallest margin 35.0 ps, rx_retime setup at ss_105c, in the CI run of this release). ``make wire2x`` runs it at 2x (smallest margin
+       28.9 ps, first demux stage setup at ss_105c), recorded in the datasheet.
+   * - 22
+     - CI cost 219 CPU minutes before the flow (1919 s on 8 cores, 183 CPU minutes pinned to
+       2 cores), and a bench could get a quarter of a core on 2 cores.
+     - Threatens CI
+     - The characterisation's compression run is driven from the channel's open-circuit
+       voltage and its decks avoid needless breakpoints, the lane simulates 194 bits, the
+       residual check and its test search from the model's trip, the clocking bench runs 28
+       bits and replays one clock period a capture trial. Below 4 cores pytest and the
+       clocking corners run before sign-off, and each bench's time-out follows its CPU time
+       and the jobs per core.
+     - ``.ci/run`` prints each bench run's CPU time and the total, and fails over 180 CPU
+       minutes. The clean-clone CI run of this release took 114.3 CPU minutes and 968 s on 8 cores, with every fault; the flow is not in it yet.
+   * - 23
+     - At ff_m40c a mismatch draw other than the lane's own stopped the threshold-DAC
+       transient with 'timestep too small', because its step ceiling (20 ps) was longer than
+       the clock edges (15 ps).
+     - Blocks the lane for that draw
+     - Every characterisation deck gets a ceiling that fits its edges, and the lane runs over
+       further named draws.
+     - Not yet done; ``make lane-seeds`` comes with the work on the flow and the
+       characterisation.
+   * - 24
+     - The compression fit read 14 % against its 10 % with fast devices at 105 C and 0.665 V,
+       slow passives and lscale 1.15, so the lane stopped before training. Refitting the
+       ff_m40c compression run at a 1 ps step ceiling gives 10.3 %, where the 3 ps ceiling of
+       the sign-off runs gives 9.4 % (design notes).
+     - Blocks the lane at a legal corner
+     - A front-end and summer model that holds where the summer saturates harder, and the
+       lane at the crossings.
+     - Not yet done; ``make crossed`` gains the lane runs with that model.
+   * - 25
+     - sign-off took a lane residual of 0.22 mV against the 12 mV row for a unit slip and
+       reported the row not measured, which fails the run.
+     - False fail of CI
+     - The lane bench lists ``residual_max_mv`` in ``as_printed``. ``tests/test_residual.py``
+       checks that 0.004 V reads 4.0 mV.
+     - Sign-off at every corner and spread.
+   * - 26
+     - The CTLE's own offset (17 to 26 mV at the summer input, 3 sigma over 20 seeds) is
+       outside calibration, because cal cuts the summers from the CTLE.
+     - Degrades margin
+     - Bring the path's offset into calibration, for example through the error slicer's level
+       adapted on the zeros as well as the ones.
+     - Not yet done; stands in ``signoff/pending`` as ``ctle_offset``.
+   * - 27
+     - Sign-off benches hold stand-ins between blocks: the offset bench's Thevenin DACs, the
+       summer bench's and the characterisation's sources on the decision nets, and the ctle
+       bench's ideal centring buffer.
+     - Breaks the rule that nothing ideal stands between the blocks
+     - Transistor DACs in every bench, decisions held as in finding 20, and the source's
+       common mode from rx_bias through a real impedance.
+     - Not yet done; the datasheet states each stand-in.
+   * - 28
+     - training_time read 3349 word clocks at every corner and spread, because it counts the
+       fixed calibration and settle windows rather than convergence.
+     - Weak measure
+     - The model bench also prints the word clock of each code's last move and of the point
+       from which it stays within one code of its final value, and the training trace marks
+       each code's last move.
+     - The model bench at every corner and spread (``last_move_word_clocks``,
+       ``within_one_word_clocks``); ``tests/test_model_bench.py``. In the sign-off run of this release the last move fell at word clock 2246 to 2312 and every code stayed within one of its final value from 437 to 972, while ``train_word_clocks`` read 3349.

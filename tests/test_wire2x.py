@@ -49,6 +49,7 @@ def test_table_reads_runs_and_lists_what_is_missing(tmp_path):
     assert any("no offset runs" in item for item in missing)
     text = "\n".join(wire2x.rst_table(table, ["1x", "2x"]))
     assert "80 (ss_105c)" in text and "not printed" in text
+    assert "0.2 (tt_25c, lscale 1.15)" in text
 
 
 def test_clocking_log_missing_fails_to_a_listed_item(tmp_path):
@@ -56,6 +57,13 @@ def test_clocking_log_missing_fails_to_a_listed_item(tmp_path):
     (tmp_path / "1x" / "tt_25c" / "clocking").mkdir(parents=True)
     with pytest.raises(wire2x.WireError):
         wire2x.run_figures(tmp_path / "1x" / "tt_25c" / "clocking", "clocking")
+
+
+def test_clocking_figures_from_its_log(tmp_path):
+    print("the clocking log beside its folder gives the margins")
+    (tmp_path / "clocking.log").write_text("setup_margin_retime_ps = 35.0\nword_order_ok = 1\n")
+    found = wire2x.run_figures(tmp_path / "clocking", "clocking")
+    assert found[""]["setup_margin_retime_ps"] == 35.0
 
 
 def test_every_corner_gets_every_bench():
@@ -67,3 +75,22 @@ def test_every_corner_gets_every_bench():
     assert "lscale=1.0,1.15" in lane and "cwire=3e-16" in lane
     lane = next(command for name, command, _ in found if name == "2x tt_25c lane")
     assert "lscale=1.0" in lane
+
+
+def test_missed_rows_from_a_signoff_sim_log(tmp_path):
+    print("missed and failed rows are listed, met ones are not, a missing log is listed")
+    out = tmp_path / "offset"
+    (tmp_path / "offset.log").write_text(
+        "row slicer_offset, met on the schematic: 1.9 mV (at most 12) at tt_25c\n"
+        "row error_slicer_offset, missed on the schematic: 13.1 mV (at most 12) at tt_25c\n"
+        "row h1_top, fail: the bench crashed\n")
+    found = wire2x.missed_rows(out)
+    assert len(found) == 2 and "error_slicer_offset" in found[0] and "h1_top" in found[1]
+    assert wire2x.missed_rows(tmp_path / "none") == [f"{tmp_path / 'none.log'} is missing"]
+
+
+def test_place_reads_corner_and_spread():
+    print("run folder names read as corner and spread")
+    assert wire2x.place("ss_105c_cwire_3e-16_lscale_1.0") == "ss_105c, lscale 1.0"
+    assert wire2x.place("ff_m40c_cwire_1.5e-16") == "ff_m40c"
+    assert wire2x.place("tt_25c") == "tt_25c"

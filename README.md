@@ -26,7 +26,7 @@ The rows below come from one `signoff run signoff/tuba.toml` on this release (th
 `make test` ends with), unless the Run column names a make target. "Schematic" figures are
 ngspice runs of the transistor netlists with estimated wire loads; nothing is drawn yet.
 "Model" figures come from the real-number model in Verilator, with parameters measured on
-the transistors at the same corner. Each lane run simulates 218 bits of PRBS-7 from the
+the transistors at the same corner. Each lane run simulates 194 bits of PRBS-7 from the
 transmitter through the channel and compares every word after settling (128 bits), on the
 codes and sampling phase that rx_ctrl found on the model in the same run. A run this short
 proves no low error rate.
@@ -36,14 +36,15 @@ proves no low error rate.
 | PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
 | PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
 | PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits (previous release, before the mismatch draw and the CTLE damping; not rerun) | | `make lane-long` | schematic |
-| Summer eye, tt_25c | 358 mV, 0.80 UI | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | 322 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
+| Summer eye, tt_25c | 359 mV, 0.80 UI | | sign-off lane | schematic |
+| Summer eye height, worst of ss_105c and ss_m40c | 329 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
 | Summer eye width, worst of ss_105c and ss_m40c | 0.82 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
-| Energy, tt_25c, block by block with clock buffers | 0.371 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Model eye height against the transistors, worst run | 3.9 % (ss_105c, lscale 1.15) | 20 % or less | sign-off lane | model and schematic |
-| Data slicer offset left by the model's trims on the lane's own blocks, worst run | 2.1 mV (ff_m40c, lscale 0.85) | 12 mV or less (the project's row) | sign-off lane | schematic |
+| Energy, tt_25c, block by block with clock buffers | 0.373 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
+| Model eye height against the transistors, worst run | 3.5 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
+| Data slicer offset left by the model's trims on the lane's own blocks, worst run | 3.4 mV (ff_m40c, lscale 1.15) | 12 mV or less (the project's row) | sign-off lane | schematic |
 | Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
 | Training time from reset, worst run | 3349 word clocks (every run) | 20,000 or less | sign-off model | model |
+| Last move of any code, and every code within one code of its final value, worst run | 2312 and 972 word clocks | | sign-off model | model |
 | Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.62 to 0.73 UI (worst ff_m40c) | 0.3 UI, stretch | sign-off model | model |
 | Trained codes at an end of their range | none in 12 runs | 0 | sign-off model | model |
 | Return loss to 6 GHz, worst corner and spread | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | sign-off input | schematic |
@@ -56,25 +57,28 @@ proves no low error rate.
 | Data slicer offset after rx_ctrl's trim search, worst of 20 seeds | 2.05 mV (ff_m40c) | 12 mV or less | sign-off offset | schematic |
 | Error slicer offset after the same search, worst of 20 seeds | 13.1 mV (tt_25c), not met | 12 mV or less (the project's row) | sign-off offset | schematic |
 | CTLE offset at the summer input, 3 sigma of 20 seeds | 16.7 to 25.6 mV, not met | 3 mV budget | sign-off offset | schematic |
-| h1 tap left one UI after the slicer clock, code 31 | 3.1 to 22.0 mV, not met | 1 mV budget | sign-off summer | schematic |
-| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.76 (ss_m40c, lscale 1.0) | | sign-off model | model, tables from the transistors |
+| h1 tap left one UI after the slicer clock, code 31 | 3.1 to 21.9 mV, not met | 1 mV budget | sign-off summer | schematic |
+| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.80 (ss_m40c) | | sign-off model | model, tables from the transistors |
 | Logic bench failures | 0 of 48 checks | 0 | sign-off logic | RTL and model |
 | Channel no code can reach: adaptation times out and flags it | flagged | 1 | sign-off logic | RTL and model |
 | Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
-| Mean pad differential against the PRBS-7 mean, tt_25c | 2.83 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
-| Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 1.6 ps setup (rx_retime, ss_105c), 78.1 ps hold (first rx_dmx2, ff_m40c) | positive | `make clocking-corners` | schematic |
-| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 150 CPU minutes); writes `doc/wire_load.rst` |
-| `make crossed` | schematic |
+| Mean pad differential against the PRBS-7 mean, tt_25c | 2.73 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
+| Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 35.0 ps setup (rx_retime, ss_105c), 45.6 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make clocking-corners` in CI | schematic |
+| The same at twice the wire load | word order right; 28.9 ps setup and 39.4 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make wire2x` | schematic |
+| Lane at twice the wire load, every corner at lscale 1.0 and the slow corners at 1.15 | 0 errors in 128 bits in each of 6 runs, slow-corner eye 322.5 mV, model error at most 3.3 % | | `make wire2x` | schematic |
+| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives (previous release, not rerun) | as above | `make crossed` | schematic |
+| Clocking at the same crossings | word order right; 35.3 ps setup (rx_retime, ss_105c with fast passives) | 15 ps or more | `benches/clocking.py` with the crossings' parameters | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors | 393 to 441 CPU seconds: 124 to 138 of characterisation, training and phase sweeps, 27 to 35 of the residual check, 234 to 278 of the transistor lane | | sign-off lane | |
-| CPU time of a model bench run | 121 to 154 CPU seconds, over 120 in all 12 runs | 2 CPU minutes | sign-off model | |
+| CPU time of a lane run, model and transistors | 228 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.5 to 9.4 of the residual check, 168 to 192 of the transistor lane | | sign-off lane | |
+| CPU time of a model bench run | 65 to 83 CPU seconds | 2 CPU minutes | sign-off model | |
+| CPU time of the whole CI run, clean clone, 8 cores | 114.3 CPU minutes, 968 s | 180 CPU minutes | `.ci/run` | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
 
 ![Summer eye](doc/lane_eye.png)
 
-The summer eye above comes from `make lane` at tt_25c (schematic, 218 bits simulated), on
+The summer eye above comes from `make lane` at tt_25c (schematic, 194 bits simulated), on
 the codes that rx_ctrl found on the model. The training trace of the same corner is in
 `doc/training_trace.png` (`make train`, model), and the channel's loss in
 `doc/channel_loss.png` (`make channel`, analytic RLGC and the ngspice ladder). The datasheet
@@ -82,8 +86,9 @@ in `doc/datasheet.rst` gives every corner.
 
 The lane, its characterisation and the model bench carry one fixed mismatch draw (seed 7),
 written by device name, so the trims that rx_ctrl finds on the model correct the offsets
-that the transistors have. The logic's flow has no bench yet, and no margin has been rerun
-at twice the wire load. Every row, budget and fault that is not met or not built stands in
+that the transistors have. Every margin has been rerun at twice the wire load
+(`make wire2x`, `doc/wire_load.rst`). The logic's flow has no bench yet. Every row, budget
+and fault that is not met or not built stands in
 `signoff/pending` with its reason.
 
 ## What you need
@@ -136,6 +141,7 @@ that it also ends within two hours on a machine with two cores. Other targets:
 | `make cal-search` | the calibration leak and a transistor trim search with and without data (about 20 CPU minutes) |
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
+| `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 120 CPU minutes); writes `doc/wire_load.rst` |
 | `make crossed` | the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 90 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
 | `make budget` | the link budget: peaking gains, return-loss sweep of the termination, energy table |
