@@ -394,13 +394,14 @@ bathtub is an estimate: the width of the model's statistical eye at a bit error 
 1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
 jitter added, the narrower of the two summers. The model is otherwise noiseless.
 
-CPU time varies with the machine's load. In the sign-off run of this release, on a clean
-clone with twelve sign-off jobs, pytest and the clocking bench on eight cores, a model bench
-run cost 65 to 83 CPU seconds, inside the 2-minute budget of finding 18. A lane run cost 228
-to 262 CPU seconds: 52 to 61 for the characterisation, training and phase sweeps together,
-6.5 to 9.4 for the residual check, and 168 to 192 for the transistor lane. Every bench prints
-its CPU time, ``make test`` ends with a table of them, and ``.ci/run`` prints the total of
-the whole run (114.3 CPU minutes and 968 s on eight cores for this release).
+CPU time varies with the machine's load. Two clean-clone CI runs were made of this release,
+each with twelve sign-off jobs, pytest and the clocking bench on eight cores, and they
+printed the same figures. A model bench run cost 45 to 83 CPU seconds, inside the 2-minute
+budget of finding 18. A lane run cost 209 to 262 CPU seconds: 52 to 61 for the
+characterisation, training and phase sweeps together, 6.4 to 10.7 for the residual check,
+and 149 to 192 for the transistor lane. Every bench prints its CPU time, ``make test`` ends
+with a table of them, and ``.ci/run`` prints the total of the whole run: 114.3 and 95.0 CPU
+minutes (968 s and 819 s on eight cores).
 
 .. image:: training_trace.png
 
@@ -486,7 +487,7 @@ The word order is right at every corner. Each row is the worse of the rising and
 capture edges. The smallest margin is the retiming flop's setup at ss_105c, on the late
 decision of a 5 mV input. The first demux edge, centred in its window, falls a few ps after
 the next cko edge at ss_105c and before it at ff_m40c, so that level takes the bit launched
-half a clock period or more before its edge. A run cost 70 to 73 CPU seconds in the CI run,
+half a clock period or more before its edge. A run cost 64 to 73 CPU seconds in the CI runs,
 beside pytest and sign-off. The margins at twice the wire load are under `Wire load`_.
 
 The marker keeps its 5 mV even bits away from an opposite 200 mV bit, because at ss_105c with

@@ -589,7 +589,8 @@ CI at half its CPU time
    characterisation's compression run, the residual check and the clocking bench were cut as
    the notes above describe, the lane simulates 194 bits where it simulated 218 (40 to settle,
    16 of latency, eight words and a spare), and pytest's two slowest tests share or shorten
-   their runs. The same run now takes 114.3 CPU minutes and 968 s. A lane run fell from 430 to
-   490 CPU seconds to 228 to 262, of which the transistor lane fell from 234 to 278 to 168 to
-   192: fewer bits explain about a tenth of that, and the rest is the machine's lighter load,
-   because every run costs more CPU time when more runs share the cores and their caches.
+   their runs. Two clean-clone runs now took 114.3 and 95.0 CPU minutes (968 and 819 s), with
+   the same figures. A lane run fell from 430 to 490 CPU seconds to 209 to 262, of which the
+   transistor lane fell from 234 to 278 to 149 to 192: fewer bits explain about a tenth of
+   that, and the rest is the machine's lighter load, because every run costs more CPU time
+   when more runs share the cores and their caches.

@@ -216,9 +216,9 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
      - DAC responses come from operating points, threshold searches from short transients
        replayed on tables, and every bench prints its CPU time.
      - Every bench prints its CPU time. The summer and offset benches take DAC tables from
-       operating points and thresholds from short transients replayed on tables: 80 to 128
-       CPU seconds a corner in the sign-off run of this release, under the 3-minute budget.
-       The model bench cost 65 to 83 CPU seconds, inside its 2-minute budget (finding 22).
+       operating points and thresholds from short transients replayed on tables: 54 to 128
+       CPU seconds a corner in the CI runs of this release, under the 3-minute budget. The
+       model bench cost 45 to 83 CPU seconds, inside its 2-minute budget (finding 22).
    * - 19
      - The demux capture failed at twice the wire load, and the clocking bench printed the
        gap between data and clock edges as a setup margin.
@@ -282,7 +282,7 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
        clocking corners run before sign-off, and each bench's time-out follows its CPU time
        and the jobs per core.
      - ``.ci/run`` prints each bench run's CPU time and the total, and fails over 180 CPU
-       minutes. The clean-clone CI run of this release took 114.3 CPU minutes and 968 s on 8 cores, with every fault; the flow is not in it yet.
+       minutes. Two clean-clone CI runs of this release took 114.3 and 95.0 CPU minutes (968 and 819 s on 8 cores), with every fault; the flow is not in them yet.
    * - 23
      - At ff_m40c a mismatch draw other than the lane's own stopped the threshold-DAC
        transient with 'timestep too small', because its step ceiling (20 ps) was longer than

@@ -69,9 +69,9 @@ proves no low error rate.
 | Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives (previous release, not rerun) | as above | `make crossed` | schematic |
 | Clocking at the same crossings | word order right; 35.3 ps setup (rx_retime, ss_105c with fast passives) | 15 ps or more | `benches/clocking.py` with the crossings' parameters | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
-| CPU time of a lane run, model and transistors | 228 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.5 to 9.4 of the residual check, 168 to 192 of the transistor lane | | sign-off lane | |
-| CPU time of a model bench run | 65 to 83 CPU seconds | 2 CPU minutes | sign-off model | |
-| CPU time of the whole CI run, clean clone, 8 cores | 114.3 CPU minutes, 968 s | 180 CPU minutes | `.ci/run` | |
+| CPU time of a lane run, model and transistors | 209 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.4 to 10.7 of the residual check, 149 to 192 of the transistor lane (two CI runs) | | sign-off lane | |
+| CPU time of a model bench run | 45 to 83 CPU seconds (two CI runs) | 2 CPU minutes | sign-off model | |
+| CPU time of the whole CI run, clean clone, 8 cores | 114.3 and 95.0 CPU minutes, 968 and 819 s (two runs) | 180 CPU minutes | `.ci/run` | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
