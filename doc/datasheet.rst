@@ -401,7 +401,10 @@ budget of finding 18. A lane run cost 209 to 262 CPU seconds: 52 to 61 for the
 characterisation, training and phase sweeps together, 6.4 to 10.7 for the residual check,
 and 149 to 192 for the transistor lane. Every bench prints its CPU time, ``make test`` ends
 with a table of them, and ``.ci/run`` prints the total of the whole run: 114.3 and 95.0 CPU
-minutes (968 s and 819 s on eight cores).
+minutes (968 s and 819 s on eight cores). A third clean-clone run pinned to two cores
+(``taskset -c 0,1``), where pytest and the clocking bench run before sign-off's three jobs,
+took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out and the
+same figures.
 
 .. image:: training_trace.png
 

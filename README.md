@@ -72,6 +72,7 @@ proves no low error rate.
 | CPU time of a lane run, model and transistors | 209 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.4 to 10.7 of the residual check, 149 to 192 of the transistor lane (two CI runs) | | sign-off lane | |
 | CPU time of a model bench run | 45 to 83 CPU seconds (two CI runs) | 2 CPU minutes | sign-off model | |
 | CPU time of the whole CI run, clean clone, 8 cores | 114.3 and 95.0 CPU minutes, 968 and 819 s (two runs) | 180 CPU minutes | `.ci/run` | |
+| The same pinned to 2 cores (`taskset -c 0,1`) | 108.0 CPU minutes, 3528 s, no time-out | 180 CPU minutes, 120 minutes | `.ci/run` | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
