@@ -13,6 +13,7 @@ for path in (ROOT, ROOT / "benches"):
 
 import lane_deck  # noqa: E402
 import summer as summer_bench  # noqa: E402
+from tools import spice  # noqa: E402
 
 UI = lane_deck.UI
 CLOCK_PERIOD = 2 * UI
@@ -120,11 +121,6 @@ def code_schedule(prefix, width, schedule, vdd):
     return lines
 
 
-def exact(value):
-    """A time written to full double precision."""
-    return f"{value:.17g}"
-
-
 def bench_clocks(phase):
     """6 GHz complementary clocks through 50 ohm, ck_p rising at phase.
 
@@ -132,12 +128,12 @@ def bench_clocks(phase):
     phase on, so that the operating point finds every slicer in reset.
     """
     half = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    timing = f"{exact(CLOCK_EDGE)} {exact(CLOCK_EDGE)} {exact(half)} {exact(CLOCK_PERIOD)}"
+    timing = f"{spice.exact(CLOCK_EDGE)} {spice.exact(CLOCK_EDGE)} {spice.exact(half)} {spice.exact(CLOCK_PERIOD)}"
     return ["* Bench clocks at 6 GHz through 50 ohm, both low at the operating point",
             "* Times are written in full, because each edge of ck_p falls on an edge of ck_n, and",
             "* two breakpoints a rounding apart cut the next time step to a few attoseconds",
-            f"Vck_p cks_p 0 PULSE(0 {{vdd}} {exact(phase)} {timing})",
-            f"Vck_n cks_n 0 PULSE(0 {{vdd}} {exact(phase + UI)} {timing})",
+            f"Vck_p cks_p 0 PULSE(0 {{vdd}} {spice.exact(phase)} {timing})",
+            f"Vck_n cks_n 0 PULSE(0 {{vdd}} {spice.exact(phase + UI)} {timing})",
             "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50", ""]
 
 

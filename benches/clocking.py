@@ -372,9 +372,13 @@ def negative_margins(figures):
 
 
 def below_floor(figures, floor=MARGIN_FLOOR_PS):
-    """Names of the setup and hold margins under floor picoseconds."""
-    return [name for name, value in figures.items()
-            if name.startswith(("setup_margin_", "hold_margin_")) and value < floor]
+    """Names of the setup and hold margins under floor picoseconds, or not a number, and of
+    every level's worst margin that is missing."""
+    found = [name for name, value in figures.items()
+             if name.startswith(("setup_margin_", "hold_margin_")) and not value >= floor]
+    found += [f"{check}_margin_{level}_ps (missing)" for level in LEVELS for check in ("setup", "hold")
+              if f"{check}_margin_{level}_ps" not in figures]
+    return found
 
 
 def run(folder, corner, overrides=None):

@@ -278,10 +278,6 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
     return "\n".join(lines)
 
 
-def exact(value):
-    return f"{value:.17g}"
-
-
 def clock_expression(high_first, stop):
     """A full-swing square wave whose edges start at CLOCK_DELAY and every half period after,
     each CLOCK_EDGE long, as the pwl() of a B source."""
@@ -290,8 +286,8 @@ def clock_expression(high_first, stop):
     edge = 0
     while CLOCK_DELAY + edge * CLOCK_PERIOD / 2 <= stop:
         start = CLOCK_DELAY + edge * CLOCK_PERIOD / 2
-        corners += [f"{exact(start)}, {levels[edge % 2]}",
-                    f"{exact(start + CLOCK_EDGE)}, {levels[(edge + 1) % 2]}"]
+        corners += [f"{spice.exact(start)}, {levels[edge % 2]}",
+                    f"{spice.exact(start + CLOCK_EDGE)}, {levels[(edge + 1) % 2]}"]
         edge += 1
     return "pwl(time, " + ", ".join(corners) + ")"
 
@@ -305,8 +301,8 @@ def move_starts(clock, steps):
 
 def move_expression(clock, steps):
     """Sum of sine-squared bumps, the k-th of height 2^-k and area 2^-k WINDOW_AREA."""
-    terms = [f"(time > {exact(start)} && time < {exact(start + WINDOW_WIDTH)} ? "
-             f"{2.0 ** -(index + 1):.17g} * sin({np.pi / WINDOW_WIDTH:.17g} * (time - {exact(start)})) ^ 2 : 0)"
+    terms = [f"(time > {spice.exact(start)} && time < {spice.exact(start + WINDOW_WIDTH)} ? "
+             f"{2.0 ** -(index + 1):.17g} * sin({np.pi / WINDOW_WIDTH:.17g} * (time - {spice.exact(start)})) ^ 2 : 0)"
              for index, start in enumerate(move_starts(clock, steps))]
     return " + ".join(terms)
 

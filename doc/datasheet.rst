@@ -552,7 +552,7 @@ ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078
 
 "RL" is the input return loss (dB) to 6 GHz and to 9 GHz, "Ring" the ring ratio of each
 bench, and "Boost" the ctle bench's gain at 6 GHz over DC at code 15 (dB); the boost row holds
-at the slow corners. Each run cost 14 to 39 CPU seconds.
+at the slow corners. Each run cost 7.7 to 28.7 CPU seconds in the two CI runs of this release.
 
 The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
 CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
@@ -566,16 +566,17 @@ the slicer that drives the tap, against the same difference two clock periods la
 ==========  =======  ======  =======  ==================  ======  ======  =====
 Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     CPU
 ==========  =======  ======  =======  ==================  ======  ======  =====
-tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.3    136
-ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     93
-ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    104
-ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    22.0    110
+tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.2    86 / 63
+ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     80 / 54
+ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    85 / 62
+ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    21.9    94 / 65
 ==========  =======  ======  =======  ==================  ======  ======  =====
 
 "h1 top" is the smallest h1 at code 31 (mV), "Step" the largest step between adjacent codes
 (mV), "Code 0" the largest h1 at code 0 (uV), "Even-odd" the largest difference between the
 two summers at code 31 and its 3 sigma (mV), the second "Step" the step spread in LSB, "Tap"
-the tap residual (mV), and "CPU" the run's CPU seconds. The step at ss_105c passes by 7 uV,
+the tap residual (mV), and "CPU" the run's CPU seconds in the two CI runs of this release.
+The step at ss_105c passes by 7 uV,
 because the tap compresses hot.
 
 The offset bench (``benches/offset.py``) measures each slicer with its own threshold DAC
@@ -596,17 +597,17 @@ search is a tie and the residual lies between one LSB below and zero.
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
 Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
-tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    123
-ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    112
-ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    125
-ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    154
+tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    98 / 71
+ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    88 / 65
+ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    104 / 69
+ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    128 / 86
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
 
 "Residual" is the worst data slicer's offset after the search (mV) and "rms" its rms over
 the seeds and both slicers, "Before" the worst offset before trim, "LSB" the trim step at the
 common mode in calibration, the two "Error" columns the error slicer's worst residual and its
 step, "CTLE" 3 sigma of the CTLE's offset at the summer input (all mV), and "CPU" the run's
-CPU seconds. No search ended on a rail.
+CPU seconds in the two CI runs of this release. No search ended on a rail.
 
 Wire load
 ---------
@@ -702,7 +703,7 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   trim it, because cal cuts the summer gates from the CTLE, so it reaches the slicers through
   the summer's gain. Meeting the budget needs a change of the CTLE's tails or a calibration
   that shorts the CTLE's input instead.
-* The h1 tap is 3.1 to 22.0 mV (ss_105c and ff_m40c) from its settled value one UI after the slicer clock at the top code,
+* The h1 tap is 3.1 to 21.9 mV (ss_105c and ff_m40c) from its settled value one UI after the slicer clock at the top code,
   against the 1 mV budget of finding 10. The tap current overshoots after each switch and
   decays over 150 to 200 ps, because a large summer swing takes the on tap device near triode
   and the DAC's large internal nodes (the drain of a 1024-fin mirror) follow and then

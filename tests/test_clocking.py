@@ -228,6 +228,16 @@ def test_floor_catches_a_short_hold():
     assert lines["hold_margin_retime_ps"] == pytest.approx(14.0)
 
 
+def test_floor_fails_a_missing_or_garbled_margin():
+    print("a level's margin that is missing or not a number fails the floor")
+    lines = clocking.timing(gaps(60.0, 60.0, hold=60.0), needs(30.0, -10.0))
+    assert clocking.below_floor(lines) == []
+    missing = {name: value for name, value in lines.items() if name != "hold_margin_word_ps"}
+    assert clocking.below_floor(missing) == ["hold_margin_word_ps (missing)"]
+    garbled = dict(lines, setup_margin_retime_ps=float("nan"))
+    assert clocking.below_floor(garbled) == ["setup_margin_retime_ps"]
+
+
 def test_amplitudes_small_bits():
     print("5 mV on the listed bits, 200 mV on every other")
     amplitude = clocking.amplitudes(clocking.BITS)

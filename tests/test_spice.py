@@ -25,3 +25,10 @@ def test_unknown_corner_fails():
     print("a corner that the limits do not hold fails")
     with pytest.raises(KeyError):
         spice.header_text("nokit_tt")
+
+
+def test_exact_time_keeps_coinciding_edges_equal():
+    print("an edge written in full reads back as the same double, where seven digits do not")
+    edge = 92.5e-12 + 1 / 12e9
+    assert float(spice.exact(edge)) == edge
+    assert float(f"{edge:.6e}") != edge

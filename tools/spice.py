@@ -33,6 +33,15 @@ def corners():
         return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
 
 
+def exact(value):
+    """A time for a deck, written to full double precision.
+
+    Rounded to a few digits, two edges meant to coincide land attoseconds apart, and ngspice
+    keeps both breakpoints and cuts the step after the first to a tenth of the gap.
+    """
+    return f"{value:.17g}"
+
+
 def header_text(corner="tt_25c", **overrides):
     """The model include, temperature and corner parameters, as sign-off writes them.
 
