@@ -20,9 +20,18 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = lane_deck.CLOCK_EDGE
 # Timing decks keep a 2 ps ceiling, because they measure clock delays to a picosecond
 MAX_STEP = 2e-12
+
+# Every transient deck takes at least this many time steps across the shortest clock, code or
+# data edge that it drives. A convergence check can lower every deck's ceiling further.
+EDGE_STEPS = 2
+STEP_LIMIT = None
 DFE = ROOT / "circuits" / "rx_dfe.sp"
 CHANNEL = lane_deck.CHANNEL
 CODE_EDGE = 20e-12
+
+# Edges of the DFE run's second CTLE input and of the aperture run's input steps
+MID_EDGE = 10e-12
+APERTURE_STEP_EDGE = 2e-12
 
 THDAC = ROOT / "circuits" / "rx_thdac.sp"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -156,11 +165,12 @@ def dfe_instance(thresholds=(64, 64, 64)):
     return lines
 
 
-def running_dfe():
-    """rx_dfe on the second CTLE with its own DACs at code 64 and its slicers running."""
-    lines = ["* DFE with its own threshold DACs at code 64"]
-    for prefix in ("tre", "tro", "trx"):
-        lines += code_sources(prefix, 7, 64)
+def running_dfe(thresholds=(64, 64, 64)):
+    """rx_dfe on the second CTLE with its own DACs at the even, odd and error codes and its
+    slicers running."""
+    lines = ["* DFE with its own threshold DACs at static codes"]
+    for prefix, value in zip(("tre", "tro", "trx"), thresholds):
+        lines += code_sources(prefix, 7, value)
     codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
     lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
               f"+ {codes} nbias",
@@ -194,6 +204,28 @@ def nodesets(seed, prefix_map=None, loads=True):
                 break
         lines.append(f".nodeset v({name})={value:.6g}")
     return lines + [""]
+
+
+def dac_guesses(seed, prefix, outputs, code, vdd):
+    """The seed's guesses with one threshold DAC moved from code 64, the seed's, to code.
+
+    Its code inverters follow the code's bits, and its ladder and outputs, which the bits move,
+    are left to Newton. Guesses of the old code send the operating point through gmin stepping.
+    """
+    if code == 64:
+        return dict(seed)
+    found = {}
+    for name, value in seed.items():
+        if name in outputs:
+            continue
+        if name.startswith(prefix):
+            match = re.fullmatch(r"code(\d)_([bd])", name[len(prefix):])
+            if match is None:
+                continue
+            bit = (code >> int(match[1])) & 1
+            value = vdd * (1 - bit if match[2] == "b" else bit)
+        found[name] = value
+    return found
 
 
 def is_load(name):
@@ -355,7 +387,12 @@ def ac_channel_deck(header, netlist, seed, boost):
 
 # Transients
 
-def transient(stop, step, probes, data_file, max_step=MAX_STEP):
+def transient(stop, step, probes, data_file, edge, max_step=MAX_STEP):
+    """The analysis and the data file; edge is the shortest edge that the deck drives."""
+    if max_step > edge / EDGE_STEPS:
+        raise DeckError(f"a {max_step * 1e12:g} ps step ceiling against {edge * 1e12:g} ps edges")
+    if STEP_LIMIT is not None:
+        max_step = min(max_step, STEP_LIMIT)
     return ([f".tran {step:.3e} {stop:.6e} 0 {max_step:.3e}", ".save " + " ".join(probes)]
             + control(["run", "linearize " + " ".join(probes), f"wrdata {data_file} " + " ".join(probes)]))
 
@@ -368,7 +405,7 @@ def open_pads_deck(header, bits, start, stop, data_file):
              ".option rshunt=1e10", ""]
     lines += [lane_deck.transmitter_text(bits, start), "* Channel, its receive end open",
               "Xchannel tx_p tx_n pad_p pad_n channel", ""]
-    lines += transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, max_step=1e-12)
+    lines += transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, lane_deck.TX_EDGE, max_step=1e-12)
     return "\n".join(lines)
 
 
@@ -417,12 +454,12 @@ def compression_deck(header, netlist, seed, open_voltage, schedule, phase, stop,
               "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)", "v(cke)", "v(cko)"]
     lines += ["* A 3 ps ceiling moved every compression fit error by under 0.005 against 2 ps at",
               "* tt_25c, at four fifths of the CPU time"]
-    lines += transient(stop, 1e-12, probes, data_file, max_step=3e-12)
+    lines += transient(stop, 1e-12, probes, data_file, min(CLOCK_EDGE, CODE_EDGE), max_step=3e-12)
     return "\n".join(lines)
 
 
 def dfe_deck(header, netlist, seed, mid_pwl, h1_schedule, phase, stop, vdd, data_file,
-             max_step=MAX_STEP):
+             thresholds=(64, 64, 64), max_step=MAX_STEP):
     """Clock buffer, divider, summers, h1 DAC, slicers and retiming flops on the bench clocks.
 
     The second CTLE is driven at its input by mid_pwl, (time, differential) points about its
@@ -441,19 +478,22 @@ def dfe_deck(header, netlist, seed, mid_pwl, h1_schedule, phase, stop, vdd, data
     lines += code_sources("boost", 4, 0) + [""]
     lines += ["* h1 code, switched during the run"] + code_schedule("h1c", 5, h1_schedule, vdd)
     lines += ["Vcal cal 0 0", ""]
-    lines += running_dfe()
+    lines += running_dfe(thresholds)
     lines += bench_clocks(phase)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += decision_loads()
-    lines += nodesets(seed)
+    guesses = seed
+    for (kind, short), code in zip((("even", "e"), ("odd", "o"), ("err", "x")), thresholds):
+        guesses = dac_guesses(guesses, f"xdfe.xthdac_{kind}.", (f"xdfe.th{short}_p", f"xdfe.th{short}_n"), code, vdd)
+    lines += nodesets(guesses)
     probes = ["v(ctle_p)", "v(ctle_n)", "v(sume_p)", "v(sume_n)", "v(sumo_p)", "v(sumo_n)",
               "v(ck_p)", "v(ck_n)", "v(cke)", "v(cko)", "v(d_even)", "v(d_odd)", "v(d_err)"]
-    lines += transient(stop, 0.5e-12, probes, data_file, max_step=max_step)
+    lines += transient(stop, 0.5e-12, probes, data_file, min(CLOCK_EDGE, CODE_EDGE, MID_EDGE), max_step=max_step)
     return "\n".join(lines)
 
 
 def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitude, common,
-                  stop, data_file):
+                  stop, data_file, threshold=64, vdd=0.7):
     """Slicer copies on one clock edge, each with its input stepping at its own time."""
     lines = preamble("Slicer aperture from input steps around the clock edge", header, netlist)
     lines += ["* Breakpoints under 0.1 ps apart are merged. The resampled clock's corners fall a few",
@@ -464,8 +504,8 @@ def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitud
     lines += ["* The cke edge recorded at the slicer's clock pin in the DFE run, with its real buffer",
               "* and loads, replayed so that every copy sees that same edge",
               f"Vclk clk 0 PWL({text})", ""]
-    lines += ["* One threshold DAC at code 64 for every copy"]
-    lines += code_sources("tre", 7, 64) + ["Vnbias nbias 0 0"]
+    lines += ["* One threshold DAC at the even slicer's trim for every copy"]
+    lines += code_sources("tre", 7, threshold) + ["Vnbias nbias 0 0"]
     pins = " ".join(f"tre{bit}" for bit in range(6, -1, -1))
     lines += [f"Xdac {pins} th_p th_n nbias vdd 0 rx_thdac {params.get('xthdac_even', '')}", ""]
     lines += ["* Copies, each input stepping from minus to plus the amplitude through the summer's load"]
@@ -473,18 +513,18 @@ def aperture_deck(header, netlist, seed, params, clock_pwl, step_times, amplitud
         for side, sign in (("p", 1), ("n", -1)):
             low = common - sign * amplitude / 2
             high = common + sign * amplitude / 2
-            lines += [f"Vin{index}_{side} ins{index}_{side} 0 PWL(0 {low:.5f} {time - 1e-12:.6e} "
-                      f"{low:.5f} {time + 1e-12:.6e} {high:.5f})",
+            lines += [f"Vin{index}_{side} ins{index}_{side} 0 PWL(0 {low:.5f} {time - APERTURE_STEP_EDGE / 2:.6e} "
+                      f"{low:.5f} {time + APERTURE_STEP_EDGE / 2:.6e} {high:.5f})",
                       f"Rin{index}_{side} ins{index}_{side} in{index}_{side} {{600*rscale}}"]
         lines.append(f"Xslc{index} in{index}_p in{index}_n th_p th_n clk q{index}_p q{index}_n "
                      f"vdd 0 rx_slicer {params['xslc_even']}")
     lines.append("")
-    lines += nodesets(dac_seed(seed))[1:-1]
+    lines += nodesets(dac_guesses(dac_seed(seed), "xdac.", ("th_p", "th_n"), threshold, vdd))[1:-1]
     for index in range(len(step_times)):
         lines += nodesets(slicer_seed(seed), {"xslc_even.": f"xslc{index}."})[1:-1]
         lines += [f".nodeset v(q{index}_p)=0", f".nodeset v(q{index}_n)={{vdd}}"]
     probes = ["v(clk)"] + [f"v(q{index}_p)" for index in range(len(step_times))]
-    lines += [""] + transient(stop, 0.5e-12, probes, data_file, max_step=1e-12)
+    lines += [""] + transient(stop, 0.5e-12, probes, data_file, APERTURE_STEP_EDGE, max_step=1e-12)
     return "\n".join(lines)
 
 
@@ -517,7 +557,9 @@ def thdac_deck(header, netlist, params, first, second, when, stop, vdd, data_fil
                   f"{params['xslc_' + kind]}"]
     lines += ["Vnbias nbias 0 0", ""]
     probes = ["v(theven_p)", "v(theven_n)", "v(therr_p)", "v(therr_n)"]
-    lines += transient(stop, 5e-12, probes, data_file, max_step=20e-12)
+    lines += ["* The slicers' clocks are held, so the code edges set the ceiling. At 20 ps the step",
+              "* collapsed in a static code inverter of one draw at ff_m40c."]
+    lines += transient(stop, 5e-12, probes, data_file, CODE_EDGE, max_step=CODE_EDGE / 4)
     return "\n".join(lines)
 
 
@@ -538,5 +580,5 @@ def pulse_deck(header, netlist, seed, params, points, boost, stop, data_file):
               + params["xsum_odd"], "Vcal cal 0 0", ""]
     lines += nodesets(seed, {"xdfe.": ""}, loads=False)
     probes = ["v(pad_p)", "v(pad_n)", "v(in_p)", "v(in_n)", "v(mid_p)", "v(mid_n)", "v(ctle_p)", "v(ctle_n)"]
-    lines += transient(stop, 1e-12, probes, data_file)
+    lines += transient(stop, 1e-12, probes, data_file, lane_deck.TX_EDGE)
     return "\n".join(lines)

@@ -1,5 +1,6 @@
 """Characterisation measurements"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -17,8 +18,25 @@ UI = 1 / 12e9
 SAMPLES_PER_UI = 16
 DT = UI / SAMPLES_PER_UI
 
-# Bounds of every compression level (vsat), in volts
+BOOST_CODES = 16
+
+# Bounds of the compression fit: every compression level (vsat) in volts, the degenerated
+# pair's loop gain (gm Rs / 2), its boost pole a code step, the share of a summer's output
+# that its slicers' kickback takes, and the kickback's delay after the clock crossing and width.
+# Past 100 V a stage is linear at these swings, and an unbounded vsat of a stage that does not
+# compress runs off without end.
 VSAT_LIMITS = (1e-3, 100.0)
+DEGEN_GAIN_LIMITS = (1e-3, 30.0)
+DEGEN_TAU_LIMITS = (1e-13, 1e-10)
+KICKBACK_SHARE_LIMITS = (0.0, 0.5)
+KICKBACK_DELAY_LIMITS = (-20e-12, 20e-12)
+KICKBACK_WIDTH_LIMITS = (4e-12, UI)
+FIT_START = {"vsat": 0.3, "degen_gain": 2.0, "degen_tau": 10e-12, "summer_vsat": 0.4, "kickback_share": 0.05,
+         "kickback_delay": 0.0, "kickback_width": 20e-12}
+
+# Newton steps of the degenerated pair in one sample, and the step in volts that ends them
+NEWTON_STEPS = 40
+NEWTON_TOLERANCE = 1e-12
 
 # Every block response is rolled off above three times the bit rate, where the channel has
 # left nothing, so that the taps stay short
@@ -232,10 +250,6 @@ def fir_switched(signal, taps_by_code, codes):
     return out
 
 
-def compress(signal, vsat):
-    return vsat * np.tanh(np.asarray(signal) / vsat)
-
-
 def one_pole(target, tau):
     """Output pole with the target linear between samples, starting at rest."""
     target = np.asarray(target, dtype=float)
@@ -265,6 +279,76 @@ def recursion(drive, decay, block=64):
     return out.ravel()[:drive.size]
 
 
+def degenerated_pair(signal, vsat, gain, decay):
+    """Drive of a source-degenerated pair, referred to its input, whose boost capacitor keeps
+    its charge while the pair is saturated.
+
+    The pair's current follows s = vsat tanh(u / vsat) of its input less the degeneration
+    voltage, u = x - v, and v follows gain s through the boost capacitor's pole,
+    v[n] = decay v[n - 1] + (1 - decay) gain s[n], which is solved in each sample. The drive
+    s + v equals the input while the pair is linear, so the stage's taps act on it unchanged.
+    vsat and decay may change from sample to sample with the code.
+    """
+    values = np.asarray(signal, dtype=float)
+    vsat = np.broadcast_to(np.asarray(vsat, dtype=float), values.shape).tolist()
+    decay = np.broadcast_to(np.asarray(decay, dtype=float), values.shape).tolist()
+    drive = [0.0] * values.size
+    tanh = math.tanh
+    state = 0.0
+    inner = 0.0
+
+    # Newton on u + c vsat tanh(u / vsat) = r from the last sample's u, kept inside a bracket
+    # of the root, because a plain Newton step swings past it when the pair is saturated
+    for index, value in enumerate(values.tolist()):
+        level, hold = vsat[index], decay[index]
+        share = (1.0 - hold) * gain
+        rest = value - hold * state
+        if rest >= 0:
+            low, high = max(rest / (1.0 + share), rest - share * level), rest
+        else:
+            low, high = rest, min(rest / (1.0 + share), rest + share * level)
+        inner = min(max(inner, low), high)
+        for _ in range(NEWTON_STEPS):
+            slope = tanh(inner / level)
+            error = inner + share * level * slope - rest
+            if error > 0:
+                high = inner
+            else:
+                low = inner
+            guess = inner - error / (1.0 + share * (1.0 - slope * slope))
+            if not low <= guess <= high:
+                guess = 0.5 * (low + high)
+            if abs(guess - inner) < NEWTON_TOLERANCE:
+                inner = guess
+                break
+            inner = guess
+        else:
+            raise FitError(f"the degenerated pair did not settle at sample {index}")
+        current = level * tanh(inner / level)
+        state = hold * state + (1.0 - hold) * gain * current
+        drive[index] = current + state
+    return np.array(drive)
+
+
+def boost_decay(taus):
+    """Decay a sample of each boost pole; a time constant of zero holds nothing."""
+    taus = np.asarray(taus, dtype=float)
+    return np.where(taus > 0, np.exp(-DT / np.maximum(taus, 1e-300)), 0.0)
+
+
+def kickback_bump(count, crossings, delay, width):
+    """Share of the kickback at each sample n DT: sin^2 over width from each crossing plus delay."""
+    time = np.arange(count) * DT
+    bump = np.zeros(count)
+    if width <= 0:
+        return bump
+    for crossing in np.asarray(crossings, dtype=float):
+        start = crossing + delay
+        inside = (time > start) & (time < start + width)
+        bump[inside] += np.sin(np.pi * (time[inside] - start) / width) ** 2
+    return bump
+
+
 def linear_input(source, model):
     """Pad and termination output of the model for a transmitter source at DT."""
     delay = model["channel_delay"]
@@ -273,22 +357,48 @@ def linear_input(source, model):
     return pad, fir(pad, model["term_taps"])
 
 
-def front_end(source, model, codes, vsat1, vsat2, summer_vsat, linear=None, offsets=None):
+def front_end(source, model, codes, compression=None, linear=None, offsets=None, clocks=None):
     """Node waveforms of the model's front end at DT: pad, in, mid, ctle and both summer outputs.
 
-    offsets holds the CTLE's own offset at its output ("ctle") and each summer's output offset
-    ("even", "odd"), which the summer's compression acts on as it does on the signal. "sum" is
-    the even summer.
+    compression holds the large-signal values that fit_compression returns; without it every
+    block is linear. offsets holds the CTLE's own offset at its output ("ctle") and each summer's
+    output offset ("even", "odd"), which the summer's compression acts on as it does on the
+    signal. clocks holds each summer's slicer clock crossings, after which its slicers kick
+    back. "sum" is the even summer.
     """
     offsets = {"ctle": 0.0, "even": 0.0, "odd": 0.0, **(offsets or {})}
     pad, inner = linear if linear is not None else linear_input(source, model)
     codes = np.asarray(codes, dtype=int)
-    mid = compress(fir_switched(inner, model["ctle1_taps"], codes), np.asarray(vsat1)[codes])
-    ctle = compress(fir_switched(mid, model["ctle2_taps"], codes), np.asarray(vsat2)[codes]) + offsets["ctle"]
+    mid = ctle_stage(inner, model, codes, compression, 1)
+    ctle = ctle_stage(mid, model, codes, compression, 2) + offsets["ctle"]
     waves = {"pad": pad, "in": inner, "mid": mid, "ctle": ctle}
-    for phase in ("even", "odd"):
-        target = summer_vsat * np.tanh((model["summer_gain"] * ctle + offsets[phase]) / summer_vsat)
-        waves[f"sum{phase[0]}"] = one_pole(target, model["summer_tau"])
+    waves.update(summers(ctle, model, compression, offsets, clocks))
+    return waves
+
+
+def ctle_stage(signal, model, codes, compression, stage):
+    """One CTLE stage: the degenerated pair, then the stage's taps at each sample's code."""
+    if compression is not None:
+        signal = degenerated_pair(signal, np.asarray(compression[f"ctle{stage}_vsat"])[codes],
+                                  compression[f"ctle{stage}_degen_gain"],
+                                  boost_decay(np.asarray(compression[f"ctle{stage}_degen_tau"])[codes]))
+    return fir_switched(signal, model[f"ctle{stage}_taps"], codes)
+
+
+def summers(ctle, model, compression, offsets, clocks=None):
+    """Both summer outputs: gain and offset, tanh, the output pole, and the slicers' kickback."""
+    waves = {}
+    for index, phase in enumerate(("even", "odd")):
+        target = model["summer_gain"] * ctle + offsets[phase]
+        if compression is not None:
+            vsat = compression["summer_vsat"][index]
+            target = vsat * np.tanh(target / vsat)
+        wave = one_pole(target, model["summer_tau"])
+        if compression is not None and clocks is not None:
+            bump = kickback_bump(wave.size, clocks[phase], compression["kickback_delay"],
+                                 compression["kickback_width"])
+            wave = wave * (1.0 - compression["kickback_share"][index] * bump)
+        waves[f"sum{phase[0]}"] = wave
     waves["sum"] = waves["sume"]
     return waves
 
@@ -329,47 +439,76 @@ def worst(errors):
     return name, errors[name]
 
 
-def fit_compression(source, model, codes, windows, reference, groups, start, offsets=None):
-    """vsat of both CTLE stages for each group of codes, and one summer vsat.
+def fit_compression(source, model, codes, windows, reference, groups, clocks, offsets=None):
+    """Large-signal values of both CTLE stages and both summers, fitted a block at a time.
 
     windows are sample masks, reference holds the transistor waveforms on the model grid
-    ("mid", "ctle", "sume", "sumo"), groups maps each code to a group index. Returns the
-    vsat arrays by code, the summer vsat and the model waveforms.
+    ("mid", "ctle", "sume", "sumo"), groups maps each code to the group whose vsat it shares,
+    clocks holds each summer's slicer clock crossings. Each CTLE stage takes the model's own
+    output of the stage before it. Returns the values (vsat, degen_gain and degen_tau of each
+    stage by code, summer_vsat, kickback_share of each summer, kickback_delay and
+    kickback_width) and the model waveforms.
     """
-    count = max(groups.values()) + 1
     mask = np.zeros(len(source), dtype=bool)
     for window in windows:
         mask |= window
     scales = {name: np.sqrt(np.mean(reference[name][mask] ** 2)) for name in ("mid", "ctle", "sume", "sumo")}
     if min(scales.values()) == 0:
         raise MeasurementError("a reference waveform is zero inside the fit windows")
+    offsets = {"ctle": 0.0, "even": 0.0, "odd": 0.0, **(offsets or {})}
+    codes = np.asarray(codes, dtype=int)
+    count = max(groups.values()) + 1
+    group_of = np.array([groups[code] for code in range(BOOST_CODES)])
+    steps = np.arange(BOOST_CODES)
+    found = {}
 
-    def unpack(logs):
-        values = np.exp(logs)
-        vsat1 = np.array([values[groups[code]] for code in range(16)])
-        vsat2 = np.array([values[count + groups[code]] for code in range(16)])
-        return vsat1, vsat2, values[-1]
+    # Fit each CTLE stage on its own output: vsat of each group, degeneration gain, boost pole a code step
+    _, signal = linear_input(source, model)
+    for stage, node in ((1, "mid"), (2, "ctle")):
+        shift = offsets["ctle"] if node == "ctle" else 0.0
 
-    linear = linear_input(source, model)
+        def unpack(logs):
+            values = np.exp(logs)
+            return values[group_of], values[count], values[count + 1] * steps
 
-    def residual(logs):
-        vsat1, vsat2, summer = unpack(logs)
-        waves = front_end(source, model, codes, vsat1, vsat2, summer, linear, offsets)
-        parts = [(waves["mid"] - reference["mid"]) / scales["mid"],
-                 (waves["ctle"] - reference["ctle"]) / scales["ctle"],
-                 (waves["sume"] - reference["sume"]) / scales["sume"],
-                 (waves["sumo"] - reference["sumo"]) / scales["sumo"]]
-        return np.concatenate([part[mask] for part in parts])
+        def stage_residual(logs, signal=signal, node=node, shift=shift):
+            vsat, gain, taus = unpack(logs)
+            drive = degenerated_pair(signal, vsat[codes], gain, boost_decay(taus[codes]))
+            wave = fir_switched(drive, model[f"ctle{stage}_taps"], codes) + shift
+            return ((wave - reference[node]) / scales[node])[mask]
 
-    # Bound vsat to 1 mV .. 100 V: past 100 V a stage is linear at these swings, and an unbounded
-    # fit of a stage that does not compress runs off without end
-    start = np.log(np.concatenate([np.full(count, start[0]), np.full(count, start[1]), [start[2]]]))
-    result = least_squares(residual, start, x_scale=0.5, max_nfev=400,
-                           bounds=(np.log(VSAT_LIMITS[0]), np.log(VSAT_LIMITS[1])))
+        start = np.log([FIT_START["vsat"]] * count + [FIT_START["degen_gain"], FIT_START["degen_tau"]])
+        lower = np.log([VSAT_LIMITS[0]] * count + [DEGEN_GAIN_LIMITS[0], DEGEN_TAU_LIMITS[0]])
+        upper = np.log([VSAT_LIMITS[1]] * count + [DEGEN_GAIN_LIMITS[1], DEGEN_TAU_LIMITS[1]])
+        result = least_squares(stage_residual, start, x_scale=0.5, max_nfev=200, bounds=(lower, upper))
+        if not result.success:
+            raise FitError(f"CTLE stage {stage} compression fit did not converge: {result.message}")
+        vsat, gain, taus = unpack(result.x)
+        found.update({f"ctle{stage}_vsat": vsat, f"ctle{stage}_degen_gain": float(gain),
+                      f"ctle{stage}_degen_tau": taus})
+        signal = ctle_stage(signal, model, codes, found, stage)
+    ctle = signal + offsets["ctle"]
+
+    # Fit both summers on the model's CTLE output: vsat of each, kickback share of each, its delay and width
+    def summer_values(params):
+        return {"summer_vsat": np.exp(params[:2]), "kickback_share": params[2:4],
+                "kickback_delay": params[4] * UI, "kickback_width": params[5] * UI}
+
+    def summer_residual(params):
+        waves = summers(ctle, model, summer_values(params), offsets, clocks)
+        return np.concatenate([((waves[node] - reference[node]) / scales[node])[mask] for node in ("sume", "sumo")])
+
+    start = [np.log(FIT_START["summer_vsat"])] * 2 + [FIT_START["kickback_share"]] * 2 + \
+            [FIT_START["kickback_delay"] / UI, FIT_START["kickback_width"] / UI]
+    lower = [np.log(VSAT_LIMITS[0])] * 2 + [KICKBACK_SHARE_LIMITS[0]] * 2 + \
+            [KICKBACK_DELAY_LIMITS[0] / UI, KICKBACK_WIDTH_LIMITS[0] / UI]
+    upper = [np.log(VSAT_LIMITS[1])] * 2 + [KICKBACK_SHARE_LIMITS[1]] * 2 + \
+            [KICKBACK_DELAY_LIMITS[1] / UI, KICKBACK_WIDTH_LIMITS[1] / UI]
+    result = least_squares(summer_residual, start, x_scale=0.5, max_nfev=200, bounds=(lower, upper))
     if not result.success:
-        raise FitError(f"compression fit did not converge: {result.message}")
-    vsat1, vsat2, summer = unpack(result.x)
-    return vsat1, vsat2, summer, front_end(source, model, codes, vsat1, vsat2, summer, linear, offsets)
+        raise FitError(f"summer compression fit did not converge: {result.message}")
+    found.update(summer_values(result.x))
+    return found, front_end(source, model, codes, found, offsets=offsets, clocks=clocks)
 
 
 def interpolate_codes(codes, values):

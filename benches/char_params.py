@@ -21,8 +21,12 @@ RECORDS = {
     "ctle2_taps": None,
     "ctle1_vsat": BOOST_CODES,
     "ctle2_vsat": BOOST_CODES,
+    "ctle1_degen_gain": 1,
+    "ctle2_degen_gain": 1,
+    "ctle1_degen_tau_s": BOOST_CODES,
+    "ctle2_degen_tau_s": BOOST_CODES,
     "summer_gain": 1,
-    "summer_vsat": 1,
+    "summer_vsat": 2,
     "summer_tau_s": 1,
     "summer_offset_v": 2,
     "ctle_offset_v": 1,
@@ -44,6 +48,9 @@ RECORDS = {
     "clock_to_cko_s": 1,
     "aperture_s": 1,
     "cal_leak": 1,
+    "kickback_share": 2,
+    "kickback_delay_s": 1,
+    "kickback_width_s": 1,
 }
 
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -82,6 +89,14 @@ def check(records):
     delay = values["channel_delay_samples"][0]
     if delay != int(delay) or delay < 0:
         raise ParameterError("channel_delay_samples must be a whole number of samples")
+    for name in ("ctle1_degen_gain", "ctle2_degen_gain", "ctle1_degen_tau_s", "ctle2_degen_tau_s",
+                 "kickback_width_s"):
+        if np.any(values[name] < 0):
+            raise ParameterError(f"{name} must not be negative")
+    if np.any(values["summer_vsat"] <= 0):
+        raise ParameterError("summer_vsat must be positive")
+    if np.any(values["kickback_share"] < 0) or np.any(values["kickback_share"] >= 1):
+        raise ParameterError("kickback_share must lie in 0 to 1")
     return values
 
 

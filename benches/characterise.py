@@ -144,7 +144,7 @@ class Runner:
         return path
 
     def run(self, decks):
-        """Run {name: text} decks, two at a time; returns when every one has finished."""
+        """Run {name: text} decks in turn; returns when every one has finished."""
         for name in decks:
             print(f"characterise: running {name}", flush=True)
         jobs = {name: self.pool.submit(self.timed, self.deck(name, text)) for name, text in decks.items()}
@@ -155,9 +155,6 @@ class Runner:
         begin = time.monotonic()
         spice.run(deck, self.folder)
         return time.monotonic() - begin
-
-    def call(self, function, *args):
-        return self.pool.submit(function, *args)
 
 
 def cpu_seconds():
@@ -248,8 +245,7 @@ def pulse_peak(model, code):
     count = model["channel_delay"] + model["channel_taps"].size + 32 * 16
     points = [(0, 0), (START - 12.5e-12, 0), (START + 12.5e-12, 1), (START + UI - 12.5e-12, 1),
               (START + UI + 12.5e-12, 0), (count * DT, 0)]
-    big = np.full(16, 1e3)
-    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, code), big, big, 1e3)
+    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, code))
     return float(np.argmax(waves["sum"]) * DT - START)
 
 
@@ -308,7 +304,7 @@ def compression_run(runner, seed, plan, vdd):
 
 
 def compression_fit(folder, plan, model, aperture, vdd):
-    """vsat of both CTLE stages and the summer from the PRBS run; errors of every node and eye."""
+    """Large-signal values of both CTLE stages and both summers from the PRBS run; errors of every node and eye."""
     data = measure.read_wrdata(folder / "compression.txt")
     data["time"] = data["time"] + plan["shift"]
     count = int(plan["stop"] / DT)
@@ -329,10 +325,10 @@ def compression_fit(folder, plan, model, aperture, vdd):
                for index, (first, last) in enumerate(zip(bounds[:-1], bounds[1:]))]
     check_codes = [code for _, code in plan["schedule"]]
 
-    # Find the sampling instants
-    instants = {}
-    for phase, clock in (("even", "cke"), ("odd", "cko")):
-        instants[phase] = measure.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise") + aperture
+    # Find the slicer clock crossings and the sampling instants
+    crossings = {phase: measure.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise")
+                 for phase, clock in (("even", "cke"), ("odd", "cko"))}
+    instants = {phase: values + aperture for phase, values in crossings.items()}
 
     def errors(waves):
         found = {}
@@ -357,22 +353,23 @@ def compression_fit(folder, plan, model, aperture, vdd):
     fits = {}
     for mode, groups in (("shared", {code: 0 for code in range(16)}),
                          ("by_code", {code: int(np.argmin([abs(code - c) for c in check_codes])) for code in range(16)})):
-        vsat1, vsat2, summer, waves = char_fit.fit_compression(
-            source, model, codes, windows, reference, groups, (0.5, 0.5, 0.4), offsets)
+        values, waves = char_fit.fit_compression(source, model, codes, windows, reference, groups, crossings,
+                                                 offsets)
         found = errors(waves)
         scored = {name: value for name, value in found.items() if not name.endswith("_mv")}
-        fits[mode] = (vsat1, vsat2, summer, found, char_fit.worst(scored))
-        print(f"characterise: compression fit {mode}, worst {fits[mode][4][0]} {fits[mode][4][1]:.3f}")
-        if fits[mode][4][1] <= FIT_LIMIT:
+        fits[mode] = (values, found, char_fit.worst(scored))
+        print(f"characterise: compression fit {mode}, worst {fits[mode][2][0]} {fits[mode][2][1]:.3f}")
+        if fits[mode][2][1] <= FIT_LIMIT:
             break
-    mode = min(fits, key=lambda key: fits[key][4][1])
-    vsat1, vsat2, summer, found, worst = fits[mode]
+    mode = min(fits, key=lambda key: fits[key][2][1])
+    values, found, worst = fits[mode]
+    values = dict(values)
     if mode == "by_code":
         # Interpolate the compression strength 1/vsat between the check codes
-        vsat1 = 1 / char_fit.interpolate_codes(check_codes, 1 / vsat1[check_codes])
-        vsat2 = 1 / char_fit.interpolate_codes(check_codes, 1 / vsat2[check_codes])
-    return {"ctle1_vsat": vsat1, "ctle2_vsat": vsat2, "summer_vsat": summer, "errors": found,
-            "worst": worst, "mode": mode, "fits": fits}
+        for stage in (1, 2):
+            strength = 1 / values[f"ctle{stage}_vsat"][check_codes]
+            values[f"ctle{stage}_vsat"] = 1 / char_fit.interpolate_codes(check_codes, strength)
+    return {"values": values, "errors": found, "worst": worst, "mode": mode, "fits": fits}
 
 
 # DFE timing
@@ -392,7 +389,8 @@ def dfe_plan(model):
     points = [(0.0, values[0])]
     for index in range(1, len(bits)):
         if values[index] != values[index - 1]:
-            points += [(boundary[index] - 5e-12, values[index - 1]), (boundary[index] + 5e-12, values[index])]
+            half = char_decks.MID_EDGE / 2
+            points += [(boundary[index] - half, values[index - 1]), (boundary[index] + half, values[index])]
     stop = first + (len(bits) - 1) * UI + 70e-12
     points.append((stop, values[-1]))
     switch = first + (len(SMALL_BITS) - 0.5) * UI
@@ -493,7 +491,7 @@ def dfe_timing(folder, plan, model, vdd):
     return results
 
 
-def aperture_run(runner, seed, dfe, edge_shape, common):
+def aperture_run(runner, seed, dfe, edge_shape, common, threshold, vdd):
     # Resample the edge coarsely, because every PWL corner is a breakpoint that cuts the step
     shape = np.array(edge_shape)
     grid = np.arange(shape[0, 0], shape[-1, 0], APERTURE_CLOCK_STEP)
@@ -502,7 +500,7 @@ def aperture_run(runner, seed, dfe, edge_shape, common):
     steps = APERTURE_EDGE + APERTURE_OFFSETS
     stop = APERTURE_EDGE + 70e-12
     return char_decks.aperture_deck(runner.header, runner.netlist, seed, dfe, clock, steps,
-                                    SLICER_LEVEL, common, stop, "aperture.txt")
+                                    SLICER_LEVEL, common, stop, "aperture.txt", threshold, vdd)
 
 
 def aperture_fit(folder, vdd):
@@ -537,9 +535,7 @@ def pulse_check(folder, model, stop):
     data = measure.read_wrdata(folder / "pulse.txt")
     count = int(stop / DT)
     points = pulse_points() + [(stop, 0.0)]
-    big = np.full(16, 1e3)
-    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, BLOCK_BOOST),
-                               big, big, 1e3)
+    waves = char_fit.front_end(char_fit.sample_pwl(points, count), model, np.full(count, BLOCK_BOOST))
     start = START + model["channel_delay"] * DT
     window = np.arange(count) * DT > start
     found = {}
@@ -576,6 +572,12 @@ def threshold_tables(folder, header, netlist, common_modes, draw=None):
     return tables
 
 
+def slicer_trims(tables, row=0):
+    """Code of each slicer whose whole threshold lies nearest zero at h1 code 0's common mode,
+    so that the timing runs drive every slicer about its own threshold whatever its offset."""
+    return {kind: int(np.argmin(np.abs(np.asarray(tables[kind])[row]))) for kind in ("even", "odd", "err")}
+
+
 # Whole characterisation
 
 def characterise(folder, header, netlist, vdd, params, draw=None):
@@ -591,7 +593,7 @@ def characterise(folder, header, netlist, vdd, params, draw=None):
             measured = measure_all(runner, vdd)
         model, compressed, timing, aperture, settling, pulse, tables = measured
         records = assemble(model, compressed, timing, aperture, settling, tables)
-        path = char_params.write(folder / PARAMETER_FILE, records, comments(params, header, tables))
+        path = char_params.write(folder / PARAMETER_FILE, records, comments(params, header, tables, draw))
     except (char_decks.DeckError, char_params.ParameterError) as error:
         raise CharacterisationError(str(error)) from error
     report(model, compressed, timing, aperture, settling, pulse, tables)
@@ -614,6 +616,12 @@ def measure_all(runner, vdd):
     model = linear_model(runner, seed, vdd)
     common_modes = model["h1"]["cm"]
 
+    # Measure the threshold tables, which give each slicer's trim for the timing runs
+    tables = threshold_tables(folder, header, netlist, common_modes, runner.draw)
+    trims = slicer_trims(tables)
+    print("characterise: timing runs at trims " + ", ".join(f"{kind} {code}" for kind, code in trims.items()),
+          flush=True)
+
     # Run compression and DFE timing, then DAC settling and the pulse check
     compression = compression_plan(model)
     runner.run({"open_pads": open_pads_run(runner, compression)})
@@ -621,18 +629,16 @@ def measure_all(runner, vdd):
     runner.run({"compression": compression_run(runner, seed, compression, vdd),
                 "dfe": char_decks.dfe_deck(header, netlist, seed, timing_plan["points"],
                                            timing_plan["h1_schedule"], timing_plan["phase"],
-                                           timing_plan["stop"], vdd, "dfe.txt")})
+                                           timing_plan["stop"], vdd, "dfe.txt",
+                                           thresholds=tuple(trims[kind] for kind in ("even", "odd", "err")))})
     timing = dfe_timing(folder, timing_plan, model, vdd)
     pulse_stop = START + model["channel_delay"] * DT + 24 * UI
     runner.run({"thdac": char_decks.thdac_deck(header, netlist, dfe, THDAC_STEP[0], THDAC_STEP[1],
                                                THDAC_TIME, THDAC_STOP, vdd, "thdac.txt"),
                 "pulse": char_decks.pulse_deck(header, netlist, seed, dfe, pulse_points() + [(pulse_stop, 0.0)],
-                                               BLOCK_BOOST, pulse_stop, "pulse.txt")})
-
-    # Run the aperture beside the threshold tables
-    tables_job = runner.call(threshold_tables, folder, header, netlist, common_modes, runner.draw)
-    runner.run({"aperture": aperture_run(runner, seed, dfe, timing["cke_edge"], common_modes[0])})
-    tables = tables_job.result()
+                                               BLOCK_BOOST, pulse_stop, "pulse.txt"),
+                "aperture": aperture_run(runner, seed, dfe, timing["cke_edge"], common_modes[0], trims["even"],
+                                         vdd)})
 
     # Fit what the transients hold
     aperture = aperture_fit(folder, vdd)
@@ -651,15 +657,20 @@ def model_summer_offsets(model):
 
 def assemble(model, compressed, timing, aperture, settling, tables):
     offsets = model_summer_offsets(model)
+    values = compressed["values"]
     threshold = {kind: np.asarray(tables[kind]).ravel() for kind in ("even", "odd", "err")}
     return {
         "samples_per_ui": 16, "ui_s": UI,
         "channel_delay_samples": model["channel_delay"], "channel_taps": model["channel_taps"],
         "term_taps": model["term_taps"], "ctle_taps_per_code": model["ctle1_taps"].shape[1],
         "ctle1_taps": model["ctle1_taps"].ravel(), "ctle2_taps": model["ctle2_taps"].ravel(),
-        "ctle1_vsat": compressed["ctle1_vsat"], "ctle2_vsat": compressed["ctle2_vsat"],
-        "summer_gain": model["summer_gain"], "summer_vsat": compressed["summer_vsat"],
+        "ctle1_vsat": values["ctle1_vsat"], "ctle2_vsat": values["ctle2_vsat"],
+        "ctle1_degen_gain": values["ctle1_degen_gain"], "ctle2_degen_gain": values["ctle2_degen_gain"],
+        "ctle1_degen_tau_s": values["ctle1_degen_tau"], "ctle2_degen_tau_s": values["ctle2_degen_tau"],
+        "summer_gain": model["summer_gain"], "summer_vsat": values["summer_vsat"],
         "summer_tau_s": model["summer_tau"],
+        "kickback_share": values["kickback_share"], "kickback_delay_s": values["kickback_delay"],
+        "kickback_width_s": values["kickback_width"],
         "summer_offset_v": [offsets["even"], offsets["odd"]], "ctle_offset_v": offsets["ctle"],
         "h1_even_v": model["h1"]["even"], "h1_odd_v": model["h1"]["odd"], "tap_tau_s": timing["tap_tau"],
         "summer_cm_v": model["h1"]["cm"],
@@ -674,15 +685,21 @@ def assemble(model, compressed, timing, aperture, settling, tables):
     }
 
 
-def comments(params, header, tables):
+def comments(params, header, tables, draw=None):
     corner = params.get("corner") or os.environ.get("SIGNOFF_CORNER") or header_corner(header)
-    return [f"generated by benches/characterise.py at corner {corner}, lscale {params.get('lscale', 1.0)}; do not edit, rerun the script",
+    mismatch_text = f"mismatch draw {draw.seed}" if draw is not None else "no mismatch"
+    return [f"generated by benches/characterise.py at corner {corner}, lscale {params.get('lscale', 1.0)}, "
+            f"{mismatch_text}; do not edit, rerun the script",
             "h1: summer output = main - h1 (2 d - 1), d the other phase's last decision",
             f"threshold tables from {tables.get('source', 'benches/threshold.py')}; "
             "thr = the slicer's whole input-referred threshold, its own offset included",
             "summer_offset: each summer's output offset with cal asserted, inside its compression; "
             "ctle_offset: the second CTLE's output offset, added to the summer input outside cal; "
-            "offset records stay 0, because the tables hold each slicer's own offset"]
+            "offset records stay 0, because the tables hold each slicer's own offset",
+            "ctle vsat: each stage's degenerated pair, before its taps, with degen_gain (gm Rs / 2) and "
+            "degen_tau (its boost pole) at each code; summer_vsat: even then odd",
+            "kickback: share of each summer's output (even, odd) that its slicers take, sin^2 over the "
+            "width from delay after each clock crossing; the slicers decide on the summer without it"]
 
 
 def header_corner(header):
@@ -696,14 +713,21 @@ def report(model, compressed, timing, aperture, settling, pulse, tables):
     for index, label in enumerate(("pre1", "main", "post1", "post2", "post3")):
         show(f"pulse_{label}_transistor_mv", pulse["cursors_transistor"][index] * 1e3)
         show(f"pulse_{label}_model_mv", pulse["cursors_model"][index] * 1e3)
-    for mode, (vsat1, vsat2, summer, found, worst) in compressed["fits"].items():
+    for mode, (_, found, worst) in compressed["fits"].items():
         for name, value in found.items():
             show(f"{'eye' if name.endswith('_mv') else 'fit'}_{mode}_{name}", value)
-    show("ctle1_vsat_code0", compressed["ctle1_vsat"][0])
-    show("ctle1_vsat_code15", compressed["ctle1_vsat"][15])
-    show("ctle2_vsat_code0", compressed["ctle2_vsat"][0])
-    show("ctle2_vsat_code15", compressed["ctle2_vsat"][15])
-    show("summer_vsat", compressed["summer_vsat"])
+    values = compressed["values"]
+    for stage in (1, 2):
+        show(f"ctle{stage}_vsat_code0", values[f"ctle{stage}_vsat"][0])
+        show(f"ctle{stage}_vsat_code15", values[f"ctle{stage}_vsat"][15])
+        show(f"ctle{stage}_degen_gain", values[f"ctle{stage}_degen_gain"])
+        show(f"ctle{stage}_degen_tau_code15_ps", values[f"ctle{stage}_degen_tau"][15] * 1e12)
+    show("summer_vsat_even", values["summer_vsat"][0])
+    show("summer_vsat_odd", values["summer_vsat"][1])
+    show("kickback_share_even", values["kickback_share"][0])
+    show("kickback_share_odd", values["kickback_share"][1])
+    show("kickback_delay_ps", values["kickback_delay"] * 1e12)
+    show("kickback_width_ps", values["kickback_width"] * 1e12)
     show("summer_gain", model["summer_gain"])
     show("summer_tau_ps", model["summer_tau"] * 1e12)
     show("h1_even_top_mv", model["h1"]["even"][31] * 1e3)
@@ -755,6 +779,9 @@ def main():
     parser.add_argument("--folder", default=None)
     parser.add_argument("--out", required=True)
     parser.add_argument("--no-mismatch", action="store_true", help="leave out the lane's mismatch draw")
+    parser.add_argument("--seed", type=int, default=lane_deck.LANE_MISMATCH_SEED, help="mismatch draw")
+    parser.add_argument("--step-limit", type=float, help="lower every transient deck's step ceiling to this, "
+                        "in s, for a convergence check")
     args = parser.parse_args()
 
     folder = Path(args.folder or ROOT / "build" / "runs" / "characterise" / args.corner).resolve()
@@ -764,8 +791,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
     params = {name: values[name] for name in ("rscale", "cscale", "lscale", "cwire") if name in values}
     params["corner"] = args.corner
+    char_decks.STEP_LIMIT = args.step_limit
     try:
-        draw = None if args.no_mismatch else lane_deck.lane_draw(folder, header, netlist)
+        draw = None if args.no_mismatch else lane_deck.lane_draw(folder, header, netlist, args.seed)
         path = characterise(folder, header, netlist, vdd, params, draw)
     except (spice.SimulationError, measure.MeasurementError, CharacterisationError,
             mismatch.MismatchError) as error:

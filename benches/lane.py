@@ -81,6 +81,18 @@ def run_lane(folder, header, netlist, codes, phase, bits, vdd, rscale, mismatch_
     return results, data, phases, labels
 
 
+def draw_seed(option, condition):
+    """The mismatch draw: the option, else sign-off's draw condition (a whole number), else the lane's own."""
+    if option is not None:
+        return option
+    if condition in (None, ""):
+        return lane_deck.LANE_MISMATCH_SEED
+    value = float(condition)
+    if not value.is_integer() or value < 0:
+        raise ValueError(f"draw {condition} is not a whole number")
+    return int(value)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_25c"))
@@ -88,7 +100,15 @@ def main():
     parser.add_argument("--plot", help="write the summer eye to this PNG")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--bits", type=int, default=DEFAULT_BITS)
+    parser.add_argument("--seed", type=int, default=None,
+                        help="mismatch draw of the characterisation and the lane (default: the "
+                             "condition draw under sign-off, else the lane's own)")
     args = parser.parse_args()
+    try:
+        seed = draw_seed(args.seed, os.environ.get("SIGNOFF_DRAW"))
+    except ValueError as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
                   or ROOT / "build" / "runs" / "lane" / args.corner).resolve()
@@ -103,7 +123,7 @@ def main():
         rscale = float(os.environ.get("SIGNOFF_RSCALE") or values.get("rscale", 1.0))
 
         # One draw of mismatch for the characterisation and the lane
-        draw = lane_deck.lane_draw(folder, header, netlist)
+        draw = lane_deck.lane_draw(folder, header, netlist, seed)
         include = draw.include("lane", lane_deck.LANE_MAPPING)
 
         # Codes and sampling phase from rx_ctrl on the model

@@ -154,6 +154,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="name=value override")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--plot", help="write the training trace to this PNG")
+    parser.add_argument("--seed", type=int, default=lane_deck.LANE_MISMATCH_SEED, help="mismatch draw")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
@@ -162,7 +163,7 @@ def main():
     start = cpu_seconds()
     try:
         header, netlist, vdd, values = corner_setup(folder, args.corner, overrides)
-        draw = lane_deck.lane_draw(folder, header, netlist)
+        draw = lane_deck.lane_draw(folder, header, netlist, args.seed)
         final = train_slice(folder, header, netlist, vdd, values, draw)
         codes = trained_codes(final)
         result = model_run.fixed(final["binary"], final["params"], codes, final["phase_ps"],

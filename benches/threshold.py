@@ -19,6 +19,9 @@ UI = 1 / 12e9
 CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = 15e-12
 CLOCK_DELAY = 40e-12
+
+# Time step ceiling of the searches, two steps or more across every clock edge
+MAX_STEP = 2e-12
 CODES = 128
 MID_CODE = 64
 DFE = ROOT / "circuits" / "rx_dfe.sp"
@@ -272,7 +275,7 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
                           f"Ntap_n_{name} tap q_n_{name} tap 0 nmos_lvt l=20n nfin=20 {junctions}"]
             saves += [f"v(acc_{name})", f"v(q_p_{name})"]
         lines.append("")
-    lines += [f".tran 1p {stop:.4e} 0 2p", ".save " + " ".join(saves), ".control",
+    lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.4e}", ".save " + " ".join(saves), ".control",
               "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data_file} " + " ".join(saves),
               "echo tuba-run-complete", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -594,3 +594,81 @@ CI at half its CPU time
    transistor lane fell from 234 to 278 to 149 to 192: fewer bits explain about a tenth of
    that, and the rest is the machine's lighter load, because every run costs more CPU time
    when more runs share the cores and their caches.
+
+Characterisation over mismatch draws and crossed corners
+--------------------------------------------------------
+
+Threshold DAC run at a 20 ps step ceiling
+   At ff_m40c with mismatch draw 2 the threshold DAC run stopped at 186 ps with "timestep too
+   small" at a static code inverter of the error slicer's DAC, before its code step, so no
+   parameter file was written. The deck stepped at up to 20 ps against 20 ps code edges. It
+   now steps at 5 ps, and every transient deck of the characterisation must take at least two
+   steps across the shortest clock, code or data edge that it drives, or the deck is refused.
+   The threshold searches keep their 2 ps ceiling against the 15 ps clock edges. The DAC run
+   costs about 1 s more.
+
+Timing runs beside a slicer's offset
+   The DFE timing run drove the summers with 50 mV about zero and held every threshold DAC at
+   code 64. With draw 5 at ff_m40c the error slicer sits 47 mV off, never decided low, and the
+   clock-to-q fit found no decisions. The threshold tables are now measured first, and the
+   DFE and aperture runs set each slicer's DAC to the code whose threshold lies nearest zero at
+   h1 code 0's common mode. The seed's guesses for a DAC moved off code 64 keep only its code
+   inverters, set from the new code, because the old code's guesses sent both operating
+   points through gmin stepping (3.5 s of the DFE run at tt_25c).
+
+Boost capacitor memory in a saturated CTLE stage
+   At ff_cold_slow_passives the compression fit missed the even summer at boost 10 by 16 %,
+   because the second CTLE output itself missed by 14 %. The model compressed each stage with
+   a tanh after its taps, so after a long run the output followed the linear decay of the
+   boost peak. In the transistors the saturated pair no longer feeds back through its
+   degeneration, so the boost capacitors discharge through Rs alone, about 1 + gm Rs / 2 times
+   slower, and the output stays high for 50 to 80 ps longer at boost 10. Each stage now drives
+   its taps with the input of a degenerated pair, s + v, where the pair's current
+   s = vsat tanh(u / vsat) sees u = x - v and the degeneration voltage v follows gain s through
+   the boost pole, tau per boost code. The drive equals the input while the pair is linear, so
+   the measured taps hold unchanged and the small-signal pulse check does not move. The loop
+   gain and the boost pole a code step are fitted with vsat, one stage at a time; the poles
+   come out at 6 to 19 ps a code step over the corners, about Rs times the bank's 30 fF step
+   (11 ps).
+
+Slicer kickback at the sampling instants
+   At ff_hot_low_supply_slow_passives the fit missed the odd eye at boost 3 by 14 %, with every
+   waveform within 6 %. The transistor summer outputs dip by 5 to 11 % of their level for about
+   20 ps from each slicer clock crossing, as each slicer's input pair turns on, and the eyes
+   are read there. The model's eyes were 4 to 11 % taller at every corner. Each summer output
+   now carries that dip, a share of its level times sin^2 over a width from a delay after each
+   crossing of its own slicers' clock. The slicers of the model decide on the summer before the
+   dip, because their threshold tables were measured behind 600 ohm and already hold it. The
+   model eye that the lane compares and the statistical eye read the dipped output.
+
+Summers of one draw apart
+   Draw 4 at ff_m40c left the odd eye 9.4 % off after both changes above, because the two
+   summers' tails differ by 18 % and the model shared one summer vsat. Each summer now has its
+   own vsat and kickback share.
+
+The worst compression fit error over lscale 0.85, 1.0 and 1.15 with the lane's draw, before
+and after these changes, at the deck's 3 ps ceiling and at a 1 ps ceiling
+(``benches/characterise.py --step-limit 1e-12``):
+
+==================================  ==========  ==========  ==========
+Corner                              before      after       after, 1 ps
+==================================  ==========  ==========  ==========
+tt_25c                              9.0 %       5.3 %       5.3 %
+ss_105c                             7.6 %       3.4 %       3.4 %
+ss_m40c                             9.3 %       4.4 %       4.4 %
+ff_m40c                             9.6 %       6.2 %       6.2 %
+ss_cold_fast_passives               6.3 %       3.5 %       3.5 %
+ss_hot_fast_passives                4.7 %       2.6 %       2.6 %
+ss_cold_high_supply                 10.7 %      6.4 %       6.4 %
+ff_hot_low_supply                   10.6 %      4.0 %       4.0 %
+ff_hot_low_supply_slow_passives     14.1 %      6.1 %       6.2 %
+ff_cold_slow_passives               15.4 %      7.6 %       7.6 %
+==================================  ==========  ==========  ==========
+
+Draws 1 to 6 at ff_m40c and ss_105c now characterise with worst errors of 6.2 to 7.3 % and
+3.2 to 3.5 %.
+
+Beside the previous code on the same machine, with both running at once, a model bench run
+went from 51, 61 and 37 CPU seconds to 55, 70 and 43 at tt_25c, ff_m40c and ss_105c: the DAC
+run's finer step, the DFE run at the trims, the fit (about 1 s) and the pair's Newton steps in
+the model (1 to 2 s).

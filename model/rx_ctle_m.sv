@@ -11,15 +11,24 @@ module rx_ctle_m
   output real        out_o
 );
 
-  // ylin[n] = sum_m c[boost][m] in[n - m],  out = vsat tanh(ylin / vsat)
+  // Degenerated pair: s = vsat tanh(u / vsat), u = in - v, v[n] = a v[n - 1] + (1 - a) g s[n],
+  // then out[n] = sum_m c[boost][m] x[n - m] of its drive x = s + v, which is in itself while
+  // the pair is linear
   localparam int Depth = MaxCtle;
   localparam int Mask  = Depth - 1;
 
   real history_q [2 * Depth];
   int  head_q;
   real tail_q;
-  real linear;
+  real state_q;
+  real inner_q;
   real vsat;
+  real decay;
+  real share;
+  real inner;
+  real current;
+  real state;
+  real drive;
   int  code_base;
 
   // Sum in four chains, which keeps the adder pipeline full
@@ -39,26 +48,40 @@ module rx_ctle_m
     return (sum0 + sum1) + (sum2 + sum3);
   endfunction
 
-  // Sum the terms of ylin[n + 1] known at the end of sample n
+  // Sum the terms of out[n + 1] known at the end of sample n
   function automatic real tail(real x);
     return (ctle_count > 1 ? ctle_taps[Stage][code_base + 1] * x : 0.0) + dot(2, head_q - 2);
   endfunction
 
   assign code_base = int'(boost_i) * ctle_count;
   assign vsat      = ctle_vsat[Stage][boost_i];
-  assign linear    = ctle_taps[Stage][code_base] * in_i + tail_q;
-  assign out_o     = vsat * $tanh(linear / vsat);
+  assign decay     = ctle_degen_decay[Stage][boost_i];
+  assign share     = (1.0 - decay) * ctle_degen_gain[Stage];
+
+  // Solve the pair in this sample, starting from the last sample's input
+  always_comb begin
+    inner   = pair_input(in_i - decay * state_q, share, vsat, inner_q);
+    current = vsat * $tanh(inner / vsat);
+    state   = decay * state_q + share * current;
+    drive   = current + state;
+  end
+
+  assign out_o = ctle_taps[Stage][code_base] * drive + tail_q;
 
   always_ff @(posedge clk_i) begin
-    tail_q                                   <= tail(in_i);
-    history_q[(head_q - 1) & Mask]           <= in_i;
-    history_q[((head_q - 1) & Mask) + Depth] <= in_i;
+    tail_q                                   <= tail(drive);
+    history_q[(head_q - 1) & Mask]           <= drive;
+    history_q[((head_q - 1) & Mask) + Depth] <= drive;
     head_q                                   <= (head_q - 1) & Mask;
+    state_q                                  <= state;
+    inner_q                                  <= inner;
   end
 
   initial begin
-    head_q = 0;
-    tail_q = 0.0;
+    head_q  = 0;
+    tail_q  = 0.0;
+    state_q = 0.0;
+    inner_q = 0.0;
     foreach (history_q[index]) history_q[index] = 0.0;
   end
 

@@ -25,6 +25,8 @@ module rx_lane_m
   real  ctle_v;
   real  sum_even_v;
   real  sum_odd_v;
+  real  level_even_v;
+  real  level_odd_v;
   real  tap_even_v;
   real  tap_odd_v;
   real  thr_even_v;
@@ -68,21 +70,27 @@ module rx_lane_m
     .out_o (ctle_v)
   );
 
-  // Summers, each fed back by the other phase's decision
+  // Summers, each fed back by the other phase's decision and kicked back by its own slicers
   rx_summer_m #(.Phase(0)) u_sum_even (
     .clk_i,
+    .sample_i,
+    .first_edge_i (cke_first),
     .cal_i,
-    .in_i  (ctle_v),
-    .tap_i (tap_even_v),
-    .out_o (sum_even_v)
+    .in_i         (ctle_v),
+    .tap_i        (tap_even_v),
+    .level_o      (level_even_v),
+    .out_o        (sum_even_v)
   );
 
   rx_summer_m #(.Phase(1)) u_sum_odd (
     .clk_i,
+    .sample_i,
+    .first_edge_i (cko_first),
     .cal_i,
-    .in_i  (ctle_v),
-    .tap_i (tap_odd_v),
-    .out_o (sum_odd_v)
+    .in_i         (ctle_v),
+    .tap_i        (tap_odd_v),
+    .level_o      (level_odd_v),
+    .out_o        (sum_odd_v)
   );
 
   rx_h1dac_m u_h1dac (
@@ -128,7 +136,7 @@ module rx_lane_m
     .clk_i,
     .sample_i,
     .first_instant_i (cke_first + aperture),
-    .in_i            (sum_even_v),
+    .in_i            (level_even_v),
     .thr_i           (thr_even_v),
     .q_o             (d_even),
     .pending_o       (pending_even),
@@ -143,7 +151,7 @@ module rx_lane_m
     .clk_i,
     .sample_i,
     .first_instant_i (cko_first + aperture),
-    .in_i            (sum_odd_v),
+    .in_i            (level_odd_v),
     .thr_i           (thr_odd_v),
     .q_o             (d_odd),
     .pending_o       (pending_odd),
@@ -158,7 +166,7 @@ module rx_lane_m
     .clk_i,
     .sample_i,
     .first_instant_i (cke_first + aperture),
-    .in_i            (sum_even_v),
+    .in_i            (level_even_v),
     .thr_i           (thr_err_v),
     .q_o             (d_err),
     .pending_o       (),

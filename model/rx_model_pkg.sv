@@ -2,6 +2,7 @@
 
 package rx_model_pkg;
 
+  localparam real   Pi            = 3.14159265358979323846;
   localparam int    SamplesPerUi  = 16;
   localparam real   Ui            = 1.0 / 12.0e9;
   localparam real   Dt            = Ui / SamplesPerUi;
@@ -15,7 +16,11 @@ package rx_model_pkg;
   localparam int    MaxCombined   = MaxPasses * MaxChannel;
   localparam int    MaxTerm       = 1024;
   localparam int    MaxCtle       = 1024;
-  localparam int    Records       = 33;
+  localparam int    Records       = 40;
+
+  // Newton steps of a degenerated pair in one sample, and the step in volts that ends them
+  localparam int    NewtonSteps     = 40;
+  localparam real   NewtonTolerance = 1e-12;
 
   // Slicer index of every per-slicer table
   localparam int    SlicerEven    = 0;
@@ -34,8 +39,10 @@ package rx_model_pkg;
   int  ctle_count;
   real ctle_taps [2][BoostCodes * MaxCtle];
   real ctle_vsat [2][BoostCodes];
+  real ctle_degen_gain [2];
+  real ctle_degen_tau [2][BoostCodes];
   real summer_gain;
-  real summer_vsat;
+  real summer_vsat [2];
   real summer_offset [2];
   real ctle_offset;
   real summer_tau;
@@ -54,6 +61,9 @@ package rx_model_pkg;
   real clock_to_cko;
   real aperture;
   real cal_leak;
+  real kickback_share [2];
+  real kickback_delay;
+  real kickback_width;
 
   // Derived at load: the channel sum, and the channel passed once (index 0) or more often
   // (index passes - 1, built on request) in step form
@@ -64,6 +74,7 @@ package rx_model_pkg;
   int  channel_span [MaxPasses];
   real channel_step [MaxPasses][MaxCombined];
   real channel_scratch [MaxCombined];
+  real ctle_degen_decay [2][BoostCodes];
   real summer_decay;
   real summer_ramp;
   real tap_decay;
@@ -73,12 +84,14 @@ package rx_model_pkg;
   string record_names [Records] = '{
     "samples_per_ui", "ui_s", "channel_delay_samples", "channel_taps", "term_taps",
     "ctle_taps_per_code", "ctle1_taps", "ctle2_taps", "ctle1_vsat", "ctle2_vsat",
+    "ctle1_degen_gain", "ctle2_degen_gain", "ctle1_degen_tau_s", "ctle2_degen_tau_s",
     "summer_gain", "summer_vsat", "summer_tau_s", "summer_offset_v", "ctle_offset_v",
     "h1_even_v", "h1_odd_v", "tap_tau_s",
     "summer_cm_v", "thr_even_v", "thr_odd_v", "thr_err_v", "thdac_tau_s",
     "offset_even_v", "offset_odd_v", "offset_err_v",
     "clk_to_q_even_s", "clk_to_q_odd_s", "clk_to_q_err_s",
-    "clock_to_cke_s", "clock_to_cko_s", "aperture_s", "cal_leak"
+    "clock_to_cke_s", "clock_to_cko_s", "aperture_s", "cal_leak",
+    "kickback_share", "kickback_delay_s", "kickback_width_s"
   };
   int  record_counts [Records];
   real values [$];
@@ -152,6 +165,38 @@ package rx_model_pkg;
     return tau > 0.0 ? tau / Dt * (1.0 - $exp(-Dt / tau)) : 0.0;
   endfunction
 
+  // Input of a degenerated pair, u + share vsat tanh(u / vsat) = rest, by Newton from start. The
+  // steps stay inside a bracket of the root, because a plain Newton step swings past it when the
+  // pair is saturated.
+  function automatic real pair_input(real rest, real share, real vsat, real start);
+    real low;
+    real high;
+    real inner;
+    real slope;
+    real error;
+    real guess;
+    if (rest >= 0.0) begin
+      low  = rest / (1.0 + share) > rest - share * vsat ? rest / (1.0 + share) : rest - share * vsat;
+      high = rest;
+    end else begin
+      low  = rest;
+      high = rest / (1.0 + share) < rest + share * vsat ? rest / (1.0 + share) : rest + share * vsat;
+    end
+    inner = start < low ? low : start > high ? high : start;
+    for (int step = 0; step < NewtonSteps; step++) begin
+      slope = $tanh(inner / vsat);
+      error = inner + share * vsat * slope - rest;
+      if (error > 0.0) high = inner;
+      else low = inner;
+      guess = inner - error / (1.0 + share * (1.0 - slope * slope));
+      if (guess < low || guess > high) guess = 0.5 * (low + high);
+      if (guess - inner < NewtonTolerance && inner - guess < NewtonTolerance) return guess;
+      inner = guess;
+    end
+    $fatal(1, "model: a degenerated pair did not settle, rest %g V", rest);
+    return inner;
+  endfunction
+
   // Time in samples, snapped to a millionth of a sample so that an event on a sample boundary
   // always falls to the same sample whatever the rounding of its sum
   function automatic real position(real time_s);
@@ -209,14 +254,30 @@ package rx_model_pkg;
           ctle_vsat[stage][index] = values[index];
         end
       end
+      "ctle1_degen_gain", "ctle2_degen_gain": begin
+        stage = name == "ctle1_degen_gain" ? 0 : 1;
+        need_count(name, count, 1);
+        need_range(name, values[0], 0.0, 1e3);
+        ctle_degen_gain[stage] = values[0];
+      end
+      "ctle1_degen_tau_s", "ctle2_degen_tau_s": begin
+        stage = name == "ctle1_degen_tau_s" ? 0 : 1;
+        need_count(name, count, BoostCodes);
+        for (int index = 0; index < count; index++) begin
+          need_range(name, values[index], 0.0, 1e-6);
+          ctle_degen_tau[stage][index] = values[index];
+        end
+      end
       "summer_gain": begin
         need_count(name, count, 1);
         summer_gain = values[0];
       end
       "summer_vsat": begin
-        need_count(name, count, 1);
-        need_range(name, values[0], 1e-6, 1e3);
-        summer_vsat = values[0];
+        need_count(name, count, 2);
+        for (int index = 0; index < count; index++) begin
+          need_range(name, values[index], 1e-6, 1e3);
+          summer_vsat[index] = values[index];
+        end
       end
       "summer_offset_v": begin
         need_count(name, count, 2);
@@ -291,6 +352,24 @@ package rx_model_pkg;
         need_range(name, values[0], 0.0, 1.0);
         cal_leak = values[0];
       end
+      "kickback_share": begin
+        need_count(name, count, 2);
+        for (int index = 0; index < count; index++) begin
+          need_range(name, values[index], 0.0, 0.999);
+          kickback_share[index] = values[index];
+        end
+      end
+      "kickback_delay_s": begin
+        need_count(name, count, 1);
+        need_range(name, values[0], -Ui, Ui);
+        kickback_delay = values[0];
+      end
+      // A kickback longer than a clock period would overlap the next one
+      "kickback_width_s": begin
+        need_count(name, count, 1);
+        need_range(name, values[0], 0.0, 2 * Ui);
+        kickback_width = values[0];
+      end
       default: reject($sformatf("unknown record %s", name));
     endcase
   endfunction
@@ -363,6 +442,7 @@ package rx_model_pkg;
     for (int tap = 0; tap < channel_count; tap++) channel_sum += channel_taps[tap];
     foreach (channel_built[index]) channel_built[index] = 1'b0;
     build_channel(1);
+    foreach (ctle_degen_tau[stage, code]) ctle_degen_decay[stage][code] = pole_decay(ctle_degen_tau[stage][code]);
     summer_decay = pole_decay(summer_tau);
     summer_ramp  = pole_ramp(summer_tau);
     tap_decay    = pole_decay(tap_tau);

@@ -736,8 +736,8 @@ module tb_logic
     // at the CTLE output, the threshold lets the settled code read under half ones but over half
     // while its DAC settles from below.
     offset_v[SlicerEven] = -thr_v[SlicerEven][StepCode] - h1_v[SlicerEven][0] +
-                           summer_vsat * $tanh((StepLevel * summer_gain * cal_leak + summer_offset[0]) /
-                                               summer_vsat);
+                           summer_vsat[0] * $tanh((StepLevel * summer_gain * cal_leak + summer_offset[0]) /
+                                                  summer_vsat[0]);
     $display("logic: case j, even slicer offset %.6f mV, on the step of code %0d", offset_v[SlicerEven] * 1e3,
              StepCode);
     read_reg(AddrCalTimeout, value);

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -13,6 +14,7 @@ import char_decks  # noqa: E402
 import char_fit  # noqa: E402
 import char_params  # noqa: E402
 import characterise  # noqa: E402
+import threshold  # noqa: E402
 from char_fit import DT, UI  # noqa: E402
 from tools import measure, mismatch, spice  # noqa: E402
 from tools.measure import MeasurementError  # noqa: E402
@@ -159,8 +161,18 @@ def test_recursion_matches_the_sample_loop(decay):
     assert char_fit.recursion(np.ones(3), decay, block=2) == pytest.approx([1, 1 + decay, 1 + decay + decay ** 2])
 
 
+def linear_values(**changes):
+    """Compression values that leave every block linear, with changes."""
+    values = {"ctle1_vsat": np.full(16, 1e3), "ctle2_vsat": np.full(16, 1e3), "ctle1_degen_gain": 0.0,
+              "ctle2_degen_gain": 0.0, "ctle1_degen_tau": np.zeros(16), "ctle2_degen_tau": np.zeros(16),
+              "summer_vsat": np.array([1e3, 1e3]), "kickback_share": np.zeros(2), "kickback_delay": 0.0,
+              "kickback_width": 20 * PS}
+    values.update(changes)
+    return values
+
+
 def test_front_end_passes_and_compresses():
-    print("unit taps pass the source; vsat bounds the summer")
+    print("unit taps pass the source; vsat bounds each summer")
     count = 200
     unit = np.zeros(4)
     unit[0] = 1.0
@@ -168,12 +180,49 @@ def test_front_end_passes_and_compresses():
              "ctle1_taps": np.tile(unit, (16, 1)), "ctle2_taps": np.tile(unit, (16, 1)),
              "summer_gain": 2.0, "summer_tau": 0.0}
     source = np.full(count, 0.1)
-    big = np.full(16, 1e3)
-    waves = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 1e3)
-    assert waves["ctle"][2] == 0.0 and waves["ctle"][3] == pytest.approx(0.1, rel=1e-6)
-    assert waves["sum"][-1] == pytest.approx(0.2, rel=1e-4)
-    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 0.05)
-    assert squeezed["sum"][-1] == pytest.approx(0.05 * np.tanh(4.0), rel=1e-6)
+    waves = char_fit.front_end(source, model, np.zeros(count, dtype=int))
+    assert waves["ctle"][2] == 0.0 and waves["ctle"][3] == pytest.approx(0.1, rel=1e-12)
+    assert waves["sum"][-1] == pytest.approx(0.2, rel=1e-12)
+    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int),
+                                  linear_values(summer_vsat=np.array([0.05, 0.08])))
+    assert squeezed["sume"][-1] == pytest.approx(0.05 * np.tanh(4.0), rel=1e-6)
+    assert squeezed["sumo"][-1] == pytest.approx(0.08 * np.tanh(2.5), rel=1e-6)
+
+
+def test_degenerated_pair_is_linear_for_small_signals():
+    print("a 1 uV input passes unchanged whatever the loop gain and pole; a step settles where "
+          "u + g vsat tanh(u / vsat) = x")
+    wave = 1e-6 * np.sin(np.arange(300) / 7)
+    for gain, decay in ((0.0, 0.0), (3.0, 0.0), (3.0, 0.9)):
+        assert char_fit.degenerated_pair(wave, 0.2, gain, decay) == pytest.approx(wave, abs=1e-12)
+    step = np.full(400, 0.8)
+    drive = char_fit.degenerated_pair(step, 0.2, 3.0, 0.9)
+    inner = optimize.brentq(lambda u: u + 3.0 * 0.2 * np.tanh(u / 0.2) - 0.8, 0.0, 0.8)
+    assert drive[-1] == pytest.approx(4.0 * 0.2 * np.tanh(inner / 0.2), rel=1e-9)
+
+    # The boost capacitor charges from zero, so the drive starts at the bare pair's limit and rises
+    assert drive[0] == pytest.approx(0.2 * np.tanh(0.8 / 0.2) + 0.1 * 3.0 * 0.2 * np.tanh(0.8 / 0.2), rel=0.05)
+    assert np.all(np.diff(drive) > -1e-12) and drive[0] < 0.5 * drive[-1]
+    assert char_fit.degenerated_pair(-step, 0.2, 3.0, 0.9) == pytest.approx(-drive, abs=1e-12)
+
+
+def test_degenerated_pair_rejects_nan():
+    print("a NaN input never settles and fails")
+    with pytest.raises(char_fit.FitError):
+        char_fit.degenerated_pair(np.array([0.1, np.nan]), 0.2, 3.0, 0.5)
+
+
+def test_kickback_dips_after_each_crossing():
+    print("sin^2 over 20 ps from 2 ps after each crossing, nothing elsewhere")
+    crossings = np.array([10 * DT, 42 * DT])
+    bump = char_fit.kickback_bump(80, crossings, 2 * PS, 20 * PS)
+    time = np.arange(80) * DT
+    peak = crossings[0] + 12 * PS
+    assert bump[int(round(peak / DT))] == pytest.approx(np.sin(np.pi * (round(peak / DT) * DT - 12 * PS - 10 * DT
+                                                                        + 10 * PS) / (20 * PS)) ** 2)
+    assert np.all(bump[time <= crossings[0] + 2 * PS] == 0) and np.all(bump[(time > 36 * DT) & (time < 42 * DT)] == 0)
+    assert bump[:40] == pytest.approx(bump[32:72])
+    assert np.max(bump) <= 1.0 and np.max(bump) > 0.9
 
 
 def test_fir_switched_follows_the_code():
@@ -200,35 +249,50 @@ def synthetic_model():
             "summer_gain": 1.9, "summer_tau": 6 * PS}
 
 
-def fit_synthetic(seed, summer_vsat):
-    """Fit the compression to the model's own waves with vsat 0.3, 0.25 and summer_vsat."""
+SYNTHETIC = {"ctle1_vsat": np.full(16, 0.12), "ctle2_vsat": np.full(16, 0.1), "ctle1_degen_gain": 1.5,
+             "ctle2_degen_gain": 2.0, "ctle1_degen_tau": 12 * PS * np.arange(16),
+             "ctle2_degen_tau": 9 * PS * np.arange(16), "kickback_share": np.array([0.08, 0.05]),
+             "kickback_delay": -3 * PS, "kickback_width": 25 * PS}
+
+
+def fit_synthetic(seed, summer_vsat, code=6):
+    """Fit the compression to the model's own waves; returns the fitted values and the sume misfit."""
     model = synthetic_model()
     bits = np.random.default_rng(seed).integers(0, 2, 60)
     source = np.repeat(2.0 * bits - 1, 16)
-    codes = np.zeros(source.size, dtype=int)
-    truth = char_fit.front_end(source, model, codes, np.full(16, 0.3), np.full(16, 0.25), summer_vsat)
-    reference = {"mid": truth["mid"], "ctle": truth["ctle"], "sume": truth["sum"], "sumo": truth["sum"]}
+    codes = np.full(source.size, code)
+    truth_values = {**SYNTHETIC, "summer_vsat": np.array(summer_vsat)}
+    clocks = {"even": np.arange(2, 60, 2) * UI + 7 * PS, "odd": np.arange(3, 60, 2) * UI + 7 * PS}
+    truth = char_fit.front_end(source, model, codes, truth_values, clocks=clocks)
+    reference = {name: truth[name] for name in ("mid", "ctle", "sume", "sumo")}
     window = np.arange(source.size) > 20
-    vsat1, vsat2, summer, waves = char_fit.fit_compression(
-        source, model, codes, [window], reference, {code: 0 for code in range(16)}, (0.5, 0.5, 0.5))
-    return vsat1, vsat2, summer, char_fit.relative_rms(reference["sume"][window], waves["sum"][window])
+    values, waves = char_fit.fit_compression(source, model, codes, [window], reference,
+                                             {code: 0 for code in range(16)}, clocks)
+    return values, char_fit.relative_rms(reference["sume"][window], waves["sum"][window])
 
 
-def test_fit_compression_recovers_vsat():
-    print("vsat 0.3, 0.25 and summer 0.35 recovered from the model's own waves")
-    vsat1, vsat2, summer, error = fit_synthetic(1, 0.35)
-    assert vsat1[0] == pytest.approx(0.3, rel=0.02)
-    assert vsat2[7] == pytest.approx(0.25, rel=0.02)
-    assert summer == pytest.approx(0.35, rel=0.02)
+def test_fit_compression_recovers_the_values():
+    print("pair levels 0.12 and 0.1 V, loop gains 1.5 and 2, boost poles, summers 0.35 and 0.3 V and "
+          "their kickback recovered from the model's own waves")
+    values, error = fit_synthetic(1, [0.35, 0.3])
+    assert values["ctle1_vsat"][0] == pytest.approx(0.12, rel=0.02)
+    assert values["ctle2_vsat"][7] == pytest.approx(0.1, rel=0.02)
+    assert values["ctle1_degen_gain"] == pytest.approx(1.5, rel=0.05)
+    assert values["ctle2_degen_gain"] == pytest.approx(2.0, rel=0.05)
+    assert values["ctle1_degen_tau"][6] == pytest.approx(72 * PS, rel=0.05)
+    assert values["summer_vsat"] == pytest.approx([0.35, 0.3], rel=0.02)
+    assert values["kickback_share"] == pytest.approx([0.08, 0.05], abs=0.005)
+    assert values["kickback_delay"] == pytest.approx(-3 * PS, abs=1 * PS)
+    assert values["kickback_width"] == pytest.approx(25 * PS, rel=0.05)
     assert error < 1e-3
 
 
 def test_fit_compression_bounds_a_linear_stage():
     print("a summer that does not compress: its vsat stops at the 100 V bound instead of running off")
-    vsat1, vsat2, summer, _ = fit_synthetic(2, 1e9)
+    values, _ = fit_synthetic(2, [1e9, 1e9])
     assert char_fit.VSAT_LIMITS == (1e-3, 100.0)
-    assert 5.0 < summer <= 100.0 * (1 + 1e-9)
-    assert vsat1[0] == pytest.approx(0.3, rel=0.02) and vsat2[0] == pytest.approx(0.25, rel=0.02)
+    assert np.all(values["summer_vsat"] > 5.0) and np.all(values["summer_vsat"] <= 100.0 * (1 + 1e-9))
+    assert values["ctle1_vsat"][0] == pytest.approx(0.12, rel=0.02)
 
 
 def test_interpolate_codes():
@@ -578,7 +642,7 @@ def test_writer_refuses_missing_and_bad_records(tmp_path):
 @pytest.mark.parametrize("edit", [
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cal_leak")),
     lambda text: text.replace("summer_gain 1 ", "summer_gain 2 "),
-    lambda text: text.replace("summer_vsat 1 ", "summer_vsat 1 x"),
+    lambda text: text.replace("summer_vsat 2 ", "summer_vsat 2 x"),
     lambda text: text + "cal_leak 1 0.1\n",
     lambda text: text + "unknown_record 1 0.1\n",
     lambda text: text.replace("aperture_s 1 ", "aperture_s one "),
@@ -627,13 +691,13 @@ def test_summer_offsets_compress_with_the_signal():
              "ctle1_taps": np.ones((16, 1)), "ctle2_taps": np.ones((16, 1)), "summer_gain": 2.0,
              "summer_tau": 1e-12}
     source = np.zeros(count)
-    big = np.full(16, 1e3)
     offsets = {"ctle": 0.003, "even": 0.010, "odd": -0.020}
-    linear = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 1e3, offsets=offsets)
+    linear = char_fit.front_end(source, model, np.zeros(count, dtype=int), offsets=offsets)
     assert linear["ctle"][-1] == pytest.approx(0.003)
     assert linear["sume"][-1] == pytest.approx(0.016, rel=1e-4)
     assert linear["sumo"][-1] == pytest.approx(-0.014, rel=1e-4)
-    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int), big, big, 0.01, offsets=offsets)
+    squeezed = char_fit.front_end(source, model, np.zeros(count, dtype=int),
+                                  linear_values(summer_vsat=np.array([0.01, 0.01])), offsets=offsets)
     assert squeezed["sume"][-1] == pytest.approx(0.01 * np.tanh(1.6), rel=1e-4)
     assert squeezed["sumo"][-1] == pytest.approx(0.01 * np.tanh(-1.4), rel=1e-4)
     assert squeezed["sum"][-1] == squeezed["sume"][-1]
@@ -718,7 +782,7 @@ def loaded_pads(title, header, source_lines, stop, data_file):
     lines = [f"* {title}", f".include {header}", f".include {char_decks.CHANNEL}", ".option rshunt=1e10", ""]
     lines += source_lines
     lines += ["Vcm vcm 0 0.35", "Rl_p pad_p vcm 50", "Rl_n pad_n vcm 50", "Cl_p pad_p 0 200f", "Cl_n pad_n 0 200f", ""]
-    lines += char_decks.transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, max_step=1e-12)
+    lines += char_decks.transient(stop, 1e-12, ["v(pad_p)", "v(pad_n)"], data_file, 25e-12, max_step=1e-12)
     return "\n".join(lines)
 
 
@@ -755,3 +819,82 @@ def test_thevenin_pads_match_the_channel(tmp_path):
     assert scale > 0.05
     assert misfit(shift) < 2e-3
     assert misfit(shift - UI) > 0.2 and misfit(shift + UI) > 0.2
+
+
+# Step ceilings
+
+def tran_ceiling(text):
+    line = next(line for line in text.splitlines() if line.startswith(".tran"))
+    return float(line.split()[4])
+
+
+def test_transient_fits_its_ceiling_to_the_edges():
+    print("two steps across a 15 ps clock edge pass, a 20 ps ceiling against it fails")
+    lines = char_decks.transient(1e-9, 1e-12, ["v(a)"], "a.txt", 15e-12, max_step=7.5e-12)
+    assert lines[0] == ".tran 1.000e-12 1.000000e-09 0 7.500e-12"
+    for ceiling in (7.6e-12, 20e-12):
+        with pytest.raises(char_decks.DeckError):
+            char_decks.transient(1e-9, 1e-12, ["v(a)"], "a.txt", 15e-12, max_step=ceiling)
+
+
+def test_step_limit_lowers_every_ceiling(monkeypatch):
+    print("a 1 ps convergence check lowers a 3 ps ceiling and leaves a 0.5 ps one")
+    monkeypatch.setattr(char_decks, "STEP_LIMIT", 1e-12)
+    assert char_decks.transient(1e-9, 1e-12, ["v(a)"], "a.txt", 15e-12, max_step=3e-12)[0].endswith(" 1.000e-12")
+    assert char_decks.transient(1e-9, 1e-12, ["v(a)"], "a.txt", 15e-12, max_step=0.5e-12)[0].endswith(" 5.000e-13")
+
+
+def test_threshold_dac_deck_steps_inside_its_code_edges(tmp_path):
+    print("the threshold DAC run takes four steps across each 20 ps code edge, never the old 20 ps")
+    text = char_decks.thdac_deck(tmp_path / "h.sp", tmp_path / "n.sp", char_decks.dfe_parameters(), 64, 96,
+                                 0.2e-9, 6e-9, 0.7, "thdac.txt")
+    assert tran_ceiling(text) == pytest.approx(5e-12)
+    assert tran_ceiling(text) <= char_decks.CODE_EDGE / char_decks.EDGE_STEPS
+
+
+def test_timing_decks_step_inside_the_clock_edge(tmp_path):
+    print("the DFE run at 2 ps and the aperture run at 1 ps against 15 ps clock and 2 to 10 ps input edges")
+    seed = {"mid_p": 0.45, "mid_n": 0.45}
+    dfe = char_decks.dfe_deck(tmp_path / "h.sp", tmp_path / "n.sp", seed, [(0.0, 0.01), (1e-9, 0.01)],
+                              [(0.0, 0)], 30e-12, 1e-9, 0.7, "dfe.txt", thresholds=(60, 70, 80))
+    assert tran_ceiling(dfe) == pytest.approx(2e-12) and 2e-12 <= char_decks.MID_EDGE / char_decks.EDGE_STEPS
+    assert "Vtre2 tre2 0 {vdd}" in dfe and "Vtro1 tro1 0 {vdd}" in dfe and "Vtrx4 trx4 0 {vdd}" in dfe
+    assert "Vtre0 tre0 0 0" in dfe
+    params = char_decks.dfe_parameters()
+    aperture = char_decks.aperture_deck(tmp_path / "h.sp", tmp_path / "n.sp", {}, params,
+                                        [(0.0, 0.0), (1e-11, 0.7)], [1e-11, 2e-11], 0.05, 0.5, 5e-11, "a.txt",
+                                        threshold=70)
+    assert tran_ceiling(aperture) == pytest.approx(1e-12)
+    assert "Vtre1 tre1 0 {vdd}" in aperture and "Vtre0 tre0 0 0" in aperture
+    assert threshold.MAX_STEP <= threshold.CLOCK_EDGE / char_decks.EDGE_STEPS
+
+
+def test_slicer_trims_find_each_threshold_nearest_zero():
+    print("thresholds of 2 mV a code from offsets of +30, -8 and +50.6 mV at h1 code 0: trims 49, 68 and 39")
+    codes = np.arange(128)
+    tables = {"even": np.tile((codes - 64) * 2e-3 + 0.030, (32, 1)),
+              "odd": np.tile((codes - 64) * 2e-3 - 0.008, (32, 1)),
+              "err": np.tile((codes - 64) * 2e-3 + 0.0506, (32, 1))}
+    tables["even"][1:] += 0.5
+    assert characterise.slicer_trims(tables) == {"even": 49, "odd": 68, "err": 39}
+
+
+def test_parameter_file_refuses_negative_or_full_values(tmp_path):
+    print("a negative loop gain or boost pole, a kickback of the whole output or a zero summer vsat fail")
+    for name, value in (("ctle1_degen_gain", -0.1), ("ctle2_degen_tau_s", -np.ones(16)),
+                        ("kickback_share", [0.05, 1.0]), ("summer_vsat", [0.3, 0.0])):
+        with pytest.raises(char_params.ParameterError):
+            char_params.write(tmp_path / "p.txt", {**records(), name: value}, ["test"])
+    char_params.write(tmp_path / "p.txt", {**records(), "kickback_share": [0.0, 0.99]}, ["test"])
+
+
+def test_dac_guesses_follow_the_code():
+    print("code 63 flips every inverter of code 64 and leaves the ladder and outputs to Newton; code 64 keeps all")
+    seed = {"xdfe.xthdac_odd.code6_b": 0.001, "xdfe.xthdac_odd.code6_d": 0.699, "xdfe.xthdac_odd.code0_b": 0.699,
+            "xdfe.xthdac_odd.code0_d": 0.001, "xdfe.xthdac_odd.ladp3": 0.06, "xdfe.tho_p": 0.5,
+            "xdfe.xthdac_even.code0_b": 0.699, "mid_p": 0.45}
+    moved = char_decks.dac_guesses(seed, "xdfe.xthdac_odd.", ("xdfe.tho_p", "xdfe.tho_n"), 63, 0.7)
+    assert moved == {"xdfe.xthdac_odd.code6_b": 0.7, "xdfe.xthdac_odd.code6_d": 0.0,
+                     "xdfe.xthdac_odd.code0_b": 0.0, "xdfe.xthdac_odd.code0_d": 0.7,
+                     "xdfe.xthdac_even.code0_b": 0.699, "mid_p": 0.45}
+    assert char_decks.dac_guesses(seed, "xdfe.xthdac_odd.", ("xdfe.tho_p",), 64, 0.7) == seed

@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import signal
+from scipy import optimize, signal
 from scipy.special import ndtri
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import char_fit  # noqa: E402
+import char_params  # noqa: E402
 import lane  # noqa: E402
 import model_run  # noqa: E402
 from tools import measure  # noqa: E402
@@ -197,13 +199,92 @@ def test_cal_leak(binary, tmp_path):
 
 
 def test_compression(binary, tmp_path):
-    print("ctle1 vsat 0.2 V, summer gain 2 and vsat 0.3 V")
-    params = variant(tmp_path, ctle1_vsat=np.full(16, 0.2), summer_gain=2.0, summer_vsat=0.3)
+    print("ctle1 vsat 0.2 V, summer gain 2 and vsat 0.3 V even, 0.2 V odd")
+    params = variant(tmp_path, ctle1_vsat=np.full(16, 0.2), summer_gain=2.0, summer_vsat=[0.3, 0.2])
     result = model_run.fixed(binary, params, {}, 0.0, 30, tmp_path)
     first = 0.2 * np.tanh(source(result["time"]) / 0.2)
-    expected = 0.3 * np.tanh(2 * first / 0.3)
-    assert np.max(np.abs(result["sum_even"] - expected)) < 1e-6
+    assert np.max(np.abs(result["sum_even"] - 0.3 * np.tanh(2 * first / 0.3))) < 1e-6
+    assert np.max(np.abs(result["sum_odd"] - 0.2 * np.tanh(2 * first / 0.2))) < 1e-6
     assert np.max(result["sum_even"]) == pytest.approx(0.3 * np.tanh(0.4 / 0.3 * np.tanh(SWING / 0.2)), abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, tau", [(2.0, 30e-12), (3.0, 0.0)])
+def test_degenerated_pair_matches_the_fit(binary, tmp_path, gain, tau):
+    print(f"ctle1 pair at 0.2 V, loop gain {gain}, boost pole {tau * 1e12:.0f} ps at code 8: "
+          "the model follows char_fit.degenerated_pair")
+    params = variant(tmp_path, ctle1_vsat=np.full(16, 0.2), ctle1_degen_gain=gain,
+                     ctle1_degen_tau_s=np.full(16, tau))
+    result = model_run.fixed(binary, params, {}, 0.0, 40, tmp_path)
+    samples = source(result["time"])
+    decay = np.exp(-DT / tau) if tau > 0 else 0.0
+    expected = char_fit.degenerated_pair(samples, 0.2, gain, decay)
+    assert np.max(np.abs(result["sum_even"] - expected)) < 1e-6
+
+    # Settled at the full swing, u + gain 0.2 tanh(u / 0.2) = 0.8 and the drive is (1 + gain) 0.2 tanh(u / 0.2)
+    inner = optimize.brentq(lambda u: u + gain * 0.2 * np.tanh(u / 0.2) - SWING, 0.0, SWING)
+    settled = (1 + gain) * 0.2 * np.tanh(inner / 0.2)
+    late = np.flatnonzero(np.convolve(samples == SWING, np.ones(65))[:samples.size] == 65)
+    assert late.size > 10
+    assert result["sum_even"][late] == pytest.approx(np.full(late.size, settled), abs=1e-6)
+
+    # The boost capacitor keeps the charge of the last run, so the drive trails that level after
+    # each edge; without it every sample at the full swing is there at once
+    high = result["sum_even"][samples == SWING]
+    if tau > 0:
+        assert np.min(high) < settled - 0.1
+    else:
+        assert high == pytest.approx(np.full(high.size, settled), abs=1e-6)
+
+
+def test_kickback_dips_the_summer_but_not_the_decision(binary, tmp_path):
+    print("kickback of 10 % even and 5 % odd, 2 ps after each clock crossing over 20 ps: the summer "
+          "outputs dip, the slicers decide on the undipped level")
+    params = variant(tmp_path, kickback_share=[0.1, 0.05], kickback_delay_s=2e-12, kickback_width_s=20e-12)
+    result = model_run.fixed(binary, params, {}, CENTRE_PS, 40, tmp_path)
+    time = result["time"]
+    samples = source(time)
+    for phase, first in (("even", CENTRE_PS * 1e-12 + 7.5e-12), ("odd", CENTRE_PS * 1e-12 + 7.5e-12 + UI)):
+        share = 0.1 if phase == "even" else 0.05
+        crossings = first + 2 * UI * np.arange(-1, 25)
+        bump = char_fit.kickback_bump(time.size, crossings, 2e-12, 20e-12)
+        assert 0.9 < np.max(bump) <= 1.0
+        assert np.max(np.abs(result[f"sum_{phase}"] - samples * (1 - share * bump))) < 1e-6
+        decisions = result["decisions"][phase]
+        keep = decisions["instant"] > 4 * UI
+        assert np.allclose(decisions["level"][keep], np.interp(decisions["instant"][keep], time, samples),
+                           atol=1e-9)
+
+
+def test_model_follows_the_fit_front_end(binary, tmp_path):
+    print("the characterised tt_25c file at boost 8 and h1 0: both summers as char_fit.front_end "
+          "computes them, within the h1 tap at code 0")
+    params = ROOT / "model" / "params_tt_25c.txt"
+    records = char_params.read(params)
+    phase = 30e-12
+    result = model_run.fixed(binary, params, {"boost": 8, "h1": 0}, phase * 1e12, 120, tmp_path)
+    time = result["time"]
+    taps = int(records["ctle_taps_per_code"][0])
+    model = {"channel_delay": int(records["channel_delay_samples"][0]), "channel_taps": records["channel_taps"],
+             "term_taps": records["term_taps"], "ctle1_taps": records["ctle1_taps"].reshape(16, taps),
+             "ctle2_taps": records["ctle2_taps"].reshape(16, taps), "summer_gain": records["summer_gain"][0],
+             "summer_tau": records["summer_tau_s"][0]}
+    compression = {"summer_vsat": records["summer_vsat"], "kickback_share": records["kickback_share"],
+                   "kickback_delay": records["kickback_delay_s"][0], "kickback_width": records["kickback_width_s"][0]}
+    for stage in (1, 2):
+        compression.update({f"ctle{stage}_vsat": records[f"ctle{stage}_vsat"],
+                            f"ctle{stage}_degen_gain": records[f"ctle{stage}_degen_gain"][0],
+                            f"ctle{stage}_degen_tau": records[f"ctle{stage}_degen_tau_s"]})
+    first = {"even": phase + 7.5e-12 + records["clock_to_cke_s"][0],
+             "odd": phase + 7.5e-12 + UI + records["clock_to_cko_s"][0]}
+    clocks = {name: value + 2 * UI * np.arange(-2, 125) for name, value in first.items()}
+    offsets = {"ctle": records["ctle_offset_v"][0], "even": records["summer_offset_v"][0],
+               "odd": records["summer_offset_v"][1]}
+    waves = char_fit.front_end(source(time), model, np.full(time.size, 8), compression, offsets=offsets,
+                               clocks=clocks)
+    assert np.max(np.abs(waves["sume"])) > 0.2 and records["kickback_share"][0] > 0.01
+    for phase_name, node in (("even", "sume"), ("odd", "sumo")):
+        tap = abs(records[f"h1_{phase_name}_v"][0])
+        assert np.max(np.abs(result[f"sum_{phase_name}"] - waves[node])) < tap + 1e-6
 
 
 def test_word_order_against_a_marker(binary, tmp_path):
@@ -271,6 +352,10 @@ def test_channel_cascade(binary, tmp_path, plusargs):
     ("cal_leak 1 0.25", "cal_leak 1 0.25\nkickback_v 1 0.02", "unknown record kickback_v"),
     ("ctle_taps_per_code 1 1", "ctle_taps_per_code 1 2", "ctle1_taps holds 16 values, 32 expected"),
     ("clk_to_q_odd_s 1 2e-11", "clk_to_q_odd_s 1 5e-12", "outside"),
+    ("ctle2_degen_gain 1 0", "ctle2_degen_gain 1 -1", "outside"),
+    ("summer_vsat 2 1000 1000", "summer_vsat 1 1000", "summer_vsat holds 1 values, 2 expected"),
+    ("kickback_share 2 0 0", "kickback_share 2 0 1.5", "outside"),
+    ("kickback_width_s 1 0", "kickback_width_s 1 2e-10", "outside"),
 ])
 def test_reader_rejects(binary, tmp_path, old, new, message):
     print(f"parameter file with {new.splitlines()[-1] if new else 'no ' + old.split()[0]}: fails")

@@ -83,9 +83,11 @@ def test_missed_rows_from_a_signoff_sim_log(tmp_path):
     (tmp_path / "offset.log").write_text(
         "row slicer_offset, met on the schematic: 1.9 mV (at most 12) at tt_25c\n"
         "row error_slicer_offset, missed on the schematic: 13.1 mV (at most 12) at tt_25c\n"
-        "row h1_top, fail: the bench crashed\n")
+        "row h1_top, fail: the bench crashed\n"
+        "row eye_height, not measured: 1 of 1 runs gave no value\n")
     found = wire2x.missed_rows(out)
-    assert len(found) == 2 and "error_slicer_offset" in found[0] and "h1_top" in found[1]
+    assert len(found) == 3 and "error_slicer_offset" in found[0] and "h1_top" in found[1]
+    assert "eye_height" in found[2]
     assert wire2x.missed_rows(tmp_path / "none") == [f"{tmp_path / 'none.log'} is missing"]
 
 

@@ -105,12 +105,12 @@ def log_path(out):
     return out.parent / f"{out.name}.log"
 
 
-def run_unit(name, command, out):
+def run_unit(name, command, out, tag="wire2x"):
     out.parent.mkdir(parents=True, exist_ok=True)
-    print(f"wire2x: {name}: {' '.join(command)}", flush=True)
+    print(f"{tag}: {name}: {' '.join(command)}", flush=True)
     with open(log_path(out), "w") as log:
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    print(f"wire2x: {name} exited {done.returncode}", flush=True)
+    print(f"{tag}: {name} exited {done.returncode}", flush=True)
     return name, done.returncode
 
 
@@ -120,7 +120,7 @@ def missed_rows(out):
     if not log.exists():
         return [f"{log} is missing"]
     return [line.strip() for line in log.read_text(errors="replace").splitlines()
-            if line.startswith("row ") and ("missed" in line or "fail" in line)]
+            if line.startswith("row ") and any(word in line for word in ("missed", "fail", "not measured"))]
 
 
 # Figures

@@ -45,8 +45,12 @@ def unit_records():
         "ctle2_taps": np.ones(16),
         "ctle1_vsat": np.full(16, 1000.0),
         "ctle2_vsat": np.full(16, 1000.0),
+        "ctle1_degen_gain": 0.0,
+        "ctle2_degen_gain": 0.0,
+        "ctle1_degen_tau_s": np.zeros(16),
+        "ctle2_degen_tau_s": np.zeros(16),
         "summer_gain": 1.0,
-        "summer_vsat": 1000.0,
+        "summer_vsat": [1000.0, 1000.0],
         "summer_tau_s": 0.0,
         "summer_offset_v": [0.0, 0.0],
         "ctle_offset_v": 0.0,
@@ -68,6 +72,9 @@ def unit_records():
         "clock_to_cko_s": 0.0,
         "aperture_s": 0.0,
         "cal_leak": 0.25,
+        "kickback_share": [0.0, 0.0],
+        "kickback_delay_s": 0.0,
+        "kickback_width_s": 0.0,
     }
 
 
@@ -137,8 +144,12 @@ def synthetic_records():
         "ctle2_taps": np.concatenate(ctle2),
         "ctle1_vsat": vsat1,
         "ctle2_vsat": vsat2,
+        "ctle1_degen_gain": 1.5,
+        "ctle2_degen_gain": 1.5,
+        "ctle1_degen_tau_s": 12e-12 * np.arange(16),
+        "ctle2_degen_tau_s": 12e-12 * np.arange(16),
         "summer_gain": 2.0,
-        "summer_vsat": 0.3,
+        "summer_vsat": [0.3, 0.32],
         "summer_tau_s": 7e-12,
         "summer_offset_v": [0.0, 0.0],
         "ctle_offset_v": 0.0,
@@ -160,6 +171,9 @@ def synthetic_records():
         "clock_to_cko_s": 19e-12,
         "aperture_s": 4e-12,
         "cal_leak": 0.02,
+        "kickback_share": [0.07, 0.06],
+        "kickback_delay_s": -3e-12,
+        "kickback_width_s": 22e-12,
     }
 
 
