@@ -672,3 +672,20 @@ Beside the previous code on the same machine, with both running at once, a model
 went from 51, 61 and 37 CPU seconds to 55, 70 and 43 at tt_25c, ff_m40c and ss_105c: the DAC
 run's finer step, the DFE run at the trims, the fit (about 1 s) and the pair's Newton steps in
 the model (1 to 2 s).
+
+Boost and h1 loops cycling at fast cold corners
+-----------------------------------------------
+
+At ff_m40c with slow passives (rscale and cscale 1.1) the training on the model timed out in
+adaptation at lscale 0.85 and 1.0 with the lane's draw, and at ff_m40c with draw 3, both in
+the lane runs of ``make crossed`` and ``make lane-seeds``. The trace showed a limit cycle of
+about 800 word clocks: h1 climbed to 8 or 9 at boost 2, which is more than the six-code margin
+above its floor, so boost stepped up to 3, where the best h1 lies below the floor. h1 fell to
+the floor, asked for less tap, and the back-off stepped boost down again. There one boost code
+moves the best h1 by about seven codes, against about five at tt_25c. Zeroing the CTLE and
+summer offsets in that parameter file did not stop the cycle. A margin of 8 or 9 codes ended
+it in both cases, but a margin of 9 held boost at 8 in the unit bench's nominal case, whose
+best boost is 12 with h1 near 8. rx_ctrl_lms now remembers the h1 code at which boost last
+stepped up, and when that step ends in a back-off, the next step up waits for more tap than
+that. Both failing cases train (4373 and 5397 word clocks, model), the unit bench passes, and
+``tests/test_boost_guard.py`` trains on the crossing's parameter file.

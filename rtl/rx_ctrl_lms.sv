@@ -42,6 +42,9 @@ module rx_ctrl_lms (
   logic [4:0]  h1_floor;
   logic        backoff;
   logic        boost_up_ok;
+  logic        boost_up;
+  logic        up_seen_q;
+  logic [4:0]  up_h1_q, up_limit_q;
 
   // Word with the last two bits of the previous word below it, bit k at bits[k + 2]
   assign bits = {word_i, history_q[1:0]};
@@ -96,7 +99,31 @@ module rx_ctrl_lms (
   assign h1_floor = (hold_i[0] || hold_i[1]) ? 5'd0 : h1_floor_i;
   assign backoff  = h1_step_down && (h1_i <= h1_floor) && enable_i && !restart_i &&
                     !hold_i[1] && !hold_i[0];
-  assign boost_up_ok = ({1'b0, h1_i} > {1'b0, h1_floor} + {1'b0, boost_margin_i}) || hold_i[1];
+  assign boost_up_ok = (({1'b0, h1_i} > {1'b0, h1_floor} + {1'b0, boost_margin_i}) && (h1_i > up_limit_q)) ||
+                       hold_i[1];
+
+  // Where one boost code moves the best h1 by more than the margin, a step up drives h1 to its
+  // floor and the back-off steps boost down again. Once a step up has ended in a back-off, the
+  // next one waits for more tap than that step started from, so the cycle dies out.
+  assign boost_up = boost_we_o && (boost_o > boost_i);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      up_seen_q  <= 1'b0;
+      up_h1_q    <= '0;
+      up_limit_q <= '0;
+    end else if (!enable_i || restart_i) begin
+      up_seen_q  <= 1'b0;
+      up_h1_q    <= '0;
+      up_limit_q <= '0;
+    end else if (boost_up) begin
+      up_seen_q <= 1'b1;
+      up_h1_q   <= h1_i;
+    end else if (backoff && up_seen_q) begin
+      up_seen_q <= 1'b0;
+      if (up_h1_q > up_limit_q) up_limit_q <= up_h1_q;
+    end
+  end
 
   // One loop per code, each with its own accumulator
   for (genvar c = 0; c < 3; c++) begin : g_loop

@@ -8,6 +8,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from tools import wire2x  # noqa: E402
+
 CONFIG = "signoff/tuba.toml"
 BENCHES = ["lane", "input", "ctle", "summer", "offset"]
 
@@ -25,39 +30,70 @@ CROSSINGS = {
 CLOCKING_FIGURES = re.compile(r"^(setup_margin_[a-z0-9]+_ps|hold_margin_[a-z0-9]+_ps|word_order_ok|cpu_s) = (\S+)$", re.M)
 
 
+def signoff_sim(name, corner, at, benches, out, cores):
+    """signoff sim of some benches at one crossing into out; returns (failed, summary lines)."""
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, *at, "--out", str(out), "-j", str(cores)]
+    print(f"crossed: {name}: {' '.join(command)}", flush=True)
+    log = out.parent / f"{out.name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    return done.returncode
+
+
+def table_lines(name, out, status):
+    """The table that a signoff sim left in out, with its failure, or why there is none."""
+    log = out.parent / f"{out.name}.log"
+    table = out / "spec" / "table.md"
+    lines = []
+    missed = [row for row in wire2x.missed_rows(out) if not row.endswith("is missing")]
+    if status != 0 or not table.exists():
+        lines.append(f"signoff sim exited {status}; see {log}")
+    if table.exists():
+        lines += [table.read_text().strip(), ""]
+    return status != 0 or not table.exists() or bool(missed), lines
+
+
 def run_crossing(name, folder, benches, cores):
-    """signoff sim of the block benches and the clocking bench at one crossing; returns its summary."""
+    """The lane and the block benches through signoff sim and the clocking bench at one crossing.
+
+    The lane has a sign-off folder of its own, so that either part can be run again alone; a
+    part that is not run keeps its last tables in the summary. Returns the crossing's summary.
+    """
     corner, moves = CROSSINGS[name]
     out = folder / name
     out.mkdir(parents=True, exist_ok=True)
     at = [item for key, value in moves.items() for item in ("--at", f"{key}={value}")]
     lines = [f"## {name}: {corner} with " + ", ".join(f"{key} {value}" for key, value in moves.items()), ""]
     failed = False
+    blocks = [bench for bench in benches if bench != "lane"]
 
-    # Lane and block benches under sign-off's own header and judgement
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, *at, "--out", str(out / "signoff"),
-               "-j", str(cores)]
-    print(f"crossed: {name}: {' '.join(command)}", flush=True)
-    with open(out / "signoff.log", "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    table = out / "signoff" / "spec" / "table.md"
-    if done.returncode != 0 or not table.exists():
-        failed = True
-        lines.append(f"signoff sim exited {done.returncode}; see {out / 'signoff.log'}")
-    if table.exists():
-        lines += [table.read_text().strip(), ""]
+    # Lane, then the block benches, under sign-off's own header and judgement
+    for part, chosen in (("lane", ["lane"] if "lane" in benches else []), ("signoff", blocks)):
+        if chosen:
+            status = signoff_sim(name, corner, at, chosen, out / part, cores)
+        else:
+            log = out / f"{part}.log"
+            status = 0 if log.exists() else 1
+            print(f"crossed: {name}: {part} not run now, its last tables stand", flush=True)
+        part_failed, part_lines = table_lines(name, out / part, status)
+        failed |= part_failed
+        lines += part_lines
 
-    # Clocking bench, outside sign-off
-    command = [sys.executable, "benches/clocking.py", "--corner", corner, "--folder", str(out / "clocking")]
-    command += [item for key, value in moves.items() for item in ("--param", f"{key}={value}")]
-    print(f"crossed: {name}: {' '.join(command)}", flush=True)
-    with open(out / "clocking.log", "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    text = (out / "clocking.log").read_text(errors="replace")
+    # Clocking bench, outside sign-off, with the block benches
+    if blocks:
+        command = [sys.executable, "benches/clocking.py", "--corner", corner, "--folder", str(out / "clocking")]
+        command += [item for key, value in moves.items() for item in ("--param", f"{key}={value}")]
+        print(f"crossed: {name}: {' '.join(command)}", flush=True)
+        with open(out / "clocking.log", "w") as log:
+            done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        status = done.returncode
+    else:
+        status = 0
+    text = (out / "clocking.log").read_text(errors="replace") if (out / "clocking.log").exists() else ""
     found = CLOCKING_FIGURES.findall(text)
-    if done.returncode != 0 or not found:
+    if status != 0 or not found:
         failed = True
-        lines.append(f"clocking exited {done.returncode}; see {out / 'clocking.log'}")
+        lines.append(f"clocking exited {status} or printed no margins; see {out / 'clocking.log'}")
     lines += ["Clocking: " + ", ".join(f"{key} {value}" for key, value in found), ""]
     return name, failed, "\n".join(lines)
 
