@@ -186,7 +186,10 @@ at its floor (register 0x14): a tap below the floor is raised to it, a request f
 at the floor steps the boost code down instead, and the boost code steps up only while h1 is
 more than a margin (register 0x15) above the floor, so that the two loops do not chase each
 other round a limit cycle. One boost code moves the best h1 by about five codes at tt_25c,
-so the margin is six codes.
+so the margin is six codes. Where one boost code moves the best h1 by more than the margin
+(about seven codes at ff_m40c with slow passives), a step up still drives h1 to its floor and
+the back-off steps boost down again. After such a step up has ended in a back-off, boost steps
+up again only once h1 exceeds the code that the step started from, so the cycle dies out.
 Adaptation moves on to the PRBS check when, over one settle window, every adapted code stays
 within the settle band and asks for no more net steps than the band. A code held on a rail
 while its loop keeps pushing never settles, so a channel that no code can equalise times out
@@ -213,9 +216,15 @@ bench_tx_m        0 V until 2 UI, then +-0.8 V open circuit with 25 ps linear ed
 channel_m         pad[n] = sum_m h[m] tx[n - D - m], transmitter source to the pads, D a pure
                   delay; for P passes (logic and unit benches) h * (h / S) * ... with P D
 rx_term_m         in[n] = sum_k g[k] pad[n - k]
-rx_ctle_m         y[n] = sum_m c[boost][m] x[n - m], out = vsat tanh(y / vsat); used twice
-rx_summer_m       u = vsat tanh(gain x / vsat) - tap, x = cal_leak ctle while cal is asserted,
-                  then one output pole of time constant tau
+rx_ctle_m         degenerated pair s = vsat tanh(u / vsat), u = x - v, with its boost node
+                  v[n] = a v[n - 1] + (1 - a) g s[n], a = exp(-dt / tau[boost]), then
+                  out[n] = sum_m c[boost][m] (s + v)[n - m]; s + v = x while the pair is
+                  linear, so the taps are the small-signal response; used twice
+rx_summer_m       u = vsat tanh((gain x + offset) / vsat) - tap for each summer's own vsat,
+                  x = cal_leak ctle while cal is asserted, then one output pole of time
+                  constant tau; the output carries its slicers' kickback, a share of its
+                  level times sin^2 over a width from a delay after each clock crossing, and
+                  the slicers decide on the output without it
 rx_h1dac_m        tap(t) = T + (tap(t0) - T) exp(-(t - t0) / tap_tau), T = h1[code] d', from
                   the instant t0 at which the other phase's decision changed
 rx_thdac_m        thr[n] = T + (thr[n-1] - T) exp(-dt / thdac_tau), T = thr[h1][code] at the
@@ -238,7 +247,8 @@ corner, in about 80 to 125 CPU seconds, and writes them into the run folder:
   stages' responses, each a ratio of node voltages with its real load, turned into impulse
   responses at 16 samples a UI;
 * a PRBS-7 transient through the transmitter, channel, front end and DFE, with the boost code
-  stepped from 3 to 10, fits the three compression levels;
+  stepped from 3 to 10, fits each CTLE stage's saturation, loop gain and boost pole, then each
+  summer's saturation and the slicers' kickback, one stage at a time;
 * an operating-point sweep of rx_dfe with the slicer outputs held gives h1 at each code on
   both outputs, signed, and the summer's common mode;
 * ``benches/threshold.py`` gives each slicer's threshold at every code and common mode from
@@ -256,7 +266,10 @@ Parameter                               Value at tt_25c, lscale 1.0
 ======================================  ===================================================
 Channel delay, response                 239 samples (1.245 ns), 2736 taps, DC gain 0.489
 CTLE responses                          48 taps a code a stage, in-band fit error 0.26 %
-Compression, CTLE 1, CTLE 2, summer     vsat 0.758 V, 0.536 V, 0.439 V
+CTLE pair saturation, loop gain         0.232 V and 1.51 (stage 1), 0.213 V and 1.43 (stage 2)
+Boost pole a code step                  12.8 ps (stage 1), 10.1 ps (stage 2)
+Summer saturation, even and odd         0.441 V, 0.447 V
+Kickback share, delay, width            7.4 % and 7.6 %, -2.2 ps, 20.4 ps
 Summer gain, time constant              1.88, 6.32 ps
 Summer output offsets, even and odd     -16.6 mV, +5.9 mV (cal asserted, h1 code 0)
 CTLE offset at the summer input         +6.2 mV (pads at zero differential)
@@ -273,7 +286,7 @@ Calibration leak                        0 (the AC measure reads -1.9e-8 with a m
 The parameters are those of the transistors with the lane's mismatch draw (seed 7, below).
 The slicers' own offsets at code 64 are -0.9 mV (even), +1.6 mV (odd) and +28.3 mV (error),
 and each slicer's threshold table holds them.
-The compression fit's worst error at tt_25c is 9.0 % (the even summer at boost 10), and the
+The compression fit's worst error at tt_25c is 5.3 %, and the
 small-signal cascade agrees with a transistor pulse within 0.51 %. The slicers' threshold
 tables hold 32 h1 codes by 128 codes each. The bench supplies the clocks, so the sampling
 phase of every run is the centre of the model's eye, found by sweeping the bench clock phase
@@ -647,23 +660,43 @@ sign-off (``signoff/pending``). At ss_105c with lscale 1.0 the trained codes mov
 from word clock 2053 (model), against 437 at 1x, because boost stepped down late in
 adaptation and h1 followed it.
 
+Further mismatch draws
+----------------------
+
+``make lane-seeds`` (``tools/lane_seeds.py``, outside CI) runs the lane bench through
+``signoff sim`` with six further mismatch draws (seeds 1 to 6) and the lane's own (7), at
+ss_105c with lscale 1.15 and at ff_m40c with lscale 0.85. Each run characterises the blocks
+with its draw, trains rx_ctrl on the model, checks the residual and runs the transistor lane,
+and sign-off judges its lane rows. The run of this release cost 52 CPU minutes (schematic
+lane on model-trained codes, 194 bits a run, 128 compared):
+
+.. include:: lane_seeds.rst
+
+Every run meets every lane row. Before the boost step-up guard (`Training logic`_), the
+training with draw 3 at ff_m40c timed out in adaptation, because boost and h1 cycled between
+two codes; with the guard it settles in 5397 word clocks, against 3349 for the other draws.
+
 Crossed corners
 ---------------
 
-``make crossed`` (``tools/crossed.py``, outside CI) runs the input, ctle, summer and offset
-benches with ``signoff sim`` and the clocking bench at six crossings that the specification's
-ranges allow and the locked corners leave out: slow devices cold and hot against fast
-passives (rscale and cscale 0.9), slow devices cold at the high supply, fast devices hot at
-the low supply with fast and with slow passives, and fast devices cold against slow passives.
-Every figure is in ``doc/crossed_corners.md`` (schematic; the clocking bench's word capture
-still takes its requirement from the Liberty of the process corner, which has no such
-temperature and supply). Every block keeps working. ``doc/crossed_corners.md`` comes from the
-previous release, before the capture edges moved; on this release the clocking bench was run
-at the same six crossings (``benches/clocking.py`` with each crossing's parameters from
-``tools/crossed.py``): the word order is right everywhere and the smallest margin is 35.3 ps
-of setup at rx_retime, slow devices hot with fast passives. The block benches were not rerun
-at the crossings for this release. These rows missed at a crossing and are listed here with
-their figures:
+``make crossed`` (``tools/crossed.py``, outside CI) runs the lane (lscale 0.85, 1.0 and 1.15)
+and the input, ctle, summer and offset benches with ``signoff sim``, and the clocking bench,
+at six crossings that the specification's ranges allow and the locked corners leave out: slow
+devices cold and hot against fast passives (rscale and cscale 0.9), slow devices cold at the
+high supply, fast devices hot at the low supply with fast and with slow passives, and fast
+devices cold against slow passives. Every figure of the run of this release is in
+``doc/crossed_corners.md`` (schematic, the lane on codes trained on the model; the clocking
+bench's word capture still takes its requirement from the Liberty of the process corner, which
+has no such temperature and supply). Its 18 lane runs cost 70 CPU minutes.
+
+Every lane run at every crossing meets every lane row: no bit error in 128 bits compared in
+each run, a summer eye of 218.6 mV or more (slow devices hot with fast passives, lscale 0.85)
+and 0.78 UI or more, the model's eye within 3.0 % of the transistors' (slow devices cold with
+fast passives), and a data slicer residual of 3.0 mV or less. The word order is right at every
+crossing, and the smallest clocking margin is 35.3 ps of setup at rx_retime, slow devices hot
+with fast passives. Before the boost step-up guard (`Training logic`_), the lane with fast
+devices cold and slow passives stopped in training at lscale 0.85 and 1.0. These block rows
+miss at a crossing, as they did in the previous release:
 
 =====================================  ================================  ==============  ==========
 Row                                    Crossing                          Figure          Limit
@@ -681,8 +714,8 @@ locked corners too)
 The boost falls at the slow hot corner with fast passives because the smaller Rs gives less
 degeneration at DC for the same gain at 6 GHz; a larger Rs would mend it at the cost of the
 trained codes, and it was not changed in this release. The input bench's ringing is the
-code-0 differential kick, the termination's pi at about 25 GHz. Not run at the crossings:
-the lane and model benches.
+code-0 differential kick, the termination's pi at about 25 GHz. The model bench was not run
+at the crossings, but each lane run characterises and trains on the model first.
 
 Not yet built
 -------------
@@ -726,16 +759,13 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   falls from 4.3 mV at code 0 to 2.3 mV at code 31. 3 sigma of the even to odd difference at
   the top code is 3.06 mV at ss_105c and 2.28 mV at ss_m40c, against half a step of about
   1.7 mV (finding 9).
-* The compression fit at ff_m40c is within 0.4 points of its 10 % limit (9.6 %, the even
-  summer's output at boost 10) with the lane's draw. At code 15 it reaches about 13 %, because the
-  transitions compress more than the long runs, which one tanh after each stage cannot
-  follow. Training ends at codes 3 to 5.
 * The threshold step of the data slicers follows the summer's common mode, which h1 moves by
   about 57 mV from code 0 to 31 at tt_25c, so a trim found at h1 0 leaves part of a slicer's
   offset at high h1 codes. The lane's residual check measures it at the trained h1 code.
-* The slicers' kickback moves the summer outputs by 5 to 10 mV differential within 25 ps of
-  a sampling edge, and the characterisation finds about 6 mV of it left at the sampling
-  instant. The model leaves it out.
+* The boost step-up guard settles training where one boost code moves the best h1 by more
+  than the margin, at the cost of a longer adaptation (4373 and 5397 word clocks in the two
+  cases met, against 3349). The training-time row counts word clocks to done and stays far
+  inside its 20,000.
 * The characterisation's AC measure of the calibration leak reads -1.9e-8 with a misfit of
   1.0 under the lane's draw, so the model takes no leak. ``make cal-search`` found 1.1e-6 in
   a transient before the mismatch draw and the CTLE's damping resistors, and was not rerun.
@@ -745,9 +775,6 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   marker now avoids that sequence on the even phase, so no bench presents it. A data bit in
   the lane sits hundreds of mV from its threshold, but the error slicer's decisions near the
   level carry this memory into the level loop.
-* The compression fit passes its 10 % limit in every sign-off run at the compression deck's
-  3 ps step ceiling, but refitting the ff_m40c deck at lscale 1.0 at 1 ps gives 10.3 % (the
-  odd eye at boost 3) where 3 ps gives 9.4 %. The fit has no margin against the step.
 * The unit bench's stand-in channel "beyond reach" settles at boost 8 with an open eye since
   the boost step-up margin went to six codes, and stays in ``tests/test_rtl.py`` as a listed
   miss. The logic bench's four-pass channel on the model still times out and is flagged.

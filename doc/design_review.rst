@@ -290,8 +290,12 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Blocks the lane for that draw
      - Every characterisation deck gets a ceiling that fits its edges, and the lane runs over
        further named draws.
-     - Not yet done; ``make lane-seeds`` comes with the work on the flow and the
-       characterisation.
+     - Every characterisation deck refuses a step ceiling above half its shortest clock,
+       code or data edge (the threshold-DAC run now steps at 5 ps); ``tests/test_characterise.py``.
+       ``make lane-seeds`` in this release (schematic lane, seven draws at ss_105c with lscale
+       1.15 and at ff_m40c with lscale 0.85): all 14 runs meet every lane row. Draw 3 at
+       ff_m40c first stopped in training, where boost and h1 cycled; rx_ctrl's boost step-up
+       guard mends it (design notes, ``tests/test_boost_guard.py``).
    * - 24
      - The compression fit read 14 % against its 10 % with fast devices at 105 C and 0.665 V,
        slow passives and lscale 1.15, so the lane stopped before training. Refitting the
@@ -300,7 +304,13 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Blocks the lane at a legal corner
      - A front-end and summer model that holds where the summer saturates harder, and the
        lane at the crossings.
-     - Not yet done; ``make crossed`` gains the lane runs with that model.
+     - Each CTLE stage in the model is a degenerated pair with its boost node's memory, each
+       summer has its own saturation, and the summer outputs carry the slicers' kickback.
+       The worst compression fit over the four corners and six crossings at lscale 0.85, 1.0
+       and 1.15 fell from 15.4 to 7.6 % with the lane's draw, the same at a 1 ps ceiling
+       (characterisation runs, design notes). ``make crossed`` runs the lane at every crossing:
+       in this release's run all 18 lane runs meet every lane row, the model within 3.0 % of the
+       transistors' eye (datasheet, Crossed corners).
    * - 25
      - sign-off took a lane residual of 0.22 mV against the 12 mV row for a unit slip and
        reported the row not measured, which fails the run.
