@@ -15,8 +15,8 @@ export OMP_NUM_THREADS := 1
 
 CORNERS := tt_25c ss_105c ss_m40c ff_m40c
 
-.PHONY: all deps models lane lane-long train model logic params reach cal-search test pytest \
-        signoff clocking clocking-corners crossed wire2x channel budget pending clean
+.PHONY: all deps models lane lane-long train model logic flow params reach cal-search test pytest \
+        signoff clocking clocking-corners crossed lane-seeds wire2x channel budget pending clean
 
 all: test
 
@@ -53,6 +53,10 @@ model: models
 # rx_ctrl's self-checking bench around the model, and its Icarus reset test
 logic: $(DEPS)
 	$(PYTHON) benches/logic.py
+
+# rx_ctrl through the ORFS flow and its sign-off timing, with the routed block's picture
+flow:
+	$(PYTHON) benches/flow.py --folder build/flow --png doc/rx_ctrl_layout.png
 
 # Regenerate the logic bench's tt_25c parameter file from the transistors
 params: $(DEPS)
@@ -105,9 +109,16 @@ clocking-corners: $(DEPS)
 	done; \
 	exit $$status
 
-# Block benches and the clocking bench at the crossed corners, outside CI, about 90 CPU minutes
-crossed: $(DEPS)
-	$(PYTHON) -m tools.crossed --jobs 4
+# The lane, the block benches and the clocking bench at the crossed corners, outside CI, about
+# 180 CPU minutes; writes build/crossed/summary.md, copied to doc/crossed_corners.md
+crossed: models
+	$(PYTHON) -m tools.crossed --jobs 4 --out doc/crossed_corners.md
+
+# The lane over six further mismatch draws and its own, at the slow hot corner with the largest
+# inductors and the fast cold one with the smallest, outside CI, about 70 CPU minutes; writes
+# build/lane_seeds/summary.rst, copied to doc/lane_seeds.rst
+lane-seeds: models
+	$(PYTHON) -m tools.lane_seeds --jobs $(JOBS) --out doc/lane_seeds.rst
 
 # Every margin at one and two times the wire load, outside CI, about 150 CPU minutes; writes
 # build/wire2x/summary.rst, copied to doc/wire_load.rst

@@ -717,11 +717,49 @@ trained codes, and it was not changed in this release. The input bench's ringing
 code-0 differential kick, the termination's pi at about 25 GHz. The model bench was not run
 at the crossings, but each lane run characterises and trains on the model first.
 
-Not yet built
--------------
+Layout of rx_ctrl
+-----------------
 
-The logic's OpenROAD flow and the layout fault have no bench yet. They stand in
-``signoff/pending``.
+rx_ctrl goes through the stock OpenROAD flow (ORFS) on the ASAP7 cells by ``flow/run.sh``,
+with its constraints in ``flow/rx_ctrl.sdc`` and its settings in ``flow/config.mk``. The
+flow synthesises at the slow Liberty corner (SS, 0.63 V, 100 C) and repairs timing against
+the slow and the fast corner (FF, 0.77 V, 25 C), on low-threshold cells, with signals routed
+on M2 to M5. The clock ck750 has a 1.3334 ns period and every cell and net a 5 % derate early
+and late. ``word_i`` and ``err_i`` get input delays on both edges of ck750 from the clocking
+bench's gaps at ss_105c and ff_m40c (at most 314.6 ps and at least 280.1 ps after the
+launching edge), and each code output an output delay of half a word clock and the gate load
+of the transistor pins that it drives with 20 fF of wire (20.1 to 30.8 fF, from
+``flow/code_load.sp``).
+
+The flow bench (``benches/flow.py``, ``make flow`` by hand) first times the synthesised block
+on its constraints and places nothing if their period or derate misses the specification. It
+then runs the flow to routing and times the routed block in OpenSTA one corner at a time, on
+the flow's own extraction with the kit's rules, and reads the detailed router's violations.
+Its figures in a ``signoff sim`` run and in the ``make flow`` run that drew the picture below
+(layout, with routed parasitics):
+
+=============================  ===============  ===============  ==========
+Figure                         signoff sim      make flow        Limit
+=============================  ===============  ===============  ==========
+Period                         1.3334 ns        1.3334 ns        1.3334 ns
+Derate, early and late         5 %              5 %              5 %
+Setup slack, slow and fast     49 and 399 ps    61 and 398 ps    0 or more
+Hold slack, slow and fast      25 and 23 ps     28 and 22 ps     0 or more
+Route violations               0                0                0
+CPU time, one thread           35.3 minutes     31.0 minutes
+=============================  ===============  ===============  ==========
+
+The block holds about 6,500 cells, 672 of them flip-flops with asynchronous reset, and the
+detailed router takes most of the time, so the flow now runs on four threads. The setup slack
+at the slow corner is small: the LMS update path (the word's sign products, the accumulator,
+its step compare and the request count) is about 1.6 ns of regular-threshold logic, and it
+meets the word clock only on low-threshold cells with the adders left to ABC. Two runs of the
+same configuration gave 49 and 61 ps, so the flow is not exactly repeatable. A planted fault
+(``tests/faults/fault_layout.patch``, the derate left out) stops at the constraints check and
+fails the derate row.
+
+.. image:: rx_ctrl_layout.png
+   :width: 60 %
 
 Open points
 -----------

@@ -689,3 +689,28 @@ best boost is 12 with h1 near 8. rx_ctrl_lms now remembers the h1 code at which 
 stepped up, and when that step ends in a back-off, the next step up waits for more tap than
 that. Both failing cases train (4373 and 5397 word clocks, model), the unit bench passes, and
 ``tests/test_boost_guard.py`` trains on the crossing's parameter file.
+
+rx_ctrl through the OpenROAD flow
+---------------------------------
+
+Setup at the slow corner
+   With the stock full-adder mapping the LMS update path (rx_word_q and err_q, the sign sums,
+   the accumulator, its step compare and request_q) took about 3.2 ns at the slow Liberty
+   corner on regular-threshold cells, against the 1.33 ns word clock. Left to ABC
+   (ADDER_MAP_FILE empty), the sums take 1.58 ns, and on low-threshold cells the path meets
+   the clock with 30 to 60 ps to spare. Pipelining the sums would give real margin.
+
+Port slews lost between stages
+   OpenSTA's write_sdc drops a set_input_transition whose rise, fall, min and max all differ,
+   so the SDC that the flow carries between stages had lost the slews of clk_i and the words.
+   The post-CTS step and the step before global routing read ``flow/rx_ctrl.sdc`` again, and
+   the sign-off timing reads it directly.
+
+CPU time
+   One run took 31 to 35 CPU minutes on one thread, most of it in the detailed router (two
+   full iterations of about 7 minutes each, and pin access twice). Utilisation 30 and 40 was
+   no faster and 70 slower; 60 with a placement density of 0.70 and signals up to M5 was the
+   fastest tried. The router now runs on four threads so that the bench ends within CI's wall
+   time. The bench times the synthesised block on its constraints first and places nothing
+   when their period or derate misses the specification, so a slip there costs half a minute
+   rather than a whole run.

@@ -66,9 +66,13 @@ proves no low error rate.
 | Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 35.0 ps setup (rx_retime, ss_105c), 45.6 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make clocking-corners` in CI | schematic |
 | The same at twice the wire load | word order right; 28.9 ps setup and 39.4 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make wire2x` | schematic |
 | Lane at twice the wire load, every corner at lscale 1.0 and the slow corners at 1.15 | 0 errors in 128 bits in each of 6 runs, slow-corner eye 322.5 mV, model error at most 3.3 % | | `make wire2x` | schematic |
-| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives (previous release, not rerun) | as above | `make crossed` | schematic |
+| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
 | Clocking at the same crossings | word order right; 35.3 ps setup (rx_retime, ss_105c with fast passives) | 15 ps or more | `benches/clocking.py` with the crossings' parameters | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
+| rx_ctrl through the OpenROAD flow: period, derate, route violations | 1.3334 ns, 5 % early and late, 0 violations | 1.3334 ns or less, 5 % or more, 0 | sign-off flow (`signoff sim` run of this release) | layout |
+| rx_ctrl setup and hold slack after routing, slow and fast Liberty corners | 49 and 399 ps setup, 25 and 23 ps hold | 0 or more | sign-off flow (`signoff sim` run of this release) | layout |
+| Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 errors in 128 bits in each of 14 runs, eye 330 mV or more, model error at most 3.6 % | | `make lane-seeds` | schematic |
+| Lane at six crossed corners, lscale 0.85, 1.0 and 1.15 | 0 errors in 128 bits in each of 18 runs, eye 218.6 mV or more, model error at most 3.0 % | | `make crossed` | schematic |
 | CPU time of a lane run, model and transistors | 209 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.4 to 10.7 of the residual check, 149 to 192 of the transistor lane (two CI runs) | | sign-off lane | |
 | CPU time of a model bench run | 45 to 83 CPU seconds (two CI runs) | 2 CPU minutes | sign-off model | |
 | CPU time of the whole CI run, clean clone, 8 cores | 114.3 and 95.0 CPU minutes, 968 and 819 s (two runs) | 180 CPU minutes | `.ci/run` | |
@@ -88,7 +92,8 @@ in `doc/datasheet.rst` gives every corner.
 The lane, its characterisation and the model bench carry one fixed mismatch draw (seed 7),
 written by device name, so the trims that rx_ctrl finds on the model correct the offsets
 that the transistors have. Every margin has been rerun at twice the wire load
-(`make wire2x`, `doc/wire_load.rst`). The logic's flow has no bench yet. Every row, budget
+(`make wire2x`, `doc/wire_load.rst`). rx_ctrl goes through the stock OpenROAD flow to a routed
+layout (`make flow`, `doc/rx_ctrl_layout.png`). Every row, budget
 and fault that is not met or not built stands in
 `signoff/pending` with its reason.
 
@@ -103,6 +108,7 @@ The project runs on a Debian machine with these tools on the path:
 | Verilator 5 (5.046 here) and a C++ compiler | rx_ctrl with the real-number model, the model and logic benches |
 | Icarus Verilog 13 | the reset test of rx_ctrl |
 | Yosys with `read_slang` | the synthesis check of rx_ctrl |
+| OpenROAD, OpenSTA and OpenROAD-flow-scripts (`$FLOW_HOME`) with the ASAP7 platform, KLayout | rx_ctrl's flow to a routed layout, its timing, and the layout's picture |
 | Python 3.11 with numpy, scipy, matplotlib and pytest | benches, characterisation, measurements, budget, tests |
 | GNU make | the commands below |
 | `signoff` | the project's sign-off |
@@ -143,7 +149,9 @@ that it also ends within two hours on a machine with two cores. Other targets:
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
 | `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 120 CPU minutes); writes `doc/wire_load.rst` |
-| `make crossed` | the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 90 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
+| `make flow` | rx_ctrl through the OpenROAD flow into `build/flow`, its timing at the slow and fast corners, and `doc/rx_ctrl_layout.png` (about 30 CPU minutes) |
+| `make crossed` | the lane and the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 180 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
+| `make lane-seeds` | the lane over six further mismatch draws and its own at ss_105c and ff_m40c, outside CI (about 55 CPU minutes); writes `doc/lane_seeds.rst` |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
 | `make budget` | the link budget: peaking gains, return-loss sweep of the termination, energy table |
 | `make pending` | prints `signoff/pending` |
@@ -157,11 +165,12 @@ Pass `CORNER=ss_m40c` (or any corner of the limits file) to `make lane`, `make m
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, with the reason for each size beside the device; `rx_dfe.sp`, `rx_dmx4.sp` and `rx_lane.sp` are parents |
 | `rtl/` | rx_ctrl, one SystemVerilog module a file |
+| `flow/` | rx_ctrl's OpenROAD flow script, its settings and constraints, and its timing scripts |
 | `model/` | the real-number model, one module a block, and the generated tt_25c parameter file of the logic bench |
 | `tb/` | the model, logic, unit and reset testbenches of rx_ctrl |
 | `channel/` | the channel generator and the ladder it writes |
-| `benches/` | the lane, model, logic, input, ctle, summer, offset, clocking, reach and calibration benches, the residual check, the characterisation and the threshold tables |
-| `tools/` | ngspice runner, mismatch draw, measurements, statistical eye, budget, crossed-corner runner |
+| `benches/` | the lane, model, logic, flow, input, ctle, summer, offset, clocking, reach and calibration benches, the residual check, the characterisation and the threshold tables |
+| `tools/` | ngspice runner, mismatch draw, measurements, statistical eye, budget, crossed-corner, wire-load and mismatch-draw runners, CPU time |
 | `tests/` | pytest cases; self-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `tuba.toml`, the locked `tuba.limits.toml` and `pending` |
 | `doc/` | datasheet, conventions, design review, design notes and plots |
