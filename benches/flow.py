@@ -218,9 +218,10 @@ def read(path):
 
 def liberty(folder, variable):
     """A platform Liberty list as the flow's own configuration sets it."""
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     text = run(["make", "-s", "-f", Path(os.environ["FLOW_HOME"]) / "Makefile",
                 f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}", f"print-{variable}"],
-               folder / f"liberty_{variable}.log", cwd=folder)
+               folder / f"liberty_{variable}.log", cwd=folder, env=env)
     match = re.search(rf"^{variable}: (.+)$", text, re.MULTILINE)
     if not match:
         raise FlowError(f"the flow's configuration gives no {variable}")

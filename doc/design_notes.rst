@@ -714,3 +714,10 @@ CPU time
    time. The bench times the synthesised block on its constraints first and places nothing
    when their period or derate misses the specification, so a slip there costs half a minute
    rather than a whole run.
+
+Make flags inherited by the flow
+   In the first CI run the flow stopped after floorplanning with "No rule to make target
+   2_1_floorplan.sdc". ``make test`` runs with -k and -j, and the flow's own make, started by
+   sign-off beneath it, inherited MAKEFLAGS and built its stages side by side, so a stage asked
+   for a file that the stage before it writes as a side product. ``flow/run.sh`` now clears the
+   flags of any make above it.

@@ -42,6 +42,10 @@ if [[ $keep -eq 0 ]]; then
     "$folder/flow_finish.log"
 fi
 
+# Drop the flags of any make that started this script (make test runs with -k and -j), because
+# the flow's make then builds its stages side by side and misses the files one leaves the next
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Run the stock flow from the run folder, which also takes the tools' stray files
 echo "flow: rx_ctrl into $folder" >&2
 cd "$folder"
