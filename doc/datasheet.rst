@@ -417,7 +417,9 @@ with a table of them, and ``.ci/run`` prints the total of the whole run: 114.3 a
 minutes (968 s and 819 s on eight cores). A third clean-clone run pinned to two cores
 (``taskset -c 0,1``), where pytest and the clocking bench run before sign-off's three jobs,
 took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out and the
-same figures.
+same figures. These three runs came before the flow bench. The clean-clone CI run with the
+flow took 131.2 CPU minutes and 1545 s on eight cores, 31.6 CPU minutes of them in the flow
+bench and about half a minute in its planted fault, and was not repeated on two cores.
 
 .. image:: training_trace.png
 
@@ -735,19 +737,19 @@ The flow bench (``benches/flow.py``, ``make flow`` by hand) first times the synt
 on its constraints and places nothing if their period or derate misses the specification. It
 then runs the flow to routing and times the routed block in OpenSTA one corner at a time, on
 the flow's own extraction with the kit's rules, and reads the detailed router's violations.
-Its figures in a ``signoff sim`` run and in the ``make flow`` run that drew the picture below
-(layout, with routed parasitics):
+Its figures in the CI run of this release, in a ``signoff sim`` run on one thread and in the
+``make flow`` run on one thread that drew the picture below (layout, with routed parasitics):
 
-=============================  ===============  ===============  ==========
-Figure                         signoff sim      make flow        Limit
-=============================  ===============  ===============  ==========
-Period                         1.3334 ns        1.3334 ns        1.3334 ns
-Derate, early and late         5 %              5 %              5 %
-Setup slack, slow and fast     49 and 399 ps    61 and 398 ps    0 or more
-Hold slack, slow and fast      25 and 23 ps     28 and 22 ps     0 or more
-Route violations               0                0                0
-CPU time, one thread           35.3 minutes     31.0 minutes
-=============================  ===============  ===============  ==========
+=============================  ===============  ===============  ===============  ==========
+Figure                         CI sign-off      signoff sim      make flow        Limit
+=============================  ===============  ===============  ===============  ==========
+Period                         1.3334 ns        1.3334 ns        1.3334 ns        1.3334 ns
+Derate, early and late         5 %              5 %              5 %              5 %
+Setup slack, slow and fast     61 and 398 ps    49 and 399 ps    61 and 398 ps    0 or more
+Hold slack, slow and fast      28 and 22 ps     25 and 23 ps     28 and 22 ps     0 or more
+Route violations               0                0                0                0
+CPU time                       31.6 minutes     35.3 minutes     31.0 minutes
+=============================  ===============  ===============  ===============  ==========
 
 The block holds about 6,500 cells, 672 of them flip-flops with asynchronous reset, and the
 detailed router takes most of the time, so the flow now runs on four threads. The setup slack

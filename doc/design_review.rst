@@ -282,7 +282,7 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
        clocking corners run before sign-off, and each bench's time-out follows its CPU time
        and the jobs per core.
      - ``.ci/run`` prints each bench run's CPU time and the total, and fails over 180 CPU
-       minutes. Two clean-clone CI runs of this release took 114.3 and 95.0 CPU minutes (968 and 819 s on 8 cores), and one pinned to 2 cores took 108.0 CPU minutes and 3528 s with no time-out, with every fault, before the flow. The flow bench (about 30 CPU minutes) now runs first in sign-off on four threads, and its planted fault stops at the constraints check in about 30 CPU seconds.
+       minutes. Two clean-clone CI runs of this release took 114.3 and 95.0 CPU minutes (968 and 819 s on 8 cores), and one pinned to 2 cores took 108.0 CPU minutes and 3528 s with no time-out, with every fault, before the flow. The flow bench now runs first in sign-off on four threads, and its planted fault stops at the constraints check in about 30 CPU seconds; the clean-clone CI run with the flow took 131.2 CPU minutes (31.6 in the flow) and 1545 s on 8 cores.
    * - 23
      - At ff_m40c a mismatch draw other than the lane's own stopped the threshold-DAC
        transient with 'timestep too small', because its step ceiling (20 ps) was longer than

@@ -69,14 +69,14 @@ proves no low error rate.
 | Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
 | Clocking at the same crossings | word order right; 35.3 ps setup (rx_retime, ss_105c with fast passives) | 15 ps or more | `benches/clocking.py` with the crossings' parameters | schematic |
 | Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
-| rx_ctrl through the OpenROAD flow: period, derate, route violations | 1.3334 ns, 5 % early and late, 0 violations | 1.3334 ns or less, 5 % or more, 0 | sign-off flow (`signoff sim` run of this release) | layout |
-| rx_ctrl setup and hold slack after routing, slow and fast Liberty corners | 49 and 399 ps setup, 25 and 23 ps hold | 0 or more | sign-off flow (`signoff sim` run of this release) | layout |
+| rx_ctrl through the OpenROAD flow: period, derate, route violations | 1.3334 ns, 5 % early and late, 0 violations | 1.3334 ns or less, 5 % or more, 0 | sign-off flow | layout |
+| rx_ctrl setup and hold slack after routing, slow and fast Liberty corners | 61 and 398 ps setup, 28 and 22 ps hold | 0 or more | sign-off flow | layout |
 | Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 errors in 128 bits in each of 14 runs, eye 330 mV or more, model error at most 3.6 % | | `make lane-seeds` | schematic |
 | Lane at six crossed corners, lscale 0.85, 1.0 and 1.15 | 0 errors in 128 bits in each of 18 runs, eye 218.6 mV or more, model error at most 3.0 % | | `make crossed` | schematic |
 | CPU time of a lane run, model and transistors | 209 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.4 to 10.7 of the residual check, 149 to 192 of the transistor lane (two CI runs) | | sign-off lane | |
 | CPU time of a model bench run | 45 to 83 CPU seconds (two CI runs) | 2 CPU minutes | sign-off model | |
-| CPU time of the whole CI run, clean clone, 8 cores | 114.3 and 95.0 CPU minutes, 968 and 819 s (two runs) | 180 CPU minutes | `.ci/run` | |
-| The same pinned to 2 cores (`taskset -c 0,1`) | 108.0 CPU minutes, 3528 s, no time-out | 180 CPU minutes, 120 minutes | `.ci/run` | |
+| CPU time of the whole CI run, clean clone, 8 cores | 131.2 CPU minutes and 1545 s with the flow (31.6 CPU minutes); 114.3 and 95.0 CPU minutes before it | 180 CPU minutes, 30 minutes | `.ci/run` | |
+| The same pinned to 2 cores (`taskset -c 0,1`) | 108.0 CPU minutes, 3528 s, no time-out (before the flow; not rerun with it) | 180 CPU minutes, 120 minutes | `.ci/run` | |
 | Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
