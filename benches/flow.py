@@ -293,7 +293,7 @@ def main():
         if misses:
             # Print what was measured and leave the layout's figures unprinted, so that their
             # rows read as not measured
-            print(format_figures(constraints), flush=True)
+            print(format_figures({**constraints, "cpu_s": cpu_seconds()}), flush=True)
             progress("the constraints give " + " and ".join(misses) + ", so the block is not placed")
             return 0
 
