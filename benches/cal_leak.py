@@ -216,7 +216,7 @@ def deck_text(header, netlist, codes, cal, quiet, thresholds, stop, probes, data
               f"Vcal cal 0 {'{vdd}' if cal else '0'}"]
     lines += code_sources("boost", 4, codes["boost"])
     lines += code_sources("h1c", 5, 0)
-    for prefix in ("tre", "tro", "trx"):
+    for prefix in ("tre", "tro", "trx", "lvl"):
         lines += code_sources(prefix, 7, thresholds.get(prefix, 64))
     lines += ["", "* Front end and DFE with the divider as clock load",
               "Xbias ibias nbias vcm vdd 0 rx_bias",
@@ -225,7 +225,7 @@ def deck_text(header, netlist, codes, cal, quiet, thresholds, stop, probes, data
               "Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle",
               "Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
               "+ tre6 tre5 tre4 tre3 tre2 tre1 tre0 tro6 tro5 tro4 tro3 tro2 tro1 tro0",
-              "+ trx6 trx5 trx4 trx3 trx2 trx1 trx0 nbias",
+              "+ trx6 trx5 trx4 trx3 trx2 trx1 trx0 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 nbias",
               "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe",
               "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf",
               "Xdiv ckdiv rst ck3 ck1p5 ck750 vdd 0 rx_div", "",

@@ -156,9 +156,9 @@ def front_end():
 def dfe_instance(thresholds=(64, 64, 64)):
     """rx_dfe on the second CTLE with its decisions forced from outside."""
     lines = ["* DFE, decisions held by sources, threshold codes static"]
-    for prefix, value in zip(("tre", "tro", "trx"), thresholds):
+    for prefix, value in zip(("tre", "tro", "trx", "lvl"), tuple(thresholds) + (64,)):
         lines += code_sources(prefix, 7, value)
-    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
+    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
     lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
               f"+ {codes} nbias",
               "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", ""]
@@ -169,9 +169,9 @@ def running_dfe(thresholds=(64, 64, 64)):
     """rx_dfe on the second CTLE with its own DACs at the even, odd and error codes and its
     slicers running."""
     lines = ["* DFE with its own threshold DACs at static codes"]
-    for prefix, value in zip(("tre", "tro", "trx"), thresholds):
+    for prefix, value in zip(("tre", "tro", "trx", "lvl"), tuple(thresholds) + (64,)):
         lines += code_sources(prefix, 7, value)
-    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
+    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
     lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
               f"+ {codes} nbias",
               "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", ""]

@@ -41,6 +41,7 @@ CHANNEL = ROOT / "channel" / "channel.sp"
 LANE_PORTS = ("pad_p pad_n ck_p ck_n ibias rst cal boost3 boost2 boost1 boost0 "
               "h1c4 h1c3 h1c2 h1c1 h1c0 tre6 tre5 tre4 tre3 tre2 tre1 tre0 "
               "tro6 tro5 tro4 tro3 tro2 tro1 tro0 trx6 trx5 trx4 trx3 trx2 trx1 trx0 "
+              "lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 "
               "word0 word1 word2 word3 word4 word5 word6 word7 err0 err1 err2 err3 ck1p5 ck750 "
               "vdd_ctle vdd_sum vdd_slc vdd_dac vdd_ckbuf vdd_div vdd_ret vdd_dmx vdd_bias 0").split()
 
@@ -50,7 +51,7 @@ PROBES = (["v(pad_p)", "v(pad_n)", "v(ck750)", "v(ck1p5)"]
           + [f"i(vdd_{name})" for name in SUPPLIES])
 
 CODE_FIELDS = (("boost", 4, "boost"), ("h1c", 5, "h1"), ("tre", 7, "thr_even"),
-               ("tro", 7, "thr_odd"), ("trx", 7, "thr_err"))
+               ("tro", 7, "thr_odd"), ("trx", 7, "thr_err"), ("lvl", 7, "level"))
 
 
 # Transmitter

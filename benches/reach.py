@@ -33,7 +33,7 @@ def bits(prefix, value, width):
 def summer_deck(header, netlist, boost, h1_codes, vdd, data_file):
     """The lane's DC path from the termination to rx_dfe, stepped through the h1 codes."""
     pins = {**bits("boost", boost, 4), **bits("h1c", 0, 5), **bits("tre", 64, 7),
-            **bits("tro", 64, 7), **bits("trx", 64, 7)}
+            **bits("tro", 64, 7), **bits("trx", 64, 7), **bits("lvl", 64, 7)}
     lines = ["* Summer common mode at h1 codes", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in PARENTS]
     lines += ["", "* Latch nodes float at -40 C and leave no operating point, so every node gets",
@@ -51,7 +51,8 @@ def summer_deck(header, netlist, boost, h1_codes, vdd, data_file):
               "Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0 "
               + " ".join(f"tre{bit}" for bit in range(6, -1, -1)) + " "
               + " ".join(f"tro{bit}" for bit in range(6, -1, -1)) + " "
-              + " ".join(f"trx{bit}" for bit in range(6, -1, -1))
+              + " ".join(f"trx{bit}" for bit in range(6, -1, -1)) + " "
+              + " ".join(f"lvl{bit}" for bit in range(6, -1, -1))
               + " nbias d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", "",
               ".control", f"echo h1 sume_p sume_n > {data_file}"]
     for code in h1_codes:

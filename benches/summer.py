@@ -125,7 +125,7 @@ def static_codes():
     lines = ["* Boost and threshold codes"]
     for bit, level in enumerate(bits_of(BOOST_CODE, 4)):
         lines.append(f"Vboost{bit} boost{bit} 0 {'{vdd}' if level else '0'}")
-    for prefix in ("tre", "tro", "trx"):
+    for prefix in ("tre", "tro", "trx", "lvl"):
         for bit, level in enumerate(bits_of(THRESHOLD_CODE, 7)):
             lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if level else '0'}")
     return lines + [""]
@@ -133,7 +133,7 @@ def static_codes():
 
 def dfe_instance(suffix, h1_pins, clocks=("cke", "cko")):
     s = suffix
-    thresholds = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx") for bit in range(6, -1, -1))
+    thresholds = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
     return [f"Xdfe{s} ctle_p{s} ctle_n{s} {clocks[0]} {clocks[1]} cal {' '.join(h1_pins)}",
             f"+ {thresholds} nbias{s}",
             f"+ d_even{s} d_odd{s} d_err{s} sume_p{s} sume_n{s} sumo_p{s} sumo_n{s} vdd vdd vdd 0 rx_dfe", ""]

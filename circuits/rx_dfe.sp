@@ -2,7 +2,7 @@
 
 .subckt rx_dfe in_p in_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0
 + tre6 tre5 tre4 tre3 tre2 tre1 tre0 tro6 tro5 tro4 tro3 tro2 tro1 tro0
-+ trx6 trx5 trx4 trx3 trx2 trx1 trx0 nbias
++ trx6 trx5 trx4 trx3 trx2 trx1 trx0 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 nbias
 + d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd_sum vdd_slc vdd_dac vss
 
 * Summers, each fed back by the other phase's decision
@@ -13,17 +13,18 @@ Xsum_odd in_p in_n d_even qe_n cal sumo_p sumo_n ih1_odd nbias vdd_sum vss rx_su
 Xh1dac h1c4 h1c3 h1c2 h1c1 h1c0 nbias ih1_even ih1_odd vss rx_h1dac
 
 * Slicers
-* The ones at the even summer sit close to full steering, so the error slicer needs a
-* threshold well beyond any data level. Its threshold pair is five times the data slicers'
-* and its DAC sits at the summer's common mode with a wider span. The larger pair loads the
-* integration nodes, so they take three times the reset or the latch sticks at ss_105c.
+* The error slicer trims on a pair and DAC like the data slicers', so its trim has their step.
+* Its level pair has a DAC of its own, offset binary like the trims, so that the level can sit
+* at the ones or at the zeros. The larger pair loads the integration nodes, so they take three
+* times the reset or the latch sticks at ss_105c.
 Xslc_even sume_p sume_n the_p the_n cke d_even qe_n vdd_slc vss rx_slicer
 Xslc_odd sumo_p sumo_n tho_p tho_n cko d_odd qo_n vdd_slc vss rx_slicer
-Xslc_err sume_p sume_n thx_p thx_n cke d_err qx_n vdd_slc vss rx_slicer threshold_fingers=5 reset_fingers=3 $ code 115 at 1.4 times the ones at ss_m40c, decision memory under 7 mV
+Xslc_err sume_p sume_n thx_p thx_n lvx_p lvx_n cke d_err qx_n vdd_slc vss rx_slicer_lv threshold_fingers=1 level_fingers=5 reset_fingers=3 $ level pair as the former error pair, code 115 at 1.4 times the ones at ss_m40c
 
-* Threshold DACs, trim on the data slicers, trim plus level on the error slicer
+* Threshold DACs, one trim per slicer, and the error slicer's level DAC
 Xthdac_even tre6 tre5 tre4 tre3 tre2 tre1 tre0 the_p the_n nbias vdd_dac vss rx_thdac
 Xthdac_odd tro6 tro5 tro4 tro3 tro2 tro1 tro0 tho_p tho_n nbias vdd_dac vss rx_thdac
-Xthdac_err trx6 trx5 trx4 trx3 trx2 trx1 trx0 thx_p thx_n nbias vdd_dac vss rx_thdac pull_up=85.7k pull_down=1.8meg $ 0.75 vdd at mid code, ladder gain 0.45, 5.5 mV a code
+Xthdac_err trx6 trx5 trx4 trx3 trx2 trx1 trx0 thx_p thx_n nbias vdd_dac vss rx_thdac
+Xlvdac_err lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 lvx_p lvx_n nbias vdd_dac vss rx_thdac pull_up=85.7k pull_down=1.8meg $ 0.75 vdd at mid code, ladder gain 0.45, 5.5 mV a code
 
 .ends rx_dfe

@@ -3,6 +3,7 @@
 .subckt rx_lane pad_p pad_n ck_p ck_n ibias rst cal boost3 boost2 boost1 boost0
 + h1c4 h1c3 h1c2 h1c1 h1c0 tre6 tre5 tre4 tre3 tre2 tre1 tre0
 + tro6 tro5 tro4 tro3 tro2 tro1 tro0 trx6 trx5 trx4 trx3 trx2 trx1 trx0
++ lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0
 + word0 word1 word2 word3 word4 word5 word6 word7 err0 err1 err2 err3 ck1p5 ck750
 + vdd_ctle vdd_sum vdd_slc vdd_dac vdd_ckbuf vdd_div vdd_ret vdd_dmx vdd_bias vss
 
@@ -17,7 +18,7 @@ Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd_ctle vss 
 * Half-rate DFE with the error slicer
 Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0
 + tre6 tre5 tre4 tre3 tre2 tre1 tre0 tro6 tro5 tro4 tro3 tro2 tro1 tro0
-+ trx6 trx5 trx4 trx3 trx2 trx1 trx0 nbias
++ trx6 trx5 trx4 trx3 trx2 trx1 trx0 lvl6 lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 nbias
 + d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd_sum vdd_slc vdd_dac vss rx_dfe
 
 * Clocks

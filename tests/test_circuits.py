@@ -24,7 +24,8 @@ PORTS = {
 DFE_PORTS = ("in_p in_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0 "
              + " ".join(f"tre{i}" for i in range(6, -1, -1)) + " "
              + " ".join(f"tro{i}" for i in range(6, -1, -1)) + " "
-             + " ".join(f"trx{i}" for i in range(6, -1, -1))
+             + " ".join(f"trx{i}" for i in range(6, -1, -1)) + " "
+             + " ".join(f"lvl{i}" for i in range(6, -1, -1))
              + " nbias d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd_sum vdd_slc vdd_dac vss")
 PARENTS = {"rx_dfe": DFE_PORTS, "rx_dmx4": "d ck3 ck1p5 q0 q1 q2 q3 vdd vss", "rx_lane": None}
 # Pad, ESD and termination are ideal passives by the plan, so rx_term holds no transistor
