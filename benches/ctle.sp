@@ -25,12 +25,16 @@ Ibias 0 ibias 100u
 Xbias ibias nbias vcm vdd_bias 0 rx_bias
 Cdec vcm 0 {4p*cscale} $ the centre tap's decoupling in rx_term
 
-* Source standing for the termination: 50 ohm to vcm against the line's 50 ohm, 80 fF at the gates
-Ecm cm 0 vcm 0 1
-Vin_p ins_p cm dc 0 ac 0.5 pwl(0 0 {kick_at} 0 {kick_at+kick_edge} {input_step/2})
-Vin_n ins_n cm dc 0 ac 0.5 180 pwl(0 0 {kick_at} 0 {kick_at+kick_edge} {-input_step/2})
-Rin_p ins_p in_p {50*rscale*50/(50*rscale+50)}
-Rin_n ins_n in_n {50*rscale*50/(50*rscale+50)}
+* Line and termination: a 50 ohm source and 50 ohm from each gate to rx_bias's vcm as in
+* rx_term, with its 80 fF of secondary ESD. The source sits on vcm, where the lane's coupling
+* capacitors leave the line's far end, because 100 nF in the deck stalls the supply kick's time
+* step. The gates take half the source's swing, so the kick is doubled at the source.
+Vin_p ins_p vcm dc 0 ac 0.5 pwl(0 0 {kick_at} 0 {kick_at+kick_edge} {input_step*(1+1/rscale)/2})
+Vin_n ins_n vcm dc 0 ac 0.5 180 pwl(0 0 {kick_at} 0 {kick_at+kick_edge} {-input_step*(1+1/rscale)/2})
+Rsrc_p ins_p in_p 50
+Rsrc_n ins_n in_n 50
+Rterm_p in_p vcm {50*rscale}
+Rterm_n in_n vcm {50*rscale}
 Cin_p in_p 0 {80f*cscale}
 Cin_n in_n 0 {80f*cscale}
 
