@@ -121,9 +121,10 @@ lane-seeds: models
 	$(PYTHON) -m tools.lane_seeds --jobs $(JOBS) --out doc/lane_seeds.rst
 
 # Every margin at one and two times the wire load, outside CI, about 150 CPU minutes; writes
-# build/wire2x/summary.rst, copied to doc/wire_load.rst
+# build/wire2x/summary.rst, copied to doc/wire_load.rst, and the capture margins to
+# doc/margins_wire_load.png
 wire2x: models
-	$(PYTHON) -m tools.wire2x --jobs $(JOBS) --out doc/wire_load.rst
+	$(PYTHON) -m tools.wire2x --jobs $(JOBS) --out doc/wire_load.rst --png doc/margins_wire_load.png
 
 # Regenerate the channel ladder and its loss plot
 channel: $(DEPS)

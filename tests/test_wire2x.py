@@ -96,3 +96,33 @@ def test_place_reads_corner_and_spread():
     assert wire2x.place("ss_105c_cwire_3e-16_lscale_1.0") == "ss_105c, lscale 1.0"
     assert wire2x.place("ff_m40c_cwire_1.5e-16") == "ff_m40c"
     assert wire2x.place("tt_25c") == "tt_25c"
+
+
+def clocking_table(values):
+    """A table with every clocking margin at both loads, the 2x ones smaller by 5 ps."""
+    table = {}
+    for item in wire2x.MARGINS:
+        if item.bench == "clocking" and item.name != "word_order_ok":
+            table[(item, "1x")] = (values.get(item.name, 40.0), "tt_25c")
+            table[(item, "2x")] = (values.get(item.name, 40.0) - 5.0, "ss_105c")
+    return table
+
+
+def test_margin_plot_bars_follow_the_table(tmp_path):
+    print("the plot's bars are the table's worst margins, setup before hold at each level")
+    table = clocking_table({"setup_margin_retime_ps": 21.0, "hold_margin_retime_ps": 33.0})
+    bars = wire2x.margin_plot(table, ["1x", "2x"], tmp_path / "margins.png")
+    assert (tmp_path / "margins.png").stat().st_size > 1000
+    assert bars["1x"][:2] == [21.0, 33.0]
+    assert bars["2x"][:2] == [16.0, 28.0]
+    assert len(bars["1x"]) == 2 * len(wire2x.LEVELS)
+
+
+def test_margin_plot_fails_on_a_missing_margin(tmp_path):
+    print("a margin that no run printed stops the plot")
+    table = clocking_table({})
+    missing = next(item for item in wire2x.MARGINS if item.name == "hold_margin_word_ps")
+    table[(missing, "2x")] = None
+    with pytest.raises(wire2x.WireError):
+        wire2x.margin_plot(table, ["1x", "2x"], tmp_path / "margins.png")
+    assert not (tmp_path / "margins.png").exists()

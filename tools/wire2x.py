@@ -50,8 +50,10 @@ MARGINS = [
     Margin("summer", "h1_step_mv", "max", "Largest h1 step", "mV", "schematic"),
     Margin("summer", "h1_zero_mv", "max", "h1 at code 0", "mV", "schematic"),
     Margin("summer", "tap_residual_mv", "max", "h1 tap left one UI after the slicer clock", "mV", "schematic"),
-    Margin("offset", "residual_mv", "max", "Data slicer offset after trim, 20 seeds", "mV", "schematic"),
-    Margin("offset", "residual_err_mv", "max", "Error slicer offset after trim, 20 seeds", "mV", "schematic"),
+    Margin("offset", "residual_mv", "max", "Slicer offset after trim, all three slicers, 20 seeds", "mV",
+           "schematic"),
+    Margin("offset", "path_offset_mv", "max", "Data slicer offset in mission mode, CTLE included, 20 seeds", "mV",
+           "schematic"),
     Margin("model", "trained", "min", "Training reaches done with a clean PRBS check", "flag", "model"),
     Margin("model", "train_word_clocks", "max", "Training time", "word clocks", "model"),
     Margin("model", "last_move_word_clocks", "max", "Last move of any code", "word clocks", "model"),
@@ -199,6 +201,39 @@ def rst_table(table, loads):
     return lines
 
 
+def margin_plot(table, loads, path, limit=15.0):
+    """Bars of the worst setup and hold margin of every capture level at each load, with the
+    margin that each capture must keep."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    labels, bars = [], {load_name: [] for load_name in loads}
+    for level in LEVELS:
+        for check in ("setup", "hold"):
+            margin = next(item for item in MARGINS if item.name == f"{check}_margin_{level}_ps")
+            labels.append(f"{check}\n{level}")
+            for load_name in loads:
+                found = table[(margin, load_name)]
+                if found is None:
+                    raise WireError(f"no {margin.name} at {load_name} for the plot")
+                bars[load_name].append(found[0])
+    figure, axes = plt.subplots(figsize=(7, 3.2), dpi=100)
+    width = 0.8 / len(loads)
+    for index, load_name in enumerate(loads):
+        offsets = [position + (index - (len(loads) - 1) / 2) * width for position in range(len(labels))]
+        axes.bar(offsets, bars[load_name], width, label=f"{load_name} wire load")
+    axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"{limit:g} ps required")
+    axes.set_xticks(range(len(labels)), labels, fontsize=8)
+    axes.set_ylabel("worst margin over the corners (ps)")
+    axes.set_title("Capture margins, clocking bench (schematic)", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return bars
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "wire2x")
@@ -207,6 +242,7 @@ def main():
     parser.add_argument("--load", action="append", choices=sorted(LOADS), help="one load (repeat)")
     parser.add_argument("--table-only", action="store_true", help="tabulate the runs already in the folder")
     parser.add_argument("--out", type=Path, help="also write the table to this .rst file")
+    parser.add_argument("--png", type=Path, help="also plot the capture margins at each load to this PNG")
     args = parser.parse_args()
     corners, loads = args.corner or CORNERS, args.load or list(LOADS)
     folder = args.folder.resolve()
@@ -239,6 +275,13 @@ def main():
     if args.out:
         args.out.write_text(text)
     print(text)
+    if args.png:
+        try:
+            margin_plot(table, loads, args.png)
+            print(f"wire2x: wrote {args.png}")
+        except WireError as error:
+            print(f"wire2x: {error}")
+            failed.append(str(error))
     return 1 if failed or missing else 0
 
 
