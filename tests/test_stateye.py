@@ -99,3 +99,19 @@ def test_bad_input_fails(damage):
     phases = {} if damage == "empty" else {"even": (wave, instants, labels, 0.0)}
     with pytest.raises(measure.MeasurementError):
         stateye.bathtub_ui(time, phases)
+
+
+def test_bathtub_plot_widths_match_the_measure(tmp_path):
+    print("the plot's widths are the bathtub widths of each phase, and the PNG is written")
+    time, wave, instants, labels = eye_signal(0.05, "triangle")
+    eyes = {"even": (wave, instants, labels, 0.0), "odd": (wave, instants, labels, 0.02)}
+    widths = stateye.bathtub_plot(time, eyes, tmp_path / "bathtub.png", "test")
+    assert widths == stateye.bathtub_ui(time, eyes)[1]
+    assert (tmp_path / "bathtub.png").stat().st_size > 1000
+
+
+def test_bathtub_plot_of_nothing_fails(tmp_path):
+    print("no phase: fails, and no PNG")
+    with pytest.raises(measure.MeasurementError):
+        stateye.bathtub_plot(np.arange(3.0), {}, tmp_path / "bathtub.png", "test")
+    assert not (tmp_path / "bathtub.png").exists()

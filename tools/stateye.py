@@ -88,3 +88,30 @@ def bathtub_ui(time, phases, ui=UI, noise=NOISE_V, jitter=JITTER_UI, target=TARG
         offsets, ber = ber_curve(time, waveform, instants, labels, threshold, ui, noise, jitter)
         widths[name] = bathtub_width(offsets, ber, target)
     return min(widths.values()), widths
+
+
+def bathtub_plot(time, phases, path, title, ui=UI, noise=NOISE_V, jitter=JITTER_UI, target=TARGET_BER):
+    """Plot each phase's bit error rate against the sampling offset to a PNG, and return the
+    width of each at the target rate."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not phases:
+        raise measure.MeasurementError("no phase to plot")
+    widths = {}
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for name, (waveform, instants, labels, threshold) in phases.items():
+        offsets, ber = ber_curve(time, waveform, instants, labels, threshold, ui, noise, jitter)
+        widths[name] = bathtub_width(offsets, ber, target)
+        axes.semilogy(offsets, np.maximum(ber, 1e-30), label=f"{name}, {widths[name]:.2f} UI at {target:g}")
+    axes.axhline(target, color="black", linestyle="--", linewidth=1)
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("sampling offset (UI)")
+    axes.set_ylabel("bit error rate, estimate")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return widths
