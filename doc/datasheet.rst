@@ -536,10 +536,10 @@ The input bench (``benches/input.sp``) drives the pads from the bench transmitte
 and 150 fF, AC coupled, into rx_term with its centre tap on rx_bias, then both rx_ctle stages
 loaded by both summers (cal low, tap gates held, rx_h1dac at code 16). Return loss is taken
 from the pad voltage and current against 100 ohm on a 100 MHz grid, the worse of boost codes
-0 and 15. The ctle bench (``benches/ctle.sp``) drives both stages at code 15 from a source
-standing for the termination (50 ohm against the line's 50 ohm and 80 fF per side, centred
-by an ideal buffer of rx_bias's vcm, a bench stimulus that stands where rx_term would be) with the
-same load, and takes the boost as the gain at 6 GHz over the gain at 1 kHz. Both benches kick
+0 and 15. The ctle bench (``benches/ctle.sp``) drives both stages at code 15 from a 50 ohm
+source into 50 ohm per side to rx_bias's vcm and 80 fF at the gates, as rx_term terminates
+the line, with the same load, and takes the boost as the gain at 6 GHz over the gain at
+1 kHz. Its source sits on vcm, where the lane's coupling capacitors leave the line. Both benches kick
 the stages with a 10 mV differential step through their source impedance at codes 15 and 0
 and with a 20 mV step on the CTLE supply through 0.5 ohm, all with 15 ps edges, because
 ngspice's devices are silent and a transient without a kick shows no ringing.
