@@ -203,6 +203,65 @@ Hot step too large
    rises with temperature. 29.5 kohm gives 4.29 mV at ss_105c and 88.5 mV at the top code at
    ff_m40c.
 
+Tap residual from the data on ih1
+   With the decisions through rx_ckbuf and the front end carrying data, the summer bench reads
+   the tap 3.1 to 21.9 mV from its settled value one UI after the slicer clock, against the
+   1 mV budget of design review finding 10. The on tap device has its gate at vdd, so it is in
+   triode whenever its output sits below about vdd - Vt, and ih1 then follows the lower summer
+   output. The data pulls ih1 from 0.30 V down to 0.255 V at tt_25c (0.36 V to 0.31 V at
+   ff_m40c) before the tap switches, and the switch brings it back. The mirror drains follow
+   ih1 through the code switches with a time constant of 100 to 150 ps. At tt_25c and the slow
+   corners the inner stack nodes move as well, because the top mirror device has only 40 mV
+   across it. That charge returns through the tap pair after the switch, and at the next
+   sampling edge the tap is still 13 % (tt_25c) to 24 % (ff_m40c) above its settled value. With
+   ih1 forced in an experiment deck, the DAC at 0.26 V gives 96.9 % of its current at 0.30 V at
+   tt_25c and 91.6 % at ss_105c, so the stacks are not saturated either. The three changes
+   below missed the budget, and rx_h1dac is unchanged.
+
+Wider code switches
+   Four fins per LSB let the mirror drains follow ih1 faster, but their capacitance then hangs
+   on ih1 behind the tap device's source, and the residual grew.
+
+Bypass capacitors on the degeneration nodes
+   100 fF per LSB from every source resistor's top to vss (3.1 pF an output) holds the inner
+   stack nodes and nearly halves the residual at tt_25c. At ff_m40c the mirrors are saturated,
+   the inner nodes hardly move and the mirror drains alone leave 19.9 mV. The operating points
+   do not change, so the h1 rows stay as they were. Re times that capacitance is 2.95 ns, which
+   could hold a code change longer than the four bits that the characterisation's DFE run
+   allows it.
+
+Smaller top mirror devices
+   A quarter of the fins in the top device of each stack (Re at 0.8 times, to keep the current)
+   cuts the capacitance on the mirror drains and brings ff_m40c to 7.9 mV and ss_105c to
+   6.1 mV. The smaller device needs more gate drive, so at tt_25c it runs with 30 to 70 mV
+   across it and the inner nodes follow ih1 again. tt_25c and ss_m40c got worse. It also
+   matches worse: the step spread at tt_25c rises from 0.06 to 0.14 LSB and h1_step reaches
+   5.65 mV at ss_105c, over its row.
+
+A fix needs a saturated cascode between the tap pair and the stacks. Its gate must sit below
+vdd, because a device with its gate at vdd is in triode here for the same reason as the tap
+device, and rx_h1dac has no pin for such a bias (nbias, at 0.40 V, sits too low). It also needs
+headroom that is not there: the stacks want about 0.18 V across Re and about 0.1 V across the
+mirror pair, more than the 0.26 V that ih1 falls to at tt_25c. Tap residual and h1 rows from
+the summer bench (mV); each run is a folder under ``build/tap/``:
+
+=================  =========  ========  ======  =======  =========================
+Change             Corner     Residual  h1 top  h1 step  Run
+=================  =========  ========  ======  =======  =========================
+none               tt_25c     14.24     106.9   4.014    base_tt
+none               ss_105c    3.12      102.7   4.993    base_ss_105c
+none               ss_m40c    10.24     101.1   3.882    base_ss_m40c
+none               ff_m40c    21.88     87.1    3.341    base_ff_m40c
+wider switches     tt_25c     23.44     108.8   4.058    att1_sw4_tt_25c
+wider switches     ff_m40c    27.20     87.2    3.346    att1_sw4_ff_m40c
+bypass capacitors  tt_25c     8.19      106.9   4.014    att2_bypass_tt_25c
+bypass capacitors  ff_m40c    19.92     87.1    3.341    att2_bypass_ff_m40c
+smaller top        tt_25c     15.46     112.3   4.804    att3_smalltop_tt_25c
+smaller top        ss_105c    6.14      111.1   5.651    att3_smalltop_ss_105c
+smaller top        ss_m40c    15.74     109.4   4.795    att3_smalltop_ss_m40c
+smaller top        ff_m40c    7.95      91.7    4.129    att3_smalltop_ff_m40c
+=================  =========  ========  ======  =======  =========================
+
 Calibration short leaked the data
    The transmission gate across the summer's gates worked against the second CTLE's output
    impedance and left 66 % of the CTLE output at the gates (137 mV at the summer outputs at
