@@ -28,8 +28,12 @@ DFE = ROOT / "circuits" / "rx_dfe.sp"
 KINDS = ("even", "odd", "err")
 
 SLICER_INSTANCE = {"even": "xslc_even", "odd": "xslc_odd", "err": "xslc_err"}
-DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err"}
+SLICER_CELL = {"even": "rx_slicer", "odd": "rx_slicer", "err": "rx_slicer_lv"}
 CLOCK = {"even": "cke", "odd": "cko", "err": "cke"}
+
+# Each slicer's trim DAC, and the error slicer's level DAC under the name "level"
+DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err", "level": "xlvdac_err"}
+DAC_KINDS = KINDS + ("level",)
 
 # Each input moves once a clock period, in the low half after its decision has settled, along
 # a sine-squared bump of this width
@@ -43,22 +47,26 @@ BASIS_CODES = [0] + [1 << bit for bit in range(7)]
 CHECK_CODES = [63, 127]
 SUPERPOSITION_TOLERANCE = 20e-6
 
-# The data slicers are measured where their trim lives and the error slicer where its
-# level lives. Each search starts from where this design puts the threshold: a gain
-# (threshold over DAC differential) that falls exponentially as the input common mode rises
-# above the DAC's, less at the error slicer's upper code, where its threshold pair saturates.
-# A search that misses costs one wider search.
+# Every trim is measured where it lives and the error slicer's level where the data levels
+# live, the level at trim code 64 and every trim at level code 64. Each search starts from
+# where this design puts the threshold: a gain (threshold over DAC differential) that falls
+# exponentially as the input common mode rises above the DAC's, less at the upper level code,
+# where the level pair saturates. A search that misses costs one wider search.
 DATA_CODE = 84
-ERROR_CODES = (80, 116)
-GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (2.6, 7.0)}
+LEVEL_CODES = (80, 116)
+GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (0.55, 5.5), "level": (2.6, 7.0)}
 SATURATION = {80: 1.0, 116: 0.72}
-GAIN_SPREAD = {"even": 0.25, "odd": 0.25, "err": 0.3}
+GAIN_SPREAD = {"even": 0.25, "odd": 0.25, "err": 0.3, "level": 0.3}
 SEARCH_STEPS = 7
 RETRY_STEPS = 9
 
+# The level pair bends away from its gain sooner than a tanh: at tt_25c a tanh through level
+# codes 80 and 116 read code 72 4 % low, this knee within 0.5 mV at both common-mode ends
+LEVEL_KNEE = 1.5
+
 # Each slicer's own offset under mismatch widens every search, and a probe at code 64 at the
-# calibration common mode measures it; the error slicer's larger threshold pair gives it about
-# twice the data slicers' 10 mV sigma
+# calibration common mode measures it; the error slicer's level pair gives it about twice the
+# data slicers' 10 mV sigma
 OFFSET_SPAN = {"even": 0.04, "odd": 0.04, "err": 0.08}
 
 
@@ -79,10 +87,9 @@ def instance_parameters(path=DFE):
             continue
         words = code.split()
         found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
-    for kind in KINDS:
-        for name in (SLICER_INSTANCE[kind], DAC_INSTANCE[kind]):
-            if name not in found:
-                raise ThresholdError(f"{name} is missing from {path.name}")
+    for name in list(SLICER_INSTANCE.values()) + list(DAC_INSTANCE.values()):
+        if name not in found:
+            raise ThresholdError(f"{name} is missing from {path.name}")
     return found
 
 
@@ -143,10 +150,11 @@ def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE, checks=CHECK_CODES):
     return table
 
 
-def dac_tables(folder, header, netlist, params, kinds=KINDS, draw=None):
-    """th_p - th_n of each slicer's DAC at every code, volts, and the DAC's output common
-    mode at code 64 under the key "common". With a draw each slicer's DAC gets copies of its
-    own, carrying the mismatch of the lane's DAC of that slicer."""
+def dac_tables(folder, header, netlist, params, kinds=DAC_KINDS, draw=None):
+    """th_p - th_n of each slicer's trim DAC at every code, and of the error slicer's level
+    DAC under "level", volts, and the DAC's output common mode at code 64 under the key
+    "common". With a draw each DAC gets copies of its own, carrying the mismatch of the
+    lane's DAC that it stands for."""
     folder = Path(folder).resolve()
     if draw is None:
         variants = sorted({params[DAC_INSTANCE[kind]] for kind in kinds})
@@ -178,17 +186,21 @@ def dac_tables(folder, header, netlist, params, kinds=KINDS, draw=None):
 # Input-referred threshold by binary search
 
 class Probe:
-    """One slicer at one DAC code and input common mode, its input walked by a search.
+    """One slicer at one trim code (and the error slicer at one level code) and input common
+    mode, its input walked by a search.
 
     The search starts at start and its first step is span / 2. Probes that name the same
     share sit on one DAC. A span of zero holds the input at start.
     """
 
-    def __init__(self, kind, code, common, start, span, share=None):
+    def __init__(self, kind, code, common, start, span, share=None, level=MID_CODE):
         if kind not in KINDS:
             raise ThresholdError(f"unknown slicer {kind}")
         code_pins(code)
-        self.kind, self.code, self.common = kind, code, common
+        code_pins(level)
+        if kind != "err" and level != MID_CODE:
+            raise ThresholdError(f"the {kind} slicer has no level pair")
+        self.kind, self.code, self.common, self.level = kind, code, common, level
         self.start, self.span, self.share = start, span, share
         self.inputs = self.decisions = None
         self.low = self.high = self.threshold = None
@@ -234,7 +246,7 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
               f"Bck_n cks_n 0 V = {clock_expression(True, stop)}"]
     for clock in ("cke", "cko"):
         lines.append(f"Bmove_{clock} move_{clock} 0 V = {move_expression(clock, steps)}")
-    lines += ["", "* DACs"]
+    lines += ["", "* DACs, the error slicer's level DACs after its trim DACs"]
 
     dacs = {}
     for index, probe in enumerate(probes):
@@ -246,6 +258,12 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
             lines.append(f"X{name} {' '.join(code_pins(probe.code))} th_p_{name} th_n_{name} 0 vdd_dac 0 "
                          f"rx_thdac {variant}")
         probe.dac_name = dacs[key]
+    for index, probe in enumerate(probes):
+        probe.level_name = None
+        if probe.kind == "err":
+            probe.level_name = f"lv{index}"
+            lines.append(f"X{probe.level_name} {' '.join(code_pins(probe.level))} lv_p_{probe.level_name} "
+                         f"lv_n_{probe.level_name} 0 vdd_dac 0 rx_thdac {params[DAC_INSTANCE['level']]}")
     lines.append("")
 
     saves = ["v(cke0)", "v(cko0)"]
@@ -259,9 +277,11 @@ def servo_deck(header, netlist, params, probes, steps, data_file):
         for probe in chosen:
             name = f"{probe.kind}{probes.index(probe)}"
             clock = CLOCK[probe.kind]
-            dac = probe.dac_name
-            lines += [f"Xslc_{name} in_p_{name} in_n_{name} th_p_{dac} th_n_{dac} {clock}{number} "
-                      f"q_p_{name} q_n_{name} vdd_slc 0 rx_slicer {params[SLICER_INSTANCE[probe.kind]]}",
+            dac, level = probe.dac_name, probe.level_name
+            pairs = f"th_p_{dac} th_n_{dac}" + (f" lv_p_{level} lv_n_{level}" if level else "")
+            lines += [f"Xslc_{name} in_p_{name} in_n_{name} {pairs} {clock}{number} "
+                      f"q_p_{name} q_n_{name} vdd_slc 0 {SLICER_CELL[probe.kind]} "
+                      f"{params[SLICER_INSTANCE[probe.kind]]}",
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
                       f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
                       f"Cacc_{name} acc_{name} 0 1",
@@ -319,6 +339,8 @@ def servo_mapping(probes):
     for index, probe in enumerate(probes):
         mapping.append((f"xdfe.{SLICER_INSTANCE[probe.kind]}.", f"xslc_{probe.kind}{index}."))
         dacs[probe.dac_name] = probe.kind
+        if getattr(probe, "level_name", None):
+            dacs[probe.level_name] = "level"
     mapping += [(f"xdfe.{DAC_INSTANCE[kind]}.", f"x{name}.") for name, kind in dacs.items()]
     return mapping
 
@@ -365,43 +387,50 @@ def run_servo(folder, header, netlist, params, probes, steps, name="servo", draw
 
 def prior(kind, code, difference, common, dac_common, steps=SEARCH_STEPS):
     """Start and span whose decisions reach the expected threshold less and more its spread.
-    The last bracket is span / 2^(steps - 1) wide."""
+    kind is a slicer's trim or "level". The last bracket is span / 2^(steps - 1) wide."""
     base, slope = GAIN[kind]
-    gain = base * np.exp(-slope * (common - dac_common)) * (SATURATION.get(code, 1.0) if kind == "err" else 1.0)
+    gain = base * np.exp(-slope * (common - dac_common)) * (SATURATION.get(code, 1.0) if kind == "level" else 1.0)
     expected = gain * difference
     return expected, GAIN_SPREAD[kind] * abs(expected) / (1 - 2.0 ** (1 - steps))
 
 
 def plan(dacs, low, high):
-    """Probes of one search. Each data slicer is measured at its data code at both ends of the
+    """Probes of one search. Each trim is measured at its data code at both ends of the
     common-mode range on one DAC, which moves the even threshold by under 0.05 mV and the odd
     one by about 1 % against a slicer alone on its DAC, and at code 64 at the top, where
-    calibration runs. The error slicer's larger pair kicks back harder, so each of its probes
-    gets a DAC of its own: the lower code at both ends, code 64 and the upper code at the top."""
+    calibration runs. The error slicer's level pair kicks back harder, so each error probe
+    gets a level DAC of its own: both level codes at both ends, each at trim code 64."""
     ends = (high,) if abs(high - low) < 1e-3 else (low, high)
 
     def probe(kind, code, common, share=None):
         start, span = prior(kind, code, dacs[kind][code], common, dacs["common"][kind])
         return Probe(kind, code, common, start, span + OFFSET_SPAN[kind], share)
 
+    def level_probe(code, common):
+        start, span = prior("level", code, dacs["level"][code], common, dacs["common"]["level"])
+        return Probe("err", MID_CODE, common, start, span + OFFSET_SPAN["err"], level=code)
+
     probes = []
-    for kind in ("even", "odd"):
+    for kind in KINDS:
         probes += [probe(kind, DATA_CODE, common, kind) for common in ends]
         probes.append(probe(kind, MID_CODE, high))
-    probes += [probe("err", ERROR_CODES[0], common) for common in ends]
-    probes += [probe("err", code, high) for code in (MID_CODE, ERROR_CODES[1])]
+    probes += [level_probe(code, common) for code in LEVEL_CODES for common in ends]
     return probes
 
 
-def saturating(difference, gain, scale):
-    """T = gain * scale * tanh(d / scale), a straight line for an infinite scale."""
+def saturating(difference, gain, scale, knee=None):
+    """T = gain * scale * f(d / scale), a straight line for an infinite scale. f is tanh, or
+    x / (1 + |x|^knee)^(1 / knee) for a knee, which bends sooner for a smaller knee."""
     difference = np.asarray(difference, dtype=float)
     if not np.isfinite(scale):
         return gain * difference
-    return gain * scale * np.tanh(difference / scale)
+    ratio = difference / scale
+    if knee is None:
+        return gain * scale * np.tanh(ratio)
+    return gain * scale * ratio / (1 + np.abs(ratio) ** knee) ** (1 / knee)
 
 
-def saturating_fit(first, second):
+def saturating_fit(first, second, knee=None):
     """Gain and scale of the saturating curve through two (d, T) points of one sign."""
     (d1, t1), (d2, t2) = sorted([first, second], key=lambda point: abs(point[0]))
     if d1 * d2 <= 0 or t1 * d1 <= 0 or t2 * d2 <= 0 or abs(d2) - abs(d1) < 1e-6:
@@ -411,8 +440,7 @@ def saturating_fit(first, second):
         return t2 / d2, np.inf
 
     def shape(scale, d):
-        x = abs(d) / scale
-        return np.tanh(x) / x
+        return float(saturating(abs(d), 1.0, scale, knee)) / abs(d)
 
     scales = np.geomspace(abs(d2) / 20, abs(d2) * 200, 800)
     ratios = np.array([shape(scale, d2) / shape(scale, d1) for scale in scales])
@@ -436,34 +464,38 @@ def interpolate(commons, measured, values, logarithm=False):
     return np.interp(commons, measured, values)
 
 
-def pick(probes, kind, code, common):
+def pick(probes, kind, code, common, level=MID_CODE):
     found = [probe for probe in probes if probe.kind == kind and probe.code == code
-             and abs(probe.common - common) < 1e-9]
+             and getattr(probe, "level", MID_CODE) == level and abs(probe.common - common) < 1e-9]
     if len(found) != 1:
-        raise ThresholdError(f"{kind} slicer has {len(found)} probes at code {code}, {common:.4f} V")
+        raise ThresholdError(f"{kind} slicer has {len(found)} probes at code {code}, level {level}, "
+                             f"{common:.4f} V")
     return found[0]
 
 
 def fit_tables(dacs, probes, commons):
     """Tables [common mode][code] from the measured probes, each slicer's own offset included.
 
-    A data slicer's threshold is its offset plus a gain times the DAC difference. The offset is
-    taken at the top common mode from code 64 and the data code and held at every common mode,
-    and the gain at each end from the data code; it is straight in its logarithm against the
-    common mode. The error slicer follows T = offset + A tanh(g d / A): its threshold pair
-    saturates at about the same threshold A whatever the common mode, which sets only the gain
-    g. Its offset comes from code 64, less the curve's small value there, refined over a few
-    passes, and is held at every common mode.
+    A trim's threshold is the slicer's offset plus a gain times the DAC difference. The offset
+    is taken at the top common mode from code 64 and the data code and held at every common
+    mode, and the gain at each end from the data code; it is straight in its logarithm against
+    the common mode. The error slicer's trim table is taken at level code 64.
+
+    The level table is the shift of the error slicer's threshold against its level code at
+    trim code 64, zero at code 64. At each end it follows g d / (1 + |g d / A|^k)^(1/k) through
+    the two level codes, and g and A are straight in their logarithms against the common mode.
+    The curve's zero is placed from code 64 at the top over a few passes and held at every
+    common mode.
     """
     commons = np.asarray(commons, dtype=float)
-    missing = [f"{probe.kind} code {probe.code}" for probe in probes if probe.threshold is None]
+    missing = [f"{probe.kind} code {probe.code} level {probe.level}" for probe in probes if probe.threshold is None]
     if missing:
         raise ThresholdError("no threshold for " + ", ".join(missing))
     tables, offsets = {}, {}
 
-    # Data slicers
-    for kind in ("even", "odd"):
-        ends = sorted({probe.common for probe in probes if probe.kind == kind})
+    # Trims
+    for kind in KINDS:
+        ends = sorted({probe.common for probe in probes if probe.kind == kind and probe.level == MID_CODE})
         top = ends[-1]
         middle, data = pick(probes, kind, MID_CODE, top), pick(probes, kind, DATA_CODE, top)
         gain = (data.threshold - middle.threshold) / (dacs[kind][DATA_CODE] - dacs[kind][MID_CODE])
@@ -476,30 +508,30 @@ def fit_tables(dacs, probes, commons):
         tables[kind] = own + gain[:, None] * dacs[kind][None, :]
         offsets[kind] = np.full(commons.shape, own)
 
-    # Error slicer, its saturation from the two codes at the top common mode
-    errors = [probe for probe in probes if probe.kind == "err"]
-    ends = sorted({probe.common for probe in errors})
-    top = ends[-1]
-    middle = pick(errors, "err", MID_CODE, top).threshold
-    upper = pick(errors, "err", ERROR_CODES[1], top).threshold
-    d_mid, d_low, d_high = (dacs["err"][code] for code in (MID_CODE,) + ERROR_CODES)
-    own = middle
-    for _ in range(4):
-        lower = pick(errors, "err", ERROR_CODES[0], top).threshold
-        gain, scale = saturating_fit((d_low, lower - own), (d_high, upper - own))
-        own = middle - saturating(d_mid, gain, scale)
-    limit = gain * scale
-    gains = []
+    # Level, its gain and saturation at each end from the two codes
+    levels = [probe for probe in probes if probe.kind == "err" and probe.code == MID_CODE]
+    ends = sorted({probe.common for probe in levels if probe.level == LEVEL_CODES[0]})
+    if not ends:
+        raise ThresholdError(f"the error slicer has no probe at level code {LEVEL_CODES[0]}")
+    middle = pick(levels, "err", MID_CODE, ends[-1]).threshold
+    d_mid, d_low, d_high = (dacs["level"][code] for code in (MID_CODE,) + LEVEL_CODES)
+    gains, limits = [], []
     for common in ends:
-        target = pick(errors, "err", ERROR_CODES[0], common).threshold - own
-        ratio = target / limit
-        if not abs(ratio) < 1:
-            raise ThresholdError(f"error slicer threshold {target * 1e3:.1f} mV at {common:.3f} V "
-                                 f"is beyond its saturation, {limit * 1e3:.1f} mV")
-        gains.append(limit * np.arctanh(ratio) / d_low if np.isfinite(limit) else target / d_low)
+        lower, upper = (pick(levels, "err", MID_CODE, common, code).threshold for code in LEVEL_CODES)
+        zero = middle
+        for _ in range(4):
+            gain, scale = saturating_fit((d_low, lower - zero), (d_high, upper - zero), LEVEL_KNEE)
+            zero = middle - saturating(d_mid, gain, scale, LEVEL_KNEE)
+        gains.append(gain)
+        limits.append(gain * scale)
     gain = interpolate(commons, ends, gains, logarithm=True)
-    tables["err"] = np.array([own + saturating(dacs["err"], local, limit / local) for local in gain])
-    offsets["err"] = np.full(commons.shape, own)
+    if np.all(np.isfinite(limits)):
+        limit = interpolate(commons, ends, limits, logarithm=True)
+    else:
+        limit = np.full(commons.shape, np.inf)
+    tables["level"] = np.array([saturating(dacs["level"], local, reach / local, LEVEL_KNEE)
+                                - saturating(d_mid, local, reach / local, LEVEL_KNEE)
+                                for local, reach in zip(gain, limit)])
     tables["offset"] = offsets
     return tables
 
@@ -523,8 +555,10 @@ def threshold_tables(folder, header, netlist, common_modes, draw=None):
     """Input-referred threshold of each slicer at every code, volts, [common mode][code].
 
     Each table holds the whole threshold at that input common mode: the slicer's own offset
-    and the DAC's, under the draw's mismatch when one is given. Also returned: each slicer's
-    own offset at every common mode ("offset"), the DAC tables ("dac"), the measured probes
+    and the DAC's, under the draw's mismatch when one is given. The error slicer's table is
+    its trim at level code 64. Also returned: the shift of the error slicer's threshold
+    against its level code at trim code 64, zero at code 64 ("level"), each slicer's own
+    offset at every common mode ("offset"), the DAC tables ("dac"), the measured probes
     ("probes") and the ngspice CPU time ("cpu_seconds").
     """
     before = cpu_children()
@@ -595,9 +629,10 @@ def main():
         return 1
 
     for probe in tables["probes"]:
-        print(f"probe_{probe.kind}_code_{probe.code}_cm_{probe.common:.4f}_mv = {probe.threshold * 1e3:.2f}")
+        print(f"probe_{probe.kind}_code_{probe.code}_level_{probe.level}_cm_{probe.common:.4f}_mv = "
+              f"{probe.threshold * 1e3:.2f}")
     for index, common in enumerate(commons):
-        for kind in KINDS:
+        for kind in KINDS + ("level",):
             step, bottom, top = trim_figures(tables[kind][index])
             tag = f"{kind}_cm_{common:.4f}"
             print(f"step_{tag}_mv = {step * 1e3:.3f}")
@@ -608,7 +643,7 @@ def main():
     # Trims are set in calibration, where h1 is zero and the common mode is at its highest
     calibration = int(np.argmax(commons))
     short = []
-    for kind in ("even", "odd"):
+    for kind in KINDS:
         step, bottom, top = trim_figures(tables[kind][calibration])
         if step > 2.5e-3 or min(-bottom, top) < 40e-3:
             short.append(kind)

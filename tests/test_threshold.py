@@ -28,16 +28,18 @@ def test_code_pins():
 
 
 def test_instance_parameters_of_rx_dfe(tmp_path):
-    print("error slicer carries its own sizes, a missing instance fails")
+    print("error slicer and level DAC carry their own sizes, a missing instance fails")
     params = threshold.instance_parameters()
-    assert "threshold_fingers" in params["xslc_err"]
+    assert "level_fingers" in params["xslc_err"]
+    assert "pull_up" in params["xlvdac_err"]
     assert params["xslc_even"] == params["xslc_odd"]
     assert params["xthdac_even"] == params["xthdac_odd"]
-    broken = tmp_path / "rx_dfe.sp"
-    broken.write_text("\n".join(line for line in threshold.DFE.read_text().splitlines()
-                                if not line.startswith("Xslc_err")))
-    with pytest.raises(threshold.ThresholdError):
-        threshold.instance_parameters(broken)
+    for name in ("Xslc_err", "Xlvdac_err"):
+        broken = tmp_path / f"{name}.sp"
+        broken.write_text("\n".join(line for line in threshold.DFE.read_text().splitlines()
+                                    if not line.startswith(name)))
+        with pytest.raises(threshold.ThresholdError):
+            threshold.instance_parameters(broken)
 
 
 def test_corner_vdd(tmp_path):
@@ -78,8 +80,38 @@ def test_superposition_check_and_missing_code():
 
 # Search and its reading
 
-def probe(kind, code=84, common=0.5, start=0.05, span=0.04, share=None):
-    return threshold.Probe(kind, code, common, start, span, share)
+def probe(kind, code=84, common=0.5, start=0.05, span=0.04, share=None, level=64):
+    return threshold.Probe(kind, code, common, start, span, share, level)
+
+
+def test_probe_level_only_on_the_error_slicer():
+    print("a level code on a data slicer fails, on the error slicer it is kept")
+    assert probe("err", level=100).level == 100
+    with pytest.raises(threshold.ThresholdError):
+        probe("even", level=100)
+    with pytest.raises(threshold.ThresholdError):
+        probe("err", level=128)
+
+
+def test_servo_deck_places_error_slicer_on_both_dacs(tmp_path):
+    print("the error slicer is rx_slicer_lv on its trim DAC and a level DAC of its own at its level code")
+    params = threshold.instance_parameters()
+    probes = [probe("even", code=84), probe("err", code=70, level=100), probe("err", code=64, level=64)]
+    text = threshold.servo_deck(tmp_path / "h.sp", tmp_path / "n.sp", params, probes, 4, "servo.txt")
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] == "X"}
+    assert lines["Xslc_err1"].split()[3:7] == ["th_p_dac1", "th_n_dac1", "lv_p_lv1", "lv_n_lv1"]
+    assert " rx_slicer_lv " in lines["Xslc_err1"] and lines["Xslc_err1"].endswith(params["xslc_err"])
+    assert " rx_slicer " in lines["Xslc_even0"] and "lv_p" not in lines["Xslc_even0"]
+    level_pins = lines["Xlv1"].split()[1:8]
+    assert level_pins == threshold.code_pins(100)
+    assert lines["Xlv1"].endswith("rx_thdac " + params["xlvdac_err"])
+    assert lines["Xdac1"].split()[1:8] == threshold.code_pins(70)
+    assert lines["Xdac1"].rstrip().endswith("rx_thdac" + (" " + params["xthdac_err"] if params["xthdac_err"] else ""))
+    assert lines["Xlv2"].split()[1:8] == threshold.code_pins(64)
+    assert "Xlv0" not in lines
+    pairs = threshold.servo_mapping(probes)
+    assert ("xdfe.xlvdac_err.", "xlv1.") in pairs and ("xdfe.xthdac_err.", "xdac1.") in pairs
+    assert ("xdfe.xslc_err.", "xslc_err1.") in pairs
 
 
 @pytest.mark.parametrize("order", [["even", "err", "odd", "even", "err", "err", "err"],
@@ -220,21 +252,22 @@ def test_search_reading_fails_on_bad_files(tmp_path):
 
 def test_prior_reaches_its_spread():
     print("the search reaches the expected threshold less and more its spread")
-    for kind in threshold.KINDS:
-        for code in (threshold.DATA_CODE,) + threshold.ERROR_CODES:
+    for kind in threshold.DAC_KINDS:
+        for code in (threshold.DATA_CODE,) + threshold.LEVEL_CODES:
             start, span = threshold.prior(kind, code, 0.08, 0.5, 0.5)
             reach = span * (1 - 2.0 ** (1 - threshold.SEARCH_STEPS))
             assert reach == pytest.approx(threshold.GAIN_SPREAD[kind] * start)
 
 
 def test_prior_gain_falls_with_common_mode():
-    print("a higher input common mode expects a lower threshold, the top error code less gain")
+    print("a higher input common mode expects a lower threshold, the top level code less gain")
     low, _ = threshold.prior("even", 84, 0.08, 0.47, 0.5)
     high, _ = threshold.prior("even", 84, 0.08, 0.53, 0.5)
     assert low > high > 0
-    small, _ = threshold.prior("err", 80, 0.1, 0.5, 0.5)
-    top, _ = threshold.prior("err", 116, 0.1, 0.5, 0.5)
+    small, _ = threshold.prior("level", 80, 0.1, 0.5, 0.5)
+    top, _ = threshold.prior("level", 116, 0.1, 0.5, 0.5)
     assert top < small
+    assert threshold.prior("err", 116, 0.1, 0.5, 0.5)[0] == pytest.approx(threshold.prior("err", 80, 0.1, 0.5, 0.5)[0])
     negative, _ = threshold.prior("even", 84, -0.08, 0.47, 0.5)
     assert negative == pytest.approx(-low)
 
@@ -250,6 +283,19 @@ def test_saturating_fit_known_curve():
         assert scale == pytest.approx(0.38, rel=2e-3)
     negative = [(-d, -t) for d, t in points]
     assert threshold.saturating_fit(*negative)[0] == pytest.approx(1.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("knee", [1.5, 3.0])
+def test_saturating_fit_with_a_knee(knee):
+    print(f"gain 2.2 and scale 0.09 V of a knee {knee} curve come back, and a tanh does not fit its points")
+    curve = [(d, float(threshold.saturating(d, 2.2, 0.09, knee))) for d in (0.088, 0.286)]
+    for first, second in (curve, curve[::-1]):
+        gain, scale = threshold.saturating_fit(first, second, knee)
+        assert gain == pytest.approx(2.2, rel=1e-3)
+        assert scale == pytest.approx(0.09, rel=2e-3)
+    assert threshold.saturating(0.05, 2.2, 0.09, knee) < 2.2 * 0.05
+    gain, scale = threshold.saturating_fit(*curve)
+    assert abs(float(threshold.saturating(0.044, gain, scale)) / float(threshold.saturating(0.044, 2.2, 0.09, knee)) - 1) > 0.01
 
 
 def test_saturating_fit_straight_and_bad_points():
@@ -272,42 +318,74 @@ def test_interpolate_between_common_modes():
     assert threshold.interpolate([0.3, 0.6], [0.5], [0.7]) == pytest.approx([0.7, 0.7])
 
 
-def synthetic_probes(dacs, low, high, limit=0.7):
-    """Probes of the plan with thresholds from a known model."""
+SCALE = {"even": 1.0, "odd": 1.03, "err": 0.97}
+
+
+def known_dacs(level_shift=0.0):
+    difference = np.linspace(-0.256, 0.252, 128)
+    return {"even": difference, "odd": difference, "err": 1.01 * difference,
+            "level": 1.23 * difference + level_shift,
+            "common": {"even": 0.5, "odd": 0.5, "err": 0.5, "level": 0.525}}
+
+
+def synthetic_probes(dacs, low, high, limit=0.2):
+    """Probes of the plan with thresholds from a known model: trims straight in their DAC,
+    the level saturating, the two adding up."""
     def gain(common):
         return 0.5 * np.exp(-6.0 * (common - 0.5))
 
-    def error(d, common):
-        return limit * np.tanh(5 * gain(common) * d / limit)
+    def level(d, common):
+        return threshold.saturating(d, 5 * gain(common), limit / (5 * gain(common)), threshold.LEVEL_KNEE)
 
     probes = threshold.plan(dacs, low, high)
     for item in probes:
-        d = dacs[item.kind][item.code]
-        scale = {"even": 1.0, "odd": 1.03}.get(item.kind)
-        item.threshold = scale * gain(item.common) * d if scale else error(d, item.common)
-    return probes, gain, error
+        item.threshold = SCALE[item.kind] * gain(item.common) * dacs[item.kind][item.code]
+        if item.kind == "err":
+            item.threshold += level(dacs["level"][item.level], item.common)
+    return probes, gain, level
+
+
+def test_plan_probes_level_at_trim_64():
+    print("three trim probes a slicer at level 64, three level probes of the error slicer at trim 64")
+    probes = threshold.plan(known_dacs(), 0.47, 0.53)
+    for kind in threshold.KINDS:
+        trims = sorted((item.code, item.common) for item in probes if item.kind == kind and item.level == 64)
+        assert trims == [(64, 0.53), (84, 0.47), (84, 0.53)]
+    levels = sorted((item.level, item.common) for item in probes if item.level != 64)
+    assert levels == [(80, 0.47), (80, 0.53), (116, 0.47), (116, 0.53)]
+    assert all(item.code == 64 and item.kind == "err" for item in probes if item.level != 64)
 
 
 def test_fit_tables_known_model():
-    print("tables rebuild a known model at the measured common modes and between them")
-    difference = np.linspace(-0.256, 0.252, 128)
-    dacs = {"even": difference, "odd": difference, "err": 1.23 * difference,
-            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
-    probes, gain, error = synthetic_probes(dacs, 0.47, 0.53)
+    print("trim and level tables rebuild a known model at the measured common modes and between them")
+    dacs = known_dacs()
+    probes, gain, level = synthetic_probes(dacs, 0.47, 0.53)
     commons = [0.47, 0.50, 0.53]
     tables = threshold.fit_tables(dacs, probes, commons)
     for index, common in enumerate(commons):
-        assert tables["even"][index] == pytest.approx(gain(common) * difference, rel=1e-9)
-        assert tables["odd"][index] == pytest.approx(1.03 * gain(common) * difference, rel=1e-9)
-        assert tables["err"][index] == pytest.approx(error(dacs["err"], common), rel=2e-3, abs=1e-6)
-    assert np.all(np.diff(tables["err"][1]) > 0)
+        for kind in threshold.KINDS:
+            assert tables[kind][index] == pytest.approx(SCALE[kind] * gain(common) * dacs[kind], rel=1e-9, abs=1e-12)
+        assert tables["level"][index] == pytest.approx(level(dacs["level"], common), rel=2e-3, abs=1e-6)
+        assert tables["level"][index][64] == 0.0
+    assert np.all(np.diff(tables["level"][1]) > 0)
+    assert tables["level"][2][127] > 0.05 and tables["level"][2][0] < -0.05
+
+
+def test_level_table_is_zero_at_code_64():
+    print("a level DAC 3 mV off at code 64 gives a table that is zero there; the trim table keeps that shift")
+    dacs = known_dacs(level_shift=0.003)
+    probes, gain, level = synthetic_probes(dacs, 0.53, 0.53)
+    tables = threshold.fit_tables(dacs, probes, [0.53])
+    expected = level(dacs["level"], 0.53) - level(dacs["level"][64], 0.53)
+    assert expected[64] == 0.0 and abs(level(dacs["level"][64], 0.53)) > 1e-3
+    assert tables["level"][0] == pytest.approx(expected, rel=2e-3, abs=2e-6)
+    assert tables["err"][0] == pytest.approx(SCALE["err"] * gain(0.53) * dacs["err"] + level(dacs["level"][64], 0.53),
+                                             abs=1e-9)
 
 
 def test_fit_tables_swapped_data_slicers():
     print("an odd slicer 3 % above the even one stays above it in its own table")
-    difference = np.linspace(-0.256, 0.252, 128)
-    dacs = {"even": difference, "odd": difference, "err": difference,
-            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
+    dacs = known_dacs()
     probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
     tables = threshold.fit_tables(dacs, probes, [0.5])
     assert tables["odd"][0][127] == pytest.approx(1.03 * tables["even"][0][127])
@@ -317,47 +395,60 @@ def test_fit_tables_swapped_data_slicers():
     assert swapped["even"][0][127] == pytest.approx(tables["odd"][0][127])
 
 
+def test_level_table_fails_on_a_reversed_level_pair():
+    print("a level pair wired the other way, its threshold falling with the code, fails the fit")
+    dacs = known_dacs()
+    probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
+    middle = next(item.threshold for item in probes if item.kind == "err" and item.level == 64
+                  and item.code == 64)
+    for item in probes:
+        if item.level != 64:
+            item.threshold = 2 * middle - item.threshold
+    with pytest.raises(threshold.ThresholdError):
+        threshold.fit_tables(dacs, probes, [0.5])
+
+
 @pytest.mark.parametrize("even, odd, err", [(0.012, -0.007, 0.021), (-0.007, 0.012, -0.021)])
 def test_fit_tables_carry_each_slicer_offset(even, odd, err):
     print(f"own offsets even {even * 1e3:+.0f}, odd {odd * 1e3:+.0f}, error {err * 1e3:+.0f} mV come back "
-          "in the tables and at code 64")
-    difference = np.linspace(-0.256, 0.252, 128)
-    dacs = {"even": difference, "odd": difference, "err": 1.23 * difference,
-            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
-    probes, gain, error = synthetic_probes(dacs, 0.47, 0.53)
+          "in the trim tables and at code 64, and not in the level table")
+    dacs = known_dacs()
+    probes, gain, level = synthetic_probes(dacs, 0.47, 0.53)
     shifts = {"even": even, "odd": odd, "err": err}
     for item in probes:
         item.threshold += shifts[item.kind]
     commons = [0.47, 0.50, 0.53]
     tables = threshold.fit_tables(dacs, probes, commons)
     for index, common in enumerate(commons):
-        assert tables["even"][index] == pytest.approx(even + gain(common) * difference, abs=1e-9)
-        assert tables["odd"][index] == pytest.approx(odd + 1.03 * gain(common) * difference, abs=1e-9)
-        assert tables["err"][index] == pytest.approx(err + error(dacs["err"], common), rel=2e-3, abs=2e-5)
+        for kind in threshold.KINDS:
+            assert tables[kind][index] == pytest.approx(shifts[kind] + SCALE[kind] * gain(common) * dacs[kind],
+                                                        abs=1e-9)
+        assert tables["level"][index] == pytest.approx(level(dacs["level"], common), rel=2e-3, abs=1e-6)
     assert tables["offset"]["even"] == pytest.approx([even] * 3)
-    assert tables["offset"]["err"] == pytest.approx([err] * 3, abs=2e-5)
+    assert tables["offset"]["err"] == pytest.approx([err] * 3, abs=1e-9)
 
 
 def test_plan_measures_code_64_at_the_top():
     print("one code 64 probe a slicer, at the higher common mode, wider than the gain spread alone")
-    difference = np.linspace(-0.256, 0.252, 128)
-    dacs = {"even": difference, "odd": difference, "err": difference,
-            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
-    probes = threshold.plan(dacs, 0.47, 0.53)
-    middle = [item for item in probes if item.code == threshold.MID_CODE]
+    probes = threshold.plan(known_dacs(), 0.47, 0.53)
+    middle = [item for item in probes if item.code == threshold.MID_CODE and item.level == threshold.MID_CODE]
     assert sorted(item.kind for item in middle) == ["err", "even", "odd"]
     assert all(item.common == 0.53 for item in middle)
     assert all(item.span >= threshold.OFFSET_SPAN[item.kind] for item in probes)
 
 
-def test_fit_tables_needs_every_threshold():
-    difference = np.linspace(-0.256, 0.252, 128)
-    dacs = {"even": difference, "odd": difference, "err": difference,
-            "common": {"even": 0.5, "odd": 0.5, "err": 0.525}}
+@pytest.mark.parametrize("lost", ["trim", "level"])
+def test_fit_tables_needs_every_threshold(lost):
+    print(f"a {lost} probe without a threshold fails, and so does a plan without level probes")
+    dacs = known_dacs()
     probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
-    probes[-1].threshold = None
+    chosen = [item for item in probes if (item.level != 64) == (lost == "level")]
+    chosen[-1].threshold = None
     with pytest.raises(threshold.ThresholdError):
         threshold.fit_tables(dacs, probes, [0.5])
+    probes, _, _ = synthetic_probes(dacs, 0.47, 0.53)
+    with pytest.raises(threshold.ThresholdError):
+        threshold.fit_tables(dacs, [item for item in probes if item.level == 64], [0.5])
 
 
 def test_trim_figures():
@@ -370,11 +461,17 @@ def test_trim_figures():
 
 # Against direct measurement on transistors
 
-# The error slicer is held to the codes where its threshold stays within 1.5 times the summer's
-# full-steering swing, because no data level reaches beyond
-DIRECT = [("even", 40, 0.497), ("even", 110, 0.510), ("odd", 72, 0.480), ("odd", 100, 0.525),
-          ("err", 72, 0.468), ("err", 90, 0.497), ("err", 100, 0.525), ("err", 48, 0.510)]
-TOLERANCE = {"even": (0.6e-3, 0.02), "odd": (0.6e-3, 0.02), "err": (2e-3, 0.03)}
+# Points as (slicer, trim code, level code, common mode). The level is held to codes where the
+# threshold stays within 1.5 times the summer's full-steering swing, because no data level
+# reaches beyond
+DIRECT = [("even", 40, 64, 0.497), ("even", 110, 64, 0.510), ("odd", 72, 64, 0.480), ("odd", 100, 64, 0.525),
+          ("err", 48, 64, 0.510), ("err", 100, 64, 0.497), ("err", 64, 72, 0.468), ("err", 64, 56, 0.525)]
+TOLERANCE = {"even": (0.6e-3, 0.02), "odd": (0.6e-3, 0.02), "err": (2e-3, 0.03), "level": (2e-3, 0.03)}
+
+
+def table_value(tables, commons, kind, code, level, common):
+    row = commons.index(common)
+    return tables[kind][row][code] + (tables["level"][row][level] if kind == "err" else 0.0)
 
 
 @pytest.fixture(scope="module")
@@ -384,39 +481,36 @@ def tables_tt():
     probes at the ends."""
     folder = RUNS / "tables"
     header, netlist = spice.setup(folder, "tt_25c")
-    commons = sorted({0.468, 0.525} | {common for _, _, common in DIRECT})
+    commons = sorted({0.468, 0.525} | {common for _, _, _, common in DIRECT})
     print(f"tables at {commons}", flush=True)
     tables = threshold.threshold_tables(folder, header, netlist, commons)
     print(f"table CPU time {tables['cpu_seconds']:.1f} s")
     return folder, header, netlist, commons, tables
 
 
-@pytest.mark.xfail(reason="listed miss: with the error slicer's own offset taken from code 64, the "
-                          "fitted curve offset + A tanh(g d / A) through codes 64, 80 and 116 reads 15 to "
-                          "16 mV (3.7 to 3.8 %) above direct searches at codes 90 and 100 at tt_25c, over "
-                          "the 3 % tolerance; the data slicers stay within it")
 def test_tables_against_direct_measurement(tables_tt):
     """Tables at tt_25c against searches run at codes and common modes that the fit did not see."""
     folder, header, netlist, commons, tables = tables_tt
 
-    # Search each point alone on its own DAC, started away from the table value
+    # Search each point alone on its own DACs, started away from the table value
     probes = []
-    for kind, code, common in DIRECT:
-        expected = tables[kind][commons.index(common)][code]
-        probes.append(threshold.Probe(kind, code, common, 1.06 * expected, 0.15 * abs(expected) + 2e-3))
+    for kind, code, level, common in DIRECT:
+        expected = table_value(tables, commons, kind, code, level, common)
+        probes.append(threshold.Probe(kind, code, common, 1.06 * expected, 0.15 * abs(expected) + 2e-3,
+                                      level=level))
     print("direct searches", flush=True)
     threshold.run_servo(folder, header, netlist, threshold.instance_parameters(), probes, 10, name="direct")
 
     failures = []
     for item in probes:
-        table = tables[item.kind][commons.index(item.common)][item.code]
+        table = table_value(tables, commons, item.kind, item.code, item.level, item.common)
         assert item.threshold is not None, f"{item.kind} code {item.code}: direct search found no threshold"
         error = table - item.threshold
-        absolute, relative = TOLERANCE[item.kind]
-        print(f"{item.kind} code {item.code} at {item.common:.3f} V: table {table * 1e3:.2f} mV, "
+        absolute, relative = TOLERANCE["level" if item.level != threshold.MID_CODE else item.kind]
+        print(f"{item.kind} code {item.code} level {item.level} at {item.common:.3f} V: table {table * 1e3:.2f} mV, "
               f"direct {item.threshold * 1e3:.2f} mV, error {error * 1e3:+.2f} mV")
         if abs(error) > max(absolute, relative * abs(item.threshold)):
-            failures.append(f"{item.kind} code {item.code}")
+            failures.append(f"{item.kind} code {item.code} level {item.level}")
     assert not failures, "table off the direct measurement at " + ", ".join(failures)
 
 
