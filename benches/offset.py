@@ -2,6 +2,7 @@
 """Slicer offset after trim"""
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -39,34 +40,56 @@ DFE = ROOT / "circuits" / "rx_dfe.sp"
 CAL_RTL = ROOT / "rtl" / "rx_ctrl_cal.sv"
 REGS_RTL = ROOT / "rtl" / "rx_ctrl_regs.sv"
 
-SLICER_INSTANCE = {"even": "xslc_even", "odd": "xslc_odd", "err": "xslc_err"}
-DAC_INSTANCE = {"even": "xthdac_even", "odd": "xthdac_odd", "err": "xthdac_err"}
+SLICER_INSTANCE = threshold.SLICER_INSTANCE
+SLICER_CELL = threshold.SLICER_CELL
 CLOCK = {"even": "cke", "odd": "cko", "err": "cke"}
+
+# Each slicer's trim DAC, and the error slicer's level DAC under "level"
+DAC_INSTANCE = threshold.DAC_INSTANCE
+DAC_KINDS = KINDS + ("level",)
 
 # rx_lane paths of the devices that the decks draw
 SLICER_PATHS = {kind: f"xdfe.{SLICER_INSTANCE[kind]}." for kind in KINDS}
-DAC_PATHS = {kind: f"xdfe.{DAC_INSTANCE[kind]}." for kind in KINDS}
+DAC_PATHS = {kind: f"xdfe.{DAC_INSTANCE[kind]}." for kind in DAC_KINDS}
 FRONT_PATHS = {"xctle1.": "rx_ctle", "xctle2.": "rx_ctle", "xdfe.xsum_even.": "rx_summer",
                "xdfe.xsum_odd.": "rx_summer"}
 
 # rx_ctrl calibrates at boost 8 with h1 and the level forced to zero
 BOOST = 8
 
-# Each seeded slicer is measured at code 64. The copy without mismatch is also measured at
-# two codes either side of the trims that 3 sigma of offset needs, which give the gain that
-# carries each seed's threshold to the other codes. The error slicer's step is about six
-# times the data slicers', so its codes are closer.
-GAIN_CODES = {"even": (48, 80), "odd": (48, 80), "err": (60, 68)}
+# Each seeded slicer is measured at code 64, the error slicer at level code 64. The copy
+# without mismatch is also measured at two codes either side of the trims that 3 sigma of
+# offset needs, which give the gain that carries each seed's threshold to the other codes,
+# and the error slicer's at two level codes at trim code 64, which give its level curve.
+GAIN_CODES = {"even": (48, 80), "odd": (48, 80), "err": (48, 80)}
+LEVEL_CODES = threshold.LEVEL_CODES
 
 # Search priors: gain (threshold over DAC differential) falls exponentially as the input
-# common mode rises above the DAC's. The reach covers 4 sigma of offset or the gain spread.
-GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (2.6, 7.0)}
+# common mode rises above the DAC's. The reach covers 4 sigma of offset or the gain spread;
+# the error slicer's level pair adds to its offset.
+GAIN = threshold.GAIN
 REACH = {"even": 0.048, "odd": 0.048, "err": 0.096}
+LEVEL_SPREAD = 0.3
+
+# Centring after adaptation, as rx_ctrl_offset does it: the level of the ones and of the
+# zeros in half codes, their midpoint in quarter level codes, times the ratio (trim codes a
+# level code, four fraction bits), rounded, moves every trim. Until the centring step is in
+# rtl/, its register reset values are taken as 3.0 and three passes.
+OFFSET_RTL = ROOT / "rtl" / "rx_ctrl_offset.sv"
+CENTRING_DEFAULT = {"ratio": 0x30, "passes": 3}
+FRACTION_BITS = 4
+
+# Level of the ones at the summer output that the centring adapts to. Sign-sign LMS leaves a
+# level one code either side of its crossing.
+ONES_LEVEL = 0.150
+DITHER = (-1, 0, 1)
+
 SEARCH_STEPS = 7
 RETRY_STEPS = 11
 
-# Probes in one deck, so that a latch that stalls the time step costs only its own deck
-DECK_PROBES = 22
+# Probes in one deck. Every latch's events set the time step of its whole deck, so on the
+# transistor DACs a deck of 22 probes cost 3 CPU seconds a probe at tt_25c, one of 6 about 2
+DECK_PROBES = 6
 
 # Slicer nets in reset, in units of vdd, the operating point's first guess
 RESET_STATE = {"dn": 1.0, "dp": 1.0, "outn": 1.0, "outp": 1.0, "rn": 0.0, "rp": 0.0, "tail": 0.3}
@@ -87,9 +110,6 @@ MAX_STEP = 2e-12
 BASIS_CODES = threshold.BASIS_CODES
 CHECK_CODES = [127]
 SUPERPOSITION_TOLERANCE = {"difference": 20e-6, "side": 1e-3}
-
-# A test current into a copy of each DAC variant gives its output resistance
-TEST_CURRENT = 1e-6
 
 # The next stages of each decision in rx_dfe and rx_lane: (cell, its input port, slicer output)
 DECISION_LOADS = {"even": [("rx_summer", "fb_p", "q_p"), ("rx_summer", "fb_n", "q_n"),
@@ -120,6 +140,22 @@ def rtl_settings(cal_path=CAL_RTL, regs_path=REGS_RTL):
         if not match:
             raise OffsetError(f"{path.name} sets no {name}")
         found[name] = int(match[1])
+    return found
+
+
+def centring_settings(offset_path=OFFSET_RTL, regs_path=REGS_RTL):
+    """Ratio (in sixteenths of a trim code a level code) and passes of rx_ctrl's centring, the
+    registers' reset values; the defaults stand only while the centring step is not built."""
+    if not Path(offset_path).exists():
+        return dict(CENTRING_DEFAULT, source="default")
+    text = Path(regs_path).read_text() if Path(regs_path).exists() else ""
+    found = {"source": Path(regs_path).name}
+    for name, pattern in (("ratio", r"RatioReset\s*=\s*\d+'([hd])([0-9a-fA-F]+)"),
+                          ("passes", r"PassesReset\s*=\s*\d+'([hd])([0-9a-fA-F]+)")):
+        match = re.search(pattern, text)
+        if not match:
+            raise OffsetError(f"{Path(regs_path).name} sets no centring {name}")
+        found[name] = int(match[2], 16 if match[1] == "h" else 10)
     return found
 
 
@@ -271,7 +307,7 @@ def trim_results(tables, settings, shifts=None):
 
 
 def slicer_figures(tables, settings, shifts=None):
-    """Figures of the data slicers together and of the error slicer on its own.
+    """Figures of the three slicers together and of each on its own.
 
     tables maps (kind, seed) to a threshold table; seed NOMINAL is the copy without mismatch,
     which gives the trim step.
@@ -285,7 +321,7 @@ def slicer_figures(tables, settings, shifts=None):
         if missing:
             raise OffsetError(f"{kind} slicer lacks seeds {missing}")
     figures = {"seeds": len(seeds)}
-    for kinds, suffix in ((DATA_KINDS, ""), (("err",), "_err")):
+    for kinds, suffix in [(KINDS, "")] + [((kind,), f"_{kind}") for kind in KINDS]:
         chosen = [results[(kind, seed)] for kind in kinds for seed in seeds]
         figures[f"residual{suffix}_mv"] = 1e3 * worst(item["residual"] for item in chosen)
         figures[f"residual{suffix}_rms_mv"] = 1e3 * rms(item["residual"] for item in chosen)
@@ -311,7 +347,7 @@ def instance_parameters(path=DFE):
         raise OffsetError(str(error)) from None
 
 
-def input_loads(texts, cell, port, capacitors_only=False):
+def input_loads(texts, cell, port):
     """Transistors whose gate is the port of the cell, and capacitors on it, as (kind, item):
     a transistor's item holds its drain, source and bulk nets and the rest of its line, a
     capacitor's its value."""
@@ -322,7 +358,7 @@ def input_loads(texts, cell, port, capacitors_only=False):
             ports, inside = [word for word in words[2:] if "=" not in word], True
         elif words[0] == ".ends" and inside:
             break
-        elif inside and not capacitors_only and words[0][0] == "n" and len(words) > 5 and words[2] == port:
+        elif inside and words[0][0] == "n" and len(words) > 5 and words[2] == port:
             loads.append(("device", {"drain": words[1], "source": words[3], "bulk": words[4],
                                      "rest": " ".join(words[5:])}))
         elif inside and words[0][0] == "c" and port in words[1:3]:
@@ -377,12 +413,12 @@ def lane_devices(texts, params):
     that the netlist needs only the cells the decks hold. The paths are those of rx_lane,
     so a seed draws the same values as in any deck of the lane."""
     found = []
-    for kind in KINDS:
-        for cell, instance, prefix in (("rx_slicer", SLICER_INSTANCE[kind], SLICER_PATHS[kind]),
-                                       ("rx_thdac", DAC_INSTANCE[kind], DAC_PATHS[kind])):
-            scope = {name: mismatch.spice_number(value) for name, value in
-                     (word.split("=", 1) for word in params[instance].lower().split())}
-            found += mismatch.devices(cell, texts, scope, prefix)
+    blocks = [(SLICER_CELL[kind], SLICER_INSTANCE[kind], SLICER_PATHS[kind]) for kind in KINDS]
+    blocks += [("rx_thdac", DAC_INSTANCE[kind], DAC_PATHS[kind]) for kind in DAC_KINDS]
+    for cell, instance, prefix in blocks:
+        scope = {name: mismatch.spice_number(value) for name, value in
+                 (word.split("=", 1) for word in params[instance].lower().split())}
+        found += mismatch.devices(cell, texts, scope, prefix)
     for prefix, cell in FRONT_PATHS.items():
         found += mismatch.devices(cell, texts, None, prefix)
     return found
@@ -463,8 +499,14 @@ def front_deck(header, netlist, include, data_file):
                   f"Xsumo_{copy} ctle_p_{copy} ctle_n_{copy} vdd 0 cal sumo_p_{copy} sumo_n_{copy} "
                   f"ih1o_{copy} nbias vdd 0 rx_summer",
                   f"Xh1dac_{copy} 0 0 0 0 0 nbias ih1e_{copy} ih1o_{copy} 0 rx_h1dac", ""]
-    body = [f".include {include}", "op", f"wrdata {data_file} " + " ".join(front_vectors())]
+    body = [f".include {include}", "op", f"wrdata {data_file} " + " ".join(front_vectors()),
+            "alter vcal dc = 0", "op", f"wrdata {mission_file(data_file)} " + " ".join(front_vectors())]
     return "\n".join(lines + deck_tail(body))
+
+
+def mission_file(data_file):
+    path = Path(data_file)
+    return path.with_name(f"{path.stem}_mission{path.suffix}")
 
 
 def front_vectors():
@@ -479,8 +521,11 @@ def front_mappings():
 
 
 def read_front(path):
-    """{copy: ctle, summer_even, summer_odd (differential), common (even summer)} in V."""
+    """{copy: ctle, summer_even, summer_odd (differential), common (even summer)} in V with cal
+    asserted, and each summer's output offset in mission mode (mission_even, mission_odd),
+    where the CTLE's offset reaches it."""
     point = read_point(path, front_vectors())
+    mission = read_point(mission_file(path), front_vectors())
     found = {}
     for copy in copies():
         value = {net: (point[f"v({net}_p_{copy})"], point[f"v({net}_n_{copy})"])
@@ -488,27 +533,28 @@ def read_front(path):
         found[copy] = {"ctle": value["ctle"][0] - value["ctle"][1],
                        "summer_even": value["sume"][0] - value["sume"][1],
                        "summer_odd": value["sumo"][0] - value["sumo"][1],
-                       "common": 0.5 * sum(value["sume"])}
+                       "common": 0.5 * sum(value["sume"]),
+                       "mission_even": mission[f"v(sume_p_{copy})"] - mission[f"v(sume_n_{copy})"],
+                       "mission_odd": mission[f"v(sumo_p_{copy})"] - mission[f"v(sumo_n_{copy})"]}
     return found
 
 
 # Threshold DACs at every code
 
 def dac_deck(header, netlist, params, include, vdd, stem):
-    """Each slicer's DAC, one copy without mismatch and one for each seed, stepped through
-    the basis and check codes, one operating point and one file a code. A further copy of
-    each variant takes a test current for its output resistance."""
+    """Each slicer's DAC and the error slicer's level DAC, one copy without mismatch and one for
+    each seed, stepped through the basis and check codes, one operating point and one file a
+    code."""
     lines = deck_head("Threshold DAC outputs over the seeds", header, netlist)
     lines += ["Vdac vdd_dac 0 {vdd}"] + [f"Vc{bit} c{bit} 0 0" for bit in range(7)] + [""]
     pins = " ".join(f"c{bit}" for bit in range(6, -1, -1))
-    for kind in KINDS:
+    for kind in DAC_KINDS:
         variant = params[DAC_INSTANCE[kind]]
-        lines.append(f"* rx_thdac of the {kind} slicer")
+        lines.append(f"* rx_thdac of the {kind} slicer" if kind in KINDS else "* Level rx_thdac of the error slicer")
         for copy in copies():
             lines.append(f"Xdac_{kind}_{copy} {pins} p_{kind}_{copy} n_{kind}_{copy} 0 vdd_dac 0 "
                          f"rx_thdac {variant}")
-        lines += [f"Xdz_{kind} {pins} z_{kind} zn_{kind} 0 vdd_dac 0 rx_thdac {variant}",
-                  f"Iz_{kind} 0 z_{kind} {TEST_CURRENT:g}", ""]
+        lines.append("")
     body = [f".include {include}"]
     for code in BASIS_CODES + CHECK_CODES:
         body += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
@@ -517,8 +563,7 @@ def dac_deck(header, netlist, params, include, vdd, stem):
 
 
 def dac_vectors():
-    return ([f"v({side}_{kind}_{copy})" for kind in KINDS for copy in copies() for side in ("p", "n")]
-            + [f"v(z_{kind})" for kind in KINDS])
+    return [f"v({side}_{kind}_{copy})" for kind in DAC_KINDS for copy in copies() for side in ("p", "n")]
 
 
 def dac_file(stem, code):
@@ -527,7 +572,7 @@ def dac_file(stem, code):
 
 
 def dac_mappings():
-    return [(seed, {DAC_PATHS[kind]: f"xdac_{kind}_{seed}."}) for seed in SEEDS for kind in KINDS]
+    return [(seed, {DAC_PATHS[kind]: f"xdac_{kind}_{seed}."}) for seed in SEEDS for kind in DAC_KINDS]
 
 
 def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE["difference"]):
@@ -539,10 +584,11 @@ def superpose(measured, tolerance=SUPERPOSITION_TOLERANCE["difference"]):
 
 
 def read_dacs(stem):
-    """{(kind, copy): {"p": th_p, "n": th_n, "difference": th_p - th_n}} at every code, V."""
+    """{(kind, copy): {"p": th_p, "n": th_n, "difference": th_p - th_n}} at every code, V, of
+    each trim DAC and of the level DAC (kind "level")."""
     points = {code: read_point(dac_file(stem, code), dac_vectors()) for code in BASIS_CODES + CHECK_CODES}
     tables = {}
-    for kind in KINDS:
+    for kind in DAC_KINDS:
         for copy in copies():
             sides = {}
             for side in ("p", "n"):
@@ -554,82 +600,56 @@ def read_dacs(stem):
     return tables
 
 
-def output_resistance(stem):
-    """{kind: ohm} of each DAC variant's th_p, from the test current at code 64."""
-    point = read_point(dac_file(stem, MID_CODE), dac_vectors())
-    found = {}
-    for kind in KINDS:
-        resistance = (point[f"v(z_{kind})"] - point[f"v(p_{kind}_{NOMINAL})"]) / TEST_CURRENT
-        if not resistance > 0:
-            raise OffsetError(f"the {kind} DAC's output reads {resistance:g} ohm")
-        found[kind] = resistance
-    return found
-
-
-def header_parameters(header):
-    """{name: value} of the header's .param lines."""
-    found = {}
-    for line in Path(header).read_text().lower().splitlines():
-        if line.startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", line[6:]):
-                found[name] = float(value)
-    return found
-
-
-def capacitance(texts, cell, port, scope):
-    """Farads of the capacitors on a port of a cell, with the corner's parameters."""
-    total = 0.0
-    for _, item in input_loads(texts, cell, port, capacitors_only=True):
-        value = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])(?!\w)",
-                       lambda match: repr(mismatch.spice_number(match[0])), item["value"])
-        total += mismatch.evaluate(value, scope)
-    return total
-
-
-def dac_impedance(stem, texts, header):
-    """{kind: (ohm, F)} of each DAC's output, its resistance measured and its capacitors read."""
-    resistance = output_resistance(stem)
-    load = capacitance(texts, "rx_thdac", "th_p", header_parameters(header))
-    if not load > 0:
-        raise OffsetError("rx_thdac has no capacitance on th_p")
-    return {kind: (resistance[kind], load) for kind in KINDS}
-
-
 # Input-referred threshold by binary search
 
 class Probe:
-    """One slicer copy at one DAC code, its input walked by a binary search that starts at
-    start and whose first step is span / 2."""
+    """One slicer copy at one trim code and, for the error slicer, one level code, its input
+    walked by a binary search that starts at start and whose first step is span / 2."""
 
-    def __init__(self, kind, copy, code, common, start, span):
+    def __init__(self, kind, copy, code, common, start, span, level=MID_CODE):
         if kind not in KINDS:
             raise OffsetError(f"unknown slicer {kind}")
         code_pins(code)
-        self.kind, self.copy, self.code = kind, copy, code
+        code_pins(level)
+        if kind != "err" and level != MID_CODE:
+            raise OffsetError(f"the {kind} slicer has no level pair")
+        self.kind, self.copy, self.code, self.level = kind, copy, code, level
         self.common, self.start, self.span = common, start, span
         self.inputs = self.decisions = None
         self.low = self.high = self.threshold = None
 
     @property
     def name(self):
-        return f"{self.kind}_{self.copy}_{self.code}"
+        suffix = f"_{self.level}" if self.level != MID_CODE else ""
+        return f"{self.kind}_{self.copy}_{self.code}{suffix}"
 
 
-def prior(kind, difference, common, dac_common):
+def prior(kind, difference, common, dac_common, code=None):
     base, slope = GAIN[kind]
-    return base * math.exp(-slope * (common - dac_common)) * difference
+    saturation = threshold.SATURATION.get(code, 1.0) if kind == "level" else 1.0
+    return base * math.exp(-slope * (common - dac_common)) * saturation * difference
 
 
 def plan(dacs, common):
-    """Every seeded slicer at code 64, the copies without mismatch at the gain codes."""
-    def probe(kind, copy, code):
+    """Every seeded slicer at code 64, the copies without mismatch at the gain codes, and the
+    error slicer without mismatch at code 64 and at the level codes."""
+    def dac_common(kind, copy):
         table = dacs[(kind, copy)]
-        dac_common = 0.5 * (table["p"][MID_CODE] + table["n"][MID_CODE])
-        return Probe(kind, copy, code, common, prior(kind, table["difference"][code], common, dac_common),
-                     REACH[kind])
+        return 0.5 * (table["p"][MID_CODE] + table["n"][MID_CODE])
+
+    def probe(kind, copy, code):
+        start = prior(kind, dacs[(kind, copy)]["difference"][code], common, dac_common(kind, copy))
+        return Probe(kind, copy, code, common, start, REACH[kind])
+
+    def level_probe(code):
+        start = prior("level", dacs[("level", NOMINAL)]["difference"][code], common,
+                      dac_common("level", NOMINAL), code)
+        return Probe("err", NOMINAL, MID_CODE, common, start, REACH["err"] + 2 * LEVEL_SPREAD * abs(start),
+                     level=code)
 
     probes = [probe(kind, NOMINAL, code) for code_index in range(2) for kind in KINDS
               for code in [GAIN_CODES[kind][code_index]]]
+    probes += [probe("err", NOMINAL, MID_CODE)] + [level_probe(code) for code in LEVEL_CODES]
     return probes + [probe(kind, seed, MID_CODE) for seed in SEEDS for kind in KINDS]
 
 
@@ -649,19 +669,20 @@ def sets_of(probes):
     return sets
 
 
-def servo_deck(header, netlist, texts, params, dacs, impedance, probes, steps, include, data_file):
-    """Slicers with their DACs' outputs and their decisions' next stages, each input walked by
-    a binary search under a running clock, every seeded copy side by side.
+def dac_lines(name, kind, code, params, net):
+    """A transistor rx_thdac of the kind's variant, its code set by DC levels on its pins."""
+    pins = " ".join(code_pins(code))
+    return [f"X{name} {pins} {net}_p {net}_n 0 vdd_dac 0 rx_thdac {params[DAC_INSTANCE[kind]]}".rstrip()]
 
-    Each DAC is its Thevenin equivalent, the operating point of that copy at that code
-    behind the variant's output resistance and capacitance, because the ladder is linear and
-    the DAC's transistors would double the deck's cost.
-    """
+
+def servo_deck(header, netlist, texts, params, probes, steps, include, data_file):
+    """Slicers on their transistor DACs, with their decisions' next stages, each input walked
+    by a binary search under a running clock, every seeded copy side by side."""
     lines = deck_head("Slicer thresholds over the seeds by binary search", header, netlist, newton=True)
     common = probes[0].common
     lines += ["* Supplies, and the other summer's output that the tap gates hang from",
               "Vslc vdd_slc 0 {vdd}", "Vckbuf vdd_ckbuf 0 {vdd}", "Vnext vdd_next 0 {vdd}",
-              f"Vtap tap 0 {common:.6g}", "",
+              "Vdac vdd_dac 0 {vdd}", f"Vtap tap 0 {common:.6g}", "",
               "* Bench clocks at 6 GHz through 50 ohm. ck_n is held low until ck_p is high, so",
               "* that the operating point finds every slicer in reset: a latch evaluating there",
               "* can sit on its balanced point and take hundreds of tiny steps to leave it. ck_n is",
@@ -701,15 +722,15 @@ def servo_deck(header, netlist, texts, params, dacs, impedance, probes, steps, i
         for probe in chosen:
             name, clock = probe.name, f"{CLOCK[probe.kind]}{number}"
             step, window = f"step_{CLOCK[probe.kind]}", f"win_{CLOCK[probe.kind]}"
-            resistance, capacitance = impedance[probe.kind]
-            table = dacs[(probe.kind, probe.copy)]
-            lines.append(f"* {probe.kind} slicer, copy {probe.copy}, code {probe.code}")
-            for side in ("p", "n"):
-                lines += [f"Vth{side}_{name} ths_{side}_{name} 0 {table[side][probe.code]:.9g}",
-                          f"Rth{side}_{name} ths_{side}_{name} th_{side}_{name} {resistance:.6g}",
-                          f"Cth{side}_{name} th_{side}_{name} 0 {capacitance:.6g}"]
-            lines += [f"Xslc_{name} in_p_{name} in_n_{name} th_p_{name} th_n_{name} {clock} "
-                      f"q_p_{name} q_n_{name} vdd_slc 0 rx_slicer {params[SLICER_INSTANCE[probe.kind]]}",
+            lines.append(f"* {probe.kind} slicer, copy {probe.copy}, code {probe.code}"
+                         + (f", level {probe.level}" if probe.kind == "err" else ""))
+            lines += dac_lines(f"thdac_{name}", probe.kind, probe.code, params, f"th_{name}")
+            pairs = f"th_{name}_p th_{name}_n"
+            if probe.kind == "err":
+                lines += dac_lines(f"lvdac_{name}", "level", probe.level, params, f"lv_{name}")
+                pairs += f" lv_{name}_p lv_{name}_n"
+            lines += [f"Xslc_{name} in_p_{name} in_n_{name} {pairs} {clock} q_p_{name} q_n_{name} vdd_slc 0 "
+                      f"{SLICER_CELL[probe.kind]} {params[SLICER_INSTANCE[probe.kind]]}".rstrip(),
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
                       f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
                       f"Cacc_{name} acc_{name} 0 1",
@@ -734,8 +755,17 @@ def servo_deck(header, netlist, texts, params, dacs, impedance, probes, steps, i
 
 
 def servo_mappings(probes):
-    return [(probe.copy, {SLICER_PATHS[probe.kind]: f"xslc_{probe.name}."})
-            for probe in probes if probe.copy != NOMINAL]
+    """Each seeded copy takes the draw of the lane's slicer and DACs that it stands for."""
+    mappings = []
+    for probe in probes:
+        if probe.copy == NOMINAL:
+            continue
+        mapping = {SLICER_PATHS[probe.kind]: f"xslc_{probe.name}.",
+                   DAC_PATHS[probe.kind]: f"xthdac_{probe.name}."}
+        if probe.kind == "err":
+            mapping[DAC_PATHS["level"]] = f"xlvdac_{probe.name}."
+        mappings.append((probe.copy, mapping))
+    return mappings
 
 
 def read_servo(path, probes, vdd, steps):
@@ -769,24 +799,23 @@ def read_servo(path, probes, vdd, steps):
     return probes
 
 
-def run_servo(folder, header, netlist, values, dacs, impedance, probes, steps, name):
+def run_servo(folder, header, netlist, values, probes, steps, name):
     folder = Path(folder).resolve()
     include = folder / f"{name}_mismatch.inc"
     write_alters(include, values, servo_mappings(probes))
     deck = folder / f"{name}.sp"
     data_file = folder / f"{name}.txt"
     texts = [Path(netlist).read_text()]
-    deck.write_text(servo_deck(header, netlist, texts, instance_parameters(), dacs, impedance, probes,
-                               steps, include, data_file))
+    deck.write_text(servo_deck(header, netlist, texts, instance_parameters(), probes, steps, include, data_file))
     spice.run(deck, folder)
     return read_servo(data_file, probes, header_value(header, "vdd"), steps)
 
 
-def measure_probes(folder, header, netlist, values, dacs, impedance, probes):
+def measure_probes(folder, header, netlist, values, probes):
     """Run the search in decks of a few clock buffers each; a probe that ends outside its
     reach is searched again, four times wider."""
     for index in range(0, len(probes), DECK_PROBES):
-        run_servo(folder, header, netlist, values, dacs, impedance, probes[index:index + DECK_PROBES],
+        run_servo(folder, header, netlist, values, probes[index:index + DECK_PROBES],
                   SEARCH_STEPS, f"servo{index // DECK_PROBES}")
     missed = [probe for probe in probes if probe.threshold is None]
     if not missed:
@@ -797,7 +826,7 @@ def measure_probes(folder, header, netlist, values, dacs, impedance, probes):
         probe.start = edge + np.sign(edge - probe.start) * probe.span
         probe.span *= 4
     for index in range(0, len(missed), DECK_PROBES):
-        run_servo(folder, header, netlist, values, dacs, impedance, missed[index:index + DECK_PROBES],
+        run_servo(folder, header, netlist, values, missed[index:index + DECK_PROBES],
                   RETRY_STEPS, f"retry{index // DECK_PROBES}")
     lost = [probe.name for probe in missed if probe.threshold is None]
     if lost:
@@ -805,26 +834,60 @@ def measure_probes(folder, header, netlist, values, dacs, impedance, probes):
     return probes
 
 
+def level_curve(dac, probes):
+    """Gain and scale of the error slicer's threshold shift against its level DAC's difference,
+    from the copy without mismatch at trim code 64 and level codes 64 and LEVEL_CODES."""
+    found = {probe.level: probe.threshold for probe in probes
+             if probe.kind == "err" and probe.copy == NOMINAL and probe.code == MID_CODE}
+    missing = [code for code in (MID_CODE,) + tuple(LEVEL_CODES) if found.get(code) is None]
+    if missing:
+        raise OffsetError(f"the error slicer without mismatch lacks level codes {missing}")
+    zero = found[MID_CODE]
+    points = [(dac[code], found[code]) for code in LEVEL_CODES]
+    try:
+        for _ in range(4):
+            gain, scale = threshold.saturating_fit(*[(d, level - zero) for d, level in points],
+                                                   threshold.LEVEL_KNEE)
+            zero = found[MID_CODE] - threshold.saturating(dac[MID_CODE], gain, scale, threshold.LEVEL_KNEE)
+    except threshold.ThresholdError as error:
+        raise OffsetError(str(error)) from None
+    return gain, scale
+
+
+def level_table(dac, gain, scale):
+    """Threshold shift at every level code, zero at code 64."""
+    dac = np.asarray(dac, dtype=float)
+    if dac.shape != (CODES,):
+        raise OffsetError("a DAC table holds 128 values")
+    knee = threshold.LEVEL_KNEE
+    return threshold.saturating(dac, gain, scale, knee) - threshold.saturating(dac[MID_CODE], gain, scale, knee)
+
+
 def threshold_tables(dacs, probes):
-    """{(kind, copy): input-referred threshold at every code} and {kind: gain}. The copy
-    without mismatch gives the gain between its two codes, and each seed's table runs
-    through its threshold at code 64 with that gain over its own DAC."""
-    found = {(probe.kind, probe.copy, probe.code): probe.threshold for probe in probes}
+    """{(kind, copy): input-referred threshold at every code}, {kind: gain} and
+    {copy: level shift at every level code}. The copy without mismatch gives the gain between
+    its two codes and the level curve, and each seed's tables run through its threshold at
+    code 64 with that gain over its own DACs."""
+    found = {(probe.kind, probe.copy, probe.code): probe.threshold for probe in probes
+             if probe.level == MID_CODE}
     tables, gains = {}, {}
     for kind in KINDS:
         low, high = GAIN_CODES[kind]
         dac = dacs[(kind, NOMINAL)]["difference"]
         points = [(code, found.get((kind, NOMINAL, code))) for code in (low, high)]
-        if any(threshold is None for _, threshold in points):
+        if any(value is None for _, value in points):
             raise OffsetError(f"the {kind} slicer without mismatch lacks a gain code")
         gains[kind] = gain_of(dac, *points)
         tables[(kind, NOMINAL)] = points[0][1] + gains[kind] * (dac - dac[low])
         for seed in SEEDS:
-            threshold = found.get((kind, seed, MID_CODE))
-            if threshold is None:
+            value = found.get((kind, seed, MID_CODE))
+            if value is None:
                 raise OffsetError(f"the {kind} slicer of seed {seed} has no threshold")
-            tables[(kind, seed)] = seeded_table(dacs[(kind, seed)]["difference"], threshold, gains[kind])
-    return tables, gains
+            tables[(kind, seed)] = seeded_table(dacs[(kind, seed)]["difference"], value, gains[kind])
+    gain, scale = level_curve(dacs[("level", NOMINAL)]["difference"], probes)
+    levels = {copy: level_table(dacs[("level", copy)]["difference"], gain, scale) for copy in copies()}
+    gains["level"] = gain
+    return tables, gains, levels
 
 
 # Front-end figures
@@ -838,8 +901,89 @@ def front_figures(front):
 
 
 def summer_shifts(front):
-    """Differential input of each data slicer in calibration, its summer's own offset."""
-    return {(kind, seed): front[seed][f"summer_{kind}"] for kind in DATA_KINDS for seed in SEEDS}
+    """Differential input of each slicer in calibration, its summer's own offset; the error
+    slicer sits on the even summer."""
+    return {(kind, seed): front[seed][f"summer_{'even' if kind == 'err' else kind}"]
+            for kind in KINDS for seed in SEEDS}
+
+
+# Path offset in mission mode, after rx_ctrl's centring
+
+def level_crossing(table, target):
+    """Crossing of a level search in half codes, as rx_ctrl_offset reads it without noise: a
+    quarter code above the highest code whose threshold lies below the target, so half way
+    to the next one. None when the target lies beyond either end."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+        raise OffsetError("a level table holds 128 finite values")
+    below = np.flatnonzero(table < target)
+    if below.size == 0 or below[-1] == CODES - 1:
+        return None
+    return 2 * int(below[-1]) + 1
+
+
+def trim_move(ones, zeros, ratio):
+    """Trim step of one pass: the midpoint of the two levels in quarter level codes from code
+    64, times the ratio in sixteenths, rounded to a trim code."""
+    midpoint = ones + zeros - 4 * MID_CODE
+    return (midpoint * ratio + 32) >> 6
+
+
+def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEVEL, dither=None):
+    """Trims after the centring passes, and the data slicers' decision offsets in mission mode.
+
+    trims: {kind: code} after calibration. thresholds: {kind: table against the trim code}.
+    error_level: the error slicer's level shift against the level code. mission: {even, odd}
+    summer output offset in mission mode. dither: per pass, the level codes by which the ones'
+    and the zeros' levels end beside their crossings.
+    """
+    trims = dict(trims)
+    if sorted(trims) != sorted(KINDS) or sorted(thresholds) != sorted(KINDS):
+        raise OffsetError("centring needs the trims and tables of all three slicers")
+    for index in range(passes):
+        error = np.asarray(thresholds["err"], dtype=float)[trims["err"]] + np.asarray(error_level, dtype=float)
+        crossings = []
+        for sign in (1, -1):
+            crossing = level_crossing(error, sign * ones + mission["even"])
+            if crossing is None:
+                raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
+            crossings.append(crossing)
+        shift = dither[index] if dither else (0, 0)
+        move = trim_move(crossings[0] + 2 * shift[0], crossings[1] + 2 * shift[1], ratio)
+        trims = {kind: min(max(code + move, 0), CODES - 1) for kind, code in trims.items()}
+    offsets = {kind: float(np.asarray(thresholds[kind], dtype=float)[trims[kind]] - mission[kind])
+               for kind in DATA_KINDS}
+    return trims, offsets
+
+
+def path_offsets(tables, levels, front, lane_results, centring, ones=ONES_LEVEL):
+    """{seed: calibrated, centred and worst dithered decision offsets of each data slicer} in
+    mission mode, input-referred at the summer output."""
+    ratio, passes = centring["ratio"], centring["passes"]
+    dithers = list(itertools.product(itertools.product(DITHER, DITHER), repeat=passes))
+    found = {}
+    for seed in SEEDS:
+        trims = {kind: lane_results[(kind, seed)]["code"] for kind in KINDS}
+        thresholds = {kind: tables[(kind, seed)] for kind in KINDS}
+        mission = {kind: front[seed][f"mission_{kind}"] for kind in DATA_KINDS}
+        calibrated = {kind: float(thresholds[kind][trims[kind]] - mission[kind]) for kind in DATA_KINDS}
+        centred, offsets = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones)
+        worst_case = {kind: 0.0 for kind in DATA_KINDS}
+        for dither in dithers:
+            _, shifted = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, dither)
+            for kind in DATA_KINDS:
+                if abs(shifted[kind]) > abs(worst_case[kind]):
+                    worst_case[kind] = shifted[kind]
+        found[seed] = {"calibrated": calibrated, "centred": offsets, "worst": worst_case, "trims": centred}
+    return found
+
+
+def path_figures(found):
+    """Worst magnitudes over seeds and both data slicers, mV."""
+    if not found:
+        raise OffsetError("no seed for the path offset")
+    return {f"path_offset{suffix}_mv": 1e3 * worst(found[seed][key][kind] for seed in found for kind in DATA_KINDS)
+            for key, suffix in (("worst", ""), ("centred", "_centred"), ("calibrated", "_calibrated"))}
 
 
 def cpu_seconds():
@@ -876,21 +1020,26 @@ def main():
         common = front[NOMINAL]["common"]
 
         # DAC outputs at every code
-        print("offset: threshold DAC operating points", flush=True)
+        print("offset: threshold and level DAC operating points", flush=True)
         include = folder / "dac_mismatch.inc"
         write_alters(include, values, dac_mappings())
         deck = folder / "dac.sp"
         deck.write_text(dac_deck(header, netlist, params, include, vdd, folder / "dac.txt"))
         spice.run(deck, folder)
         dacs = read_dacs(folder / "dac.txt")
-        impedance = dac_impedance(folder / "dac.txt", [Path(netlist).read_text()], header)
 
-        # Thresholds and the search replayed on them
+        # Thresholds on the transistor DACs, and the searches replayed on them
         print(f"offset: slicer thresholds at {common:.4f} V", flush=True)
-        probes = measure_probes(folder, header, netlist, values, dacs, impedance, plan(dacs, common))
-        tables, gains = threshold_tables(dacs, probes)
+        probes = measure_probes(folder, header, netlist, values, plan(dacs, common))
+        tables, gains, levels = threshold_tables(dacs, probes)
         figures, results = slicer_figures(tables, settings)
-        lane, _ = slicer_figures(tables, settings, summer_shifts(front))
+        lane, lane_results = slicer_figures(tables, settings, summer_shifts(front))
+
+        # Centring in mission mode
+        centring = centring_settings()
+        print(f"offset: centring with ratio {centring['ratio'] / 2 ** FRACTION_BITS:g}, "
+              f"{centring['passes']} passes ({centring['source']}), ones at {ONES_LEVEL * 1e3:.0f} mV", flush=True)
+        paths = path_offsets(tables, levels, front, lane_results, centring)
     except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
@@ -899,14 +1048,25 @@ def main():
         item = results[(kind, seed)]
         print(f"offset: {kind} seed {seed:2d} offset {item['offset'] * 1e3:+7.2f} mV, code {item['code']:3d}, "
               f"residual {item['residual'] * 1e3:+6.2f} mV{'' if item['done'] else ', on a rail'}")
+    for seed in SEEDS:
+        item = paths[seed]
+        print(f"offset: seed {seed:2d} mission offset even {item['calibrated']['even'] * 1e3:+7.2f} mV, "
+              f"odd {item['calibrated']['odd'] * 1e3:+7.2f} mV after calibration; centred "
+              f"{item['centred']['even'] * 1e3:+6.2f} and {item['centred']['odd'] * 1e3:+6.2f} mV, "
+              f"with the level's dither {item['worst']['even'] * 1e3:+6.2f} and {item['worst']['odd'] * 1e3:+6.2f} mV")
     printed = dict(figures)
+    printed.update(path_figures(paths))
     printed.update(front_figures(front))
     printed["offset_with_summer_max_mv"] = lane["offset_max_mv"]
     printed["residual_with_summer_mv"] = lane["residual_mv"]
     printed["rails_with_summer"] = lane["rails"]
     printed["common_mode_v"] = common
-    for kind in KINDS:
+    for kind in DAC_KINDS:
         printed[f"gain_{kind}"] = gains[kind]
+    printed["level_step_mv"] = 1e3 * float(np.mean(np.diff(levels[NOMINAL][MID_CODE - 4:MID_CODE + 5])))
+    printed["centring_ratio"] = centring["ratio"] / 2 ** FRACTION_BITS
+    printed["centring_passes"] = centring["passes"]
+    printed["ones_level_mv"] = ONES_LEVEL * 1e3
     printed["cpu_s"] = cpu_seconds() - start
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -220,6 +220,26 @@ Larger calibration switches are not faster
    add 3 ps through the pair's gates and 0.8 ps of CTLE loading, which moves the eye centre
    by about 4 ps.
 
+Calibration and offset
+----------------------
+
+Level curve bends sooner than a tanh
+   The error slicer's level table first followed A tanh(g d / A) through level codes 80 and 116
+   with A held at every common mode, as the former error pair did. A direct search at tt_25c read
+   code 72 at 0.468 V 4 % above the table (174.6 mV against 167.9 mV). The level pair bends
+   sooner than a tanh and saturates higher at the lower common mode, so the table now fits
+   g d / (1 + |g d / A|^1.5)^(1/1.5) through both codes at both common-mode ends and
+   interpolates g and A in their logarithms. The same point reads within 0.2 mV, and level
+   code 56 at 0.525 V within 0.4 mV.
+
+Offset bench cost on transistor DACs
+   With each slicer's threshold pair on its own transistor rx_thdac (and the error slicer's
+   level pair on a second one), the servo decks of 22 probes took 65 CPU seconds each and the
+   bench 227 s at tt_25c, against about 60 s on the Thevenin equivalents. Every latch's events
+   set the time step of its whole deck, so decks of 6 probes bring a probe from 3 to about 2 CPU
+   seconds and the bench to 169 s (decks of 3 took 175 s and of 9 207 s). A 4 ps step ceiling
+   saved only 5 % and moved some thresholds by a whole search step, so the ceiling stays at 2 ps.
+
 Clocking and demux
 ------------------
 

@@ -169,8 +169,8 @@ def test_threshold_tables_from_probes():
     print("probes give the gain of the copy without mismatch and each seed's table")
     dac = 4e-3 * (CODES - 64)
     dacs = {(kind, copy): {"difference": dac + 1e-4 * copy}
-            for kind in offset.KINDS for copy in offset.copies()}
-    probes = []
+            for kind in offset.DAC_KINDS for copy in offset.copies()}
+    probes = level_probes(dacs[("level", offset.NOMINAL)]["difference"], 2.5, 0.2)
     for kind in offset.KINDS:
         for code in offset.GAIN_CODES[kind]:
             probe = offset.Probe(kind, offset.NOMINAL, code, 0.5, 0.0, 0.05)
@@ -180,13 +180,44 @@ def test_threshold_tables_from_probes():
             probe = offset.Probe(kind, seed, 64, 0.5, 0.0, 0.05)
             probe.threshold = 1e-3 * seed
             probes.append(probe)
-    tables, gains = offset.threshold_tables(dacs, probes)
-    assert gains == {kind: pytest.approx(0.5) for kind in offset.KINDS}
+    tables, gains, levels = offset.threshold_tables(dacs, probes)
+    assert {kind: gains[kind] for kind in offset.KINDS} == {kind: pytest.approx(0.5) for kind in offset.KINDS}
+    assert gains["level"] == pytest.approx(2.5, rel=1e-3)
+    assert levels[7][64] == 0.0 and levels[7][65] > 0
     assert tables[("odd", 7)][64] == pytest.approx(7e-3)
     assert tables[("odd", 7)][65] - tables[("odd", 7)][64] == pytest.approx(2e-3)
     probes[-1].threshold = None
     with pytest.raises(offset.OffsetError):
         offset.threshold_tables(dacs, probes)
+
+
+def level_probes(dac, gain, limit, middle=0.0):
+    """Probes of the error slicer without mismatch at trim code 64 on a known level curve."""
+    probes = []
+    for code in (64,) + tuple(offset.LEVEL_CODES):
+        probe = offset.Probe("err", offset.NOMINAL, 64, 0.5, 0.0, 0.05, level=code)
+        probe.threshold = middle + float(offset.threshold.saturating(dac[code], gain, limit / gain,
+                                                                     offset.threshold.LEVEL_KNEE))
+        probes.append(probe)
+    return probes
+
+
+def test_level_curve_from_the_copy_without_mismatch():
+    print("a level curve of 2.5 V/V reaching 200 mV comes back; a seed's DAC carries it to its codes")
+    dac = 5.5e-3 * (CODES - 64) + 0.4e-3
+    probes = level_probes(dac, 2.5, 0.2, middle=3e-3)
+    gain, scale = offset.level_curve(dac, probes)
+    assert gain == pytest.approx(2.5, rel=1e-3) and gain * scale == pytest.approx(0.2, rel=2e-3)
+    table = offset.level_table(dac, gain, scale)
+    assert table[64] == 0.0
+    expected = offset.threshold.saturating(dac, 2.5, 0.08, offset.threshold.LEVEL_KNEE)
+    assert table == pytest.approx(expected - expected[64], abs=2e-5)
+    assert table[66] == pytest.approx(2.5 * 11e-3, rel=0.05)
+    probes[1].threshold = None
+    with pytest.raises(offset.OffsetError):
+        offset.level_curve(dac, probes)
+    with pytest.raises(offset.OffsetError):
+        offset.level_table(dac[:90], gain, scale)
 
 
 # Figures
@@ -214,12 +245,25 @@ def test_worst_seed_in_either_order():
     assert offset.worst([1.0, -5.0, 3.0]) == offset.worst([3.0, -5.0, 1.0]) == 5.0
 
 
-def test_error_slicer_is_its_own_figure():
-    print("an error slicer on a rail leaves the data figures alone")
+def test_error_slicer_counts_in_the_worst():
+    print("residual_mv is the worst of all three slicers; each slicer keeps its own figures")
     figures = offset.slicer_figures(seeded({("err", 1): 0.5}), SETTINGS)[0]
-    assert figures["rails_err"] == 1 and figures["rails"] == 0
-    assert figures["residual_err_mv"] > 300
-    assert figures["residual_mv"] < 2.2
+    assert figures["rails_err"] == 1 and figures["rails"] == 1
+    assert figures["rails_even"] == 0 and figures["rails_odd"] == 0
+    assert figures["residual_err_mv"] > 300 and figures["residual_mv"] == figures["residual_err_mv"]
+    assert figures["residual_even_mv"] < 2.2 and figures["residual_odd_mv"] < 2.2
+    figures = offset.slicer_figures(seeded({("err", 2): 16.0e-3, ("odd", 3): -17.3e-3}), SETTINGS)[0]
+    assert figures["residual_err_mv"] == pytest.approx(1.6, abs=1e-9)
+    assert figures["residual_odd_mv"] == pytest.approx(1.9, abs=1e-9)
+    assert figures["residual_even_mv"] == pytest.approx(1.1, abs=1e-9)
+    assert figures["residual_mv"] == pytest.approx(1.9, abs=1e-9)
+
+
+def test_error_slicer_calibrates_on_the_even_summer():
+    print("the error slicer's calibration sees the even summer's offset")
+    front = {seed: {"summer_even": 3e-3, "summer_odd": -5e-3} for seed in offset.SEEDS}
+    shifts = offset.summer_shifts(front)
+    assert shifts[("err", 4)] == 3e-3 and shifts[("even", 4)] == 3e-3 and shifts[("odd", 4)] == -5e-3
 
 
 def test_summer_offset_shifts_the_trim():
@@ -289,34 +333,47 @@ def test_superposition():
         offset.superpose(measured)
 
 
-def test_dac_output_resistance(tmp_path):
-    print("output resistance from the test current at code 64; a missing vector fails")
+def test_dac_tables_by_superposition(tmp_path):
+    print("each DAC's sides and difference at every code from the basis files, the level DAC too")
     stem = tmp_path / "dac.txt"
     names = offset.dac_vectors()
-    values = {name: 0.5 for name in names}
-    values.update({f"v(z_{kind})": 0.5 + 37e3 * offset.TEST_CURRENT * (index + 1)
-                   for index, kind in enumerate(offset.KINDS)})
-    path = offset.dac_file(stem, 64)
-    row = " ".join(f"{values[name]:.10e}" for name in names)
-    path.write_text(" ".join(names) + "\n" + row + "\n")
-    found = offset.output_resistance(stem)
-    for index, kind in enumerate(offset.KINDS):
-        assert found[kind] == pytest.approx(37e3 * (index + 1), rel=1e-6)
-    path.write_text(" ".join(names[:-1]) + "\n" + row.rsplit(" ", 1)[0] + "\n")
+    assert "v(p_level_0)" in names and "v(n_err_20)" in names
+    for code in offset.BASIS_CODES + offset.CHECK_CODES:
+        values = [0.5 + (2e-3 if "v(p_" in name else -2e-3) * (code - 64) * (1.5 if "level" in name else 1.0)
+                  for name in names]
+        offset.dac_file(stem, code).write_text(" ".join(names) + "\n" + " ".join(f"{value:.10e}" for value in values) + "\n")
+    tables = offset.read_dacs(stem)
+    assert tables[("even", 3)]["difference"] == pytest.approx(4e-3 * (CODES - 64), abs=1e-9)
+    assert tables[("level", 0)]["difference"] == pytest.approx(6e-3 * (CODES - 64), abs=1e-9)
+    offset.dac_file(stem, 8).unlink()
     with pytest.raises(offset.OffsetError):
-        offset.output_resistance(stem)
+        offset.read_dacs(stem)
 
 
-def test_dac_capacitance_from_the_netlist(tmp_path):
-    print("hold and wire capacitors on th_p, scaled by the corner")
-    texts = [(ROOT / "circuits" / "rx_thdac.sp").read_text()]
-    scope = {"cscale": 1.1, "cwire": 1.5e-16}
-    assert offset.capacitance(texts, "rx_thdac", "th_p", scope) == pytest.approx((50e-15 + 1.5e-16) * 1.1)
+def test_servo_deck_holds_transistor_dacs(tmp_path):
+    print("every slicer sits on a transistor rx_thdac at its code, the error slicer as rx_slicer_lv with its level DAC")
     header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.7\n.param cscale=0.9\n.param cwire=1.5e-16\n")
-    assert offset.header_parameters(header) == {"vdd": 0.7, "cscale": 0.9, "cwire": 1.5e-16}
-    with pytest.raises(mismatch.MismatchError):
-        offset.capacitance(texts, "rx_thdac", "th_p", {"cwire": 1.5e-16})
+    header.write_text(".param vdd=0.7\n")
+    texts = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in ("rx_summer", "rx_retime", "rx_dmx2")]
+    params = offset.instance_parameters()
+    probes = [offset.Probe("even", 3, 64, 0.5, 0.0, 0.05), offset.Probe("odd", 0, 48, 0.5, 0.0, 0.05),
+              offset.Probe("err", 0, 64, 0.5, 0.2, 0.1, level=80)]
+    text = offset.servo_deck(header, tmp_path / "n.sp", texts, params, probes, 4, "a.inc", "a.txt")
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] and line[0] in "XRCVB"}
+    assert lines["Xthdac_odd_0_48"].split()[1:8] == offset.code_pins(48)
+    assert lines["Xthdac_odd_0_48"].split()[8:13] == ["th_odd_0_48_p", "th_odd_0_48_n", "0", "vdd_dac", "0"]
+    assert lines["Xlvdac_err_0_64_80"].split()[1:8] == offset.code_pins(80)
+    assert lines["Xlvdac_err_0_64_80"].endswith("rx_thdac " + params["xlvdac_err"])
+    slicer = lines["Xslc_err_0_64_80"].split()
+    assert slicer[3:7] == ["th_err_0_64_80_p", "th_err_0_64_80_n", "lv_err_0_64_80_p", "lv_err_0_64_80_n"]
+    assert "rx_slicer_lv" in slicer and "rx_slicer" in lines["Xslc_even_3_64"].split()
+    assert not [name for name in lines if name.startswith(("Vth", "Rth", "Cth"))]
+    mappings = dict((copy, mapping) for copy, mapping in offset.servo_mappings(probes))
+    assert mappings == {3: {"xdfe.xslc_even.": "xslc_even_3_64.", "xdfe.xthdac_even.": "xthdac_even_3_64."}}
+    seeded = [offset.Probe("err", 5, 64, 0.5, 0.0, 0.05)]
+    assert offset.servo_mappings(seeded)[0][1]["xdfe.xlvdac_err."] == "xlvdac_err_5_64."
+    with pytest.raises(offset.OffsetError):
+        offset.Probe("odd", 1, 64, 0.5, 0.0, 0.05, level=70)
 
 
 def write_servo(path, probes, decisions, vdd=0.7, steps=4):
@@ -392,4 +449,129 @@ def test_draw_paths_are_the_lanes():
                 + tuple(offset.FRONT_PATHS))
     lane = {path: fins for path, fins in mismatch.devices("rx_lane", texts) if path.startswith(prefixes)}
     assert found == lane
-    assert found["xdfe.xslc_err.nth_p"] == 50 and found["xdfe.xslc_even.nth_p"] == 10
+    assert found["xdfe.xslc_err.nlv_p"] == 50 and found["xdfe.xslc_err.nth_p"] == 10
+    assert found["xdfe.xslc_even.nth_p"] == 10 and "xdfe.xlvdac_err.ninv0" in found
+
+
+# Centring in mission mode
+
+def centring_tables(slope_trim=2e-3, slope_level=10e-3, offsets=None):
+    offsets = offsets or {}
+    thresholds = {kind: offsets.get(kind, 0.0) + slope_trim * (CODES - 64) for kind in offset.KINDS}
+    return thresholds, slope_level * (CODES - 64)
+
+
+def test_centring_settings(tmp_path):
+    print("ratio 0x30 (3.0) and 3 passes read from the registers once the centring module exists")
+    module, regs = tmp_path / "rx_ctrl_offset.sv", tmp_path / "rx_ctrl_regs.sv"
+    regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h30;\n  localparam logic [3:0]  PassesReset   = 4'd3;\n")
+    assert offset.centring_settings(module, regs) == dict(offset.CENTRING_DEFAULT, source="default")
+    module.write_text("module rx_ctrl_offset;\nendmodule\n")
+    regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h50;\n  localparam logic [3:0]  PassesReset   = 4'd2;\n")
+    found = offset.centring_settings(module, regs)
+    assert found["ratio"] == 80 and found["passes"] == 2
+    regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h50;\n")
+    with pytest.raises(offset.OffsetError):
+        offset.centring_settings(module, regs)
+    with pytest.raises(offset.OffsetError):
+        offset.centring_settings(module, tmp_path / "none.sv")
+
+
+def test_level_crossing_half_way_above_the_last_code_below():
+    print("10 mV a code: +25 mV crosses at 66.5, -25 mV at 61.5, beyond either end gives none")
+    _, level = centring_tables()
+    assert offset.level_crossing(level, 25e-3) == 133
+    assert offset.level_crossing(level, -25e-3) == 123
+    assert offset.level_crossing(level, 0.7) is None
+    assert offset.level_crossing(level, -0.7) is None
+    with pytest.raises(offset.OffsetError):
+        offset.level_crossing(level[:100], 0.0)
+    with pytest.raises(offset.OffsetError):
+        offset.level_crossing(np.where(CODES == 3, np.nan, level), 0.0)
+
+
+def test_trim_move_rounds_as_the_rtl():
+    print("2.5 level codes at ratio 5.0 move 12.5, rounded up to 13; -2.5 rounds to -12")
+    assert offset.trim_move(163, 103, 80) == 13
+    assert offset.trim_move(93, 153, 80) == -12
+    assert offset.trim_move(161, 95, 48) == 0
+    assert offset.trim_move(163, 103, 48) == 8
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_centring_moves_the_data_trims_by_the_path_offset(sign):
+    print(f"a mission offset of {sign * 23:+d} mV at 2 mV a trim code and 10 mV a level code, ratio 5.0")
+    thresholds, level = centring_tables()
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": sign * 23e-3, "odd": sign * 23e-3}
+    moved, offsets = offset.centre(trims, thresholds, level, mission, 80, 1)
+    step = 13 if sign > 0 else -12
+    assert moved == {kind: 64 + sign * 13 for kind in offset.KINDS} or moved == {kind: 64 + step for kind in offset.KINDS}
+    assert offsets["even"] == pytest.approx(2e-3 * (moved["even"] - 64) - sign * 23e-3)
+    assert abs(offsets["even"]) < 4e-3 and abs(offsets["odd"]) < 4e-3
+    # The crossings are read half a code above the last code below, so a second pass can
+    # move either way by up to half a level code
+    moved, twice = offset.centre(trims, thresholds, level, mission, 80, 2)
+    assert twice["even"] == pytest.approx(-1e-3 if sign > 0 else 5e-3)
+
+
+def test_centring_known_passes():
+    print("+23 mV: one pass leaves +3 mV, a second -1 mV; a ratio of 3.0 leaves more")
+    thresholds, level = centring_tables()
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": 23e-3, "odd": 23e-3}
+    assert offset.centre(trims, thresholds, level, mission, 80, 1)[1]["even"] == pytest.approx(3e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 2)[1]["odd"] == pytest.approx(-1e-3)
+    assert offset.centre(trims, thresholds, level, mission, 48, 1)[1]["even"] == pytest.approx(-7e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 0)[1]["even"] == pytest.approx(-23e-3)
+
+
+def test_centring_dither_and_rail():
+    print("the ones' level one code high moves 15 codes instead of 13, the zeros' one low 10; out of reach fails")
+    thresholds, level = centring_tables()
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": 23e-3, "odd": 23e-3}
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(1, 0)])[1]["even"] == pytest.approx(7e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(0, -1)])[1]["even"] == pytest.approx(-3e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.centre(trims, thresholds, level, mission, 80, 1, ones=0.7)
+    with pytest.raises(offset.OffsetError):
+        offset.centre({"even": 64, "odd": 64}, thresholds, level, mission, 80, 1)
+
+
+def path_inputs(mission_values):
+    thresholds, level = centring_tables()
+    tables = {(kind, seed): thresholds[kind] for kind in offset.KINDS for seed in offset.SEEDS}
+    levels = {seed: level for seed in offset.SEEDS}
+    front = {seed: {"mission_even": mission_values.get((seed, "even"), 0.0),
+                    "mission_odd": mission_values.get((seed, "odd"), 0.0)} for seed in offset.SEEDS}
+    results = {(kind, seed): {"code": 64} for kind in offset.KINDS for seed in offset.SEEDS}
+    return tables, levels, front, results
+
+
+def test_path_offset_worst_over_seeds_slicers_and_dither():
+    print("seed 4's +23 mV path gives the worst; both levels one code high move 18 codes, not 13")
+    centring = {"ratio": 80, "passes": 1}
+    found = offset.path_offsets(*path_inputs({(4, "even"): 23e-3, (4, "odd"): 23e-3}), centring, ones=0.1513)
+    assert found[4]["calibrated"]["even"] == pytest.approx(-23e-3)
+    assert found[4]["centred"]["even"] == pytest.approx(3e-3)
+    assert found[4]["worst"]["even"] == pytest.approx(13e-3)
+    assert found[5]["centred"]["even"] == 0.0
+    figures = offset.path_figures(found)
+    assert figures["path_offset_mv"] == pytest.approx(13.0)
+    assert figures["path_offset_centred_mv"] == pytest.approx(3.0)
+    assert figures["path_offset_calibrated_mv"] == pytest.approx(23.0)
+    backward = offset.path_figures(dict(reversed(list(found.items()))))
+    assert backward == figures
+
+
+def test_path_offset_takes_the_odd_slicer_too():
+    print("even 5 mV and odd 15 mV: both trims move 4 codes (8 mV), leaving +3 and -7 mV; the odd sets the worst")
+    found = offset.path_offsets(*path_inputs({(2, "even"): 5e-3, (2, "odd"): 15e-3}), {"ratio": 48, "passes": 2})
+    figures = offset.path_figures(found)
+    assert figures["path_offset_centred_mv"] == pytest.approx(abs(found[2]["centred"]["odd"]) * 1e3)
+    assert found[2]["centred"]["even"] == pytest.approx(3e-3)
+    assert found[2]["centred"]["odd"] == pytest.approx(-7e-3)
+    assert figures["path_offset_centred_mv"] == pytest.approx(7.0)
+    with pytest.raises(offset.OffsetError):
+        offset.path_figures({})

@@ -371,6 +371,24 @@ def test_fit_tables_known_model():
     assert tables["level"][2][127] > 0.05 and tables["level"][2][0] < -0.05
 
 
+def test_level_saturation_differs_at_each_end():
+    print("a level pair saturating at 240 mV at 0.47 V and 200 mV at 0.53 V comes back at both ends")
+    dacs = known_dacs()
+    limits = {0.47: 0.24, 0.53: 0.2}
+    probes = threshold.plan(dacs, 0.47, 0.53)
+    for item in probes:
+        gain = 2.5 * np.exp(-6.0 * (item.common - 0.5))
+        item.threshold = SCALE[item.kind] * 0.5 * dacs[item.kind][item.code]
+        if item.kind == "err":
+            item.threshold += threshold.saturating(dacs["level"][item.level], gain, limits[item.common] / gain,
+                                                   threshold.LEVEL_KNEE)
+    tables = threshold.fit_tables(dacs, probes, [0.47, 0.53])
+    for row, common in enumerate((0.47, 0.53)):
+        gain = 2.5 * np.exp(-6.0 * (common - 0.5))
+        expected = threshold.saturating(dacs["level"], gain, limits[common] / gain, threshold.LEVEL_KNEE)
+        assert tables["level"][row] == pytest.approx(expected, rel=1e-3, abs=1e-6)
+
+
 def test_level_table_is_zero_at_code_64():
     print("a level DAC 3 mV off at code 64 gives a table that is zero there; the trim table keeps that shift")
     dacs = known_dacs(level_shift=0.003)
