@@ -675,9 +675,21 @@ def dac_lines(name, kind, code, params, net):
     return [f"X{name} {pins} {net}_p {net}_n 0 vdd_dac 0 rx_thdac {params[DAC_INSTANCE[kind]]}".rstrip()]
 
 
-def servo_deck(header, netlist, texts, params, probes, steps, include, data_file):
+def dac_guesses(name, kind, copy, code, dacs, vdd, net):
+    """Operating-point guesses of a DAC at a static code: its inverters at their rails and its
+    outputs where the DAC deck put that copy."""
+    bits = [(code >> bit) & 1 for bit in range(7)]
+    guesses = [f"v(x{name}.code{bit}_b)={(1 - level) * vdd:.4g} v(x{name}.code{bit}_d)={level * vdd:.4g}"
+               for bit, level in enumerate(bits)]
+    table = dacs[(kind, copy)]
+    guesses.append(f"v({net}_p)={table['p'][code]:.6g} v({net}_n)={table['n'][code]:.6g}")
+    return " ".join(guesses)
+
+
+def servo_deck(header, netlist, texts, params, probes, steps, include, data_file, dacs=None):
     """Slicers on their transistor DACs, with their decisions' next stages, each input walked
-    by a binary search under a running clock, every seeded copy side by side."""
+    by a binary search under a running clock, every seeded copy side by side. The DAC deck's
+    tables, when given, start the operating point at each DAC's outputs."""
     lines = deck_head("Slicer thresholds over the seeds by binary search", header, netlist, newton=True)
     common = probes[0].common
     lines += ["* Supplies, and the other summer's output that the tap gates hang from",
@@ -726,9 +738,15 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
                          + (f", level {probe.level}" if probe.kind == "err" else ""))
             lines += dac_lines(f"thdac_{name}", probe.kind, probe.code, params, f"th_{name}")
             pairs = f"th_{name}_p th_{name}_n"
+            if dacs:
+                guesses.append(dac_guesses(f"thdac_{name}", probe.kind, probe.copy, probe.code, dacs, vdd,
+                                           f"th_{name}"))
             if probe.kind == "err":
                 lines += dac_lines(f"lvdac_{name}", "level", probe.level, params, f"lv_{name}")
                 pairs += f" lv_{name}_p lv_{name}_n"
+                if dacs:
+                    guesses.append(dac_guesses(f"lvdac_{name}", "level", probe.copy, probe.level, dacs, vdd,
+                                               f"lv_{name}"))
             lines += [f"Xslc_{name} in_p_{name} in_n_{name} {pairs} {clock} q_p_{name} q_n_{name} vdd_slc 0 "
                       f"{SLICER_CELL[probe.kind]} {params[SLICER_INSTANCE[probe.kind]]}".rstrip(),
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
@@ -745,8 +763,8 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
             guesses.append(" ".join(f"v(xslc_{name}.{net})={level * vdd:.4g}" for net, level in RESET_STATE.items()))
         lines.append("")
     lines += ["* Each SR latch starts in a state, because its balanced point takes hundreds of",
-              "* tiny time steps to leave. Slicers and clock buffers start from their reset state,",
-              "* which saves the operating point a thousand iterations of gmin stepping."]
+              "* tiny time steps to leave. Slicers, clock buffers and DACs start from their reset",
+              "* state and their DC outputs, which saves the operating point its gmin stepping."]
     lines += [f".ic {start}" for start in starts] + [f".nodeset {guess}" for guess in guesses]
     stop = window_starts("odd", steps)[-1] + 5e-12
     lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.4g}", ".save " + " ".join(saves)]
@@ -799,24 +817,25 @@ def read_servo(path, probes, vdd, steps):
     return probes
 
 
-def run_servo(folder, header, netlist, values, probes, steps, name):
+def run_servo(folder, header, netlist, values, probes, steps, name, dacs=None):
     folder = Path(folder).resolve()
     include = folder / f"{name}_mismatch.inc"
     write_alters(include, values, servo_mappings(probes))
     deck = folder / f"{name}.sp"
     data_file = folder / f"{name}.txt"
     texts = [Path(netlist).read_text()]
-    deck.write_text(servo_deck(header, netlist, texts, instance_parameters(), probes, steps, include, data_file))
+    deck.write_text(servo_deck(header, netlist, texts, instance_parameters(), probes, steps, include, data_file,
+                               dacs))
     spice.run(deck, folder)
     return read_servo(data_file, probes, header_value(header, "vdd"), steps)
 
 
-def measure_probes(folder, header, netlist, values, probes):
+def measure_probes(folder, header, netlist, values, probes, dacs=None):
     """Run the search in decks of a few clock buffers each; a probe that ends outside its
     reach is searched again, four times wider."""
     for index in range(0, len(probes), DECK_PROBES):
         run_servo(folder, header, netlist, values, probes[index:index + DECK_PROBES],
-                  SEARCH_STEPS, f"servo{index // DECK_PROBES}")
+                  SEARCH_STEPS, f"servo{index // DECK_PROBES}", dacs)
     missed = [probe for probe in probes if probe.threshold is None]
     if not missed:
         return probes
@@ -827,7 +846,7 @@ def measure_probes(folder, header, netlist, values, probes):
         probe.span *= 4
     for index in range(0, len(missed), DECK_PROBES):
         run_servo(folder, header, netlist, values, missed[index:index + DECK_PROBES],
-                  RETRY_STEPS, f"retry{index // DECK_PROBES}")
+                  RETRY_STEPS, f"retry{index // DECK_PROBES}", dacs)
     lost = [probe.name for probe in missed if probe.threshold is None]
     if lost:
         raise OffsetError(f"no threshold for {', '.join(lost)}")
@@ -1030,7 +1049,7 @@ def main():
 
         # Thresholds on the transistor DACs, and the searches replayed on them
         print(f"offset: slicer thresholds at {common:.4f} V", flush=True)
-        probes = measure_probes(folder, header, netlist, values, plan(dacs, common))
+        probes = measure_probes(folder, header, netlist, values, plan(dacs, common), dacs)
         tables, gains, levels = threshold_tables(dacs, probes)
         figures, results = slicer_figures(tables, settings)
         lane, lane_results = slicer_figures(tables, settings, summer_shifts(front))

@@ -239,6 +239,9 @@ Offset bench cost on transistor DACs
    set the time step of its whole deck, so decks of 6 probes bring a probe from 3 to about 2 CPU
    seconds and the bench to 169 s (decks of 3 took 175 s and of 9 207 s). A 4 ps step ceiling
    saved only 5 % and moved some thresholds by a whole search step, so the ceiling stays at 2 ps.
+   Each deck's operating point then spent 15 % of its time in gmin stepping through the DACs'
+   inverters. Node guesses at the inverters' rails and at the DAC deck's outputs leave 19
+   iterations and the thresholds unchanged within 0.1 uV, and the bench takes 150 s at tt_25c.
 
 Clocking and demux
 ------------------

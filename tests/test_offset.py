@@ -350,6 +350,19 @@ def test_dac_tables_by_superposition(tmp_path):
         offset.read_dacs(stem)
 
 
+def test_dac_guesses_at_a_static_code():
+    print("code 5: inverters of bits 0 and 2 at their rails the other way round, outputs from the DAC table")
+    table = {"p": 0.5 + 1e-3 * CODES, "n": 0.5 - 1e-3 * CODES}
+    text = offset.dac_guesses("thdac_x", "odd", 7, 5, {("odd", 7): table}, 0.7, "th_x")
+    found = dict(item.split("=") for item in text.split())
+    assert found["v(xthdac_x.code0_b)"] == "0" and found["v(xthdac_x.code0_d)"] == "0.7"
+    assert found["v(xthdac_x.code1_b)"] == "0.7" and found["v(xthdac_x.code1_d)"] == "0"
+    assert found["v(xthdac_x.code2_d)"] == "0.7" and found["v(xthdac_x.code6_b)"] == "0.7"
+    assert float(found["v(th_x_p)"]) == pytest.approx(0.505) and float(found["v(th_x_n)"]) == pytest.approx(0.495)
+    with pytest.raises(KeyError):
+        offset.dac_guesses("thdac_x", "even", 7, 5, {("odd", 7): table}, 0.7, "th_x")
+
+
 def test_servo_deck_holds_transistor_dacs(tmp_path):
     print("every slicer sits on a transistor rx_thdac at its code, the error slicer as rx_slicer_lv with its level DAC")
     header = tmp_path / "header.spice"
