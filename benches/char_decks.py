@@ -43,8 +43,14 @@ CHANNEL_STEP = 25e6
 CHANNEL_POINTS = 1920
 CHANNEL_DC = 1e6
 
-# Outputs of the seed deck's clock buffer, which no other deck has
-SEED_ONLY = {"cke_seed", "cko_seed"}
+# Held decisions of the single-copy DC and AC decks: the even and error slicers at 0 and the odd
+# slicer at 1, each by its threshold code at an end of the range, with the clocks high. The h1
+# deck holds both states side by side, as the summer bench does.
+HELD = summer_bench.HELD
+HELD_STATE = "low"
+SLICERS = summer_bench.SLICERS
+SWING_SHARE = summer_bench.SWING_SHARE
+CAL_POINTS = 8
 
 # The clock buffer and decision loads, which the AC decks leave out
 LOAD_PREFIXES = ("xckbuf.", "xdiv.", "xret_even.", "xret_err.", "xdmx_odd.")
@@ -70,7 +76,8 @@ def dfe_parameters(path=DFE):
         if code.lower().startswith("x"):
             words = code.split()
             found[words[0].lower()] = " ".join(word for word in words[1:] if "=" in word)
-    for name in ("xslc_even", "xslc_odd", "xslc_err", "xsum_even", "xsum_odd", "xh1dac"):
+    for name in ("xslc_even", "xslc_odd", "xslc_err", "xsum_even", "xsum_odd", "xh1dac", "xthdac_even",
+                 "xthdac_odd", "xthdac_err", "xlvdac_err"):
         if name not in found:
             raise DeckError(f"{name} is missing from {Path(path).name}")
     return found
@@ -94,9 +101,11 @@ def preamble(title, header, netlist, channel=False, dfe=False):
     return lines
 
 
-def supply_and_bias():
-    return ["* Supply and bias", "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {lane_deck.BIAS_CURRENT}",
-            "Xbias ibias nbias vcm vdd 0 rx_bias", ""]
+def supply_and_bias(suffix=""):
+    """The supply and the bias block; a copy's suffix gives it a bias block of its own."""
+    s = suffix
+    lines = [f"* Bias of copy {s.strip('_')}"] if s else ["* Supply and bias", "Vdd vdd 0 {vdd}"]
+    return lines + [f"Ibias{s} 0 ibias{s} {lane_deck.BIAS_CURRENT}", f"Xbias{s} ibias{s} nbias{s} vcm{s} vdd 0 rx_bias", ""]
 
 
 def bits_of(value, width):
@@ -146,30 +155,25 @@ def bench_clocks(phase):
             "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50", ""]
 
 
-def front_end():
-    return ["* Termination and two CTLE stages",
-            "Xterm pad_p pad_n in_p in_n vcm 0 rx_term",
-            "Xctle1 in_p in_n mid_p mid_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle",
-            "Xctle2 mid_p mid_n ctle_p ctle_n boost3 boost2 boost1 boost0 nbias vdd 0 rx_ctle", ""]
+def front_end(suffix=""):
+    s = suffix
+    return ["* Termination and two CTLE stages" + (f" of copy {s.strip('_')}" if s else ""),
+            f"Xterm{s} pad_p{s} pad_n{s} in_p{s} in_n{s} vcm{s} 0 rx_term",
+            f"Xctle1{s} in_p{s} in_n{s} mid_p{s} mid_n{s} boost3 boost2 boost1 boost0 nbias{s} vdd 0 rx_ctle",
+            f"Xctle2{s} mid_p{s} mid_n{s} ctle_p{s} ctle_n{s} boost3 boost2 boost1 boost0 nbias{s} vdd 0 rx_ctle", ""]
+
+
+def held_thresholds(state=HELD_STATE):
+    """Even, odd and error threshold codes that hold a state's decisions."""
+    codes = summer_bench.held_codes(HELD[state])
+    return tuple(codes[prefix] for prefix in ("tre", "tro", "trx"))
 
 
 def dfe_instance(thresholds=(64, 64, 64)):
-    """rx_dfe on the second CTLE with its decisions forced from outside."""
-    lines = ["* DFE, decisions held by sources, threshold codes static"]
-    for prefix, value in zip(("tre", "tro", "trx", "lvl"), tuple(thresholds) + (64,)):
-        lines += code_sources(prefix, 7, value)
-    codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
-    lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
-              f"+ {codes} nbias",
-              "+ d_even d_odd d_err sume_p sume_n sumo_p sumo_n vdd vdd vdd 0 rx_dfe", ""]
-    return lines
-
-
-def running_dfe(thresholds=(64, 64, 64)):
-    """rx_dfe on the second CTLE with its own DACs at the even, odd and error codes and its
-    slicers running."""
+    """rx_dfe on the second CTLE with its own threshold DACs at static codes and the level at
+    zero."""
     lines = ["* DFE with its own threshold DACs at static codes"]
-    for prefix, value in zip(("tre", "tro", "trx", "lvl"), tuple(thresholds) + (64,)):
+    for prefix, value in zip(("tre", "tro", "trx", "lvl"), tuple(thresholds) + (summer_bench.LEVEL_CODE,)):
         lines += code_sources(prefix, 7, value)
     codes = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
     lines += ["Xdfe ctle_p ctle_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0",
@@ -196,7 +200,7 @@ def nodesets(seed, prefix_map=None, loads=True):
     """
     lines = ["* Initial guesses from the seed operating point"]
     for name, value in seed.items():
-        if name in SEED_ONLY or (not loads and is_load(name)):
+        if not loads and is_load(name):
             continue
         for old, new in (prefix_map or {}).items():
             if name.startswith(old):
@@ -249,21 +253,22 @@ def ac_columns(names):
     return " ".join(f"{name}_re {name}_im" for name in names)
 
 
-# Seed operating point
+# Seed operating point and held decisions
 
 def seed_deck(header, netlist, vdd, data_file):
-    """The AC deck's circuit at boost 0 and h1 0, and the clock buffer and decision loads as
-    the transient decks start them, every node printed.
-
-    The clock buffer's outputs go to nets of their own here, because the AC circuit holds the
-    slicer clocks low from sources; the loads hang on the held decisions.
-    """
+    """The transient decks' circuit at rest: pads at zero differential, boost 0, h1 0, every
+    threshold at code 64, the bench clocks low through the clock buffer and the divider in
+    reset; every node printed. The latches sit near their balanced points."""
     lines = preamble("Seed operating point", header, netlist, dfe=True)
-    lines += ac_circuit(vdd)
-    lines += ["* Bench clocks low, clock buffer and the decisions' loads with the divider in reset",
-              "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50", "Rck_n cks_n ck_n 50",
-              "Xckbuf ck_p ck_n cke_seed cko_seed ckdiv vdd 0 rx_ckbuf", ""]
+    lines += ["* Pads at the termination's own centre", "Vpad_p pad_p vcm 0", "Vpad_n pad_n vcm 0", ""]
+    lines += supply_and_bias() + front_end()
+    lines += code_sources("boost", 4, 0) + code_sources("h1c", 5, 0) + ["Vcal cal 0 0", ""]
+    lines += dfe_instance()
+    lines += ["* Bench clocks low, clock buffer", "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50",
+              "Rck_n cks_n ck_n 50", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += decision_loads()
+    lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
+              ".option noopiter", ""]
     lines += control(["op", f"print all > {data_file}"])
     return "\n".join(lines)
 
@@ -279,31 +284,105 @@ def read_seed(path):
     return found
 
 
-# AC runs
+def held_circuit(vdd, clock="{vdd}", sweep=True):
+    """A copy of the pads, front end and rx_dfe for each held state, side by side, the slicers
+    holding their decisions by their threshold codes on clocks at clock. With sweep the h1
+    code follows v(step) along the summer bench's path through the codes, else it is 0."""
+    lines = ["Vdd vdd 0 {vdd}", ""] + code_sources("boost", 4, 0)
+    lines += ["* Clocks high, so that each slicer holds the decision of its threshold code, and cal off",
+              f"Vclock clock 0 {clock}", "Vcal cal 0 0", ""]
+    if sweep:
+        codes = summer_bench.sweep_codes()
+        steps = summer_bench.code_steps(codes)
+        lines += ["* h1 code against v(step), one pin ramping between codes", "Vstep step 0 0"]
+        for bit in range(5):
+            levels = [code >> bit & 1 for code in codes]
+            lines.append(f"Bh1c{bit} h1c{bit} 0 V={summer_bench.step_pwl(steps, levels, vdd)}")
+        lines.append("")
+    else:
+        lines += code_sources("h1c", 5, 0) + [""]
+    pins = [f"h1c{bit}" for bit in range(4, -1, -1)]
+    for name, held in HELD.items():
+        s = f"_{name}"
+        lines += [f"* Pads of copy {name} at zero differential", f"Vpad_p{s} pad_p{s} vcm{s} 0",
+                  f"Vpad_n{s} pad_n{s} vcm{s} 0", ""]
+        lines += supply_and_bias(s) + front_end(s)
+        lines += [f"* DFE of copy {name}, even slicer held at {held['even']} and odd at {held['odd']}"]
+        lines += summer_bench.dfe_instance(s, pins, ("clock", "clock"), summer_bench.held_codes(held))
+    return lines
+
+
+def held_deck(header, netlist, data_file):
+    """Both held states at h1 code 0, the clocks rising once after the operating point so that
+    every slicer decides by its threshold code; every node written at the end, as the guesses
+    of the DC and AC decks."""
+    lines = preamble("Held decisions, the guesses of the DC and AC decks", header, netlist, dfe=True)
+    lines += held_circuit(None, summer_bench.settle_clock(), sweep=False)
+    lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
+              ".option noopiter", ""]
+    lines += control(summer_bench.settle_control(data_file))
+    return "\n".join(lines)
+
+
+def single_copy(guess, state=HELD_STATE):
+    """The guesses of one copy of the held deck, named as in the single-copy decks."""
+    found = {}
+    for name, value in guess.items():
+        head, dot, rest = name.partition(".")
+        if head.endswith(f"_{state}"):
+            found[head[:-len(state) - 1] + dot + rest] = value
+        elif not any(head.endswith(f"_{other}") for other in HELD):
+            found[name] = value
+    return found
+
+
+def swing_lines(data_file, label, suffix=""):
+    """Control lines that append label and each slicer's q_p - q_n of a copy to data_file."""
+    lines, names = [], []
+    for kind, (decision, complement, _) in SLICERS.items():
+        lines.append(f"let q_{kind} = v({decision}{suffix}) - v(xdfe{suffix}.{complement})")
+        names.append(f"$&q_{kind}")
+    return lines + [f"echo {label} {' '.join(names)} >> {data_file}"]
+
+
+def read_swings(path, states):
+    """Smallest swing of the held decisions with their thresholds' sign in a file that
+    swing_lines wrote; states names the held state of each row, in order."""
+    path = Path(path)
+    if not path.exists():
+        raise DeckError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 1 + len(SLICERS):
+            raise DeckError(f"{path.name}: cannot read {line!r}")
+        try:
+            rows.append([float(word) for word in words[1:]])
+        except ValueError:
+            raise DeckError(f"{path.name}: cannot read {line!r}") from None
+    if len(rows) != len(states):
+        raise DeckError(f"{path.name} holds {len(rows)} operating points, {len(states)} wanted")
+    signs = np.array([[2 * HELD[state][kind] - 1 for kind in SLICERS] for state in states])
+    swings = np.array(rows) * signs
+    if not np.all(np.isfinite(swings)):
+        raise DeckError(f"{path.name} holds a value that is not a number")
+    return float(np.min(swings))
+
+
+# DC and AC runs
 
 def ac_circuit(vdd):
-    """Pads driven by ideal sources, termination, CTLEs and rx_dfe with held decisions.
-
-    The h1 code pins and the held decisions follow v(step) along the summer bench's path, one
-    pin ramping between states, so that one DC sweep of v(step) visits every code with the
-    decisions held each way. v(heldset) adds to the held decisions at step 0.
-    """
+    """Pads driven by ideal sources, termination, CTLEs and rx_dfe at h1 code 0, its slicers
+    holding their decisions by their threshold codes on clocks held high."""
     lines = ["* Pads driven differentially about the termination's own centre",
              "Vpad_p pad_p vcm DC 0 AC 0.5", "Vpad_n pad_n vcm DC 0 AC -0.5", ""]
     lines += supply_and_bias() + front_end()
-    lines += code_sources("boost", 4, 0) + ["Vcal cal 0 0", "Vcke cke 0 0", "Vcko cko 0 0", ""]
-    states = summer_bench.sweep_states()
-    steps = summer_bench.state_steps(states)
-    lines += ["* h1 code and held decisions against v(step), one pin ramping between states",
-              "Vstep step 0 0", "Vheldset heldset 0 0"]
-    for bit in range(5):
-        lines.append(f"Bh1c{bit} h1c{bit} 0 V={summer_bench.step_pwl(steps, [code >> bit & 1 for code, _ in states], vdd)}")
-    lines += ["", "* Decisions held on both outputs of each slicer, so that no latch is left to settle",
-              f"Bheld held 0 V={summer_bench.step_pwl(steps, [held for _, held in states])} + V(heldset)",
-              f"Bhold_even d_even 0 V={vdd:.6g}*V(held)", f"Bhold_even_n xdfe.qe_n 0 V={vdd:.6g}*(1-V(held))",
-              f"Bhold_odd d_odd 0 V={vdd:.6g}*V(held)", f"Bhold_odd_n xdfe.qo_n 0 V={vdd:.6g}*(1-V(held))",
-              "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
-    lines += dfe_instance()
+    lines += code_sources("boost", 4, 0) + code_sources("h1c", 5, 0)
+    lines += ["* Clocks high, so that each slicer holds the decision of its threshold code, and cal off",
+              "Vcal cal 0 0", "Vcke cke 0 {vdd}", "Vcko cko 0 {vdd}", ""]
+    lines += dfe_instance(held_thresholds())
     return lines
 
 
@@ -315,51 +394,101 @@ def alter_code(prefix, width, variable, vdd):
     return lines
 
 
-def ac_codes_deck(header, netlist, seed, vdd, cal_code):
-    """CTLE and summer responses at every boost code, the cal leak, offsets, and h1 by operating
-    points.
+def ac_codes_deck(header, netlist, guess, vdd):
+    """CTLE and summer responses at every boost code, with the decisions held.
 
-    Files: ac_boost_<code>.txt, ac_cal.txt, offset.txt, h1.txt.
+    Files: ac_boost_<code>.txt, and held_ac.txt with the held decisions at each code's
+    operating point.
     """
     names = ["in", "mid", "ctle", "sume", "sumo"]
-    lines = preamble("Block responses at every boost code and h1 at every code", header, netlist, dfe=True)
-    lines += ac_circuit(vdd) + nodesets(seed, loads=False)
+    lines = preamble("Block responses at every boost code", header, netlist, dfe=True)
+    lines += ac_circuit(vdd) + nodesets(single_copy(guess), loads=False)
     sweep = f"ac lin {BLOCK_POINTS} 0 {BLOCK_STEP * (BLOCK_POINTS - 1):.6e}"
 
-    # An operating point first: its gmin stepping costs less than that of the first AC run
-    body = ["op", "destroy all", "let code = 0", "while code < 16"]
+    # An operating point at every code shows the decisions still held
+    body = ["let code = 0", "while code < 16"]
     body += alter_code("boost", 4, "code", vdd)
+    body += ["  op"] + ["  " + line for line in swing_lines("held_ac.txt", "$&code")] + ["  destroy all"]
     body += [f"  {sweep}"] + ["  " + line for line in differential_lets(names)]
     body += [f"  wrdata ac_boost_{{$&code}}.txt {ac_columns(names)}", "  destroy all",
              "  let code = code + 1", "end"]
 
-    # Assert cal at one boost code
-    body += [f"let code = {cal_code}"] + alter_code("boost", 4, "code", vdd)
-    body += ["alter vcal dc = " + f"{vdd:.6g}", sweep] + differential_lets(names)
-    body += [f"wrdata ac_cal.txt {ac_columns(names)}", "destroy all"]
-
-    # Hold h1 at code 0 with cal asserted and the decisions in both states: the summers' own
-    # output offsets, and the CTLE's with the pads at zero differential
-    body += ["dc vheldset 0 1 1", "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-             "let ctle = v(ctle_p) - v(ctle_n)", "wrdata offset.txt v(held) sume sumo ctle",
-             "destroy all", "alter vcal dc = 0"]
-
-    # Sweep the h1 code and the held decisions, each point starting from the last
-    # The summer bench's path through the codes: Newton takes a falling DAC pin at ff_m40c
-    # under mismatch only as a ramp
-    last = summer_bench.state_steps(summer_bench.sweep_states())[-1]
-    body += [f"dc vstep 0 {last:g} {summer_bench.SWEEP_STEP:g}",
-             "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-             "let cm_even = (v(sume_p) + v(sume_n)) / 2", "let cm_odd = (v(sumo_p) + v(sumo_n)) / 2",
-             "wrdata h1.txt v(step) v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo cm_even cm_odd"]
     lines += control(body)
     return "\n".join(lines)
 
 
-def ac_channel_deck(header, netlist, seed, boost):
+def ac_cal_deck(header, netlist, guess, vdd, cal_code):
+    """Responses with cal asserted at one boost code, the decisions held.
+
+    Files: ac_cal.txt, held_cal.txt. Newton takes cal asserted from the guesses only with the
+    cal inverters' outputs guessed low, so the deck asserts cal from the start.
+    """
+    names = ["in", "mid", "ctle", "sume", "sumo"]
+    lines = preamble("Block responses with cal asserted", header, netlist, dfe=True)
+    lines += [line.replace("Vcal cal 0 0", "Vcal cal 0 {vdd}") for line in ac_circuit(vdd)]
+    lines += nodesets(cal_guess(single_copy(guess)), loads=False)
+    body = [f"let code = {cal_code}"] + alter_code("boost", 4, "code", vdd)
+    body += ["op"] + swing_lines("held_cal.txt", "cal") + ["destroy all"]
+    body += [f"ac lin {BLOCK_POINTS} 0 {BLOCK_STEP * (BLOCK_POINTS - 1):.6e}"] + differential_lets(names)
+    body += [f"wrdata ac_cal.txt {ac_columns(names)}"]
+    lines += control(body)
+    return "\n".join(lines)
+
+
+def cal_guess(guess):
+    """The guesses with the summers' cal inverters turned, for decks that assert cal."""
+    return {name: (0.0 if name.endswith(".calb") else value) for name, value in guess.items()}
+
+
+def offset_columns():
+    _, swings = summer_bench.swing_lets()
+    return [f"{node}_{name}" for name in HELD for node in ("sume", "sumo", "ctle")] + swings
+
+
+def h1_columns():
+    return summer_bench.sweep_columns() + [f"cm_{name}" for name in HELD]
+
+
+def h1_deck(header, netlist, guess, vdd):
+    """h1 and the summers' common mode at every code, both held states side by side, and the
+    summers' and the CTLE's offsets with cal asserted at code 0.
+
+    Files: offset.txt (cal swept on, the last row asserted), h1.txt.
+    """
+    lines = preamble("h1 at every code and the offsets, the decisions held by the slicers", header, netlist,
+                     dfe=True)
+    lines += ["* At the default reltol of 1e-3 the outputs at a state move by up to 20 uV with the path",
+              "* to it, more than h1 at code 0", f".option reltol={summer_bench.RELTOL:g}", ""]
+    lines += held_circuit(vdd)
+    lines += nodesets(guess, loads=False)
+    lets, _ = summer_bench.swing_lets()
+
+    # Cal asserted at code 0: the summers' own output offsets, and the CTLE's with the pads at
+    # zero. Newton takes cal asserted only step by step from the held state, so cal is swept.
+    body = [f"dc vcal 0 {vdd:.6g} {vdd / CAL_POINTS:.6g}"]
+    for name in HELD:
+        body += [f"let sume_{name} = v(sume_p_{name}) - v(sume_n_{name})",
+                 f"let sumo_{name} = v(sumo_p_{name}) - v(sumo_n_{name})",
+                 f"let ctle_{name} = v(ctle_p_{name}) - v(ctle_n_{name})"]
+    body += lets + ["wrdata offset.txt " + " ".join(offset_columns()), "destroy all"]
+
+    # Sweep the h1 code, each point starting from the last; the sweep above leaves cal off
+    last = summer_bench.code_steps(summer_bench.sweep_codes())[-1]
+    body += [f"dc vstep 0 {last:g} {summer_bench.SWEEP_STEP:g}"]
+    body += [f"let {summer}_{name} = v({summer}_p_{name}) - v({summer}_n_{name})"
+             for name in HELD for summer in ("sume", "sumo")]
+    body += [f"let cm_{name} = (v(sume_p_{name}) + v(sume_n_{name}) + v(sumo_p_{name}) + v(sumo_n_{name})) / 4"
+             for name in HELD]
+    body += lets + ["wrdata h1.txt " + " ".join(h1_columns())]
+    lines += control(body)
+    return "\n".join(lines)
+
+
+def ac_channel_deck(header, netlist, guess, boost):
     """Transmitter source to pad and pad to termination output, at one boost code.
 
-    Files: ac_channel.txt (uniform grid from CHANNEL_STEP), ac_channel_dc.txt (CHANNEL_DC).
+    Files: ac_channel.txt (uniform grid from CHANNEL_STEP), ac_channel_dc.txt (CHANNEL_DC),
+    held_channel.txt.
     """
     names = ["pad", "in"]
     lines = preamble("Channel and termination responses", header, netlist, channel=True, dfe=True)
@@ -371,13 +500,12 @@ def ac_channel_deck(header, netlist, seed, boost):
               "Xchannel tx_p tx_n pad_p pad_n channel", ""]
     lines += supply_and_bias() + front_end()
     lines += code_sources("boost", 4, boost) + code_sources("h1c", 5, 0)
-    lines += ["Vcal cal 0 0", "Vcke cke 0 0", "Vcko cko 0 0",
-              "Vhold_even d_even 0 0", "Vhold_even_n xdfe.qe_n 0 {vdd}",
-              "Vhold_odd d_odd 0 0", "Vhold_odd_n xdfe.qo_n 0 {vdd}",
-              "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
-    lines += dfe_instance() + nodesets(seed, loads=False)
+    lines += ["* Clocks high, so that each slicer holds the decision of its threshold code, and cal off",
+              "Vcal cal 0 0", "Vcke cke 0 {vdd}", "Vcko cko 0 {vdd}", ""]
+    lines += dfe_instance(held_thresholds()) + nodesets(single_copy(guess), loads=False)
     top = CHANNEL_STEP * CHANNEL_POINTS
-    body = [f"ac lin {CHANNEL_POINTS} {CHANNEL_STEP:.6e} {top:.6e}"] + differential_lets(names)
+    body = ["op"] + swing_lines("held_channel.txt", "op") + ["destroy all"]
+    body += [f"ac lin {CHANNEL_POINTS} {CHANNEL_STEP:.6e} {top:.6e}"] + differential_lets(names)
     body += [f"wrdata ac_channel.txt {ac_columns(names)}", "destroy all",
              f"ac lin 4 {CHANNEL_DC:.6e} {4 * CHANNEL_DC:.6e}"] + differential_lets(names)
     body += [f"wrdata ac_channel_dc.txt {ac_columns(names)}"]
@@ -445,7 +573,7 @@ def compression_deck(header, netlist, seed, open_voltage, schedule, phase, stop,
     lines += supply_and_bias() + front_end()
     lines += ["* Boost code, switched once"] + code_schedule("boost", 4, schedule, vdd) + [""]
     lines += ["* h1 at code 0, cal off"] + code_sources("h1c", 5, 0) + ["Vcal cal 0 0", ""]
-    lines += running_dfe()
+    lines += dfe_instance()
     lines += bench_clocks(phase)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += decision_loads()
@@ -478,7 +606,7 @@ def dfe_deck(header, netlist, seed, mid_pwl, h1_schedule, phase, stop, vdd, data
     lines += code_sources("boost", 4, 0) + [""]
     lines += ["* h1 code, switched during the run"] + code_schedule("h1c", 5, h1_schedule, vdd)
     lines += ["Vcal cal 0 0", ""]
-    lines += running_dfe(thresholds)
+    lines += dfe_instance(thresholds)
     lines += bench_clocks(phase)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += decision_loads()
@@ -546,15 +674,20 @@ def dac_seed(seed):
 
 
 def thdac_deck(header, netlist, params, first, second, when, stop, vdd, data_file):
-    """Even and error threshold DACs with their slicers' threshold pairs as load, one code step."""
+    """Even and error threshold DACs with their slicers' threshold pairs as load, one code step;
+    the error slicer with its level pair on its own level DAC at zero, as in rx_dfe."""
     lines = preamble("Threshold DAC settling after a code step", header, netlist)
     lines += ["Vdd vdd 0 {vdd}", "Vclk clk 0 0", "Vin in 0 {0.72*vdd}", ""]
     lines += ["* Code step"] + code_schedule("tr", 7, [(0.0, first), (when, second)], vdd) + [""]
+    lines += ["* Level code at zero"] + code_sources("lvl", 7, summer_bench.LEVEL_CODE) + [""]
     pins = " ".join(f"tr{bit}" for bit in range(6, -1, -1))
-    for kind, dac in (("even", "xthdac_even"), ("err", "xthdac_err")):
-        lines += [f"X{kind}_dac {pins} th{kind}_p th{kind}_n nbias vdd 0 rx_thdac {params.get(dac, '')}",
-                  f"X{kind}_slc in in th{kind}_p th{kind}_n clk q{kind}_p q{kind}_n vdd 0 rx_slicer "
-                  f"{params['xslc_' + kind]}"]
+    level_pins = " ".join(f"lvl{bit}" for bit in range(6, -1, -1))
+    lines += [f"Xeven_dac {pins} theven_p theven_n nbias vdd 0 rx_thdac {params['xthdac_even']}",
+              f"Xeven_slc in in theven_p theven_n clk qeven_p qeven_n vdd 0 rx_slicer {params['xslc_even']}",
+              f"Xerr_dac {pins} therr_p therr_n nbias vdd 0 rx_thdac {params['xthdac_err']}",
+              f"Xerr_lvdac {level_pins} lverr_p lverr_n nbias vdd 0 rx_thdac {params['xlvdac_err']}",
+              f"Xerr_slc in in therr_p therr_n lverr_p lverr_n clk qerr_p qerr_n vdd 0 rx_slicer_lv "
+              f"{params['xslc_err']}"]
     lines += ["Vnbias nbias 0 0", ""]
     probes = ["v(theven_p)", "v(theven_n)", "v(therr_p)", "v(therr_n)"]
     lines += ["* The slicers' clocks are held, so the code edges set the ceiling. At 20 ps the step",

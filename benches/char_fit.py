@@ -647,49 +647,7 @@ def fit_settling(time, wave, start, stop):
     return tau, float(final), error
 
 
-# h1 and the cal leak
-
-def state_points(steps, states, match=1e-6):
-    """Mask of the sweep points that sit on the states' step values; the points between them
-    are ramps. Every state must be there once."""
-    steps = _finite("steps", steps)
-    distance = np.abs(steps[:, None] - np.asarray(states, dtype=float)[None, :])
-    chosen = np.min(distance, axis=1) < match
-    if np.count_nonzero(chosen) != len(states):
-        raise MeasurementError(f"{np.count_nonzero(chosen)} sweep points at the states, {len(states)} wanted")
-    return chosen
-
-
-def h1_tables(rows, vdd):
-    """Signed h1 at both summers and the common mode at every code from the DC sweep rows.
-
-    Each row holds held, the five code pins (code4 first), sume, sumo, cm_even, cm_odd;
-    h1 = (output with the decision held at zero - output held at one) / 2.
-    """
-    rows = np.asarray(rows, dtype=float)
-    if rows.ndim != 2 or rows.shape[1] != 10:
-        raise MeasurementError("h1 rows need 10 columns")
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError("h1 rows hold NaN")
-    pins = rows[:, 1:6] > vdd / 2
-    codes = pins.astype(int) @ (2 ** np.arange(4, -1, -1))
-    held = rows[:, 0] > 0.5
-    tables = {}
-    for name, column in (("even", 6), ("odd", 7)):
-        one = np.full(32, np.nan)
-        zero = np.full(32, np.nan)
-        one[codes[held]] = rows[held, column]
-        zero[codes[~held]] = rows[~held, column]
-        if np.any(np.isnan(one)) or np.any(np.isnan(zero)):
-            raise MeasurementError(f"h1 sweep misses codes at the {name} summer")
-        tables[name] = (zero - one) / 2
-    common = np.full(32, np.nan)
-    for code in range(32):
-        chosen = codes == code
-        common[code] = np.mean(rows[chosen][:, 8:10])
-    tables["cm"] = common
-    return tables
-
+# Cal leak
 
 def leak_share(freq, leaked, reference, weight):
     """Real scalar that best maps reference onto leaked under a weight; and the misfit."""

@@ -37,6 +37,7 @@ RECORDS = {
     "thr_even_v": H1_CODES * THRESHOLD_CODES,
     "thr_odd_v": H1_CODES * THRESHOLD_CODES,
     "thr_err_v": H1_CODES * THRESHOLD_CODES,
+    "level_err_v": H1_CODES * THRESHOLD_CODES,
     "thdac_tau_s": 1,
     "offset_even_v": 1,
     "offset_odd_v": 1,

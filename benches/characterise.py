@@ -83,6 +83,10 @@ THDAC_TIME = 0.2e-9
 THDAC_STOP = 6e-9
 
 
+# Threshold tables, each [summer common mode at every h1 code][128 codes]
+TABLE_KINDS = ("even", "odd", "err", "level")
+
+
 class CharacterisationError(RuntimeError):
     pass
 
@@ -92,22 +96,30 @@ def deck_mapping(name):
 
     The decks name their instances as rx_lane does (rx_term has no transistor). The decision loads' single rx_dmx2 stands
     for the first stage of the lane's odd demultiplexer, and block copies take the values of
-    the lane's block that they stand for. The open-pads deck holds the channel alone.
+    the lane's block that they stand for, as both held states of the held and h1 decks do. The
+    open-pads deck holds the channel alone.
     """
     def same(*names):
         return [(f"{item}.", f"{item}.") for item in names]
+
+    def copies(*names):
+        return [(f"{item}.", f"{item}_{state}.") for item in names for state in char_decks.HELD]
 
     front = ("xbias", "xctle1", "xctle2")
     loads = same("xckbuf", "xdiv", "xret_even", "xret_err") + [("xdmx_odd.xfirst.", "xdmx_odd.")]
     mappings = {
         "seed": same(*front, "xdfe") + loads,
+        "held": copies(*front, "xdfe"),
+        "h1": copies(*front, "xdfe"),
         "open_pads": [],
         "ac_codes": same(*front, "xdfe"),
+        "ac_cal": same(*front, "xdfe"),
         "ac_channel": same(*front, "xdfe"),
         "compression": same(*front, "xdfe") + loads,
         "dfe": same("xbias", "xctle2", "xdfe") + loads,
         "thdac": [("xdfe.xthdac_even.", "xeven_dac."), ("xdfe.xslc_even.", "xeven_slc."),
-                  ("xdfe.xthdac_err.", "xerr_dac."), ("xdfe.xslc_err.", "xerr_slc.")],
+                  ("xdfe.xthdac_err.", "xerr_dac."), ("xdfe.xlvdac_err.", "xerr_lvdac."),
+                  ("xdfe.xslc_err.", "xerr_slc.")],
         "pulse": same(*front) + [("xdfe.xsum_even.", "xsum_even."), ("xdfe.xsum_odd.", "xsum_odd.")],
         "aperture": [("xdfe.xthdac_even.", "xdac.")] + [("xdfe.xslc_even.", f"xslc{index}.")
                                                         for index in range(APERTURE_OFFSETS.size)],
@@ -168,11 +180,15 @@ def show(name, value):
 
 # Linear responses, h1 and the cal leak
 
-def linear_model(runner, seed, vdd):
+def linear_model(runner, guess, vdd):
     header, netlist = runner.header, runner.netlist
-    runner.run({"ac_codes": char_decks.ac_codes_deck(header, netlist, seed, vdd, BLOCK_BOOST),
-                "ac_channel": char_decks.ac_channel_deck(header, netlist, seed, BLOCK_BOOST)})
     folder = runner.folder
+    for name in ("held_ac.txt", "held_cal.txt", "held_channel.txt"):
+        (folder / name).unlink(missing_ok=True)
+    runner.run({"ac_codes": char_decks.ac_codes_deck(header, netlist, guess, vdd),
+                "ac_cal": char_decks.ac_cal_deck(header, netlist, guess, vdd, BLOCK_BOOST),
+                "h1": char_decks.h1_deck(header, netlist, guess, vdd),
+                "ac_channel": char_decks.ac_channel_deck(header, netlist, guess, BLOCK_BOOST)})
     names = ["in", "mid", "ctle", "sume", "sumo"]
     blocks = [char_fit.read_ac(folder / f"ac_boost_{code}.txt", names) for code in range(16)]
     freq = blocks[0][0]
@@ -223,21 +239,39 @@ def linear_model(runner, seed, vdd):
     model["cal_leak"] = leak
     show("cal_leak_misfit", leak_error)
 
-    # Take each summer's output offset with cal asserted as the mean over the held decisions,
-    # and the CTLE's own offset from the same points
-    rows = measure.read_wrdata(folder / "offset.txt", ["v(held)", "sume", "sumo", "ctle"])
-    if rows["v(held)"].size != 2:
-        raise measure.MeasurementError(f"offset sweep holds {rows['v(held)'].size} points, not 2")
-    model["summer_offset"] = {"even": float(np.mean(rows["sume"])), "odd": float(np.mean(rows["sumo"]))}
-    model["ctle_offset"] = float(np.mean(rows["ctle"]))
+    # Take each summer's output offset with cal asserted as the mean over the held states, and
+    # the CTLE's own offset from the same points
+    model["summer_offset"], model["ctle_offset"], offset_swing = read_offsets(folder / "offset.txt", vdd)
 
     # Read h1 and the summer common mode from the DC sweep
-    rows = measure.read_wrdata(folder / "h1.txt", ["v(step)", "v(held)", "sume", "sumo", "cm_even", "cm_odd"])
-    table = np.column_stack([rows["v(held)"]] + [rows[f"v(h1c{bit})"] for bit in range(4, -1, -1)]
-                            + [rows["sume"], rows["sumo"], rows["cm_even"], rows["cm_odd"]])
-    table = table[char_fit.state_points(rows["v(step)"], summer_bench.state_steps(summer_bench.sweep_states()))]
-    model["h1"] = char_fit.h1_tables(table, vdd)
+    model["h1"] = summer_bench.read_h1(folder / "h1.txt", vdd)
+    rows = summer_bench.code_rows(folder / "h1.txt", vdd, char_decks.h1_columns())
+    model["h1"]["cm"] = np.mean([rows[f"cm_{name}"] for name in char_decks.HELD], axis=0)
+
+    # Check that every operating point held its decisions
+    low = char_decks.HELD_STATE
+    swings = [model["h1"]["swing"], offset_swing,
+              char_decks.read_swings(folder / "held_ac.txt", [low] * 16),
+              char_decks.read_swings(folder / "held_cal.txt", [low]),
+              char_decks.read_swings(folder / "held_channel.txt", [low])]
+    model["held_swing"] = float(min(swings))
+    show("held_swing_min_v", model["held_swing"])
+    summer_bench.swing_check(model["held_swing"], vdd, "characterisation")
     return model
+
+
+def read_offsets(path, vdd):
+    """Each summer's output offset and the CTLE's at the last point of the cal sweep, the mean
+    over the held states, and the held decisions' smallest swing there."""
+    data = measure.read_wrdata(path, char_decks.offset_columns())
+    if abs(data["time"][-1] - vdd) > 1e-6:
+        raise measure.MeasurementError(f"{Path(path).name} ends at cal = {data['time'][-1]:.4g} V, not at vdd")
+    last = {name: float(values[-1]) for name, values in data.items()}
+    offsets = {node: float(np.mean([last[f"{node}_{name}"] for name in char_decks.HELD]))
+               for node in ("sume", "sumo", "ctle")}
+    swing = min((2 * held[kind] - 1) * last[f"q_{kind}_{name}"]
+                for name, held in char_decks.HELD.items() for kind in char_decks.SLICERS)
+    return {"even": offsets["sume"], "odd": offsets["sumo"]}, offsets["ctle"], float(swing)
 
 
 def pulse_peak(model, code):
@@ -554,15 +588,20 @@ def pulse_check(folder, model, stop):
 # Thresholds
 
 def threshold_tables(folder, header, netlist, common_modes, draw=None):
-    """Input-referred thresholds of the three slicers at every code, from benches/threshold.py.
+    """Input-referred thresholds of the three slicers at every code, and the error slicer's
+    threshold shift against its level code, from benches/threshold.py.
 
-    The tables carry each slicer's whole threshold, its own offset and the DAC's included;
-    "slicer_offset" keeps each slicer's own offset at the highest common mode for the report.
+    The tables carry each slicer's whole threshold, its own offset and the DAC's included, the
+    error slicer's at level code 64; "level" is zero at level code 64. "slicer_offset" keeps
+    each slicer's own offset at the highest common mode for the report.
     """
     function = threshold.threshold_tables
     print(f"characterise: threshold tables from {function.__module__}", flush=True)
     found = function(folder, header, netlist, common_modes, draw=draw)
-    tables = {kind: np.asarray(found[kind], dtype=float) for kind in ("even", "odd", "err")}
+    missing = [kind for kind in TABLE_KINDS if kind not in found]
+    if missing:
+        raise measure.MeasurementError(f"{function.__module__} returned no {' or '.join(missing)} table")
+    tables = {kind: np.asarray(found[kind], dtype=float) for kind in TABLE_KINDS}
     for kind, table in tables.items():
         if table.shape != (len(common_modes), char_params.THRESHOLD_CODES):
             raise measure.MeasurementError(f"{kind} threshold table is {table.shape}")
@@ -608,12 +647,14 @@ def measure_all(runner, vdd):
     folder, header, netlist = runner.folder, runner.header, runner.netlist
     dfe = char_decks.dfe_parameters()
 
-    # Find the seed operating point
-    runner.run({"seed": char_decks.seed_deck(header, netlist, vdd, "seed.txt")})
+    # Find the seed operating point and the held decisions' guesses
+    runner.run({"seed": char_decks.seed_deck(header, netlist, vdd, "seed.txt"),
+                "held": char_decks.held_deck(header, netlist, "held.raw")})
     seed = char_decks.read_seed(folder / "seed.txt")
+    guess = summer_bench.read_final(folder / "held.raw")
 
     # Measure the linear responses, h1 and cal leak
-    model = linear_model(runner, seed, vdd)
+    model = linear_model(runner, guess, vdd)
     common_modes = model["h1"]["cm"]
 
     # Measure the threshold tables, which give each slicer's trim for the timing runs
@@ -658,7 +699,7 @@ def model_summer_offsets(model):
 def assemble(model, compressed, timing, aperture, settling, tables):
     offsets = model_summer_offsets(model)
     values = compressed["values"]
-    threshold = {kind: np.asarray(tables[kind]).ravel() for kind in ("even", "odd", "err")}
+    threshold = {kind: np.asarray(tables[kind]).ravel() for kind in TABLE_KINDS}
     return {
         "samples_per_ui": 16, "ui_s": UI,
         "channel_delay_samples": model["channel_delay"], "channel_taps": model["channel_taps"],
@@ -675,6 +716,7 @@ def assemble(model, compressed, timing, aperture, settling, tables):
         "h1_even_v": model["h1"]["even"], "h1_odd_v": model["h1"]["odd"], "tap_tau_s": timing["tap_tau"],
         "summer_cm_v": model["h1"]["cm"],
         "thr_even_v": threshold["even"], "thr_odd_v": threshold["odd"], "thr_err_v": threshold["err"],
+        "level_err_v": threshold["level"],
         "thdac_tau_s": settling["even"][0],
         "offset_even_v": 0.0, "offset_odd_v": 0.0, "offset_err_v": 0.0,
         "clk_to_q_even_s": timing["crossing_to_q_even"] - aperture,
@@ -692,7 +734,9 @@ def comments(params, header, tables, draw=None):
             f"{mismatch_text}; do not edit, rerun the script",
             "h1: summer output = main - h1 (2 d - 1), d the other phase's last decision",
             f"threshold tables from {tables.get('source', 'benches/threshold.py')}; "
-            "thr = the slicer's whole input-referred threshold, its own offset included",
+            "thr = the slicer's whole input-referred threshold, its own offset included, the error "
+            "slicer's at level code 64; level_err = the error slicer's threshold shift against its level "
+            "code at trim code 64, zero at code 64",
             "summer_offset: each summer's output offset with cal asserted, inside its compression; "
             "ctle_offset: the second CTLE's output offset, added to the summer input outside cal; "
             "offset records stay 0, because the tables hold each slicer's own offset",
@@ -758,6 +802,8 @@ def report(model, compressed, timing, aperture, settling, pulse, tables):
         show(f"summer_offset_{kind}_mv", value * 1e3)
     for kind, value in tables["slicer_offset"].items():
         show(f"slicer_offset_{kind}_mv", value * 1e3)
+    for code in (0, 127):
+        show(f"level_err_code{code}_mv", float(np.asarray(tables["level"])[0][code]) * 1e3)
     show("ctle_offset_mv", model["ctle_offset"] * 1e3)
 
 

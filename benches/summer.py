@@ -46,19 +46,43 @@ SETTLE_PERIODS = 2
 TAP_STEP = 0.5e-12
 TAP_MAX_STEP = 2e-12
 
-# h1 sweep: v(step) moves in eighths and each (code, decision) state sits on a step value of
-# its own. Where a code pin falls, the code leaves 0 or the held decisions swap, the change
-# ramps over FALL_POINTS sweep points. At ff_m40c Newton cannot take those changes as a
-# whole-rail step: a DAC branch that turns off must collapse its stack nodes against the
-# gate tunnelling of its mirror fins, and each fallback to gmin stepping costs about 1.5 s.
-# Ramps of 2 to 4 points fail as well, and 6 converge at every corner.
+# h1 sweep: v(step) moves in eighths and each code sits on a step value of its own. Where a
+# code pin falls or the code leaves 0, the change ramps over FALL_POINTS sweep points. At
+# ff_m40c Newton cannot take those changes as a whole-rail step: a DAC branch that turns off
+# must collapse its stack nodes against the gate tunnelling of its mirror fins, and each
+# fallback to gmin stepping costs about 1.5 s. Ramps of 2 to 4 points fail as well, and 6
+# converge at every corner.
 SWEEP_STEP = 1 / 8
 FALL_POINTS = 6
 RELTOL = 1e-4
 STATE_MATCH = 1e-6
 
+# Held decisions. Each slicer holds its decision by its threshold code at an end of the range
+# (code 127 raises the threshold, so the slicer decides 0). The two phases are held opposite,
+# so that each tap pushes its summer the way that summer's slicer is held, and the error
+# slicer follows the even slicer on the same summer. Each copy of the sweep holds one state.
+HOLD_CODES = {0: 127, 1: 0}
+LEVEL_CODE = 64
+HELD = {"low": {"even": 0, "odd": 1, "err": 0}, "high": {"even": 1, "odd": 0, "err": 1}}
+SLICERS = {"even": ("d_even", "qe_n", "xslc_even"), "odd": ("d_odd", "qo_n", "xslc_odd"),
+           "err": ("d_err", "qx_n", "xslc_err")}
+SWING_SHARE = 0.9
+
+# Clocked hold check: copies at h1 codes 0 and 31 in both states, from the operating point
+# with the clocks low, for HOLD_PERIODS clock periods and a half; the decisions are read over
+# the last period. It times no edge, so its step ceiling is the clock edge over three.
+HOLD_PERIODS = 2
+HOLD_MAX_STEP = 5e-12
+HOLD_CODES_H1 = (0, TOP_CODE)
+
+# Settling run for the guesses: the clocks rise once, and the last SETTLE_KEEP is written
+SETTLE_RISE = 50e-12
+SETTLE_STOP = 400e-12
+SETTLE_KEEP = 5e-12
+
 COPIES = {"top": TOP_CODE, "zero": 0}
 LOAD_CELLS = ("rx_div", "rx_retime", "rx_dmx2")
+DFE_CELLS = ("rx_slicer_lv",)
 
 
 class SummerError(RuntimeError):
@@ -73,19 +97,17 @@ def bits_of(code, width=5):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def sweep_states(codes=CODES):
-    """(code, held decision) in sweep order: Gray code up with the decisions at 0, then the
-    decisions at 1 and the Gray code back down, so that one pin changes between states."""
-    gray = [index ^ (index >> 1) for index in range(codes)]
-    return [(code, 0) for code in gray] + [(code, 1) for code in reversed(gray)]
+def sweep_codes(codes=CODES):
+    """h1 codes in sweep order, Gray code up, so that one pin changes between codes."""
+    return [index ^ (index >> 1) for index in range(codes)]
 
 
-def state_steps(states):
-    """v(step) of each state: FALL_POINTS sweep steps after a state where a code pin falls,
-    the code leaves 0 or the decisions change, one sweep step after any other."""
+def code_steps(codes):
+    """v(step) of each code: FALL_POINTS sweep steps after a code where a pin falls or the code
+    leaves 0, one sweep step after any other."""
     steps = [0.0]
-    for (code, held), (following, held_next) in zip(states, states[1:]):
-        slow = code & ~following or code == 0 and following or held != held_next
+    for code, following in zip(codes, codes[1:]):
+        slow = code & ~following or code == 0 and following
         steps.append(steps[-1] + (FALL_POINTS if slow else 1) * SWEEP_STEP)
     return steps
 
@@ -96,10 +118,44 @@ def step_pwl(steps, levels, scale=1.0):
     return f"pwl(V(step), {points})"
 
 
-def preamble(title, header, netlist):
-    return [f"* {title}", f".include {header}", f".include {netlist}", f".include {DFE}", "",
-            "* Latch and stack nodes float at -40 C, so every node gets 10 Gohm to ground",
-            ".option rshunt=1e10", ""]
+def held_codes(held):
+    """Threshold code of each slicer's DAC for a held state, the level at zero."""
+    return {"tre": HOLD_CODES[held["even"]], "tro": HOLD_CODES[held["odd"]],
+            "trx": HOLD_CODES[held["err"]], "lvl": LEVEL_CODE}
+
+
+def cell_text(name):
+    """One subcircuit, .subckt to .ends, from whichever file under circuits/ defines it."""
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        match = re.search(rf"(?msi)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n?", path.read_text())
+        if match:
+            return match[0]
+    raise SummerError(f"no file under circuits/ defines {name}")
+
+
+def missing_cells(netlist, names=DFE_CELLS + LOAD_CELLS):
+    """Cells that the decks place and the leaf netlist does not define."""
+    text = Path(netlist).read_text()
+    return [name for name in names if not re.search(rf"(?mi)^\.subckt\s+{name}\b", text)]
+
+
+def extra_cells(folder, netlist):
+    """An include of the cells that the leaf netlist lacks, taken from circuits/; None if none."""
+    names = missing_cells(netlist)
+    if not names:
+        return None
+    print("cells from circuits/, not in the leaf netlist: " + " ".join(names), flush=True)
+    path = Path(folder) / "extra_cells.sp"
+    path.write_text("* Cells that the leaf netlist lacks\n" + "".join(cell_text(name) for name in names))
+    return path
+
+
+def preamble(title, header, netlist, extra=None):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {DFE}"]
+    if extra:
+        lines.append(f".include {extra}")
+    return lines + ["", "* Latch and stack nodes float at -40 C, so every node gets 10 Gohm to ground",
+                    ".option rshunt=1e10", ""]
 
 
 def front_end(suffix, source):
@@ -121,21 +177,35 @@ def front_end(suffix, source):
     return lines
 
 
-def static_codes():
-    lines = ["* Boost and threshold codes"]
+def boost_codes():
+    lines = ["* Boost code"]
     for bit, level in enumerate(bits_of(BOOST_CODE, 4)):
         lines.append(f"Vboost{bit} boost{bit} 0 {'{vdd}' if level else '0'}")
+    return lines + [""]
+
+
+def static_codes():
+    lines = boost_codes()[:-1]
+    lines[0] = "* Boost and threshold codes"
     for prefix in ("tre", "tro", "trx", "lvl"):
         for bit, level in enumerate(bits_of(THRESHOLD_CODE, 7)):
             lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {'{vdd}' if level else '0'}")
     return lines + [""]
 
 
-def dfe_instance(suffix, h1_pins, clocks=("cke", "cko")):
+def dfe_instance(suffix, h1_pins, clocks=("cke", "cko"), codes=None):
+    """rx_dfe of a copy; codes ties each threshold DAC's pins to the rails at its code, and
+    without it the pins are the static code sources."""
     s = suffix
-    thresholds = " ".join(f"{prefix}{bit}" for prefix in ("tre", "tro", "trx", "lvl") for bit in range(6, -1, -1))
+    pins = []
+    for prefix in ("tre", "tro", "trx", "lvl"):
+        for bit in range(6, -1, -1):
+            if codes is None:
+                pins.append(f"{prefix}{bit}")
+            else:
+                pins.append("vdd" if bits_of(codes[prefix], 7)[bit] else "0")
     return [f"Xdfe{s} ctle_p{s} ctle_n{s} {clocks[0]} {clocks[1]} cal {' '.join(h1_pins)}",
-            f"+ {thresholds} nbias{s}",
+            f"+ {' '.join(pins)} nbias{s}",
             f"+ d_even{s} d_odd{s} d_err{s} sume_p{s} sume_n{s} sumo_p{s} sumo_n{s} vdd vdd vdd 0 rx_dfe", ""]
 
 
@@ -146,103 +216,166 @@ def control(body):
 
 # h1 at every code from operating points
 
-def codes_circuit(vdd):
-    """rx_dfe behind both CTLEs, its h1 code and held decisions following v(step) through
-    sweep_states."""
-    states = sweep_states()
-    steps = state_steps(states)
+def codes_circuit(vdd, clock="{vdd}"):
+    """One copy of rx_dfe behind both CTLEs for each held state, the h1 code following v(step)
+    through sweep_codes and the clocks high; clock is the clock source's value."""
+    codes = sweep_codes()
+    steps = code_steps(codes)
     lines = ["* Supply", "Vdd vdd 0 {vdd}", ""]
-    lines += front_end("", "0") + static_codes()
-    lines += ["* Clocks low and cal off", "Vcke cke 0 0", "Vcko cko 0 0", "Vcal cal 0 0", ""]
-    lines += ["* h1 code and held decisions against v(step), one pin ramping between states",
-              "Vstep step 0 0"]
+    lines += boost_codes()
+    lines += ["* Clocks high, so that each slicer holds the decision of its threshold code, and cal off",
+              f"Vclock clock 0 {clock}", "Vcal cal 0 0", ""]
+    lines += ["* h1 code against v(step), one pin ramping between codes", "Vstep step 0 0"]
     for bit in range(5):
-        lines.append(f"Bh1c{bit} h1c{bit} 0 V={step_pwl(steps, [code >> bit & 1 for code, _ in states], vdd)}")
-    lines.append(f"Bheld held 0 V={step_pwl(steps, [held for _, held in states])}")
-    lines += ["", "* Decisions held on both outputs of each slicer, so that no latch is left to settle",
-              f"Bhold_even d_even 0 V={vdd:.6g}*V(held)", f"Bhold_even_n xdfe.qe_n 0 V={vdd:.6g}*(1-V(held))",
-              f"Bhold_odd d_odd 0 V={vdd:.6g}*V(held)", f"Bhold_odd_n xdfe.qo_n 0 V={vdd:.6g}*(1-V(held))",
-              "Vhold_err d_err 0 0", "Vhold_err_n xdfe.qx_n 0 {vdd}", ""]
-    lines += ["* DFE"] + dfe_instance("", [f"h1c{bit}" for bit in range(4, -1, -1)])
+        lines.append(f"Bh1c{bit} h1c{bit} 0 V={step_pwl(steps, [code >> bit & 1 for code in codes], vdd)}")
+    lines.append("")
+    pins = [f"h1c{bit}" for bit in range(4, -1, -1)]
+    for name, held in HELD.items():
+        lines += front_end(f"_{name}", "0")
+        lines += [f"* DFE of copy {name}, even slicer held at {held['even']} and odd at {held['odd']} "
+                  "by their threshold codes"]
+        lines += dfe_instance(f"_{name}", pins, ("clock", "clock"), held_codes(held))
     return lines
 
 
-def guess_deck(header, netlist, vdd, data_file):
-    """The sweep's circuit at code 0 without mismatch, every node printed."""
-    lines = preamble("Operating point for the h1 sweep's initial guesses", header, netlist)
-    lines += codes_circuit(vdd) + control(["op", f"print all > {data_file}"])
+def swing_lets():
+    """ngspice lets of each slicer's q_p - q_n in each copy, and their names."""
+    lets, names = [], []
+    for name in HELD:
+        for kind, (decision, complement, _) in SLICERS.items():
+            vector = f"q_{kind}_{name}"
+            lets.append(f"let {vector} = v({decision}_{name}) - v(xdfe_{name}.{complement})")
+            names.append(vector)
+    return lets, names
+
+
+def settle_clock():
+    """PWL of a clock that is low at the operating point and rises once."""
+    rise = SETTLE_RISE + CLOCK_EDGE
+    return f"PWL(0 0 {SETTLE_RISE:.6e} 0 {rise:.6e} {{vdd}})"
+
+
+def settle_control(data_file):
+    """Control lines of a settling transient that writes every node at its last few points."""
+    return [f"tran {TAP_STEP:.3e} {SETTLE_STOP:.6e} {SETTLE_STOP - SETTLE_KEEP:.6e} {TAP_MAX_STEP:.3e}",
+            "set filetype=ascii", f"write {data_file}"]
+
+
+def guess_deck(header, netlist, vdd, data_file, extra=None):
+    """The sweep's circuit at code 0 without mismatch, its clocks rising once after the
+    operating point, so that every slicer decides by its threshold code; every node written at
+    the end."""
+    lines = preamble("Held decisions at code 0, the h1 sweep's initial guesses", header, netlist, extra)
+    lines += codes_circuit(vdd, settle_clock())
+    lines += control(settle_control(data_file))
     return "\n".join(lines)
 
 
-def read_guess(path):
-    """{node: V} of a print-all file, branch currents and OSDI internal nodes left out."""
+def read_final(path):
+    """{node: V} at the last point of an ASCII raw file, currents and device internal nodes
+    left out."""
     path = Path(path)
     if not path.exists():
         raise MeasurementError(f"{path.name} was not written")
+    text = path.read_text(errors="replace")
+    head, _, values = text.partition("\nValues:\n")
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t(\S+)$", head)
+    if not names or not values.strip():
+        raise MeasurementError(f"{path.name} holds no variables or no values")
+    count = len(names)
+    numbers = values.split()
+    if len(numbers) % (count + 1):
+        raise MeasurementError(f"{path.name}: the last point is cut short")
+    last = numbers[-count:]
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text()):
-        found[match[1].lower()] = float(match[2])
+    for (_, name, kind), value in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match and "#" not in name:
+            try:
+                found[match[1].lower()] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path.name}: {name} reads {value}") from None
     if len(found) < 20:
         raise MeasurementError(f"{path.name} holds only {len(found)} node voltages")
     return found
 
 
-def codes_deck(header, netlist, vdd, runs, guess):
-    """One DC sweep over the codes and both decisions a seed; runs is [(include, data file)],
-    each include setting every device's mismatch, and guess the nodesets."""
-    lines = preamble("h1 at every code with the decisions held, over the mismatch seeds", header, netlist)
+def sweep_columns():
+    lets, names = swing_lets()
+    columns = (["v(step)"] + [f"v(h1c{bit})" for bit in range(4, -1, -1)]
+               + [f"{summer}_{name}" for name in HELD for summer in ("sume", "sumo")] + names)
+    return columns
+
+
+def codes_deck(header, netlist, vdd, runs, guess, extra=None):
+    """One DC sweep over the codes a seed, both held states side by side; runs is
+    [(include, data file)], each include setting every device's mismatch, and guess the
+    nodesets."""
+    lines = preamble("h1 at every code with the decisions held by the slicers, over the mismatch seeds",
+                     header, netlist, extra)
     lines += ["* At the default reltol of 1e-3 the outputs at a state move by up to 20 uV with the path",
               "* to it, more than h1 at code 0. 1e-4 agrees with 1e-5 within 0.2 uV.",
               f".option reltol={RELTOL:g}", ""]
     lines += codes_circuit(vdd)
-    lines += ["* Initial guesses from the operating point without mismatch; without them every sweep",
-              "* starts with gmin stepping, about half of its CPU time"]
+    lines += ["* Initial guesses, each slicer on its held side, from the clocks' rise without mismatch.",
+              "* From the operating point a latch needs gmin stepping, which brings it to its",
+              "* metastable point, and without guesses every sweep starts that way."]
     lines += [f".nodeset v({name})={value:.6g}" for name, value in guess.items()] + [""]
-    last = state_steps(sweep_states())[-1]
+    last = code_steps(sweep_codes())[-1]
+    lets, _ = swing_lets()
     body = []
     for include, data_file in runs:
-        body += [f".include {include}", f"dc vstep 0 {last:g} {SWEEP_STEP:g}",
-                 "let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-                 f"wrdata {data_file} v(step) v(held) v(h1c4) v(h1c3) v(h1c2) v(h1c1) v(h1c0) sume sumo",
-                 "destroy all"]
+        body += [f".include {include}", f"dc vstep 0 {last:g} {SWEEP_STEP:g}"]
+        body += [f"let {summer}_{name} = v({summer}_p_{name}) - v({summer}_n_{name})"
+                 for name in HELD for summer in ("sume", "sumo")]
+        body += lets + [f"wrdata {data_file} " + " ".join(sweep_columns()), "destroy all"]
     lines += control(body)
     return "\n".join(lines)
 
 
-def read_h1(path, vdd):
-    """Signed h1 of both summers at every code, volts, from one seed's sweep.
-
-    h1 = (output with the decision held at 0 - output held at 1) / 2. Only the points at the
-    states' step values count; the points between them are ramps.
-    """
-    data = measure.read_wrdata(path, ["v(step)", "v(held)", "v(h1c4)", "v(h1c3)", "v(h1c2)",
-                                      "v(h1c1)", "v(h1c0)", "sume", "sumo"])
-    distance = np.abs(data["v(step)"][:, None] - np.array(state_steps(sweep_states()))[None, :])
+def code_rows(path, vdd, columns):
+    """Columns of a sweep file at the codes' step values, in code order; the points between
+    them are ramps."""
+    data = measure.read_wrdata(path, columns)
+    steps = code_steps(sweep_codes())
+    distance = np.abs(data["v(step)"][:, None] - np.array(steps)[None, :])
     chosen = np.min(distance, axis=1) < STATE_MATCH
-    if np.count_nonzero(chosen) != distance.shape[1]:
-        raise MeasurementError(f"{Path(path).name}: {np.count_nonzero(chosen)} points at the states' "
-                               f"steps, {distance.shape[1]} wanted")
-    data = {name: column[chosen] for name, column in data.items()}
+    if np.count_nonzero(chosen) != len(steps):
+        raise MeasurementError(f"{Path(path).name}: {np.count_nonzero(chosen)} sweep points at the codes, "
+                               f"{len(steps)} wanted")
+    data = {name: values[chosen] for name, values in data.items()}
     pins = np.column_stack([data[f"v(h1c{bit})"] for bit in range(4, -1, -1)])
     if np.any((pins > 0.1 * vdd) & (pins < 0.9 * vdd)):
-        raise MeasurementError(f"{Path(path).name}: a code pin sits between the rails at a state")
+        raise MeasurementError(f"{Path(path).name}: a code pin sits between the rails at a code")
     codes = (pins > vdd / 2).astype(int) @ (2 ** np.arange(4, -1, -1))
-    held = data["v(held)"]
-    if np.any((held > 0.1) & (held < 0.9)):
-        raise MeasurementError(f"{Path(path).name}: a held decision is neither 0 nor 1 at a state")
-    ones = held > 0.5
-    tables = {}
-    for name, column in (("even", "sume"), ("odd", "sumo")):
-        states = []
-        for state in (~ones, ones):
-            chosen = codes[state]
-            if chosen.size != CODES or np.unique(chosen).size != CODES:
-                raise MeasurementError(f"{Path(path).name}: the {name} summer lacks codes or repeats them")
-            table = np.empty(CODES)
-            table[chosen] = data[column][state]
-            states.append(table)
-        tables[name] = (states[0] - states[1]) / 2
+    if np.unique(codes).size != CODES:
+        raise MeasurementError(f"{Path(path).name}: the sweep lacks codes or repeats them")
+    order = np.argsort(codes)
+    return {name: values[order] for name, values in data.items()}
+
+
+def read_h1(path, vdd):
+    """Signed h1 of both summers at every code, volts, and the held decisions' smallest swing,
+    from one seed's sweep.
+
+    h1 = (output with the driving decision held at 0 - output held at 1) / 2, the two states
+    taken from the two copies. The swing is q_p - q_n times the sign of the held decision, the
+    smallest over the slicers, copies and codes.
+    """
+    outputs = code_rows(path, vdd, sweep_columns())
+    tables = {"even": (outputs["sume_high"] - outputs["sume_low"]) / 2,
+              "odd": (outputs["sumo_low"] - outputs["sumo_high"]) / 2}
+    swings = [(2 * held[kind] - 1) * outputs[f"q_{kind}_{name}"]
+              for name, held in HELD.items() for kind in SLICERS]
+    tables["swing"] = float(np.min(swings))
     return tables
+
+
+def swing_check(swing, vdd, what):
+    """Fail unless the held decisions swing more than SWING_SHARE vdd with their sign."""
+    if not swing > SWING_SHARE * vdd:
+        raise MeasurementError(f"{what}: a held decision swings {swing * 1e3:.1f} mV with its threshold's "
+                               f"sign, {SWING_SHARE * vdd * 1e3:.0f} mV or more needed")
 
 
 def h1_figures(tables):
@@ -275,7 +408,83 @@ def h1_figures(tables):
         figures["h1_even_odd_3sigma_mv"] = float(3 * np.std(even_odd, ddof=1))
         # Spread of each code step in LSB of its own DAC, the worst step of the 31
         figures["h1_step_sigma_lsb"] = float(np.max(np.std(steps / lsb[:, None], axis=0, ddof=1)))
+    swings = [pair["swing"] for pair in tables.values() if "swing" in pair]
+    if swings:
+        if len(swings) != len(tables) or not np.all(np.isfinite(swings)):
+            raise MeasurementError("a seed has no held decision swing")
+        figures["held_swing_min_v"] = float(np.min(swings))
     return figures
+
+
+# Decisions held with the clocks running
+
+def hold_copies():
+    """(name, h1 code, held state) of each copy of the clocked hold check."""
+    return [(f"{state}{code}", code, held) for code in HOLD_CODES_H1 for state, held in HELD.items()]
+
+
+def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
+    """A copy of the front end, clock buffer, rx_dfe and decision loads for each h1 code and
+    held state, the input at zero and the threshold codes at their ends, from the operating
+    point with the clocks low and no guess of the decisions."""
+    lines = preamble("Decisions held by the threshold codes on running clocks", header, netlist, extra)
+    lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping, which",
+              "* leaves every latch near its balanced point", ".option noopiter", ""]
+    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    lines += ["* Supply", "Vdd vdd 0 {vdd}", "",
+              "* Bench clocks at 6 GHz, both low at the operating point",
+              f"Vck_p cks_p 0 PULSE(0 {{vdd}} {PHASE:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.6e} {CLOCK_PERIOD:.6e})",
+              f"Vck_n cks_n 0 PULSE(0 {{vdd}} {PHASE + UI:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.6e} "
+              f"{CLOCK_PERIOD:.6e})",
+              "Vrst rst 0 PWL(0 {vdd} 100p {vdd} 115p 0)", "Vcal cal 0 0", ""]
+    lines += boost_codes()
+    probes = ["v(cke_" + hold_copies()[0][0] + ")"]
+    for name, code, held in hold_copies():
+        s = f"_{name}"
+        lines += front_end(s, "0")
+        lines += [f"* Clock buffer and DFE of copy {name}, h1 code {code}, even slicer held at "
+                  f"{held['even']} and odd at {held['odd']}",
+                  f"Rck_p{s} cks_p ck_p{s} 50", f"Rck_n{s} cks_n ck_n{s} 50",
+                  f"Xckbuf{s} ck_p{s} ck_n{s} cke{s} cko{s} ckdiv{s} vdd 0 rx_ckbuf"]
+        pins = ["vdd" if bit else "0" for bit in reversed(bits_of(code))]
+        lines += dfe_instance(s, pins, (f"cke{s}", f"cko{s}"), held_codes(held))
+        lines += [f"* Decision loads of copy {name} as in rx_lane",
+                  f"Xdiv{s} ckdiv{s} rst ck3{s} ck1p5{s} ck750{s} vdd 0 rx_div",
+                  f"Xret_even{s} d_even{s} cko{s} r_even{s} vdd 0 rx_retime",
+                  f"Xret_err{s} d_err{s} cko{s} r_err{s} vdd 0 rx_retime",
+                  f"Xdmx_odd{s} d_odd{s} ck3{s} s_odd0{s} s_odd1{s} vdd 0 rx_dmx2", ""]
+        for decision, complement, _ in SLICERS.values():
+            probes += [f"v({decision}{s})", f"v(xdfe{s}.{complement})"]
+    lines += [f".tran {TAP_STEP:.3e} {stop:.6e} 0 {HOLD_MAX_STEP:.3e}", ".save " + " ".join(probes)]
+    lines += control([f".include {data_file.with_suffix('.inc')}", "run",
+                      "linearize " + " ".join(probes), f"wrdata {data_file} " + " ".join(probes)])
+    return "\n".join(lines)
+
+
+def hold_stop():
+    return PHASE + HOLD_PERIODS * CLOCK_PERIOD + CLOCK_PERIOD / 2
+
+
+def hold_figures(data, vdd, stop):
+    """Smallest swing of each held decision with its threshold's sign over the last clock
+    period of the run, worst of the copies, and the worst copy and slicer."""
+    time = np.asarray(data.get("time", []), dtype=float)
+    if time.size < 2 or time[-1] < stop - 2 * TAP_STEP:
+        raise MeasurementError("the clocked hold run stops early")
+    window = time >= stop - CLOCK_PERIOD
+    worst, where = np.inf, ""
+    for name, _, held in hold_copies():
+        for kind, (decision, complement, _) in SLICERS.items():
+            try:
+                swing = data[f"v({decision}_{name})"] - data[f"v(xdfe_{name}.{complement})"]
+            except KeyError as error:
+                raise MeasurementError(f"the clocked hold run lacks {error.args[0]}") from None
+            found = float(np.min((2 * held[kind] - 1) * swing[window]))
+            if not np.isfinite(found):
+                raise MeasurementError(f"{kind} slicer of copy {name} is not a number")
+            if found < worst:
+                worst, where = found, f"{kind} slicer of copy {name}"
+    return {"held_swing_clocked_min_v": worst}, where
 
 
 # Tap settling in one transient
@@ -302,22 +511,13 @@ def input_pwl():
     return points, times, stop
 
 
-def missing_cells(netlist, names=LOAD_CELLS):
-    """Cells of the decision loads that the leaf netlist does not define."""
-    text = Path(netlist).read_text()
-    return [name for name in names if not re.search(rf"(?mi)^\.subckt\s+{name}\b", text)]
-
-
-def tap_deck(header, netlist, vdd, points, stop, data_file, extra=()):
+def tap_deck(header, netlist, vdd, points, stop, data_file, extra=None):
     """Two copies of the front end and rx_dfe on the same input and bench clocks, h1 at the top
     code in one and at code 0 in the other, slicers on rx_ckbuf and the decisions' real loads.
 
-    extra names cells to include from circuits/, for those that the leaf netlist lacks.
+    extra is an include of the cells that the leaf netlist lacks.
     """
-    lines = preamble("Tap settling at the top h1 code", header, netlist)
-    if extra:
-        lines += ["* Decision loads that the leaf netlist lacks"]
-        lines += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in extra] + [""]
+    lines = preamble("Tap settling at the top h1 code", header, netlist, extra)
     text = " ".join(f"{time:.6e} {value:.5f}" for time, value in points)
     half = CLOCK_PERIOD / 2 - CLOCK_EDGE
     lines += ["* Supply", "Vdd vdd 0 {vdd}", "",
@@ -452,27 +652,39 @@ def show(results):
 
 
 def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
-    """Run the sweep and the transient, printing the figures of each as they come."""
+    """Run the sweep and the transients, printing the figures of each as they come."""
     folder = Path(folder).resolve()
-    device_list = mismatch.devices("rx_dfe", mismatch.netlist_texts(netlist, parents=("rx_dfe",)))
     started = cpu_children()
     results = {}
+    try:
+        measure_all(folder, header, netlist, vdd, sigma, seeds, tap, results)
+    finally:
+        results["cpu_s"] = cpu_children() - started
+        show({"cpu_s": results["cpu_s"]})
+    return results
+
+
+def measure_all(folder, header, netlist, vdd, sigma, seeds, tap, results):
+    extra = extra_cells(folder, netlist)
+    texts = mismatch.netlist_texts(netlist, parents=("rx_dfe",)) + ([extra.read_text()] if extra else [])
+    device_list = mismatch.devices("rx_dfe", texts)
+    started = cpu_children()
 
     # Initial guesses, then one DC sweep a seed in one run
     runs = []
     for seed in seeds:
         include = folder / f"seed_{seed}.inc"
-        mismatch_include(include, seed, device_list, sigma, ["xdfe."])
+        mismatch_include(include, seed, device_list, sigma, [f"xdfe_{name}." for name in HELD])
         data_file = folder / f"h1_{seed}.txt"
         data_file.unlink(missing_ok=True)
         runs.append((include, data_file))
-    guess_file = folder / "guess.txt"
+    guess_file = folder / "guess.raw"
     deck = folder / "h1_guess.sp"
-    deck.write_text(guess_deck(header, netlist, vdd, guess_file))
+    deck.write_text(guess_deck(header, netlist, vdd, guess_file, extra))
     spice.run(deck, folder)
     deck = folder / "h1_codes.sp"
-    deck.write_text(codes_deck(header, netlist, vdd, runs, read_guess(guess_file)))
-    print(f"h1 sweep over {len(seeds)} seeds", flush=True)
+    deck.write_text(codes_deck(header, netlist, vdd, runs, read_final(guess_file), extra))
+    print(f"h1 sweep over {len(seeds)} seeds, decisions held by the slicers", flush=True)
     log = spice.run(deck, folder)
     tables = {seed: read_h1(data_file, vdd) for seed, (_, data_file) in zip(seeds, runs)}
     figures = h1_figures(tables)
@@ -480,6 +692,24 @@ def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
     figures["h1_cpu_s"] = cpu_children() - started
     show(figures)
     results.update(figures)
+    results["tables"] = tables
+    swing_check(figures["held_swing_min_v"], vdd, "h1 sweep")
+
+    # Decisions from the end codes alone, on running clocks
+    data_file = folder / "hold.txt"
+    mismatch_include(data_file.with_suffix(".inc"), TAP_SEED, device_list, sigma,
+                     [f"xdfe_{name}." for name, _, _ in hold_copies()])
+    deck = folder / "hold.sp"
+    stop = hold_stop()
+    deck.write_text(hold_deck(header, netlist, vdd, stop, data_file, extra))
+    print(f"clocked hold at h1 codes {' and '.join(str(code) for code in HOLD_CODES_H1)}, seed {TAP_SEED}",
+          flush=True)
+    spice.run(deck, folder)
+    figures, where = hold_figures(measure.read_wrdata(data_file), vdd, stop)
+    show(figures)
+    print(f"smallest clocked swing at the {where}", flush=True)
+    results.update(figures)
+    swing_check(figures["held_swing_clocked_min_v"], vdd, f"clocked hold, {where}")
 
     # Tap residual at the top code
     if tap:
@@ -487,9 +717,6 @@ def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
         data_file = folder / "tap.txt"
         mismatch_include(data_file.with_suffix(".inc"), TAP_SEED, device_list, sigma,
                          [f"xdfe_{name}." for name in COPIES])
-        extra = missing_cells(netlist)
-        if extra:
-            print("decision loads from circuits/, not in the leaf netlist: " + " ".join(extra), flush=True)
         deck = folder / "tap.sp"
         deck.write_text(tap_deck(header, netlist, vdd, points, stop, data_file, extra))
         print(f"tap transient at code {TOP_CODE}, seed {TAP_SEED}", flush=True)
@@ -498,9 +725,6 @@ def run_bench(folder, header, netlist, vdd, sigma, seeds=SEEDS, tap=True):
         figures["tap_seed"] = TAP_SEED
         show(figures)
         results.update(figures)
-    results["cpu_s"] = cpu_children() - started
-    show({"cpu_s": results["cpu_s"]})
-    return results, tables
 
 
 def main():
@@ -518,7 +742,7 @@ def main():
     sigma = float(sigma_text) if sigma_text else mismatch.sigma_from_header(header)
     try:
         run_bench(folder, header, netlist, vdd, sigma, SEEDS[:args.seeds], not args.no_tap)
-    except (spice.SimulationError, MeasurementError, mismatch.MismatchError, SummerError) as error:
+    except (spice.SimulationError, MeasurementError, mismatch.MismatchError, SummerError, OSError) as error:
         print(f"summer bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -409,35 +409,7 @@ def test_clock_delays_known():
         characterise.clock_delays(data, phase, 0.7)
 
 
-# h1 and the cal leak
-
-def h1_rows(sign=1.0, skip=None):
-    rows = []
-    for held in (0, 1):
-        for code in range(32):
-            if code == skip:
-                continue
-            pins = [0.7 * ((code >> bit) & 1) for bit in range(4, -1, -1)]
-            tap = sign * 0.003 * code * (1 if held == 0 else -1)
-            rows.append([held] + pins + [tap, 1.1 * tap, 0.5 - 0.002 * code, 0.5 - 0.002 * code])
-    return np.array(rows)
-
-
-def test_h1_tables_sign_and_scale():
-    print("3 mV a code that cancels reads positive; a swapped pair reads negative")
-    tables = char_fit.h1_tables(h1_rows(), 0.7)
-    assert tables["even"][31] == pytest.approx(0.093)
-    assert tables["odd"][31] == pytest.approx(0.1023)
-    assert tables["cm"][10] == pytest.approx(0.48)
-    swapped = char_fit.h1_tables(h1_rows(-1.0), 0.7)
-    assert swapped["even"][31] == pytest.approx(-0.093)
-
-
-def test_h1_tables_missing_code_fails():
-    print("a sweep without code 17")
-    with pytest.raises(MeasurementError):
-        char_fit.h1_tables(h1_rows(skip=17), 0.7)
-
+# Cal leak
 
 def test_leak_share_known_and_signed():
     print("a third of the reference leaks, then minus a third")
@@ -452,15 +424,6 @@ def test_leak_share_known_and_signed():
 
 
 # Deck pieces
-
-def test_state_points_of_the_sweep():
-    print("the sweep's points on the states are kept, ramp points dropped, a missing state fails")
-    states = [0.0, 0.125, 0.875, 1.0]
-    steps = np.array([0.0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 1.0])
-    assert char_fit.state_points(steps, states).tolist() == [True, True, False, False, False, False,
-                                                             False, True, True]
-    with pytest.raises(measure.MeasurementError):
-        char_fit.state_points(steps[:-1], states)
 
 def test_code_schedule_edges():
     print("code 3 to 6 at 1 ns: bit 0 falls, bit 2 rises, bits 1 and 3 stay")
@@ -502,9 +465,9 @@ def test_bench_clocks_share_their_edges():
     assert "{vdd}" in lines[3] and lines[5] == "Rck_p cks_p ck_p 50"
 
 
-def test_nodesets_leave_out_seed_nets_and_loads():
-    print("the seed's own clock buffer outputs get no guess; loads only where asked")
-    seed = {"boost2": 0.7, "cko_seed": 0.0, "mid_p": 0.45, "xdfe.xslc_even.tail": 0.5, "xdiv.n1": 0.3,
+def test_nodesets_leave_out_loads_where_asked():
+    print("loads get guesses only where asked; a prefix map renames")
+    seed = {"boost2": 0.7, "mid_p": 0.45, "xdfe.xslc_even.tail": 0.5, "xdiv.n1": 0.3,
             "ck3": 0.7, "xdmx_odd.n2": 0.1}
     with_loads = char_decks.nodesets(seed)
     assert with_loads[1:-1] == [".nodeset v(boost2)=0.7", ".nodeset v(mid_p)=0.45",
@@ -514,13 +477,146 @@ def test_nodesets_leave_out_seed_nets_and_loads():
     assert without[1:-1] == [".nodeset v(boost2)=0.7", ".nodeset v(mid_p)=0.45", ".nodeset v(xslc_even.tail)=0.5"]
 
 
-def test_seed_deck_holds_the_loads(tmp_path):
-    print("the seed deck carries the clock buffer and decision loads, clocks low, divider in reset")
+def test_seed_deck_is_the_transient_decks_at_rest(tmp_path):
+    print("the seed deck: clock buffer and decision loads, clocks low, thresholds at 64, no decision forced")
     text = char_decks.seed_deck(tmp_path / "h.sp", tmp_path / "n.sp", 0.7, "seed.txt")
-    for line in ("Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Xckbuf ck_p ck_n cke_seed cko_seed ckdiv vdd 0 rx_ckbuf",
-                 "Xret_even d_even cko r_even vdd 0 rx_retime", "Xdmx_odd d_odd ck3 s_odd0 s_odd1 vdd 0 rx_dmx2"):
-        assert line in text.splitlines()
-    assert "Vcke cke 0 0" in text and "print all > seed.txt" in text
+    lines = text.splitlines()
+    for line in ("Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf",
+                 "Xret_even d_even cko r_even vdd 0 rx_retime", "Xdmx_odd d_odd ck3 s_odd0 s_odd1 vdd 0 rx_dmx2",
+                 "Vtre6 tre6 0 {vdd}", "Vtre0 tre0 0 0", "Vlvl6 lvl6 0 {vdd}"):
+        assert line in lines
+    assert decision_sources(lines) == []
+    assert "print all > seed.txt" in text
+
+
+# Decisions held by the slicers
+
+def decision_sources(lines):
+    """Sources and resistors that touch a decision net."""
+    nets = {"d_even", "d_odd", "d_err", "qe_n", "qo_n", "qx_n"}
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].upper() not in "VBEIGR":
+            continue
+        if any(word.split(".")[-1] in nets or word.split(".")[-1].rsplit("_", 1)[0] in nets for word in words[1:3]):
+            found.append(line)
+    return found
+
+
+def test_decision_source_finder_sees_the_old_holds():
+    print("the finder flags a source on a decision net, plain or in a copy")
+    assert decision_sources(["Vhold_even d_even 0 0", "Bhold xdfe.qe_n 0 V=0.7", "Vx d_odd_low 0 0"]) != []
+    assert len(decision_sources(["Vhold_even d_even 0 0", "Bhold xdfe.qe_n 0 V=0.7", "Vx d_odd_low 0 0"])) == 3
+    assert decision_sources(["Vtre0 tre0 0 0", "Xret_even d_even cko r_even vdd 0 rx_retime"]) == []
+
+
+def held_guess():
+    return {"vdd": 0.7, "nbias_low": 0.37, "nbias_high": 0.38, "xdfe_low.xsum_even.calb": 0.7,
+            "xdfe_low.qe_n": 0.7, "d_even_low": 0.0, "xdfe_high.qe_n": 0.0, "xbias_low.n1": 0.2}
+
+
+def test_single_copy_takes_the_low_copy():
+    print("the low copy's guesses under the single-copy names, the high copy's left out")
+    found = char_decks.single_copy(held_guess())
+    assert found == {"vdd": 0.7, "nbias": 0.37, "xdfe.xsum_even.calb": 0.7, "xdfe.qe_n": 0.7, "d_even": 0.0,
+                     "xbias.n1": 0.2}
+    assert char_decks.cal_guess(found)["xdfe.xsum_even.calb"] == 0.0
+    assert char_decks.cal_guess(found)["xdfe.qe_n"] == 0.7
+
+
+def test_single_copy_decks_hold_the_low_state(tmp_path):
+    print("AC, cal and channel decks: clocks high, the end codes, no decision forced, swings written")
+    header, netlist = tmp_path / "h.sp", tmp_path / "n.sp"
+    decks = {"ac_codes": char_decks.ac_codes_deck(header, netlist, held_guess(), 0.7),
+             "ac_cal": char_decks.ac_cal_deck(header, netlist, held_guess(), 0.7, 8),
+             "ac_channel": char_decks.ac_channel_deck(header, netlist, held_guess(), 8)}
+    assert char_decks.held_thresholds() == (127, 0, 127)
+    for name, text in decks.items():
+        lines = text.splitlines()
+        assert decision_sources(lines) == [], name
+        assert "Vcke cke 0 {vdd}" in lines and "Vcko cko 0 {vdd}" in lines, name
+        assert "Vtre0 tre0 0 {vdd}" in lines and "Vtro6 tro6 0 0" in lines and "Vtrx3 trx3 0 {vdd}" in lines, name
+        assert "let q_odd = v(d_odd) - v(xdfe.qo_n)" in text, name
+        assert ".nodeset v(nbias)=0.37" in lines, name
+    assert "Vcal cal 0 {vdd}" in decks["ac_cal"] and ".nodeset v(xdfe.xsum_even.calb)=0" in decks["ac_cal"]
+    assert "Vcal cal 0 0" in decks["ac_codes"] and ".nodeset v(xdfe.xsum_even.calb)=0.7" in decks["ac_codes"]
+
+
+def test_held_and_h1_decks_hold_both_states(tmp_path):
+    print("held and h1 decks: two copies held opposite by their end codes, cal swept, no decision forced")
+    header, netlist = tmp_path / "h.sp", tmp_path / "n.sp"
+    held = char_decks.held_deck(header, netlist, "held.raw")
+    h1 = char_decks.h1_deck(header, netlist, held_guess(), 0.7)
+    for text in (held, h1):
+        lines = text.splitlines()
+        assert decision_sources(lines) == []
+        assert sum(line.startswith("Xdfe_") for line in lines) == 2
+    assert "Vclock clock 0 PWL(" in held and "write held.raw" in held
+    assert "Vclock clock 0 {vdd}" in h1
+    assert f"dc vcal 0 0.7 {0.7 / char_decks.CAL_POINTS:g}" in h1
+    assert "wrdata offset.txt " + " ".join(char_decks.offset_columns()) in h1
+    assert "wrdata h1.txt " + " ".join(char_decks.h1_columns()) in h1
+    assert h1.index("dc vcal") < h1.index("dc vstep")
+
+
+def write_swings(path, rows):
+    Path(path).write_text("".join(f"{label} " + " ".join(f"{value:.6f}" for value in values) + "\n"
+                                  for label, values in rows))
+
+
+def test_read_swings_with_the_state_signs(tmp_path):
+    print("low state: even and error at 0, odd at 1; the smallest signed swing, either row order")
+    path = tmp_path / "held.txt"
+    for rows in ([("0", (-0.69, 0.70, -0.70)), ("1", (-0.70, 0.66, -0.70))],
+                 [("1", (-0.70, 0.66, -0.70)), ("0", (-0.69, 0.70, -0.70))]):
+        write_swings(path, rows)
+        assert char_decks.read_swings(path, ["low", "low"]) == pytest.approx(0.66)
+    write_swings(path, [("low", (-0.69, 0.70, -0.70)), ("high", (0.70, -0.68, 0.70))])
+    assert char_decks.read_swings(path, ["low", "high"]) == pytest.approx(0.68)
+    assert char_decks.read_swings(path, ["low", "low"]) == pytest.approx(-0.70)
+
+
+def test_read_swings_refuses_bad_files(tmp_path):
+    print("a missing file, a short row, a garbled value or a missing operating point fails")
+    path = tmp_path / "held.txt"
+    with pytest.raises(char_decks.DeckError):
+        char_decks.read_swings(path, ["low"])
+    for text in ("op -0.7 0.7\n", "op -0.7 0.7 x\n", "op -0.7 0.7 -0.7\n"):
+        path.write_text(text)
+        with pytest.raises(char_decks.DeckError):
+            char_decks.read_swings(path, ["low", "low"])
+
+
+def write_offsets(path, sweep, low, high, swing=0.7):
+    header = ["v-sweep"] + char_decks.offset_columns()
+    lines = [" ".join(header)]
+    for point in sweep:
+        values = [point] + list(low) + list(high)
+        for name, held in char_decks.HELD.items():
+            values += [(2 * held[kind] - 1) * swing for kind in char_decks.SLICERS]
+        lines.append(" ".join(f"{value:.9e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_offsets_are_the_mean_of_the_states_at_cal_asserted(tmp_path):
+    print("offsets at the last point of the cal sweep, the mean over both held states")
+    path = tmp_path / "offset.txt"
+    write_offsets(path, np.linspace(0, 0.7, 9), (-0.016, 0.006, 0.0062), (-0.018, 0.004, 0.0062))
+    summers, ctle, swing = characterise.read_offsets(path, 0.7)
+    assert summers == {"even": pytest.approx(-0.017), "odd": pytest.approx(0.005)}
+    assert ctle == pytest.approx(0.0062)
+    assert swing == pytest.approx(0.7)
+
+
+def test_offsets_refuse_a_sweep_short_of_cal(tmp_path):
+    print("a cal sweep that stops before vdd, or a missing file, fails")
+    path = tmp_path / "offset.txt"
+    write_offsets(path, np.linspace(0, 0.6, 8), (0, 0, 0), (0, 0, 0))
+    with pytest.raises(measure.MeasurementError):
+        characterise.read_offsets(path, 0.7)
+    with pytest.raises(measure.MeasurementError):
+        characterise.read_offsets(tmp_path / "none.txt", 0.7)
 
 
 def test_aperture_deck_merges_close_breakpoints(tmp_path):
@@ -566,14 +662,19 @@ def test_thevenin_pads_carry_the_open_voltage():
 def test_dfe_parameters(tmp_path):
     print("instance words from a parent")
     dfe = tmp_path / "dfe.sp"
-    dfe.write_text("* dfe\n.subckt rx_dfe a b\n"
-                   + "".join(f"X{name} a b rx_x\n" for name in ("sum_even", "sum_odd", "h1dac", "slc_even", "slc_odd"))
-                   + "Xslc_err a b\n+ rx_slicer threshold_fingers=2 $ reach\n.ends\n")
+    whole = ("* dfe\n.subckt rx_dfe a b\n"
+             + "".join(f"X{name} a b rx_x\n" for name in ("sum_even", "sum_odd", "h1dac", "slc_even", "slc_odd",
+                                                             "thdac_even", "thdac_odd", "thdac_err"))
+             + "Xslc_err a b\n+ rx_slicer_lv level_fingers=2 $ reach\n"
+             + "Xlvdac_err a b rx_thdac pull_up=85.7k pull_down=1.8meg $ level\n.ends\n")
+    dfe.write_text(whole)
     params = char_decks.dfe_parameters(dfe)
-    assert params["xslc_err"] == "threshold_fingers=2" and params["xslc_even"] == ""
-    dfe.write_text("* dfe\nXsum_even a b rx_x\n")
-    with pytest.raises(char_decks.DeckError):
-        char_decks.dfe_parameters(dfe)
+    assert params["xslc_err"] == "level_fingers=2" and params["xslc_even"] == ""
+    assert params["xlvdac_err"] == "pull_up=85.7k pull_down=1.8meg"
+    for missing in ("Xsum_even", "Xlvdac_err", "Xthdac_err"):
+        dfe.write_text("".join(line + "\n" for line in whole.splitlines() if not line.startswith(missing)))
+        with pytest.raises(char_decks.DeckError):
+            char_decks.dfe_parameters(dfe)
 
 
 def test_read_seed_known_and_short(tmp_path):
@@ -662,8 +763,8 @@ def test_reader_refuses_a_missing_file(tmp_path):
 
 # Mismatch in the decks
 
-@pytest.mark.parametrize("name", ["seed", "ac_codes", "ac_channel", "compression", "dfe", "thdac", "pulse",
-                                  "aperture"])
+@pytest.mark.parametrize("name", ["seed", "held", "h1", "ac_codes", "ac_cal", "ac_channel", "compression",
+                                  "dfe", "thdac", "pulse", "aperture"])
 def test_every_deck_maps_onto_lane_devices(tmp_path, name):
     print(f"{name}: every prefix of its mapping holds devices of the lane's draw")
     texts = [(spice.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in spice.LEAVES + spice.PARENTS]
@@ -852,6 +953,24 @@ def test_threshold_dac_deck_steps_inside_its_code_edges(tmp_path):
     assert tran_ceiling(text) <= char_decks.CODE_EDGE / char_decks.EDGE_STEPS
 
 
+def test_threshold_dac_deck_places_the_error_slicer_as_rx_dfe(tmp_path):
+    print("the error slicer is rx_slicer_lv with its trim DAC and its level DAC at code 64, rx_dfe's parameters")
+    params = char_decks.dfe_parameters()
+    text = char_decks.thdac_deck(tmp_path / "h.sp", tmp_path / "n.sp", params, 64, 96, 0.2e-9, 6e-9, 0.7,
+                                 "thdac.txt")
+    lines = text.splitlines()
+    slicer = next(line for line in lines if line.startswith("Xerr_slc "))
+    assert slicer.split()[1:12] == ["in", "in", "therr_p", "therr_n", "lverr_p", "lverr_n", "clk", "qerr_p",
+                                    "qerr_n", "vdd", "0"]
+    assert " rx_slicer_lv " in slicer and slicer.endswith(params["xslc_err"])
+    level = next(line for line in lines if line.startswith("Xerr_lvdac "))
+    assert level.split()[1:8] == [f"lvl{bit}" for bit in range(6, -1, -1)]
+    assert level.endswith("rx_thdac " + params["xlvdac_err"]) and "pull_up=" in params["xlvdac_err"]
+    assert next(line for line in lines if line.startswith("Xerr_dac ")).endswith("rx_thdac " + params["xthdac_err"])
+    assert "Vlvl6 lvl6 0 {vdd}" in lines and "Vlvl0 lvl0 0 0" in lines
+    assert not any(" rx_slicer " in line and line.startswith("Xerr") for line in lines)
+
+
 def test_timing_decks_step_inside_the_clock_edge(tmp_path):
     print("the DFE run at 2 ps and the aperture run at 1 ps against 15 ps clock and 2 to 10 ps input edges")
     seed = {"mid_p": 0.45, "mid_n": 0.45}
@@ -867,6 +986,59 @@ def test_timing_decks_step_inside_the_clock_edge(tmp_path):
     assert tran_ceiling(aperture) == pytest.approx(1e-12)
     assert "Vtre1 tre1 0 {vdd}" in aperture and "Vtre0 tre0 0 0" in aperture
     assert threshold.MAX_STEP <= threshold.CLOCK_EDGE / char_decks.EDGE_STEPS
+
+
+def fake_threshold(tables):
+    def threshold_tables(folder, header, netlist, common_modes, draw=None):
+        return tables
+    threshold_tables.__module__ = "threshold"
+    return threshold_tables
+
+
+def threshold_answer(level=True):
+    codes = np.arange(128)
+    rows = np.tile((codes - 64) * 2e-3, (32, 1))
+    found = {"even": rows + 0.01, "odd": rows - 0.01, "err": rows + 0.02,
+             "offset": {kind: np.full(32, 0.001) for kind in ("even", "odd", "err")}}
+    if level:
+        found["level"] = np.tile((codes - 64) * 5e-3, (32, 1))
+    return found
+
+
+def test_level_table_reaches_the_parameter_file(tmp_path, monkeypatch):
+    print("the level table, zero at code 64, is written as level_err_v beside thr_err_v")
+    monkeypatch.setattr(characterise.threshold, "threshold_tables", fake_threshold(threshold_answer()))
+    tables = characterise.threshold_tables(tmp_path, None, None, np.linspace(0.52, 0.47, 32))
+    assert tables["level"].shape == (32, 128) and tables["level"][0][64] == 0.0
+    assert tables["level"][5][127] == pytest.approx(0.315)
+    values = records()
+    values["level_err_v"] = tables["level"].ravel()
+    back = char_params.read(char_params.write(tmp_path / "p.txt", values, ["test"]))
+    assert back["level_err_v"].size == back["thr_err_v"].size == 32 * 128
+    assert back["level_err_v"][127] == pytest.approx(0.315) and back["level_err_v"][128] == pytest.approx(-0.32)
+    assert char_params.RECORDS["level_err_v"] == char_params.RECORDS["thr_err_v"]
+
+
+def test_threshold_tables_without_a_level_table_fail(tmp_path, monkeypatch):
+    print("a threshold module that returns no level table, or a table of the wrong shape, fails")
+    monkeypatch.setattr(characterise.threshold, "threshold_tables", fake_threshold(threshold_answer(level=False)))
+    with pytest.raises(measure.MeasurementError):
+        characterise.threshold_tables(tmp_path, None, None, np.linspace(0.52, 0.47, 32))
+    bad = threshold_answer()
+    bad["level"] = bad["level"][:, :127]
+    monkeypatch.setattr(characterise.threshold, "threshold_tables", fake_threshold(bad))
+    with pytest.raises(measure.MeasurementError):
+        characterise.threshold_tables(tmp_path, None, None, np.linspace(0.52, 0.47, 32))
+
+
+def test_parameter_file_needs_the_level_table(tmp_path):
+    print("a parameter file without level_err_v, or with 4095 values of it, fails")
+    values = records()
+    values.pop("level_err_v")
+    with pytest.raises(char_params.ParameterError):
+        char_params.write(tmp_path / "p.txt", values, ["test"])
+    with pytest.raises(char_params.ParameterError):
+        char_params.write(tmp_path / "p.txt", {**records(), "level_err_v": np.zeros(4095)}, ["test"])
 
 
 def test_slicer_trims_find_each_threshold_nearest_zero():
