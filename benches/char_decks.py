@@ -339,7 +339,7 @@ def single_copy(guess, state=HELD_STATE):
 def swing_lines(data_file, label, suffix=""):
     """Control lines that append label and each slicer's q_p - q_n of a copy to data_file."""
     lines, names = [], []
-    for kind, (decision, complement, _) in SLICERS.items():
+    for kind, (decision, complement) in SLICERS.items():
         lines.append(f"let q_{kind} = v({decision}{suffix}) - v(xdfe{suffix}.{complement})")
         names.append(f"$&q_{kind}")
     return lines + [f"echo {label} {' '.join(names)} >> {data_file}"]

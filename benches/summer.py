@@ -57,15 +57,15 @@ FALL_POINTS = 6
 RELTOL = 1e-4
 STATE_MATCH = 1e-6
 
-# Held decisions. Each slicer holds its decision by its threshold code at an end of the range
-# (code 127 raises the threshold, so the slicer decides 0). The two phases are held opposite,
-# so that each tap pushes its summer the way that summer's slicer is held, and the error
-# slicer follows the even slicer on the same summer. Each copy of the sweep holds one state.
+# Held decisions (tuba-port architecture, Benches and sign-off). Each slicer holds its decision
+# by its threshold code at an end of the range, code 127 raising the threshold so that the
+# slicer decides 0. The two phases are held opposite, so that each tap pushes its summer the way
+# that summer's slicer is held, and the error slicer follows the even slicer on the same summer.
+# Each copy of the sweep holds one state.
 HOLD_CODES = {0: 127, 1: 0}
 LEVEL_CODE = 64
 HELD = {"low": {"even": 0, "odd": 1, "err": 0}, "high": {"even": 1, "odd": 0, "err": 1}}
-SLICERS = {"even": ("d_even", "qe_n", "xslc_even"), "odd": ("d_odd", "qo_n", "xslc_odd"),
-           "err": ("d_err", "qx_n", "xslc_err")}
+SLICERS = {"even": ("d_even", "qe_n"), "odd": ("d_odd", "qo_n"), "err": ("d_err", "qx_n")}
 SWING_SHARE = 0.9
 
 # Clocked hold check: copies at h1 codes 0 and 31 in both states, from the operating point
@@ -242,7 +242,7 @@ def swing_lets():
     """ngspice lets of each slicer's q_p - q_n in each copy, and their names."""
     lets, names = [], []
     for name in HELD:
-        for kind, (decision, complement, _) in SLICERS.items():
+        for kind, (decision, complement) in SLICERS.items():
             vector = f"q_{kind}_{name}"
             lets.append(f"let {vector} = v({decision}_{name}) - v(xdfe_{name}.{complement})")
             names.append(vector)
@@ -266,6 +266,8 @@ def guess_deck(header, netlist, vdd, data_file, extra=None):
     operating point, so that every slicer decides by its threshold code; every node written at
     the end."""
     lines = preamble("Held decisions at code 0, the h1 sweep's initial guesses", header, netlist, extra)
+    lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
+              ".option noopiter", ""]
     lines += codes_circuit(vdd, settle_clock())
     lines += control(settle_control(data_file))
     return "\n".join(lines)
@@ -453,7 +455,7 @@ def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
                   f"Xret_even{s} d_even{s} cko{s} r_even{s} vdd 0 rx_retime",
                   f"Xret_err{s} d_err{s} cko{s} r_err{s} vdd 0 rx_retime",
                   f"Xdmx_odd{s} d_odd{s} ck3{s} s_odd0{s} s_odd1{s} vdd 0 rx_dmx2", ""]
-        for decision, complement, _ in SLICERS.values():
+        for decision, complement in SLICERS.values():
             probes += [f"v({decision}{s})", f"v(xdfe{s}.{complement})"]
     lines += [f".tran {TAP_STEP:.3e} {stop:.6e} 0 {HOLD_MAX_STEP:.3e}", ".save " + " ".join(probes)]
     lines += control([f".include {data_file.with_suffix('.inc')}", "run",
@@ -474,7 +476,7 @@ def hold_figures(data, vdd, stop):
     window = time >= stop - CLOCK_PERIOD
     worst, where = np.inf, ""
     for name, _, held in hold_copies():
-        for kind, (decision, complement, _) in SLICERS.items():
+        for kind, (decision, complement) in SLICERS.items():
             try:
                 swing = data[f"v({decision}_{name})"] - data[f"v(xdfe_{name}.{complement})"]
             except KeyError as error:
@@ -692,7 +694,6 @@ def measure_all(folder, header, netlist, vdd, sigma, seeds, tap, results):
     figures["h1_cpu_s"] = cpu_children() - started
     show(figures)
     results.update(figures)
-    results["tables"] = tables
     swing_check(figures["held_swing_min_v"], vdd, "h1 sweep")
 
     # Decisions from the end codes alone, on running clocks

@@ -220,6 +220,28 @@ Larger calibration switches are not faster
    add 3 ps through the pair's gates and 0.8 ps of CTLE loading, which moves the eye centre
    by about 4 ps.
 
+Held decisions lost in gmin stepping
+   The summer bench now holds each decision by its slicer's threshold code at an end of the
+   range, with the clocks high. Nodesets on the held side did not survive: plain Newton failed
+   from them, and gmin stepping, which shunts every node, brought each latch to its balanced
+   point, so q_p - q_n read -16 mV and h1 read zero at every code. The guesses now come from
+   the last point of a 400 ps run in which the clocks rise once from the operating point, so
+   that every slicer decides by its end code. From them every seed's sweep converges without
+   a fallback, and each held decision swings 0.7 V at tt_25c.
+
+Clocked hold check too slow
+   The run that shows that the end codes alone reach the held states (four copies, h1 codes 0
+   and 31 in both states) took 47 CPU seconds at tt_25c over four clock periods, 11 s of them
+   in its operating point. It now goes straight to gmin stepping, which also starts every
+   latch near its balanced point, runs two and a half periods and has a 5 ps step ceiling,
+   and takes about 15 s. Every decision reaches its held side at the first edge of its clock.
+
+Cell missing from the sign-off netlist
+   Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
+   circuits/rx_slicer.sp defines beside rx_slicer, was missing, and the summer bench stopped
+   before its first run. Until the cell is listed, the bench takes any cell that rx_dfe or the
+   decision loads need and the leaf netlist lacks from circuits/ and says so in its log.
+
 Clocking and demux
 ------------------
 
@@ -510,6 +532,14 @@ Compression fit close to its limit at a finer step
    3 ps against 561.1 mV at 1 ps. The fit passes in every sign-off run only at the coarser
    step. This was so before the run-time changes above, and the ceiling was not changed. The
    compression model that must hold where the summer saturates harder takes it up.
+
+Cal asserted lost the held decisions
+   With the decisions held by the slicers, an operating point with cal asserted started from
+   guesses taken with cal off failed in Newton and fell back to gmin stepping, which left every
+   latch at its balanced point (12 mV of swing). Newton converges once the summers' cal
+   inverter outputs are guessed low, so the cal AC run has a deck of its own with cal asserted
+   from the start. The offsets come from a DC sweep of cal from the held state in eight steps,
+   read at its last point.
 
 Femtosecond steps in the aperture deck
    The aperture deck's clock is the recorded cke edge resampled every 3 ps, and its corners

@@ -295,7 +295,7 @@ def hold_run(final=VDD, late=None):
     time = np.arange(0, summer.hold_stop() + 0.25e-12, 0.5e-12)
     data = {"time": time}
     for name, _, held in summer.hold_copies():
-        for kind, (decision, complement, _) in summer.SLICERS.items():
+        for kind, (decision, complement) in summer.SLICERS.items():
             sign = 2 * held[kind] - 1
             swing = np.where(time > 60e-12, final, 0.0) * sign
             if late and late[:2] == (name, kind):
