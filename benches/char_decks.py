@@ -50,7 +50,7 @@ HELD = summer_bench.HELD
 HELD_STATE = "low"
 SLICERS = summer_bench.SLICERS
 SWING_SHARE = summer_bench.SWING_SHARE
-CAL_POINTS = 8
+CAL_POINTS = 32
 
 # The clock buffer and decision loads, which the AC decks leave out
 LOAD_PREFIXES = ("xckbuf.", "xdiv.", "xret_even.", "xret_err.", "xdmx_odd.")
@@ -465,7 +465,7 @@ def h1_deck(header, netlist, guess, vdd):
 
     # Cal asserted at code 0: the summers' own output offsets, and the CTLE's with the pads at
     # zero. Newton takes cal asserted only step by step from the held state, so cal is swept.
-    body = [f"dc vcal 0 {vdd:.6g} {vdd / CAL_POINTS:.6g}"]
+    body = [f"dc vcal 0 {vdd:.6g} {vdd / CAL_POINTS:.17g}"]
     for name in HELD:
         body += [f"let sume_{name} = v(sume_p_{name}) - v(sume_n_{name})",
                  f"let sumo_{name} = v(sumo_p_{name}) - v(sumo_n_{name})",

@@ -538,8 +538,9 @@ Cal asserted lost the held decisions
    guesses taken with cal off failed in Newton and fell back to gmin stepping, which left every
    latch at its balanced point (12 mV of swing). Newton converges once the summers' cal
    inverter outputs are guessed low, so the cal AC run has a deck of its own with cal asserted
-   from the start. The offsets come from a DC sweep of cal from the held state in eight steps,
-   read at its last point.
+   from the start. The offsets come from a DC sweep of cal from the held state, read at its
+   last point. In eight steps Newton failed at ss_m40c where cal passed 0.42 V and the
+   fallback again lost the decisions; 32 steps hold them.
 
 Femtosecond steps in the aperture deck
    The aperture deck's clock is the recorded cke edge resampled every 3 ps, and its corners

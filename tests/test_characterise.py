@@ -554,7 +554,12 @@ def test_held_and_h1_decks_hold_both_states(tmp_path):
         assert sum(line.startswith("Xdfe_") for line in lines) == 2
     assert "Vclock clock 0 PWL(" in held and "write held.raw" in held
     assert "Vclock clock 0 {vdd}" in h1
-    assert f"dc vcal 0 0.7 {0.7 / char_decks.CAL_POINTS:g}" in h1
+    assert f"dc vcal 0 0.7 {0.7 / char_decks.CAL_POINTS:.17g}" in h1
+    for vdd in (0.665, 0.7, 0.735):
+        line = next(line for line in char_decks.h1_deck(header, netlist, {}, vdd).splitlines()
+                    if line.startswith("dc vcal"))
+        stop, step = float(line.split()[3]), float(line.split()[4])
+        assert stop == vdd and abs(round(stop / step) * step - vdd) < 1e-12
     assert "wrdata offset.txt " + " ".join(char_decks.offset_columns()) in h1
     assert "wrdata h1.txt " + " ".join(char_decks.h1_columns()) in h1
     assert h1.index("dc vcal") < h1.index("dc vstep")
