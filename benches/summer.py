@@ -68,9 +68,10 @@ HELD = {"low": {"even": 0, "odd": 1, "err": 0}, "high": {"even": 1, "odd": 0, "e
 SLICERS = {"even": ("d_even", "qe_n"), "odd": ("d_odd", "qo_n"), "err": ("d_err", "qx_n")}
 SWING_SHARE = 0.9
 
-# Clocked hold check: copies at h1 codes 0 and 31 in both states, from the operating point
-# with the clocks low, for HOLD_PERIODS clock periods and a half; the decisions are read over
-# the last period. It times no edge, so its step ceiling is the clock edge over three.
+# Clocked hold check: copies of the sweep's circuit at h1 codes 0 and 31 in both states, on
+# the bench clocks through the clock buffer, from the operating point with the clocks low, for
+# HOLD_PERIODS clock periods; the decisions are read over the last period. It times no edge, so
+# its step ceiling is the clock edge over three.
 HOLD_PERIODS = 2
 HOLD_MAX_STEP = 5e-12
 HOLD_CODES_H1 = (0, TOP_CODE)
@@ -426,9 +427,9 @@ def hold_copies():
 
 
 def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
-    """A copy of the front end, clock buffer, rx_dfe and decision loads for each h1 code and
-    held state, the input at zero and the threshold codes at their ends, from the operating
-    point with the clocks low and no guess of the decisions."""
+    """A copy of the sweep's circuit, with its own clock buffer, for each h1 code and held
+    state, the input at zero and the threshold codes at their ends, from the operating point
+    with the clocks low and no guess of the decisions."""
     lines = preamble("Decisions held by the threshold codes on running clocks", header, netlist, extra)
     lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping, which",
               "* leaves every latch near its balanced point", ".option noopiter", ""]
@@ -437,8 +438,7 @@ def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
               "* Bench clocks at 6 GHz, both low at the operating point",
               f"Vck_p cks_p 0 PULSE(0 {{vdd}} {PHASE:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.6e} {CLOCK_PERIOD:.6e})",
               f"Vck_n cks_n 0 PULSE(0 {{vdd}} {PHASE + UI:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.6e} "
-              f"{CLOCK_PERIOD:.6e})",
-              "Vrst rst 0 PWL(0 {vdd} 100p {vdd} 115p 0)", "Vcal cal 0 0", ""]
+              f"{CLOCK_PERIOD:.6e})", "Vcal cal 0 0", ""]
     lines += boost_codes()
     probes = ["v(cke_" + hold_copies()[0][0] + ")"]
     for name, code, held in hold_copies():
@@ -450,11 +450,6 @@ def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
                   f"Xckbuf{s} ck_p{s} ck_n{s} cke{s} cko{s} ckdiv{s} vdd 0 rx_ckbuf"]
         pins = ["vdd" if bit else "0" for bit in reversed(bits_of(code))]
         lines += dfe_instance(s, pins, (f"cke{s}", f"cko{s}"), held_codes(held))
-        lines += [f"* Decision loads of copy {name} as in rx_lane",
-                  f"Xdiv{s} ckdiv{s} rst ck3{s} ck1p5{s} ck750{s} vdd 0 rx_div",
-                  f"Xret_even{s} d_even{s} cko{s} r_even{s} vdd 0 rx_retime",
-                  f"Xret_err{s} d_err{s} cko{s} r_err{s} vdd 0 rx_retime",
-                  f"Xdmx_odd{s} d_odd{s} ck3{s} s_odd0{s} s_odd1{s} vdd 0 rx_dmx2", ""]
         for decision, complement in SLICERS.values():
             probes += [f"v({decision}{s})", f"v(xdfe{s}.{complement})"]
     lines += [f".tran {TAP_STEP:.3e} {stop:.6e} 0 {HOLD_MAX_STEP:.3e}", ".save " + " ".join(probes)]
@@ -464,7 +459,7 @@ def hold_deck(header, netlist, vdd, stop, data_file, extra=None):
 
 
 def hold_stop():
-    return PHASE + HOLD_PERIODS * CLOCK_PERIOD + CLOCK_PERIOD / 2
+    return PHASE + HOLD_PERIODS * CLOCK_PERIOD
 
 
 def hold_figures(data, vdd, stop):

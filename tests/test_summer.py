@@ -350,7 +350,8 @@ def test_hold_deck_starts_free_on_running_clocks():
     assert sum(line.startswith("Xdfe_") for line in lines) == 4
     ceiling = float(next(line for line in lines if line.startswith(".tran")).split()[4])
     assert ceiling <= summer.CLOCK_EDGE / 2
-    assert summer.hold_stop() >= summer.PHASE + (summer.HOLD_PERIODS + 0.5) * summer.CLOCK_PERIOD - 1e-15
+    # Each slicer's first decision, near 100 ps (even) and 180 ps (odd), lies before the window read
+    assert summer.hold_stop() - summer.CLOCK_PERIOD > summer.PHASE + summer.UI + 60e-12
 
 
 def test_held_swing_figure_is_the_worst_seed():
