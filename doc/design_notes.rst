@@ -232,9 +232,11 @@ Held decisions lost in gmin stepping
 Clocked hold check too slow
    The run that shows that the end codes alone reach the held states (four copies, h1 codes 0
    and 31 in both states) took 47 CPU seconds at tt_25c over four clock periods, 11 s of them
-   in its operating point. It now goes straight to gmin stepping, which also starts every
-   latch near its balanced point, runs two and a half periods and has a 5 ps step ceiling,
-   and takes about 15 s. Every decision reaches its held side at the first edge of its clock.
+   in its operating point, most of it for the decision loads' bistable nodes. It now holds the
+   sweep's circuit, which has no decision loads, on its own clock buffers, goes straight to
+   gmin stepping, which also starts every latch near its balanced point, runs two clock
+   periods at a 5 ps step ceiling and takes 7 s at tt_25c and 11 s at ff_m40c. Every decision
+   reaches its held side at the first edge of its clock.
 
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
