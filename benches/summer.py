@@ -76,9 +76,11 @@ HOLD_PERIODS = 2
 HOLD_MAX_STEP = 5e-12
 HOLD_CODES_H1 = (0, TOP_CODE)
 
-# Settling run for the guesses: the clocks rise once, and the last SETTLE_KEEP is written
+# Settling run for the guesses: the clocks rise once, and the last SETTLE_KEEP is written. The
+# decisions are taken within 100 ps; the tap nodes are still 12 mV from their end at 250 ps,
+# which Newton takes from there.
 SETTLE_RISE = 50e-12
-SETTLE_STOP = 400e-12
+SETTLE_STOP = 250e-12
 SETTLE_KEEP = 5e-12
 
 COPIES = {"top": TOP_CODE, "zero": 0}
@@ -258,7 +260,7 @@ def settle_clock():
 
 def settle_control(data_file):
     """Control lines of a settling transient that writes every node at its last few points."""
-    return [f"tran {TAP_STEP:.3e} {SETTLE_STOP:.6e} {SETTLE_STOP - SETTLE_KEEP:.6e} {TAP_MAX_STEP:.3e}",
+    return [f"tran {TAP_STEP:.3e} {SETTLE_STOP:.6e} {SETTLE_STOP - SETTLE_KEEP:.6e} {HOLD_MAX_STEP:.3e}",
             "set filetype=ascii", f"write {data_file}"]
 
 
