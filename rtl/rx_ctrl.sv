@@ -14,6 +14,7 @@ module rx_ctrl (
   output logic [6:0]  thr_even_o,
   output logic [6:0]  thr_odd_o,
   output logic [6:0]  thr_err_o,
+  output logic [6:0]  level_o,
   output logic        cal_o,
   output logic        done_o,
   output logic        fail_o,
@@ -31,32 +32,35 @@ module rx_ctrl (
   logic        start, retrain, loopback;
   logic [5:0]  override;
   logic [2:0]  state;
-  logic        restart, cal, adapt, prbs_clear, prbs_run, done, fail;
+  logic        restart, cal, adapt, offset, prbs_clear, prbs_run, done, fail;
   logic [2:0]  fail_state;
   logic [15:0] train_clocks;
-  logic [15:0] settle_clocks, cal_timeout, adapt_timeout, prbs_timeout, prbs_bits;
+  logic [15:0] settle_clocks, cal_timeout, adapt_timeout, offset_timeout, prbs_timeout, prbs_bits;
   logic [7:0]  cal_wait, cal_window;
   logic [3:0]  level_shift, h1_shift, boost_shift;
   logic [15:0] settle_window;
   logic [3:0]  settle_band;
   logic [4:0]  h1_floor;
   logic [4:0]  boost_margin;
+  logic [7:0]  offset_ratio;
+  logic [3:0]  offset_passes;
 
   logic        cal_done;
   logic [6:0]  cal_trim_even, cal_trim_odd, cal_trim_err;
   logic        settled;
-  logic        boost_we, h1_we, level_we;
+  logic        offset_done, offset_trim_we, offset_level_we;
+  logic [6:0]  offset_trim_even, offset_trim_odd, offset_trim_err;
+  logic [6:0]  offset_level, probe_level;
+  logic        boost_we, h1_we, lms_level_we, level_we;
   logic [3:0]  boost_next, boost;
   logic [4:0]  h1_next, h1;
-  logic [6:0]  level_next, level;
+  logic [6:0]  lms_level, level_next, level;
   logic [6:0]  trim_even, trim_odd, trim_err;
 
   logic [15:0] prbs_word, check_word;
   logic        prbs_locked, prbs_finished, prbs_errors_clear;
   logic [15:0] prbs_errors;
 
-  logic [7:0]  level_used;
-  logic [7:0]  err_sum;
 
   rx_ctrl_sync u_sync (
     .clk_i  (clk_i),
@@ -109,6 +113,10 @@ module rx_ctrl (
     .cal_trim_even_i     (cal_trim_even),
     .cal_trim_odd_i      (cal_trim_odd),
     .cal_trim_err_i      (cal_trim_err),
+    .offset_trim_we_i    (offset_trim_we),
+    .offset_trim_even_i  (offset_trim_even),
+    .offset_trim_odd_i   (offset_trim_odd),
+    .offset_trim_err_i   (offset_trim_err),
     .boost_we_i          (boost_we),
     .boost_i             (boost_next),
     .h1_we_i             (h1_we),
@@ -124,6 +132,7 @@ module rx_ctrl (
     .settle_clocks_o     (settle_clocks),
     .cal_timeout_o       (cal_timeout),
     .adapt_timeout_o     (adapt_timeout),
+    .offset_timeout_o    (offset_timeout),
     .prbs_timeout_o      (prbs_timeout),
     .prbs_bits_o         (prbs_bits),
     .cal_wait_o          (cal_wait),
@@ -134,7 +143,9 @@ module rx_ctrl (
     .settle_window_o     (settle_window),
     .settle_band_o       (settle_band),
     .h1_floor_o          (h1_floor),
-    .boost_margin_o      (boost_margin)
+    .boost_margin_o      (boost_margin),
+    .offset_ratio_o      (offset_ratio),
+    .offset_passes_o     (offset_passes)
   );
 
   rx_ctrl_seq u_seq (
@@ -145,15 +156,18 @@ module rx_ctrl (
     .settle_clocks_i (settle_clocks),
     .cal_timeout_i   (cal_timeout),
     .adapt_timeout_i (adapt_timeout),
+    .offset_timeout_i (offset_timeout),
     .prbs_timeout_i  (prbs_timeout),
     .cal_done_i      (cal_done),
     .adapt_settled_i (settled),
+    .offset_done_i   (offset_done),
     .prbs_finished_i (prbs_finished),
     .prbs_clean_i    (prbs_errors == '0),
     .state_o         (state),
     .restart_o       (restart),
     .cal_o           (cal),
     .adapt_o         (adapt),
+    .offset_o        (offset),
     .prbs_clear_o    (prbs_clear),
     .prbs_run_o      (prbs_run),
     .done_o          (done),
@@ -200,10 +214,38 @@ module rx_ctrl (
     .boost_o         (boost_next),
     .h1_we_o         (h1_we),
     .h1_o            (h1_next),
-    .level_we_o      (level_we),
-    .level_o         (level_next),
+    .level_we_o      (lms_level_we),
+    .level_o         (lms_level),
     .settled_o       (settled)
   );
+
+  rx_ctrl_offset u_offset (
+    .clk_i       (clk_i),
+    .rst_ni      (rst_n),
+    .enable_i    (offset),
+    .restart_i   (restart),
+    .wait_i      (cal_wait),
+    .window_i    (cal_window),
+    .ratio_i     (offset_ratio),
+    .passes_i    (offset_passes),
+    .word_i      (rx_word_q),
+    .err_i       (err_q),
+    .trim_even_i (trim_even),
+    .trim_odd_i  (trim_odd),
+    .trim_err_i  (trim_err),
+    .trim_we_o   (offset_trim_we),
+    .trim_even_o (offset_trim_even),
+    .trim_odd_o  (offset_trim_odd),
+    .trim_err_o  (offset_trim_err),
+    .probe_o     (probe_level),
+    .level_we_o  (offset_level_we),
+    .level_o     (offset_level),
+    .done_o      (offset_done)
+  );
+
+  // The level register follows the LMS in adaptation and the offset step's last search
+  assign level_we   = lms_level_we || offset_level_we;
+  assign level_next = offset ? offset_level : lms_level;
 
   rx_ctrl_prbs_gen u_prbs_gen (
     .clk_i  (clk_i),
@@ -227,11 +269,9 @@ module rx_ctrl (
     .errors_o      (prbs_errors)
   );
 
-  // h1 and the level are forced to zero during calibration, whatever the overrides say
-  assign level_used = cal ? 8'd0 : {1'b0, level};
-  assign err_sum    = {1'b0, trim_err} + level_used;
-
-  // Drive the DAC codes from flops to keep glitches off the analog
+  // Drive the DAC codes from flops to keep glitches off the analog. h1 and the level are held
+  // at zero during calibration whatever the overrides say, and the offset step drives the
+  // level while it searches.
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       boost_o    <= 4'd8;
@@ -239,13 +279,15 @@ module rx_ctrl (
       thr_even_o <= 7'd64;
       thr_odd_o  <= 7'd64;
       thr_err_o  <= 7'd64;
+      level_o    <= 7'd64;
       cal_o      <= 1'b0;
     end else begin
       boost_o    <= boost;
       h1_o       <= cal ? 5'd0 : h1;
       thr_even_o <= trim_even;
       thr_odd_o  <= trim_odd;
-      thr_err_o  <= err_sum[7] ? 7'd127 : err_sum[6:0];
+      thr_err_o  <= trim_err;
+      level_o    <= cal ? 7'd64 : offset ? probe_level : level;
       cal_o      <= cal;
     end
   end

@@ -30,6 +30,10 @@ module rx_ctrl_regs (
   input  logic [6:0]  cal_trim_even_i,
   input  logic [6:0]  cal_trim_odd_i,
   input  logic [6:0]  cal_trim_err_i,
+  input  logic        offset_trim_we_i,
+  input  logic [6:0]  offset_trim_even_i,
+  input  logic [6:0]  offset_trim_odd_i,
+  input  logic [6:0]  offset_trim_err_i,
   input  logic        boost_we_i,
   input  logic [3:0]  boost_i,
   input  logic        h1_we_i,
@@ -47,6 +51,7 @@ module rx_ctrl_regs (
   output logic [15:0] settle_clocks_o,
   output logic [15:0] cal_timeout_o,
   output logic [15:0] adapt_timeout_o,
+  output logic [15:0] offset_timeout_o,
   output logic [15:0] prbs_timeout_o,
   output logic [15:0] prbs_bits_o,
   output logic [7:0]  cal_wait_o,
@@ -57,7 +62,9 @@ module rx_ctrl_regs (
   output logic [15:0] settle_window_o,
   output logic [3:0]  settle_band_o,
   output logic [4:0]  h1_floor_o,
-  output logic [4:0]  boost_margin_o
+  output logic [4:0]  boost_margin_o,
+  output logic [7:0]  offset_ratio_o,
+  output logic [3:0]  offset_passes_o
 );
 
   // Addresses
@@ -83,19 +90,26 @@ module rx_ctrl_regs (
   localparam logic [4:0] AddrSettleBand   = 5'h13;
   localparam logic [4:0] AddrH1Floor      = 5'h14;
   localparam logic [4:0] AddrBoostMargin  = 5'h15;
+  localparam logic [4:0] AddrOffsetTimeout = 5'h16;
+  localparam logic [4:0] AddrOffsetRatio  = 5'h17;
+  localparam logic [4:0] AddrOffsetPasses = 5'h18;
 
-  // Reset codes. Boost starts at mid-scale so that adaptation can move either way, h1 and
-  // the level at zero because neither is known before the error slicer has a level, and the
-  // trims at 64, which is zero threshold.
+  // Reset codes. Boost starts at mid-scale so that adaptation can move either way, h1 at zero
+  // and the level at 64 (zero level) because neither is known before the error slicer has a
+  // level, and the trims at 64, which is zero threshold.
   localparam logic [3:0]  BoostReset    = 4'd8;
   localparam logic [4:0]  H1Reset       = 5'd0;
-  localparam logic [6:0]  LevelReset    = 7'd0;
+  localparam logic [6:0]  LevelReset    = 7'd64;
   localparam logic [6:0]  TrimReset     = 7'd64;
 
-  // Reset loop settings. The four time-outs add up to 17,016 word clocks.
+  // Reset loop settings. The five time-outs add up to 19,816 word clocks. The offset ratio is
+  // in trim codes per level code with four fraction bits (3.0).
   localparam logic [15:0] SettleReset   = 16'd16;
   localparam logic [15:0] CalTimeReset  = 16'd2000;
   localparam logic [15:0] AdaptTimeReset = 16'd12000;
+  localparam logic [15:0] OffsetTimeReset = 16'd2800;
+  localparam logic [7:0]  RatioReset    = 8'h30;
+  localparam logic [3:0]  PassesReset   = 4'd3;
   localparam logic [15:0] PrbsTimeReset = 16'd3000;
   localparam logic [15:0] PrbsBitsReset = 16'd16384;
   localparam logic [7:0]  CalWaitReset  = 8'd8;
@@ -113,6 +127,9 @@ module rx_ctrl_regs (
   logic [6:0]  level_q;
   logic [6:0]  trim_even_q, trim_odd_q, trim_err_q;
   logic [15:0] settle_clocks_q, cal_timeout_q, adapt_timeout_q, prbs_timeout_q, prbs_bits_q;
+  logic [15:0] offset_timeout_q;
+  logic [7:0]  offset_ratio_q;
+  logic [3:0]  offset_passes_q;
   logic [7:0]  cal_wait_q, cal_window_q;
   logic [11:0] lms_shift_q;
   logic [15:0] settle_window_q;
@@ -174,18 +191,24 @@ module rx_ctrl_regs (
         if (reg_we_i && reg_addr_i == AddrTrimEven) trim_even_q <= reg_wdata_i[6:0];
       end else if (cal_i) begin
         trim_even_q <= cal_trim_even_i;
+      end else if (offset_trim_we_i) begin
+        trim_even_q <= offset_trim_even_i;
       end
 
       if (override_q[4]) begin
         if (reg_we_i && reg_addr_i == AddrTrimOdd) trim_odd_q <= reg_wdata_i[6:0];
       end else if (cal_i) begin
         trim_odd_q <= cal_trim_odd_i;
+      end else if (offset_trim_we_i) begin
+        trim_odd_q <= offset_trim_odd_i;
       end
 
       if (override_q[5]) begin
         if (reg_we_i && reg_addr_i == AddrTrimErr) trim_err_q <= reg_wdata_i[6:0];
       end else if (cal_i) begin
         trim_err_q <= cal_trim_err_i;
+      end else if (offset_trim_we_i) begin
+        trim_err_q <= offset_trim_err_i;
       end
     end
   end
@@ -205,6 +228,9 @@ module rx_ctrl_regs (
       settle_band_q   <= BandReset;
       h1_floor_q      <= FloorReset;
       boost_margin_q  <= MarginReset;
+      offset_timeout_q <= OffsetTimeReset;
+      offset_ratio_q  <= RatioReset;
+      offset_passes_q <= PassesReset;
     end else if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrSettleClocks: settle_clocks_q <= reg_wdata_i;
@@ -219,6 +245,9 @@ module rx_ctrl_regs (
         AddrSettleBand:   settle_band_q   <= reg_wdata_i[3:0];
         AddrH1Floor:      h1_floor_q      <= reg_wdata_i[4:0];
         AddrBoostMargin:  boost_margin_q  <= reg_wdata_i[4:0];
+        AddrOffsetTimeout: offset_timeout_q <= reg_wdata_i;
+        AddrOffsetRatio:  offset_ratio_q  <= reg_wdata_i[7:0];
+        AddrOffsetPasses: offset_passes_q <= reg_wdata_i[3:0];
         default: ;
       endcase
     end
@@ -249,6 +278,9 @@ module rx_ctrl_regs (
       AddrSettleBand:   rdata_d = {12'd0, settle_band_q};
       AddrH1Floor:      rdata_d = {11'd0, h1_floor_q};
       AddrBoostMargin:  rdata_d = {11'd0, boost_margin_q};
+      AddrOffsetTimeout: rdata_d = offset_timeout_q;
+      AddrOffsetRatio:  rdata_d = {8'd0, offset_ratio_q};
+      AddrOffsetPasses: rdata_d = {12'd0, offset_passes_q};
       default:          rdata_d = '0;
     endcase
   end
@@ -288,5 +320,8 @@ module rx_ctrl_regs (
   assign settle_band_o       = settle_band_q;
   assign h1_floor_o          = h1_floor_q;
   assign boost_margin_o      = boost_margin_q;
+  assign offset_timeout_o    = offset_timeout_q;
+  assign offset_ratio_o      = offset_ratio_q;
+  assign offset_passes_o     = offset_passes_q;
 
 endmodule

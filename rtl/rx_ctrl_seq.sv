@@ -9,10 +9,12 @@ module rx_ctrl_seq (
   input  logic [15:0] settle_clocks_i,
   input  logic [15:0] cal_timeout_i,
   input  logic [15:0] adapt_timeout_i,
+  input  logic [15:0] offset_timeout_i,
   input  logic [15:0] prbs_timeout_i,
 
   input  logic        cal_done_i,
   input  logic        adapt_settled_i,
+  input  logic        offset_done_i,
   input  logic        prbs_finished_i,
   input  logic        prbs_clean_i,
 
@@ -20,6 +22,7 @@ module rx_ctrl_seq (
   output logic        restart_o,
   output logic        cal_o,
   output logic        adapt_o,
+  output logic        offset_o,
   output logic        prbs_clear_o,
   output logic        prbs_run_o,
   output logic        done_o,
@@ -29,12 +32,13 @@ module rx_ctrl_seq (
 );
 
   typedef enum logic [2:0] {
-    StReset = 3'd0,
-    StCal   = 3'd1,
-    StAdapt = 3'd2,
-    StPrbs  = 3'd3,
-    StDone  = 3'd4,
-    StFail  = 3'd5
+    StReset  = 3'd0,
+    StCal    = 3'd1,
+    StAdapt  = 3'd2,
+    StPrbs   = 3'd3,
+    StDone   = 3'd4,
+    StFail   = 3'd5,
+    StOffset = 3'd6
   } state_e;
 
   state_e      state_d, state_q;
@@ -65,10 +69,18 @@ module rx_ctrl_seq (
       end
       StAdapt: begin
         if (adapt_settled_i && !first_q) begin
-          state_d = StPrbs;
+          state_d = StOffset;
         end else if (timer_q >= adapt_timeout_i) begin
           state_d      = StFail;
           fail_state_d = StAdapt;
+        end
+      end
+      StOffset: begin
+        if (offset_done_i && !first_q) begin
+          state_d = StPrbs;
+        end else if (timer_q >= offset_timeout_i) begin
+          state_d      = StFail;
+          fail_state_d = StOffset;
         end
       end
       StPrbs: begin
@@ -145,7 +157,9 @@ module rx_ctrl_seq (
   assign restart_o      = first_q;
   assign cal_o          = (state_q == StCal);
   assign adapt_o        = (state_q == StAdapt);
-  assign prbs_clear_o   = (state_q == StReset) || (state_q == StCal) || (state_q == StAdapt);
+  assign offset_o       = (state_q == StOffset);
+  assign prbs_clear_o   = (state_q == StReset) || (state_q == StCal) || (state_q == StAdapt) ||
+                          (state_q == StOffset);
   assign prbs_run_o     = (state_q == StPrbs) || (state_q == StDone);
   assign done_o         = (state_q == StDone);
   assign fail_o         = (state_q == StFail);

@@ -18,7 +18,7 @@ module reset_test;
   logic [15:0] reg_rdata;
   logic [3:0]  boost;
   logic [4:0]  h1;
-  logic [6:0]  thr_even, thr_odd, thr_err;
+  logic [6:0]  thr_even, thr_odd, thr_err, level;
   logic        cal;
   logic        done;
   logic        fail;
@@ -40,6 +40,7 @@ module reset_test;
     .thr_even_o    (thr_even),
     .thr_odd_o     (thr_odd),
     .thr_err_o     (thr_err),
+    .level_o       (level),
     .cal_o         (cal),
     .done_o        (done),
     .fail_o        (fail),
@@ -50,15 +51,15 @@ module reset_test;
 
   always #HalfPeriod clk = ~clk;
 
-  // Every output bit, 91 in all
-  logic [90:0] outputs;
-  assign outputs = {reg_rdata, boost, h1, thr_even, thr_odd, thr_err, cal, done, fail,
+  // Every output bit, 98 in all
+  logic [97:0] outputs;
+  assign outputs = {reg_rdata, boost, h1, thr_even, thr_odd, thr_err, level, cal, done, fail,
                     fail_state, prbs_errors, rx_word};
 
-  function automatic int count_unknown(input logic [90:0] value);
+  function automatic int count_unknown(input logic [97:0] value);
     int count;
     count = 0;
-    for (int i = 0; i < 91; i++) begin
+    for (int i = 0; i < 98; i++) begin
       if (value[i] === 1'bx || value[i] === 1'bz) count++;
     end
     return count;

@@ -12,6 +12,7 @@ module rx_ctrl_unit;
   // Stand-in slice, mV
   localparam real MainCursor = 200.0;
   localparam real ThrStep    = 5.0;    // threshold per code
+  localparam real LevelStep  = 15.0;   // level per code, three trim codes
   localparam real H1Step     = 6.0;    // h1 per code
   localparam real BoostStep  = 5.0;    // a1 and a2 fall by this per boost code
   localparam real DacAlpha   = 0.3;    // 1.9 ns settling, sampled once a word
@@ -27,7 +28,7 @@ module rx_ctrl_unit;
   logic [15:0] reg_rdata;
   logic [3:0]  boost;
   logic [4:0]  h1;
-  logic [6:0]  thr_even, thr_odd, thr_err;
+  logic [6:0]  thr_even, thr_odd, thr_err, level;
   logic        cal;
   logic        done;
   logic        fail;
@@ -49,6 +50,7 @@ module rx_ctrl_unit;
     .thr_even_o    (thr_even),
     .thr_odd_o     (thr_odd),
     .thr_err_o     (thr_err),
+    .level_o       (level),
     .cal_o         (cal),
     .done_o        (done),
     .fail_o        (fail),
@@ -66,6 +68,7 @@ module rx_ctrl_unit;
   real   offset_even = 17.0;
   real   offset_odd  = -23.0;
   real   offset_err  = 11.0;
+  real   path_offset = 0.0;            // ahead of every slicer outside calibration
   real   cal_leak    = 0.0;
   real   noise_sigma = 4.0;
   int    stuck       = -1;             // 0 or 1 holds the words from the PRBS check on
@@ -75,7 +78,7 @@ module rx_ctrl_unit;
   logic [6:0]  prbs_state = 7'h7F;
   real         symbol_1 = -1.0, symbol_2 = -1.0;
   real         decision_1 = -1.0;
-  real         thr_even_v = 0.0, thr_odd_v = 0.0, thr_err_v = 0.0;
+  real         thr_even_v = 0.0, thr_odd_v = 0.0, thr_err_v = 0.0, level_v = 0.0;
   logic [31:0] noise_state = 32'h1234_5678;
   logic [7:0]  word_queue [DemuxWords];
   logic [3:0]  err_queue [DemuxWords];
@@ -107,6 +110,7 @@ module rx_ctrl_unit;
     thr_even_v += DacAlpha * ((real'(thr_even) - 64.0) * ThrStep - thr_even_v);
     thr_odd_v  += DacAlpha * ((real'(thr_odd) - 64.0) * ThrStep - thr_odd_v);
     thr_err_v  += DacAlpha * ((real'(thr_err) - 64.0) * ThrStep - thr_err_v);
+    level_v    += DacAlpha * ((real'(level) - 64.0) * LevelStep - level_v);
     a1 = a1_zero - BoostStep * real'(boost);
     a2 = a2_zero - BoostStep * real'(boost);
 
@@ -114,11 +118,12 @@ module rx_ctrl_unit;
       symbol = prbs_bit() ? 1.0 : -1.0;
       x = MainCursor * symbol + a1 * symbol_1 + a2 * symbol_2;
       if (cal) x = cal_leak * x;
+      else x = x + path_offset;
       y = x + gaussian() - H1Step * real'(h1) * decision_1;
 
       if (i % 2 == 0) begin
         decision = (y - offset_even - thr_even_v) > 0.0;
-        err_out[i / 2] = (y - offset_err - thr_err_v) > 0.0;
+        err_out[i / 2] = (y - offset_err - thr_err_v - level_v) > 0.0;
       end else begin
         decision = (y - offset_odd - thr_odd_v) > 0.0;
       end
@@ -148,7 +153,7 @@ module rx_ctrl_unit;
         word_queue[i] = word_queue[i + 1];
         err_queue[i]  = err_queue[i + 1];
       end
-      if (stuck >= 0 && dut.state >= 3'd3) begin
+      if (stuck >= 0 && (dut.state == 3'd3 || dut.state == 3'd4 || dut.state == 3'd5)) begin
         word = {8{stuck[0]}};
       end
       if (flip_pending && dut.u_prbs_check.locked_o) begin
@@ -208,8 +213,8 @@ module rx_ctrl_unit;
       @(posedge clk);
       clocks++;
       if (clocks % 2000 == 0) begin
-        $display("  clock %0d: state %0d, boost %0d, h1 %0d, thr_err %0d", clocks, dut.state,
-                 boost, h1, thr_err);
+        $display("  clock %0d: state %0d, boost %0d, h1 %0d, level %0d", clocks, dut.state,
+                 boost, h1, level);
       end
     end
   endtask
@@ -251,8 +256,8 @@ module rx_ctrl_unit;
     return nearest((a1_zero - BoostStep * real'(best_boost())) / H1Step);
   endfunction
 
-  function automatic int best_thr_err();
-    return 64 + nearest((MainCursor - offset_err) / ThrStep);
+  function automatic int best_level();
+    return 64 + nearest(MainCursor / LevelStep);
   endfunction
 
   logic [15:0] value;
@@ -274,6 +279,7 @@ module rx_ctrl_unit;
       "stuck1":      stuck = 1;
       "loopback":    stuck = 0;
       "flip":        flip_pending = 1'b1;
+      "path":        path_offset = 60.0;
       default: $fatal(1, "unknown case %s", case_name);
     endcase
 
@@ -291,8 +297,8 @@ module rx_ctrl_unit;
     run_training(clocks);
     $display("training ended after %0d word clocks: done %0b, fail %0b, fail_state %0d",
              clocks, done, fail, fail_state);
-    $display("codes: boost %0d, h1 %0d, thr_even %0d, thr_odd %0d, thr_err %0d",
-             boost, h1, thr_even, thr_odd, thr_err);
+    $display("codes: boost %0d, h1 %0d, thr_even %0d, thr_odd %0d, thr_err %0d, level %0d",
+             boost, h1, thr_even, thr_odd, thr_err, level);
     reg_read(5'h09, value);
     $display("train_clocks register = %0d", value);
     reg_read(5'h08, value);
@@ -305,13 +311,17 @@ module rx_ctrl_unit;
         expect_equal("done", int'(done), 1);
         expect_equal("prbs_errors", int'(prbs_errors), 0);
       end
-      "nominal", "leak", "quiet", "retrain": begin
+      "nominal", "leak", "quiet", "retrain", "path": begin
         expect_equal("done", int'(done), 1);
-        expect_within("thr_even", int'(thr_even), trim_for(offset_even) - 1, trim_for(offset_even) + 1);
-        expect_within("thr_odd", int'(thr_odd), trim_for(offset_odd) - 1, trim_for(offset_odd) + 1);
+        expect_within("thr_even", int'(thr_even), trim_for(offset_even - path_offset) - 1,
+                      trim_for(offset_even - path_offset) + 1);
+        expect_within("thr_odd", int'(thr_odd), trim_for(offset_odd - path_offset) - 1,
+                      trim_for(offset_odd - path_offset) + 1);
         expect_within("boost", int'(boost), best_boost() - 1, best_boost() + 1);
         expect_within("h1", int'(h1), best_h1() - 1, best_h1() + 1);
-        expect_within("thr_err", int'(thr_err), best_thr_err() - 1, best_thr_err() + 1);
+        expect_within("thr_err", int'(thr_err), trim_for(offset_err - path_offset) - 1,
+                      trim_for(offset_err - path_offset) + 1);
+        expect_within("level", int'(level), best_level() - 1, best_level() + 1);
         expect_within("word clocks", clocks, 1, 19999);
         expect_equal("prbs_errors", int'(prbs_errors), 0);
       end

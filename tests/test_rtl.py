@@ -22,6 +22,7 @@ UNIT_CASES = {
     "stuck0": "fail_state 3",
     "stuck1": "fail_state 3",
     "flip": "fail_state 3",
+    "path": "done",
 }
 
 # Listed misses: cases that fail and stay in, each with its reason
