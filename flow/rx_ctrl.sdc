@@ -74,7 +74,7 @@ set_load 4.0 $status_outputs
 # is left to the DAC after the code leaves the pin, far more than the tens of ps that the CTLE
 # bank's and the h1 DAC's switches take; the threshold ladders take several word clocks
 # whatever the budget, and the trim search waits for them after each step.
-set code_outputs [get_ports {boost_o[*] h1_o[*] thr_even_o[*] thr_odd_o[*] thr_err_o[*] cal_o}]
+set code_outputs [get_ports {boost_o[*] h1_o[*] thr_even_o[*] thr_odd_o[*] thr_err_o[*] level_o[*] cal_o}]
 set_output_delay -clock ck750 -max $half_period $code_outputs
 set_output_delay -clock ck750 -min 0 $code_outputs
 
@@ -99,8 +99,9 @@ foreach {bit fins} {4 16 3 8 2 4 1 2 0 1} {
   set_load [expr {$code_wire + 2 * $fins * $nfet_fin}] [get_ports "h1_o\[$bit\]"]
 }
 
-# thr_*_o: one rx_thdac code inverter a bit, 8 fins each side
-set_load [expr {$code_wire + 8 * $inverter_fin}] [get_ports {thr_even_o[*] thr_odd_o[*] thr_err_o[*]}]
+# thr_*_o and level_o: one rx_thdac code inverter a bit, 8 fins each side; the level DAC is an
+# rx_thdac like the trims
+set_load [expr {$code_wire + 8 * $inverter_fin}] [get_ports {thr_even_o[*] thr_odd_o[*] thr_err_o[*] level_o[*]}]
 
 # cal_o: in each rx_summer, two 16-fin pfet input switches and a 1-fin inverter
 set_load [expr {$code_wire + 2 * (32 * $pfet_fin + $inverter_fin)}] [get_ports cal_o]
