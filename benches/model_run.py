@@ -38,8 +38,8 @@ TRAIN_FIGURES = ["trained", "done", "fail", "fail_state", "train_word_clocks", "
 FIXED_FIGURES = ["bits", "samples", "thr_even_v", "thr_odd_v", "thr_err_v", "instant_even_s",
                  "instant_odd_s"]
 WAVE_COLUMNS = ["sum_even", "sum_odd", "thr_even", "thr_odd", "thr_err", "word", "err", "ck1p5", "ck750"]
-TRACE_COLUMNS = ["word_clock", "boost", "h1", "thr_even", "thr_odd", "thr_err", "cal", "done", "fail"]
-CODE_NAMES = ["cal", "boost", "h1", "thr_even", "thr_odd", "thr_err"]
+TRACE_COLUMNS = ["word_clock", "boost", "h1", "thr_even", "thr_odd", "thr_err", "level", "cal", "done", "fail"]
+CODE_NAMES = ["cal", "boost", "h1", "thr_even", "thr_odd", "thr_err", "level"]
 SLICERS = {"even": 0, "odd": 1, "err": 2}
 
 # The first bits fill the channel and the CTLE; eyes and sweeps skip them
@@ -168,8 +168,8 @@ def read_trace(path):
 def fixed(binary, params, codes, phase_ps, bits, folder, waves=True, **overrides):
     """Fixed codes, no rx_ctrl: summer waveforms, decisions and words of bits bits.
 
-    codes maps cal, boost, h1, thr_even, thr_odd and thr_err to values (missing ones take the
-    testbench's start values). Returns the figures, and waveforms, decisions and words as arrays.
+    codes maps cal, boost, h1, thr_even, thr_odd, thr_err and level to values (missing ones take
+    the testbench's start values). Returns the figures, and waveforms, decisions and words as arrays.
     """
     folder = Path(folder).resolve()
     unknown = set(codes) - set(CODE_NAMES) - {f"{name}_after" for name in CODE_NAMES}

@@ -14,6 +14,7 @@ module rx_lane_m
   input  logic [6:0] thr_even_i,
   input  logic [6:0] thr_odd_i,
   input  logic [6:0] thr_err_i,
+  input  logic [6:0] level_i,
   output logic [7:0] word_o,
   output logic [3:0] err_o,
   output logic       ck1p5_o,
@@ -32,6 +33,8 @@ module rx_lane_m
   real  thr_even_v;
   real  thr_odd_v;
   real  thr_err_v;
+  real  trim_err_v;
+  real  level_v;
   real  cke_first;
   real  cko_first;
   logic cke;
@@ -109,7 +112,7 @@ module rx_lane_m
     .tap_odd_o         (tap_odd_v)
   );
 
-  // Threshold DACs, trim on the data slicers, trim plus level on the error slicer
+  // Threshold DACs, a trim on every slicer and the level on the error slicer's second pair
   rx_thdac_m #(.Slicer(SlicerEven)) u_thdac_even (
     .clk_i,
     .code_i (thr_even_i),
@@ -128,8 +131,17 @@ module rx_lane_m
     .clk_i,
     .code_i (thr_err_i),
     .h1_i,
-    .thr_o  (thr_err_v)
+    .thr_o  (trim_err_v)
   );
+
+  rx_thdac_m #(.Slicer(SlicerErr), .Level(1'b1)) u_thdac_level (
+    .clk_i,
+    .code_i (level_i),
+    .h1_i,
+    .thr_o  (level_v)
+  );
+
+  assign thr_err_v = trim_err_v + level_v;
 
   // Slicers
   rx_slicer_m #(.Slicer(SlicerEven)) u_slc_even (

@@ -16,7 +16,7 @@ package rx_model_pkg;
   localparam int    MaxCombined   = MaxPasses * MaxChannel;
   localparam int    MaxTerm       = 1024;
   localparam int    MaxCtle       = 1024;
-  localparam int    Records       = 40;
+  localparam int    Records       = 41;
 
   // Newton steps of a degenerated pair in one sample, and the step in volts that ends them
   localparam int    NewtonSteps     = 40;
@@ -54,6 +54,7 @@ package rx_model_pkg;
   real summer_cm [H1Codes];
   /* verilator lint_on UNUSEDSIGNAL */
   real thr_v [3][ThrTable];
+  real level_err_v [ThrTable];
   real thdac_tau;
   real offset_v [3];
   real clk_to_q [3];
@@ -87,7 +88,7 @@ package rx_model_pkg;
     "ctle1_degen_gain", "ctle2_degen_gain", "ctle1_degen_tau_s", "ctle2_degen_tau_s",
     "summer_gain", "summer_vsat", "summer_tau_s", "summer_offset_v", "ctle_offset_v",
     "h1_even_v", "h1_odd_v", "tap_tau_s",
-    "summer_cm_v", "thr_even_v", "thr_odd_v", "thr_err_v", "thdac_tau_s",
+    "summer_cm_v", "thr_even_v", "thr_odd_v", "thr_err_v", "level_err_v", "thdac_tau_s",
     "offset_even_v", "offset_odd_v", "offset_err_v",
     "clk_to_q_even_s", "clk_to_q_odd_s", "clk_to_q_err_s",
     "clock_to_cke_s", "clock_to_cko_s", "aperture_s", "cal_leak",
@@ -314,6 +315,16 @@ package rx_model_pkg;
         slicer = 2'(name == "thr_even_v" ? SlicerEven : name == "thr_odd_v" ? SlicerOdd : SlicerErr);
         need_count(name, count, ThrTable);
         for (int index = 0; index < count; index++) thr_v[slicer][index] = values[index];
+      end
+      // The level pair's shift is zero at code 64 by definition, so a table that is not has been
+      // taken against another reference
+      "level_err_v": begin
+        need_count(name, count, ThrTable);
+        for (int index = 0; index < count; index++) level_err_v[index] = values[index];
+        for (int h1 = 0; h1 < H1Codes; h1++) begin
+          need_range($sformatf("%s at h1 code %0d, level code 64", name, h1), values[h1 * ThrCodes + 64],
+                     -1e-6, 1e-6);
+        end
       end
       "thdac_tau_s": begin
         need_count(name, count, 1);

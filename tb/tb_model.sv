@@ -18,6 +18,7 @@ module tb_model
     logic [6:0] thr_even;
     logic [6:0] thr_odd;
     logic [6:0] thr_err;
+    logic [6:0] level;
   } codes_t;
 
   typedef enum int {PatternPrbs7, PatternZeros, PatternOnes, PatternFile} pattern_e;
@@ -64,6 +65,7 @@ module tb_model
     codes.thr_even = code_plusarg({"thr_even", suffix}, base.thr_even, 127);
     codes.thr_odd  = code_plusarg({"thr_odd", suffix}, base.thr_odd, 127);
     codes.thr_err  = code_plusarg({"thr_err", suffix}, base.thr_err, 127);
+    codes.level    = code_plusarg({"level", suffix}, base.level, 127);
     return codes;
   endfunction
 
@@ -119,8 +121,8 @@ module tb_model
     end
     rx_model_pkg::build_channel(channel_passes);
 
-    // Default to zero thresholds, h1 off and a middle boost
-    start = '{cal: 1'b0, boost: 4'd8, h1: 5'd0, thr_even: 7'd64, thr_odd: 7'd64, thr_err: 7'd64};
+    // Default to zero thresholds and level, h1 off and a middle boost
+    start = '{cal: 1'b0, boost: 4'd8, h1: 5'd0, thr_even: 7'd64, thr_odd: 7'd64, thr_err: 7'd64, level: 7'd64};
     fixed_before = codes_plusargs("", start);
     fixed_after  = codes_plusargs("_after", fixed_before);
 
@@ -128,7 +130,7 @@ module tb_model
     if (train_mode && trace_path != "") begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) $fatal(1, "tb_model: trace file %s cannot be opened", trace_path);
-      $fdisplay(trace_file, "word_clock boost h1 thr_even thr_odd thr_err cal done fail");
+      $fdisplay(trace_file, "word_clock boost h1 thr_even thr_odd thr_err level cal done fail");
     end
     if (!train_mode && dump_prefix != "") begin
       if (waves != 0) begin
@@ -224,6 +226,7 @@ module tb_model
     .thr_even_i (codes.thr_even),
     .thr_odd_i  (codes.thr_odd),
     .thr_err_i  (codes.thr_err),
+    .level_i    (codes.level),
     .word_o     (word),
     .err_o      (err),
     .ck1p5_o    (ck1p5),
@@ -244,6 +247,7 @@ module tb_model
     .thr_even_o    (ctrl_codes.thr_even),
     .thr_odd_o     (ctrl_codes.thr_odd),
     .thr_err_o     (ctrl_codes.thr_err),
+    .level_o       (ctrl_codes.level),
     .cal_o         (ctrl_codes.cal),
     .done_o        (done),
     .fail_o        (fail),
@@ -258,8 +262,6 @@ module tb_model
   int          check_count_q;
   bit          checking_q;
   codes_t      traced_q;
-  logic [6:0]  trim_err_q;
-  logic        cal_q;
   logic        check_bits [CheckWords * 16];
 
   function automatic int prbs_check_errors();
@@ -283,14 +285,13 @@ module tb_model
 
   function automatic void write_trace(int word_clock, codes_t state);
     if (trace_file != 0) begin
-      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, state.boost, state.h1,
-                state.thr_even, state.thr_odd, state.thr_err, state.cal, done, fail);
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, state.boost, state.h1,
+                state.thr_even, state.thr_odd, state.thr_err, state.level, state.cal, done, fail);
     end
   endfunction
 
   function automatic void finish_training();
     int check_errors = checking_q ? prbs_check_errors() : -1;
-    int level = int'(ctrl_codes.thr_err) - int'(trim_err_q);
     bit trained = done && !fail && prbs_errors == 0 && check_errors == 0;
     $display("trained = %0d", trained);
     $display("done = %0d", done);
@@ -299,8 +300,8 @@ module tb_model
     $display("train_word_clocks = %0d", train_clocks_q);
     $display("boost = %0d", ctrl_codes.boost);
     $display("h1 = %0d", ctrl_codes.h1);
-    $display("level = %0d", level);
-    $display("trim_err = %0d", trim_err_q);
+    $display("level = %0d", ctrl_codes.level);
+    $display("trim_err = %0d", ctrl_codes.thr_err);
     $display("thr_even = %0d", ctrl_codes.thr_even);
     $display("thr_odd = %0d", ctrl_codes.thr_odd);
     $display("thr_err = %0d", ctrl_codes.thr_err);
@@ -318,11 +319,6 @@ module tb_model
 
     if (train_mode && ctrl_rst_nq) begin
       train_clocks_q <= train_clocks_q + (checking_q ? 0 : 1);
-      cal_q <= ctrl_codes.cal;
-
-      // Take the error trim from the first word clock after calibration, where the level is
-      // still zero; the outputs read at an edge are those of the clock before it
-      if (ctrl_codes.cal || cal_q) trim_err_q <= ctrl_codes.thr_err;
       if (ctrl_codes != traced_q || train_clocks_q == 0) write_trace(train_clocks_q, ctrl_codes);
       traced_q <= ctrl_codes;
 
@@ -400,8 +396,6 @@ module tb_model
     checking_q      = 1'b0;
     ctrl_rst_nq     = 1'b0;
     traced_q        = '0;
-    trim_err_q      = 7'd64;
-    cal_q           = 1'b0;
   end
 
 endmodule
