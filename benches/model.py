@@ -20,8 +20,8 @@ import lane_deck  # noqa: E402
 import model_run  # noqa: E402
 from tools import measure, mismatch, spice  # noqa: E402
 
-# Codes before training: boost at mid-scale, no tap, thresholds at zero
-START_CODES = {"cal": 0, "boost": 8, "h1": 0, "thr_even": 64, "thr_odd": 64, "thr_err": 64}
+# Codes before training: boost at mid-scale, no tap, thresholds and level at zero
+START_CODES = {"cal": 0, "boost": 8, "h1": 0, "thr_even": 64, "thr_odd": 64, "thr_err": 64, "level": 64}
 
 # Lowest and highest value of every code that training sets
 RAILS = {"boost": (0, 15), "h1": (0, 31), "thr_even": (0, 127), "thr_odd": (0, 127),
@@ -29,8 +29,8 @@ RAILS = {"boost": (0, 15), "h1": (0, 31), "thr_even": (0, 127), "thr_odd": (0, 1
 
 BATHTUB_BITS = model_run.SETTLE_BITS + 3 * measure.PRBS7_PERIOD
 
-# Codes that the training trace follows; the error threshold carries the level
-TRACED_CODES = ("boost", "h1", "thr_even", "thr_odd", "thr_err")
+# Codes that the training trace follows
+TRACED_CODES = ("boost", "h1", "thr_even", "thr_odd", "thr_err", "level")
 
 
 def cpu_seconds():
@@ -53,17 +53,22 @@ def codes_on_rail(codes):
 
 
 def error_reach(params, figures, h1_codes=(0, 31)):
-    """Trained data level against the error slicer's reach at h1 codes 0 and 31, in V.
+    """Trained data level against the error slicer's reach at h1 codes 0 and 31, in mV.
 
-    The level is the error threshold at the trained code less that at the trim, at the trained
-    h1 code; the reach is the threshold at code 127 less that at the trim.
+    The level is the level DAC's shift at the trained level code and h1 code; the reach is its
+    shift at code 127.
     """
-    table = np.asarray(char_params.read(params)["thr_err_v"]).reshape(32, 128)
-    trim, code, h1 = figures["trim_err"], figures["thr_err"], figures["h1"]
-    found = {"level_mv": (table[h1, code] - table[h1, trim]) * 1e3}
+    records = char_params.read(params)
+    if "level_err_v" not in records:
+        raise model_run.ModelError(f"{Path(params).name} holds no level_err_v")
+    table = np.asarray(records["level_err_v"]).reshape(32, 128)
+    code, h1 = figures["level"], figures["h1"]
+    found = {"level_mv": table[h1, code] * 1e3}
     for h1_code in h1_codes:
-        found[f"err_reach_h1_{h1_code}_mv"] = (table[h1_code, 127] - table[h1_code, trim]) * 1e3
-    found["err_reach_margin"] = min(found[f"err_reach_h1_{h1_code}_mv"] for h1_code in h1_codes) / found["level_mv"]
+        found[f"err_reach_h1_{h1_code}_mv"] = table[h1_code, 127] * 1e3
+    # A level at or under zero has not found the ones, so it leaves no margin
+    reach = min(found[f"err_reach_h1_{h1_code}_mv"] for h1_code in h1_codes)
+    found["err_reach_margin"] = reach / found["level_mv"] if found["level_mv"] > 0 else 0.0
     return found
 
 
@@ -87,7 +92,7 @@ def settling(trace, band=0):
 
 
 def trained_codes(figures):
-    return {"cal": 0, **{name: figures[name] for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err")}}
+    return {"cal": 0, **{name: figures[name] for name in ("boost", "h1", "thr_even", "thr_odd", "thr_err", "level")}}
 
 
 def train_slice(folder, header, netlist, vdd, values, draw):
@@ -126,7 +131,7 @@ def plot_trace(path, trace, title, moves=None):
         axes[0].step(clocks, trace[name], where="post", label=name)
     axes[0].set_ylabel("code")
     axes[0].legend(loc="upper right", fontsize=8)
-    for name in ("thr_even", "thr_odd", "thr_err"):
+    for name in ("thr_even", "thr_odd", "thr_err", "level"):
         axes[1].step(clocks, trace[name], where="post", label=name)
     axes[1].set_ylabel("threshold code")
     axes[1].legend(loc="upper right", fontsize=8)
@@ -187,7 +192,7 @@ def main():
         figures[f"within_one_{name}_word_clocks"] = within[name]
     figures["last_move_word_clocks"] = max(moves.values())
     figures["within_one_word_clocks"] = max(within.values())
-    for name in ("boost", "h1", "level", "thr_even", "thr_odd", "thr_err", "trim_err"):
+    for name in ("boost", "h1", "level", "thr_even", "thr_odd", "thr_err"):
         figures[name] = final[name]
     rails = codes_on_rail(final)
     figures["codes_on_rail"] = len(rails)
