@@ -7,8 +7,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import model_run  # noqa: E402
+import params_standin  # noqa: E402
 
 # At this crossing a boost step from 2 to 3 moves the best h1 by about seven codes, one more
 # than the margin, and the loops cycled until adaptation timed out
@@ -18,7 +20,10 @@ PHASE_PS = 44.88
 
 def test_training_settles_after_a_step_up_that_ends_in_a_back_off(tmp_path):
     print("training on the ff_m40c crossing with slow passives, where boost once steps up and backs off")
-    figures = model_run.train(model_run.build(), CASE, PHASE_PS, tmp_path)
+    # The ones sit beyond the 330 mV stand-in level at this corner, so the level keeps the single
+    # DAC's reach
+    params = params_standin.write(CASE, tmp_path / "params.txt", reach=None)
+    figures = model_run.train(model_run.build(), params, PHASE_PS, tmp_path)
     print(f"trained {figures['trained']}, fail_state {figures['fail_state']}, boost {figures['boost']}, "
           f"h1 {figures['h1']}, {figures['train_word_clocks']} word clocks")
     assert figures["trained"] == 1 and figures["fail_state"] == 0

@@ -10,18 +10,23 @@ from scipy.special import ndtri
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import char_fit  # noqa: E402
 import char_params  # noqa: E402
 import lane  # noqa: E402
 import model_run  # noqa: E402
+import params_standin  # noqa: E402
 from tools import measure  # noqa: E402
 
 UI = model_run.UI
 DT = model_run.DT
 CASES = ROOT / "tests" / "cases"
-UNIT = CASES / "model_unit.txt"
-SYNTHETIC = CASES / "model_synthetic.txt"
+COPIES = ROOT / "build" / "model_cases"
+
+# The synthetic files with a level table of the error threshold's own step added
+UNIT = params_standin.write(CASES / "model_unit.txt", COPIES / "model_unit.txt", standin=False)
+SYNTHETIC = params_standin.write(CASES / "model_synthetic.txt", COPIES / "model_synthetic.txt", standin=False)
 SWING = lane.TX_SWING
 
 # Bench clock phase that puts the even instants on the centre of bit 0 of the pattern
@@ -258,8 +263,14 @@ def test_kickback_dips_the_summer_but_not_the_decision(binary, tmp_path):
 def test_model_follows_the_fit_front_end(binary, tmp_path):
     print("the characterised tt_25c file at boost 8 and h1 0: both summers as char_fit.front_end "
           "computes them, within the h1 tap at code 0")
-    params = ROOT / "model" / "params_tt_25c.txt"
-    records = char_params.read(params)
+    committed = ROOT / "model" / "params_tt_25c.txt"
+    records = char_params.read(committed)
+    # The summers take nothing from the level table, so a file from before the level DAC gets
+    # one of the error threshold's own step
+    if "level_err_v" in records:
+        params = committed
+    else:
+        params = params_standin.write(committed, tmp_path / "params.txt", standin=False)
     phase = 30e-12
     result = model_run.fixed(binary, params, {"boost": 8, "h1": 0}, phase * 1e12, 120, tmp_path)
     time = result["time"]
@@ -356,11 +367,43 @@ def test_channel_cascade(binary, tmp_path, plusargs):
     ("summer_vsat 2 1000 1000", "summer_vsat 1 1000", "summer_vsat holds 1 values, 2 expected"),
     ("kickback_share 2 0 0", "kickback_share 2 0 1.5", "outside"),
     ("kickback_width_s 1 0", "kickback_width_s 1 2e-10", "outside"),
+    ("level_err_v 4096", "", "level_err_v is missing"),
+    ("level_err_v 4096", "level_err_v 10", "level_err_v holds 10 values, 4096 expected"),
 ])
 def test_reader_rejects(binary, tmp_path, old, new, message):
     print(f"parameter file with {new.splitlines()[-1] if new else 'no ' + old.split()[0]}: fails")
+    if old == "level_err_v 4096":
+        # The whole line goes, or its values are cut to ten
+        line = next(line for line in UNIT.read_text().splitlines() if line.startswith(old))
+        old, new = line, (new + " " + " ".join(["0"] * 10) if new else "")
     params = raw_variant(tmp_path, old, new)
     with pytest.raises(model_run.ModelError, match=message):
+        model_run.fixed(binary, params, {}, 0.0, 20, tmp_path)
+
+
+def level_rows(slope, lift=0.0):
+    """Level table of slope V a code, each h1 code's row lifted by lift V a code more."""
+    return np.array([(c - 64) * (slope + lift * h) for h in range(32) for c in range(128)])
+
+
+@pytest.mark.parametrize("h1_code, trim, level", [(0, 64, 64), (5, 70, 90), (31, 60, 10)])
+def test_error_threshold_adds_the_level(binary, tmp_path, h1_code, trim, level):
+    print(f"error threshold at h1 {h1_code}, trim {trim}, level {level}: trim table plus level table")
+    records = params_standin.read_records(UNIT, allow_level=True)[1]
+    params = variant(tmp_path, level_err_v=level_rows(5e-3, 0.1e-3))
+    result = model_run.fixed(binary, params, {"h1": h1_code, "thr_err": trim, "level": level}, 0.0, 20,
+                             tmp_path)
+    expected = records["thr_err_v"][h1_code * 128 + trim] + (level - 64) * (5e-3 + 0.1e-3 * h1_code)
+    assert result["thr_err_v"] == pytest.approx(expected, abs=1e-9)
+    assert result["thr_even_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_level_not_zero_at_code_64_fails(binary, tmp_path):
+    print("level table 1 mV off zero at code 64 of h1 code 7: fails")
+    table = level_rows(5e-3)
+    table[7 * 128 + 64] = 1e-3
+    params = variant(tmp_path, level_err_v=table)
+    with pytest.raises(model_run.ModelError, match="h1 code 7, level code 64"):
         model_run.fixed(binary, params, {}, 0.0, 20, tmp_path)
 
 
@@ -417,7 +460,8 @@ def test_training_reports_every_figure(binary, tmp_path):
     if result["trained"]:
         assert result["done"] == 1 and result["fail"] == 0
         assert result["check_bits"] == 2048 and result["check_errors"] == 0
-        assert result["thr_err"] == min(127, result["trim_err"] + result["level"])
+        assert result["trim_err"] == result["thr_err"]
+        assert 64 < result["level"] < 127
 
 
 def test_dead_pattern_never_trains(binary, tmp_path):
@@ -432,3 +476,68 @@ def test_statistical_eye_of_the_unit_chain(binary, tmp_path):
     result = model_run.fixed(binary, UNIT, {}, CENTRE_PS, model_run.SETTLE_BITS + 280, tmp_path)
     expected = 1 - 0.02 * -ndtri(1e-12 * measure.PRBS7_PERIOD / 64)
     assert model_run.bathtub_ui(result) == pytest.approx(expected, abs=0.005)
+
+
+# Stand-in parameter files
+
+def thresholds(slope_even, slope_err):
+    """A file's two threshold tables: linear through code 64, the error one 5 mV off zero."""
+    codes = np.arange(128) - 64
+    return {"thr_even_v": np.tile(codes * slope_even, 32), "thr_err_v": np.tile(codes * slope_err + 5e-3, 32)}
+
+
+def stand_in_file(path, tables, extra=""):
+    lines = ["# test file"] + [params_standin.record(name, values) for name, values in tables.items()]
+    path.write_text("\n".join(lines) + extra + "\n")
+    return path
+
+
+def test_stand_in_known_answer(tmp_path):
+    print("error threshold of 10 mV a code: level reaches 330 mV at codes 0 and 127, the trim is the data one")
+    source = stand_in_file(tmp_path / "source.txt", thresholds(2e-3, 10e-3))
+    lines, records = params_standin.read_records(params_standin.write(source, tmp_path / "out.txt"), allow_level=True)
+    level = records["level_err_v"].reshape(32, 128)
+    assert "self-written stand-in" in lines[0]
+    assert level[:, 64] == pytest.approx(np.zeros(32))
+    assert level[:, 127] == pytest.approx(np.full(32, 0.330))
+    assert level[:, 0] == pytest.approx(np.full(32, -0.330))
+    assert level[0, 96] == pytest.approx(0.330 * 32 / 63)
+    assert level[0, 32] == pytest.approx(-0.330 * 32 / 64)
+    assert records["thr_err_v"] == pytest.approx(records["thr_even_v"])
+
+
+def test_stand_in_model_copy_keeps_the_step(tmp_path):
+    print("model test copy: the level is the error threshold less its value at code 64, twice the slope twice the level")
+    for slope in (10e-3, 20e-3):
+        source = stand_in_file(tmp_path / "source.txt", thresholds(2e-3, slope))
+        out = params_standin.write(source, tmp_path / "out.txt", standin=False)
+        records = params_standin.read_records(out, allow_level=True)[1]
+        assert records["level_err_v"].reshape(32, 128)[3, 90] == pytest.approx(26 * slope)
+        assert records["thr_err_v"][64] == pytest.approx(5e-3)
+
+
+def test_stand_in_falling_table_fails(tmp_path):
+    print("an error threshold table that falls through code 64 has the wrong sign: fails")
+    source = stand_in_file(tmp_path / "source.txt", thresholds(2e-3, -10e-3))
+    with pytest.raises(params_standin.StandinError, match="does not rise"):
+        params_standin.write(source, tmp_path / "out.txt")
+
+
+@pytest.mark.parametrize("extra, message", [("\ncal_leak 2 0.25", "says 2 values"),
+                                            ("\ncal_leak 1 0.2x", "garbled"),
+                                            ("\nlevel_err_v 1 0", "already holds")])
+def test_stand_in_garbled_source_fails(tmp_path, extra, message):
+    print(f"source with {extra.strip()!r}: fails")
+    source = stand_in_file(tmp_path / "source.txt", thresholds(2e-3, 10e-3), extra)
+    with pytest.raises(params_standin.StandinError, match=message):
+        params_standin.write(source, tmp_path / "out.txt")
+
+
+def test_stand_in_unscaled_level(tmp_path):
+    print("stand-in without a reach: the level keeps the error threshold's own 10 mV a code")
+    source = stand_in_file(tmp_path / "source.txt", thresholds(2e-3, 10e-3))
+    out = params_standin.write(source, tmp_path / "out.txt", reach=None)
+    lines, records = params_standin.read_records(out, allow_level=True)
+    assert "unscaled" in lines[0]
+    assert records["level_err_v"].reshape(32, 128)[9, 127] == pytest.approx(0.63)
+    assert records["thr_err_v"] == pytest.approx(records["thr_even_v"])
