@@ -280,6 +280,7 @@ module rx_ctrl_unit;
       "loopback":    stuck = 0;
       "flip":        flip_pending = 1'b1;
       "path":        path_offset = 60.0;
+      "path_low":    path_offset = -45.0;
       default: $fatal(1, "unknown case %s", case_name);
     endcase
 
@@ -311,7 +312,7 @@ module rx_ctrl_unit;
         expect_equal("done", int'(done), 1);
         expect_equal("prbs_errors", int'(prbs_errors), 0);
       end
-      "nominal", "leak", "quiet", "retrain", "path": begin
+      "nominal", "leak", "quiet", "retrain", "path", "path_low": begin
         expect_equal("done", int'(done), 1);
         expect_within("thr_even", int'(thr_even), trim_for(offset_even - path_offset) - 1,
                       trim_for(offset_even - path_offset) + 1);

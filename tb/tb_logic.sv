@@ -20,6 +20,9 @@ module tb_logic
   localparam int  MidScaleH1      = 8;
   localparam int  StepCode        = 72;
   localparam real StepLevel       = 0.25;
+  localparam int  OffsetCodes     = 32;
+  localparam int  OffsetTolerance = 2;
+  localparam int  OffsetCutClocks = 100;
   localparam real WordClock       = 16.0 * Ui;
 
   // A scan point averages 127 word clocks, which places every PRBS-7 bit on an even
@@ -42,7 +45,10 @@ module tb_logic
   localparam logic [4:0] AddrSettleBand   = 5'h13;
   localparam logic [4:0] AddrH1Floor      = 5'h14;
   localparam logic [4:0] AddrBoostMargin  = 5'h15;
-  localparam logic [4:0] AddrLastSetting  = 5'h15;
+  localparam logic [4:0] AddrOffsetTimeout = 5'h16;
+  localparam logic [4:0] AddrOffsetRatio  = 5'h17;
+  localparam logic [4:0] AddrOffsetPasses = 5'h18;
+  localparam logic [4:0] AddrLastSetting  = 5'h18;
 
   // Control bits
   localparam logic [15:0] Start     = 16'h0001;
@@ -60,9 +66,14 @@ module tb_logic
   localparam int StateAdapt = 2;
   localparam int StatePrbs  = 3;
   localparam int StateDone  = 4;
+  localparam int StateOffset = 6;
+  localparam int ZeroLevel  = 64;
   localparam int BandReset  = 3;
   localparam int FloorReset = 2;
   localparam int MarginReset = 6;
+  localparam int OffsetTimeReset = 2800;
+  localparam int RatioReset = 'h30;
+  localparam int PassesReset = 3;
 
   // Products of the sign-sign update, as rx_ctrl forms them
   localparam int LoopBoost = 0;
@@ -166,6 +177,7 @@ module tb_logic
   logic [6:0]  thr_even;
   logic [6:0]  thr_odd;
   logic [6:0]  thr_err;
+  logic [6:0]  level;
   logic        cal;
   logic        done;
   logic        fail;
@@ -198,6 +210,7 @@ module tb_logic
     .thr_even_i (thr_even),
     .thr_odd_i  (thr_odd),
     .thr_err_i  (thr_err),
+    .level_i    (level),
     .word_o     (word),
     .err_o      (err),
     .ck1p5_o    (),
@@ -218,6 +231,7 @@ module tb_logic
     .thr_even_o    (thr_even),
     .thr_odd_o     (thr_odd),
     .thr_err_o     (thr_err),
+    .level_o       (level),
     .cal_o         (cal),
     .done_o        (done),
     .fail_o        (fail),
@@ -242,11 +256,26 @@ module tb_logic
     pair_err_q  <= {err, fall_err_q};
   end
 
-  // Clocks with h1 away from zero while cal is asserted
+  // Clocks with h1 or the level away from zero while cal is asserted
   int cal_h1_clocks_q;
+  int cal_level_clocks_q;
 
   always_ff @(negedge ck750) begin
     if (cal && h1 != 5'd0) cal_h1_clocks_q <= cal_h1_clocks_q + 1;
+    if (cal && level != 7'(ZeroLevel)) cal_level_clocks_q <= cal_level_clocks_q + 1;
+  end
+
+  // Trims at the end of the last calibration, before the offset step moves them
+  int  cal_trims_q [3];
+  bit  cal_seen_q;
+
+  always_ff @(negedge ck750) begin
+    cal_seen_q <= cal;
+    if (cal_seen_q && !cal) begin
+      cal_trims_q[0] <= int'(u_ctrl.trim_even);
+      cal_trims_q[1] <= int'(u_ctrl.trim_odd);
+      cal_trims_q[2] <= int'(u_ctrl.trim_err);
+    end
   end
 
   // Checks
@@ -460,12 +489,13 @@ module tb_logic
   endtask
 
   // The error slicer feeds nothing back, so the mean of e(k) falls monotonically with the level
-  // code and a bisection finds the same first sign change as a scan
+  // code and a bisection finds the same first sign change as a scan. The ones sit above zero
+  // level, so the search starts there.
   task automatic bisect_level(input int high, input string label, output int code);
     real means [int];
     real mean;
     real boost_mean;
-    int  low = 0;
+    int  low = ZeroLevel;
     int  top = high;
     int  middle;
     while (low < top) begin
@@ -476,12 +506,12 @@ module tb_logic
       else low = middle + 1;
     end
     for (int value = low - 1; value <= low; value++) begin
-      if (value >= 0 && !means.exists(value)) begin
+      if (value >= ZeroLevel && !means.exists(value)) begin
         point(LoopLevel, value, label, mean, boost_mean);
         means[value] = mean;
       end
     end
-    code = means[low] > 0.0 ? high : nearer(low, low > 0 ? means[low - 1] : 0.0, means[low]);
+    code = means[low] > 0.0 ? high : low == ZeroLevel ? low : nearer(low, means[low - 1], means[low]);
   endtask
 
   function automatic string compared(int adapted, int reference, string name);
@@ -506,7 +536,7 @@ module tb_logic
       label = $sformatf("boost %0d, ", boost_code);
       write_reg(AddrBoost, 16'(boost_code));
       write_reg(AddrH1, 16'(adapted.h1));
-      bisect_level(ThrCodes - 1 - adapted.trim_err, label, level_best[boost_code]);
+      bisect_level(ThrCodes - 1, label, level_best[boost_code]);
       write_reg(AddrLevel, 16'(level_best[boost_code]));
       scan(LoopH1, H1Codes - 1, label, h1_best[boost_code], boost_d2[boost_code]);
       $display("logic:   boost %2d: level %3d, h1* %2d, D2 %7.4f", boost_code, level_best[boost_code],
@@ -546,8 +576,37 @@ module tb_logic
     return reach;
   endfunction
 
+  // CTLE output at which a data slicer's decision flips in mission mode, the CTLE's own offset
+  // included, through the summer's compression; the tap adds as much for a one as for a zero
+  function automatic real flip_input(int slicer, int h1_code, int code);
+    real flip = offset_v[slicer] + thr_v[slicer][h1_code * ThrCodes + code];
+    real ratio = flip / summer_vsat[slicer];
+    if (ratio >= 1.0) return 1.0;
+    if (ratio <= -1.0) return -1.0;
+    return (summer_vsat[slicer] * $atanh(ratio) - summer_offset[slicer]) / summer_gain - ctle_offset;
+  endfunction
+
+  // Trim that puts that decision nearest zero, over every code
+  function automatic int centred_trim(int slicer, int h1_code);
+    int best = 0;
+    for (int code = 1; code < ThrCodes; code++) begin
+      if (magnitude(flip_input(slicer, h1_code, code)) < magnitude(flip_input(slicer, h1_code, best))) begin
+        best = code;
+      end
+    end
+    return best;
+  endfunction
+
+  // CTLE offset that moves the even summer's output at zero input by the step of shift trim codes
+  function automatic real path_offset(real base, int shift, int h1_code);
+    real now_v = summer_vsat[0] * $tanh((summer_gain * base + summer_offset[0]) / summer_vsat[0]);
+    real step = thr_v[SlicerEven][h1_code * ThrCodes + 64 + shift] - thr_v[SlicerEven][h1_code * ThrCodes + 64];
+    return (summer_vsat[0] * $atanh((now_v + step) / summer_vsat[0]) - summer_offset[0]) / summer_gain;
+  endfunction
+
   // Cases
   codes_t      plain;
+  codes_t      plain_cal;
   codes_t      codes;
   codes_t      held;
   int          plain_clocks;
@@ -563,6 +622,9 @@ module tb_logic
   int          code_80;
   int          earlier;
   real         offset_saved;
+  real         ctle_saved;
+  int          centred_even;
+  int          centred_odd;
   real         reach;
   logic [15:0] value;
   logic [15:0] previous;
@@ -606,6 +668,18 @@ module tb_logic
     check("plain training checker locked and clean", status[8] && prbs_errors == 16'd0,
           $sformatf("locked %0b, prbs_errors %0d", status[8], prbs_errors));
     own_prbs_check(errors);
+    plain_cal = plain;
+    plain_cal.trim_even = cal_trims_q[0];
+    plain_cal.trim_odd  = cal_trims_q[1];
+    plain_cal.trim_err  = cal_trims_q[2];
+    $display("logic:   trims after calibration %0d %0d %0d", plain_cal.trim_even, plain_cal.trim_odd,
+             plain_cal.trim_err);
+    centred_even = centred_trim(SlicerEven, plain.h1);
+    centred_odd  = centred_trim(SlicerOdd, plain.h1);
+    check("plain data trims against the centred trims",
+          near(plain.trim_even, centred_even, OffsetTolerance) && near(plain.trim_odd, centred_odd, OffsetTolerance),
+          $sformatf("even %s, odd %s", compared(plain.trim_even, centred_even, "centred"),
+                    compared(plain.trim_odd, centred_odd, "centred")));
     check("received words against PRBS-7", errors == 0,
           $sformatf("%0d errors in %0d bits", errors, CheckWords * 16));
     read_reg(AddrTrainClocks, value);
@@ -637,8 +711,7 @@ module tb_logic
     read_reg(AddrBoostMargin, value);
     boost_margin = int'(value);
 
-    // Levels past 127 - trim_err saturate the error slicer's code, so the scan stops there
-    scan(LoopLevel, ThrCodes - 1 - plain.trim_err, "", level_code, d2_mean);
+    bisect_level(ThrCodes - 1, "", level_code);
     write_reg(AddrLevel, 16'(plain.level));
     scan(LoopH1, H1Codes - 1, "", h1_code, d2_mean);
     write_reg(AddrH1, 16'(plain.h1));
@@ -684,7 +757,7 @@ module tb_logic
     write_reg(AddrControl, Start | HoldBoost | Retrain);
     run_calibration(count);
     read_codes(codes);
-    check("trims after a retrain", trims_near(codes, plain, 1) && count < CalLimit,
+    check("trims after a retrain", trims_near(codes, plain_cal, 1) && count < CalLimit,
           $sformatf("%s after %0d clocks", codes_text(codes), count));
     check("h1 at zero during that calibration", cal_h1_clocks_q == earlier,
           $sformatf("%0d clocks with h1 on", cal_h1_clocks_q - earlier));
@@ -701,23 +774,62 @@ module tb_logic
     write_reg(AddrControl, Start | HoldH1);
     run_calibration(count);
     read_codes(codes);
-    check("trims with h1 at 40 mV", trims_near(codes, plain, 1) && count < CalLimit,
+    check("trims with h1 at 40 mV", trims_near(codes, plain_cal, 1) && count < CalLimit,
           $sformatf("%s after %0d clocks", codes_text(codes), count));
     check("h1 at zero during that calibration", cal_h1_clocks_q == earlier && codes.h1 == code_40,
           $sformatf("%0d clocks with h1 on, register %0d", cal_h1_clocks_q - earlier, codes.h1));
 
-    $display("logic: case d, h1 overridden to code %0d (%.1f mV), retrain", code_80,
-             h1_v[SlicerEven][code_80] * 1e3);
+    $display("logic: case d, h1 overridden to code %0d (%.1f mV) and the level to code %0d, retrain", code_80,
+             h1_v[SlicerEven][code_80] * 1e3, ThrCodes - 1);
+    write_reg(AddrControl, Start | HoldH1 | HoldLevel);
     write_reg(AddrH1, 16'(code_80));
+    write_reg(AddrLevel, 16'(ThrCodes - 1));
     earlier = cal_h1_clocks_q;
-    write_reg(AddrControl, Start | HoldH1 | Retrain);
+    previous = 16'(cal_level_clocks_q);
+    write_reg(AddrControl, Start | HoldH1 | HoldLevel | Retrain);
     run_calibration(count);
     read_codes(codes);
-    check("trims with h1 at 80 mV", trims_near(codes, plain, 1) && count < CalLimit,
+    check("trims with h1 at 80 mV", trims_near(codes, plain_cal, 1) && count < CalLimit,
           $sformatf("%s after %0d clocks", codes_text(codes), count));
     check("h1 at zero during that calibration", cal_h1_clocks_q == earlier && codes.h1 == code_80,
           $sformatf("%0d clocks with h1 on, register %0d", cal_h1_clocks_q - earlier, codes.h1));
+    check("level at zero during that calibration",
+          cal_level_clocks_q == int'(previous) && codes.level == ThrCodes - 1,
+          $sformatf("%0d clocks with the level away from code %0d, register %0d",
+                    cal_level_clocks_q - int'(previous), ZeroLevel, codes.level));
     write_reg(AddrControl, Start);
+
+    // Path offset of half the data trim range, which calibration cannot see
+    ctle_saved = ctle_offset;
+    for (int side = 0; side < 2; side++) begin
+      ctle_offset = path_offset(ctle_saved, side == 0 ? OffsetCodes : -OffsetCodes, plain.h1);
+      $display("logic: case k, CTLE offset %.2f mV, %0d trim codes at the even slicer", ctle_offset * 1e3,
+               side == 0 ? OffsetCodes : -OffsetCodes);
+      reset_ctrl();
+      run_to_end(TrainLimit, count);
+      read_codes(codes);
+      centred_even = centred_trim(SlicerEven, codes.h1);
+      centred_odd  = centred_trim(SlicerOdd, codes.h1);
+      $display("logic:   ended after %0d word clocks, %s, centred trims %0d %0d", count, codes_text(codes),
+               centred_even, centred_odd);
+      check("training with a path offset", done && !fail,
+            $sformatf("done %0b, fail %0b, fail_state %0d", done, fail, fail_state));
+      check("even trim against the centred trim", near(codes.trim_even, centred_even, OffsetTolerance),
+            compared(codes.trim_even, centred_even, "centred"));
+      check("odd trim against the centred trim", near(codes.trim_odd, centred_odd, OffsetTolerance),
+            compared(codes.trim_odd, centred_odd, "centred"));
+    end
+    ctle_offset = ctle_saved;
+
+    // Offset step cut short by its own time-out
+    $display("logic: case l, offset step time-out of %0d word clocks", OffsetCutClocks);
+    reset_ctrl();
+    write_reg(AddrControl, 16'h0000);
+    write_reg(AddrOffsetTimeout, 16'(OffsetCutClocks));
+    write_reg(AddrControl, Start);
+    run_to_end(TrainLimit, count);
+    check("offset step time-out flags its state", fail && !done && int'(fail_state) == StateOffset,
+          $sformatf("after %0d clocks done %0b, fail %0b, fail_state %0d", count, done, fail, fail_state));
 
     // Slicer offset beyond the trim range
     offset_saved = offset_v[SlicerEven];
@@ -775,9 +887,9 @@ module tb_logic
     clocks(ResetHoldClocks);
     check("reset values while reset is asserted", !cal && !done && !fail && boost == 4'd8 &&
           h1 == 5'd0 && thr_even == 7'd64 && thr_odd == 7'd64 && thr_err == 7'd64 &&
-          int'(status[2:0]) == StateAdapt,
-          $sformatf("state before %0d, boost %0d, h1 %0d, thresholds %0d %0d %0d", status[2:0], boost, h1,
-                    thr_even, thr_odd, thr_err));
+          level == 7'(ZeroLevel) && int'(status[2:0]) == StateAdapt,
+          $sformatf("state before %0d, boost %0d, h1 %0d, thresholds %0d %0d %0d, level %0d", status[2:0],
+                    boost, h1, thr_even, thr_odd, thr_err, level));
     ctrl_rst_n = 1'b1;
     run_to_end(TrainLimit, count);
     read_codes(codes);
@@ -844,14 +956,14 @@ module tb_logic
     read_codes(codes);
     check("codes under override", codes.boost == 5 && codes.h1 == 19 && codes.level == 21 &&
           codes.trim_even == 33 && codes.trim_odd == 94 && codes.trim_err == 40 && boost == 4'd5 &&
-          h1 == 5'd19 && thr_even == 7'd33 && thr_odd == 7'd94 && thr_err == 7'd61,
-          $sformatf("%s, pins %0d %0d %0d %0d %0d", codes_text(codes), boost, h1, thr_even, thr_odd,
-                    thr_err));
-    write_reg(AddrLevel, 16'd100);
+          h1 == 5'd19 && thr_even == 7'd33 && thr_odd == 7'd94 && thr_err == 7'd40 && level == 7'd21,
+          $sformatf("%s, pins %0d %0d %0d %0d %0d, level %0d", codes_text(codes), boost, h1, thr_even,
+                    thr_odd, thr_err, level));
+    write_reg(AddrLevel, 16'd127);
     write_reg(AddrTrimErr, 16'd100);
     clocks(2);
-    check("error threshold saturates", thr_err == 7'd127,
-          $sformatf("trim 100 plus level 100 gives %0d", thr_err));
+    check("error trim and level on their own pins", thr_err == 7'd100 && level == 7'd127,
+          $sformatf("trim 100 and level 127 give %0d and %0d", thr_err, level));
     write_reg(AddrBoost, 16'hFFF0);
     write_reg(AddrH1, 16'hFFE0);
     read_reg(AddrBoost, value);
@@ -878,6 +990,12 @@ module tb_logic
     check("settle band, h1 floor and boost margin reset values",
           value == 16'(BandReset) && previous == 16'(FloorReset) && status == 16'(MarginReset),
           $sformatf("band %0d, floor %0d, margin %0d", value, previous, status));
+    read_reg(AddrOffsetTimeout, value);
+    read_reg(AddrOffsetRatio, previous);
+    read_reg(AddrOffsetPasses, status);
+    check("offset time-out, ratio and passes reset values",
+          value == 16'(OffsetTimeReset) && previous == 16'(RatioReset) && status == 16'(PassesReset),
+          $sformatf("time-out %0d, ratio %04h, passes %0d", value, previous, status));
     for (int addr = int'(AddrSettleClocks); addr <= int'(AddrLastSetting); addr++) begin
       read_reg(5'(addr), previous);
       write_reg(5'(addr), 16'hFFFF);
@@ -920,6 +1038,9 @@ module tb_logic
     flip_rise_q         = 1'b0;
     flip_fall_q         = 1'b0;
     cal_h1_clocks_q     = 0;
+    cal_level_clocks_q  = 0;
+    cal_seen_q          = 1'b0;
+    cal_trims_q         = '{64, 64, 64};
     failures            = 0;
     checks              = 0;
     unreachable_flagged = 0;

@@ -23,6 +23,7 @@ UNIT_CASES = {
     "stuck1": "fail_state 3",
     "flip": "fail_state 3",
     "path": "done",
+    "path_low": "done",
 }
 
 # Listed misses: cases that fail and stay in, each with its reason
