@@ -56,7 +56,9 @@ cal                               isolates the summer inputs and ties them to th
 boost3..boost0                    CTLE code, both stages
 h1c4..h1c0                        h1 tap code
 tre6..tre0, tro6..tro0            even and odd slicer threshold codes, 64 is zero
-trx6..trx0                        error slicer threshold (trim plus data level)
+trx6..trx0                        error slicer trim, 64 is zero
+lvl6..lvl0                        error slicer level, offset binary, 64 is zero level and
+                                  codes above 64 raise the threshold
 word0..word7                      8-bit word at 1.5 GHz, word0 the earliest bit
 err0..err3                        error decisions, err[j] belongs to word[2j]
 ck1p5, ck750                      word clock and the logic's clock
@@ -110,12 +112,13 @@ boost_o[3:0]        out        CTLE code, both stages
 h1_o[4:0]           out        h1 tap code, forced to 0 during calibration
 thr_even_o[6:0]     out        even data slicer threshold, 64 is zero
 thr_odd_o[6:0]      out        odd data slicer threshold
-thr_err_o[6:0]      out        error slicer threshold, min(127, trim + level), level 0 during
-                               calibration
+thr_err_o[6:0]      out        error slicer trim, 64 is zero
+level_o[6:0]        out        error slicer level, offset binary with 64 at zero level, forced
+                               to 64 during calibration
 cal_o               out        isolates the summer inputs for offset calibration
 done_o              out        training ended with a clean PRBS check
 fail_o              out        a state timed out or the PRBS check saw errors
-fail_state_o[2:0]   out        the state that failed
+fail_state_o[2:0]   out        the state that failed, 6 for the offset step
 prbs_errors_o       out        PRBS error count, saturating
 rx_word_o[15:0]     out        two words, the earlier in [7:0]
 ==================  =========  ================================================================
@@ -134,7 +137,7 @@ Addr   Field                                            Reset       Access
        [7:5] fail state, [8] PRBS locked
 0x02   boost [3:0]                                      8           written only under override
 0x03   h1 [4:0]                                         0           written only under override
-0x04   level [6:0]                                      0           written only under override
+0x04   level [6:0], offset binary, 64 is zero level     64          written only under override
 0x05   trim even [6:0]                                  64          written only under override
 0x06   trim odd [6:0]                                   64          written only under override
 0x07   trim error [6:0]                                 64          written only under override
@@ -145,7 +148,8 @@ Addr   Field                                            Reset       Access
 0x0C   adaptation time-out, word clocks                 12000       read and write
 0x0D   PRBS check time-out, word clocks                 3000        read and write
 0x0E   PRBS check length, bits                          16384       read and write
-0x0F   wait after a trim step, word clocks              8           read and write
+0x0F   wait after a trim or level step, word clocks     8           read and write, at least 7
+                                                                    in the offset step
 0x10   decision count window, word clocks               16          read and write
 0x11   accumulator sizes as powers of 2:                0x864       read and write
        [3:0] level, [7:4] h1, [11:8] boost
@@ -153,6 +157,10 @@ Addr   Field                                            Reset       Access
 0x13   settle band, codes                               3           read and write
 0x14   h1 floor, codes                                  2           read and write
 0x15   boost step-up margin above the h1 floor, codes   6           read and write
+0x16   offset step time-out, word clocks                2800        read and write
+0x17   trim codes per level code, [7:4] integer and     0x30        read and write
+       [3:0] fraction
+0x18   offset step passes [3:0]                         3           read and write
 =====  ===============================================  ==========  ===========================
 
 The sequencer steps through reset (state 0), calibration (1), adaptation (2) and the PRBS

@@ -333,6 +333,25 @@ Code-step case off by the summer's offset
    left out the even summer's own output offset (-16.6 mV in the tt_25c parameters). The case
    now adds that offset through the summer's compression, as the model does.
 
+Path offset read in the gap of a split level
+   The first offset step took the 50 % point of the error slicer on every one and every zero.
+   In the unit bench's retrain with h1 overridden to 20 codes against a best of 8, the tap
+   residual split each side into two groups 140 mV apart with half the bits in each, so the
+   50 % point could rest anywhere in the gap and the trims moved by 10 codes on noise. The
+   step now reads a one only after a one and a zero only after a zero, which the tap moves
+   alike. The last search, which sets the level register, still takes every one, as the level
+   loop does.
+
+Path offset short by the summer's compression
+   With a CTLE offset worth 32 trim codes at the even slicer (40.2 mV or -27.8 mV at the summer
+   input, stand-in parameters of tt_25c), the trims moved by about 21 codes instead of 32 and
+   the logic bench's case k misses its 2-code tolerance by 9 to 11 codes. The levels of the
+   ones and zeros sit about 250 mV from zero, where the summer's tanh has a slope of about
+   0.68, so their midpoint moves by 0.68 of the offset that the data slicers see at zero input.
+   More passes or another ratio do not help, because the error slicer's trim follows the
+   midpoint and the passes end when it reads zero. This is open. The step leaves the data
+   slicers in the middle of the compressed eye rather than at the zero-input threshold.
+
 Lane
 ----
 
