@@ -28,8 +28,8 @@ module rx_ctrl_offset (
   output logic        done_o
 );
 
-  // The level flop, the output flop and the word capture sit between a code change and the
-  // counted words, as in the calibration
+  // The output flop and the word capture sit between a level step and the counted words. The
+  // count starts as late as in the calibration.
   localparam int unsigned CaptureLatency = 3;
 
   // The threshold DACs need seven word clocks after a step (design review, finding 15), so a
