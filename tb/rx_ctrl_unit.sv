@@ -281,6 +281,7 @@ module rx_ctrl_unit;
       "flip":        flip_pending = 1'b1;
       "path":        path_offset = 60.0;
       "path_low":    path_offset = -45.0;
+      "path_hold":   path_offset = 60.0;
       default: $fatal(1, "unknown case %s", case_name);
     endcase
 
@@ -293,6 +294,13 @@ module rx_ctrl_unit;
       repeat (3) @(posedge clk);
       reg_write(5'h00, 16'h0005);
       $display("PRBS loopback on, received words stuck at 0");
+    end
+    if (case_name == "path_hold") begin
+      repeat (3) @(posedge clk);
+      reg_write(5'h00, 16'h1000);
+      reg_write(5'h06, 16'd70);
+      reg_write(5'h00, 16'h1001);
+      $display("odd trim overridden to 70");
     end
 
     run_training(clocks);
@@ -325,6 +333,14 @@ module rx_ctrl_unit;
         expect_within("level", int'(level), best_level() - 1, best_level() + 1);
         expect_within("word clocks", clocks, 1, 19999);
         expect_equal("prbs_errors", int'(prbs_errors), 0);
+      end
+      "path_hold": begin
+        expect_equal("done", int'(done), 1);
+        expect_within("thr_even", int'(thr_even), trim_for(offset_even - path_offset) - 1,
+                      trim_for(offset_even - path_offset) + 1);
+        expect_equal("thr_odd", int'(thr_odd), 70);
+        expect_within("thr_err", int'(thr_err), trim_for(offset_err - path_offset) - 1,
+                      trim_for(offset_err - path_offset) + 1);
       end
       "unreachable": begin
         expect_equal("fail_state", int'(fail_state), 2);
@@ -369,6 +385,7 @@ module rx_ctrl_unit;
       reg_read(5'h07, value);
       expect_within("trim_err", int'(value), trims[2] - 1, trims[2] + 1);
       expect_equal("h1", int'(h1), 20);
+      expect_equal("level", int'(level), 30);
     end
 
     if (failures != 0) $fatal(1, "case %s: %0d check(s) failed", case_name, failures);

@@ -24,6 +24,7 @@ UNIT_CASES = {
     "flip": "fail_state 3",
     "path": "done",
     "path_low": "done",
+    "path_hold": "done",
 }
 
 # Listed misses: cases that fail and stay in, each with its reason
