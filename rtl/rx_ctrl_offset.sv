@@ -72,6 +72,9 @@ module rx_ctrl_offset (
   logic signed [9:0]  midpoint;
   logic signed [17:0] scaled_q;
   logic signed [11:0] move;
+  logic signed [12:0] total;
+  logic signed [8:0]  total_d, total_q;
+  logic [6:0]         base_even_q, base_odd_q, base_err_q;
 
   // Steps that search a level
   function automatic logic searching(step_e step);
@@ -153,11 +156,16 @@ module rx_ctrl_offset (
   // Trim step, scaled by the ratio and rounded, four fraction bits and two of the midpoint
   assign move = 12'((scaled_q + 18'sd32) >>> 6);
 
-  function automatic logic [6:0] moved(logic [6:0] trim, logic signed [11:0] step);
-    logic signed [12:0] sum;
-    sum = $signed({6'd0, trim}) + 13'(step);
-    if (sum < 13'sd0) return 7'd0;
-    if (sum > 13'sd127) return 7'd127;
+  // Moves add up from the trims at the start of the step, so that a trim held at a rail by one
+  // pass is not walked off it by the small corrections of the next
+  assign total   = 13'(total_q) + 13'(move);
+  assign total_d = (total > 13'sd255) ? 9'sd255 : (total < -13'sd255) ? -9'sd255 : total[8:0];
+
+  function automatic logic [6:0] moved(logic [6:0] trim, logic signed [8:0] step);
+    logic signed [9:0] sum;
+    sum = $signed({3'd0, trim}) + 10'(step);
+    if (sum < 10'sd0) return 7'd0;
+    if (sum > 10'sd127) return 7'd127;
     return sum[6:0];
   endfunction
 
@@ -174,7 +182,15 @@ module rx_ctrl_offset (
       ones_q   <= '0;
       zeros_q  <= '0;
       scaled_q <= '0;
+      total_q  <= '0;
+      base_even_q <= 7'd64;
+      base_odd_q  <= 7'd64;
+      base_err_q  <= 7'd64;
     end else if (!enable_i || restart_i) begin
+      total_q  <= '0;
+      base_even_q <= trim_even_i;
+      base_odd_q  <= trim_odd_i;
+      base_err_q  <= trim_err_i;
       step_q   <= StepOnes;
       if (passes_i == 4'd0) step_q <= StepFinal;
       pass_q   <= '0;
@@ -227,7 +243,8 @@ module rx_ctrl_offset (
         end
 
         StepMove: begin
-          pass_q <= pass_q + 4'd1;
+          total_q <= total_d;
+          pass_q  <= pass_q + 4'd1;
           if (pass_q + 4'd1 >= passes_i) step_q <= StepFinal;
           else step_q <= StepOnes;
         end
@@ -240,9 +257,9 @@ module rx_ctrl_offset (
 
   // Every trim moves by the same step, the error slicer's too, so that it stays centred
   assign trim_we_o   = enable_i && !restart_i && (step_q == StepMove);
-  assign trim_even_o = moved(trim_even_i, move);
-  assign trim_odd_o  = moved(trim_odd_i, move);
-  assign trim_err_o  = moved(trim_err_i, move);
+  assign trim_even_o = moved(base_even_q, total_d);
+  assign trim_odd_o  = moved(base_odd_q, total_d);
+  assign trim_err_o  = moved(base_err_q, total_d);
 
   // The level of the ones, rounded to a code, once the last search has ended
   assign level_we_o = enable_i && !restart_i && (step_q == StepDone);

@@ -282,6 +282,10 @@ module rx_ctrl_unit;
       "path":        path_offset = 60.0;
       "path_low":    path_offset = -45.0;
       "path_hold":   path_offset = 60.0;
+      "path_rail": begin
+        offset_odd  = -250.0;
+        path_offset = 100.0;
+      end
       default: $fatal(1, "unknown case %s", case_name);
     endcase
 
@@ -341,6 +345,12 @@ module rx_ctrl_unit;
         expect_equal("thr_odd", int'(thr_odd), 70);
         expect_within("thr_err", int'(thr_err), trim_for(offset_err - path_offset) - 1,
                       trim_for(offset_err - path_offset) + 1);
+      end
+      "path_rail": begin
+        expect_equal("done", int'(done), 1);
+        expect_within("thr_even", int'(thr_even), trim_for(offset_even - path_offset) - 1,
+                      trim_for(offset_even - path_offset) + 1);
+        expect_equal("thr_odd", int'(thr_odd), 127);
       end
       "unreachable": begin
         expect_equal("fail_state", int'(fail_state), 2);

@@ -25,6 +25,7 @@ UNIT_CASES = {
     "path": "done",
     "path_low": "done",
     "path_hold": "done",
+    "path_rail": "done",
 }
 
 # Listed misses: cases that fail and stay in, each with its reason
