@@ -342,6 +342,12 @@ Path offset read in the gap of a split level
    alike. The last search, which sets the level register, still takes every one, as the level
    loop does.
 
+Trim walked off its rail by a later pass
+   Each pass first added its step to the trims as they stood, so a trim that the first pass had
+   driven into its rail (the unit bench's odd trim, 114 after calibration plus 20 codes) came
+   off it again with the next pass's correction of one code. The step now adds its passes up
+   from the trims at its start and saturates the sum.
+
 Path offset short by the summer's compression
    With a CTLE offset worth 32 trim codes at the even slicer (40.2 mV or -27.8 mV at the summer
    input, stand-in parameters of tt_25c), the trims moved by about 21 codes instead of 32 and
