@@ -22,6 +22,10 @@ UNIT_CASES = {
     "stuck0": "fail_state 3",
     "stuck1": "fail_state 3",
     "flip": "fail_state 3",
+    "path": "done",
+    "path_low": "done",
+    "path_hold": "done",
+    "path_rail": "done",
 }
 
 # Listed misses: cases that fail and stay in, each with its reason
