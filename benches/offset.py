@@ -79,8 +79,8 @@ OFFSET_RTL = ROOT / "rtl" / "rx_ctrl_offset.sv"
 CENTRING_DEFAULT = {"ratio": 0x30, "passes": 3}
 FRACTION_BITS = 4
 
-# Level of the ones at the summer output that the centring adapts to. Sign-sign LMS leaves a
-# level one code either side of its crossing.
+# Level of the ones at the summer output that the centring searches for. A search on counted
+# decisions can end half a level code either side of its noiseless crossing, in half codes.
 ONES_LEVEL = 0.150
 DITHER = (-1, 0, 1)
 
@@ -953,7 +953,7 @@ def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEV
 
     trims: {kind: code} after calibration. thresholds: {kind: table against the trim code}.
     error_level: the error slicer's level shift against the level code. mission: {even, odd}
-    summer output offset in mission mode. dither: per pass, the level codes by which the ones'
+    summer output offset in mission mode. dither: per pass, the half codes by which the ones'
     and the zeros' levels end beside their crossings.
     """
     trims = dict(trims)
@@ -968,7 +968,7 @@ def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEV
                 raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
             crossings.append(crossing)
         shift = dither[index] if dither else (0, 0)
-        move = trim_move(crossings[0] + 2 * shift[0], crossings[1] + 2 * shift[1], ratio)
+        move = trim_move(crossings[0] + shift[0], crossings[1] + shift[1], ratio)
         trims = {kind: min(max(code + move, 0), CODES - 1) for kind, code in trims.items()}
     offsets = {kind: float(np.asarray(thresholds[kind], dtype=float)[trims[kind]] - mission[kind])
                for kind in DATA_KINDS}

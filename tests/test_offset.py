@@ -540,12 +540,12 @@ def test_centring_known_passes():
 
 
 def test_centring_dither_and_rail():
-    print("the ones' level one code high moves 15 codes instead of 13, the zeros' one low 10; out of reach fails")
+    print("the ones' level half a code high moves 14 codes instead of 13, the zeros' half a code low 11; out of reach fails")
     thresholds, level = centring_tables()
     trims = {kind: 64 for kind in offset.KINDS}
     mission = {"even": 23e-3, "odd": 23e-3}
-    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(1, 0)])[1]["even"] == pytest.approx(7e-3)
-    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(0, -1)])[1]["even"] == pytest.approx(-3e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(1, 0)])[1]["even"] == pytest.approx(5e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[(0, -1)])[1]["even"] == pytest.approx(-1e-3)
     with pytest.raises(offset.OffsetError):
         offset.centre(trims, thresholds, level, mission, 80, 1, ones=0.7)
     with pytest.raises(offset.OffsetError):
@@ -563,15 +563,15 @@ def path_inputs(mission_values):
 
 
 def test_path_offset_worst_over_seeds_slicers_and_dither():
-    print("seed 4's +23 mV path gives the worst; both levels one code high move 18 codes, not 13")
+    print("seed 4's +23 mV path gives the worst; both levels half a code high move 15 codes, not 13")
     centring = {"ratio": 80, "passes": 1}
     found = offset.path_offsets(*path_inputs({(4, "even"): 23e-3, (4, "odd"): 23e-3}), centring, ones=0.1513)
     assert found[4]["calibrated"]["even"] == pytest.approx(-23e-3)
     assert found[4]["centred"]["even"] == pytest.approx(3e-3)
-    assert found[4]["worst"]["even"] == pytest.approx(13e-3)
+    assert found[4]["worst"]["even"] == pytest.approx(7e-3)
     assert found[5]["centred"]["even"] == 0.0
     figures = offset.path_figures(found)
-    assert figures["path_offset_mv"] == pytest.approx(13.0)
+    assert figures["path_offset_mv"] == pytest.approx(7.0)
     assert figures["path_offset_centred_mv"] == pytest.approx(3.0)
     assert figures["path_offset_calibrated_mv"] == pytest.approx(23.0)
     backward = offset.path_figures(dict(reversed(list(found.items()))))
