@@ -108,7 +108,7 @@ module rx_ctrl_regs (
   localparam logic [15:0] CalTimeReset  = 16'd2000;
   localparam logic [15:0] AdaptTimeReset = 16'd12000;
   localparam logic [15:0] OffsetTimeReset = 16'd2800;
-  localparam logic [7:0]  RatioReset    = 8'h30;
+  localparam logic [7:0]  RatioReset    = 8'h78;
   localparam logic [3:0]  PassesReset   = 4'd3;
   localparam logic [15:0] PrbsTimeReset = 16'd3000;
   localparam logic [15:0] PrbsBitsReset = 16'd16384;

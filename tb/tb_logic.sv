@@ -597,6 +597,37 @@ module tb_logic
     return best;
   endfunction
 
+  // Summer output of a data phase for a CTLE output x, the CTLE's own offset included
+  function automatic real summer_out(int slicer, real x);
+    return summer_vsat[slicer] * $tanh((summer_gain * (x + ctle_offset) + summer_offset[slicer]) /
+                                       summer_vsat[slicer]);
+  endfunction
+
+  // Trim that puts a data slicer's threshold nearest the centre of its eye: the midpoint of the
+  // ones' and the zeros' levels at its summer output. The ones' level is where the error slicer's
+  // final codes put it on the even summer, and the zeros sit as far below the CTLE's zero as the
+  // ones above it. Where the summer compresses, this centre lies closer to the summer's output
+  // at zero input than the CTLE offset times the summer's small-signal gain.
+  function automatic int eye_centre_trim(int slicer, codes_t codes);
+    real ones_v = offset_v[SlicerErr] + thr_v[SlicerErr][codes.h1 * ThrCodes + codes.trim_err] +
+                  level_err_v[codes.h1 * ThrCodes + codes.level];
+    real ratio = ones_v / summer_vsat[0];
+    real swing;
+    real centre;
+    int  best = 0;
+    if (ratio >= 1.0) ratio = 0.999999;
+    if (ratio <= -1.0) ratio = -0.999999;
+    swing  = (summer_vsat[0] * $atanh(ratio) - summer_offset[0]) / summer_gain - ctle_offset;
+    centre = 0.5 * (summer_out(slicer, swing) + summer_out(slicer, -swing));
+    for (int code = 1; code < ThrCodes; code++) begin
+      if (magnitude(offset_v[slicer] + thr_v[slicer][codes.h1 * ThrCodes + code] - centre) <
+          magnitude(offset_v[slicer] + thr_v[slicer][codes.h1 * ThrCodes + best] - centre)) begin
+        best = code;
+      end
+    end
+    return best;
+  endfunction
+
   // CTLE offset that moves the even summer's output at zero input by the step of shift trim codes
   function automatic real path_offset(real base, int shift, int h1_code);
     real now_v = summer_vsat[0] * $tanh((summer_gain * base + summer_offset[0]) / summer_vsat[0]);
@@ -808,16 +839,17 @@ module tb_logic
       reset_ctrl();
       run_to_end(TrainLimit, count);
       read_codes(codes);
-      centred_even = centred_trim(SlicerEven, codes.h1);
-      centred_odd  = centred_trim(SlicerOdd, codes.h1);
-      $display("logic:   ended after %0d word clocks, %s, centred trims %0d %0d", count, codes_text(codes),
-               centred_even, centred_odd);
+      centred_even = eye_centre_trim(SlicerEven, codes);
+      centred_odd  = eye_centre_trim(SlicerOdd, codes);
+      $display("logic:   ended after %0d word clocks, %s, eye-centre trims %0d %0d, zero-input trims %0d %0d",
+               count, codes_text(codes), centred_even, centred_odd, centred_trim(SlicerEven, codes.h1),
+               centred_trim(SlicerOdd, codes.h1));
       check("training with a path offset", done && !fail,
             $sformatf("done %0b, fail %0b, fail_state %0d", done, fail, fail_state));
-      check("even trim against the centred trim", near(codes.trim_even, centred_even, OffsetTolerance),
-            compared(codes.trim_even, centred_even, "centred"));
-      check("odd trim against the centred trim", near(codes.trim_odd, centred_odd, OffsetTolerance),
-            compared(codes.trim_odd, centred_odd, "centred"));
+      check("even trim against the eye-centre trim", near(codes.trim_even, centred_even, OffsetTolerance),
+            compared(codes.trim_even, centred_even, "eye-centre"));
+      check("odd trim against the eye-centre trim", near(codes.trim_odd, centred_odd, OffsetTolerance),
+            compared(codes.trim_odd, centred_odd, "eye-centre"));
     end
     ctle_offset = ctle_saved;
 
