@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 from tools import measure, spice  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import capture  # noqa: E402
+import reach  # noqa: E402
+import threshold  # noqa: E402
 
 UI = 1e-9 / 12
 CLOCK_PERIOD = 2 * UI
@@ -75,6 +77,12 @@ HOLD_WIDTH = 20e-12
 
 # Tap current of the loading summers at the top code, the heaviest switching on a decision
 TAP_CODE = 31
+
+# The error slicer's level sits at the ones, the furthest from balance that its level pair
+# works in use. Its threshold there is found first, by a search whose last bracket is 0.1 mV,
+# and the error slicer's bits are centred on it.
+LEVEL_CODE = reach.ONES_CODE
+LEVEL_SEARCH = (0.4, 0.4, 13)
 
 MeasurementError = measure.MeasurementError
 
@@ -212,14 +220,27 @@ def sampled_bit(edge):
 def data_pwl(bits, amplitude, sign):
     """pwl(time, ...) points of one side of the slicer input, bit n centred on the n-th
     sampling edge."""
-    level = [COMMON_MODE + sign * a / 2 * (2 * bit - 1) for bit, a in zip(bits, amplitude)]
+    return side_pwl([a * (2 * bit - 1) for bit, a in zip(bits, amplitude)], sign)
+
+
+def error_pwl(bits, amplitude, sign, center):
+    """pwl(time, ...) points of one side of the error slicer's input, centred on its threshold
+    and reversed, so that each error bit is the complement of the data bit. With the level at
+    the ones the summer cannot swing far above it, so every decision above the threshold is a
+    small one; a data one at 200 mV is a decision 200 mV below."""
+    small = min(AMPLITUDES)
+    return side_pwl([center - a if bit else center + small for bit, a in zip(bits, amplitude)], sign)
+
+
+def side_pwl(differential, sign):
+    level = [COMMON_MODE + sign * value / 2 for value in differential]
     first = CLOCK_EDGE + BUFFER_DELAY - UI / 2
     points = [(0.0, level[0])]
-    for n in range(1, len(bits)):
+    for n in range(1, len(level)):
         edge = first + n * UI
         points.append((edge - DATA_EDGE / 2, level[n - 1]))
         points.append((edge + DATA_EDGE / 2, level[n]))
-    points.append((first + (len(bits) + 1) * UI, level[-1]))
+    points.append((first + (len(level) + 1) * UI, level[-1]))
     return capture.pwl_text(points)
 
 
@@ -381,6 +402,44 @@ def below_floor(figures, floor=MARGIN_FLOOR_PS):
     return found
 
 
+def rx_dfe_parameters():
+    """Parameters of the slicers and DACs as rx_dfe places them."""
+    params = threshold.instance_parameters()
+    names = ("xslc_even", "xslc_odd", "xslc_err", "xthdac_even", "xthdac_odd", "xthdac_err", "xlvdac_err")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasurementError(f"rx_dfe lacks {', '.join(missing)}")
+    return params
+
+
+def slicer_fields(pattern, amplitude, params, level):
+    """Deck fields of the slicers and their DACs as rx_dfe places them, and the error slicer's
+    input at its threshold at the level code."""
+    return {"ERROR_P": error_pwl(pattern, amplitude, +1, level),
+            "ERROR_N": error_pwl(pattern, amplitude, -1, level),
+            "ERROR_THRESHOLD": f"{level * 1e3:.2f} mV",
+            "LEVEL_PINS": " ".join(threshold.code_pins(LEVEL_CODE)),
+            "SLICER_EVEN": params["xslc_even"], "SLICER_ODD": params["xslc_odd"],
+            "SLICER_ERR": params["xslc_err"], "TRIM_DAC_EVEN": params["xthdac_even"],
+            "TRIM_DAC_ODD": params["xthdac_odd"], "TRIM_DAC_ERR": params["xthdac_err"],
+            "LEVEL_DAC": params["xlvdac_err"]}
+
+
+def error_threshold(folder, header, netlist, params):
+    """Differential input at which the error slicer decides, trim at code 64 and level at
+    LEVEL_CODE, at the bench's common mode."""
+    start, span, steps = LEVEL_SEARCH
+    probe = reach.ErrorProbe(threshold.MID_CODE, LEVEL_CODE, COMMON_MODE, start, span)
+    try:
+        reach.run_error(folder, header, netlist, params, [probe], "level", steps=steps)
+    except (reach.ReachError, threshold.ThresholdError) as error:
+        raise MeasurementError(f"error slicer threshold: {error}") from None
+    if probe.threshold is None:
+        raise MeasurementError(f"error slicer threshold at level code {LEVEL_CODE} is outside "
+                               f"{(start - span) * 1e3:.0f} to {(start + span) * 1e3:.0f} mV")
+    return probe.threshold
+
+
 def run(folder, corner, overrides=None):
     """One transient of the whole clocking path, the capture searches, then the figures.
 
@@ -404,6 +463,13 @@ def run(folder, corner, overrides=None):
         raise MeasurementError("marker pattern lacks a slicer timing case in its window")
     if matching(AVOIDED_CASES, timing_cases(pattern, amplitude, 0, BITS)):
         raise MeasurementError("marker pattern has a 5 mV even bit after an opposite 200 mV bit")
+
+    # Error slicer threshold at the level code
+    params = rx_dfe_parameters()
+    print(f"searching the error slicer threshold at level code {LEVEL_CODE}", flush=True)
+    level = error_threshold(folder / "level", header, netlist, params)
+    print(f"error slicer threshold {level * 1e3:.2f} mV", flush=True)
+
     waves = folder / "waves.txt"
     text = (ROOT / "benches" / "clocking.sp").read_text()
     for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
@@ -411,6 +477,7 @@ def run(folder, corner, overrides=None):
                        "RESET_RELEASE": f"{RESET_RELEASE * 1e12:.3f}p",
                        "DATA_P": data_pwl(pattern, amplitude, +1),
                        "DATA_N": data_pwl(pattern, amplitude, -1),
+                       **slicer_fields(pattern, amplitude, params, level),
                        "H1_CODE": h1_pins(TAP_CODE), "LIBERTY_NOTE": note,
                        "C_WORD": f"{loads['word']:.6g}", "C_CK750": f"{loads['ck750']:.6g}",
                        "STOP": f"{stop * 1e12:.0f}p", "WAVES": waves}.items():
@@ -424,6 +491,7 @@ def run(folder, corner, overrides=None):
     data = measure.read_wrdata(waves)
     vdd = float(overrides.get("vdd", spice.corners()[corner]["vdd"]))
     figures = analyse(data, pattern, amplitude, vdd, stop)
+    figures["error_threshold_mv"] = level * 1e3
     start = SETTLE
     end = start + int((stop - start) / (4 * CLOCK_PERIOD)) * 4 * CLOCK_PERIOD
     for block, vector in SUPPLIES.items():
@@ -449,7 +517,7 @@ def main():
     overrides = dict(item.split("=", 1) for item in args.param)
     try:
         figures = run(folder, args.corner, overrides)
-    except (spice.SimulationError, MeasurementError, OSError) as error:
+    except (spice.SimulationError, MeasurementError, threshold.ThresholdError, OSError) as error:
         print(f"clocking: {error}", file=sys.stderr)
         print("word_order_ok = 0")
         return 1

@@ -33,15 +33,25 @@ Bin_n in_n_src 0 V=pwl(time, @DATA_N@)
 Rin_p in_p_src in_p 400
 Rin_n in_n_src in_n 400
 
-* Threshold DACs at code 64, zero threshold
-Xth_even vdd_dac 0 0 0 0 0 0 the_p the_n 0 vdd_dac 0 rx_thdac
-Xth_odd vdd_dac 0 0 0 0 0 0 tho_p tho_n 0 vdd_dac 0 rx_thdac
-Xth_err vdd_dac 0 0 0 0 0 0 thx_p thx_n 0 vdd_dac 0 rx_thdac pull_up=85.7k pull_down=1.8meg
+* Error slicer input, the same bits reversed and centred on its threshold at the level code
+* (@ERROR_THRESHOLD@), so that each error decision is the complement of the data decision.
+* Decisions above the threshold are all 5 mV ones, because at the ones the summer output
+* is near the supply. The source is the summer's load resistance, as in the search.
+Berr_p err_p_src 0 V=pwl(time, @ERROR_P@)
+Berr_n err_n_src 0 V=pwl(time, @ERROR_N@)
+Rerr_p err_p_src err_p {600*rscale}
+Rerr_n err_n_src err_n {600*rscale}
 
-* Slicers, the error slicer with its input reversed
-Xslc_even in_p in_n the_p the_n cke d_even d_even_n vdd_slc 0 rx_slicer
-Xslc_odd in_p in_n tho_p tho_n cko d_odd d_odd_n vdd_slc 0 rx_slicer
-Xslc_err in_n in_p thx_p thx_n cke d_err d_err_n vdd_slc 0 rx_slicer threshold_fingers=5 reset_fingers=3
+* Trim DACs at code 64, zero threshold, and the error slicer's level DAC at the level code
+Xth_even vdd_dac 0 0 0 0 0 0 the_p the_n 0 vdd_dac 0 rx_thdac @TRIM_DAC_EVEN@
+Xth_odd vdd_dac 0 0 0 0 0 0 tho_p tho_n 0 vdd_dac 0 rx_thdac @TRIM_DAC_ODD@
+Xth_err vdd_dac 0 0 0 0 0 0 thx_p thx_n 0 vdd_dac 0 rx_thdac @TRIM_DAC_ERR@
+Xlv_err @LEVEL_PINS@ lvx_p lvx_n 0 vdd_dac 0 rx_thdac @LEVEL_DAC@
+
+* Slicers as rx_dfe places them
+Xslc_even in_p in_n the_p the_n cke d_even d_even_n vdd_slc 0 rx_slicer @SLICER_EVEN@
+Xslc_odd in_p in_n tho_p tho_n cko d_odd d_odd_n vdd_slc 0 rx_slicer @SLICER_ODD@
+Xslc_err err_p err_n thx_p thx_n lvx_p lvx_n cke d_err d_err_n vdd_slc 0 rx_slicer_lv @SLICER_ERR@
 
 * Summers whose tap gates the data decisions drive, wired as in rx_dfe, inputs at rest and
 * the tap current at the top h1 code

@@ -57,7 +57,7 @@ Cq_n q_n vss {cwire*cscale}
 
 * StrongARM error slicer, the data slicer with a level pair beside the threshold pair
 
-.subckt rx_slicer_lv in_p in_n th_p th_n lv_p lv_n clk q_p q_n vdd vss threshold_fingers=1 level_fingers=5 reset_fingers=3
+.subckt rx_slicer_lv in_p in_n th_p th_n lv_p lv_n clk q_p q_n vdd vss threshold_fingers=1 level_fingers=5 reset_fingers=7
 .param ja=1.2e-15 jp=1.4e-7
 
 * Clocked tail
@@ -72,7 +72,7 @@ Nth_p dp th_p tail vss nmos_lvt l=20n nfin=10 nf={threshold_fingers} asej={10*th
 Nth_n dn th_n tail vss nmos_lvt l=20n nfin=10 nf={threshold_fingers} asej={10*threshold_fingers*ja} adej={10*threshold_fingers*ja} psej={10*threshold_fingers*jp} pdej={10*threshold_fingers*jp} $ matches Nth_p
 
 * Level pair, crossed as the threshold pair
-Nlv_p dp lv_p tail vss nmos_lvt l=20n nfin=10 nf={level_fingers} asej={10*level_fingers*ja} adej={10*level_fingers*ja} psej={10*level_fingers*jp} pdej={10*level_fingers*jp} $ reach beyond the ones at every corner
+Nlv_p dp lv_p tail vss nmos_lvt l=20n nfin=10 nf={level_fingers} asej={10*level_fingers*ja} adej={10*level_fingers*ja} psej={10*level_fingers*jp} pdej={10*level_fingers*jp} $ on a DAC at the trim's common mode, 1.88 times the ones at ss_m40c
 Nlv_n dn lv_n tail vss nmos_lvt l=20n nfin=10 nf={level_fingers} asej={10*level_fingers*ja} adej={10*level_fingers*ja} psej={10*level_fingers*jp} pdej={10*level_fingers*jp} $ matches Nlv_p
 
 * Cross-coupled latch
@@ -84,7 +84,7 @@ Nplat_p outp outn vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*
 * Reset while clk is low
 Nprst_on outn clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ settles the outputs within the low half at ss
 Nprst_op outp clk vdd vdd pmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp} pdej={4*jp} $ matches Nprst_on
-Nprst_dn dn clk vdd vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ one finger keeps memory under 0.5 mV at ss_m40c, 1 fin left 20 mV on dn
+Nprst_dn dn clk vdd vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ seven fingers for the level pair's drains, five left 2.5 mV of memory at ss_105c
 Nprst_dp dp clk vdd vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ matches Nprst_dn
 Npshort dn clk dp vdd pmos_lvt l=20n nfin=2 nf={reset_fingers} asej={2*reset_fingers*ja} adej={2*reset_fingers*ja} psej={2*reset_fingers*jp} pdej={2*reset_fingers*jp} $ equalises dn and dp where the reset devices run out of overdrive
 

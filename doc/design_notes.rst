@@ -167,6 +167,52 @@ Error threshold curve
    12 %. The error threshold follows T = A tanh(g d / A) of the DAC differential d, and a fit
    at codes 80 and 116 brings the tables within 2 % of direct searches.
 
+Error slicer trim with a coarse step
+   One threshold DAC held the error slicer's trim and level, 11 to 14 mV input-referred a
+   code, so its trim left up to 13.1 mV over 20 seeds. The error slicer is now
+   ``rx_slicer_lv``: the data slicers' one-finger trim pair on their own DAC, and a level pair
+   on a DAC of its own, so its trim step follows the data slicers'.
+
+Level pair on the trim ladder held its decision
+   Eight level fingers on a DAC like the trims' (ladder gain 0.37), with three reset fingers,
+   left the integration nodes at 0.56 to 0.59 V instead of 0.665 V at the start of each
+   evaluation at ss_m40c, and at ss_105c the trim step read 0.34 mV a code. The level DAC now
+   has a pull-up alone, which keeps the trims' common mode at a ladder gain of 0.56, so five
+   fingers reach as far as eight did. With five level fingers the threshold after a high and
+   after a low decision still differed by 4.5 mV at level 64 at ss_105c with three reset
+   fingers. With five, and the lane's draw of mismatch, it differed by 2.5 mV at the ones
+   (level code 88) at ss_105c and by 1.9 mV at ff_m40c. Seven reset fingers bring it under
+   1 mV at every corner.
+
+Level step that moved with the corner
+   The former error DAC sat 25 mV above the trims' common mode, and its level step moved
+   against the trim step with the input common mode (7.3 to 7.6 trim codes a level code at
+   tt_25c alone). At the trims' common mode both pairs sit at the same bias, so the ratio
+   follows the fingers and the ladder gains, and stays within 7.26 to 7.44 at every corner and
+   h1 code.
+
+Level DAC settling under kickback
+   The DAC outputs start at their operating point with the clocks low, and under the slicer's
+   kickback the level DAC's common mode at the evaluation instant then rises by about 10 mV.
+   On the trims' ladder (56 kohm with 50 fF) this took more than 5 ns, so a threshold found at
+   the end of one run did not hold in the first nanosecond of another. The level DAC's ladder
+   is a quarter of the trims', with four times the switch fingers to keep the mid-code step
+   error at 0.19 LSB, and 200 fF on each output hold the move within a 2 ns run to about
+   2 mV. A tenth of the ladder with 50 fF settled within 0.6 ns instead, but each decision's
+   kickback then still sat on the DAC at the next decision, and the threshold after a high and
+   after a low decision differed by 1.8 mV at ff_m40c.
+
+Memory search chasing the DAC
+   Two separate searches, one after high decisions and one after low ones, ended up to 20 mV
+   apart on the DAC's settling alone. The two searches now run interleaved on one slicer, and
+   the settling moves both alike.
+
+Clock load moves the level threshold
+   With the error slicer alone on its clock buffer, the threshold at level code 88 came out
+   16 mV above the one with a data slicer beside it, as cke carries them in rx_dfe (374 mV
+   at tt_25c), and the clocking bench, which centred 5 mV error bits on it, decided one
+   wrongly. Every search now gives each error slicer a data slicer on its buffer.
+
 Summers and h1 DAC
 ------------------
 

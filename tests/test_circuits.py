@@ -21,6 +21,10 @@ PORTS = {
     "rx_dmx2": "d ck q0 q1 vdd vss",
     "rx_bias": "ibias nbias vcm vdd vss",
 }
+# Subcircuits that live in another leaf's file: the error slicer is the data slicer with a level pair
+SHARED = {
+    "rx_slicer_lv": ("rx_slicer", "in_p in_n th_p th_n lv_p lv_n clk q_p q_n vdd vss"),
+}
 DFE_PORTS = ("in_p in_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0 "
              + " ".join(f"tre{i}" for i in range(6, -1, -1)) + " "
              + " ".join(f"tro{i}" for i in range(6, -1, -1)) + " "
@@ -136,6 +140,39 @@ def test_leaf_is_transistors_with_reasons(name):
     print(f"checking {name}")
     problems = leaf_problems(CIRCUITS / f"{name}.sp", name, PORTS[name])
     assert not problems, "; ".join(problems)
+
+
+@pytest.mark.parametrize("name", sorted(SHARED))
+def test_shared_leaf_is_transistors_with_reasons(name):
+    stem, ports = SHARED[name]
+    print(f"checking {name} in {stem}.sp")
+    problems = leaf_problems(CIRCUITS / f"{stem}.sp", name, ports)
+    assert not problems, "; ".join(problems)
+
+
+def test_leaf_files_hold_only_known_subcircuits():
+    print("every subcircuit in a leaf file is a leaf or a listed shared one")
+    for name in PORTS:
+        known = {name} | {shared for shared, (stem, _) in SHARED.items() if stem == name}
+        found = set(subcircuits(CIRCUITS / f"{name}.sp"))
+        assert found == known, f"{name}.sp defines {sorted(found)}, expected {sorted(known)}"
+
+
+def test_error_slicer_placed_with_both_pairs():
+    print("rx_dfe places rx_slicer_lv as the error slicer, on the trim and level DACs")
+    parts = subcircuits(CIRCUITS / "rx_dfe.sp")
+    lines = {code.split()[0].lower(): code.split() for code, _ in parts["rx_dfe"][1]}
+    slicer = [word for word in lines["xslc_err"] if "=" not in word]
+    assert slicer[-1] == "rx_slicer_lv"
+    nets = dict(zip(SHARED["rx_slicer_lv"][1].split(), slicer[1:-1]))
+    trim = [word for word in lines["xthdac_err"] if "=" not in word]
+    level = [word for word in lines["xlvdac_err"] if "=" not in word]
+    assert (nets["th_p"], nets["th_n"]) == (trim[8], trim[9])
+    assert (nets["lv_p"], nets["lv_n"]) == (level[8], level[9])
+    assert level[1:8] == [f"lvl{bit}" for bit in range(6, -1, -1)]
+    print("the trim DAC is the data slicers' own, so the trims share one step")
+    assert lines["xthdac_err"][-1] == "rx_thdac" and lines["xthdac_even"][-1] == "rx_thdac"
+    assert lines["xslc_even"][-1] == "rx_slicer"
 
 
 @pytest.mark.parametrize("name", sorted(PARENTS))

@@ -311,3 +311,45 @@ def test_deck_comments_match_the_kit():
                  f" + {loads['clock_root'] * 1e15:.3f} fF")
         assert word in deck
         assert clock in deck
+
+
+def differential(points_p, points_n):
+    """Differential values of two pwl point texts at their common times."""
+    values = []
+    for text in (points_p, points_n):
+        numbers = [float(word) for word in text.replace("\n+", " ").replace(",", " ").split()]
+        values.append(np.array(numbers[1::2]))
+    return values[0] - values[1]
+
+
+def test_error_input_centred_and_reversed():
+    print("bits 1 0 1 at 200, 200 and 5 mV against a 350 mV threshold")
+    bits = [1, 0, 1]
+    amplitude = np.array([0.2, 0.2, 0.005])
+    plain = differential(clocking.data_pwl(bits, amplitude, +1), clocking.data_pwl(bits, amplitude, -1))
+    assert plain[0] == pytest.approx(0.2) and plain[-1] == pytest.approx(0.005)
+    error = differential(clocking.error_pwl(bits, amplitude, +1, 0.35),
+                         clocking.error_pwl(bits, amplitude, -1, 0.35))
+    print("a data one 200 mV below the threshold, a data zero 5 mV above, a 5 mV one 5 mV below")
+    assert error[0] == pytest.approx(0.15)
+    assert error[2] == pytest.approx(0.355) and error[3] == pytest.approx(0.355)
+    assert error[-1] == pytest.approx(0.345)
+    print("a swapped side is caught")
+    swapped = differential(clocking.error_pwl(bits, amplitude, -1, 0.35),
+                           clocking.error_pwl(bits, amplitude, +1, 0.35))
+    assert swapped[0] == pytest.approx(-0.15)
+
+
+def test_deck_places_the_slicers_as_rx_dfe():
+    print("the clocking deck takes every slicer and DAC parameter from rx_dfe")
+    params = clocking.rx_dfe_parameters()
+    fields = clocking.slicer_fields([1, 0], np.array([0.2, 0.2]), params, 0.3)
+    deck = (Path(clocking.ROOT) / "benches" / "clocking.sp").read_text()
+    for key in fields:
+        assert f"@{key}@" in deck, key
+    assert "rx_slicer_lv @SLICER_ERR@" in deck
+    assert fields["SLICER_ERR"] == params["xslc_err"] and "level_fingers" in fields["SLICER_ERR"]
+    assert fields["LEVEL_DAC"] == params["xlvdac_err"] and fields["TRIM_DAC_ERR"] == params["xthdac_even"]
+    assert fields["LEVEL_PINS"].split() == ["vdd_dac" if clocking.LEVEL_CODE >> bit & 1 else "0"
+                                            for bit in range(6, -1, -1)]
+    assert clocking.LEVEL_CODE > 64
