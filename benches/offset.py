@@ -63,6 +63,7 @@ BOOST = 8
 # and the error slicer's at two level codes at trim code 64, which give its level curve.
 GAIN_CODES = {"even": (48, 80), "odd": (48, 80), "err": (48, 80)}
 LEVEL_CODES = threshold.LEVEL_CODES
+LEVEL_CODES_LOW = threshold.LEVEL_CODES_LOW
 
 # Search priors: gain (threshold over DAC differential) falls exponentially as the input
 # common mode rises above the DAC's. The reach covers 4 sigma of offset or the gain spread;
@@ -649,7 +650,7 @@ def plan(dacs, common):
 
     probes = [probe(kind, NOMINAL, code) for code_index in range(2) for kind in KINDS
               for code in [GAIN_CODES[kind][code_index]]]
-    probes += [probe("err", NOMINAL, MID_CODE)] + [level_probe(code) for code in LEVEL_CODES]
+    probes += [probe("err", NOMINAL, MID_CODE)] + [level_probe(code) for code in LEVEL_CODES + LEVEL_CODES_LOW]
     return probes + [probe(kind, seed, MID_CODE) for seed in SEEDS for kind in KINDS]
 
 
@@ -855,31 +856,37 @@ def measure_probes(folder, header, netlist, values, probes, dacs=None):
 
 def level_curve(dac, probes):
     """Gain and scale of the error slicer's threshold shift against its level DAC's difference,
-    from the copy without mismatch at trim code 64 and level codes 64 and LEVEL_CODES."""
+    one pair for the codes above 64 and one for those below, from the copy without mismatch at
+    trim code 64 and level codes 64, LEVEL_CODES and LEVEL_CODES_LOW."""
     found = {probe.level: probe.threshold for probe in probes
              if probe.kind == "err" and probe.copy == NOMINAL and probe.code == MID_CODE}
-    missing = [code for code in (MID_CODE,) + tuple(LEVEL_CODES) if found.get(code) is None]
+    missing = [code for code in (MID_CODE,) + tuple(LEVEL_CODES) + tuple(LEVEL_CODES_LOW) if found.get(code) is None]
     if missing:
         raise OffsetError(f"the error slicer without mismatch lacks level codes {missing}")
-    zero = found[MID_CODE]
-    points = [(dac[code], found[code]) for code in LEVEL_CODES]
-    try:
-        for _ in range(4):
-            gain, scale = threshold.saturating_fit(*[(d, level - zero) for d, level in points],
-                                                   threshold.LEVEL_KNEE)
-            zero = found[MID_CODE] - threshold.saturating(dac[MID_CODE], gain, scale, threshold.LEVEL_KNEE)
-    except threshold.ThresholdError as error:
-        raise OffsetError(str(error)) from None
-    return gain, scale
+    curves = []
+    for codes in (LEVEL_CODES, LEVEL_CODES_LOW):
+        zero = found[MID_CODE]
+        points = [(dac[code], found[code]) for code in codes]
+        try:
+            for _ in range(4):
+                gain, scale = threshold.saturating_fit(*[(d, level - zero) for d, level in points],
+                                                       threshold.LEVEL_KNEE)
+                zero = found[MID_CODE] - threshold.saturating(dac[MID_CODE], gain, scale, threshold.LEVEL_KNEE)
+        except threshold.ThresholdError as error:
+            raise OffsetError(str(error)) from None
+        curves.append((gain, scale))
+    return curves
 
 
-def level_table(dac, gain, scale):
-    """Threshold shift at every level code, zero at code 64."""
+def level_table(dac, curves):
+    """Threshold shift at every level code, zero at code 64, each side on its own curve."""
     dac = np.asarray(dac, dtype=float)
     if dac.shape != (CODES,):
         raise OffsetError("a DAC table holds 128 values")
     knee = threshold.LEVEL_KNEE
-    return threshold.saturating(dac, gain, scale, knee) - threshold.saturating(dac[MID_CODE], gain, scale, knee)
+    sides = [threshold.saturating(dac, gain, scale, knee) - threshold.saturating(dac[MID_CODE], gain, scale, knee)
+             for gain, scale in curves]
+    return np.where(np.arange(CODES) >= MID_CODE, sides[0], sides[1])
 
 
 def threshold_tables(dacs, probes):
@@ -903,9 +910,9 @@ def threshold_tables(dacs, probes):
             if value is None:
                 raise OffsetError(f"the {kind} slicer of seed {seed} has no threshold")
             tables[(kind, seed)] = seeded_table(dacs[(kind, seed)]["difference"], value, gains[kind])
-    gain, scale = level_curve(dacs[("level", NOMINAL)]["difference"], probes)
-    levels = {copy: level_table(dacs[("level", copy)]["difference"], gain, scale) for copy in copies()}
-    gains["level"] = gain
+    curves = level_curve(dacs[("level", NOMINAL)]["difference"], probes)
+    levels = {copy: level_table(dacs[("level", copy)]["difference"], curves) for copy in copies()}
+    gains["level"] = curves[0][0]
     return tables, gains, levels
 
 

@@ -372,8 +372,8 @@ Clocked hold check too slow
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
    circuits/rx_slicer.sp defines beside rx_slicer, was missing, and the summer bench stopped
-   before its first run. Until the cell is listed, the bench takes any cell that rx_dfe or the
-   decision loads need and the leaf netlist lacks from circuits/ and says so in its log.
+   before its first run. The error slicer now has a file of its own (circuits/rx_slicer_lv.sp)
+   and is listed with the other cells.
 
 Clocking and demux
 ------------------

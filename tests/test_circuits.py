@@ -14,16 +14,13 @@ PORTS = {
     "rx_summer": "in_p in_n fb_p fb_n cal out_p out_n ih1 nbias vdd vss",
     "rx_h1dac": "code4 code3 code2 code1 code0 ibias_in ih1_even ih1_odd vss",
     "rx_slicer": "in_p in_n th_p th_n clk q_p q_n vdd vss",
+    "rx_slicer_lv": "in_p in_n th_p th_n lv_p lv_n clk q_p q_n vdd vss",
     "rx_thdac": "code6 code5 code4 code3 code2 code1 code0 th_p th_n nbias vdd vss",
     "rx_ckbuf": "ck_p ck_n cke cko ckdiv vdd vss",
     "rx_div": "ck rst ck3 ck1p5 ck750 vdd vss",
     "rx_retime": "d ck q vdd vss",
     "rx_dmx2": "d ck q0 q1 vdd vss",
     "rx_bias": "ibias nbias vcm vdd vss",
-}
-# Subcircuits that live in another leaf's file: the error slicer is the data slicer with a level pair
-SHARED = {
-    "rx_slicer_lv": ("rx_slicer", "in_p in_n th_p th_n lv_p lv_n clk q_p q_n vdd vss"),
 }
 DFE_PORTS = ("in_p in_n cke cko cal h1c4 h1c3 h1c2 h1c1 h1c0 "
              + " ".join(f"tre{i}" for i in range(6, -1, -1)) + " "
@@ -142,20 +139,11 @@ def test_leaf_is_transistors_with_reasons(name):
     assert not problems, "; ".join(problems)
 
 
-@pytest.mark.parametrize("name", sorted(SHARED))
-def test_shared_leaf_is_transistors_with_reasons(name):
-    stem, ports = SHARED[name]
-    print(f"checking {name} in {stem}.sp")
-    problems = leaf_problems(CIRCUITS / f"{stem}.sp", name, ports)
-    assert not problems, "; ".join(problems)
-
-
 def test_leaf_files_hold_only_known_subcircuits():
-    print("every subcircuit in a leaf file is a leaf or a listed shared one")
+    print("every leaf file defines its own subcircuit and no other")
     for name in PORTS:
-        known = {name} | {shared for shared, (stem, _) in SHARED.items() if stem == name}
         found = set(subcircuits(CIRCUITS / f"{name}.sp"))
-        assert found == known, f"{name}.sp defines {sorted(found)}, expected {sorted(known)}"
+        assert found == {name}, f"{name}.sp defines {sorted(found)}"
 
 
 def test_error_slicer_placed_with_both_pairs():
@@ -164,7 +152,7 @@ def test_error_slicer_placed_with_both_pairs():
     lines = {code.split()[0].lower(): code.split() for code, _ in parts["rx_dfe"][1]}
     slicer = [word for word in lines["xslc_err"] if "=" not in word]
     assert slicer[-1] == "rx_slicer_lv"
-    nets = dict(zip(SHARED["rx_slicer_lv"][1].split(), slicer[1:-1]))
+    nets = dict(zip(PORTS["rx_slicer_lv"].split(), slicer[1:-1]))
     trim = [word for word in lines["xthdac_err"] if "=" not in word]
     level = [word for word in lines["xlvdac_err"] if "=" not in word]
     assert (nets["th_p"], nets["th_n"]) == (trim[8], trim[9])

@@ -86,8 +86,8 @@ def test_lane_draw_covers_every_transistor():
     texts = [(spice.ROOT / "circuits" / f"{name}.sp").read_text()
              for name in spice.LEAVES + spice.PARENTS]
     found = dict(mismatch.devices("rx_lane", texts))
-    assert found["xdfe.xslc_err.nth_p"] == 50
-    assert found["xdfe.xslc_err.nprst_dn"] == 6
+    assert found["xdfe.xslc_err.nth_p"] == 10 and found["xdfe.xslc_err.nlv_p"] == 50
+    assert found["xdfe.xslc_err.nprst_dn"] == 14
     assert found["xdfe.xslc_even.nth_p"] == 10
     assert found["xctle2.nin_n"] == 320
     assert len(found) > 600

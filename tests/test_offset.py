@@ -191,12 +191,15 @@ def test_threshold_tables_from_probes():
         offset.threshold_tables(dacs, probes)
 
 
-def level_probes(dac, gain, limit, middle=0.0):
-    """Probes of the error slicer without mismatch at trim code 64 on a known level curve."""
+def level_probes(dac, gain, limit, middle=0.0, low=None):
+    """Probes of the error slicer without mismatch at trim code 64 on a known level curve, the
+    codes below 64 on a second (gain, limit) when low is given."""
+    low = low or (gain, limit)
     probes = []
-    for code in (64,) + tuple(offset.LEVEL_CODES):
+    for code in (64,) + tuple(offset.LEVEL_CODES) + tuple(offset.LEVEL_CODES_LOW):
+        side_gain, side_limit = (gain, limit) if code >= 64 else low
         probe = offset.Probe("err", offset.NOMINAL, 64, 0.5, 0.0, 0.05, level=code)
-        probe.threshold = middle + float(offset.threshold.saturating(dac[code], gain, limit / gain,
+        probe.threshold = middle + float(offset.threshold.saturating(dac[code], side_gain, side_limit / side_gain,
                                                                      offset.threshold.LEVEL_KNEE))
         probes.append(probe)
     return probes
@@ -206,9 +209,10 @@ def test_level_curve_from_the_copy_without_mismatch():
     print("a level curve of 2.5 V/V reaching 200 mV comes back; a seed's DAC carries it to its codes")
     dac = 5.5e-3 * (CODES - 64) + 0.4e-3
     probes = level_probes(dac, 2.5, 0.2, middle=3e-3)
-    gain, scale = offset.level_curve(dac, probes)
-    assert gain == pytest.approx(2.5, rel=1e-3) and gain * scale == pytest.approx(0.2, rel=2e-3)
-    table = offset.level_table(dac, gain, scale)
+    curves = offset.level_curve(dac, probes)
+    for gain, scale in curves:
+        assert gain == pytest.approx(2.5, rel=1e-3) and gain * scale == pytest.approx(0.2, rel=2e-3)
+    table = offset.level_table(dac, curves)
     assert table[64] == 0.0
     expected = offset.threshold.saturating(dac, 2.5, 0.08, offset.threshold.LEVEL_KNEE)
     assert table == pytest.approx(expected - expected[64], abs=2e-5)
@@ -217,7 +221,21 @@ def test_level_curve_from_the_copy_without_mismatch():
     with pytest.raises(offset.OffsetError):
         offset.level_curve(dac, probes)
     with pytest.raises(offset.OffsetError):
-        offset.level_table(dac[:90], gain, scale)
+        offset.level_table(dac[:90], curves)
+
+
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_level_curve_keeps_each_side(order):
+    print(f"upper codes at 2.5 V/V to 200 mV, lower at 2.0 V/V to 150 mV ({order}): each side keeps its own")
+    dac = 5.5e-3 * (CODES - 64)
+    probes = level_probes(dac, 2.5, 0.2, low=(2.0, 0.15))
+    if order == "low first":
+        probes.reverse()
+    high, low = offset.level_curve(dac, probes)
+    assert high[0] == pytest.approx(2.5, rel=1e-3) and low[0] == pytest.approx(2.0, rel=1e-3)
+    table = offset.level_table(dac, (high, low))
+    assert table[100] == pytest.approx(float(offset.threshold.saturating(dac[100], 2.5, 0.08, 1.5)), rel=1e-3)
+    assert table[28] == pytest.approx(float(offset.threshold.saturating(dac[28], 2.0, 0.075, 1.5)), rel=1e-3)
 
 
 # Figures
@@ -455,7 +473,7 @@ def test_code_pins_and_seeds():
 def test_draw_paths_are_the_lanes():
     print("each cell read on its own gives the devices and fins that rx_lane gives them")
     texts = [(ROOT / "circuits" / f"{name}.sp").read_text() for name in
-             ("rx_term", "rx_ctle", "rx_summer", "rx_h1dac", "rx_slicer", "rx_thdac", "rx_ckbuf",
+             ("rx_term", "rx_ctle", "rx_summer", "rx_h1dac", "rx_slicer", "rx_slicer_lv", "rx_thdac", "rx_ckbuf",
               "rx_div", "rx_retime", "rx_dmx2", "rx_bias", "rx_dfe", "rx_dmx4", "rx_lane")]
     found = dict(offset.lane_devices(texts, offset.instance_parameters()))
     prefixes = (tuple(offset.SLICER_PATHS.values()) + tuple(offset.DAC_PATHS.values())

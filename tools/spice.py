@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tuba.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-LEAVES = ["rx_term", "rx_ctle", "rx_summer", "rx_h1dac", "rx_slicer", "rx_thdac",
+LEAVES = ["rx_term", "rx_ctle", "rx_summer", "rx_h1dac", "rx_slicer", "rx_slicer_lv", "rx_thdac",
           "rx_ckbuf", "rx_div", "rx_retime", "rx_dmx2", "rx_bias"]
 PARENTS = ["rx_dfe", "rx_dmx4", "rx_lane"]
 
