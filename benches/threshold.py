@@ -63,8 +63,8 @@ RETRY_STEPS = 9
 
 # The level pair bends away from its gain sooner than a tanh: at tt_25c a tanh through level
 # codes 80 and 116 read code 72 4 % low, this knee within 0.5 mV at both common-mode ends.
-# Each sign gets its own fit, because the level DAC's ladder is not symmetric about code 64:
-# the fit of the upper codes read code 56 5 mV (4.7 %) beyond a direct search at tt_25c.
+# Each sign gets its own fit through two codes of that sign, so that the zeros' levels, which
+# the centring reads, come from measured codes rather than from a mirror of the ones' fit.
 LEVEL_KNEE = 1.5
 
 # Each slicer's own offset under mismatch widens every search, and a probe at code 64 at the

@@ -337,6 +337,13 @@ Level curve bends sooner than a tanh
    interpolates g and A in their logarithms. The same point reads within 0.2 mV, and level
    code 56 at 0.525 V within 0.4 mV.
 
+Level table off a direct search below code 64
+   On the sized level DAC, level code 56 at 0.525 V reads -114.3 mV from the tables against
+   -109.2 mV from a direct search at tt_25c (4.7 %, against a 3 % tolerance), while code 72
+   reads within 1 mV. A fit for each sign of the level code, through codes 48 and 12 below
+   64, leaves the same error, so it does not come from the fit's shape. The point stays in
+   ``tests/test_threshold.py`` as a listed miss.
+
 Offset bench cost on transistor DACs
    With each slicer's threshold pair on its own transistor rx_thdac (and the error slicer's
    level pair on a second one), the servo decks of 22 probes took 65 CPU seconds each and the
