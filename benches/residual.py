@@ -1,5 +1,6 @@
 """Slicer residual after trim"""
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -14,22 +15,37 @@ for path in (ROOT, ROOT / "benches"):
 import char_decks  # noqa: E402
 import char_params  # noqa: E402
 import lane_deck  # noqa: E402
+import summer as summer_bench  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 UI = lane_deck.UI
 PERIOD = 2 * UI
 KINDS = ("even", "odd", "err")
 
-# Slicer, the summer it watches, its clock, and the other phase's decision nets that are held
+# Slicer, the summer it watches and its clock
 SLICERS = {"even": ("d_even", "sume", "cke"), "odd": ("d_odd", "sumo", "cko"), "err": ("d_err", "sume", "cke")}
-HELD = {"sume": ("d_odd", "xdfe.qo_n"), "sumo": ("d_even", "xdfe.qe_n")}
 
-# The deck holds the lane's front end, rx_dfe, clock buffer and decision loads under the
-# lane's instance names; the decision loads' single rx_dmx2 stands for the first stage of
-# the lane's odd demultiplexer, and rx_term has no transistor
-MAPPING = ([(f"{name}.", f"{name}.") for name in ("xbias", "xctle1", "xctle2", "xdfe", "xckbuf", "xdiv",
-                                                  "xret_even", "xret_err")]
+# Held decisions (tuba-port architecture, Benches and sign-off). Each search holds the other
+# phase's decision at 0 through that phase's own slicer, its threshold code at the top of the
+# range; the seed copy in which that slicer is held at 0 starts the search.
+HELD_CODE = summer_bench.HOLD_CODES[0]
+HELD = {"sume": ("odd", "d_odd", "xdfe.qo_n"), "sumo": ("even", "d_even", "xdfe.qe_n")}
+COPIES = summer_bench.HELD
+START_COPY = {"sume": "high", "sumo": "low"}
+SWING_SHARE = summer_bench.SWING_SHARE
+
+# The seed's guesses come from a run in which the clocks rise once at 50 ps and every slicer
+# decides within about 40 ps. Newton takes the taps' last few mV from its end.
+GUESS_STOP = 150e-12
+
+# The decks hold the lane's front end, rx_dfe, clock buffer and decision loads under the
+# lane's instance names, the seed one copy of them for each held state; the decision loads'
+# single rx_dmx2 stands for the first stage of the lane's odd demultiplexer, and rx_term has
+# no transistor
+INSTANCES = ("xbias", "xctle1", "xctle2", "xdfe")
+MAPPING = ([(f"{name}.", f"{name}.") for name in INSTANCES + ("xckbuf", "xdiv", "xret_even", "xret_err")]
            + [("xdmx_odd.xfirst.", "xdmx_odd.")])
+SEED_MAPPING = [(f"{name}.", f"{name}_{copy}.") for copy in COPIES for name in INSTANCES]
 
 # Search at the summer output from the model's trip point, one decision a clock period: the
 # step doubles until a decision differs from the first, then halves, and the run stops once a
@@ -52,10 +68,6 @@ DONE = (60e-12, 5e-12)
 MOVE = (65e-12, 30e-12)
 SCALE = (100e-12, 10e-12)
 
-# Cal is asserted in the operating point, which then matches the seed's, and released at once
-RELEASE = 5e-12
-RAMP = 20e-12
-
 
 class ResidualError(RuntimeError):
     pass
@@ -76,11 +88,12 @@ def _finite(name, value):
 
 
 def residuals(trips, summer_offsets):
-    """Input-referred threshold left after trim, volts, by slicer, and the worst magnitude of
-    the data slicers ("max").
+    """Decision offset in mission mode left by the trims, volts at the summer output, by slicer,
+    and the worst magnitude of the data slicers ("max").
 
     Each slicer is measured at its trim code, and its residual is its trip point at the summer
-    output less that summer's own output offset. The error slicer sits on the even summer. Its
+    output less that summer's output with cal released and zero differential at the pads, which
+    carries the CTLE's offset through the summer. The error slicer sits on the even summer. Its
     trim only starts the level, which adaptation then moves to the data, so it is printed but
     left out of the worst.
     """
@@ -186,10 +199,6 @@ def plan(facts, kind, phase, scale=1.0):
 
 # Decks
 
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
-
 def since(start):
     """Time since the last clock period boundary counted from start, as a B-source expression."""
     elapsed = f"(time - {start:.6e})"
@@ -222,14 +231,22 @@ def clock_lines(phase, first="p"):
     return lines + [""]
 
 
-def circuit(codes, phase, cal, first="p"):
-    """Supply, front end, rx_dfe at the model's codes, clocks, clock buffer and decision loads."""
+def search_thresholds(codes, kind):
+    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer held."""
+    found = {name: int(codes[f"thr_{name}"]) for name in ("even", "odd", "err")}
+    found[HELD[SLICERS[kind][1]][0]] = HELD_CODE
+    return tuple(found[name] for name in ("even", "odd", "err"))
+
+
+def circuit(codes, thresholds, phase, first="p"):
+    """Supply, front end, rx_dfe at the codes with cal released, clocks, clock buffer and
+    decision loads."""
     lines = char_decks.supply_and_bias() + char_decks.front_end()
-    lines += ["* Codes from the model"]
+    lines += ["* Codes from the model, cal released"]
     lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
     lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
-    lines += [f"Vcal cal 0 {cal}", ""]
-    lines += char_decks.dfe_instance(tuple(int(codes[name]) for name in ("thr_even", "thr_odd", "thr_err")))
+    lines += ["Vcal cal 0 0", ""]
+    lines += char_decks.dfe_instance(thresholds)
     lines += clock_lines(phase, first)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += char_decks.decision_loads()
@@ -245,25 +262,68 @@ def pads(source):
             f"Rsrc_p src_p pad_p {lane_deck.TX_SOURCE:g}", f"Rsrc_n src_n pad_n {lane_deck.TX_SOURCE:g}", ""]
 
 
-def seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file):
-    """Cal asserted, the pads at zero, the clocks still and both phases' decisions held at 0,
-    then at 1: the summers' and the CTLE's offsets, and the node voltages that start each search."""
-    lines = char_decks.preamble("Slicer residual, offsets and starting point", header, netlist, dfe=True)
-    lines += circuit(codes, phase, f"DC {vdd:.6g}")
-    lines += ["* Both phases' decisions held"]
-    for held, held_n in HELD.values():
-        lines += [f"V{held} {held} 0 DC 0", f"V{held}_n {held_n} 0 DC {vdd:.6g}"]
-    lines += [""] + pads("Vinput input 0 DC 0")
+def seed_copy(name, held, codes):
+    """One copy of the search decks' front end and rx_dfe without the clock buffer and the
+    decision loads, whose dynamic nodes stop Newton, every slicer holding its decision by its
+    threshold code at an end of the range, the pads at zero differential."""
+    s = f"_{name}"
+    lines = char_decks.supply_and_bias(s)
+    lines += [f"* Pads of copy {name} at zero differential through the transmitter's source resistance",
+              f"Vsrc_p{s} src_p{s} vcm{s} 0", f"Vsrc_n{s} src_n{s} vcm{s} 0",
+              f"Rsrc_p{s} src_p{s} pad_p{s} {lane_deck.TX_SOURCE:g}",
+              f"Rsrc_n{s} src_n{s} pad_n{s} {lane_deck.TX_SOURCE:g}", ""]
+    lines += char_decks.front_end(s)
+    lines += [f"* DFE of copy {name}, even slicer held at {held['even']} and odd at {held['odd']}"]
+    pins = [f"h1c{bit}" for bit in range(4, -1, -1)]
+    lines += summer_bench.dfe_instance(s, pins, ("clock", "clock"), summer_bench.held_codes(held))
+    return lines
+
+
+def seed_circuit(header, netlist, codes, title, clock):
+    """Both held states side by side with cal released and zero differential at the pads, the
+    clocks at clock."""
+    lines = char_decks.preamble(title, header, netlist, dfe=True)
+    lines += ["* Supply, codes from the model, cal released", "Vdd vdd 0 {vdd}"]
+    lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
+    lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
+    lines += ["Vcal cal 0 0", "", "* Slicer clocks of both copies", f"Vclock clock 0 {clock}", ""]
+    for name, held in COPIES.items():
+        lines += seed_copy(name, held, codes)
+    return lines
+
+
+def guess_deck(header, netlist, codes, nodes_file):
+    """The seed's circuit, its clocks rising once after the operating point, so that every
+    slicer decides by its threshold code; every node written at the end."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, held decisions for the seed's guesses",
+                         summer_bench.settle_clock())
     lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
               ".option noopiter", ""]
-    body = [f"echo held sume sumo ctle > {offset_file}"]
-    for state in (0, 1):
-        for held, _ in HELD.values():
-            body += [f"alter v{held} dc = {state * vdd:.6g}", f"alter v{held}_n dc = {(1 - state) * vdd:.6g}"]
-        body += ["op"] + ([f"print all > {nodes_file}"] if state == 0 else [])
-        body += ["let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-                 "let ctle = v(ctle_p) - v(ctle_n)", f"echo {state} $&sume $&sumo $&ctle >> {offset_file}",
-                 "destroy all"]
+    body = [f"tran {summer_bench.TAP_STEP:.3e} {GUESS_STOP:.6e} {GUESS_STOP - summer_bench.SETTLE_KEEP:.6e} "
+            f"{summer_bench.HOLD_MAX_STEP:.3e}", "set filetype=ascii", f"write {nodes_file}"]
+    return "\n".join(lines + char_decks.control(body))
+
+
+def seed_deck(header, netlist, codes, vdd, guess, offset_file, nodes_file):
+    """The seed's circuit from the held decisions' guesses: the summers' and the CTLE's outputs
+    and the held decisions with the clocks high, and every node, which guesses the searches'
+    operating points."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, mission-mode offsets and starting point",
+                         "DC {vdd}")
+    lines += [f".nodeset v({name})={value:.6g}" for name, value in guess.items()] + [""]
+
+    # Offsets and held decisions with the clocks high
+    body = ["op", f"echo copy sume sumo ctle q_even q_odd q_err > {offset_file}"]
+    for name in COPIES:
+        s = f"_{name}"
+        body += [f"let sume = v(sume_p{s}) - v(sume_n{s})", f"let sumo = v(sumo_p{s}) - v(sumo_n{s})",
+                 f"let ctle = v(ctle_p{s}) - v(ctle_n{s})"]
+        names = []
+        for kind, (decision, complement) in summer_bench.SLICERS.items():
+            body.append(f"let q_{kind} = v({decision}{s}) - v(xdfe{s}.{complement})")
+            names.append(f"$&q_{kind}")
+        body.append(f"echo {name} $&sume $&sumo $&ctle {' '.join(names)} >> {offset_file}")
+    body += ["set filetype=ascii", f"write {nodes_file}"]
     return "\n".join(lines + char_decks.control(body))
 
 
@@ -288,21 +348,49 @@ def search_lines(search, vdd):
     return lines
 
 
+def search_guesses(seed, kind, codes, vdd):
+    """The seed copy that holds the other phase's decision at 0, named as in the search deck,
+    its threshold DACs moved from the hold codes to the search's.
+
+    Each moved DAC's code inverters follow the new code's bits, and its ladder and outputs are
+    left to Newton.
+    """
+    copy = START_COPY[SLICERS[kind][1]]
+    guesses = {name: value for name, value in char_decks.single_copy(seed, copy).items() if name != "clock"}
+    held = summer_bench.held_codes(COPIES[copy])
+    wanted = search_thresholds(codes, kind)
+    for (name, short, prefix), code in zip((("even", "e", "tre"), ("odd", "o", "tro"), ("err", "x", "trx")), wanted):
+        if code == held[prefix]:
+            continue
+        inside = f"xdfe.xthdac_{name}."
+        for node in [node for node in guesses if node.startswith(inside) or node in
+                     (f"xdfe.th{short}_p", f"xdfe.th{short}_n")]:
+            match = re.fullmatch(r"code(\d)_([bd])", node[len(inside):]) if node.startswith(inside) else None
+            if match is None:
+                del guesses[node]
+                continue
+            bit = (code >> int(match[1])) & 1
+            guesses[node] = vdd * (1 - bit if match[2] == "b" else bit)
+    return guesses
+
+
 def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
     """The lane's front end, rx_dfe, clock buffer and decision loads under the lane's instance
-    names, the other phase's decision held and the pads at the search's start; the operating
-    point starts from the seed's node voltages."""
-    decision, summer, _ = SLICERS[search.kind]
-    held, held_n = HELD[summer]
+    names, cal released, the other phase's decision held at 0 by its slicer and the pads at the
+    search's start; the operating point starts from the seed's node voltages."""
+    decision, summer, clock = SLICERS[search.kind]
+    _, held, held_n = HELD[summer]
     lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
-    first = "p" if SLICERS[search.kind][2] == "cke" else "n"
-    lines += circuit(codes, phase, pwl([(0.0, vdd), (RELEASE, vdd), (RELEASE + RAMP, 0.0)]), first)
-    lines += ["* Decisions of the other phase held, so that the summer's tap is static",
-              f"Vhold {held} 0 DC 0", f"Vhold_n {held_n} 0 DC {vdd:.6g}", ""]
+    first = "p" if clock == "cke" else "n"
+    lines += circuit(codes, search_thresholds(codes, search.kind), phase, first)
     lines += search_lines(search, vdd)
     lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
-    lines += char_decks.nodesets(seed)
-    probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})"]
+    lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd))
+    lines += ["* Plain Newton fails from the seed's guesses, whose clocks are high and which lack the",
+              "* clock buffer and loads, and costs twice the gmin stepping that follows it",
+              ".option noopiter", ""]
+    probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})",
+              f"v({held})", f"v({held_n})"]
     stop = search.instants()[-1] + READ + DONE[1]
     body = ["stop when v(search_done) > 0.5", f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
             f"wrdata {data_file} " + " ".join(probes)]
@@ -311,27 +399,55 @@ def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
 
 # Reading
 
-def read_offsets(path):
-    """Each summer's output offset (mean over both held decisions) and the CTLE's, volts."""
+def read_offsets(path, vdd):
+    """Each summer's output offset in mission mode (mean over both held states) and the CTLE's,
+    volts; fails unless every held decision swings more than SWING_SHARE vdd with its
+    threshold's sign."""
     path = Path(path)
     if not path.exists():
         raise ResidualError(f"{path.name} was not written")
     rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    if sorted(row[0] for row in rows if row) != sorted(COPIES) or any(len(row) != 7 for row in rows):
+        raise ResidualError(f"{path.name} does not hold both held states")
     try:
-        values = np.array([[float(word) for word in row] for row in rows])
+        values = {row[0]: np.array([float(word) for word in row[1:]]) for row in rows}
     except ValueError:
         raise ResidualError(f"{path.name} is garbled") from None
-    if values.shape != (2, 4) or sorted(values[:, 0]) != [0.0, 1.0] or not np.all(np.isfinite(values)):
-        raise ResidualError(f"{path.name} does not hold both held states")
-    return {"even": float(values[:, 1].mean()), "odd": float(values[:, 2].mean()),
-            "ctle": float(values[:, 3].mean())}
+    if not all(np.all(np.isfinite(row)) for row in values.values()):
+        raise ResidualError(f"{path.name} holds a value that is not a number")
+    for name, held in COPIES.items():
+        for index, kind in enumerate(summer_bench.SLICERS):
+            swing = (2 * held[kind] - 1) * values[name][3 + index]
+            if not swing > SWING_SHARE * vdd:
+                raise ResidualError(f"the {kind} slicer of copy {name} swings {swing * 1e3:.0f} mV with its "
+                                    f"threshold's sign, more than {SWING_SHARE * vdd * 1e3:.0f} mV needed")
+    mean = {index: float(np.mean([row[index] for row in values.values()])) for index in range(3)}
+    return {"even": mean[0], "odd": mean[1], "ctle": mean[2]}
 
 
 def read_nodes(path):
     try:
-        return char_decks.read_seed(path)
-    except (OSError, char_decks.DeckError) as error:
+        return summer_bench.read_final(path)
+    except (OSError, measure.MeasurementError) as error:
         raise ResidualError(f"seed operating point: {error}") from None
+
+
+def held_check(data, kind, vdd, name="run"):
+    """Fail unless the other phase's decision, once its slicer has first decided, stays at 0
+    swinging more than SWING_SHARE vdd to the end of the run. Its latch can start the run on
+    either side, because the operating point comes from gmin stepping."""
+    other, held, held_n = HELD[SLICERS[kind][1]]
+    clock = "cke" if other == "even" else "cko"
+    time = data["time"]
+    edges = measure.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
+    if edges.size == 0 or edges[0] + READ >= time[-1]:
+        raise ResidualError(f"{name}: the held {other} slicer never decides")
+    swing = (data[f"v({held_n})"] - data[f"v({held})"])[time >= edges[0] + READ]
+    worst = float(np.min(swing))
+    if not worst > SWING_SHARE * vdd:
+        raise ResidualError(f"{name}: the held {held} swings down to {worst * 1e3:.0f} mV after its first "
+                            f"decision, more than {SWING_SHARE * vdd * 1e3:.0f} mV needed throughout")
+    return worst
 
 
 def read_search(data, search, aperture, vdd, name="run"):
@@ -363,36 +479,47 @@ def cpu_children():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_seed(folder, header, netlist, draw, codes, phase, vdd):
-    nodes_file, offset_file = folder / "residual_seed_nodes.txt", folder / "residual_seed_offset.txt"
-    text = seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file)
-    (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, MAPPING))
-    print("residual: offsets and starting point", flush=True)
+def run_seed(folder, header, netlist, draw, codes, vdd):
+    guess_file = folder / "residual_guess.raw"
+    nodes_file, offset_file = folder / "residual_seed_nodes.raw", folder / "residual_seed_offset.txt"
+    for path in (guess_file, nodes_file, offset_file):
+        path.unlink(missing_ok=True)
+    text = guess_deck(header, netlist, codes, guess_file)
+    (folder / "residual_guess.sp").write_text(draw.apply("residual_guess", text, SEED_MAPPING))
+    print("residual: held decisions from the clocks' rise", flush=True)
+    spice.run(folder / "residual_guess.sp", folder)
+    text = seed_deck(header, netlist, codes, vdd, read_nodes(guess_file), offset_file, nodes_file)
+    (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, SEED_MAPPING))
+    print("residual: mission-mode offsets with the decisions held, and the starting point", flush=True)
     spice.run(folder / "residual_seed.sp", folder)
-    return read_offsets(offset_file), read_nodes(nodes_file)
+    return read_offsets(offset_file, vdd), read_nodes(nodes_file)
 
 
 def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd, name, scale=1.0):
     search = plan(facts, kind, phase, scale)
     data_file = folder / f"{name}.txt"
+    data_file.unlink(missing_ok=True)
     text = search_deck(header, netlist, codes, phase, search, vdd, seed, data_file)
     (folder / f"{name}.sp").write_text(draw.apply(name, text, MAPPING))
     print(f"residual: {name}", flush=True)
     spice.run(folder / f"{name}.sp", folder)
     decision, summer, _ = SLICERS[kind]
+    _, held, held_n = HELD[summer]
     try:
         data = measure.read_wrdata(data_file, [f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)",
-                                               f"v({decision})"])
+                                               f"v({decision})", f"v({held})", f"v({held_n})"])
     except measure.MeasurementError as error:
         raise ResidualError(str(error)) from None
+    held_check(data, kind, vdd, data_file.name)
     return read_search(data, search, facts["aperture"], vdd, data_file.name)
 
 
 def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS):
-    """Residual of each slicer on the lane's own blocks with the model's codes and sampling
-    phase, under the lane's draw of mismatch. A search that never turns is run again with
-    steps RETRY_STEP times longer. Returns the residuals, the trips, the summer levels where the
-    searches started, the summer offsets, the CTLE offset and the ngspice CPU time.
+    """Residual of each slicer in mission mode on the lane's own blocks with the model's codes
+    and sampling phase, under the lane's draw of mismatch. A search that never turns is run
+    again with steps RETRY_STEP times longer. Returns the residuals, the trips, the summer
+    levels where the searches started, the summers' output offsets and the CTLE's output offset
+    with cal released, and the ngspice CPU time.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -401,7 +528,7 @@ def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS)
         raise ResidualError("slicers to check: " + (", ".join(unknown) + " unknown" if unknown else "none"))
     before = cpu_children()
     facts = model_facts(params, codes)
-    offsets, seed = run_seed(folder, header, netlist, draw, codes, phase, vdd)
+    offsets, seed = run_seed(folder, header, netlist, draw, codes, vdd)
     trips, widths, counts, starts = {}, {}, {}, {}
     for kind in (kind for kind in KINDS if kind in kinds):
         search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,

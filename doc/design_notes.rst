@@ -323,6 +323,18 @@ Clocked hold check too slow
    periods at a 5 ps step ceiling and takes 7 s at tt_25c and 11 s at ff_m40c. Every decision
    reaches its held side at the first edge of its clock.
 
+Residual seed lost its held decisions
+   The lane's residual check first took its mission-mode offsets from two copies of the search
+   circuit, clock buffer and decision loads included, with only the latch nodes guessed on their
+   held side. Gmin stepping left every latch at its balanced point (12 mV of swing), and with
+   the whole circuit guessed from a settling run Newton still failed on the loads' dynamic
+   nodes, at 17 to 36 CPU seconds a lane run. The seed now leaves the clock buffer and loads
+   out, as the characterisation's held decks do, settles both copies on a single clock rise and
+   takes the operating point from that state by Newton, in 3.4 CPU seconds at tt_25c. Each
+   search's own operating point still falls back to gmin stepping and can start the held latch
+   on the wrong side. Its first clock edge sets it by the end code, so the search checks the
+   held decision from that decision on.
+
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
    circuits/rx_slicer.sp defines beside rx_slicer, was missing, and the summer bench stopped

@@ -18,6 +18,15 @@ from tools import mismatch, spice  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt_25c.txt"
 LIMIT = 12e-3
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import params_standin  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def shaped(tmp_path_factory):
+    """The committed parameter file with the level table added, for tests that need only its
+    thresholds and offsets; the level table plays no part in the residual."""
+    return params_standin.write(PARAMS, tmp_path_factory.mktemp("params") / "params.txt", standin=False)
 
 
 # Arithmetic
@@ -85,37 +94,57 @@ def test_bracket_between_the_decisions():
 
 
 def test_offsets_file(tmp_path):
-    print("each summer's offset as the mean of both held states; a missing state, value or file fails")
+    print("each summer's offset as the mean of both held copies; a lost hold, a missing copy or value fails")
     path = tmp_path / "offset.txt"
-    path.write_text("held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 -0.010 0.006\n")
-    offsets = residual.read_offsets(path)
+    head = "copy sume sumo ctle q_even q_odd q_err\n"
+    low = "low 0.026 0.004 0.006 -0.69 0.69 -0.69\n"
+    high = "high -0.060 -0.010 0.006 0.69 -0.69 0.69\n"
+    path.write_text(head + low + high)
+    offsets = residual.read_offsets(path, 0.7)
     assert offsets["even"] == pytest.approx(-0.017)
     assert offsets["odd"] == pytest.approx(-0.003)
     assert offsets["ctle"] == pytest.approx(0.006)
-    path.write_text("held sume sumo ctle\n1 -0.060 -0.010 0.006\n0 0.026 0.004 0.006\n")
-    assert residual.read_offsets(path)["odd"] == pytest.approx(-0.003)
-    for text in ("held sume sumo ctle\n0 0.026 0.004 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n0 -0.060 -0.010 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 nope -0.010 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 0.006\n"):
+    path.write_text(head + high + low)
+    assert residual.read_offsets(path, 0.7)["odd"] == pytest.approx(-0.003)
+    for text in (head + low, head + low + low, head + low + high.replace("-0.060", "nope"),
+                 head + low + "high -0.060 0.006 0.69 -0.69 0.69\n",
+                 head + low + high.replace("0.69 -0.69 0.69", "0.69 0.69 0.69"),
+                 head + low.replace("-0.69 0.69 -0.69", "-0.69 0.60 -0.69") + high):
         path.write_text(text)
         with pytest.raises(residual.ResidualError):
-            residual.read_offsets(path)
+            residual.read_offsets(path, 0.7)
     with pytest.raises(residual.ResidualError):
-        residual.read_offsets(tmp_path / "none.txt")
+        residual.read_offsets(tmp_path / "none.txt", 0.7)
 
 
 def test_seed_nodes_file(tmp_path):
-    print("node voltages of the seed's operating point; a missing or empty print fails")
-    path = tmp_path / "nodes.txt"
-    path.write_text("".join(f"node{index} = {index * 0.01:.4e}\n" for index in range(30)) + "vdd#branch = 1e-3\n")
+    print("node voltages of the seed's ASCII raw file; a missing or empty file fails")
+    path = tmp_path / "nodes.raw"
+    names = [f"node{index}" for index in range(30)]
+    head = "".join(f"\t{index}\tv({name})\tvoltage\n" for index, name in enumerate(names))
+    values = "".join(f" {index * 0.01:.4e}\n" for index in range(len(names)))
+    path.write_text(f"Variables:\n{head}\nValues:\n 0\n{values}")
     nodes = residual.read_nodes(path)
-    assert nodes["node7"] == pytest.approx(0.07) and "vdd#branch" not in nodes
+    assert nodes["node7"] == pytest.approx(0.07)
     path.write_text("no values here\n")
     with pytest.raises(residual.ResidualError):
         residual.read_nodes(path)
     with pytest.raises(residual.ResidualError):
         residual.read_nodes(tmp_path / "none.txt")
+
+
+def test_held_decision_checked_from_its_first_decision():
+    print("the held decision may start on either side, and must stay at 0 after its slicer first decides")
+    time = np.arange(0.0, 600e-12, 1e-12)
+    clock = np.where((time > 100e-12) & (((time - 100e-12) % residual.PERIOD) < residual.PERIOD / 2), 0.7, 0.0)
+    held = np.where(time < 130e-12, 0.7, 0.0)
+    data = {"time": time, "v(cko)": clock, "v(d_odd)": held, "v(xdfe.qo_n)": 0.7 - held}
+    assert residual.held_check(data, "even", 0.7) == pytest.approx(0.7)
+    flipped = np.where((time > 400e-12) & (time < 420e-12), 0.7, held)
+    with pytest.raises(residual.ResidualError):
+        residual.held_check(dict(data, **{"v(d_odd)": flipped, "v(xdfe.qo_n)": 0.7 - flipped}), "even", 0.7)
+    with pytest.raises(residual.ResidualError):
+        residual.held_check(dict(data, **{"v(cko)": np.zeros(time.size)}), "even", 0.7)
 
 
 def known_search(tmp_path, vdd=0.7, aperture=7e-12, trip=0.0032, count=6, edge=5e-12):
@@ -177,9 +206,9 @@ def test_model_facts_of_the_committed_file():
     assert 0.3 < facts["gain"] < 5
 
 
-def test_model_offsets_take_the_ctle_through_the_summer(tmp_path):
+def test_model_offsets_take_the_ctle_through_the_summer(tmp_path, shaped):
     print("slicer offset less the summer's and the CTLE's times the summer gain, each with its own sign")
-    records = char_params.read(PARAMS)
+    records = char_params.read(shaped)
     records.update(ctle_offset_v=[0.010], summer_gain=[2.0], summer_offset_v=[0.003, -0.004],
                    offset_even_v=[0.020], offset_odd_v=[-0.030])
     path = char_params.write(tmp_path / "params.txt", records, ["known offsets"])
@@ -317,25 +346,33 @@ def test_search_beyond_its_reach_gives_up_and_the_wider_one_finds_it(tmp_path):
 
 # Decks
 
-def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path):
-    print("seed and search decks: front end, DFE, clock buffer and decision loads; the seed holds both "
-          "phases; the odd slicer's clock rises first in its own search")
+def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
+    print("search deck: front end, DFE, clock buffer and decision loads, the other phase held by its top "
+          "code, no source on a decision net; seed: both held copies with cal released")
     codes = {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 70, "thr_err": 78}
-    facts = residual.model_facts(PARAMS, codes)
+    facts = residual.model_facts(shaped, codes)
     search = residual.plan(facts, "odd", PHASE)
-    seed = residual.seed_deck("h.sp", "n.sp", codes, PHASE, 0.7, tmp_path / "nodes.txt", tmp_path / "offset.txt")
-    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, {"xdfe.xsum_odd.tail": 0.1},
-                                tmp_path / "data.txt")
+    guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe_high.xslc_odd.outp": 0.0, "clock": 0.7,
+             "xdfe_low.xthdac_odd.code0_b": 0.0, "xdfe_low.xthdac_odd.ladder": 0.3, "xdfe.the_p": 0.4}
+    seed = residual.seed_deck("h.sp", "n.sp", codes, 0.7, guess, tmp_path / "offset.txt", tmp_path / "nodes.raw")
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, tmp_path / "data.txt")
+    for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
+        assert f"\n{instance} " in deck
+    for copy in ("low", "high"):
+        assert f"\nXdfe_{copy} " in seed and f"Rsrc_p_{copy} src_p_{copy} pad_p_{copy} 50" in seed
+    assert "Vcal cal 0 0" in seed and "Vcal cal 0 0" in deck and "Vclock clock 0 DC {vdd}" in seed
     for text in (seed, deck):
-        for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
-            assert f"\n{instance} " in text
-        assert "Rck_p cks_p ck_p 50" in text and "Rsrc_p src_p pad_p 50" in text
-    assert "Vd_odd d_odd 0" in seed and "Vd_even d_even 0" in seed
-    assert "Vhold d_even 0 DC 0" in deck and "Vhold d_odd" not in deck
-    assert ".nodeset v(xdfe.xsum_odd.tail)=0.1" in deck
+        assert not any(line.split()[0].lower().startswith(("vd_", "vhold", "vq")) for line in text.splitlines()
+                       if line.strip())
+    assert "Rsrc_p src_p pad_p 50" in deck and "Rck_p cks_p ck_p 50" in deck
+    bits = {bit: line.split()[-1] for bit in range(7) for line in deck.splitlines()
+            if line.startswith(f"Vtre{bit} ")}
+    assert all(level == "{vdd}" for level in bits.values())
+    assert ".nodeset v(xdfe.xslc_odd.outp)=0.7" in deck and "xslc_odd.outp)=0\n" not in deck
+    assert "v(clock)" not in deck and "xthdac_odd.ladder" not in deck
+    assert ".nodeset v(xdfe.xthdac_odd.code0_b)=0.7" in deck
     assert f"Bck_n cks_n 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in deck
     assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE + residual.UI:.6e} ?" in deck
-    assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in seed
     ceiling = float(deck.split("\ntran ")[1].split()[3])
     assert 0 < ceiling <= 3e-12
 
@@ -363,10 +400,10 @@ def run_check(folder, header, netlist, draw, params, even, odd):
     return found
 
 
-def model_with(path, predicted, codes, error):
+def model_with(path, predicted, codes, error, source):
     """The committed parameter file with each data slicer's offset set so that the check starts
     at the predicted residual at the codes, less the error of the model's last start."""
-    records = char_params.read(PARAMS)
+    records = char_params.read(source)
     for index, kind in enumerate(("even", "odd")):
         threshold = records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"], codes[kind]]
         records[f"offset_{kind}_v"] = [predicted[kind] - error[kind] - threshold + records["summer_offset_v"][index]]
@@ -379,12 +416,12 @@ def start_error(found, predicted, error):
             for kind in ("even", "odd")}
 
 
-def test_swapped_trims_fail_the_check(tmp_path):
+def test_swapped_trims_fail_the_check(tmp_path, shaped):
     """A 60 mV delvtrand on one input device of the even slicer: the trims computed from the
     measured thresholds pass the check, and the same trims swapped fail it."""
     header, netlist = spice.setup(tmp_path, "tt_25c")
     draw = lane_deck.lane_draw(tmp_path, header, netlist).planted({"xdfe.xslc_even.nin_p": PLANT})
-    records = char_params.read(PARAMS)
+    records = char_params.read(shaped)
     tables = {kind: records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"]] for kind in ("even", "odd")}
     offsets = {"even": records["summer_offset_v"][0], "odd": records["summer_offset_v"][1]}
 
@@ -397,7 +434,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
                  for kind in ("even", "odd")}
     error = {"even": 0.0, "odd": 0.0}
     middle = run_check(tmp_path / "middle", header, netlist, draw,
-                       model_with(tmp_path / "middle.txt", predicted, codes, error), 64, 64)
+                       model_with(tmp_path / "middle.txt", predicted, codes, error, shaped), 64, 64)
     error = start_error(middle, predicted, error)
     assert abs(middle["residual"]["even"] - middle["residual"]["odd"]) > 24e-3
 
@@ -408,7 +445,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
     print(f"trims from the table's step: even {trims['even']}, odd {trims['odd']}")
     aimed = {"even": 0.0, "odd": 0.0}
     right = run_check(tmp_path / "guess", header, netlist, draw,
-                      model_with(tmp_path / "guess.txt", aimed, trims, error), trims["even"], trims["odd"])
+                      model_with(tmp_path / "guess.txt", aimed, trims, error, shaped), trims["even"], trims["odd"])
     if right["residual"]["max"] > LIMIT:
         for kind in ("even", "odd"):
             first, second = middle["residual"][kind], right["residual"][kind]
@@ -416,7 +453,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
                 trims[kind] = int(round(trims[kind] - second * (trims[kind] - 64) / (second - first)))
         print(f"trims from both measurements: even {trims['even']}, odd {trims['odd']}")
         right = run_check(tmp_path / "right", header, netlist, draw,
-                          model_with(tmp_path / "right.txt", aimed, trims, error), trims["even"], trims["odd"])
+                          model_with(tmp_path / "right.txt", aimed, trims, error, shaped), trims["even"], trims["odd"])
     assert right["residual"]["max"] <= LIMIT
     assert abs(trims["even"] - trims["odd"]) > 24e-3 / 2e-3
 
@@ -426,7 +463,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
         slope = (right["residual"][kind] - middle["residual"][kind]) / (trims[kind] - 64)
         predicted[kind] = middle["residual"][kind] + slope * (swapped_codes[kind] - 64)
     swapped = run_check(tmp_path / "swapped", header, netlist, draw,
-                        model_with(tmp_path / "swapped.txt", predicted, swapped_codes, error),
+                        model_with(tmp_path / "swapped.txt", predicted, swapped_codes, error, shaped),
                         trims["odd"], trims["even"])
     assert swapped["residual"]["max"] > LIMIT
     assert abs(swapped["residual"]["even"]) > LIMIT and abs(swapped["residual"]["odd"]) > LIMIT
