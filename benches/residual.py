@@ -27,21 +27,20 @@ SLICERS = {"even": ("d_even", "sume", "cke"), "odd": ("d_odd", "sumo", "cko"), "
 
 # Held decisions (tuba-port architecture, Benches and sign-off). Each search holds the other
 # phase's decision at 0 through that phase's own slicer, its threshold code at the top of the
-# range; the seed copy in which that slicer is held at 0 starts the search.
+# range. The seed holds both states side by side, the phases opposite, on clocks held high.
 HELD_CODE = summer_bench.HOLD_CODES[0]
 HELD = {"sume": ("odd", "d_odd", "xdfe.qo_n"), "sumo": ("even", "d_even", "xdfe.qe_n")}
 COPIES = summer_bench.HELD
-START_COPY = {"sume": "high", "sumo": "low"}
 SWING_SHARE = summer_bench.SWING_SHARE
 
 # The seed's guesses come from a run in which the clocks rise once at 50 ps and every slicer
 # decides within about 40 ps. Newton takes the taps' last few mV from its end.
 GUESS_STOP = 150e-12
 
-# The decks hold the lane's front end, rx_dfe, clock buffer and decision loads under the
-# lane's instance names, the seed one copy of them for each held state; the decision loads'
-# single rx_dmx2 stands for the first stage of the lane's odd demultiplexer, and rx_term has
-# no transistor
+# The search decks hold the lane's front end, rx_dfe, clock buffer and decision loads under the
+# lane's instance names; the decision loads' single rx_dmx2 stands for the first stage of the
+# lane's odd demultiplexer, and rx_term has no transistor. The seed's copies leave out the
+# clock buffer and the loads.
 INSTANCES = ("xbias", "xctle1", "xctle2", "xdfe")
 MAPPING = ([(f"{name}.", f"{name}.") for name in INSTANCES + ("xckbuf", "xdiv", "xret_even", "xret_err")]
            + [("xdmx_odd.xfirst.", "xdmx_odd.")])
@@ -232,9 +231,11 @@ def clock_lines(phase, first="p"):
 
 
 def search_thresholds(codes, kind):
-    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer held."""
+    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer held.
+    With no slicer searched, the trims."""
     found = {name: int(codes[f"thr_{name}"]) for name in ("even", "odd", "err")}
-    found[HELD[SLICERS[kind][1]][0]] = HELD_CODE
+    if kind is not None:
+        found[HELD[SLICERS[kind][1]][0]] = HELD_CODE
     return tuple(found[name] for name in ("even", "odd", "err"))
 
 
@@ -262,7 +263,7 @@ def pads(source):
             f"Rsrc_p src_p pad_p {lane_deck.TX_SOURCE:g}", f"Rsrc_n src_n pad_n {lane_deck.TX_SOURCE:g}", ""]
 
 
-def seed_copy(name, held, codes):
+def seed_copy(name, held):
     """One copy of the search decks' front end and rx_dfe without the clock buffer and the
     decision loads, whose dynamic nodes stop Newton, every slicer holding its decision by its
     threshold code at an end of the range, the pads at zero differential."""
@@ -288,15 +289,43 @@ def seed_circuit(header, netlist, codes, title, clock):
     lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
     lines += ["Vcal cal 0 0", "", "* Slicer clocks of both copies", f"Vclock clock 0 {clock}", ""]
     for name, held in COPIES.items():
-        lines += seed_copy(name, held, codes)
+        lines += seed_copy(name, held)
     return lines
+
+
+def rest_circuit(codes):
+    """The search decks' circuit at rest under the lane's names: the trims, the pads at zero, the
+    clocks low and the divider in reset."""
+    lines = char_decks.supply_and_bias()[2:] + char_decks.front_end()
+    lines += char_decks.dfe_instance(search_thresholds(codes, None))
+    lines += ["* Clocks low, clock buffer", "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50",
+              "Rck_n cks_n ck_n 50", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
+    lines += [line if not line.startswith("Vrst ") else "Vrst rst 0 {vdd}" for line in char_decks.decision_loads()]
+    lines += pads("Vinput input 0 0")
+    return ["* Search circuit at rest"] + lines + resolved_latches()
+
+
+def resolved_latches(suffix="", held=None):
+    """Every slicer's latch started resolved, at its held decision or else at 0. Left to gmin
+    stepping a latch sits half way, the tap and DAC nodes collapse, and the summer output then
+    drifts by tens of mV over the first 300 ps of a search."""
+    lines = [f"* Latches{' of copy ' + suffix.strip('_') if suffix else ''} start resolved"]
+    for kind, (decision, complement) in summer_bench.SLICERS.items():
+        high = "{vdd}" if held and held[kind] else "0"
+        low = "0" if held and held[kind] else "{vdd}"
+        lines.append(f".ic v({decision}{suffix})={high} v(xdfe{suffix}.{complement})={low}")
+    return lines + [""]
 
 
 def guess_deck(header, netlist, codes, nodes_file):
     """The seed's circuit, its clocks rising once after the operating point, so that every
-    slicer decides by its threshold code; every node written at the end."""
-    lines = seed_circuit(header, netlist, codes, "Slicer residual, held decisions for the seed's guesses",
+    slicer decides by its threshold code, beside the search circuit at rest; every node
+    written at the end."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, held decisions and the searches' guesses",
                          summer_bench.settle_clock())
+    lines += rest_circuit(codes)
+    for name, held in COPIES.items():
+        lines += resolved_latches(f"_{name}", held)
     lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
               ".option noopiter", ""]
     body = [f"tran {summer_bench.TAP_STEP:.3e} {GUESS_STOP:.6e} {GUESS_STOP - summer_bench.SETTLE_KEEP:.6e} "
@@ -304,13 +333,12 @@ def guess_deck(header, netlist, codes, nodes_file):
     return "\n".join(lines + char_decks.control(body))
 
 
-def seed_deck(header, netlist, codes, vdd, guess, offset_file, nodes_file):
+def seed_deck(header, netlist, codes, vdd, guess, offset_file):
     """The seed's circuit from the held decisions' guesses: the summers' and the CTLE's outputs
-    and the held decisions with the clocks high, and every node, which guesses the searches'
-    operating points."""
-    lines = seed_circuit(header, netlist, codes, "Slicer residual, mission-mode offsets and starting point",
+    and the held decisions with the clocks high."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, mission-mode offsets",
                          "DC {vdd}")
-    lines += [f".nodeset v({name})={value:.6g}" for name, value in guess.items()] + [""]
+    lines += [f".nodeset v({name})={value:.6g}" for name, value in held_copies(guess).items()] + [""]
 
     # Offsets and held decisions with the clocks high
     body = ["op", f"echo copy sume sumo ctle q_even q_odd q_err > {offset_file}"]
@@ -323,7 +351,6 @@ def seed_deck(header, netlist, codes, vdd, guess, offset_file, nodes_file):
             body.append(f"let q_{kind} = v({decision}{s}) - v(xdfe{s}.{complement})")
             names.append(f"$&q_{kind}")
         body.append(f"echo {name} $&sume $&sumo $&ctle {' '.join(names)} >> {offset_file}")
-    body += ["set filetype=ascii", f"write {nodes_file}"]
     return "\n".join(lines + char_decks.control(body))
 
 
@@ -348,19 +375,18 @@ def search_lines(search, vdd):
     return lines
 
 
-def search_guesses(seed, kind, codes, vdd):
-    """The seed copy that holds the other phase's decision at 0, named as in the search deck,
-    its threshold DACs moved from the hold codes to the search's.
+def search_guesses(guess, kind, codes, vdd):
+    """The guesses of the search circuit at rest, its threshold DACs moved from the trims to
+    the search's codes.
 
     Each moved DAC's code inverters follow the new code's bits, and its ladder and outputs are
     left to Newton.
     """
-    copy = START_COPY[SLICERS[kind][1]]
-    guesses = {name: value for name, value in char_decks.single_copy(seed, copy).items() if name != "clock"}
-    held = summer_bench.held_codes(COPIES[copy])
-    wanted = search_thresholds(codes, kind)
-    for (name, short, prefix), code in zip((("even", "e", "tre"), ("odd", "o", "tro"), ("err", "x", "trx")), wanted):
-        if code == held[prefix]:
+    guesses = at_rest(guess)
+    rest = search_thresholds(codes, None)
+    for (name, short), old, code in zip((("even", "e"), ("odd", "o"), ("err", "x")), rest,
+                                        search_thresholds(codes, kind)):
+        if code == old:
             continue
         inside = f"xdfe.xthdac_{name}."
         for node in [node for node in guesses if node.startswith(inside) or node in
@@ -372,6 +398,21 @@ def search_guesses(seed, kind, codes, vdd):
             bit = (code >> int(match[1])) & 1
             guesses[node] = vdd * (1 - bit if match[2] == "b" else bit)
     return guesses
+
+
+def in_copy(name):
+    head = name.split(".")[0]
+    return any(head.endswith(f"_{copy}") for copy in COPIES)
+
+
+def at_rest(guess):
+    """The guesses of the search circuit at rest, under the lane's names."""
+    return {name: value for name, value in guess.items() if not in_copy(name) and name != "clock"}
+
+
+def held_copies(guess):
+    """The guesses of both held copies."""
+    return {name: value for name, value in guess.items() if in_copy(name)}
 
 
 def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
@@ -386,9 +427,8 @@ def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
     lines += search_lines(search, vdd)
     lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
     lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd))
-    lines += ["* Plain Newton fails from the seed's guesses, whose clocks are high and which lack the",
-              "* clock buffer and loads, and costs twice the gmin stepping that follows it",
-              ".option noopiter", ""]
+    lines += resolved_latches()
+
     probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})",
               f"v({held})", f"v({held_n})"]
     stop = search.instants()[-1] + READ + DONE[1]
@@ -433,20 +473,14 @@ def read_nodes(path):
 
 
 def held_check(data, kind, vdd, name="run"):
-    """Fail unless the other phase's decision, once its slicer has first decided, stays at 0
-    swinging more than SWING_SHARE vdd to the end of the run. Its latch can start the run on
-    either side, because the operating point comes from gmin stepping."""
+    """Fail unless the other phase's decision stays at 0, swinging more than SWING_SHARE vdd,
+    at every point of the run."""
     other, held, held_n = HELD[SLICERS[kind][1]]
-    clock = "cke" if other == "even" else "cko"
-    time = data["time"]
-    edges = measure.crossings(time, data[f"v({clock})"], vdd / 2, "rise")
-    if edges.size == 0 or edges[0] + READ >= time[-1]:
-        raise ResidualError(f"{name}: the held {other} slicer never decides")
-    swing = (data[f"v({held_n})"] - data[f"v({held})"])[time >= edges[0] + READ]
+    swing = data[f"v({held_n})"] - data[f"v({held})"]
     worst = float(np.min(swing))
     if not worst > SWING_SHARE * vdd:
-        raise ResidualError(f"{name}: the held {held} swings down to {worst * 1e3:.0f} mV after its first "
-                            f"decision, more than {SWING_SHARE * vdd * 1e3:.0f} mV needed throughout")
+        raise ResidualError(f"{name}: the held {other} decision swings down to {worst * 1e3:.0f} mV, more "
+                            f"than {SWING_SHARE * vdd * 1e3:.0f} mV needed throughout")
     return worst
 
 
@@ -480,19 +514,19 @@ def cpu_children():
 
 
 def run_seed(folder, header, netlist, draw, codes, vdd):
-    guess_file = folder / "residual_guess.raw"
-    nodes_file, offset_file = folder / "residual_seed_nodes.raw", folder / "residual_seed_offset.txt"
-    for path in (guess_file, nodes_file, offset_file):
+    guess_file, offset_file = folder / "residual_guess.raw", folder / "residual_seed_offset.txt"
+    for path in (guess_file, offset_file):
         path.unlink(missing_ok=True)
     text = guess_deck(header, netlist, codes, guess_file)
-    (folder / "residual_guess.sp").write_text(draw.apply("residual_guess", text, SEED_MAPPING))
-    print("residual: held decisions from the clocks' rise", flush=True)
+    (folder / "residual_guess.sp").write_text(draw.apply("residual_guess", text, MAPPING + SEED_MAPPING))
+    print("residual: held decisions from the clocks' rise, and the search circuit at rest", flush=True)
     spice.run(folder / "residual_guess.sp", folder)
-    text = seed_deck(header, netlist, codes, vdd, read_nodes(guess_file), offset_file, nodes_file)
+    guess = read_nodes(guess_file)
+    text = seed_deck(header, netlist, codes, vdd, guess, offset_file)
     (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, SEED_MAPPING))
-    print("residual: mission-mode offsets with the decisions held, and the starting point", flush=True)
+    print("residual: mission-mode offsets with the decisions held", flush=True)
     spice.run(folder / "residual_seed.sp", folder)
-    return read_offsets(offset_file, vdd), read_nodes(nodes_file)
+    return read_offsets(offset_file, vdd), guess
 
 
 def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd, name, scale=1.0):

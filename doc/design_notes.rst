@@ -328,12 +328,19 @@ Residual seed lost its held decisions
    circuit, clock buffer and decision loads included, with only the latch nodes guessed on their
    held side. Gmin stepping left every latch at its balanced point (12 mV of swing), and with
    the whole circuit guessed from a settling run Newton still failed on the loads' dynamic
-   nodes, at 17 to 36 CPU seconds a lane run. The seed now leaves the clock buffer and loads
-   out, as the characterisation's held decks do, settles both copies on a single clock rise and
-   takes the operating point from that state by Newton, in 3.4 CPU seconds at tt_25c. Each
-   search's own operating point still falls back to gmin stepping and can start the held latch
-   on the wrong side. Its first clock edge sets it by the end code, so the search checks the
-   held decision from that decision on.
+   nodes, at 17 to 36 CPU seconds a lane run at tt_25c. The seed's copies now leave the clock
+   buffer and loads out, as the characterisation's held decks do. A guess run settles them on a
+   single clock rise and takes Newton's operating point from that state.
+
+Residual search on a drifting summer
+   With the latches left to gmin stepping in the search's operating point, the held slicer sat
+   half way until its first clock edge, the tap and DAC nodes collapsed, and the odd summer's
+   output drifted from +43 mV to 0 over the first 300 ps. The search read its levels on that
+   drift and ended with a 6.9 mV bracket where 1 mV was set. Every latch now starts resolved
+   (the held one at its held decision), as in the summer bench's tap run, and the search circuit
+   at rest runs beside the guess run's copies, so that each search's operating point converges
+   by Newton. The check then costs 6.8 CPU seconds at tt_25c, against 8.1 for the former check
+   that forced the decision nets.
 
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which

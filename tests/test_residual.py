@@ -133,18 +133,21 @@ def test_seed_nodes_file(tmp_path):
         residual.read_nodes(tmp_path / "none.txt")
 
 
-def test_held_decision_checked_from_its_first_decision():
-    print("the held decision may start on either side, and must stay at 0 after its slicer first decides")
+def test_held_decision_checked_throughout():
+    print("the held decision must stay at 0 at every point of the run; a lost hold, early or late, fails")
     time = np.arange(0.0, 600e-12, 1e-12)
-    clock = np.where((time > 100e-12) & (((time - 100e-12) % residual.PERIOD) < residual.PERIOD / 2), 0.7, 0.0)
-    held = np.where(time < 130e-12, 0.7, 0.0)
-    data = {"time": time, "v(cko)": clock, "v(d_odd)": held, "v(xdfe.qo_n)": 0.7 - held}
+    held = np.zeros(time.size)
+    data = {"time": time, "v(d_odd)": held, "v(xdfe.qo_n)": 0.7 - held}
     assert residual.held_check(data, "even", 0.7) == pytest.approx(0.7)
-    flipped = np.where((time > 400e-12) & (time < 420e-12), 0.7, held)
+    for start in (0.0, 400e-12):
+        flipped = np.where((time >= start) & (time < start + 20e-12), 0.7, held)
+        with pytest.raises(residual.ResidualError):
+            residual.held_check(dict(data, **{"v(d_odd)": flipped, "v(xdfe.qo_n)": 0.7 - flipped}), "even", 0.7)
+    weak = dict(data, **{"v(d_odd)": held + 0.05, "v(xdfe.qo_n)": 0.65 - held})
     with pytest.raises(residual.ResidualError):
-        residual.held_check(dict(data, **{"v(d_odd)": flipped, "v(xdfe.qo_n)": 0.7 - flipped}), "even", 0.7)
-    with pytest.raises(residual.ResidualError):
-        residual.held_check(dict(data, **{"v(cko)": np.zeros(time.size)}), "even", 0.7)
+        residual.held_check(weak, "even", 0.7)
+    odd = {"time": time, "v(d_even)": held, "v(xdfe.qe_n)": 0.7 - held}
+    assert residual.held_check(odd, "odd", 0.7) == pytest.approx(0.7)
 
 
 def known_search(tmp_path, vdd=0.7, aperture=7e-12, trip=0.0032, count=6, edge=5e-12):
@@ -348,29 +351,36 @@ def test_search_beyond_its_reach_gives_up_and_the_wider_one_finds_it(tmp_path):
 
 def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
     print("search deck: front end, DFE, clock buffer and decision loads, the other phase held by its top "
-          "code, no source on a decision net; seed: both held copies with cal released")
+          "code and no source on a decision net; seed: both held copies, cal released, clocks high")
     codes = {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 70, "thr_err": 78}
     facts = residual.model_facts(shaped, codes)
     search = residual.plan(facts, "odd", PHASE)
-    guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe_high.xslc_odd.outp": 0.0, "clock": 0.7,
-             "xdfe_low.xthdac_odd.code0_b": 0.0, "xdfe_low.xthdac_odd.ladder": 0.3, "xdfe.the_p": 0.4}
-    seed = residual.seed_deck("h.sp", "n.sp", codes, 0.7, guess, tmp_path / "offset.txt", tmp_path / "nodes.raw")
+    guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe.xslc_odd.outp": 0.0, "clock": 0.7, "sumo_p_high": 0.5,
+             "xdfe.xthdac_even.code0_b": 0.7, "xdfe.xthdac_even.ladder": 0.3, "xdfe.the_p": 0.4,
+             "xdfe.xthdac_odd.ladder": 0.2}
+    rest = residual.guess_deck("h.sp", "n.sp", codes, tmp_path / "guess.raw")
+    seed = residual.seed_deck("h.sp", "n.sp", codes, 0.7, guess, tmp_path / "offset.txt")
     deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, tmp_path / "data.txt")
     for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
-        assert f"\n{instance} " in deck
+        assert f"\n{instance} " in deck and f"\n{instance} " in rest
     for copy in ("low", "high"):
-        assert f"\nXdfe_{copy} " in seed and f"Rsrc_p_{copy} src_p_{copy} pad_p_{copy} 50" in seed
-    assert "Vcal cal 0 0" in seed and "Vcal cal 0 0" in deck and "Vclock clock 0 DC {vdd}" in seed
-    for text in (seed, deck):
+        for text in (seed, rest):
+            assert f"\nXdfe_{copy} " in text and f"Rsrc_p_{copy} src_p_{copy} pad_p_{copy} 50" in text
+    assert "\nXckbuf_" not in seed and "\nXdmx_odd_" not in seed
+    assert "Vclock clock 0 DC {vdd}" in seed and "Vclock clock 0 PWL(" in rest
+    assert ".ic v(d_odd_low)={vdd} v(xdfe_low.qo_n)=0" in rest and ".ic v(d_even_low)=0" in rest
+    for text in (seed, deck, rest):
+        assert "Vcal cal 0 0" in text
         assert not any(line.split()[0].lower().startswith(("vd_", "vhold", "vq")) for line in text.splitlines()
                        if line.strip())
+    assert ".nodeset v(xdfe_low.xslc_odd.outp)=0.7" in seed and ".nodeset v(xdfe.xslc_odd.outp)" not in seed
     assert "Rsrc_p src_p pad_p 50" in deck and "Rck_p cks_p ck_p 50" in deck
-    bits = {bit: line.split()[-1] for bit in range(7) for line in deck.splitlines()
-            if line.startswith(f"Vtre{bit} ")}
-    assert all(level == "{vdd}" for level in bits.values())
-    assert ".nodeset v(xdfe.xslc_odd.outp)=0.7" in deck and "xslc_odd.outp)=0\n" not in deck
-    assert "v(clock)" not in deck and "xthdac_odd.ladder" not in deck
-    assert ".nodeset v(xdfe.xthdac_odd.code0_b)=0.7" in deck
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
+    assert levels == ["{vdd}"] * 7
+    assert ".ic v(d_even)=0 v(xdfe.qe_n)={vdd}" in deck
+    assert ".nodeset v(xdfe.xslc_odd.outp)=0" in deck and "_low" not in deck and "v(clock)" not in deck
+    assert "xthdac_even.ladder" not in deck and "v(xdfe.the_p)" not in deck
+    assert ".nodeset v(xdfe.xthdac_even.code0_b)=0\n" in deck and ".nodeset v(xdfe.xthdac_odd.ladder)=0.2" in deck
     assert f"Bck_n cks_n 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in deck
     assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE + residual.UI:.6e} ?" in deck
     ceiling = float(deck.split("\ntran ")[1].split()[3])
