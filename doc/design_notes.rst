@@ -328,9 +328,10 @@ Residual seed lost its held decisions
    circuit, clock buffer and decision loads included, with only the latch nodes guessed on their
    held side. Gmin stepping left every latch at its balanced point (12 mV of swing), and with
    the whole circuit guessed from a settling run Newton still failed on the loads' dynamic
-   nodes, at 17 to 36 CPU seconds a lane run at tt_25c. The seed's copies now leave the clock
-   buffer and loads out, as the characterisation's held decks do. A guess run settles them on a
-   single clock rise and takes Newton's operating point from that state.
+   nodes, and the seed alone took 17 to 36 CPU seconds at tt_25c. The seed's copies now leave the
+   clock buffer and loads out, as the characterisation's held decks do. A guess run settles them
+   on a single clock rise, and Newton takes the seed's operating point from that state in 0.2 CPU
+   seconds.
 
 Residual search on a drifting summer
    With the latches left to gmin stepping in the search's operating point, the held slicer sat
@@ -339,8 +340,9 @@ Residual search on a drifting summer
    drift and ended with a 6.9 mV bracket where 1 mV was set. Every latch now starts resolved
    (the held one at its held decision), as in the summer bench's tap run, and the search circuit
    at rest runs beside the guess run's copies, so that each search's operating point converges
-   by Newton. The check then costs 6.8 CPU seconds at tt_25c, against 8.1 for the former check
-   that forced the decision nets.
+   by Newton. With two searches the check then took 7 to 9 CPU seconds at tt_25c over three
+   runs, against 7 to 8 for the former check that forced the decision nets, and 15.7 against
+   16.2 at ss_m40c, both started from the tt_25c model.
 
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which

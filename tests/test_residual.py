@@ -478,3 +478,31 @@ def test_swapped_trims_fail_the_check(tmp_path, shaped):
     assert swapped["residual"]["max"] > LIMIT
     assert abs(swapped["residual"]["even"]) > LIMIT and abs(swapped["residual"]["odd"]) > LIMIT
     assert swapped["residual"]["even"] * swapped["residual"]["odd"] < 0
+
+
+# Planted CTLE offset on transistors
+
+CTLE_PLANT = 0.02
+
+
+def test_ctle_offset_enters_the_residual(tmp_path, shaped):
+    """A planted shift on one input device of the second CTLE moves both summers' outputs in
+    mission mode. The even slicer's trip at the summer output stays, so its residual moves by
+    the summer's shift with the other sign, which a check against the summer's offset with cal
+    asserted would miss."""
+    header, netlist = spice.setup(tmp_path, "tt_25c")
+    draw = lane_deck.lane_draw(tmp_path, header, netlist)
+    found = {}
+    for name, used in (("plain", draw), ("planted", draw.planted({"xctle2.nin_p": CTLE_PLANT}))):
+        found[name] = residual.check(tmp_path / name, header, netlist, used, CODES, PHASE, shaped, 0.7,
+                                     kinds=("even",))
+        print(f"{name}: CTLE {found[name]['ctle_offset'] * 1e3:+.2f} mV, even summer "
+              f"{found[name]['summer_offsets']['even'] * 1e3:+.2f} mV, trip {found[name]['trips']['even'] * 1e3:+.2f} mV, "
+              f"residual {found[name]['residual']['even'] * 1e3:+.2f} mV, {found[name]['cpu_seconds']:.0f} CPU s",
+              flush=True)
+    plain, planted = found["plain"], found["planted"]
+    moved = planted["summer_offsets"]["even"] - plain["summer_offsets"]["even"]
+    assert abs(planted["ctle_offset"] - plain["ctle_offset"]) > 5e-3
+    assert abs(moved) > 10e-3
+    assert planted["trips"]["even"] == pytest.approx(plain["trips"]["even"], abs=1.5e-3)
+    assert planted["residual"]["even"] - plain["residual"]["even"] == pytest.approx(-moved, abs=1.5e-3)
