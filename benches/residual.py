@@ -26,9 +26,9 @@ KINDS = ("even", "odd", "err")
 SLICERS = {"even": ("d_even", "sume", "cke"), "odd": ("d_odd", "sumo", "cko"), "err": ("d_err", "sume", "cke")}
 
 # Held decisions (tuba-port architecture, Benches and sign-off). Each search holds the other
-# phase's decision at 0 through that phase's own slicer, its threshold code at the top of the
-# range. The seed holds both states side by side, the phases opposite, on clocks held high.
-HELD_CODE = summer_bench.HOLD_CODES[0]
+# phase's decision through that phase's own slicer, its threshold code at an end of the range,
+# on the side to which the search's summer level pushes it. The seed holds both states side by
+# side, the phases opposite, on clocks held high.
 HELD = {"sume": ("odd", "d_odd", "xdfe.qo_n"), "sumo": ("even", "d_even", "xdfe.qe_n")}
 COPIES = summer_bench.HELD
 SWING_SHARE = summer_bench.SWING_SHARE
@@ -169,10 +169,11 @@ def model_facts(params, codes):
 
 class Search:
     """One slicer's search: start and first step at the pads in volts, first decision instant,
-    and the first step against FIRST_STEP."""
+    the first step against FIRST_STEP and the other phase's held decision."""
 
-    def __init__(self, kind, start, step, first, scale=1.0):
+    def __init__(self, kind, start, step, first, scale=1.0, held=0):
         self.kind, self.start, self.step, self.first, self.scale = kind, start, step, first, scale
+        self.held = held
         self.count = 2 * DOUBLINGS + int(round(np.log2(scale * FIRST_STEP / RESOLUTION)))
         self.trip = self.width = None
         self.levels = self.decisions = None
@@ -186,14 +187,17 @@ def plan(facts, kind, phase, scale=1.0):
 
     The slicer's own clock rises first, at the model's phase. Both clocks start low, so that
     edge finds the slicer after a reset as long as the operating point, and its decision is
-    left out.
+    left out. The other phase's decision is held at 1 where the trip lies above zero, because
+    the other summer then sits above zero as well, and at 0 otherwise.
     """
     _, summer, clock = SLICERS[kind]
     edge = phase + lane_deck.CLOCK_EDGE / 2 + facts["clock"][clock]
-    # The held decision is 0, so the tap adds h1 at the summer output
-    main = facts["threshold"][kind] - facts["h1"][summer] + facts["offset"][kind]
+    held = int(facts["threshold"][kind] + facts["offset"][kind] > 0)
+
+    # A held 0 adds h1 at the summer output, a held 1 takes it away
+    main = facts["threshold"][kind] + (2 * held - 1) * facts["h1"][summer] + facts["offset"][kind]
     return Search(kind, main / facts["gain"], scale * FIRST_STEP / facts["gain"],
-                  edge + PERIOD + facts["aperture"], scale)
+                  edge + PERIOD + facts["aperture"], scale, held)
 
 
 # Decks
@@ -230,12 +234,12 @@ def clock_lines(phase, first="p"):
     return lines + [""]
 
 
-def search_thresholds(codes, kind):
-    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer held.
-    With no slicer searched, the trims."""
+def search_thresholds(codes, kind, held=0):
+    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer
+    holding held. With no slicer searched, the trims."""
     found = {name: int(codes[f"thr_{name}"]) for name in ("even", "odd", "err")}
     if kind is not None:
-        found[HELD[SLICERS[kind][1]][0]] = HELD_CODE
+        found[HELD[SLICERS[kind][1]][0]] = summer_bench.HOLD_CODES[held]
     return tuple(found[name] for name in ("even", "odd", "err"))
 
 
@@ -375,7 +379,7 @@ def search_lines(search, vdd):
     return lines
 
 
-def search_guesses(guess, kind, codes, vdd):
+def search_guesses(guess, kind, codes, vdd, held=0):
     """The guesses of the search circuit at rest, its threshold DACs moved from the trims to
     the search's codes.
 
@@ -385,7 +389,7 @@ def search_guesses(guess, kind, codes, vdd):
     guesses = at_rest(guess)
     rest = search_thresholds(codes, None)
     for (name, short), old, code in zip((("even", "e"), ("odd", "o"), ("err", "x")), rest,
-                                        search_thresholds(codes, kind)):
+                                        search_thresholds(codes, kind, held)):
         if code == old:
             continue
         inside = f"xdfe.xthdac_{name}."
@@ -423,11 +427,11 @@ def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
     _, held, held_n = HELD[summer]
     lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
     first = "p" if clock == "cke" else "n"
-    lines += circuit(codes, search_thresholds(codes, search.kind), phase, first)
+    lines += circuit(codes, search_thresholds(codes, search.kind, search.held), phase, first)
     lines += search_lines(search, vdd)
     lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
-    lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd))
-    lines += resolved_latches()
+    lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd, search.held))
+    lines += resolved_latches(held={**dict.fromkeys(KINDS, 0), HELD[summer][0]: search.held})
 
     probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})",
               f"v({held})", f"v({held_n})"]
@@ -472,11 +476,11 @@ def read_nodes(path):
         raise ResidualError(f"seed operating point: {error}") from None
 
 
-def held_check(data, kind, vdd, name="run"):
-    """Fail unless the other phase's decision stays at 0, swinging more than SWING_SHARE vdd,
-    at every point of the run."""
+def held_check(data, kind, vdd, name="run", value=0):
+    """Fail unless the other phase's decision stays at value, swinging more than SWING_SHARE
+    vdd, at every point of the run."""
     other, held, held_n = HELD[SLICERS[kind][1]]
-    swing = data[f"v({held_n})"] - data[f"v({held})"]
+    swing = (2 * value - 1) * (data[f"v({held})"] - data[f"v({held_n})"])
     worst = float(np.min(swing))
     if not worst > SWING_SHARE * vdd:
         raise ResidualError(f"{name}: the held {other} decision swings down to {worst * 1e3:.0f} mV, more "
@@ -544,7 +548,7 @@ def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, v
                                                f"v({decision})", f"v({held})", f"v({held_n})"])
     except measure.MeasurementError as error:
         raise ResidualError(str(error)) from None
-    held_check(data, kind, vdd, data_file.name)
+    held_check(data, kind, vdd, data_file.name, search.held)
     return read_search(data, search, facts["aperture"], vdd, data_file.name)
 
 

@@ -344,6 +344,13 @@ Residual search on a drifting summer
    runs, against 7 to 8 for the former check that forced the decision nets, and 15.7 against
    16.2 at ss_m40c, both started from the tt_25c model.
 
+Held decision lost under the error slicer's search
+   A search of the error slicer started 224 mV above zero at the even summer. The odd summer
+   follows the same CTLE output, so it sat above the threshold of the odd slicer's top code,
+   and the odd decision held at 0 turned to 1 at its first clock edge. Each search now holds the
+   other phase on the side to which its trip pushes the other summer (at 1 through code 0 where
+   the trip lies above zero), and the tap's sign in the search's start follows.
+
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
    circuits/rx_slicer.sp defines beside rx_slicer, was missing, and the summer bench stopped

@@ -148,6 +148,11 @@ def test_held_decision_checked_throughout():
         residual.held_check(weak, "even", 0.7)
     odd = {"time": time, "v(d_even)": held, "v(xdfe.qe_n)": 0.7 - held}
     assert residual.held_check(odd, "odd", 0.7) == pytest.approx(0.7)
+    print("a decision held at 1 passes only as a 1")
+    with pytest.raises(residual.ResidualError):
+        residual.held_check(odd, "odd", 0.7, value=1)
+    high = {"time": time, "v(d_even)": 0.7 - held, "v(xdfe.qe_n)": held}
+    assert residual.held_check(high, "odd", 0.7, value=1) == pytest.approx(0.7)
 
 
 def known_search(tmp_path, vdd=0.7, aperture=7e-12, trip=0.0032, count=6, edge=5e-12):
@@ -230,8 +235,11 @@ def test_plan_from_the_model_facts():
     edge = residual.lane_deck.CLOCK_EDGE / 2
     assert even.first == pytest.approx(40e-12 + edge + 18e-12 + residual.PERIOD + 7e-12)
     assert odd.first == pytest.approx(40e-12 + edge + 15e-12 + residual.PERIOD + 7e-12)
-    assert even.start == pytest.approx((0.030 - 0.010 + 0.004) / 2.0)
-    assert odd.start == pytest.approx((0.020 - 0.012 - 0.006) / 2.0)
+    assert even.held == 1 and odd.held == 1
+    assert even.start == pytest.approx((0.030 + 0.010 + 0.004) / 2.0)
+    assert odd.start == pytest.approx((0.020 + 0.012 - 0.006) / 2.0)
+    low = residual.plan(dict(facts, threshold={"even": -0.030, "odd": 0.004, "err": 0.2}), "odd", 40e-12)
+    assert low.held == 0 and low.start == pytest.approx((0.004 - 0.012 - 0.006) / 2.0)
     assert even.step == pytest.approx(residual.FIRST_STEP / 2.0)
     assert residual.plan(facts, "even", 40e-12, 8.0).step == pytest.approx(8 * residual.FIRST_STEP / 2.0)
 
@@ -355,6 +363,7 @@ def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
     codes = {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 70, "thr_err": 78}
     facts = residual.model_facts(shaped, codes)
     search = residual.plan(facts, "odd", PHASE)
+    search.held = 0
     guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe.xslc_odd.outp": 0.0, "clock": 0.7, "sumo_p_high": 0.5,
              "xdfe.xthdac_even.code0_b": 0.7, "xdfe.xthdac_even.ladder": 0.3, "xdfe.the_p": 0.4,
              "xdfe.xthdac_odd.ladder": 0.2}
@@ -385,6 +394,13 @@ def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
     assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE + residual.UI:.6e} ?" in deck
     ceiling = float(deck.split("\ntran ")[1].split()[3])
     assert 0 < ceiling <= 3e-12
+
+    print("the other phase held at 1 by its bottom code")
+    search.held = 1
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, tmp_path / "data.txt")
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
+    assert levels == ["0"] * 7
+    assert ".ic v(d_even)={vdd} v(xdfe.qe_n)=0" in deck and ".ic v(d_odd)=0 v(xdfe.qo_n)={vdd}" in deck
 
 
 def test_check_without_a_known_slicer_fails(tmp_path):
