@@ -297,16 +297,16 @@ def seed_circuit(header, netlist, codes, title, clock):
     return lines
 
 
-def rest_circuit(codes):
+def rest_circuit(codes, latches):
     """The search decks' circuit at rest under the lane's names: the trims, the pads at zero, the
-    clocks low and the divider in reset."""
+    clocks low, the divider in reset and the latches at latches."""
     lines = char_decks.supply_and_bias()[2:] + char_decks.front_end()
     lines += char_decks.dfe_instance(search_thresholds(codes, None))
     lines += ["* Clocks low, clock buffer", "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50",
               "Rck_n cks_n ck_n 50", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += [line if not line.startswith("Vrst ") else "Vrst rst 0 {vdd}" for line in char_decks.decision_loads()]
     lines += pads("Vinput input 0 0")
-    return ["* Search circuit at rest"] + lines + resolved_latches()
+    return ["* Search circuit at rest"] + lines + resolved_latches(held=latches)
 
 
 def resolved_latches(suffix="", held=None):
@@ -321,13 +321,13 @@ def resolved_latches(suffix="", held=None):
     return lines + [""]
 
 
-def guess_deck(header, netlist, codes, nodes_file):
+def guess_deck(header, netlist, codes, latches, nodes_file):
     """The seed's circuit, its clocks rising once after the operating point, so that every
     slicer decides by its threshold code, beside the search circuit at rest; every node
     written at the end."""
     lines = seed_circuit(header, netlist, codes, "Slicer residual, held decisions and the searches' guesses",
                          summer_bench.settle_clock())
-    lines += rest_circuit(codes)
+    lines += rest_circuit(codes, latches)
     for name, held in COPIES.items():
         lines += resolved_latches(f"_{name}", held)
     lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
@@ -419,10 +419,11 @@ def held_copies(guess):
     return {name: value for name, value in guess.items() if in_copy(name)}
 
 
-def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
+def search_deck(header, netlist, codes, phase, search, vdd, seed, latches, data_file):
     """The lane's front end, rx_dfe, clock buffer and decision loads under the lane's instance
-    names, cal released, the other phase's decision held at 0 by its slicer and the pads at the
-    search's start; the operating point starts from the seed's node voltages."""
+    names, cal released, the other phase's decision held by its slicer and the pads at the
+    search's start. The operating point starts from the guess run's circuit at rest, every
+    latch as there but the held one at its held decision."""
     decision, summer, clock = SLICERS[search.kind]
     _, held, held_n = HELD[summer]
     lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
@@ -431,7 +432,7 @@ def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
     lines += search_lines(search, vdd)
     lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
     lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd, search.held))
-    lines += resolved_latches(held={**dict.fromkeys(KINDS, 0), HELD[summer][0]: search.held})
+    lines += resolved_latches(held={**latches, HELD[summer][0]: search.held})
 
     probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})",
               f"v({held})", f"v({held_n})"]
@@ -512,16 +513,27 @@ def read_search(data, search, aperture, vdd, name="run"):
 
 # Runs
 
+def rest_latches(facts, phase, kinds):
+    """Latch states of the circuit at rest: each data slicer at the decision that a search holds
+    it at, so that the searches' operating points keep the guesses' latches. The error slicer's
+    search gives way to the even slicer's."""
+    found = dict.fromkeys(KINDS, 0)
+    for kind in ("err", "even", "odd"):
+        if kind in kinds:
+            found[HELD[SLICERS[kind][1]][0]] = plan(facts, kind, phase).held
+    return found
+
+
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def run_seed(folder, header, netlist, draw, codes, vdd):
+def run_seed(folder, header, netlist, draw, codes, latches, vdd):
     guess_file, offset_file = folder / "residual_guess.raw", folder / "residual_seed_offset.txt"
     for path in (guess_file, offset_file):
         path.unlink(missing_ok=True)
-    text = guess_deck(header, netlist, codes, guess_file)
+    text = guess_deck(header, netlist, codes, latches, guess_file)
     (folder / "residual_guess.sp").write_text(draw.apply("residual_guess", text, MAPPING + SEED_MAPPING))
     print("residual: held decisions from the clocks' rise, and the search circuit at rest", flush=True)
     spice.run(folder / "residual_guess.sp", folder)
@@ -533,11 +545,11 @@ def run_seed(folder, header, netlist, draw, codes, vdd):
     return read_offsets(offset_file, vdd), guess
 
 
-def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd, name, scale=1.0):
+def run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind, vdd, name, scale=1.0):
     search = plan(facts, kind, phase, scale)
     data_file = folder / f"{name}.txt"
     data_file.unlink(missing_ok=True)
-    text = search_deck(header, netlist, codes, phase, search, vdd, seed, data_file)
+    text = search_deck(header, netlist, codes, phase, search, vdd, seed, latches, data_file)
     (folder / f"{name}.sp").write_text(draw.apply(name, text, MAPPING))
     print(f"residual: {name}", flush=True)
     spice.run(folder / f"{name}.sp", folder)
@@ -566,15 +578,16 @@ def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS)
         raise ResidualError("slicers to check: " + (", ".join(unknown) + " unknown" if unknown else "none"))
     before = cpu_children()
     facts = model_facts(params, codes)
-    offsets, seed = run_seed(folder, header, netlist, draw, codes, vdd)
+    latches = rest_latches(facts, phase, kinds)
+    offsets, seed = run_seed(folder, header, netlist, draw, codes, latches, vdd)
     trips, widths, counts, starts = {}, {}, {}, {}
     for kind in (kind for kind in KINDS if kind in kinds):
-        search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
+        search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind, vdd,
                             f"residual_{kind}")
         if search.trip is None:
             print(f"residual: the {kind} search never turned, searching again wider", flush=True)
-            search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
-                                f"retry_{kind}", RETRY_STEP)
+            search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind,
+                                vdd, f"retry_{kind}", RETRY_STEP)
         if search.trip is None:
             reach = RETRY_STEP * FIRST_STEP * (2 ** DOUBLINGS - 1)
             raise ResidualError(f"the {kind} slicer's trip lies more than {reach * 1e3:.0f} mV from the model's")

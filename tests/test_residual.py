@@ -244,6 +244,16 @@ def test_plan_from_the_model_facts():
     assert residual.plan(facts, "even", 40e-12, 8.0).step == pytest.approx(8 * residual.FIRST_STEP / 2.0)
 
 
+def test_latches_at_rest_follow_the_searches():
+    print("each data latch at rest where a search holds it; the error slicer's search gives way to the even's")
+    facts = {"gain": 2.0, "aperture": 7e-12, "clock": {"cke": 18e-12, "cko": 15e-12},
+             "h1": {"sume": 0.010, "sumo": 0.012}, "offset": {"even": 0.0, "odd": 0.0, "err": 0.0},
+             "threshold": {"even": 0.003, "odd": -0.002, "err": -0.2}}
+    assert residual.rest_latches(facts, 40e-12, ("even", "odd")) == {"even": 0, "odd": 1, "err": 0}
+    assert residual.rest_latches(facts, 40e-12, ("err", "odd")) == {"even": 0, "odd": 0, "err": 0}
+    assert residual.rest_latches(facts, 40e-12, ("even", "err")) == {"even": 0, "odd": 1, "err": 0}
+
+
 # Draw plumbing
 
 def test_include_goes_first_in_the_control_block(tmp_path):
@@ -367,9 +377,10 @@ def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
     guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe.xslc_odd.outp": 0.0, "clock": 0.7, "sumo_p_high": 0.5,
              "xdfe.xthdac_even.code0_b": 0.7, "xdfe.xthdac_even.ladder": 0.3, "xdfe.the_p": 0.4,
              "xdfe.xthdac_odd.ladder": 0.2}
-    rest = residual.guess_deck("h.sp", "n.sp", codes, tmp_path / "guess.raw")
+    latches = {"even": 0, "odd": 1, "err": 0}
+    rest = residual.guess_deck("h.sp", "n.sp", codes, latches, tmp_path / "guess.raw")
     seed = residual.seed_deck("h.sp", "n.sp", codes, 0.7, guess, tmp_path / "offset.txt")
-    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, tmp_path / "data.txt")
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, latches, tmp_path / "data.txt")
     for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
         assert f"\n{instance} " in deck and f"\n{instance} " in rest
     for copy in ("low", "high"):
@@ -386,7 +397,8 @@ def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
     assert "Rsrc_p src_p pad_p 50" in deck and "Rck_p cks_p ck_p 50" in deck
     levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
     assert levels == ["{vdd}"] * 7
-    assert ".ic v(d_even)=0 v(xdfe.qe_n)={vdd}" in deck
+    assert ".ic v(d_even)=0 v(xdfe.qe_n)={vdd}" in deck and ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in deck
+    assert ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in rest and ".ic v(d_err)=0 v(xdfe.qx_n)={vdd}" in rest
     assert ".nodeset v(xdfe.xslc_odd.outp)=0" in deck and "_low" not in deck and "v(clock)" not in deck
     assert "xthdac_even.ladder" not in deck and "v(xdfe.the_p)" not in deck
     assert ".nodeset v(xdfe.xthdac_even.code0_b)=0\n" in deck and ".nodeset v(xdfe.xthdac_odd.ladder)=0.2" in deck
@@ -397,10 +409,10 @@ def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
 
     print("the other phase held at 1 by its bottom code")
     search.held = 1
-    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, tmp_path / "data.txt")
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, latches, tmp_path / "data.txt")
     levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
     assert levels == ["0"] * 7
-    assert ".ic v(d_even)={vdd} v(xdfe.qe_n)=0" in deck and ".ic v(d_odd)=0 v(xdfe.qo_n)={vdd}" in deck
+    assert ".ic v(d_even)={vdd} v(xdfe.qe_n)=0" in deck and ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in deck
 
 
 def test_check_without_a_known_slicer_fails(tmp_path):
