@@ -340,9 +340,9 @@ Residual search on a drifting summer
    drift and ended with a 6.9 mV bracket where 1 mV was set. Every latch now starts resolved
    (the held one at its held decision), as in the summer bench's tap run, and the search circuit
    at rest runs beside the guess run's copies, so that each search's operating point converges
-   by Newton. With two searches the check then took 7 to 9 CPU seconds at tt_25c over three
-   runs, against 7 to 8 for the former check that forced the decision nets, and 15.7 against
-   16.2 at ss_m40c, both started from the tt_25c model.
+   by Newton. In paired runs at tt_25c with two searches the check took 11.2 and 11.8 CPU
+   seconds against 9.0 and 9.5 for the former check that forced the decision nets, about a
+   quarter more, most of it in the guess run's gmin stepping.
 
 Held decision lost under the error slicer's search
    A search of the error slicer started 224 mV above zero at the even summer. The odd summer
