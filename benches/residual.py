@@ -1,5 +1,6 @@
 """Slicer residual after trim"""
 
+import re
 import resource
 import sys
 from pathlib import Path
@@ -14,22 +15,36 @@ for path in (ROOT, ROOT / "benches"):
 import char_decks  # noqa: E402
 import char_params  # noqa: E402
 import lane_deck  # noqa: E402
+import summer as summer_bench  # noqa: E402
 from tools import measure, spice  # noqa: E402
 
 UI = lane_deck.UI
 PERIOD = 2 * UI
 KINDS = ("even", "odd", "err")
 
-# Slicer, the summer it watches, its clock, and the other phase's decision nets that are held
+# Slicer, the summer it watches and its clock
 SLICERS = {"even": ("d_even", "sume", "cke"), "odd": ("d_odd", "sumo", "cko"), "err": ("d_err", "sume", "cke")}
-HELD = {"sume": ("d_odd", "xdfe.qo_n"), "sumo": ("d_even", "xdfe.qe_n")}
 
-# The deck holds the lane's front end, rx_dfe, clock buffer and decision loads under the
-# lane's instance names; the decision loads' single rx_dmx2 stands for the first stage of
-# the lane's odd demultiplexer, and rx_term has no transistor
-MAPPING = ([(f"{name}.", f"{name}.") for name in ("xbias", "xctle1", "xctle2", "xdfe", "xckbuf", "xdiv",
-                                                  "xret_even", "xret_err")]
+# Held decisions (tuba-port architecture, Benches and sign-off). Each search holds the other
+# phase's decision through that phase's own slicer, its threshold code at an end of the range,
+# on the side to which the search's summer level pushes it. The seed holds both states side by
+# side, the phases opposite, on clocks held high.
+HELD = {"sume": ("odd", "d_odd", "xdfe.qo_n"), "sumo": ("even", "d_even", "xdfe.qe_n")}
+COPIES = summer_bench.HELD
+SWING_SHARE = summer_bench.SWING_SHARE
+
+# The seed's guesses come from a run in which the clocks rise once at 50 ps and every slicer
+# decides within about 40 ps. Newton takes the taps' last few mV from its end.
+GUESS_STOP = 150e-12
+
+# The search decks hold the lane's front end, rx_dfe, clock buffer and decision loads under the
+# lane's instance names; the decision loads' single rx_dmx2 stands for the first stage of the
+# lane's odd demultiplexer, and rx_term has no transistor. The seed's copies leave out the
+# clock buffer and the loads.
+INSTANCES = ("xbias", "xctle1", "xctle2", "xdfe")
+MAPPING = ([(f"{name}.", f"{name}.") for name in INSTANCES + ("xckbuf", "xdiv", "xret_even", "xret_err")]
            + [("xdmx_odd.xfirst.", "xdmx_odd.")])
+SEED_MAPPING = [(f"{name}.", f"{name}_{copy}.") for copy in COPIES for name in INSTANCES]
 
 # Search at the summer output from the model's trip point, one decision a clock period: the
 # step doubles until a decision differs from the first, then halves, and the run stops once a
@@ -52,10 +67,6 @@ DONE = (60e-12, 5e-12)
 MOVE = (65e-12, 30e-12)
 SCALE = (100e-12, 10e-12)
 
-# Cal is asserted in the operating point, which then matches the seed's, and released at once
-RELEASE = 5e-12
-RAMP = 20e-12
-
 
 class ResidualError(RuntimeError):
     pass
@@ -76,11 +87,12 @@ def _finite(name, value):
 
 
 def residuals(trips, summer_offsets):
-    """Input-referred threshold left after trim, volts, by slicer, and the worst magnitude of
-    the data slicers ("max").
+    """Decision offset in mission mode left by the trims, volts at the summer output, by slicer,
+    and the worst magnitude of the data slicers ("max").
 
     Each slicer is measured at its trim code, and its residual is its trip point at the summer
-    output less that summer's own output offset. The error slicer sits on the even summer. Its
+    output less that summer's output with cal released and zero differential at the pads, which
+    carries the CTLE's offset through the summer. The error slicer sits on the even summer. Its
     trim only starts the level, which adaptation then moves to the data, so it is printed but
     left out of the worst.
     """
@@ -157,10 +169,11 @@ def model_facts(params, codes):
 
 class Search:
     """One slicer's search: start and first step at the pads in volts, first decision instant,
-    and the first step against FIRST_STEP."""
+    the first step against FIRST_STEP and the other phase's held decision."""
 
-    def __init__(self, kind, start, step, first, scale=1.0):
+    def __init__(self, kind, start, step, first, scale=1.0, held=0):
         self.kind, self.start, self.step, self.first, self.scale = kind, start, step, first, scale
+        self.held = held
         self.count = 2 * DOUBLINGS + int(round(np.log2(scale * FIRST_STEP / RESOLUTION)))
         self.trip = self.width = None
         self.levels = self.decisions = None
@@ -174,21 +187,20 @@ def plan(facts, kind, phase, scale=1.0):
 
     The slicer's own clock rises first, at the model's phase. Both clocks start low, so that
     edge finds the slicer after a reset as long as the operating point, and its decision is
-    left out.
+    left out. The other phase's decision is held at 1 where the trip lies above zero, because
+    the other summer then sits above zero as well, and at 0 otherwise.
     """
     _, summer, clock = SLICERS[kind]
     edge = phase + lane_deck.CLOCK_EDGE / 2 + facts["clock"][clock]
-    # The held decision is 0, so the tap adds h1 at the summer output
-    main = facts["threshold"][kind] - facts["h1"][summer] + facts["offset"][kind]
+    held = int(facts["threshold"][kind] + facts["offset"][kind] > 0)
+
+    # A held 0 adds h1 at the summer output, a held 1 takes it away
+    main = facts["threshold"][kind] + (2 * held - 1) * facts["h1"][summer] + facts["offset"][kind]
     return Search(kind, main / facts["gain"], scale * FIRST_STEP / facts["gain"],
-                  edge + PERIOD + facts["aperture"], scale)
+                  edge + PERIOD + facts["aperture"], scale, held)
 
 
 # Decks
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
-
 
 def since(start):
     """Time since the last clock period boundary counted from start, as a B-source expression."""
@@ -222,14 +234,24 @@ def clock_lines(phase, first="p"):
     return lines + [""]
 
 
-def circuit(codes, phase, cal, first="p"):
-    """Supply, front end, rx_dfe at the model's codes, clocks, clock buffer and decision loads."""
+def search_thresholds(codes, kind, held=0):
+    """Even, odd and error threshold codes of a search: the trims, the other phase's slicer
+    holding held. With no slicer searched, the trims."""
+    found = {name: int(codes[f"thr_{name}"]) for name in ("even", "odd", "err")}
+    if kind is not None:
+        found[HELD[SLICERS[kind][1]][0]] = summer_bench.HOLD_CODES[held]
+    return tuple(found[name] for name in ("even", "odd", "err"))
+
+
+def circuit(codes, thresholds, phase, first="p"):
+    """Supply, front end, rx_dfe at the codes with cal released, clocks, clock buffer and
+    decision loads."""
     lines = char_decks.supply_and_bias() + char_decks.front_end()
-    lines += ["* Codes from the model"]
+    lines += ["* Codes from the model, cal released"]
     lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
     lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
-    lines += [f"Vcal cal 0 {cal}", ""]
-    lines += char_decks.dfe_instance(tuple(int(codes[name]) for name in ("thr_even", "thr_odd", "thr_err")))
+    lines += ["Vcal cal 0 0", ""]
+    lines += char_decks.dfe_instance(thresholds)
     lines += clock_lines(phase, first)
     lines += ["* Clock buffer", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
     lines += char_decks.decision_loads()
@@ -245,25 +267,94 @@ def pads(source):
             f"Rsrc_p src_p pad_p {lane_deck.TX_SOURCE:g}", f"Rsrc_n src_n pad_n {lane_deck.TX_SOURCE:g}", ""]
 
 
-def seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file):
-    """Cal asserted, the pads at zero, the clocks still and both phases' decisions held at 0,
-    then at 1: the summers' and the CTLE's offsets, and the node voltages that start each search."""
-    lines = char_decks.preamble("Slicer residual, offsets and starting point", header, netlist, dfe=True)
-    lines += circuit(codes, phase, f"DC {vdd:.6g}")
-    lines += ["* Both phases' decisions held"]
-    for held, held_n in HELD.values():
-        lines += [f"V{held} {held} 0 DC 0", f"V{held}_n {held_n} 0 DC {vdd:.6g}"]
-    lines += [""] + pads("Vinput input 0 DC 0")
+def seed_copy(name, held):
+    """One copy of the search decks' front end and rx_dfe without the clock buffer and the
+    decision loads, whose dynamic nodes stop Newton, every slicer holding its decision by its
+    threshold code at an end of the range, the pads at zero differential."""
+    s = f"_{name}"
+    lines = char_decks.supply_and_bias(s)
+    lines += [f"* Pads of copy {name} at zero differential through the transmitter's source resistance",
+              f"Vsrc_p{s} src_p{s} vcm{s} 0", f"Vsrc_n{s} src_n{s} vcm{s} 0",
+              f"Rsrc_p{s} src_p{s} pad_p{s} {lane_deck.TX_SOURCE:g}",
+              f"Rsrc_n{s} src_n{s} pad_n{s} {lane_deck.TX_SOURCE:g}", ""]
+    lines += char_decks.front_end(s)
+    lines += [f"* DFE of copy {name}, even slicer held at {held['even']} and odd at {held['odd']}"]
+    pins = [f"h1c{bit}" for bit in range(4, -1, -1)]
+    lines += summer_bench.dfe_instance(s, pins, ("clock", "clock"), summer_bench.held_codes(held))
+    return lines
+
+
+def seed_circuit(header, netlist, codes, title, clock):
+    """Both held states side by side with cal released and zero differential at the pads, the
+    clocks at clock."""
+    lines = char_decks.preamble(title, header, netlist, dfe=True)
+    lines += ["* Supply, codes from the model, cal released", "Vdd vdd 0 {vdd}"]
+    lines += char_decks.code_sources("boost", 4, int(codes["boost"]))
+    lines += char_decks.code_sources("h1c", 5, int(codes["h1"]))
+    lines += ["Vcal cal 0 0", "", "* Slicer clocks of both copies", f"Vclock clock 0 {clock}", ""]
+    for name, held in COPIES.items():
+        lines += seed_copy(name, held)
+    return lines
+
+
+def rest_circuit(codes, latches):
+    """The search decks' circuit at rest under the lane's names: the trims, the pads at zero, the
+    clocks low, the divider in reset and the latches at latches."""
+    lines = char_decks.supply_and_bias()[2:] + char_decks.front_end()
+    lines += char_decks.dfe_instance(search_thresholds(codes, None))
+    lines += ["* Clocks low, clock buffer", "Vck_p cks_p 0 0", "Vck_n cks_n 0 0", "Rck_p cks_p ck_p 50",
+              "Rck_n cks_n ck_n 50", "Xckbuf ck_p ck_n cke cko ckdiv vdd 0 rx_ckbuf", ""]
+    lines += [line if not line.startswith("Vrst ") else "Vrst rst 0 {vdd}" for line in char_decks.decision_loads()]
+    lines += pads("Vinput input 0 0")
+    return ["* Search circuit at rest"] + lines + resolved_latches(held=latches)
+
+
+def resolved_latches(suffix="", held=None):
+    """Every slicer's latch started resolved, at its held decision or else at 0. Left to gmin
+    stepping a latch sits half way, the tap and DAC nodes collapse, and the summer output then
+    drifts by tens of mV over the first 300 ps of a search."""
+    lines = [f"* Latches{' of copy ' + suffix.strip('_') if suffix else ''} start resolved"]
+    for kind, (decision, complement) in summer_bench.SLICERS.items():
+        high = "{vdd}" if held and held[kind] else "0"
+        low = "0" if held and held[kind] else "{vdd}"
+        lines.append(f".ic v({decision}{suffix})={high} v(xdfe{suffix}.{complement})={low}")
+    return lines + [""]
+
+
+def guess_deck(header, netlist, codes, latches, nodes_file):
+    """The seed's circuit, its clocks rising once after the operating point, so that every
+    slicer decides by its threshold code, beside the search circuit at rest; every node
+    written at the end."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, held decisions and the searches' guesses",
+                         summer_bench.settle_clock())
+    lines += rest_circuit(codes, latches)
+    for name, held in COPIES.items():
+        lines += resolved_latches(f"_{name}", held)
     lines += ["* Plain Newton never converges from zero here, so go straight to gmin stepping",
               ".option noopiter", ""]
-    body = [f"echo held sume sumo ctle > {offset_file}"]
-    for state in (0, 1):
-        for held, _ in HELD.values():
-            body += [f"alter v{held} dc = {state * vdd:.6g}", f"alter v{held}_n dc = {(1 - state) * vdd:.6g}"]
-        body += ["op"] + ([f"print all > {nodes_file}"] if state == 0 else [])
-        body += ["let sume = v(sume_p) - v(sume_n)", "let sumo = v(sumo_p) - v(sumo_n)",
-                 "let ctle = v(ctle_p) - v(ctle_n)", f"echo {state} $&sume $&sumo $&ctle >> {offset_file}",
-                 "destroy all"]
+    body = [f"tran {summer_bench.TAP_STEP:.3e} {GUESS_STOP:.6e} {GUESS_STOP - summer_bench.SETTLE_KEEP:.6e} "
+            f"{summer_bench.HOLD_MAX_STEP:.3e}", "set filetype=ascii", f"write {nodes_file}"]
+    return "\n".join(lines + char_decks.control(body))
+
+
+def seed_deck(header, netlist, codes, vdd, guess, offset_file):
+    """The seed's circuit from the held decisions' guesses: the summers' and the CTLE's outputs
+    and the held decisions with the clocks high."""
+    lines = seed_circuit(header, netlist, codes, "Slicer residual, mission-mode offsets",
+                         "DC {vdd}")
+    lines += [f".nodeset v({name})={value:.6g}" for name, value in held_copies(guess).items()] + [""]
+
+    # Offsets and held decisions with the clocks high
+    body = ["op", f"echo copy sume sumo ctle q_even q_odd q_err > {offset_file}"]
+    for name in COPIES:
+        s = f"_{name}"
+        body += [f"let sume = v(sume_p{s}) - v(sume_n{s})", f"let sumo = v(sumo_p{s}) - v(sumo_n{s})",
+                 f"let ctle = v(ctle_p{s}) - v(ctle_n{s})"]
+        names = []
+        for kind, (decision, complement) in summer_bench.SLICERS.items():
+            body.append(f"let q_{kind} = v({decision}{s}) - v(xdfe{s}.{complement})")
+            names.append(f"$&q_{kind}")
+        body.append(f"echo {name} $&sume $&sumo $&ctle {' '.join(names)} >> {offset_file}")
     return "\n".join(lines + char_decks.control(body))
 
 
@@ -288,21 +379,63 @@ def search_lines(search, vdd):
     return lines
 
 
-def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
+def search_guesses(guess, kind, codes, vdd, held=0):
+    """The guesses of the search circuit at rest, its threshold DACs moved from the trims to
+    the search's codes.
+
+    Each moved DAC's code inverters follow the new code's bits, and its ladder and outputs are
+    left to Newton.
+    """
+    guesses = at_rest(guess)
+    rest = search_thresholds(codes, None)
+    for (name, short), old, code in zip((("even", "e"), ("odd", "o"), ("err", "x")), rest,
+                                        search_thresholds(codes, kind, held)):
+        if code == old:
+            continue
+        inside = f"xdfe.xthdac_{name}."
+        for node in [node for node in guesses if node.startswith(inside) or node in
+                     (f"xdfe.th{short}_p", f"xdfe.th{short}_n")]:
+            match = re.fullmatch(r"code(\d)_([bd])", node[len(inside):]) if node.startswith(inside) else None
+            if match is None:
+                del guesses[node]
+                continue
+            bit = (code >> int(match[1])) & 1
+            guesses[node] = vdd * (1 - bit if match[2] == "b" else bit)
+    return guesses
+
+
+def in_copy(name):
+    head = name.split(".")[0]
+    return any(head.endswith(f"_{copy}") for copy in COPIES)
+
+
+def at_rest(guess):
+    """The guesses of the search circuit at rest, under the lane's names."""
+    return {name: value for name, value in guess.items() if not in_copy(name) and name != "clock"}
+
+
+def held_copies(guess):
+    """The guesses of both held copies."""
+    return {name: value for name, value in guess.items() if in_copy(name)}
+
+
+def search_deck(header, netlist, codes, phase, search, vdd, seed, latches, data_file):
     """The lane's front end, rx_dfe, clock buffer and decision loads under the lane's instance
-    names, the other phase's decision held and the pads at the search's start; the operating
-    point starts from the seed's node voltages."""
-    decision, summer, _ = SLICERS[search.kind]
-    held, held_n = HELD[summer]
+    names, cal released, the other phase's decision held by its slicer and the pads at the
+    search's start. The operating point starts from the guess run's circuit at rest, every
+    latch as there but the held one at its held decision."""
+    decision, summer, clock = SLICERS[search.kind]
+    _, held, held_n = HELD[summer]
     lines = char_decks.preamble("Slicer residual on the lane's front end and DFE", header, netlist, dfe=True)
-    first = "p" if SLICERS[search.kind][2] == "cke" else "n"
-    lines += circuit(codes, phase, pwl([(0.0, vdd), (RELEASE, vdd), (RELEASE + RAMP, 0.0)]), first)
-    lines += ["* Decisions of the other phase held, so that the summer's tap is static",
-              f"Vhold {held} 0 DC 0", f"Vhold_n {held_n} 0 DC {vdd:.6g}", ""]
+    first = "p" if clock == "cke" else "n"
+    lines += circuit(codes, search_thresholds(codes, search.kind, search.held), phase, first)
     lines += search_lines(search, vdd)
     lines += pads(f"Binput input 0 V = {search.start:.6e} + v(search_moved)")
-    lines += char_decks.nodesets(seed)
-    probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})"]
+    lines += char_decks.nodesets(search_guesses(seed, search.kind, codes, vdd, search.held))
+    lines += resolved_latches(held={**latches, HELD[summer][0]: search.held})
+
+    probes = ["v(input)", f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)", f"v({decision})",
+              f"v({held})", f"v({held_n})"]
     stop = search.instants()[-1] + READ + DONE[1]
     body = ["stop when v(search_done) > 0.5", f"tran 1p {stop:.6e} 0 {MAX_STEP:.0e}",
             f"wrdata {data_file} " + " ".join(probes)]
@@ -311,27 +444,49 @@ def search_deck(header, netlist, codes, phase, search, vdd, seed, data_file):
 
 # Reading
 
-def read_offsets(path):
-    """Each summer's output offset (mean over both held decisions) and the CTLE's, volts."""
+def read_offsets(path, vdd):
+    """Each summer's output offset in mission mode (mean over both held states) and the CTLE's,
+    volts; fails unless every held decision swings more than SWING_SHARE vdd with its
+    threshold's sign."""
     path = Path(path)
     if not path.exists():
         raise ResidualError(f"{path.name} was not written")
     rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    if sorted(row[0] for row in rows if row) != sorted(COPIES) or any(len(row) != 7 for row in rows):
+        raise ResidualError(f"{path.name} does not hold both held states")
     try:
-        values = np.array([[float(word) for word in row] for row in rows])
+        values = {row[0]: np.array([float(word) for word in row[1:]]) for row in rows}
     except ValueError:
         raise ResidualError(f"{path.name} is garbled") from None
-    if values.shape != (2, 4) or sorted(values[:, 0]) != [0.0, 1.0] or not np.all(np.isfinite(values)):
-        raise ResidualError(f"{path.name} does not hold both held states")
-    return {"even": float(values[:, 1].mean()), "odd": float(values[:, 2].mean()),
-            "ctle": float(values[:, 3].mean())}
+    if not all(np.all(np.isfinite(row)) for row in values.values()):
+        raise ResidualError(f"{path.name} holds a value that is not a number")
+    for name, held in COPIES.items():
+        for index, kind in enumerate(summer_bench.SLICERS):
+            swing = (2 * held[kind] - 1) * values[name][3 + index]
+            if not swing > SWING_SHARE * vdd:
+                raise ResidualError(f"the {kind} slicer of copy {name} swings {swing * 1e3:.0f} mV with its "
+                                    f"threshold's sign, more than {SWING_SHARE * vdd * 1e3:.0f} mV needed")
+    mean = {index: float(np.mean([row[index] for row in values.values()])) for index in range(3)}
+    return {"even": mean[0], "odd": mean[1], "ctle": mean[2]}
 
 
 def read_nodes(path):
     try:
-        return char_decks.read_seed(path)
-    except (OSError, char_decks.DeckError) as error:
+        return summer_bench.read_final(path)
+    except (OSError, measure.MeasurementError) as error:
         raise ResidualError(f"seed operating point: {error}") from None
+
+
+def held_check(data, kind, vdd, name="run", value=0):
+    """Fail unless the other phase's decision stays at value, swinging more than SWING_SHARE
+    vdd, at every point of the run."""
+    other, held, held_n = HELD[SLICERS[kind][1]]
+    swing = (2 * value - 1) * (data[f"v({held})"] - data[f"v({held_n})"])
+    worst = float(np.min(swing))
+    if not worst > SWING_SHARE * vdd:
+        raise ResidualError(f"{name}: the held {other} decision swings down to {worst * 1e3:.0f} mV, more "
+                            f"than {SWING_SHARE * vdd * 1e3:.0f} mV needed throughout")
+    return worst
 
 
 def read_search(data, search, aperture, vdd, name="run"):
@@ -358,41 +513,63 @@ def read_search(data, search, aperture, vdd, name="run"):
 
 # Runs
 
+def rest_latches(facts, phase, kinds):
+    """Latch states of the circuit at rest: each data slicer at the decision that a search holds
+    it at, so that the searches' operating points keep the guesses' latches. The error slicer's
+    search gives way to the even slicer's."""
+    found = dict.fromkeys(KINDS, 0)
+    for kind in ("err", "even", "odd"):
+        if kind in kinds:
+            found[HELD[SLICERS[kind][1]][0]] = plan(facts, kind, phase).held
+    return found
+
+
 def cpu_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def run_seed(folder, header, netlist, draw, codes, phase, vdd):
-    nodes_file, offset_file = folder / "residual_seed_nodes.txt", folder / "residual_seed_offset.txt"
-    text = seed_deck(header, netlist, codes, phase, vdd, nodes_file, offset_file)
-    (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, MAPPING))
-    print("residual: offsets and starting point", flush=True)
+def run_seed(folder, header, netlist, draw, codes, latches, vdd):
+    guess_file, offset_file = folder / "residual_guess.raw", folder / "residual_seed_offset.txt"
+    for path in (guess_file, offset_file):
+        path.unlink(missing_ok=True)
+    text = guess_deck(header, netlist, codes, latches, guess_file)
+    (folder / "residual_guess.sp").write_text(draw.apply("residual_guess", text, MAPPING + SEED_MAPPING))
+    print("residual: held decisions from the clocks' rise, and the search circuit at rest", flush=True)
+    spice.run(folder / "residual_guess.sp", folder)
+    guess = read_nodes(guess_file)
+    text = seed_deck(header, netlist, codes, vdd, guess, offset_file)
+    (folder / "residual_seed.sp").write_text(draw.apply("residual_seed", text, SEED_MAPPING))
+    print("residual: mission-mode offsets with the decisions held", flush=True)
     spice.run(folder / "residual_seed.sp", folder)
-    return read_offsets(offset_file), read_nodes(nodes_file)
+    return read_offsets(offset_file, vdd), guess
 
 
-def run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd, name, scale=1.0):
+def run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind, vdd, name, scale=1.0):
     search = plan(facts, kind, phase, scale)
     data_file = folder / f"{name}.txt"
-    text = search_deck(header, netlist, codes, phase, search, vdd, seed, data_file)
+    data_file.unlink(missing_ok=True)
+    text = search_deck(header, netlist, codes, phase, search, vdd, seed, latches, data_file)
     (folder / f"{name}.sp").write_text(draw.apply(name, text, MAPPING))
     print(f"residual: {name}", flush=True)
     spice.run(folder / f"{name}.sp", folder)
     decision, summer, _ = SLICERS[kind]
+    _, held, held_n = HELD[summer]
     try:
         data = measure.read_wrdata(data_file, [f"v({summer}_p)", f"v({summer}_n)", "v(cke)", "v(cko)",
-                                               f"v({decision})"])
+                                               f"v({decision})", f"v({held})", f"v({held_n})"])
     except measure.MeasurementError as error:
         raise ResidualError(str(error)) from None
+    held_check(data, kind, vdd, data_file.name, search.held)
     return read_search(data, search, facts["aperture"], vdd, data_file.name)
 
 
 def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS):
-    """Residual of each slicer on the lane's own blocks with the model's codes and sampling
-    phase, under the lane's draw of mismatch. A search that never turns is run again with
-    steps RETRY_STEP times longer. Returns the residuals, the trips, the summer levels where the
-    searches started, the summer offsets, the CTLE offset and the ngspice CPU time.
+    """Residual of each slicer in mission mode on the lane's own blocks with the model's codes
+    and sampling phase, under the lane's draw of mismatch. A search that never turns is run
+    again with steps RETRY_STEP times longer. Returns the residuals, the trips, the summer
+    levels where the searches started, the summers' output offsets and the CTLE's output offset
+    with cal released, and the ngspice CPU time.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -401,15 +578,16 @@ def check(folder, header, netlist, draw, codes, phase, params, vdd, kinds=KINDS)
         raise ResidualError("slicers to check: " + (", ".join(unknown) + " unknown" if unknown else "none"))
     before = cpu_children()
     facts = model_facts(params, codes)
-    offsets, seed = run_seed(folder, header, netlist, draw, codes, phase, vdd)
+    latches = rest_latches(facts, phase, kinds)
+    offsets, seed = run_seed(folder, header, netlist, draw, codes, latches, vdd)
     trips, widths, counts, starts = {}, {}, {}, {}
     for kind in (kind for kind in KINDS if kind in kinds):
-        search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
+        search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind, vdd,
                             f"residual_{kind}")
         if search.trip is None:
             print(f"residual: the {kind} search never turned, searching again wider", flush=True)
-            search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, kind, vdd,
-                                f"retry_{kind}", RETRY_STEP)
+            search = run_search(folder, header, netlist, draw, codes, phase, facts, seed, latches, kind,
+                                vdd, f"retry_{kind}", RETRY_STEP)
         if search.trip is None:
             reach = RETRY_STEP * FIRST_STEP * (2 ** DOUBLINGS - 1)
             raise ResidualError(f"the {kind} slicer's trip lies more than {reach * 1e3:.0f} mV from the model's")

@@ -376,6 +376,34 @@ Clocked hold check too slow
    periods at a 5 ps step ceiling and takes 7 s at tt_25c and 11 s at ff_m40c. Every decision
    reaches its held side at the first edge of its clock.
 
+Residual seed lost its held decisions
+   The lane's residual check first took its mission-mode offsets from two copies of the search
+   circuit, clock buffer and decision loads included, with only the latch nodes guessed on their
+   held side. Gmin stepping left every latch at its balanced point (12 mV of swing), and with
+   the whole circuit guessed from a settling run Newton still failed on the loads' dynamic
+   nodes, and the seed alone took 17 to 36 CPU seconds at tt_25c. The seed's copies now leave the
+   clock buffer and loads out, as the characterisation's held decks do. A guess run settles them
+   on a single clock rise, and Newton takes the seed's operating point from that state in 0.2 CPU
+   seconds.
+
+Residual search on a drifting summer
+   With the latches left to gmin stepping in the search's operating point, the held slicer sat
+   half way until its first clock edge, the tap and DAC nodes collapsed, and the odd summer's
+   output drifted from +43 mV to 0 over the first 300 ps. The search read its levels on that
+   drift and ended with a 6.9 mV bracket where 1 mV was set. Every latch now starts resolved
+   (the held one at its held decision), as in the summer bench's tap run, and the search circuit
+   at rest runs beside the guess run's copies, so that each search's operating point converges
+   by Newton. In paired runs at tt_25c with two searches the check took 11.2 and 11.8 CPU
+   seconds against 9.0 and 9.5 for the former check that forced the decision nets, about a
+   quarter more, most of it in the guess run's gmin stepping.
+
+Held decision lost under the error slicer's search
+   A search of the error slicer started 224 mV above zero at the even summer. The odd summer
+   follows the same CTLE output, so it sat above the threshold of the odd slicer's top code,
+   and the odd decision held at 0 turned to 1 at its first clock edge. Each search now holds the
+   other phase on the side to which its trip pushes the other summer (at 1 through code 0 where
+   the trip lies above zero), and the tap's sign in the search's start follows.
+
 Cell missing from the sign-off netlist
    Sign-off writes each listed cell's subcircuit and those under it, so rx_slicer_lv, which
    circuits/rx_slicer.sp defines beside rx_slicer, was missing, and the summer bench stopped

@@ -18,6 +18,15 @@ from tools import mismatch, spice  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt_25c.txt"
 LIMIT = 12e-3
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import params_standin  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def shaped(tmp_path_factory):
+    """The committed parameter file with the level table added, for tests that need only its
+    thresholds and offsets; the level table plays no part in the residual."""
+    return params_standin.write(PARAMS, tmp_path_factory.mktemp("params") / "params.txt", standin=False)
 
 
 # Arithmetic
@@ -85,37 +94,65 @@ def test_bracket_between_the_decisions():
 
 
 def test_offsets_file(tmp_path):
-    print("each summer's offset as the mean of both held states; a missing state, value or file fails")
+    print("each summer's offset as the mean of both held copies; a lost hold, a missing copy or value fails")
     path = tmp_path / "offset.txt"
-    path.write_text("held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 -0.010 0.006\n")
-    offsets = residual.read_offsets(path)
+    head = "copy sume sumo ctle q_even q_odd q_err\n"
+    low = "low 0.026 0.004 0.006 -0.69 0.69 -0.69\n"
+    high = "high -0.060 -0.010 0.006 0.69 -0.69 0.69\n"
+    path.write_text(head + low + high)
+    offsets = residual.read_offsets(path, 0.7)
     assert offsets["even"] == pytest.approx(-0.017)
     assert offsets["odd"] == pytest.approx(-0.003)
     assert offsets["ctle"] == pytest.approx(0.006)
-    path.write_text("held sume sumo ctle\n1 -0.060 -0.010 0.006\n0 0.026 0.004 0.006\n")
-    assert residual.read_offsets(path)["odd"] == pytest.approx(-0.003)
-    for text in ("held sume sumo ctle\n0 0.026 0.004 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n0 -0.060 -0.010 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 nope -0.010 0.006\n",
-                 "held sume sumo ctle\n0 0.026 0.004 0.006\n1 -0.060 0.006\n"):
+    path.write_text(head + high + low)
+    assert residual.read_offsets(path, 0.7)["odd"] == pytest.approx(-0.003)
+    for text in (head + low, head + low + low, head + low + high.replace("-0.060", "nope"),
+                 head + low + "high -0.060 0.006 0.69 -0.69 0.69\n",
+                 head + low + high.replace("0.69 -0.69 0.69", "0.69 0.69 0.69"),
+                 head + low.replace("-0.69 0.69 -0.69", "-0.69 0.60 -0.69") + high):
         path.write_text(text)
         with pytest.raises(residual.ResidualError):
-            residual.read_offsets(path)
+            residual.read_offsets(path, 0.7)
     with pytest.raises(residual.ResidualError):
-        residual.read_offsets(tmp_path / "none.txt")
+        residual.read_offsets(tmp_path / "none.txt", 0.7)
 
 
 def test_seed_nodes_file(tmp_path):
-    print("node voltages of the seed's operating point; a missing or empty print fails")
-    path = tmp_path / "nodes.txt"
-    path.write_text("".join(f"node{index} = {index * 0.01:.4e}\n" for index in range(30)) + "vdd#branch = 1e-3\n")
+    print("node voltages of the seed's ASCII raw file; a missing or empty file fails")
+    path = tmp_path / "nodes.raw"
+    names = [f"node{index}" for index in range(30)]
+    head = "".join(f"\t{index}\tv({name})\tvoltage\n" for index, name in enumerate(names))
+    values = "".join(f" {index * 0.01:.4e}\n" for index in range(len(names)))
+    path.write_text(f"Variables:\n{head}\nValues:\n 0\n{values}")
     nodes = residual.read_nodes(path)
-    assert nodes["node7"] == pytest.approx(0.07) and "vdd#branch" not in nodes
+    assert nodes["node7"] == pytest.approx(0.07)
     path.write_text("no values here\n")
     with pytest.raises(residual.ResidualError):
         residual.read_nodes(path)
     with pytest.raises(residual.ResidualError):
         residual.read_nodes(tmp_path / "none.txt")
+
+
+def test_held_decision_checked_throughout():
+    print("the held decision must stay at 0 at every point of the run; a lost hold, early or late, fails")
+    time = np.arange(0.0, 600e-12, 1e-12)
+    held = np.zeros(time.size)
+    data = {"time": time, "v(d_odd)": held, "v(xdfe.qo_n)": 0.7 - held}
+    assert residual.held_check(data, "even", 0.7) == pytest.approx(0.7)
+    for start in (0.0, 400e-12):
+        flipped = np.where((time >= start) & (time < start + 20e-12), 0.7, held)
+        with pytest.raises(residual.ResidualError):
+            residual.held_check(dict(data, **{"v(d_odd)": flipped, "v(xdfe.qo_n)": 0.7 - flipped}), "even", 0.7)
+    weak = dict(data, **{"v(d_odd)": held + 0.05, "v(xdfe.qo_n)": 0.65 - held})
+    with pytest.raises(residual.ResidualError):
+        residual.held_check(weak, "even", 0.7)
+    odd = {"time": time, "v(d_even)": held, "v(xdfe.qe_n)": 0.7 - held}
+    assert residual.held_check(odd, "odd", 0.7) == pytest.approx(0.7)
+    print("a decision held at 1 passes only as a 1")
+    with pytest.raises(residual.ResidualError):
+        residual.held_check(odd, "odd", 0.7, value=1)
+    high = {"time": time, "v(d_even)": 0.7 - held, "v(xdfe.qe_n)": held}
+    assert residual.held_check(high, "odd", 0.7, value=1) == pytest.approx(0.7)
 
 
 def known_search(tmp_path, vdd=0.7, aperture=7e-12, trip=0.0032, count=6, edge=5e-12):
@@ -177,9 +214,9 @@ def test_model_facts_of_the_committed_file():
     assert 0.3 < facts["gain"] < 5
 
 
-def test_model_offsets_take_the_ctle_through_the_summer(tmp_path):
+def test_model_offsets_take_the_ctle_through_the_summer(tmp_path, shaped):
     print("slicer offset less the summer's and the CTLE's times the summer gain, each with its own sign")
-    records = char_params.read(PARAMS)
+    records = char_params.read(shaped)
     records.update(ctle_offset_v=[0.010], summer_gain=[2.0], summer_offset_v=[0.003, -0.004],
                    offset_even_v=[0.020], offset_odd_v=[-0.030])
     path = char_params.write(tmp_path / "params.txt", records, ["known offsets"])
@@ -198,10 +235,23 @@ def test_plan_from_the_model_facts():
     edge = residual.lane_deck.CLOCK_EDGE / 2
     assert even.first == pytest.approx(40e-12 + edge + 18e-12 + residual.PERIOD + 7e-12)
     assert odd.first == pytest.approx(40e-12 + edge + 15e-12 + residual.PERIOD + 7e-12)
-    assert even.start == pytest.approx((0.030 - 0.010 + 0.004) / 2.0)
-    assert odd.start == pytest.approx((0.020 - 0.012 - 0.006) / 2.0)
+    assert even.held == 1 and odd.held == 1
+    assert even.start == pytest.approx((0.030 + 0.010 + 0.004) / 2.0)
+    assert odd.start == pytest.approx((0.020 + 0.012 - 0.006) / 2.0)
+    low = residual.plan(dict(facts, threshold={"even": -0.030, "odd": 0.004, "err": 0.2}), "odd", 40e-12)
+    assert low.held == 0 and low.start == pytest.approx((0.004 - 0.012 - 0.006) / 2.0)
     assert even.step == pytest.approx(residual.FIRST_STEP / 2.0)
     assert residual.plan(facts, "even", 40e-12, 8.0).step == pytest.approx(8 * residual.FIRST_STEP / 2.0)
+
+
+def test_latches_at_rest_follow_the_searches():
+    print("each data latch at rest where a search holds it; the error slicer's search gives way to the even's")
+    facts = {"gain": 2.0, "aperture": 7e-12, "clock": {"cke": 18e-12, "cko": 15e-12},
+             "h1": {"sume": 0.010, "sumo": 0.012}, "offset": {"even": 0.0, "odd": 0.0, "err": 0.0},
+             "threshold": {"even": 0.003, "odd": -0.002, "err": -0.2}}
+    assert residual.rest_latches(facts, 40e-12, ("even", "odd")) == {"even": 0, "odd": 1, "err": 0}
+    assert residual.rest_latches(facts, 40e-12, ("err", "odd")) == {"even": 0, "odd": 0, "err": 0}
+    assert residual.rest_latches(facts, 40e-12, ("even", "err")) == {"even": 0, "odd": 1, "err": 0}
 
 
 # Draw plumbing
@@ -317,27 +367,52 @@ def test_search_beyond_its_reach_gives_up_and_the_wider_one_finds_it(tmp_path):
 
 # Decks
 
-def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path):
-    print("seed and search decks: front end, DFE, clock buffer and decision loads; the seed holds both "
-          "phases; the odd slicer's clock rises first in its own search")
+def test_decks_hold_the_lane_blocks_with_their_loads(tmp_path, shaped):
+    print("search deck: front end, DFE, clock buffer and decision loads, the other phase held by its top "
+          "code and no source on a decision net; seed: both held copies, cal released, clocks high")
     codes = {"boost": 3, "h1": 4, "thr_even": 64, "thr_odd": 70, "thr_err": 78}
-    facts = residual.model_facts(PARAMS, codes)
+    facts = residual.model_facts(shaped, codes)
     search = residual.plan(facts, "odd", PHASE)
-    seed = residual.seed_deck("h.sp", "n.sp", codes, PHASE, 0.7, tmp_path / "nodes.txt", tmp_path / "offset.txt")
-    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, {"xdfe.xsum_odd.tail": 0.1},
-                                tmp_path / "data.txt")
-    for text in (seed, deck):
-        for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
-            assert f"\n{instance} " in text
-        assert "Rck_p cks_p ck_p 50" in text and "Rsrc_p src_p pad_p 50" in text
-    assert "Vd_odd d_odd 0" in seed and "Vd_even d_even 0" in seed
-    assert "Vhold d_even 0 DC 0" in deck and "Vhold d_odd" not in deck
-    assert ".nodeset v(xdfe.xsum_odd.tail)=0.1" in deck
+    search.held = 0
+    guess = {"xdfe_low.xslc_odd.outp": 0.7, "xdfe.xslc_odd.outp": 0.0, "clock": 0.7, "sumo_p_high": 0.5,
+             "xdfe.xthdac_even.code0_b": 0.7, "xdfe.xthdac_even.ladder": 0.3, "xdfe.the_p": 0.4,
+             "xdfe.xthdac_odd.ladder": 0.2}
+    latches = {"even": 0, "odd": 1, "err": 0}
+    rest = residual.guess_deck("h.sp", "n.sp", codes, latches, tmp_path / "guess.raw")
+    seed = residual.seed_deck("h.sp", "n.sp", codes, 0.7, guess, tmp_path / "offset.txt")
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, latches, tmp_path / "data.txt")
+    for instance in ("Xterm", "Xctle1", "Xctle2", "Xdfe", "Xckbuf", "Xdiv", "Xret_even", "Xret_err", "Xdmx_odd"):
+        assert f"\n{instance} " in deck and f"\n{instance} " in rest
+    for copy in ("low", "high"):
+        for text in (seed, rest):
+            assert f"\nXdfe_{copy} " in text and f"Rsrc_p_{copy} src_p_{copy} pad_p_{copy} 50" in text
+    assert "\nXckbuf_" not in seed and "\nXdmx_odd_" not in seed
+    assert "Vclock clock 0 DC {vdd}" in seed and "Vclock clock 0 PWL(" in rest
+    assert ".ic v(d_odd_low)={vdd} v(xdfe_low.qo_n)=0" in rest and ".ic v(d_even_low)=0" in rest
+    for text in (seed, deck, rest):
+        assert "Vcal cal 0 0" in text
+        assert not any(line.split()[0].lower().startswith(("vd_", "vhold", "vq")) for line in text.splitlines()
+                       if line.strip())
+    assert ".nodeset v(xdfe_low.xslc_odd.outp)=0.7" in seed and ".nodeset v(xdfe.xslc_odd.outp)" not in seed
+    assert "Rsrc_p src_p pad_p 50" in deck and "Rck_p cks_p ck_p 50" in deck
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
+    assert levels == ["{vdd}"] * 7
+    assert ".ic v(d_even)=0 v(xdfe.qe_n)={vdd}" in deck and ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in deck
+    assert ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in rest and ".ic v(d_err)=0 v(xdfe.qx_n)={vdd}" in rest
+    assert ".nodeset v(xdfe.xslc_odd.outp)=0" in deck and "_low" not in deck and "v(clock)" not in deck
+    assert "xthdac_even.ladder" not in deck and "v(xdfe.the_p)" not in deck
+    assert ".nodeset v(xdfe.xthdac_even.code0_b)=0\n" in deck and ".nodeset v(xdfe.xthdac_odd.ladder)=0.2" in deck
     assert f"Bck_n cks_n 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in deck
     assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE + residual.UI:.6e} ?" in deck
-    assert f"Bck_p cks_p 0 V = {{vdd}} * (time < {PHASE:.6e} ?" in seed
     ceiling = float(deck.split("\ntran ")[1].split()[3])
     assert 0 < ceiling <= 3e-12
+
+    print("the other phase held at 1 by its bottom code")
+    search.held = 1
+    deck = residual.search_deck("h.sp", "n.sp", codes, PHASE, search, 0.7, guess, latches, tmp_path / "data.txt")
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtre")]
+    assert levels == ["0"] * 7
+    assert ".ic v(d_even)={vdd} v(xdfe.qe_n)=0" in deck and ".ic v(d_odd)={vdd} v(xdfe.qo_n)=0" in deck
 
 
 def test_check_without_a_known_slicer_fails(tmp_path):
@@ -363,10 +438,10 @@ def run_check(folder, header, netlist, draw, params, even, odd):
     return found
 
 
-def model_with(path, predicted, codes, error):
+def model_with(path, predicted, codes, error, source):
     """The committed parameter file with each data slicer's offset set so that the check starts
     at the predicted residual at the codes, less the error of the model's last start."""
-    records = char_params.read(PARAMS)
+    records = char_params.read(source)
     for index, kind in enumerate(("even", "odd")):
         threshold = records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"], codes[kind]]
         records[f"offset_{kind}_v"] = [predicted[kind] - error[kind] - threshold + records["summer_offset_v"][index]]
@@ -379,12 +454,12 @@ def start_error(found, predicted, error):
             for kind in ("even", "odd")}
 
 
-def test_swapped_trims_fail_the_check(tmp_path):
+def test_swapped_trims_fail_the_check(tmp_path, shaped):
     """A 60 mV delvtrand on one input device of the even slicer: the trims computed from the
     measured thresholds pass the check, and the same trims swapped fail it."""
     header, netlist = spice.setup(tmp_path, "tt_25c")
     draw = lane_deck.lane_draw(tmp_path, header, netlist).planted({"xdfe.xslc_even.nin_p": PLANT})
-    records = char_params.read(PARAMS)
+    records = char_params.read(shaped)
     tables = {kind: records[f"thr_{kind}_v"].reshape(32, 128)[CODES["h1"]] for kind in ("even", "odd")}
     offsets = {"even": records["summer_offset_v"][0], "odd": records["summer_offset_v"][1]}
 
@@ -397,7 +472,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
                  for kind in ("even", "odd")}
     error = {"even": 0.0, "odd": 0.0}
     middle = run_check(tmp_path / "middle", header, netlist, draw,
-                       model_with(tmp_path / "middle.txt", predicted, codes, error), 64, 64)
+                       model_with(tmp_path / "middle.txt", predicted, codes, error, shaped), 64, 64)
     error = start_error(middle, predicted, error)
     assert abs(middle["residual"]["even"] - middle["residual"]["odd"]) > 24e-3
 
@@ -408,7 +483,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
     print(f"trims from the table's step: even {trims['even']}, odd {trims['odd']}")
     aimed = {"even": 0.0, "odd": 0.0}
     right = run_check(tmp_path / "guess", header, netlist, draw,
-                      model_with(tmp_path / "guess.txt", aimed, trims, error), trims["even"], trims["odd"])
+                      model_with(tmp_path / "guess.txt", aimed, trims, error, shaped), trims["even"], trims["odd"])
     if right["residual"]["max"] > LIMIT:
         for kind in ("even", "odd"):
             first, second = middle["residual"][kind], right["residual"][kind]
@@ -416,7 +491,7 @@ def test_swapped_trims_fail_the_check(tmp_path):
                 trims[kind] = int(round(trims[kind] - second * (trims[kind] - 64) / (second - first)))
         print(f"trims from both measurements: even {trims['even']}, odd {trims['odd']}")
         right = run_check(tmp_path / "right", header, netlist, draw,
-                          model_with(tmp_path / "right.txt", aimed, trims, error), trims["even"], trims["odd"])
+                          model_with(tmp_path / "right.txt", aimed, trims, error, shaped), trims["even"], trims["odd"])
     assert right["residual"]["max"] <= LIMIT
     assert abs(trims["even"] - trims["odd"]) > 24e-3 / 2e-3
 
@@ -426,8 +501,36 @@ def test_swapped_trims_fail_the_check(tmp_path):
         slope = (right["residual"][kind] - middle["residual"][kind]) / (trims[kind] - 64)
         predicted[kind] = middle["residual"][kind] + slope * (swapped_codes[kind] - 64)
     swapped = run_check(tmp_path / "swapped", header, netlist, draw,
-                        model_with(tmp_path / "swapped.txt", predicted, swapped_codes, error),
+                        model_with(tmp_path / "swapped.txt", predicted, swapped_codes, error, shaped),
                         trims["odd"], trims["even"])
     assert swapped["residual"]["max"] > LIMIT
     assert abs(swapped["residual"]["even"]) > LIMIT and abs(swapped["residual"]["odd"]) > LIMIT
     assert swapped["residual"]["even"] * swapped["residual"]["odd"] < 0
+
+
+# Planted CTLE offset on transistors
+
+CTLE_PLANT = 0.02
+
+
+def test_ctle_offset_enters_the_residual(tmp_path, shaped):
+    """A planted shift on one input device of the second CTLE moves both summers' outputs in
+    mission mode. The even slicer's trip at the summer output stays, so its residual moves by
+    the summer's shift with the other sign, which a check against the summer's offset with cal
+    asserted would miss."""
+    header, netlist = spice.setup(tmp_path, "tt_25c")
+    draw = lane_deck.lane_draw(tmp_path, header, netlist)
+    found = {}
+    for name, used in (("plain", draw), ("planted", draw.planted({"xctle2.nin_p": CTLE_PLANT}))):
+        found[name] = residual.check(tmp_path / name, header, netlist, used, CODES, PHASE, shaped, 0.7,
+                                     kinds=("even",))
+        print(f"{name}: CTLE {found[name]['ctle_offset'] * 1e3:+.2f} mV, even summer "
+              f"{found[name]['summer_offsets']['even'] * 1e3:+.2f} mV, trip {found[name]['trips']['even'] * 1e3:+.2f} mV, "
+              f"residual {found[name]['residual']['even'] * 1e3:+.2f} mV, {found[name]['cpu_seconds']:.0f} CPU s",
+              flush=True)
+    plain, planted = found["plain"], found["planted"]
+    moved = planted["summer_offsets"]["even"] - plain["summer_offsets"]["even"]
+    assert abs(planted["ctle_offset"] - plain["ctle_offset"]) > 5e-3
+    assert abs(moved) > 10e-3
+    assert planted["trips"]["even"] == pytest.approx(plain["trips"]["even"], abs=1.5e-3)
+    assert planted["residual"]["even"] - plain["residual"]["even"] == pytest.approx(-moved, abs=1.5e-3)
