@@ -15,6 +15,7 @@ logic: case a, plain training from reset
 logic:   plain training reaches done: done 1, fail 0, fail_state 0: pass
 
 failures = 2
+listed_misses = 1
 unreachable_flagged = 1
 cases = 44
 train_word_clocks = 3645
@@ -40,7 +41,8 @@ def test_params_are_the_committed_file():
 def test_bench_figures():
     print("progress lines and $finish are skipped, figures read as integers")
     figures = logic.parse_bench(GOOD)
-    assert figures == {"failures": 2, "unreachable_flagged": 1, "cases": 44, "train_word_clocks": 3645}
+    assert figures == {"failures": 2, "listed_misses": 1, "unreachable_flagged": 1, "cases": 44,
+                       "train_word_clocks": 3645}
 
 
 @pytest.mark.parametrize("name", logic.BENCH_FIGURES)
