@@ -28,7 +28,7 @@ UNREACHABLE_PASSES = 4
 
 BUILD = ROOT / "build" / "logic"
 TOOLS = ("verilator", "iverilog", "vvp")
-BENCH_FIGURES = ("failures", "unreachable_flagged", "cases", "train_word_clocks")
+BENCH_FIGURES = ("failures", "listed_misses", "unreachable_flagged", "cases", "train_word_clocks")
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
@@ -148,7 +148,7 @@ def main():
 
     figures["phase_ps"] = phase
     figures["cpu_s"] = cpu_seconds() - start
-    for name in ("failures", "unreachable_flagged", "unknown_outputs", "cases", "train_word_clocks",
+    for name in ("failures", "listed_misses", "unreachable_flagged", "unknown_outputs", "cases", "train_word_clocks",
                  "phase_ps", "cpu_s"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
