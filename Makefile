@@ -42,9 +42,9 @@ lane-long: models
 	$(PYTHON) benches/lane.py --corner ss_105c --param lscale=1.15 --bits 1000 \
 	  --folder build/runs/lane_long | tee build/lane_long.log
 
-# Training from reset on the model at tt_25c, with its code trace
+# Training from reset on the model at tt_25c, with its code trace and its bathtub
 train: models
-	$(PYTHON) benches/model.py --corner tt_25c --plot doc/training_trace.png
+	$(PYTHON) benches/model.py --corner tt_25c --plot doc/training_trace.png --bathtub doc/bathtub.png
 
 # Model bench at one corner
 model: models

@@ -18,7 +18,7 @@ import char_params  # noqa: E402
 import characterise  # noqa: E402
 import lane_deck  # noqa: E402
 import model_run  # noqa: E402
-from tools import measure, mismatch, spice  # noqa: E402
+from tools import measure, mismatch, spice, stateye  # noqa: E402
 
 # Codes before training: boost at mid-scale, no tap, thresholds and level at zero
 START_CODES = {"cal": 0, "boost": 8, "h1": 0, "thr_even": 64, "thr_odd": 64, "thr_err": 64, "level": 64}
@@ -159,6 +159,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="name=value override")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--plot", help="write the training trace to this PNG")
+    parser.add_argument("--bathtub", help="write the statistical eye's bathtub to this PNG")
     parser.add_argument("--seed", type=int, default=lane_deck.LANE_MISMATCH_SEED, help="mismatch draw")
     args = parser.parse_args()
 
@@ -207,6 +208,11 @@ def main():
         plot_trace(args.plot, final["trace"],
                    f"rx_ctrl training from reset on the model, {args.corner}, benches/model.py "
                    "(dotted: each code's last move)", moves)
+    if args.bathtub:
+        stateye.bathtub_plot(result["time"], model_run.stateye_phases(result), args.bathtub,
+                             f"Bathtub on the model, {args.corner}, {BATHTUB_BITS} bits, "
+                             f"{stateye.NOISE_V * 1e3:g} mV rms noise and {stateye.JITTER_UI:g} UI rms jitter "
+                             "(estimate), benches/model.py")
     if rails:
         print("model: trained codes on their rail: " + ", ".join(rails), file=sys.stderr)
     return 0

@@ -18,15 +18,12 @@ from tools import mismatch, spice  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt_25c.txt"
 LIMIT = 12e-3
-sys.path.insert(0, str(ROOT / "tests" / "cases"))
-import params_standin  # noqa: E402
 
 
 @pytest.fixture(scope="module")
-def shaped(tmp_path_factory):
-    """The committed parameter file with the level table added, for tests that need only its
-    thresholds and offsets; the level table plays no part in the residual."""
-    return params_standin.write(PARAMS, tmp_path_factory.mktemp("params") / "params.txt", standin=False)
+def shaped():
+    """The committed parameter file, for tests that need only its thresholds and offsets."""
+    return PARAMS
 
 
 # Arithmetic
