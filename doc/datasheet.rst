@@ -77,10 +77,12 @@ rx_ctle        degenerated CML, 320-fin pair, Rs = 360 ohm, 4-bit bank of 30 to 
 rx_summer      40-fin pair into 600 ohm loads, 20-fin h1 tap pair, 16-fin series input
                switches that open in calibration and tie the gates to a 100 kohm midpoint
 rx_h1dac       5-bit binary sink, degenerated two-device cells, one per bit and output
-rx_slicer      StrongARM with a crossed threshold pair and direct output drivers; the error
-               slicer's threshold pair and reset devices have five and three fingers
+rx_slicer      StrongARM with a crossed threshold pair and direct output drivers
+rx_slicer_lv   the error slicer, rx_slicer with a 5-finger level pair beside its 1-finger
+               threshold pair and 7-finger reset devices for the heavier integration nodes
 rx_thdac       7-bit offset-binary threshold DAC, code 64 gives zero; the error slicer's
-               sits at 0.75 vdd with a ladder gain of 0.45
+               trim DAC is the data slicers' own, and its level DAC has a quarter-size
+               ladder, four times the switches and 200 fF of hold at the trims' common mode
 rx_ckbuf       two inverters per phase, a third branch for the divider
 rx_div         three divide-by-2 stages with reset
 rx_retime      flip-flop on cko for the even and error decisions, 4-fin master
@@ -158,16 +160,16 @@ Addr   Field                                            Reset       Access
 0x14   h1 floor, codes                                  2           read and write
 0x15   boost step-up margin above the h1 floor, codes   6           read and write
 0x16   offset step time-out, word clocks                2800        read and write
-0x17   trim codes per level code, [7:4] integer and     0x30        read and write
+0x17   trim codes per level code, [7:4] integer and     0x78        read and write
        [3:0] fraction
 0x18   offset step passes [3:0]                         3           read and write
 =====  ===============================================  ==========  ===========================
 
-The sequencer steps through reset (state 0), calibration (1), adaptation (2) and the PRBS
-check (3) to done (4). Each of calibration, adaptation and the PRBS check has its own
-time-out, and one that runs out sends the sequencer to fail (5) with ``fail_state`` set to
-that state. The settle time and the three default time-outs add up to 17,016 word clocks,
-inside the 20,000 that training may take.
+The sequencer steps through reset (state 0), calibration (1), adaptation (2), the offset
+step (6) and the PRBS check (3) to done (4). Each of calibration, adaptation, the offset step
+and the PRBS check has its own time-out, and one that runs out sends the sequencer to fail (5)
+with ``fail_state`` set to that state. The settle time and the four default time-outs add up
+to 19,816 word clocks, inside the 20,000 that training may take.
 
 Calibration asserts ``cal``, which opens the summer's input switches and ties its gates to
 the common mode of the CTLE output, and forces h1 and the level to zero whatever the
@@ -202,6 +204,22 @@ Adaptation moves on to the PRBS check when, over one settle window, every adapte
 within the settle band and asks for no more net steps than the band. A code held on a rail
 while its loop keeps pushing never settles, so a channel that no code can equalise times out
 in adaptation.
+
+Calibration shorts the summer inputs, so it cannot see the CTLE's own offset, which reaches
+both summers alike. The offset step (``rtl/rx_ctrl_offset.sv``) measures it after adaptation.
+Each pass finds the error slicer's level at the 50 % point of the ones and then of the zeros,
+each by a binary search with the same wait and window as calibration, and reads each to half
+a level code from the counts at the two codes around it. A pass counts a one only after a one
+and a zero only after a zero, because a tap residual splits each side in two. The midpoint of
+the two levels, times the ratio register (trim codes per level code, 7.5 by default, the level
+DAC's step over the trim's), moves all three trims, the error slicer's own included, so that
+the next pass measures what is left. After the last pass the level is searched once more on
+every one, and the PRBS check follows. Overridden trims do not move, and a level that no code
+reaches waits for the step's time-out. The data slicers then sit at the centre of the eye,
+the midpoint of the ones and the zeros at their summer. Where the summer compresses, that
+centre lies closer to the summer's output at zero input than the CTLE's offset times the
+summer's small-signal gain, and the margin of the ones and the zeros is what the centring
+evens out.
 
 The PRBS checker seeds its LFSR (x^7 + x^6 + 1) only from a non-zero state and locks after
 eight clean words with 56 to 72 ones in 128 bits, so a dead input of zeros or ones never
@@ -326,16 +344,20 @@ transistors.
 
 Before the PRBS run the lane bench checks the trims (``benches/residual.py``). With the
 model's trim codes, the trained h1 code and the summer common mode that goes with it, it finds
-each slicer's trip point at the summer output by a binary search of the pad differential,
-with the other phase's decisions held so that the tap is static, and takes each summer's
-offset from two operating points with cal asserted and the held decision each way. The
-residual is the trip point less the summer's offset, and the project's row lane_residual holds
-the worse data slicer at 12 mV. The check runs on the lane's own front end, rx_dfe, clock
-buffer and decision loads, named as in rx_lane and under the same draw, because the whole lane
-cost 178 CPU seconds for it. The error slicer is not searched there, because adaptation moves
-its code to the data level; the offset bench holds its trim over 20 seeds. ``tests/test_residual.py`` plants 60 mV on one device of the even slicer's input pair,
-finds each slicer's trim from measured thresholds, and shows that the check passes with those
-trims and fails with the even and odd trims swapped.
+each data slicer's trip point at the summer output by a binary search of the pad differential
+on running clocks. The other phase's decision is held by its own slicer, with its threshold
+code at an end of the range, on the side to which the search pushes the other summer, and the
+search fails if that decision ever swings less than 0.9 vdd. Each summer's output in mission
+mode comes from one operating point of two held copies side by side, the phases held opposite
+with the clocks high, cal released and zero differential at the pads; it is the mean of the
+two held states, so it carries the CTLE's offset through the summer. The residual is the trip
+point less that output, the data slicer's decision offset in mission mode after calibration
+and the offset step, and the project's row lane_residual holds the worse data slicer at
+12 mV. The check runs on the lane's own front end, rx_dfe, clock buffer and decision loads,
+named as in rx_lane and under the same draw. ``tests/test_residual.py`` plants 60 mV on one
+device of the even slicer's input pair and shows that the check passes with the trims found
+from measured thresholds and fails with the even and odd trims swapped, and plants an offset
+on the second CTLE, which moves the residual by the summer's shift while the trip stays.
 
 Results
 -------
@@ -582,6 +604,13 @@ CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed 
 (1101 to 1120, drawn over rx_dfe). One DC sweep per seed walks every h1 code with the
 decisions held each way, and h1 = (v_out(d = 0) - v_out(d = 1)) / 2, positive when the tap
 cancels a positive post-cursor. Each figure is the worst over the seeds and both summers. The
+slicers hold the decisions themselves: two copies side by side, each with its threshold codes
+at the ends of their range (127 and 0) and the two phases held opposite, so that each tap
+pushes its summer the way that summer's slicer is held, run with the clocks high from the
+last point of a short run in which the clocks rise once. The bench fails unless every held
+decision swings more than 0.9 vdd with its threshold's sign (``held_swing_min_v``), and one
+short clocked run a corner at h1 codes 0 and 31 shows that the end codes alone reach those
+states (``held_swing_clocked_min_v``). The
 tap residual comes from one transient of two full copies (h1 codes 31 and 0, seed 1101) on
 the bench clocks: the difference of the two summer outputs one UI after the clock edge of
 the slicer that drives the tap, against the same difference two clock periods later.
@@ -602,20 +631,29 @@ the tap residual (mV), and "CPU" the run's CPU seconds in the two CI runs of thi
 The step at ss_105c passes by 7 uV,
 because the tap compresses hot.
 
-The offset bench (``benches/offset.py``) measures each slicer with its own threshold DAC
-variant over 20 fixed seeds (drawn by the lane's device names): the DAC tables from operating
-points by superposition, each slicer's threshold at code 64 from a binary search in one
-transient of all copies on rx_ckbuf and the bench clocks, its inputs through the summer's
-600 ohm at the summer's common mode in calibration, and its outputs loaded as in the lane.
-In that transient each copy's threshold DAC is not transistors but its Thevenin equivalent
-(the DAC's own operating point at that code behind its measured output resistance and hold
-capacitance), because the transistor DACs doubled the deck's cost; the kickback that the
-DAC's inverters would see is therefore not in the offset figures.
-The search that ``rtl/rx_ctrl_cal.sv`` runs is then replayed step by step on those tables at
-zero input, with the summer's own offset in calibration added, and the residual is the
-threshold left at the final code. The same seeds give the CTLE's offset at the summer input
-from one operating point each. ngspice's decisions carry no noise, so the final compare of a
+The offset bench (``benches/offset.py``) measures all three slicers on their transistor
+threshold DACs, and the error slicer on its level DAC as well, over 20 fixed seeds (drawn by
+the lane's device names): the DAC tables from operating points by superposition, each slicer's
+threshold at code 64 from a binary search in transients of six copies each on rx_ckbuf and
+the bench clocks, its inputs through the summer's 600 ohm at the summer's common mode in
+calibration, and its outputs loaded as in the lane. The search that ``rtl/rx_ctrl_cal.sv``
+runs is then replayed step by step on those tables at zero input, with the summer's own
+offset in calibration added, and the residual is the threshold left at the final code, the
+worst of the three slicers. ngspice's decisions carry no noise, so the final compare of a
 search is a tie and the residual lies between one LSB below and zero.
+
+The same seeds give each summer's output in mission mode, from operating points with cal
+released and zero differential at the pads, which carries the CTLE's offset. The offset step
+of ``rtl/rx_ctrl_offset.sv`` is replayed on each seed's tables with its register reset values
+(ratio and passes read from ``rtl/rx_ctrl_regs.sv``): the error slicer's level is searched for
+the ones at +150 mV and the zeros at -150 mV about the even summer's mission output, each
+read at half a code as the logic reads it, and every trim moves by the scaled midpoint.
+``path_offset_mv`` is the worst data slicer's decision offset in mission mode after that,
+with each level search allowed to end half a code either side of its noiseless crossing, as a
+count near a code boundary can; ``path_offset_centred_mv`` is the same without that, and
+``path_offset_calibrated_mv`` the offset before the step. The replay is linear: the summer's
+compression between the ones and zero input is not in it (the logic bench covers it on the
+model).
 
 ==========  ========  =====  ======  =====  ======  ======  ======  =====
 Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU

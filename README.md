@@ -6,7 +6,8 @@ shunt-series inductive peaking, and resolves it in a half-rate one-tap DFE with 
 slicers. A divider and a 1:8 transistor demux deliver 8-bit words at 1.5 GHz, which the logic
 (rx_ctrl) registers two at a time into 16-bit words at 750 MHz. rx_ctrl also trains the
 slice from reset: it trims the slicers, adapts the CTLE code, the h1 tap and the error
-slicer's level, and checks PRBS-7. It is trained on a real-number model of the slice whose
+slicer's level, moves the trims by the path's offset that calibration cannot see, and checks
+PRBS-7. It is trained on a real-number model of the slice whose
 parameters are measured on the transistors in the same run. The design is pre-layout, on the
 predictive ASAP7 FinFET models at 0.7 V (supply 5 % either way, -40 to 105 C), simulated in
 ngspice, with the logic and the model in SystemVerilog.
@@ -14,10 +15,11 @@ ngspice, with the logic and the model in SystemVerilog.
 ```
 pad_p/n -> rx_term -> rx_ctle -> rx_ctle -> rx_summer (even) -> rx_slicer (even) -> rx_retime -> rx_dmx4 -> word[0,2,4,6] -\
                                         \-> rx_summer (odd)  -> rx_slicer (odd)  -------------> rx_dmx4 -> word[1,3,5,7] --> rx_ctrl -> rx_word[15:0]
-                                             even summer      -> rx_slicer (error) -> rx_retime -> rx_dmx4 -> err[3:0] ------/      |
-                                             (h1 crosses between the phases, rx_h1dac sets its weight, rx_thdac trims each slicer)  |
-ck_p/n (6 GHz) -> rx_ckbuf -> cke, cko, rx_div (ck3, ck1p5, ck750 to rx_ctrl)     ibias -> rx_bias -> nbias, vcm              |
-boost, h1, thresholds, cal <-----------------------------------------------------------------------------------------------------/
+                                             even summer      -> rx_slicer_lv (error) -> rx_retime -> rx_dmx4 -> err[3:0] ---/      |
+                                             (h1 crosses between the phases, rx_h1dac sets its weight, rx_thdac trims each slicer   |
+                                              and sets the error slicer's level)                                                    |
+ck_p/n (6 GHz) -> rx_ckbuf -> cke, cko, rx_div (ck3, ck1p5, ck750 to rx_ctrl)     ibias -> rx_bias -> nbias, vcm                    |
+boost, h1, trims, level, cal <------------------------------------------------------------------------------------------------------/
 ```
 
 ## Results
