@@ -545,8 +545,25 @@ Path offset short by the summer's compression
    ones and zeros sit about 250 mV from zero, where the summer's tanh has a slope of about
    0.68, so their midpoint moves by 0.68 of the offset that the data slicers see at zero input.
    More passes or another ratio do not help, because the error slicer's trim follows the
-   midpoint and the passes end when it reads zero. This is open. The step leaves the data
-   slicers in the middle of the compressed eye rather than at the zero-input threshold.
+   midpoint and the passes end when it reads zero. The step leaves the data slicers in the
+   middle of the compressed eye rather than at the zero-input threshold, which is where the
+   margins of the ones and the zeros are equal, so case k now compares each data trim with
+   the trim at the centre of its own eye on the model. On the sized circuits (tt_25c file
+   of this release) the even trims end within 2 codes of it. The odd trims end 3 and 5 codes
+   off, because the error slicer sees only the even summer and the odd summer compresses
+   differently under the lane's draw. That check stays in the bench as a listed miss.
+
+Path offset against its 12 mV row
+   The offset bench replays the offset step on 20 seeds. With the ratio register at 3.0
+   trim codes a level code, set before the level DAC was sized, each pass corrected only
+   about 43 % of the offset, and with each level search allowed to end a whole code off the
+   worst data slicer read 17.6 mV at tt_25c, 12.9 mV at ss_105c, 18.2 mV at ss_m40c and
+   19.8 mV at ff_m40c (4.4 to 11.7 mV with no such error). The sized level DAC steps 7.26 to
+   7.44 trim codes a code at every corner, and the ratio's reset value is now 7.5. With each
+   level search allowed to end half a code off, which is what a count near a code boundary
+   can do, the worst reads 14.3 mV at tt_25c and 4.4 mV with no such error. The level step
+   (13.7 mV at the slicer input at tt_25c, set by the reach of 1.9 to 2.0 times the ones)
+   now sets the figure, and it stays open.
 
 Lane
 ----
