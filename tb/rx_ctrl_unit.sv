@@ -293,6 +293,10 @@ module rx_ctrl_unit;
     repeat (4) @(posedge clk);
     rst_n = 1'b1;
     $display("reset released");
+
+    // Set the ratio to the stand-in slice's, whose level step is three trim codes
+    repeat (3) @(posedge clk);
+    reg_write(5'h17, 16'h0030);
     if (case_name == "loopback") begin
       // Wait for the reset synchroniser before writing
       repeat (3) @(posedge clk);
