@@ -210,9 +210,9 @@ def main():
                    "(dotted: each code's last move)", moves)
     if args.bathtub:
         stateye.bathtub_plot(result["time"], model_run.stateye_phases(result), args.bathtub,
-                             f"Bathtub on the model, {args.corner}, {BATHTUB_BITS} bits, "
-                             f"{stateye.NOISE_V * 1e3:g} mV rms noise and {stateye.JITTER_UI:g} UI rms jitter "
-                             "(estimate), benches/model.py")
+                             f"Bathtub on the model, {args.corner}, {BATHTUB_BITS} bits, benches/model.py\n"
+                             f"estimate with {stateye.NOISE_V * 1e3:g} mV rms noise and {stateye.JITTER_UI:g} UI "
+                             "rms jitter")
     if rails:
         print("model: trained codes on their rail: " + ", ".join(rails), file=sys.stderr)
     return 0
