@@ -141,16 +141,16 @@ that it also ends within two hours on a machine with two cores. Other targets:
 | Target | What it runs |
 |---|---|
 | `make models` | builds rx_ctrl and the model in Verilator |
-| `make train` | the model bench at tt_25c: characterisation, training from reset, `doc/training_trace.png` |
+| `make train` | the model bench at tt_25c: characterisation, training from reset, `doc/training_trace.png` and `doc/bathtub.png` |
 | `make model` | the model bench at one corner |
 | `make logic` | rx_ctrl's self-checking bench around the model and its Icarus reset test |
 | `make params` | regenerates `model/params_tt_25c.txt`, the logic bench's parameters, from the transistors |
 | `make lane-long` | 1000 bits at ss_105c with lscale 1.15, outside CI (about 20 CPU minutes) |
-| `make reach` | the error slicer's threshold against the data level at one corner |
+| `make reach` | the error slicer's level reach against the ones, its trim step and its decision memory at one corner |
 | `make cal-search` | the calibration leak and a transistor trim search with and without data (about 20 CPU minutes) |
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
-| `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 120 CPU minutes); writes `doc/wire_load.rst` |
+| `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 150 CPU minutes); writes `doc/wire_load.rst` and `doc/margins_wire_load.png` |
 | `make flow` | rx_ctrl through the OpenROAD flow into `build/flow`, its timing at the slow and fast corners, and `doc/rx_ctrl_layout.png` (about 30 CPU minutes) |
 | `make crossed` | the lane and the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 180 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
 | `make lane-seeds` | the lane over six further mismatch draws and its own at ss_105c and ff_m40c, outside CI (about 55 CPU minutes); writes `doc/lane_seeds.rst` |
