@@ -177,12 +177,17 @@ Finding 19 came from lane runs outside sign-off. No requirement was eased.
        reached about 110 to 140 mV against ones near 170 to 220 mV. The level stuck at its
        rail and the h1 and boost loops stopped learning.
      - Blocks training
-     - The error slicer's threshold pair is five times the data slicers', and its DAC sits
-       at 0.75 vdd with a ladder gain of 0.45. The model takes the threshold at the summer's
-       common mode of the h1 code in use.
-     - ``benches/reach.py`` at every corner with h1 at 0 and 31 (``make reach``). The model
-       bench prints the trained level and the reach at h1 0 and 31 at every corner and
-       spread, and the row ``model_codes_inside`` fails when a code ends on a rail.
+     - The error slicer (rx_slicer_lv) trims on its own rx_thdac with the data slicers'
+       step, and a 5-finger level pair beside it has a level DAC of its own at the trims'
+       common mode, offset binary, so that the level can sit at the ones or the zeros.
+       rx_ctrl drives it on ``level_o``. The model takes both at the summer's common mode of
+       the h1 code in use.
+     - ``make reach`` at every corner in this release (``benches/reach.py``, schematic): the
+       level reaches 1.88 to 2.05 times the ones at h1 code 0 and 2.23 to 2.28 times at 31,
+       in both signs, against 1.5; the error trim steps 1.55 to 1.82 mV against the data
+       slicers' 1.47 to 1.96 mV; the level steps 7.26 to 7.44 trim codes a code. The model
+       bench prints the reach over the trained level at every corner and spread, and the row
+       ``model_codes_inside`` fails when a code ends on a rail.
    * - 15
      - Calibration was wrong with data running, because the short across the summer gates
        worked against the CTLE's output impedance and left most of the swing.
@@ -259,8 +264,14 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Blocks the h1 rows, corrupts the model's h1 table
      - Hold the two phases opposite and run the DC sweeps with the clocks high from a
        nodeset on the held side, failing unless the held decision swings more than 0.9 vdd.
-     - Not yet done. The summer bench and the characterisation still hold the decisions
-       with sources on the decision nets. The work on the benches' stand-ins takes it up.
+     - The summer bench and the characterisation hold each decision by its slicer, the
+       threshold codes at 127 and 0 in two copies side by side, the clocks high from the
+       last point of a short run in which they rise once. Both fail when a held decision
+       swings less than 0.9 vdd (``held_swing_min_v``), and a short clocked run a corner at
+       h1 codes 0 and 31 shows that the end codes alone reach those states
+       (``held_swing_clocked_min_v``). The sign-off summer bench of this release prints the
+       swings at every corner (datasheet, Block benches); h1 reads as with the forced sources
+       to the printed precision.
    * - 21
      - The capture windows are wide but off centre: at ss_105c 1.6 ps of setup at rx_retime
        and 9.4 ps at the first demux stage, and a trim pair added to the error slicer
@@ -268,9 +279,11 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Degrades margin, breaks the word order at twice the wire load
      - rx_retime clocks its latches through four inverters of its own and rx_div delays ck3
        through six, which moves each capture edge near the middle of its window.
-     - ``make clocking-corners`` in CI fails below 15 ps at every level and corner at 1x
-       (smallest margin 35.0 ps, rx_retime setup at ss_105c, in the CI run of this release). ``make wire2x`` runs it at 2x (smallest margin
-       28.9 ps, first demux stage setup at ss_105c), recorded in the datasheet.
+     - ``make clocking-corners`` in CI fails below 15 ps at every level and corner at 1x.
+       With the error slicer's trim pair and level pair in place, the smallest margin is
+       29.9 ps (rx_retime setup at ss_105c) at 1x and 27.4 ps at 2x (``make wire2x``); the
+       datasheet's Clocking and Wire load sections give every margin from this release's
+       runs.
    * - 22
      - CI cost 219 CPU minutes before the flow (1919 s on 8 cores, 183 CPU minutes pinned to
        2 cores), and a bench could get a quarter of a core on 2 cores.
@@ -324,7 +337,14 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Degrades margin
      - Bring the path's offset into calibration, for example through the error slicer's level
        adapted on the zeros as well as the ones.
-     - Not yet done; stands in ``signoff/pending`` as ``ctle_offset``.
+     - rx_ctrl's offset step (``rtl/rx_ctrl_offset.sv``) searches the error slicer's level
+       on the ones and on the zeros after adaptation and moves every trim by the scaled
+       midpoint. The offset bench replays it on 20 seeds at every corner and prints
+       ``path_offset_mv``, held by the project's row ``path_offset`` at 12 mV; the lane's
+       residual check measures the same in mission mode on the lane's own draw
+       (``lane_residual``); the logic bench's case k puts a path offset of half the trim range
+       on the model. The row is open with its figures in ``signoff/pending``: the level's
+       13.7 mV step sets it (design notes).
    * - 27
      - Sign-off benches hold stand-ins between blocks: the offset bench's Thevenin DACs, the
        summer bench's and the characterisation's sources on the decision nets, and the ctle
@@ -332,7 +352,11 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - Breaks the rule that nothing ideal stands between the blocks
      - Transistor DACs in every bench, decisions held as in finding 20, and the source's
        common mode from rx_bias through a real impedance.
-     - Not yet done; the datasheet states each stand-in.
+     - The offset bench's servo runs every slicer on its transistor rx_thdac (and the error
+       slicer on its level DAC), the summer bench, the characterisation and the lane's
+       residual check hold decisions through the slicers (finding 20), and the ctle bench's
+       source sits on rx_bias's vcm behind the line's and the termination's 50 ohm. Read
+       deck by deck in this release; the affected rows run at every corner in sign-off.
    * - 28
      - training_time read 3349 word clocks at every corner and spread, because it counts the
        fixed calibration and settle windows rather than convergence.
