@@ -126,9 +126,11 @@ stands in ``signoff/pending``.
        main and tap paths.
      - The model carries a one-pole summer, the tap's time constant and the decision instant,
        all characterised in every run, and ``model_agreement`` holds at every corner and
-       spread in the sign-off lane. The summer bench prints ``tap_residual_mv``: 3 to 22 mV
-       at the top code against the 1 mV budget, because the DAC's internal nodes recharge
-       through the tap pair for 150 to 200 ps. It stands in ``signoff/pending``.
+       spread in the sign-off lane. The summer bench prints ``tap_residual_mv``, held by the
+       project's row ``tap_residual`` at 1 mV: 3.1 to 21.9 mV at the top code, because ih1
+       follows the lower summer output and the DAC's mirror drains recharge through the tap
+       pair. Three recorded attempts on rx_h1dac missed (design notes), and the row stands in
+       ``signoff/pending`` with its best figures.
    * - 11
      - With one series inductor behind all 200 fF, return loss to 9 GHz is -13.0 dB at
        best, and more than 0.9 nH breaks the 6 GHz row.
@@ -355,8 +357,9 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
      - The offset bench's servo runs every slicer on its transistor rx_thdac (and the error
        slicer on its level DAC), the summer bench, the characterisation and the lane's
        residual check hold decisions through the slicers (finding 20), and the ctle bench's
-       source sits on rx_bias's vcm behind the line's and the termination's 50 ohm. Read
-       deck by deck in this release; the affected rows run at every corner in sign-off.
+       source sits on rx_bias's vcm behind the line's and the termination's 50 ohm. Each of
+       these decks was changed for it in this release, and the affected rows run at every
+       corner in sign-off.
    * - 28
      - training_time read 3349 word clocks at every corner and spread, because it counts the
        fixed calibration and settle windows rather than convergence.
