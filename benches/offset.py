@@ -63,7 +63,10 @@ BOOST = 8
 # and the error slicer's at two level codes at trim code 64, which give its level curve.
 GAIN_CODES = {"even": (48, 80), "odd": (48, 80), "err": (48, 80)}
 LEVEL_CODES = threshold.LEVEL_CODES
-LEVEL_CODES_LOW = threshold.LEVEL_CODES_LOW
+
+# Level codes below 64, so that the zeros' levels, which the offset step reads, come from
+# measured codes of their own sign rather than from a mirror of the ones' fit
+LEVEL_CODES_LOW = (48, 12)
 
 # Search priors: gain (threshold over DAC differential) falls exponentially as the input
 # common mode rises above the DAC's. The reach covers 4 sigma of offset or the gain spread;

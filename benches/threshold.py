@@ -54,17 +54,18 @@ SUPERPOSITION_TOLERANCE = 20e-6
 # where the level pair saturates. A search that misses costs one wider search.
 DATA_CODE = 84
 LEVEL_CODES = (80, 116)
-LEVEL_CODES_LOW = (48, 12)
 GAIN = {"even": (0.55, 5.5), "odd": (0.55, 5.5), "err": (0.55, 5.5), "level": (2.6, 7.0)}
 SATURATION = {80: 1.0, 116: 0.72, 48: 1.0, 12: 0.72}
 GAIN_SPREAD = {"even": 0.25, "odd": 0.25, "err": 0.3, "level": 0.3}
 SEARCH_STEPS = 7
 RETRY_STEPS = 9
 
+# Probes in one deck. Every latch's events set the time step of its whole deck, so smaller
+# decks cost less a probe
+DECK_PROBES = 6
+
 # The level pair bends away from its gain sooner than a tanh: at tt_25c a tanh through level
-# codes 80 and 116 read code 72 4 % low, this knee within 0.5 mV at both common-mode ends.
-# Each sign gets its own fit through two codes of that sign, so that the zeros' levels, which
-# the centring reads, come from measured codes rather than from a mirror of the ones' fit.
+# codes 80 and 116 read code 72 4 % low, this knee within 0.5 mV at both common-mode ends
 LEVEL_KNEE = 1.5
 
 # Each slicer's own offset under mismatch widens every search, and a probe at code 64 at the
@@ -417,7 +418,7 @@ def plan(dacs, low, high):
     for kind in KINDS:
         probes += [probe(kind, DATA_CODE, common, kind) for common in ends]
         probes.append(probe(kind, MID_CODE, high))
-    probes += [level_probe(code, common) for code in LEVEL_CODES + LEVEL_CODES_LOW for common in ends]
+    probes += [level_probe(code, common) for code in LEVEL_CODES for common in ends]
     return probes
 
 
@@ -517,35 +518,34 @@ def fit_tables(dacs, probes, commons):
     if not ends:
         raise ThresholdError(f"the error slicer has no probe at level code {LEVEL_CODES[0]}")
     middle = pick(levels, "err", MID_CODE, ends[-1]).threshold
-    d_mid = dacs["level"][MID_CODE]
-    sides = []
-    for codes in (LEVEL_CODES, LEVEL_CODES_LOW):
-        d_low, d_high = (dacs["level"][code] for code in codes)
-        gains, limits = [], []
-        for common in ends:
-            lower, upper = (pick(levels, "err", MID_CODE, common, code).threshold for code in codes)
-            zero = middle
-            for _ in range(4):
-                gain, scale = saturating_fit((d_low, lower - zero), (d_high, upper - zero), LEVEL_KNEE)
-                zero = middle - saturating(d_mid, gain, scale, LEVEL_KNEE)
-            gains.append(gain)
-            limits.append(gain * scale)
-        gain = interpolate(commons, ends, gains, logarithm=True)
-        if np.all(np.isfinite(limits)):
-            limit = interpolate(commons, ends, limits, logarithm=True)
-        else:
-            limit = np.full(commons.shape, np.inf)
-        sides.append(np.array([saturating(dacs["level"], local, reach / local, LEVEL_KNEE)
-                               - saturating(d_mid, local, reach / local, LEVEL_KNEE)
-                               for local, reach in zip(gain, limit)]))
-    tables["level"] = np.where(np.arange(CODES)[None, :] >= MID_CODE, sides[0], sides[1])
+    d_mid, d_low, d_high = (dacs["level"][code] for code in (MID_CODE,) + LEVEL_CODES)
+    gains, limits = [], []
+    for common in ends:
+        lower, upper = (pick(levels, "err", MID_CODE, common, code).threshold for code in LEVEL_CODES)
+        zero = middle
+        for _ in range(4):
+            gain, scale = saturating_fit((d_low, lower - zero), (d_high, upper - zero), LEVEL_KNEE)
+            zero = middle - saturating(d_mid, gain, scale, LEVEL_KNEE)
+        gains.append(gain)
+        limits.append(gain * scale)
+    gain = interpolate(commons, ends, gains, logarithm=True)
+    if np.all(np.isfinite(limits)):
+        limit = interpolate(commons, ends, limits, logarithm=True)
+    else:
+        limit = np.full(commons.shape, np.inf)
+    tables["level"] = np.array([saturating(dacs["level"], local, reach / local, LEVEL_KNEE)
+                                - saturating(d_mid, local, reach / local, LEVEL_KNEE)
+                                for local, reach in zip(gain, limit)])
     tables["offset"] = offsets
     return tables
 
 
 def measure_probes(folder, header, netlist, params, probes, steps=SEARCH_STEPS, draw=None):
-    """Run the search; a probe that ends outside its span is searched again, wider and alone."""
-    run_servo(folder, header, netlist, params, probes, steps, draw=draw)
+    """Run the search in decks of DECK_PROBES; a probe that ends outside its span is searched
+    again, wider and alone."""
+    for index in range(0, len(probes), DECK_PROBES):
+        run_servo(folder, header, netlist, params, probes[index:index + DECK_PROBES], steps,
+                  name=f"servo{index // DECK_PROBES}", draw=draw)
     missed = [probe for probe in probes if probe.threshold is None]
     if not missed:
         return probes

@@ -341,8 +341,15 @@ Level table off a direct search below code 64
    On the sized level DAC, level code 56 at 0.525 V reads -114.3 mV from the tables against
    -109.2 mV from a direct search at tt_25c (4.7 %, against a 3 % tolerance), while code 72
    reads within 1 mV. A fit for each sign of the level code, through codes 48 and 12 below
-   64, leaves the same error, so it does not come from the fit's shape. The point stays in
-   ``tests/test_threshold.py`` as a listed miss.
+   64, left the same error, so it does not come from the fit's shape, and the characterisation
+   keeps one fit for both signs, which costs four probes fewer. The offset bench fits each
+   sign on its own. The point stays in ``tests/test_threshold.py`` as a listed miss.
+
+Threshold tables in one deck
+   With the error slicer's level DAC in every error probe, the 17 probes of the threshold
+   tables (the level codes below 64 then included) cost 37.6 CPU seconds in one deck at
+   tt_25c, and 32.7 s in decks of six, because every latch's events set the time step of its
+   whole deck. The tables now run 13 probes in decks of six.
 
 Offset bench cost on transistor DACs
    With each slicer's threshold pair on its own transistor rx_thdac (and the error slicer's

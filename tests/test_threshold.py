@@ -346,13 +346,13 @@ def synthetic_probes(dacs, low, high, limit=0.2):
 
 
 def test_plan_probes_level_at_trim_64():
-    print("three trim probes a slicer at level 64, four level codes of the error slicer at trim 64 at each end")
+    print("three trim probes a slicer at level 64, three level probes of the error slicer at trim 64")
     probes = threshold.plan(known_dacs(), 0.47, 0.53)
     for kind in threshold.KINDS:
         trims = sorted((item.code, item.common) for item in probes if item.kind == kind and item.level == 64)
         assert trims == [(64, 0.53), (84, 0.47), (84, 0.53)]
     levels = sorted((item.level, item.common) for item in probes if item.level != 64)
-    assert levels == [(12, 0.47), (12, 0.53), (48, 0.47), (48, 0.53), (80, 0.47), (80, 0.53), (116, 0.47), (116, 0.53)]
+    assert levels == [(80, 0.47), (80, 0.53), (116, 0.47), (116, 0.53)]
     assert all(item.code == 64 and item.kind == "err" for item in probes if item.level != 64)
 
 
@@ -487,8 +487,9 @@ DIRECT = [("even", 40, 64, 0.497), ("even", 110, 64, 0.510), ("odd", 72, 64, 0.4
 TOLERANCE = {"even": (0.6e-3, 0.02), "odd": (0.6e-3, 0.02), "err": (2e-3, 0.03), "level": (2e-3, 0.03)}
 
 # Points that miss their tolerance on this design, kept in and reported. Level code 56 at
-# 0.525 V reads 4.7 % beyond the table (-114.3 against -109.2 mV) on the sized level DAC with
-# either one fit for both signs or a fit for each, so the error does not come from the fit.
+# 0.525 V reads 4.7 % beyond the table (-114.3 against -109.2 mV) on the sized level DAC. A
+# fit for each sign through codes 48 and 12 left the same error, so it does not come from
+# the fit's shape.
 LISTED_MISSES = {"err code 64 level 56"}
 
 
