@@ -568,9 +568,12 @@ Path offset against its 12 mV row
    19.8 mV at ff_m40c (4.4 to 11.7 mV with no such error). The sized level DAC steps 7.26 to
    7.44 trim codes a code at every corner, and the ratio's reset value is now 7.5. With each
    level search allowed to end half a code off, which is what a count near a code boundary
-   can do, the worst reads 14.3 mV at tt_25c and 4.4 mV with no such error. The level step
-   (13.7 mV at the slicer input at tt_25c, set by the reach of 1.9 to 2.0 times the ones)
-   now sets the figure, and it stays open.
+   can do, the worst reads 14.3 mV at tt_25c, 16.6 mV at ss_105c, 16.0 mV at ss_m40c and
+   21.6 mV at ff_m40c, and 4.4 to 8.5 mV with no such error, from 26.5 to 48.4 mV before the
+   step (``make wire2x`` at 1x). The level step (12.6 to 15.9 mV at the slicer input, set by
+   the reach of 1.9 to 2.0 times the ones) now sets the figure, and the row stays open. A
+   level DAC with a finer step and the same reach, or a search that reads each level on the
+   error slicer's own trim, would be the next attempt.
 
 Lane
 ----
