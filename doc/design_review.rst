@@ -346,7 +346,7 @@ harder channel, 1000 bits) gave findings 23 to 25. No requirement was eased.
        residual check measures the same in mission mode on the lane's own draw
        (``lane_residual``); the logic bench's case k puts a path offset of half the trim range
        on the model. The row is open with its figures in ``signoff/pending``: the level's
-       13.7 mV step sets it (design notes).
+       12.6 to 15.9 mV step sets it (design notes).
    * - 27
      - Sign-off benches hold stand-ins between blocks: the offset bench's Thevenin DACs, the
        summer bench's and the characterisation's sources on the decision nets, and the ctle
