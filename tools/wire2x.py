@@ -226,7 +226,7 @@ def margin_plot(table, loads, path, limit=15.0):
     axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"{limit:g} ps required")
     axes.set_xticks(range(len(labels)), labels, fontsize=8)
     axes.set_ylabel("worst margin over the corners (ps)")
-    axes.set_title("Capture margins, clocking bench (schematic)", fontsize=10)
+    axes.set_title("Capture margins, clocking bench (schematic), make wire2x", fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
