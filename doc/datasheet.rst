@@ -7,7 +7,8 @@ to 8-bit words at 1.5 GHz, which rx_ctrl registers two at a time into 16-bit wor
 measured on the transistors in the same run, and the transistor lane then runs on the codes
 and sampling phase that it found. It is a pre-layout design on the predictive ASAP7 FinFET
 models at 0.7 V, with the supply 5 % either way and -40 to 105 C. Every figure says whether
-it comes from a schematic simulation in ngspice or from the model. Nothing is drawn yet.
+it comes from a schematic simulation in ngspice, from the model or from rx_ctrl's routed layout.
+Nothing analog is drawn.
 
 Shunt-series peaking at 0.7 V
 -----------------------------
@@ -294,30 +295,30 @@ Channel delay, response                 239 samples (1.245 ns), 2736 taps, DC ga
 CTLE responses                          48 taps a code a stage, in-band fit error 0.26 %
 CTLE pair saturation, loop gain         0.232 V and 1.51 (stage 1), 0.213 V and 1.43 (stage 2)
 Boost pole a code step                  12.8 ps (stage 1), 10.1 ps (stage 2)
-Summer saturation, even and odd         0.441 V, 0.447 V
-Kickback share, delay, width            7.4 % and 7.6 %, -2.2 ps, 20.4 ps
-Summer gain, time constant              1.88, 6.32 ps
+Summer saturation, even and odd         0.445 V, 0.451 V
+Kickback share, delay, width            7.4 % and 7.5 %, -1.9 ps, 20.0 ps
+Summer gain, time constant              1.87, 7.38 ps
 Summer output offsets, even and odd     -16.6 mV, +5.9 mV (cal asserted, h1 code 0)
 CTLE offset at the summer input         +6.2 mV (pads at zero differential)
 h1 at code 31, code 0                   106.9 mV and 106.5 mV, 2.8 uV and 2.2 uV
 Summer common mode, h1 code 0 and 31    0.525 V, 0.468 V
-Tap time constant                       2.1 ps
-bench clock to cke, to cko              17.9 ps, 14.6 ps
+Tap time constant                       1.4 ps
+bench clock to cke, to cko              19.1 ps, 14.1 ps
 Aperture after the clock crossing       6.9 ps
-Clock-to-Q, even, odd, error            15.6 ps, 14.9 ps, 20.0 ps at about 46 mV
-Threshold DAC settling                  1.85 ns (the error DAC settles in 2.3 ns)
-Calibration leak                        0 (the AC measure reads -1.9e-8 with a misfit of 1.0)
+Clock-to-Q, even, odd, error            15.7 ps, 14.8 ps, 21.6 ps at about 46 mV
+Threshold DAC settling                  1.85 ns (the error slicer's trim DAC alike)
+Calibration leak                        0 (the AC measure reads -2.2e-7 with a misfit of 0.97)
 ======================================  ===================================================
 
-The parameters are those of the transistors with the lane's mismatch draw (seed 7, below).
-The slicers' own offsets at code 64 are -0.9 mV (even), +1.6 mV (odd) and +28.3 mV (error),
-and each slicer's threshold table holds them.
-The compression fit's worst error at tt_25c is 5.3 %, and the
-small-signal cascade agrees with a transistor pulse within 0.51 %. The slicers' threshold
-tables hold 32 h1 codes by 128 codes each. The bench supplies the clocks, so the sampling
-phase of every run is the centre of the model's eye, found by sweeping the bench clock phase
-over one UI at the start codes and again at the trained codes; a CDR with a phase
-interpolator will take its place.
+The parameters are those of the transistors with the lane's mismatch draw (seed 7, below). The
+slicers' own offsets at code 64 are -0.9 mV (even), +1.6 mV (odd) and +15.6 mV (error), and
+each slicer's threshold table holds them. The error slicer's level table runs from -718 mV at
+code 0 to +712 mV at code 127. The compression fit's worst error at tt_25c is 4.5 %, and the
+small-signal cascade agrees with a transistor pulse within 0.52 %. The slicers' threshold
+tables hold 32 h1 codes by 128 codes each. The bench supplies the clocks, so the sampling phase
+of every run is the centre of the model's eye, found by sweeping the bench clock phase over one
+UI at the start codes and again at the trained codes; a CDR with a phase interpolator will take
+its place.
 
 Mismatch and calibration
 ------------------------
@@ -327,7 +328,7 @@ vt_sigma_fin / sqrt(nfin x nf), 27 mV for one fin. ``tools/mismatch.py`` draws e
 value from a named seed and the device's own name, so that a value does not depend on the
 order of a netlist, and writes it as an ngspice ``alter`` command into an include file that a
 deck reads at the top of its control block. The lane bench and the model bench draw seed 7
-(``LANE_MISMATCH_SEED`` in ``benches/lane_deck.py``) over the 642 devices of rx_lane and
+(``LANE_MISMATCH_SEED`` in ``benches/lane_deck.py``) over the 700 devices of rx_lane and
 write the draw by name into the run folder (``mismatch_draw.txt``). Every characterisation
 deck of the same run reads it under its own instance names, and a copy of a block (a slicer
 in the aperture or threshold decks, say) takes the values of the lane device that it stands
@@ -362,7 +363,7 @@ on the second CTLE, which moves the residual by the summer's shift while the tri
 Results
 -------
 
-The lane and model figures come from one ``signoff run signoff/tuba.toml`` of this release,
+The lane and model figures come from the release run of ``signoff run signoff/tuba.toml``,
 which runs ``benches/lane.py`` and ``benches/model.py`` at every corner and inductor spread.
 Each lane run characterises the blocks, trains rx_ctrl on the model from reset, and then
 simulates 194 bits of PRBS-7 from the transmitter through the channel on the transistors
@@ -370,34 +371,47 @@ with the codes and sampling phase found, comparing every word after settling (12
 run this short proves no low error rate. The lane and its characterisation carry the
 mismatch draw of seed 7.
 
-==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
-Corner      lscale  Errors    Eye    Eye    Model  Error  Boost, h1,   Trims      Residual     Phase   pJ/bit
-                              (mV)   (UI)   (mV)   (%)    error code   even, odd  mV           (ps)
-==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
-tt_25c      0.85    0 of 128  358    0.81   363    1.5    3, 5, 79     55, 66     +0.5, -1.2   47.1    0.374
-tt_25c      1.0     0 of 128  359    0.80   362    0.8    3, 4, 79     55, 66     +0.7, -1.2   47.7    0.373
-tt_25c      1.15    0 of 128  366    0.81   368    0.5    3, 4, 80     55, 66     +0.7, -1.3   48.3    0.373
-ss_105c     0.85    0 of 128  372    0.86   385    3.5    5, 2, 82     55, 66     +0.3, -0.6   49.2    0.317
-ss_105c     1.0     0 of 128  374    0.86   387    3.4    5, 2, 83     55, 66     +0.3, -0.6   49.3    0.317
-ss_105c     1.15    0 of 128  329    0.83   339    3.1    4, 4, 81     55, 66     -0.3, -0.6   50.4    0.319
-ss_m40c     0.85    0 of 128  521    0.82   514    1.5    4, 3, 88     53, 67     -0.1, -1.2   48.0    0.313
-ss_m40c     1.0     0 of 128  529    0.82   521    1.5    4, 3, 88     53, 67     -0.1, -0.1   48.6    0.313
-ss_m40c     1.15    0 of 128  536    0.82   528    1.5    4, 3, 88     53, 67     -0.1, -1.3   49.2    0.313
-ff_m40c     0.85    0 of 128  390    0.81   392    0.5    3, 7, 79     54, 66     +1.6, -3.2   44.8    0.419
-ff_m40c     1.0     0 of 128  394    0.80   394    0.2    3, 6, 78     54, 66     +1.7, -2.4   45.4    0.418
-ff_m40c     1.15    0 of 128  396    0.80   395    0.2    3, 5, 79     54, 66     +2.0, -3.4   46.1    0.417
-==========  ======  ========  =====  =====  =====  =====  ===========  =========  ===========  ======  ======
+.. image:: channel_loss.png
+
+``make channel``: differential S21 of the board channel, the analytic RLGC line and the
+ngspice ladder that the lane runs, with about 14 dB of loss at 6 GHz (marked).
+
+==========  ======  ========  =====  =====  =====  =====  ==========  ===========  ===========  ======  ======
+Corner      lscale  Errors    Eye    Eye    Model  Error  Boost, h1,  Trims even,  Residual     Phase   pJ/bit
+                              (mV)   (UI)   (mV)   (%)    level       odd, error   (mV)         (ps)
+==========  ======  ========  =====  =====  =====  =====  ==========  ===========  ===========  ======  ======
+tt_25c      0.85    0 of 128  365    0.81   351    4.1    3, 5, 81    63, 74, 54   +3.5, +1.3   48.0    0.379
+tt_25c      1.0     0 of 128  373    0.81   356    4.5    3, 5, 81    63, 74, 54   +2.6, +1.3   48.6    0.379
+tt_25c      1.15    0 of 128  379    0.82   360    4.8    3, 5, 82    63, 74, 54   +2.6, +1.4   49.0    0.379
+ss_105c     0.85    0 of 128  384    0.86   365    4.9    5, 3, 85    61, 72, 51   +1.7, +1.7   49.7    0.323
+ss_105c     1.0     0 of 128  382    0.86   362    5.2    5, 2, 85    59, 70, 49   -0.7, -1.4   50.3    0.322
+ss_105c     1.15    0 of 128  334    0.83   315    5.6    4, 4, 83    61, 72, 51   +1.7, +1.3   51.0    0.323
+ss_m40c     0.85    0 of 128  532    0.82   496    6.8    4, 3, 92    62, 76, 53   +3.2, +2.7   49.1    0.317
+ss_m40c     1.0     0 of 128  540    0.82   503    6.9    4, 3, 92    64, 78, 55   +6.2, +6.1   49.7    0.317
+ss_m40c     1.15    0 of 128  547    0.82   508    7.1    4, 3, 92    64, 78, 55   +5.1, +5.1   50.4    0.317
+ff_m40c     0.85    0 of 128  388    0.80   377    3.0    3, 6, 82    63, 75, 53   +0.1, -3.7   45.5    0.423
+ff_m40c     1.0     0 of 128  397    0.80   382    3.7    3, 6, 82    63, 75, 53   0.0, -4.2    46.2    0.423
+ff_m40c     1.15    0 of 128  404    0.81   387    4.2    3, 6, 82    63, 75, 53   -0.1, -4.8   46.9    0.423
+==========  ======  ========  =====  =====  =====  =====  ==========  ===========  ===========  ======  ======
 
 The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
 phases, at the instants where cke and cko cross vdd/2 (schematic). "Model" is the model's eye
 on the same codes, phase and pattern, measured the same way at the same instants, and
-"Error" is its difference from the transistors' as a share of theirs. The phase is the delay
-of the bench clocks after the transmitter. The summers run in compression, so the ones sit
-near 250 to 340 mV whatever the channel leaves. ``make lane-long`` ran 1000 bits at ss_105c
-with lscale 1.15 on the codes it trained (boost 5, h1 2): 0 errors in 912 compared bits, an
-eye of 362 mV and 0.84 UI, and a model error of 4.6 % (schematic and model, 1180 CPU seconds).
-That run was made on the previous release, before the mismatch draw and the CTLE's damping
-resistors, and was not repeated for this one.
+"Error" is its difference from the transistors' as a share of theirs. "Residual" is each
+data slicer's decision offset in mission mode (even, odd) from the lane's residual check,
+with the CTLE included, and the worst is 6.2 mV at ss_m40c against the 12 mV of
+lane_residual. The phase is the delay of the bench clocks after the transmitter. The summers
+run in compression, so the ones sit near 230 to 330 mV whatever the channel leaves.
+
+.. image:: lane_eye.png
+
+``make lane`` at tt_25c, lscale 1.0: the summer outputs over 194 bits on the codes trained on
+the model (schematic). It gives the figures of the tt_25c row above.
+
+``make lane-long`` ran 1000 bits at ss_105c with lscale 1.15 on the codes that it trained
+(boost 4, h1 4, level 83): 0 errors in 944 compared bits, an eye of 308.8 mV and 0.82 UI, a
+model error of 5.4 % and a residual of 1.74 mV (schematic lane on model-trained codes, 1115
+CPU seconds). 944 bits prove no low error rate either.
 
 The model bench trains from reset at every corner and spread, and then runs the trained
 codes for 445 bits to build the statistical eye. Its figures are model figures:
@@ -406,84 +420,101 @@ codes for 445 bits to build the statistical eye. Its figures are model figures:
 Corner      lscale  Trained  Word clocks  Last move  Within one  Level (mV)  Reach (mV)  Reach over  Bathtub
                                                                              h1 0 / 31   level       (UI)
 ==========  ======  =======  ===========  =========  ==========  ==========  ==========  ==========  =======
-tt_25c      0.85    yes      3349         2246       659         269         718 / 893   2.67        0.65
-tt_25c      1.0     yes      3349         2310       566         266         718 / 893   2.70        0.65
-tt_25c      1.15    yes      3349         2300       578         279         718 / 893   2.58        0.65
-ss_105c     0.85    yes      3349         2312       484         248         587 / 739   2.37        0.73
-ss_105c     1.0     yes      3349         2279       437         258         587 / 739   2.27        0.73
-ss_105c     1.15    yes      3349         2292       695         246         586 / 738   2.39        0.70
-ss_m40c     0.85    yes      3349         2256       519         345         621 / 747   1.80        0.68
-ss_m40c     1.0     yes      3349         2294       503         345         621 / 747   1.80        0.68
-ss_m40c     1.15    yes      3349         2312       504         345         620 / 747   1.80        0.68
-ff_m40c     0.85    yes      3349         2306       912         293         786 / 964   2.68        0.63
-ff_m40c     1.0     yes      3349         2312       972         275         786 / 964   2.86        0.62
-ff_m40c     1.15    yes      3349         2309       658         287         786 / 964   2.74        0.62
+tt_25c      0.85    yes      4707         3673       659         246         712 / 736   2.90        0.68
+tt_25c      1.0     yes      4815         3781       579         242         712 / 736   2.94        0.67
+tt_25c      1.15    yes      4734         3700       696         246         712 / 736   2.90        0.68
+ss_105c     0.85    yes      4761         3727       423         238         638 / 672   2.68        0.70
+ss_105c     1.0     yes      4761         3727       895         234         637 / 672   2.72        0.68
+ss_105c     1.15    yes      4761         3727       643         234         637 / 672   2.72        0.68
+ss_m40c     0.85    yes      4788         3754       474         321         622 / 658   1.94        0.67
+ss_m40c     1.0     yes      4788         3754       472         331         622 / 657   1.88        0.67
+ss_m40c     1.15    yes      4788         3754       470         332         627 / 657   1.89        0.67
+ff_m40c     0.85    yes      4734         3700       769         257         774 / 758   2.95        0.66
+ff_m40c     1.0     yes      4788         3754       623         254         774 / 758   2.98        0.66
+ff_m40c     1.15    yes      4761         3727       801         257         774 / 758   2.95        0.67
 ==========  ======  =======  ===========  =========  ==========  ==========  ==========  ==========  =======
 
-"Word clocks" is ``train_word_clocks``, the word clock at which the sequencer reached done. It
-reads 3349 in every run because the sequencer spends fixed windows (the calibration steps and
-the 1024-clock settle windows of adaptation), so it does not show convergence. "Last move" is
-the last word clock at which any code changed (``last_move_word_clocks``), and "Within one"
-the word clock from which every code stays within one code of its final value
-(``within_one_word_clocks``). Sign-sign LMS dithers by a code about its optimum until
-adaptation ends, so the last move is almost always the error threshold or h1 stepping by one
-late in adaptation, while "Within one" tells when the loops converged: 437 to 972 word
-clocks. The bench prints both for each code (``last_move_boost_word_clocks`` and so on).
+"Word clocks" is ``train_word_clocks``, the word clock at which the sequencer reached done.
+It reads 4707 to 4815 because the sequencer spends mostly fixed windows (the calibration
+steps, the 1024-clock settle windows of adaptation and the searches of the offset step), so
+it does not show convergence. "Last move" is the last word clock at which any code changed
+(``last_move_word_clocks``). It is the level's final search after the offset step in every
+run, and ``within_one_word_clocks`` reads the same, because the offset step moves the trims
+and the level after adaptation. "Within one" is therefore given for the adapted codes: the
+word clock from which boost and h1 both stay within one code of their final values (the
+later of ``within_one_boost_word_clocks`` and ``within_one_h1_word_clocks``), 423 to 895
+word clocks. The bench prints both figures for each code.
 
-"Level" is the error slicer's threshold at the trained code, above its trim, and "Reach" is
-what its top code offers above the trim at h1 codes 0 and 31, both from the transistor
-threshold tables of the run. No trained code ends at an end of its range in any run. The
-bathtub is an estimate: the width of the model's statistical eye at a bit error rate of
-1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of Gaussian
-jitter added, the narrower of the two summers. The model is otherwise noiseless.
+"Level" is the error slicer's threshold at the trained level code, above its threshold at
+level code 64, and "Reach" is what the top level code offers at h1 codes 0 and 31, both from
+the transistor threshold tables of the run. No trained code ends at an end of its range in
+any run. The bathtub is an estimate: the width of the model's statistical eye at a bit error
+rate of 1e-12, over every PRBS-7 pattern, with 1 mV rms of Gaussian noise and 0.01 UI rms of
+Gaussian jitter added, the narrower of the two summers. The model is otherwise noiseless.
 
-CPU time varies with the machine's load. Two clean-clone CI runs were made of this release,
-each with twelve sign-off jobs, pytest and the clocking bench on eight cores, and they
-printed the same figures. A model bench run cost 45 to 83 CPU seconds, inside the 2-minute
-budget of finding 18. A lane run cost 209 to 262 CPU seconds: 52 to 61 for the
-characterisation, training and phase sweeps together, 6.4 to 10.7 for the residual check,
-and 149 to 192 for the transistor lane. Every bench prints its CPU time, ``make test`` ends
-with a table of them, and ``.ci/run`` prints the total of the whole run: 114.3 and 95.0 CPU
-minutes (968 s and 819 s on eight cores). A third clean-clone run pinned to two cores
+.. image:: bathtub.png
+
+``make train`` at tt_25c: the bathtub estimate of the model bench (model, 445 bits, 1 mV rms
+noise and 0.01 UI rms jitter).
+
+CPU time varies with the machine's load. The release run ran six jobs on a loaded machine.
+There a model bench run cost 85 to 110 CPU seconds, inside the 2-minute budget of finding
+18, and a lane run 304 to 344 CPU seconds: 94 to 118 for the characterisation, training and
+phase sweeps together, 8.1 to 16.4 for the residual check, and 183 to 224 for the transistor
+lane. Every bench prints its CPU time, ``make test`` ends with a table of them, and
+``.ci/run`` prints the total of the whole run. The CI figures that follow are from the
+previous release's circuits, whose two clean-clone CI runs took 114.3 and 95.0 CPU minutes
+(968 s and 819 s on eight cores). A third clean-clone run pinned to two cores
 (``taskset -c 0,1``), where pytest and the clocking bench run before sign-off's three jobs,
-took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out and the
-same figures. These three runs came before the flow bench. The clean-clone CI run with the
-flow took 131.2 CPU minutes and 1545 s on eight cores, 31.6 CPU minutes of them in the flow
-bench and about half a minute in its planted fault, and was not repeated on two cores.
+took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out. These
+three runs came before the flow bench. The clean-clone CI run with the flow took 131.2 CPU
+minutes and 1545 s on eight cores, 31.6 CPU minutes of them in the flow bench and about half
+a minute in its planted fault, and was not repeated on two cores. The CI run of this
+release's final commit is not reported here.
 
 .. image:: training_trace.png
 
-The trace above is ``make train`` (the model bench at tt_25c with the lane's mismatch draw):
-calibration holds cal for about 250 word clocks and trims the slicers to codes 55 (even), 66
-(odd) and 60 (error), h1 is raised to its floor of 2 as adaptation starts, boost backs off from
-8 to 3 because h1 cannot go negative (its last move at word clock 509), the level climbs to
-the ones, and h1 settles at 4. The dotted lines mark each code's last move: h1 dithers
-between 4 and 5 until word clock 2163 and the error threshold between 79 and 80 until 2310,
-but every code stays within one of its final value from word clock 566. done follows the
-PRBS check at word clock 3349.
+The trace above is ``make train`` (the model bench at tt_25c with the lane's mismatch draw,
+model): calibration holds cal for about 250 word clocks and trims the slicers to codes 55
+(even), 66 (odd) and 46 (error). As adaptation starts, h1 is raised to its floor of 2, boost
+backs off from 8 to 3 because h1 cannot go negative (its last move at word clock 529), and the
+level climbs to the ones. h1 steps between 4 and 5 until word clock 2275 and settles at 4,
+and boost and h1 stay within one code of their final values from word clock 579. The offset
+step follows: the level swings between the ones and the zeros in its searches, and the trims
+move between its passes, last at word clock 3564, to 64 (even), 75 (odd) and 55 (error). The level's
+final search ends on code 81 at word clock 3781, and done follows the PRBS check at word clock
+4815.
 
 The logic bench (``benches/logic.py``, sign-off bench logic, RTL around the model with the
-committed tt_25c parameters) ran 48 checks with no failure: plain training, a channel of four
-passes that no boost code can equalise (adaptation times out and flags it), a slicer offset
-beyond the trim range (calibration times out and flags it), an offset exactly on a code step,
-h1 overridden to 39 mV and 81 mV before calibration and a retrain after done (trims
-unchanged), the registers, one flipped bit (counted once), a reset during adaptation, data
-stuck at 0 and at 1 (never locks), and every adapted code against the equilibrium of its
-loop on the same model:
+committed tt_25c parameters) ran 62 checks with no failure and 3 listed misses. It covers
+plain training, a channel of four passes that no boost code can equalise (adaptation times
+out and flags it), a slicer offset beyond the trim range (calibration times out and flags it),
+an offset exactly on a code step, a CTLE offset of +40.2 mV and of -27.7 mV (training reaches
+done and the even trim ends within two codes of the eye centre), an offset step time-out of
+100 word clocks (flagged with fail state 6), h1 overridden to 39 mV and 81 mV and the level to
+code 127 before calibration and a retrain after done (trims unchanged, h1 and the level at
+zero throughout calibration), the registers, one flipped bit (counted once), a reset during
+adaptation, data stuck at 0 and at 1 (never locks), and every adapted code against the
+equilibrium of its loop on the same model:
 
 =========================  =======  ======  ==========
 Code                       Adapted  Target  Difference
 =========================  =======  ======  ==========
-boost                      4        3       1
-h1                         1        1       0
-level                      20       21      -1
-h1 with boost held at 0    25       26      -1
+boost                      3        3       0
+h1                         6        6       0
+level                      81       81      0
+h1 with boost held at 0    25       23      2
 =========================  =======  ======  ==========
+
+The three listed misses are the odd data trim against the eye-centre trim, 6 codes off in
+plain training and 3 and 5 codes off with the two CTLE offsets. The error slicer sits on the
+even phase only, so the offset step cannot see the odd slicer's share of the eye centre.
 
 Its Icarus reset test, with every input unknown during reset, leaves no output unknown
 after reset.
 
-The sign-off run plants three faults, each in a copy of the project:
+The sign-off run plants four faults, each in a copy of the project (the fourth, in the flow's
+constraints, is described under Layout of rx_ctrl):
 ``tests/faults/fault_logic.patch`` (the h1 update's sign reversed) makes the logic bench
 fail, ``tests/faults/fault_model_row.patch`` (both summers' feedback pairs wired the wrong way
 round) makes ``training_done`` fail, and ``tests/faults/fault_h1_sign.patch`` (one summer's
@@ -492,22 +523,27 @@ plants two slips of the CTLE load and runs the ctle bench once each at ff_m40c w
 1.15: the damping resistors left out ring at 0.61 and fail the row, and L1 sized on both
 nodes' capacitance rings at 0.17, inside it, which stays as a listed miss.
 
-Energy at tt_25c, lscale 1.0, from each block's own supply source (schematic):
+Energy at tt_25c, lscale 1.0, from each block's own supply source (schematic, the release
+run's lane at tt_25c, which ``make lane`` repeats):
 
 ============================  =========  ===========
 Block                         Current    pJ/bit
 ============================  =========  ===========
-CTLE, two stages              4.61 mA    0.269
-Summers and h1 DAC            1.21 mA    0.070
-Slicers, three                0.270 mA   0.016
+CTLE, two stages              4.53 mA    0.264
+Summers and h1 DAC            1.25 mA    0.073
+Slicers, three                0.291 mA   0.017
 Bias (with ibias at vdd)      0.120 mA   0.007
-Clock buffers                 0.090 mA   0.005
-Demux, three trees            0.036 mA   0.002
-Divider                       0.030 mA   0.002
-Threshold DACs, three         0.031 mA   0.002
-Retiming flip-flops           0.012 mA   0.001
-Sum                                      0.374
+Threshold and level DACs      0.091 mA   0.005
+Clock buffers                 0.094 mA   0.005
+Retiming flip-flops           0.043 mA   0.003
+Divider                       0.040 mA   0.002
+Demux, three trees            0.039 mA   0.002
+Sum                                      0.379
 ============================  =========  ===========
+
+The bias row counts the bench's 100 uA of ibias beside the 20 uA that rx_bias draws from its
+own supply. The threshold and level DACs are the three trim DACs and the error slicer's level
+DAC.
 
 The clocking bench (``make clocking``, and ``make clocking-corners`` in CI) checks the word
 order with 5 mV and 200 mV slicer inputs and finds each capture's own setup and hold
@@ -520,46 +556,47 @@ decision (a 5 mV bit after an opposite one) and a fast one (200 mV). rx_retime c
 latches through four inverters of its own (about 32 ps at ss_105c and 17 ps at ff_m40c) and
 rx_div delays ck3 through six (about 48 and 25 ps), which places each capture edge near the
 middle of its window. The bench fails below 15 ps at any level. Its margins (gap less
-requirement, schematic, ``make clocking-corners`` in the CI run of this release):
+requirement, schematic, the clocking runs of ``make wire2x`` at 1x wire load in this
+release):
 
 ===========================  =============  =============  =============  =============
 Setup / hold margin (ps)     tt_25c         ss_105c        ss_m40c        ff_m40c
 ===========================  =============  =============  =============  =============
-rx_retime on cko             49.2 / 87.8    35.0 / 86.6    42.6 / 87.9    57.3 / 87.2
-first rx_dmx2 on ck3         57.8 / 56.3    44.5 / 45.6    50.9 / 50.6    66.0 / 63.0
+rx_retime on cko             45.2 / 89.2    29.9 / 88.4    36.0 / 89.4    52.7 / 88.3
+first rx_dmx2 on ck3         57.7 / 56.4    44.3 / 45.7    50.8 / 50.6    65.9 / 63.0
 second rx_dmx2 on ck1p5      143.7 / 151.2  131.5 / 146.5  138.4 / 147.6  153.3 / 154.5
-word captured on ck750       358.4 / 272.4  352.9 / 244.0  359.7 / 258.0  346.5 / 290.8
+word captured on ck750       348.7 / 272.4  352.8 / 243.9  347.8 / 257.9  346.4 / 290.7
 ===========================  =============  =============  =============  =============
 
 The word order is right at every corner. Each row is the worse of the rising and falling
-capture edges. The smallest margin is the retiming flop's setup at ss_105c, on the late
-decision of a 5 mV input. The first demux edge, centred in its window, falls a few ps after
-the next cko edge at ss_105c and before it at ff_m40c, so that level takes the bit launched
-half a clock period or more before its edge. A run cost 64 to 73 CPU seconds in the CI runs,
-beside pytest and sign-off. The margins at twice the wire load are under `Wire load`_.
+capture edges. The smallest margin is the retiming flop's setup at ss_105c (29.9 ps), on the
+late decision of a 5 mV input. The first demux edge, centred in its window, falls a few ps
+after the next cko edge at ss_105c and before it at ff_m40c, so that level takes the bit
+launched half a clock period or more before its edge. A run cost 70.5 to 92.8 CPU seconds.
+The margins at twice the wire load are under `Wire load`_.
 
-The marker keeps its 5 mV even bits away from an opposite 200 mV bit, because at ss_105c with
-twice the wire load the error slicer keeps up to 7 mV of its last decision and decided such a
-bit wrongly. The clocking bench therefore does not present that case. The slicer is not mended
-in this release (see `Open points`_).
+The marker keeps its 5 mV even bits away from an opposite 200 mV bit, because in an earlier
+clocking run at ss_105c with twice the wire load the error slicer kept up to 7 mV of its last
+decision and decided such a bit wrongly. The clocking bench therefore does not present that
+case. ``make reach`` reads the error slicer's decision memory of this release at 0.31 mV or
+less at 1x wire load (see `Error slicer reach`_).
 
 Offset calibration with data running was checked with ``make cal-search`` at tt_25c
-(schematic, 16 ngspice runs, 775 CPU seconds) on the previous release, before the mismatch
-draw and the CTLE's damping resistors; it was not repeated for this one. With cal asserted and the transmitter sending
-PRBS-7 at the start codes (boost 8, h1 0), 1.1e-6 of the second CTLE's output reaches the
-summer gates, and the summer outputs move by at most 0.024 mV at the sampling instants. A
-binary search of the even slicer's threshold code over runs of 48 decisions ends on code 65
-with PRBS running and on code 65 with the transmitter quiet. The characterisation's leak of
-4e-8 is a different measure: the ratio of the summer outputs with cal asserted and released,
-from the AC run at the middle boost code, fitted over the band, whereas ``make cal-search``
-regresses the transient across the summer gates on the CTLE output. The factor of about 27
-between them has not been traced. Both leave far less than half a trim LSB at the summer
-outputs (0.024 mV at most in the transient).
+(schematic, 16 ngspice runs, 775 CPU seconds) on an earlier release, before the mismatch draw
+and the CTLE's damping resistors, and it was not repeated for this one. With cal asserted and
+the transmitter sending PRBS-7 at the start codes (boost 8, h1 0), 1.1e-6 of the second CTLE's
+output reached the summer gates, and the summer outputs moved by at most 0.024 mV at the
+sampling instants. A binary search of the even slicer's threshold code over runs of 48
+decisions ended on code 65 with PRBS running and on code 65 with the transmitter quiet. The
+characterisation measures the leak differently, as the ratio of the summer outputs with cal
+asserted and released from the AC run at the middle boost code, fitted over the band. In this
+release it reads -2.2e-7 with a misfit of 0.97 at tt_25c, so the model takes no leak. Both
+leave far less than half a trim LSB at the summer outputs.
 
 Block benches
 -------------
 
-The block benches run in the same sign-off run at every corner, and at lscale 0.85, 1.0 and
+The block benches run in the same release run at every corner, and at lscale 0.85, 1.0 and
 1.15 where their rows name the spread (schematic).
 
 The input bench (``benches/input.sp``) drives the pads from the bench transmitter's 2 x 50 ohm
@@ -597,7 +634,7 @@ ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078
 
 "RL" is the input return loss (dB) to 6 GHz and to 9 GHz, "Ring" the ring ratio of each
 bench, and "Boost" the ctle bench's gain at 6 GHz over DC at code 15 (dB); the boost row holds
-at the slow corners. Each run cost 7.7 to 28.7 CPU seconds in the two CI runs of this release.
+at the slow corners. Each run cost 9.7 to 23.9 CPU seconds in the release run.
 
 The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
 CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
@@ -610,26 +647,28 @@ pushes its summer the way that summer's slicer is held, run with the clocks high
 last point of a short run in which the clocks rise once. The bench fails unless every held
 decision swings more than 0.9 vdd with its threshold's sign (``held_swing_min_v``), and one
 short clocked run a corner at h1 codes 0 and 31 shows that the end codes alone reach those
-states (``held_swing_clocked_min_v``). The
-tap residual comes from one transient of two full copies (h1 codes 31 and 0, seed 1101) on
-the bench clocks: the difference of the two summer outputs one UI after the clock edge of
-the slicer that drives the tap, against the same difference two clock periods later.
+states (``held_swing_clocked_min_v``). The tap residual comes from one transient of two
+full copies (h1 codes 31 and 0, seed 1101) on the bench clocks: the difference of the two
+summer outputs one UI after the clock edge of the slicer that drives the tap, against the
+same difference two clock periods later.
 
-==========  =======  ======  =======  ==================  ======  ======  =====
-Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     CPU
-==========  =======  ======  =======  ==================  ======  ======  =====
-tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.2    86 / 63
-ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.1     80 / 54
-ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    85 / 62
-ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    21.9    94 / 65
-==========  =======  ======  =======  ==================  ======  ======  =====
+==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
+Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     Held   Clocked  CPU
+==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
+tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.1    0.700  0.680    129
+ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.2     0.665  0.645    108
+ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    0.665  0.648    117
+ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    21.6    0.735  0.711    126
+==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
 
 "h1 top" is the smallest h1 at code 31 (mV), "Step" the largest step between adjacent codes
 (mV), "Code 0" the largest h1 at code 0 (uV), "Even-odd" the largest difference between the
 two summers at code 31 and its 3 sigma (mV), the second "Step" the step spread in LSB, "Tap"
-the tap residual (mV), and "CPU" the run's CPU seconds in the two CI runs of this release.
-The step at ss_105c passes by 7 uV,
-because the tap compresses hot.
+the tap residual (mV), "Held" and "Clocked" the smallest held decision swing in the sweep and
+in the clocked run (V, against 0.9 vdd at the corner's supply), and "CPU" the run's CPU
+seconds in the release run. The step at ss_105c passes by 7 uV, because the tap compresses
+hot. The tap residual misses its 1 mV row (tap_residual) at every corner, and the row stays
+open in ``signoff/pending`` (see `Open points`_).
 
 The offset bench (``benches/offset.py``) measures all three slicers on their transistor
 threshold DACs, and the error slicer on its level DAC as well, over 20 fixed seeds (drawn by
@@ -655,20 +694,52 @@ count near a code boundary can; ``path_offset_centred_mv`` is the same without t
 compression between the ones and zero input is not in it (the logic bench covers it on the
 model).
 
-==========  ========  =====  ======  =====  ======  ======  ======  =====
-Corner      Residual  rms    Before  LSB    Error   Error   CTLE    CPU
-==========  ========  =====  ======  =====  ======  ======  ======  =====
-tt_25c      1.89      1.00   30.5    1.95   13.1    13.4    20.7    98 / 71
-ss_105c     1.67      0.98   31.3    1.78   10.5    11.4    16.7    88 / 65
-ss_m40c     1.76      1.07   27.5    1.79   11.2    11.4    21.7    104 / 69
-ff_m40c     2.05      1.26   31.2    2.09   12.7    13.8    25.6    128 / 86
-==========  ========  =====  ======  =====  ======  ======  ======  =====
+==========  ========  =====  ======  =====  ========  =====  =====  ==================  =====  =====
+Corner      Residual  rms    Before  LSB    Error     Error  Level  Path offset, worst  CTLE   CPU
+                                            residual  LSB    LSB    / centred / before
+==========  ========  =====  ======  =====  ========  =====  =====  ==================  =====  =====
+tt_25c      1.89      1.06   42.6    1.95   1.75      1.78   14.7   14.3 / 4.4 / 36.9   20.7   238
+ss_105c     1.62      0.96   44.1    1.78   1.42      1.57   12.6   16.6 / 8.1 / 26.5   16.7   186
+ss_m40c     1.76      1.03   36.6    1.79   1.43      1.58   12.9   16.0 / 4.7 / 43.2   21.7   246
+ff_m40c     2.05      1.22   39.6    2.09   1.77      1.88   15.9   21.6 / 8.5 / 48.4   25.6   218
+==========  ========  =====  ======  =====  ========  =====  =====  ==================  =====  =====
 
-"Residual" is the worst data slicer's offset after the search (mV) and "rms" its rms over
-the seeds and both slicers, "Before" the worst offset before trim, "LSB" the trim step at the
-common mode in calibration, the two "Error" columns the error slicer's worst residual and its
-step, "CTLE" 3 sigma of the CTLE's offset at the summer input (all mV), and "CPU" the run's
-CPU seconds in the two CI runs of this release. No search ended on a rail.
+"Residual" is the worst offset of the three slicers after the search and "rms" its rms over
+the seeds and the three slicers, "Before" the worst offset before trim, "LSB" the data
+slicers' trim step at the common mode in calibration, "Error residual" and "Error LSB" the
+error slicer's own worst residual and trim step, "Level LSB" the step of its level DAC, "Path
+offset" the three figures ``path_offset_mv``, ``path_offset_centred_mv`` and
+``path_offset_calibrated_mv``, and "CTLE" 3 sigma of the CTLE's offset at the summer input
+(all mV). "CPU" is the run's CPU seconds in the release run. No search ended on a rail. The
+path offset misses its 12 mV row (path_offset) at every corner, because each level is read to
+half a level code, and the row stays open in ``signoff/pending``. Without that half code the
+offset step leaves 4.4 to 8.5 mV, against 26.5 to 48.4 mV before it.
+
+Error slicer reach
+------------------
+
+``make reach`` (``benches/reach.py``, outside CI) measures the error slicer's trim and level
+on the lane's DC path from rx_term to rx_dfe at h1 codes 0 and 31, from operating points and
+short transients of the slicers, and its decision memory at level codes 64 and 88. The reach
+is the smaller of what the level DAC offers above and below its threshold at code 64, as a
+share of the data level (the even summer's full-steering swing, 314 to 350 mV). The bench
+asks for a reach of 1.5, an error trim step of 2.5 mV or less at h1 code 0, and 1 mV or less
+of memory. Its figures at the four corners (schematic, 1x wire load, the lane's mismatch
+draw):
+
+==========  ===========  ==============  =====  ===========  ====================  =====
+Corner      Reach over   Trim step,      Level  Level over   Memory (mV), level    CPU
+            level, h1    error / data    step   trim, 0/31   64 / 88 / data        (s)
+==========  ===========  ==============  =====  ===========  ====================  =====
+tt_25c      1.92 / 2.23  1.772 / 1.831   13.04  7.36 / 7.34  0.31 / 0.04 / 0.16    141
+ss_105c     1.92 / 2.28  1.553 / 1.465   11.27  7.26 / 7.33  -0.05 / 0.04 / -0.59  129
+ss_m40c     1.88 / 2.23  1.553 / 1.597   11.28  7.26 / 7.35  0.00 / 0.04 / 0.00    149
+ff_m40c     2.05 / 2.23  1.816 / 1.963   13.51  7.44 / 7.41  0.20 / 0.04 / 0.08    146
+==========  ===========  ==============  =====  ===========  ====================  =====
+
+The reach is given at h1 codes 0 and 31, and the trim and level steps are in mV at h1 code 0.
+A level code moves the threshold by 7.26 to 7.44 trim codes, close to the ratio register's
+reset value of 7.5 that the offset step uses. Every figure meets the bench's limits.
 
 Wire load
 ---------
@@ -678,35 +749,40 @@ Every local net carries 0.15 fF of wire load, scaled by cscale, because nothing 
 and 1.15 at both slow corners), the model bench and the input, ctle, summer and offset benches
 through ``signoff sim``, and the clocking bench, at every corner with the wire load at 0.15 fF
 and at 0.30 fF, and tabulates the worst of each figure side by side. The run of this release
-cost 118 CPU minutes (107.5 in the sign-off benches, 11.0 in the clocking bench) and took
-about 20 minutes on eight cores. Every figure below is from that run (schematic unless marked
-model).
+cost 148 CPU minutes (137.1 in the sign-off benches, 10.8 in the clocking bench). Every figure
+below is from that run (schematic unless marked model).
 
 .. include:: wire_load.rst
 
+.. image:: margins_wire_load.png
+
+``make wire2x``: setup and hold margins of every capture at 1x and 2x wire load at the four
+corners (schematic clocking bench).
+
 No margin closes at twice the wire load. The lane carries PRBS-7 with no error in every run
-(128 compared bits each), energy rises by 0.5 %, and the model still agrees with the
-transistors within 3.4 %. The worst slow-corner eye is 322.5 mV against 328.9 mV at 1x. It
-falls at ss_105c with lscale 1.0, where training chose boost 4 and h1 4 at 2x instead of
-boost 5 and h1 2 (374.4 mV at 1x); those codes give about the same eye at lscale 1.15 at
-either load (328.9 and 330.2 mV). The clocking margins shrink most at ss_105c, where the first
-demux stage keeps 28.9 ps of setup and rx_retime 29.5 ps:
+(128 compared bits each), energy at tt_25c rises by 0.5 % (0.379 to 0.381 pJ/bit), and the
+model's eye stays within 8.3 % of the transistors' (7.1 % at 1x). The worst slow-corner eye is
+326.9 mV at 2x against 342.3 mV at 1x. Training on the model chose the other of two code
+pairs at ss_105c at each load: boost 4 and h1 4 at lscale 1.0 at 2x (326.9 mV, against
+382.1 mV on boost 5 and h1 2 at 1x) and boost 5 and h1 2 at lscale 1.15 at 2x (386.0 mV,
+against 342.3 mV on boost 4 and h1 4 at 1x). The clocking margins shrink most at ss_105c,
+where rx_retime keeps 27.4 ps of setup and the first demux stage 28.8 ps:
 
 ===========================  =============  =============  =============  =============
 Setup / hold at 2x (ps)      tt_25c         ss_105c        ss_m40c        ff_m40c
 ===========================  =============  =============  =============  =============
-rx_retime on cko             47.8 / 85.3    29.5 / 81.1    42.2 / 83.1    56.4 / 85.7
-first rx_dmx2 on ck3         47.3 / 53.2    28.9 / 39.4    39.9 / 44.4    60.8 / 60.0
-second rx_dmx2 on ck1p5      133.4 / 150.3  114.1 / 145.6  125.2 / 145.6  146.2 / 154.4
-word captured on ck750       359.4 / 270.8  352.5 / 240.2  346.9 / 255.0  346.2 / 289.5
+rx_retime on cko             43.8 / 86.7    27.4 / 82.9    35.6 / 84.6    52.3 / 86.7
+first rx_dmx2 on ck3         47.2 / 53.2    28.8 / 39.4    39.8 / 44.4    60.7 / 60.0
+second rx_dmx2 on ck1p5      133.4 / 150.3  114.1 / 145.6  125.2 / 145.6  146.2 / 154.3
+word captured on ck750       347.8 / 270.7  352.4 / 240.0  346.8 / 254.9  346.2 / 289.4
 ===========================  =============  =============  =============  =============
 
 The h1 figures do not move, because the summer bench takes h1 from DC operating points, which
-no capacitance changes. The error slicer's offset row misses at both loads, as it does in
-sign-off (``signoff/pending``). At ss_105c with lscale 1.0 the trained codes moved from boost
-5 and h1 2 to boost 4 and h1 4, and the codes stayed within one of their final values only
-from word clock 2053 (model), against 437 at 1x, because boost stepped down late in
-adaptation and h1 followed it.
+no capacitance changes. The rows path_offset and tap_residual miss at both loads, as they do
+in the release run (``signoff/pending``). The offset bench at ss_105c with 2x wire load
+stopped with "err_16_64 has a decision between the logic levels", so that corner has no
+slicer residual or path offset at 2x. The slicer residual of the other runs is 2.10 mV at
+most at 2x, against 2.05 mV at 1x.
 
 Further mismatch draws
 ----------------------
@@ -715,14 +791,14 @@ Further mismatch draws
 ``signoff sim`` with six further mismatch draws (seeds 1 to 6) and the lane's own (7), at
 ss_105c with lscale 1.15 and at ff_m40c with lscale 0.85. Each run characterises the blocks
 with its draw, trains rx_ctrl on the model, checks the residual and runs the transistor lane,
-and sign-off judges its lane rows. The run of this release cost 52 CPU minutes (schematic
+and sign-off judges its lane rows. The run of this release cost 68.7 CPU minutes (schematic
 lane on model-trained codes, 194 bits a run, 128 compared):
 
 .. include:: lane_seeds.rst
 
-Every run meets every lane row. Before the boost step-up guard (`Training logic`_), the
-training with draw 3 at ff_m40c timed out in adaptation, because boost and h1 cycled between
-two codes; with the guard it settles in 5397 word clocks, against 3349 for the other draws.
+12 of the 14 runs meet every lane row, and no run has a bit error. Draws 2 and 3 at ff_m40c
+with lscale 0.85 miss lane_residual, with 18.8 mV and 14.0 mV against 12 mV. The lane's own
+draw (7) leaves 3.0 mV there and 5.0 mV at ss_105c.
 
 Crossed corners
 ---------------
@@ -732,19 +808,22 @@ and the input, ctle, summer and offset benches with ``signoff sim``, and the clo
 at six crossings that the specification's ranges allow and the locked corners leave out: slow
 devices cold and hot against fast passives (rscale and cscale 0.9), slow devices cold at the
 high supply, fast devices hot at the low supply with fast and with slow passives, and fast
-devices cold against slow passives. Every figure of the run of this release is in
-``doc/crossed_corners.md`` (schematic, the lane on codes trained on the model; the clocking
-bench's word capture still takes its requirement from the Liberty of the process corner, which
-has no such temperature and supply). Its 18 lane runs cost 70 CPU minutes.
+devices cold against slow passives.
 
-Every lane run at every crossing meets every lane row: no bit error in 128 bits compared in
-each run, a summer eye of 218.6 mV or more (slow devices hot with fast passives, lscale 0.85)
-and 0.78 UI or more, the model's eye within 3.0 % of the transistors' (slow devices cold with
-fast passives), and a data slicer residual of 3.0 mV or less. The word order is right at every
-crossing, and the smallest clocking margin is 35.3 ps of setup at rx_retime, slow devices hot
-with fast passives. Before the boost step-up guard (`Training logic`_), the lane with fast
-devices cold and slow passives stopped in training at lscale 0.85 and 1.0. These block rows
-miss at a crossing, as they did in the previous release:
+``make crossed`` was not rerun on the circuits of this release. It was started and stopped
+after 28 minutes with no run finished. ``doc/crossed_corners.md`` and every figure in this
+section therefore come from the previous release's circuits, which had the earlier error
+slicer and no offset step in rx_ctrl, and whose lane residual did not include the CTLE's
+offset (schematic, the lane on codes trained on the model; the clocking bench's word capture
+took its requirement from the Liberty of the process corner, which has no such temperature
+and supply). Its 18 lane runs cost 70 CPU minutes.
+
+On those circuits every lane run at every crossing met every lane row: no bit error in 128
+bits compared in each run, a summer eye of 218.6 mV or more (slow devices hot with fast
+passives, lscale 0.85) and 0.78 UI or more, the model's eye within 3.0 % of the transistors'
+(slow devices cold with fast passives), and a data slicer residual of 3.0 mV or less. The
+word order was right at every crossing, and the smallest clocking margin was 35.3 ps of setup
+at rx_retime, slow devices hot with fast passives. These block rows missed at a crossing:
 
 =====================================  ================================  ==============  ==========
 Row                                    Crossing                          Figure          Limit
@@ -755,15 +834,16 @@ ring_ratio_input                       ss_m40c at 0.735 V, lscale 1.0    0.30   
 ring_ratio_input                       ff_m40c, rscale and cscale 1.1    0.26            0.25
 ring_ratio_ctle                        ff_m40c, rscale and cscale 1.1,   0.253           0.25
                                        lscale 0.85
-error_slicer_offset (pending at the    ff_m40c, rscale and cscale 1.1    17.8 mV         12 mV
-locked corners too)
+the previous error slicer's offset     ff_m40c, rscale and cscale 1.1    17.8 mV         12 mV
 =====================================  ================================  ==============  ==========
 
-The boost falls at the slow hot corner with fast passives because the smaller Rs gives less
-degeneration at DC for the same gain at 6 GHz; a larger Rs would mend it at the cost of the
-trained codes, and it was not changed in this release. The input bench's ringing is the
-code-0 differential kick, the termination's pi at about 25 GHz. The model bench was not run
-at the crossings, but each lane run characterises and trains on the model first.
+None of these figures has been measured on the circuits of this release. The boost falls at the
+slow hot corner with fast passives because the smaller Rs gives less degeneration at DC for the
+same gain at 6 GHz. A larger Rs would mend it at the cost of the trained codes, and it was not
+changed. The input bench's ringing is the code-0 differential kick, the termination's pi at
+about 25 GHz. The model bench was not run at the crossings, but each lane run characterises and
+trains on the model first. The rows path_offset and tap_residual did not exist then, so the
+crossings have no figure for them.
 
 Layout of rx_ctrl
 -----------------
@@ -783,26 +863,26 @@ The flow bench (``benches/flow.py``, ``make flow`` by hand) first times the synt
 on its constraints and places nothing if their period or derate misses the specification. It
 then runs the flow to routing and times the routed block in OpenSTA one corner at a time, on
 the flow's own extraction with the kit's rules, and reads the detailed router's violations.
-Its figures in the CI run of this release, in a ``signoff sim`` run on one thread and in the
-``make flow`` run on one thread that drew the picture below (layout, with routed parasitics):
+Its figures in the release run and in the ``make flow`` run that drew the picture below
+(layout, with routed parasitics), both of rx_ctrl with the offset step and both on a loaded
+machine:
 
-=============================  ===============  ===============  ===============  ==========
-Figure                         CI sign-off      signoff sim      make flow        Limit
-=============================  ===============  ===============  ===============  ==========
-Period                         1.3334 ns        1.3334 ns        1.3334 ns        1.3334 ns
-Derate, early and late         5 %              5 %              5 %              5 %
-Setup slack, slow and fast     61 and 398 ps    49 and 399 ps    61 and 398 ps    0 or more
-Hold slack, slow and fast      28 and 22 ps     25 and 23 ps     28 and 22 ps     0 or more
-Route violations               0                0                0                0
-CPU time                       31.6 minutes     35.3 minutes     31.0 minutes
-=============================  ===============  ===============  ===============  ==========
+=============================  =================  =================  ==========
+Figure                         Release run        make flow          Limit
+=============================  =================  =================  ==========
+Period                         1.3334 ns          1.3334 ns          1.3334 ns
+Derate, early and late         5 %                5 %                5 %
+Setup slack, slow and fast     36.2 and 394.9 ps  36.2 and 394.9 ps  0 or more
+Hold slack, slow and fast      34.3 and 22.9 ps   34.3 and 22.9 ps   0 or more
+Route violations               0                  0                  0
+CPU time                       53.0 minutes       60.2 minutes
+=============================  =================  =================  ==========
 
-The block holds about 6,500 cells, 672 of them flip-flops with asynchronous reset, and the
-detailed router takes most of the time, so the flow now runs on four threads. The setup slack
-at the slow corner is small: the LMS update path (the word's sign products, the accumulator,
-its step compare and the request count) is about 1.6 ns of regular-threshold logic, and it
-meets the word clock only on low-threshold cells with the adders left to ABC. Two runs of the
-same configuration gave 49 and 61 ps, so the flow is not exactly repeatable. A planted fault
+The synthesised block holds about 8,700 cells, 832 of them flip-flops with asynchronous set
+and reset, and the detailed router takes most of the time. The setup slack at the slow corner
+is small: the LMS update path (the word's sign products, the accumulator, its step compare
+and the request count) is about 1.6 ns of regular-threshold logic, and it meets the word clock
+only on low-threshold cells with the adders left to ABC. A planted fault
 (``tests/faults/fault_layout.patch``, the derate left out) stops at the constraints check and
 fails the derate row.
 
@@ -819,28 +899,28 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
 * The CTLE's own offset at the summer input is 17 to 26 mV, 3 sigma over the offset bench's
   20 seeds, against the architecture's 3 mV budget (the lane's draw gives 6.2 mV at tt_25c).
   At tt_25c the split tails alone give 15.8 mV and the input pairs 9.8 mV. Calibration cannot
-  trim it, because cal cuts the summer gates from the CTLE, so it reaches the slicers through
-  the summer's gain. Meeting the budget needs a change of the CTLE's tails or a calibration
-  that shorts the CTLE's input instead.
-* The h1 tap is 3.1 to 21.9 mV (ss_105c and ff_m40c) from its settled value one UI after the slicer clock at the top code,
-  against the 1 mV budget of finding 10. The tap current overshoots after each switch and
-  decays over 150 to 200 ps, because a large summer swing takes the on tap device near triode
-  and the DAC's large internal nodes (the drain of a 1024-fin mirror) follow and then
-  recharge through the tap pair. The model's 2.1 ps tap time constant, fitted over the first
-  45 ps, does not see the tail. A saturated cascode at the DAC output or more headroom for
-  its switches would mend it, and would change the lane and the model.
-* The error slicer's trim leaves up to one of its steps (11 to 14 mV input-referred), 10.5 to
-  13.1 mV over 20 seeds at the locked corners and up to 17.8 mV at the crossings, over the
-  12 mV row that the project holds it to. Its threshold DAC is coarse because the same code
-  sets the data level. At its trained level code, the error slicer on the lane's own blocks
-  tripped 17 mV above its table at tt_25c in a design run, because the even slicer samples
-  the same summer on the same edge and moves it, which the table's search with the error
-  slicer alone does not see. The level loop re-centres the error slicer on the data, so
-  neither moves a data decision.
-* The error slicer's table fit, offset plus A tanh(g d / A) through codes 64, 80 and 116,
-  reads 15 to 16 mV (about 4 %) above direct searches at codes 90 and 100 at tt_25c without
-  mismatch, over the 3 % that ``tests/test_threshold.py`` allows, which stays there as a
-  listed miss.
+  trim it, because cal cuts the summer gates from the CTLE. The offset step centres the data
+  slicers on the error slicer's levels instead, which takes the worst data slicer from 26.5
+  to 48.4 mV before the step to 4.4 to 8.5 mV over 20 seeds.
+* The offset step reads each level to half a level code, whose step is 12.6 to 15.9 mV at the
+  slicer. With each level search allowed to end half a code off, the worst data slicer in
+  mission mode is 14.3 to 21.6 mV over 20 seeds, over the 12 mV of path_offset at every
+  corner. Two attempts are recorded (a ratio of 3.0, then 7.5 trim codes a level code). The
+  error slicer sits on the even phase only, so the odd data trim also ends 3 to 6 codes from
+  the eye centre in the logic bench, which lists it as a miss. In the lane runs the residual
+  stays within 7.3 mV, but two further mismatch draws at ff_m40c give 14.0 and 18.8 mV.
+* The h1 tap is 3.2 to 21.6 mV (ss_105c and ff_m40c) from its settled value one UI after the
+  slicer clock at the top code, against the 1 mV of tap_residual (finding 10), and three
+  recorded attempts missed. The tap current overshoots after each switch and decays over 150
+  to 200 ps, because a large summer swing takes the on tap device near triode and the DAC's
+  large internal nodes (the drain of a 1024-fin mirror) follow and then recharge through the
+  tap pair. The model's 1.4 ps tap time constant does not see the tail. A saturated cascode
+  at the DAC output or more headroom for its switches would mend it, and would change the
+  lane and the model.
+* The error slicer's level table reads 4.7 % beyond a direct search at level code 56 and
+  0.525 V of common mode (-114.3 against -109.2 mV), over the 3 % that
+  ``tests/test_threshold.py`` allows, which keeps it as a listed miss. A fit for each sign
+  through codes 48 and 12 left the same error.
 * h1_step at ss_105c is 4.993 mV against 5 mV, because the tap compresses hot: the mean step
   falls from 4.3 mV at code 0 to 2.3 mV at code 31. 3 sigma of the even to odd difference at
   the top code is 3.06 mV at ss_105c and 2.28 mV at ss_m40c, against half a step of about
@@ -849,18 +929,18 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   about 57 mV from code 0 to 31 at tt_25c, so a trim found at h1 0 leaves part of a slicer's
   offset at high h1 codes. The lane's residual check measures it at the trained h1 code.
 * The boost step-up guard settles training where one boost code moves the best h1 by more
-  than the margin, at the cost of a longer adaptation (4373 and 5397 word clocks in the two
-  cases met, against 3349). The training-time row counts word clocks to done and stays far
-  inside its 20,000.
-* The characterisation's AC measure of the calibration leak reads -1.9e-8 with a misfit of
-  1.0 under the lane's draw, so the model takes no leak. ``make cal-search`` found 1.1e-6 in
+  than the margin, at the cost of a longer adaptation. The training-time row counts word
+  clocks to done (4815 at most in the release run) and stays far inside its 20,000.
+* The characterisation's AC measure of the calibration leak reads -2.2e-7 with a misfit of
+  0.97 under the lane's draw, so the model takes no leak. ``make cal-search`` found 1.1e-6 in
   a transient before the mismatch draw and the CTLE's damping resistors, and was not rerun.
-* At ss_105c with twice the wire load the error slicer keeps up to 7 mV of its last decision,
-  and it decided a 5 mV bit wrongly right after an opposite 200 mV one in a clocking run. Its
-  reset does not clear the integration nodes fully within the clock's low phase. The clocking
-  marker now avoids that sequence on the even phase, so no bench presents it. A data bit in
-  the lane sits hundreds of mV from its threshold, but the error slicer's decisions near the
-  level carry this memory into the level loop.
+* In an earlier clocking run at ss_105c with twice the wire load the error slicer kept up to
+  7 mV of its last decision and decided a 5 mV bit wrongly right after an opposite 200 mV
+  one. The clocking marker still avoids that sequence on the even phase, so no bench presents
+  it. ``make reach`` reads 0.31 mV or less of memory on this release's error slicer at 1x wire
+  load, and the memory has not been measured at twice the wire load. The 2x offset run at
+  ss_105c stopped with "err_16_64 has a decision between the logic levels", which has not
+  been traced.
 * The unit bench's stand-in channel "beyond reach" settles at boost 8 with an open eye since
   the boost step-up margin went to six codes, and stays in ``tests/test_rtl.py`` as a listed
   miss. The logic bench's four-pass channel on the model still times out and is flagged.

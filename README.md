@@ -24,64 +24,85 @@ boost, h1, trims, level, cal <--------------------------------------------------
 
 ## Results
 
-The rows below come from one `signoff run signoff/tuba.toml` on this release (the run that
-`make test` ends with), unless the Run column names a make target. "Schematic" figures are
-ngspice runs of the transistor netlists with estimated wire loads; nothing is drawn yet.
-"Model" figures come from the real-number model in Verilator, with parameters measured on
-the transistors at the same corner. Each lane run simulates 194 bits of PRBS-7 from the
-transmitter through the channel and compares every word after settling (128 bits), on the
-codes and sampling phase that rx_ctrl found on the model in the same run. A run this short
-proves no low error rate.
+Every row of the specification and every row of the project's own is listed below with its
+worst figure over the corners and spreads where it is held. The figures come from the release
+run, `signoff run signoff/tuba.toml --release` on this release's circuits and logic (the same
+benches and rows that `make test` runs in CI), unless the Run column names a make target.
+"Schematic" figures are ngspice runs of the transistor netlists with estimated wire loads;
+nothing analog is drawn. "Model" figures come from the real-number model in Verilator, with
+parameters measured on the transistors at the same corner. "Layout" figures come from the
+routed rx_ctrl. Each lane run simulates 194 bits of PRBS-7 from the transmitter through the
+channel and compares every word after settling (128 bits), on the codes and sampling phase
+that rx_ctrl found on the model in the same run. A run this short proves no low error rate.
 
-| Figure | Value | Limit | Run | Kind |
+The release run's verdict was SIGNOFF FAIL: 31 of 33 rows met, the two open rows below
+(path_offset and tap_residual) failing as the release bars require, every fault caught and
+the lock matched.
+
+### Rows of the specification
+
+| Row | Figure | Limit | Kind | Run |
 |---|---|---|---|---|
-| PRBS-7 errors, tt_25c, lscale 1.0 | 0 of 128 bits | 0 | sign-off lane | schematic |
-| PRBS-7 errors, every corner and lscale 0.85, 1.0, 1.15 | 0 of 128 bits in each of 12 runs | 0 | sign-off lane | schematic |
-| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 of 912 bits (previous release, before the mismatch draw and the CTLE damping; not rerun) | | `make lane-long` | schematic |
-| Summer eye, tt_25c | 359 mV, 0.80 UI | | sign-off lane | schematic |
-| Summer eye height, worst of ss_105c and ss_m40c | 329 mV (ss_105c, lscale 1.15) | 40 mV or more | sign-off lane | schematic |
-| Summer eye width, worst of ss_105c and ss_m40c | 0.82 UI (ss_m40c, lscale 0.85) | 0.3 UI or more | sign-off lane | schematic |
-| Energy, tt_25c, block by block with clock buffers | 0.373 pJ/bit | 1.5 pJ/bit or less | sign-off lane | schematic |
-| Model eye height against the transistors, worst run | 3.5 % (ss_105c, lscale 0.85) | 20 % or less | sign-off lane | model and schematic |
-| Data slicer offset left by the model's trims on the lane's own blocks, worst run | 3.4 mV (ff_m40c, lscale 1.15) | 12 mV or less (the project's row) | sign-off lane | schematic |
-| Training from reset reaches done with a clean PRBS check | every corner and lscale | 1 | sign-off model | model |
-| Training time from reset, worst run | 3349 word clocks (every run) | 20,000 or less | sign-off model | model |
-| Last move of any code, and every code within one code of its final value, worst run | 2312 and 972 word clocks | | sign-off model | model |
-| Eye width at 1e-12, estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.62 to 0.73 UI (worst ff_m40c) | 0.3 UI, stretch | sign-off model | model |
-| Trained codes at an end of their range | none in 12 runs | 0 | sign-off model | model |
-| Return loss to 6 GHz, worst corner and spread | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | sign-off input | schematic |
-| Return loss to 9 GHz, worst corner and spread | -18.6 dB (ss_m40c, lscale 0.85) | -15 dB, stretch | sign-off input | schematic |
-| CTLE boost at 6 GHz, code 15, worst of ss_105c and ss_m40c | 12.38 dB (ss_105c, lscale 0.85) | 12 dB or more | sign-off ctle | schematic |
-| Ringing after a 10 mV and a 20 mV supply kick, worst | 0.225 input (tt_25c, lscale 0.85), 0.078 ctle (ff_m40c, lscale 1.15) | 0.25 or less (the project's rows) | sign-off input, ctle | schematic |
-| h1 at code 31, worst of 20 seeds and both summers | 87.1 mV (ff_m40c) | 80 mV or more | sign-off summer | schematic |
-| Largest h1 step, 20 seeds | 4.993 mV (ss_105c) | 5 mV or less | sign-off summer | schematic |
-| h1 at code 0, 20 seeds | 0.033 mV (ss_105c) | 0.5 mV or less | sign-off summer | schematic |
-| Data slicer offset after rx_ctrl's trim search, worst of 20 seeds | 2.05 mV (ff_m40c) | 12 mV or less | sign-off offset | schematic |
-| Error slicer offset after the same search, worst of 20 seeds | 13.1 mV (tt_25c), not met | 12 mV or less (the project's row) | sign-off offset | schematic |
-| CTLE offset at the summer input, 3 sigma of 20 seeds | 16.7 to 25.6 mV, not met | 3 mV budget | sign-off offset | schematic |
-| h1 tap left one UI after the slicer clock, code 31 | 3.1 to 21.9 mV, not met | 1 mV budget | sign-off summer | schematic |
-| Error slicer reach over the trained level, worst of h1 0 and 31 | 1.80 (ss_m40c) | | sign-off model | model, tables from the transistors |
-| Logic bench failures | 0 of 48 checks | 0 | sign-off logic | RTL and model |
-| Channel no code can reach: adaptation times out and flags it | flagged | 1 | sign-off logic | RTL and model |
-| Outputs unknown after reset | 0 | 0 | sign-off logic (Icarus) | RTL |
-| Mean pad differential against the PRBS-7 mean, tt_25c | 2.73 mV against 3.15 mV | within 5 mV | sign-off lane | schematic |
-| Smallest setup and hold margin in the retiming and demux tree, every corner | word order right; 35.0 ps setup (rx_retime, ss_105c), 45.6 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make clocking-corners` in CI | schematic |
-| The same at twice the wire load | word order right; 28.9 ps setup and 39.4 ps hold (first rx_dmx2, ss_105c) | 15 ps or more | `make wire2x` | schematic |
-| Lane at twice the wire load, every corner at lscale 1.0 and the slow corners at 1.15 | 0 errors in 128 bits in each of 6 runs, slow-corner eye 322.5 mV, model error at most 3.3 % | | `make wire2x` | schematic |
-| Block benches at six crossed corners | every block works; boost 11.76 dB at ss_105c with fast passives, input ringing 0.30 at ss_m40c at 0.735 V, ringing 0.26 and 0.253 at ff_m40c with slow passives | as above | `make crossed` | schematic |
-| Clocking at the same crossings | word order right; 35.3 ps setup (rx_retime, ss_105c with fast passives) | 15 ps or more | `benches/clocking.py` with the crossings' parameters | schematic |
-| Trim search with PRBS running and with the transmitter quiet, tt_25c | code 65 both ways (previous release, before the mismatch draw and the CTLE damping; not rerun) | within 1 code | `make cal-search` | schematic |
-| rx_ctrl through the OpenROAD flow: period, derate, route violations | 1.3334 ns, 5 % early and late, 0 violations | 1.3334 ns or less, 5 % or more, 0 | sign-off flow | layout |
-| rx_ctrl setup and hold slack after routing, slow and fast Liberty corners | 61 and 398 ps setup, 28 and 22 ps hold | 0 or more | sign-off flow | layout |
-| Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 errors in 128 bits in each of 14 runs, eye 330 mV or more, model error at most 3.6 % | | `make lane-seeds` | schematic |
-| Lane at six crossed corners, lscale 0.85, 1.0 and 1.15 | 0 errors in 128 bits in each of 18 runs, eye 218.6 mV or more, model error at most 3.0 % | | `make crossed` | schematic |
-| CPU time of a lane run, model and transistors | 209 to 262 CPU seconds: 52 to 61 of characterisation, training and phase sweeps, 6.4 to 10.7 of the residual check, 149 to 192 of the transistor lane (two CI runs) | | sign-off lane | |
-| CPU time of a model bench run | 45 to 83 CPU seconds (two CI runs) | 2 CPU minutes | sign-off model | |
-| CPU time of the whole CI run, clean clone, 8 cores | 131.2 CPU minutes and 1545 s with the flow (31.6 CPU minutes); 114.3 and 95.0 CPU minutes before it | 180 CPU minutes, 30 minutes | `.ci/run` | |
-| The same pinned to 2 cores (`taskset -c 0,1`) | 108.0 CPU minutes, 3528 s, no time-out (before the flow; not rerun with it) | 180 CPU minutes, 120 minutes | `.ci/run` | |
-| Channel loss at 6 GHz | 13.96 dB | 14 dB by design | `make channel` | ngspice AC of the ladder |
-| Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | | `make budget` | arithmetic |
-| Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | -12 dB, -15 dB stretch | `make budget` | arithmetic |
+| prbs_typical | 0 errors in 128 bits, tt_25c, lscale 1.0 | 0 | schematic | release run, lane |
+| prbs_typical_bits | 128 bits | 127 or more | schematic | release run, lane |
+| prbs_corners | 0 errors in 128 bits in each of 12 runs (4 corners, lscale 0.85, 1.0, 1.15) | 0 | schematic | release run, lane |
+| prbs_corners_bits | 128 bits in every run | 127 or more | schematic | release run, lane |
+| eye_height | 333.7 mV (ss_105c, lscale 1.15) | 40 mV or more, slow corners | schematic | release run, lane |
+| eye_width | 0.816 UI (ss_m40c, lscale 0.85) | 0.3 UI or more, slow corners | schematic | release run, lane |
+| energy | 0.379 pJ/bit (tt_25c), block by block with clock buffers | 1.5 pJ/bit or less | schematic | release run, lane |
+| model_agreement | 7.1 % (ss_m40c, lscale 1.15) | 20 % or less | model and schematic | release run, lane |
+| return_loss | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | schematic | release run, input |
+| ctle_boost | 12.38 dB (ss_105c, lscale 0.85) | 12 dB or more, slow corners | schematic | release run, ctle |
+| slicer_offset | 2.05 mV (ff_m40c), worst of all three slicers over 20 seeds | 12 mV or less | schematic | release run, offset |
+| slicer_offset_seeds | 20 seeds | 20 or more | schematic | release run, offset |
+| h1_top | 87.1 mV (ff_m40c), worst of 20 seeds and both summers | 80 mV or more | schematic | release run, summer |
+| h1_step | 4.993 mV (ss_105c) | 5 mV or less | schematic | release run, summer |
+| h1_zero | 0.033 mV (ss_105c) | 0.5 mV or less | schematic | release run, summer |
+| training_done | 1 in every run (4 corners x 3 lscale) | 1 | model | release run, model |
+| training_time | 4815 word clocks (tt_25c, lscale 1.0) | 20,000 or less | model | release run, model |
+| logic_bench | 0 failures in 62 checks (3 listed misses, below) | 0 | RTL and model | release run, logic |
+| logic_unreachable | flagged | 1 | RTL and model | release run, logic |
+| logic_reset | 0 unknown outputs | 0 | RTL (Icarus) | release run, logic |
+| flow_period | 1.3334 ns | 1.3334 ns or less | layout | release run, flow |
+| flow_derate | 5 % early and late | 5 % or more | layout | release run, flow |
+| flow_setup_slow | 36.2 ps | 0 or more | layout | release run, flow |
+| flow_hold_slow | 34.3 ps | 0 or more | layout | release run, flow |
+| flow_setup_fast | 394.9 ps | 0 or more | layout | release run, flow |
+| flow_hold_fast | 22.9 ps | 0 or more | layout | release run, flow |
+| flow_route | 0 violations | 0 | layout | release run, flow |
+| return_loss_9g (stretch) | -18.6 dB (ss_m40c, lscale 0.85) | -15 dB or less | schematic | release run, input |
+| bathtub (stretch) | 0.655 UI at 1e-12 (ff_m40c, lscale 1.0), estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.3 UI or more | model | release run, model |
+
+### The project's own rows
+
+| Row | Figure | Limit | Kind | Run |
+|---|---|---|---|---|
+| model_codes_inside | no trained code at an end of its range in 12 runs | 0 | model | release run, model |
+| ring_ratio_input | 0.225 (tt_25c, lscale 0.85) | 0.25 or less | schematic | release run, input |
+| ring_ratio_ctle | 0.079 (ff_m40c, lscale 1.15) | 0.25 or less | schematic | release run, ctle |
+| lane_residual | 6.2 mV (ss_m40c, lscale 1.0), data slicer's decision offset in mission mode on the lane's own draw | 12 mV or less | schematic | release run, lane |
+| path_offset | 21.6 mV (ff_m40c), 14.3 to 21.6 mV over the corners; 4.4 to 8.5 mV when no level search ends half a code off; 26.5 to 48.4 mV before the offset step; **not met**, open with two recorded attempts | 12 mV or less | schematic | release run, offset |
+| tap_residual | 21.6 mV (ff_m40c), 3.2 to 21.6 mV over the corners; **not met**, open after three recorded attempts (best 8.19 mV at tt_25c) | 1 mV or less | schematic | release run, summer |
+
+### Other figures
+
+| Figure | Value | Run | Kind |
+|---|---|---|---|
+| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 in 944 bits checked, eye 308.8 mV and 0.822 UI, model error 5.4 % | `make lane-long` | schematic |
+| Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 bit errors in each of 14 runs; 12 meet every lane row, draws 2 and 3 at ff_m40c miss lane_residual (18.8 and 14.0 mV) | `make lane-seeds` | schematic |
+| Every margin at twice the wire load | lane 0 errors, slow-corner eye 326.9 mV, model error at most 8.2 %; the 2x offset run at ss_105c stopped on an undecided error slicer decision (seed 16) | `make wire2x` | schematic |
+| Smallest capture margin, every corner | 29.9 ps (rx_retime setup, ss_105c) at 1x, 27.4 ps at 2x; word order right | `make clocking-corners` in CI, `make wire2x` | schematic |
+| Error slicer level reach over the ones, h1 codes 0 and 31, both signs | 1.88 to 2.05 at h1 0, 2.23 to 2.28 at h1 31 (1.5 required); trim step 1.55 to 1.82 mV against the data slicers' 1.47 to 1.96 mV | `make reach` at every corner | schematic |
+| Held decisions in the summer bench's sweeps and its clocked check | 0.665 V and 0.645 V or more (ss_105c), above 0.9 vdd | release run, summer | schematic |
+| Crossed corners | not rerun on this release's circuits; `doc/crossed_corners.md` is from the previous release | `make crossed` | |
+| CPU time of the whole CI run, clean clone, 8 cores | see the datasheet's Results; 133.9 CPU minutes and 1556 s in the previous release | `.ci/run` | |
+| Channel loss at 6 GHz | 13.96 dB | `make channel` | ngspice AC of the ladder |
+| Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | `make budget` | arithmetic |
+| Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | `make budget` | arithmetic |
+
+The logic bench lists three misses that do not fail it: the odd data trim against the centre of
+its eye after plain training (6 codes) and with a path offset of half the trim range (3 and
+5 codes), because the error slicer sees only the even summer.
 
 ![Summer eye](doc/lane_eye.png)
 
