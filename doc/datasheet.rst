@@ -363,8 +363,15 @@ on the second CTLE, which moves the residual by the summer's shift while the tri
 Results
 -------
 
-The lane and model figures come from the release run of ``signoff run signoff/tuba.toml``,
-which runs ``benches/lane.py`` and ``benches/model.py`` at every corner and inductor spread.
+The lane and model figures come from the release run of ``signoff run signoff/tuba.toml``
+(``--release``), which runs ``benches/lane.py`` and ``benches/model.py`` at every corner and
+inductor spread. Its spec group read FAIL with 31 of 33 rows met (path_offset and
+tap_residual open) and its lock passed, and it was stopped during its faults group, which in
+release mode reruns the whole specification on a clean copy one run at a time, so it printed
+no verdict line. The CI runs came after the threshold tables had moved to decks of six probes
+with one level fit for both signs, so their characterisation differs a little: the first
+read a slow-corner eye of 328.5 mV, a model error of 7.1 % and a lane residual of 7.3 mV at
+worst, against 333.7 mV, 7.1 % and 6.2 mV here.
 Each lane run characterises the blocks, trains rx_ctrl on the model from reset, and then
 simulates 194 bits of PRBS-7 from the transmitter through the channel on the transistors
 with the codes and sampling phase found, comparing every word after settling (128 bits). A

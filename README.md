@@ -35,9 +35,13 @@ routed rx_ctrl. Each lane run simulates 194 bits of PRBS-7 from the transmitter 
 channel and compares every word after settling (128 bits), on the codes and sampling phase
 that rx_ctrl found on the model in the same run. A run this short proves no low error rate.
 
-The release run's verdict was SIGNOFF FAIL: 31 of 33 rows met, the two open rows below
-(path_offset and tap_residual) failing as the release bars require, every fault caught and
-the lock matched.
+The release run was stopped before its verdict line. Its spec group read FAIL with 31 of 33
+rows met, the two open rows below (path_offset and tap_residual) failing as the release bars
+require, and its lock group passed. Its faults group, which in release mode also reruns the
+whole specification on a clean copy one run at a time, had not finished after 64 minutes and
+was stopped to free the cores for CI. So the release verdict is not signed off, and it could
+not be while two rows are open. The CI run of the same commit's logic and circuits caught all
+four faults (SIGNOFF OPEN).
 
 ### Rows of the specification
 
