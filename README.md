@@ -40,8 +40,8 @@ rows met, the two open rows below (path_offset and tap_residual) failing as the 
 require, and its lock group passed. Its faults group, which in release mode also reruns the
 whole specification on a clean copy one run at a time, had not finished after 64 minutes and
 was stopped to free the cores for CI. So the release verdict is not signed off, and it could
-not be while two rows are open. The CI run of the same commit's logic and circuits caught all
-four faults (SIGNOFF OPEN).
+not be while two rows are open. The clean-clone CI runs of this release caught all four
+faults and read SIGNOFF OPEN (see the CPU row below).
 
 ### Rows of the specification
 
