@@ -476,8 +476,12 @@ previous release's circuits, whose two clean-clone CI runs took 114.3 and 95.0 C
 took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out. These
 three runs came before the flow bench. The clean-clone CI run with the flow took 131.2 CPU
 minutes and 1545 s on eight cores, 31.6 CPU minutes of them in the flow bench and about half
-a minute in its planted fault, and was not repeated on two cores. The CI run of this
-release's final commit is not reported here.
+a minute in its planted fault, and was not repeated on two cores. On this release a
+clean-clone CI run (commit 40e685e) took 191.8 CPU minutes and 2470 s on eight cores, over
+the 180 CPU-minute budget, so ``.ci/run`` exits non-zero although every check passed: the
+flow bench took 54.4 CPU minutes on the larger rx_ctrl, the lanes 53.3, the model bench and
+its planted fault 15.4 and 22.2, the offset bench 11.6. It shared the machine with the
+release run, and a second run alone on the machine was not finished at the end of the work.
 
 .. image:: training_trace.png
 
