@@ -481,7 +481,9 @@ clean-clone CI run (commit 40e685e) took 191.8 CPU minutes and 2470 s on eight c
 the 180 CPU-minute budget, so ``.ci/run`` exits non-zero although every check passed: the
 flow bench took 54.4 CPU minutes on the larger rx_ctrl, the lanes 53.3, the model bench and
 its planted fault 15.4 and 22.2, the offset bench 11.6. It shared the machine with the
-release run, and a second run alone on the machine was not finished at the end of the work.
+release run. A second run alone on the machine (commit 2c9e6c3, code unchanged) took 218.4
+CPU minutes and 2588 s, with the flow bench at 57.4 and the lanes at 68.7, and also read
+SIGNOFF OPEN with every fault caught.
 
 .. image:: training_trace.png
 

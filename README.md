@@ -99,7 +99,7 @@ faults and read SIGNOFF OPEN (see the CPU row below).
 | Error slicer level reach over the ones, h1 codes 0 and 31, both signs | 1.88 to 2.05 at h1 0, 2.23 to 2.28 at h1 31 (1.5 required); trim step 1.55 to 1.82 mV against the data slicers' 1.47 to 1.96 mV | `make reach` at every corner | schematic |
 | Held decisions in the summer bench's sweeps and its clocked check | 0.665 V and 0.645 V or more (ss_105c), above 0.9 vdd | release run, summer | schematic |
 | Crossed corners | not rerun on this release's circuits; `doc/crossed_corners.md` is from the previous release | `make crossed` | |
-| CPU time of the whole CI run, clean clone, 8 cores | 191.8 CPU minutes and 2470 s, **over the 180 CPU-minute budget**, so `.ci/run` exits non-zero although every check passes (the flow bench took 54.4 CPU minutes, the routed rx_ctrl now holding the offset step, and the lanes 53.3); 133.9 CPU minutes and 1556 s in the previous release | `.ci/run` on 40e685e | |
+| CPU time of the whole CI run, clean clone, 8 cores | 191.8 CPU minutes and 2470 s, **over the 180 CPU-minute budget**, so `.ci/run` exits non-zero although every check passes (the flow bench took 54.4 CPU minutes, the routed rx_ctrl now holding the offset step, and the lanes 53.3); 133.9 CPU minutes and 1556 s in the previous release | `.ci/run` on 40e685e; a second run on 2c9e6c3 alone on the machine took 218.4 CPU minutes and 2588 s (flow 57.4, lanes 68.7) | |
 | Channel loss at 6 GHz | 13.96 dB | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | `make budget` | arithmetic |
