@@ -2,8 +2,13 @@
 """Model characterisation"""
 
 import argparse
+import contextlib
+import fcntl
+import hashlib
+import io
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +32,11 @@ from tools import mismatch, measure, spice  # noqa: E402
 
 START = lane_deck.START_BITS * UI
 PARAMETER_FILE = "model_params.txt"
+
+# Parameter files kept for the benches that characterise the same corner, keyed by a hash of
+# everything that the characterisation reads
+SHARED = ROOT / "build" / "characterised"
+SHARED_SOURCES = ("benches", "tools", "circuits", "channel")
 
 # Channel, termination, summer and cal leak are taken at the middle boost code
 BLOCK_BOOST = 8
@@ -640,6 +650,85 @@ def characterise(folder, header, netlist, vdd, params, draw=None):
     check(compressed, pulse)
     print(f"characterise: wrote {path}")
     return path
+
+
+def inputs_key(header, netlist, vdd, params, draw=None):
+    """Hash of every input of a characterisation: the header, the netlist without its comment
+    lines, the project's benches, tools, circuits and channel, the supply, the corner's
+    parameters, the mismatch draw and the step ceiling."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        data = data if isinstance(data, bytes) else str(data).encode()
+        digest.update(f"{label} {len(data)}\n".encode())
+        digest.update(data)
+
+    add("header", Path(header).read_bytes())
+    add("netlist", "".join(line for line in Path(netlist).read_text().splitlines(keepends=True)
+                           if not line.lstrip().startswith("*")))
+    for folder in SHARED_SOURCES:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                add(path.relative_to(ROOT).as_posix(), path.read_bytes())
+    add("vdd", repr(float(vdd)))
+    add("params", repr(sorted((str(name), str(value)) for name, value in params.items())))
+    add("draw", "none" if draw is None else repr((draw.seed, sorted(draw.values.items()))))
+    add("step_limit", repr(char_decks.STEP_LIMIT))
+    return digest.hexdigest()[:24]
+
+
+class Tee(io.TextIOBase):
+    def __init__(self, *streams):
+        self.streams = streams
+
+    def write(self, text):
+        for stream in self.streams:
+            stream.write(text)
+        return len(text)
+
+    def flush(self):
+        for stream in self.streams:
+            stream.flush()
+
+
+def characterise_shared(folder, header, netlist, vdd, params, draw=None):
+    """characterise(), or a copy of the parameter file that an earlier characterisation wrote
+    from exactly the same inputs.
+
+    The model bench and the lane bench characterise the same corner and draw, so whichever
+    starts second waits for the first and takes its file and its printed report. A failed
+    characterisation leaves nothing to share.
+    """
+    folder = Path(folder).resolve()
+    key = inputs_key(header, netlist, vdd, params, draw)
+    store = SHARED / key
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / PARAMETER_FILE).is_file():
+            folder.mkdir(parents=True, exist_ok=True)
+            path = folder / PARAMETER_FILE
+            shutil.copyfile(store / PARAMETER_FILE, path)
+            origin = (store / "origin.txt").read_text().strip()
+            print(f"characterise: inputs {key} were characterised in {origin}, which counts its CPU time; "
+                  "its report follows", flush=True)
+            lines = (store / "report.txt").read_text().splitlines(keepends=True)
+            print("".join(line for line in lines if not line.startswith("cpu_s")), end="", flush=True)
+            print(f"characterise: copied {store / PARAMETER_FILE} to {path}", flush=True)
+            return path
+
+        report = io.StringIO()
+        with contextlib.redirect_stdout(Tee(sys.stdout, report)):
+            path = characterise(folder, header, netlist, vdd, params, draw)
+        partial = SHARED / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        shutil.copyfile(path, partial / PARAMETER_FILE)
+        (partial / "report.txt").write_text(report.getvalue())
+        (partial / "origin.txt").write_text(f"{folder}\n")
+        partial.rename(store)
+        print(f"characterise: kept a copy as {store / PARAMETER_FILE}", flush=True)
+        return path
 
 
 def measure_all(runner, vdd):

@@ -103,7 +103,7 @@ def train_slice(folder, header, netlist, vdd, values, draw):
     the trained codes; the figures are those of a training from reset at that final phase.
     """
     folder = Path(folder)
-    params = characterise.characterise(folder / "characterise", header, netlist, vdd, values, draw)
+    params = characterise.characterise_shared(folder / "characterise", header, netlist, vdd, values, draw)
     binary = model_run.build()
     phase = model_run.sweep_phase(binary, params, START_CODES, folder / "sweep_start")
     first = model_run.train(binary, params, phase, folder / "train_start")

@@ -846,6 +846,19 @@ CI at half its CPU time
    that, and the rest is the machine's lighter load, because every run costs more CPU time
    when more runs share the cores and their caches.
 
+One characterisation for the model and lane benches
+   A clean-clone CI run took 191.8 to 218.4 CPU minutes against its budget of 180. The model
+   bench and the lane bench both characterised the slice at the same corner, inductor spread
+   and mismatch draw, which gives the same parameter file to the last digit (two runs at
+   tt_25c compared whole), and each characterisation cost 78 to 117 CPU seconds. The benches
+   now call ``characterise_shared``, which keys the file by a hash of the header, the netlist
+   without its comment lines, the benches, tools, circuits and channel, the supply, the
+   corner's parameters, the draw and the step ceiling. The first bench to start characterises
+   and keeps the file and its report under ``build/characterised``, and the other waits on a
+   lock and copies them. A lane run at tt_25c then spent 11.4 CPU seconds on the model where it
+   spent 117, and trained to the same codes in the same 4815 word clocks as the model bench
+   beside it.
+
 Characterisation over mismatch draws and crossed corners
 --------------------------------------------------------
 

@@ -1075,3 +1075,111 @@ def test_dac_guesses_follow_the_code():
                      "xdfe.xthdac_odd.code0_b": 0.0, "xdfe.xthdac_odd.code0_d": 0.7,
                      "xdfe.xthdac_even.code0_b": 0.699, "mid_p": 0.45}
     assert char_decks.dac_guesses(seed, "xdfe.xthdac_odd.", ("xdfe.tho_p",), 64, 0.7) == seed
+
+
+# Shared parameter files
+
+class StubDraw:
+    def __init__(self, seed, values):
+        self.seed, self.values = seed, values
+
+
+def shared_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_25c\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n.subckt a x y\nR1 x y 1k\n.ends\n")
+    return header, netlist
+
+
+def test_inputs_key_follows_every_input(tmp_path):
+    print("the key ignores comment lines and follows the netlist, supply, parameters and draw")
+    header, netlist = shared_inputs(tmp_path)
+    draw = StubDraw(7, {"xa.m1": 0.01})
+    key = characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, draw)
+    netlist.write_text("* The cells of bench lane\n.subckt a x y\nR1 x y 1k\n.ends\n")
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, draw) == key
+    assert characterise.inputs_key(header, netlist, 0.665, {"lscale": 1.0}, draw) != key
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.15}, draw) != key
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, StubDraw(8, draw.values)) != key
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, StubDraw(7, {"xa.m1": 0.02})) != key
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, None) != key
+    netlist.write_text("* The cells of bench lane\n.subckt a x y\nR1 x y 2k\n.ends\n")
+    assert characterise.inputs_key(header, netlist, 0.7, {"lscale": 1.0}, draw) != key
+
+
+def test_characterise_shared_runs_once_for_the_same_inputs(tmp_path, monkeypatch):
+    print("the second bench takes the first one's file and report; other inputs characterise again")
+    header, netlist = shared_inputs(tmp_path)
+    monkeypatch.setattr(characterise, "SHARED", tmp_path / "shared")
+    calls = []
+
+    def stub(folder, header, netlist, vdd, params, draw=None):
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        print(f"h1_step_mv = {len(calls) * 10}")
+        path = folder / characterise.PARAMETER_FILE
+        path.write_text(f"# run {len(calls)} vdd {vdd}\n")
+        return path
+
+    monkeypatch.setattr(characterise, "characterise", stub)
+    first = characterise.characterise_shared(tmp_path / "model", header, netlist, 0.7, {"lscale": 1.0})
+    second = characterise.characterise_shared(tmp_path / "lane", header, netlist, 0.7, {"lscale": 1.0})
+    assert len(calls) == 1
+    assert second == tmp_path / "lane" / characterise.PARAMETER_FILE
+    assert second.read_text() == first.read_text() == "# run 1 vdd 0.7\n"
+    other = characterise.characterise_shared(tmp_path / "slow", header, netlist, 0.665, {"lscale": 1.0})
+    assert len(calls) == 2
+    assert other.read_text() == "# run 2 vdd 0.665\n"
+
+
+def test_characterise_shared_reprints_the_report(tmp_path, monkeypatch, capsys):
+    print("the copy prints the report that the characterisation printed, without its CPU time")
+    header, netlist = shared_inputs(tmp_path)
+    monkeypatch.setattr(characterise, "SHARED", tmp_path / "shared")
+
+    def stub(folder, header, netlist, vdd, params, draw=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        print("h1_step_mv = 12.5")
+        print("cpu_s = 80.5")
+        path = folder / characterise.PARAMETER_FILE
+        path.write_text("# file\n")
+        return path
+
+    monkeypatch.setattr(characterise, "characterise", stub)
+    characterise.characterise_shared(tmp_path / "model", header, netlist, 0.7, {})
+    assert "cpu_s = 80.5" in capsys.readouterr().out
+    characterise.characterise_shared(tmp_path / "lane", header, netlist, 0.7, {})
+    printed = capsys.readouterr().out
+    assert "h1_step_mv = 12.5" in printed
+    assert "cpu_s" not in printed
+
+
+def test_characterise_shared_keeps_nothing_from_a_failure(tmp_path, monkeypatch):
+    print("a failed characterisation is run again by the next bench")
+    header, netlist = shared_inputs(tmp_path)
+    monkeypatch.setattr(characterise, "SHARED", tmp_path / "shared")
+    calls = []
+
+    def failing(folder, header, netlist, vdd, params, draw=None):
+        calls.append(folder)
+        raise characterise.CharacterisationError("compression fit missed")
+
+    monkeypatch.setattr(characterise, "characterise", failing)
+    for name in ("model", "lane"):
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.characterise_shared(tmp_path / name, header, netlist, 0.7, {})
+    assert len(calls) == 2
+
+
+def test_characterise_shared_fails_on_a_garbled_store(tmp_path, monkeypatch):
+    print("a kept file without its report is an error, not a pass")
+    header, netlist = shared_inputs(tmp_path)
+    monkeypatch.setattr(characterise, "SHARED", tmp_path / "shared")
+    key = characterise.inputs_key(header, netlist, 0.7, {})
+    store = tmp_path / "shared" / key
+    store.mkdir(parents=True)
+    (store / characterise.PARAMETER_FILE).write_text("# file\n")
+    monkeypatch.setattr(characterise, "characterise", lambda *args, **kwargs: pytest.fail("ran again"))
+    with pytest.raises(FileNotFoundError):
+        characterise.characterise_shared(tmp_path / "lane", header, netlist, 0.7, {})
