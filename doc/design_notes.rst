@@ -859,6 +859,15 @@ One characterisation for the model and lane benches
    spent 117, and trained to the same codes in the same 4815 word clocks as the model bench
    beside it.
 
+A coarser step ceiling for the lane, not taken
+   The transistor lane is the largest part of CI's time (12 runs of 150 to 210 CPU seconds),
+   so its deck was rerun at a 4 and a 5 ps step ceiling against the 3 ps that it uses. At
+   ss_105c with lscale 1.15 the eye read 344.7 mV at 3 ps, 343.5 mV at 4 ps and 342.1 mV at
+   5 ps, with the same decisions and energy, and at tt_25c 363.8 mV at 3 ps and 362.4 mV at
+   5 ps. The 5 ps deck had 29 % fewer time points but saved only 10 to 20 % of the CPU time
+   on a loaded machine, because the slicers' regeneration sets the step wherever it matters.
+   The ceiling stays at 3 ps.
+
 Characterisation over mismatch draws and crossed corners
 --------------------------------------------------------
 
