@@ -10,7 +10,7 @@ Result
    at tt_25c it runs with 30 to 70 mV across it and the inner nodes follow ih1 again, and
    tt_25c and ss_m40c got worse. It also matches worse: the step spread at tt_25c rises from
    0.06 to 0.14 LSB, and h1_step reaches 5.65 mV at ss_105c, over its row. Summer bench,
-   schematic:
+   schematic, each run a folder under ``build/tap/``:
 
    ========  ========  =======  ========  =====================
    Corner    Residual  h1 top   h1 step   Run
