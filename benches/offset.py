@@ -77,16 +77,22 @@ LEVEL_SPREAD = 0.3
 
 # Centring after adaptation, as rx_ctrl_offset does it: the level of the ones and of the
 # zeros in half codes, their midpoint in quarter level codes, times the ratio (trim codes a
-# level code, four fraction bits), rounded, moves every trim. Until the centring step is in
-# rtl/, its register reset values are taken as 3.0 and three passes.
+# level code, four fraction bits), rounded, moves every trim. In a pass that reads each level
+# on the error slicer's trim, a level code beside each crossing is held and the trim search
+# adds the rest in half trim codes. Until the centring step is in rtl/, its register reset
+# values are taken as 3.0, three passes and no trim search.
 OFFSET_RTL = ROOT / "rtl" / "rx_ctrl_offset.sv"
-CENTRING_DEFAULT = {"ratio": 0x30, "passes": 3}
+CENTRING_DEFAULT = {"ratio": 0x30, "passes": 3, "fine": 0}
 FRACTION_BITS = 4
 
 # Level of the ones at the summer output that the centring searches for. A search on counted
-# decisions can end half a level code either side of its noiseless crossing, in half codes.
+# decisions can end half a step either side of its noiseless crossing, in half codes of the
+# DAC that it searches. A trim-search pass holds a level code of the pair around the crossing,
+# which such a search can leave one code lower or higher where the crossing lies within half
+# a code of either code of the pair.
 ONES_LEVEL = 0.150
 DITHER = (-1, 0, 1)
+HELD_DITHER = (-1, 0, 1)
 
 SEARCH_STEPS = 7
 RETRY_STEPS = 11
@@ -148,18 +154,18 @@ def rtl_settings(cal_path=CAL_RTL, regs_path=REGS_RTL):
 
 
 def centring_settings(offset_path=OFFSET_RTL, regs_path=REGS_RTL):
-    """Ratio (in sixteenths of a trim code a level code) and passes of rx_ctrl's centring, the
+    """Ratio (in sixteenths of a trim code a level code), passes and whether the last pass
+    reads each level on the error slicer's trim (fine, 0 or 1) of rx_ctrl's centring, the
     registers' reset values; the defaults stand only while the centring step is not built."""
     if not Path(offset_path).exists():
         return dict(CENTRING_DEFAULT, source="default")
     text = Path(regs_path).read_text() if Path(regs_path).exists() else ""
     found = {"source": Path(regs_path).name}
-    for name, pattern in (("ratio", r"RatioReset\s*=\s*\d+'([hd])([0-9a-fA-F]+)"),
-                          ("passes", r"PassesReset\s*=\s*\d+'([hd])([0-9a-fA-F]+)")):
-        match = re.search(pattern, text)
+    for name, register in (("ratio", "RatioReset"), ("passes", "PassesReset"), ("fine", "FineReset")):
+        match = re.search(rf"\b{register}\s*=\s*\d+'([hdb])([0-9a-fA-F]+)\b", text)
         if not match:
             raise OffsetError(f"{Path(regs_path).name} sets no centring {name}")
-        found[name] = int(match[2], 16 if match[1] == "h" else 10)
+        found[name] = int(match[2], {"h": 16, "d": 10, "b": 2}[match[1]])
     return found
 
 
@@ -939,9 +945,9 @@ def summer_shifts(front):
 # Path offset in mission mode, after rx_ctrl's centring
 
 def level_crossing(table, target):
-    """Crossing of a level search in half codes, as rx_ctrl_offset reads it without noise: a
-    quarter code above the highest code whose threshold lies below the target, so half way
-    to the next one. None when the target lies beyond either end."""
+    """Crossing of a level or trim search in half codes, as rx_ctrl_offset reads it without
+    noise: a quarter code above the highest code whose threshold lies below the target, so half
+    way to the next one. None when the target lies beyond either end."""
     table = np.asarray(table, dtype=float)
     if table.shape != (CODES,) or not np.all(np.isfinite(table)):
         raise OffsetError("a level table holds 128 finite values")
@@ -951,55 +957,108 @@ def level_crossing(table, target):
     return 2 * int(below[-1]) + 1
 
 
-def trim_move(ones, zeros, ratio):
+def trim_move(ones, zeros, ratio, fine=0):
     """Trim step of one pass: the midpoint of the two levels in quarter level codes from code
-    64, times the ratio in sixteenths, rounded to a trim code."""
+    64, times the ratio in sixteenths, plus the trim searches' midpoint (fine, the sum of both
+    readings in half trim codes less four times the error trim), rounded to a trim code."""
     midpoint = ones + zeros - 4 * MID_CODE
-    return (midpoint * ratio + 32) >> 6
+    return (midpoint * ratio + 16 * fine + 32) >> 6
 
 
-def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEVEL, dither=None):
+def held_code(table, target, crossing, dither, upper=False):
+    """Level code that a trim-search pass holds: the code just below the crossing, or above it
+    when upper, each one lower or higher where a search ending half a code low (dither -1) or
+    high (+1) leaves its pair one code lower or higher."""
+    below = crossing // 2
+    fraction = (target - table[below]) / (table[below + 1] - table[below])
+    if dither < 0 and fraction < 0.5:
+        below -= 1
+    elif dither > 0 and fraction >= 0.5:
+        below += 1
+    return below + int(upper)
+
+
+def side_dithers(fine):
+    """Ways one side's search can end beside its noiseless crossing: a half level code, or on a
+    trim-search pass the held level code and the trim's half code."""
+    return list(itertools.product(HELD_DITHER, DITHER)) if fine else list(DITHER)
+
+
+def centring_pass(trims, thresholds, error_level, mission, ratio, fine, ones, shift):
+    """Trims after one pass. shift holds the ones' and the zeros' dither, each a half-code
+    count, or on a trim-search pass a (level code, half trim code) pair."""
+    error = np.asarray(thresholds["err"], dtype=float)
+    level = np.asarray(error_level, dtype=float)
+    readings, trim_sum = [], 0
+    for sign, dither in zip((1, -1), shift):
+        target = sign * ones + mission["even"]
+        crossing = level_crossing(error[trims["err"]] + level, target)
+        if crossing is None:
+            raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
+        if not fine:
+            readings.append(crossing + dither)
+            continue
+
+        # Hold the code on the side of the crossing that moves the error trim towards mid-scale,
+        # and search that trim
+        upper = trims["err"] >= MID_CODE
+        held = min(max(held_code(error[trims["err"]] + level, target, crossing, dither[0], upper), 0), CODES - 1)
+        reading = level_crossing(error + level[held], target)
+        if reading is None:
+            raise OffsetError(f"the error slicer's trim cannot reach {sign * ones * 1e3:+.0f} mV "
+                              f"at level code {held}")
+        readings.append(2 * held)
+        trim_sum += reading + dither[1] - 2 * trims["err"]
+    move = trim_move(readings[0], readings[1], ratio, trim_sum)
+    return {kind: min(max(code + move, 0), CODES - 1) for kind, code in trims.items()}
+
+
+def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEVEL, dither=None, fine=0):
     """Trims after the centring passes, and the data slicers' decision offsets in mission mode.
 
     trims: {kind: code} after calibration. thresholds: {kind: table against the trim code}.
     error_level: the error slicer's level shift against the level code. mission: {even, odd}
-    summer output offset in mission mode. dither: per pass, the half codes by which the ones'
-    and the zeros' levels end beside their crossings.
+    summer output offset in mission mode. fine: 1 when the last pass reads each level on the
+    error slicer's trim. dither: per pass, the ones' and the zeros' shifts as centring_pass
+    takes them.
     """
     trims = dict(trims)
     if sorted(trims) != sorted(KINDS) or sorted(thresholds) != sorted(KINDS):
         raise OffsetError("centring needs the trims and tables of all three slicers")
     for index in range(passes):
-        error = np.asarray(thresholds["err"], dtype=float)[trims["err"]] + np.asarray(error_level, dtype=float)
-        crossings = []
-        for sign in (1, -1):
-            crossing = level_crossing(error, sign * ones + mission["even"])
-            if crossing is None:
-                raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
-            crossings.append(crossing)
-        shift = dither[index] if dither else (0, 0)
-        move = trim_move(crossings[0] + shift[0], crossings[1] + shift[1], ratio)
-        trims = {kind: min(max(code + move, 0), CODES - 1) for kind, code in trims.items()}
-    offsets = {kind: float(np.asarray(thresholds[kind], dtype=float)[trims[kind]] - mission[kind])
-               for kind in DATA_KINDS}
-    return trims, offsets
+        searched = bool(fine) and index == passes - 1
+        shift = dither[index] if dither else ((0, 0), (0, 0)) if searched else (0, 0)
+        trims = centring_pass(trims, thresholds, error_level, mission, ratio, searched, ones, shift)
+    return trims, mission_offsets(trims, thresholds, mission)
+
+
+def mission_offsets(trims, thresholds, mission):
+    return {kind: float(np.asarray(thresholds[kind], dtype=float)[trims[kind]] - mission[kind])
+            for kind in DATA_KINDS}
 
 
 def path_offsets(tables, levels, front, lane_results, centring, ones=ONES_LEVEL):
     """{seed: calibrated, centred and worst dithered decision offsets of each data slicer} in
-    mission mode, input-referred at the summer output."""
-    ratio, passes = centring["ratio"], centring["passes"]
-    dithers = list(itertools.product(itertools.product(DITHER, DITHER), repeat=passes))
+    mission mode, input-referred at the summer output. The dithered passes are followed as the
+    set of trims that they can reach, which gives the same worst case as every combination."""
+    ratio, passes, fine = centring["ratio"], centring["passes"], centring["fine"]
     found = {}
     for seed in SEEDS:
         trims = {kind: lane_results[(kind, seed)]["code"] for kind in KINDS}
         thresholds = {kind: tables[(kind, seed)] for kind in KINDS}
         mission = {kind: front[seed][f"mission_{kind}"] for kind in DATA_KINDS}
-        calibrated = {kind: float(thresholds[kind][trims[kind]] - mission[kind]) for kind in DATA_KINDS}
-        centred, offsets = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones)
+        calibrated = mission_offsets(trims, thresholds, mission)
+        centred, offsets = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, fine=fine)
+        reached = {tuple(trims[kind] for kind in KINDS)}
+        for index in range(passes):
+            searched = bool(fine) and index == passes - 1
+            sides = side_dithers(searched)
+            reached = {tuple(centring_pass(dict(zip(KINDS, state)), thresholds, levels[seed], mission, ratio,
+                                           searched, ones, shift)[kind] for kind in KINDS)
+                       for state in reached for shift in itertools.product(sides, sides)}
         worst_case = {kind: 0.0 for kind in DATA_KINDS}
-        for dither in dithers:
-            _, shifted = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, dither)
+        for state in sorted(reached):
+            shifted = mission_offsets(dict(zip(KINDS, state)), thresholds, mission)
             for kind in DATA_KINDS:
                 if abs(shifted[kind]) > abs(worst_case[kind]):
                     worst_case[kind] = shifted[kind]
@@ -1067,7 +1126,8 @@ def main():
         # Centring in mission mode
         centring = centring_settings()
         print(f"offset: centring with ratio {centring['ratio'] / 2 ** FRACTION_BITS:g}, "
-              f"{centring['passes']} passes ({centring['source']}), ones at {ONES_LEVEL * 1e3:.0f} mV", flush=True)
+              f"{centring['passes']} passes, {'the last on the error trim' if centring['fine'] else 'no trim search'} "
+              f"({centring['source']}), ones at {ONES_LEVEL * 1e3:.0f} mV", flush=True)
         paths = path_offsets(tables, levels, front, lane_results, centring)
     except (spice.SimulationError, measure.MeasurementError, mismatch.MismatchError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
@@ -1095,6 +1155,7 @@ def main():
     printed["level_step_mv"] = 1e3 * float(np.mean(np.diff(levels[NOMINAL][MID_CODE - 4:MID_CODE + 5])))
     printed["centring_ratio"] = centring["ratio"] / 2 ** FRACTION_BITS
     printed["centring_passes"] = centring["passes"]
+    printed["centring_trim_search"] = centring["fine"]
     printed["ones_level_mv"] = ONES_LEVEL * 1e3
     printed["cpu_s"] = cpu_seconds() - start
     for name, value in printed.items():

@@ -575,6 +575,52 @@ Path offset against its 12 mV row
    level DAC with a finer step and the same reach, or a search that reads each level on the
    error slicer's own trim, would be the next attempt.
 
+Path offset read on the error slicer's trim
+   The third attempt reads each level to a trim code. In the last of the three passes, once
+   the level search of a side has found the code pair around its crossing, the offset step
+   holds the level DAC at one code of the pair and searches the error slicer's own trim for
+   the 50 % point, with the same search and quarter-code reading, so the level comes out in
+   half trim codes. The step then moves every trim by the ratio times the held codes'
+   midpoint from 64 plus the trim readings' midpoint from the error trim, and the error
+   trim pin follows the search while it runs. The first two passes read the level alone.
+   Bit 4 of register 0x18 turns the trim search on and is set at reset.
+
+   Held at the code below each crossing, as first built, the search ran past the top of the
+   trim at ss_m40c. Seed 19 carries 66.5 mV of CTLE offset there, and its error trim sits at
+   112 after two passes (116 to 118 with their dither). With the held code one lower the
+   search then needs more of the trim than is left above it. The step now holds the code
+   above the crossing when the error trim is in its upper half, so that the search always
+   moves that trim towards mid-scale. With the code below held, tt_25c had read 5.05 mV and
+   ff_m40c 7.40 mV.
+
+   With each level search allowed to end half a level code off its crossing, each trim
+   search half a trim code off, and the held code one lower or higher where the crossing
+   lies within half a code of either end of its pair, the worst data slicer over 20 seeds
+   reads:
+
+   ======== ============= ============= ================= =========================
+   corner   with dither   no dither     level alone       run folder
+   ======== ============= ============= ================= =========================
+   tt_25c   6.31 mV       4.36 mV       14.3 mV           ``build/off_fine_tt_25c``
+   ss_105c  4.56 mV       2.79 mV       16.6 mV           ``build/off_fine_ss_105c``
+   ss_m40c  7.09 mV       5.30 mV       16.0 mV           ``build/off_fine_ss_m40c``
+   ff_m40c  7.00 mV       4.94 mV       21.6 mV           ``build/off_fine_ff_m40c``
+   ======== ============= ============= ================= =========================
+
+   The row is met at every corner. The calibrated figures (26.5 to 48.4 mV) and the trim
+   residuals (1.62 to 2.05 mV) are unchanged. Without dither tt_25c reads as it did with the
+   level alone, so the reading no longer sets that figure. What is left was not taken apart
+   further. The odd slicer following the even summer's offset, the trims' own steps and the
+   one ratio for every level code are the candidates.
+
+   A trim search in every pass would read 4.57 mV at tt_25c and the same 7.00 mV at ff_m40c,
+   but its thirteen searches would take about 2700 word clocks of the step's 2800-clock
+   time-out. In the last pass alone the step takes 1871 word clocks in the unit bench, the
+   logic bench trains in 5192 word clocks against 4760 and the model bench in 5193 at
+   tt_25c, so the time-outs keep their reset values. The replay costs 3 CPU seconds a
+   corner. rx_ctrl grows by 14 flops and 249 gates (8134 cells against 7871 after Yosys
+   synthesis).
+
 Lane
 ----
 

@@ -44,13 +44,15 @@ module rx_ctrl (
   logic [4:0]  boost_margin;
   logic [7:0]  offset_ratio;
   logic [3:0]  offset_passes;
+  logic        offset_fine;
 
   logic        cal_done;
   logic [6:0]  cal_trim_even, cal_trim_odd, cal_trim_err;
   logic        settled;
   logic        offset_done, offset_trim_we, offset_level_we;
   logic [6:0]  offset_trim_even, offset_trim_odd, offset_trim_err;
-  logic [6:0]  offset_level, probe_level;
+  logic [6:0]  offset_level, probe_level, probe_trim;
+  logic        probing_trim;
   logic        boost_we, h1_we, lms_level_we, level_we;
   logic [3:0]  boost_next, boost;
   logic [4:0]  h1_next, h1;
@@ -145,7 +147,8 @@ module rx_ctrl (
     .h1_floor_o          (h1_floor),
     .boost_margin_o      (boost_margin),
     .offset_ratio_o      (offset_ratio),
-    .offset_passes_o     (offset_passes)
+    .offset_passes_o     (offset_passes),
+    .offset_fine_o       (offset_fine)
   );
 
   rx_ctrl_seq u_seq (
@@ -228,6 +231,7 @@ module rx_ctrl (
     .window_i    (cal_window),
     .ratio_i     (offset_ratio),
     .passes_i    (offset_passes),
+    .fine_i      (offset_fine),
     .word_i      (rx_word_q),
     .err_i       (err_q),
     .trim_even_i (trim_even),
@@ -238,6 +242,8 @@ module rx_ctrl (
     .trim_odd_o  (offset_trim_odd),
     .trim_err_o  (offset_trim_err),
     .probe_o     (probe_level),
+    .probing_trim_o (probing_trim),
+    .probe_trim_o   (probe_trim),
     .level_we_o  (offset_level_we),
     .level_o     (offset_level),
     .done_o      (offset_done)
@@ -271,7 +277,7 @@ module rx_ctrl (
 
   // Drive the DAC codes from flops to keep glitches off the analog. h1 and the level are held
   // at zero during calibration whatever the overrides say, and the offset step drives the
-  // level while it searches.
+  // level while it searches and the error trim while it reads a level on that trim.
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       boost_o    <= 4'd8;
@@ -286,7 +292,7 @@ module rx_ctrl (
       h1_o       <= cal ? 5'd0 : h1;
       thr_even_o <= trim_even;
       thr_odd_o  <= trim_odd;
-      thr_err_o  <= trim_err;
+      thr_err_o  <= (offset && probing_trim) ? probe_trim : trim_err;
       level_o    <= cal ? 7'd64 : offset ? probe_level : level;
       cal_o      <= cal;
     end

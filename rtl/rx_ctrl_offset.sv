@@ -10,6 +10,7 @@ module rx_ctrl_offset (
   input  logic [7:0]  window_i,
   input  logic [7:0]  ratio_i,      // trim codes per level code, four fraction bits
   input  logic [3:0]  passes_i,
+  input  logic        fine_i,       // the last pass reads each level on the error trim
 
   input  logic [15:0] word_i,
   input  logic [7:0]  err_i,
@@ -23,6 +24,8 @@ module rx_ctrl_offset (
   output logic [6:0]  trim_err_o,
 
   output logic [6:0]  probe_o,      // level code on the pin while enabled
+  output logic        probing_trim_o, // error trim code on the pin while set
+  output logic [6:0]  probe_trim_o,
   output logic        level_we_o,
   output logic [6:0]  level_o,
   output logic        done_o
@@ -58,6 +61,10 @@ module rx_ctrl_offset (
   logic [6:0]         code_q;
   logic [2:0]         bit_q;
   logic               pair_q;
+  logic               fine_q;
+  logic               fine_pass;
+  logic [6:0]         held;
+  logic signed [9:0]  fine_sum_q;
   logic signed [11:0] diff_q;
   logic signed [11:0] diff_total;
   logic signed [11:0] above_q;
@@ -76,7 +83,7 @@ module rx_ctrl_offset (
   logic signed [8:0]  total_d, total_q;
   logic [6:0]         base_even_q, base_odd_q, base_err_q;
 
-  // Steps that search a level
+  // Steps that search a level, or the error trim on a held level
   function automatic logic searching(step_e step);
     return step == StepOnes || step == StepZeros || step == StepFinal;
   endfunction
@@ -153,6 +160,13 @@ module rx_ctrl_offset (
   // Midpoint of the two levels in half codes from zero level, four per level code
   assign midpoint = 10'($signed({2'b00, ones_q}) + $signed({2'b00, zeros_q})) - 10'sd256;
 
+  // The last pass holds a level code beside each crossing and reads the rest on the error
+  // slicer's own trim, in half trim codes. It holds the code above the crossing when the error
+  // trim sits in its upper half, so that the search moves that trim towards mid-scale and
+  // keeps a level step of room before its rail.
+  assign fine_pass = fine_i && (pass_q + 4'd1 >= passes_i) && (step_q != StepFinal);
+  assign held      = found + {6'd0, trim_err_i[6]};
+
   // Trim step, scaled by the ratio and rounded, four fraction bits and two of the midpoint
   assign move = 12'((scaled_q + 18'sd32) >>> 6);
 
@@ -177,6 +191,8 @@ module rx_ctrl_offset (
       code_q   <= 7'd64;
       bit_q    <= 3'd6;
       pair_q   <= 1'b0;
+      fine_q   <= 1'b0;
+      fine_sum_q <= '0;
       diff_q   <= '0;
       above_q  <= '0;
       ones_q   <= '0;
@@ -197,6 +213,8 @@ module rx_ctrl_offset (
       code_q   <= 7'd64;
       bit_q    <= 3'd6;
       pair_q   <= 1'b0;
+      fine_q   <= 1'b0;
+      fine_sum_q <= '0;
       diff_q   <= '0;
       above_q  <= '0;
     end else begin
@@ -221,12 +239,22 @@ module rx_ctrl_offset (
               pair_q  <= 1'b1;
               code_q  <= code_q + 7'd1;
             end else begin
-              if (step_q == StepZeros) begin
-                zeros_q <= half_code;
-                step_q  <= StepScale;
+              if (fine_pass && !fine_q) begin
+                // Hold a code of the pair and search the trim from mid-scale
+                if (step_q == StepZeros) zeros_q <= {held, 1'b0};
+                else ones_q <= {held, 1'b0};
+                fine_q <= 1'b1;
               end else begin
-                ones_q <= half_code;
-                if (step_q == StepOnes) step_q <= StepZeros;
+                if (fine_q) begin
+                  fine_sum_q <= fine_sum_q + $signed({2'b00, half_code}) - $signed({2'b00, trim_err_i, 1'b0});
+                end else if (step_q == StepZeros) begin
+                  zeros_q <= half_code;
+                end else begin
+                  ones_q <= half_code;
+                end
+                fine_q <= 1'b0;
+                if (step_q == StepZeros) step_q <= StepScale;
+                else if (step_q == StepOnes) step_q <= StepZeros;
                 else step_q <= StepDone;
               end
               code_q  <= 7'd64;
@@ -238,12 +266,14 @@ module rx_ctrl_offset (
         end
 
         StepScale: begin
-          scaled_q <= 18'(midpoint) * $signed({10'd0, ratio_i});
+          // The trim readings' sum counts a quarter trim code, 16 units of the scaled step
+          scaled_q <= 18'(midpoint) * $signed({10'd0, ratio_i}) + 18'($signed({fine_sum_q, 4'd0}));
           step_q   <= StepMove;
         end
 
         StepMove: begin
           total_q <= total_d;
+          fine_sum_q <= '0;
           pass_q  <= pass_q + 4'd1;
           if (pass_q + 4'd1 >= passes_i) step_q <= StepFinal;
           else step_q <= StepOnes;
@@ -264,7 +294,9 @@ module rx_ctrl_offset (
   // The level of the ones, rounded to a code, once the last search has ended
   assign level_we_o = enable_i && !restart_i && (step_q == StepDone);
   assign level_o    = ones_q[7:1] + {6'd0, ones_q[0]};
-  assign probe_o    = code_q;
+  assign probe_o    = !fine_q ? code_q : (step_q == StepZeros) ? zeros_q[7:1] : ones_q[7:1];
+  assign probing_trim_o = enable_i && fine_q;
+  assign probe_trim_o   = code_q;
   assign done_o     = (step_q == StepDone);
 
 endmodule

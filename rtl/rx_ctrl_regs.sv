@@ -64,7 +64,8 @@ module rx_ctrl_regs (
   output logic [4:0]  h1_floor_o,
   output logic [4:0]  boost_margin_o,
   output logic [7:0]  offset_ratio_o,
-  output logic [3:0]  offset_passes_o
+  output logic [3:0]  offset_passes_o,
+  output logic        offset_fine_o
 );
 
   // Addresses
@@ -103,13 +104,15 @@ module rx_ctrl_regs (
   localparam logic [6:0]  TrimReset     = 7'd64;
 
   // Reset loop settings. The five time-outs add up to 19,816 word clocks. The offset ratio is
-  // in trim codes per level code with four fraction bits (3.0).
+  // in trim codes per level code with four fraction bits (7.5). The offset step's last pass
+  // reads each level on the error slicer's trim (bit 4 of the passes register).
   localparam logic [15:0] SettleReset   = 16'd16;
   localparam logic [15:0] CalTimeReset  = 16'd2000;
   localparam logic [15:0] AdaptTimeReset = 16'd12000;
   localparam logic [15:0] OffsetTimeReset = 16'd2800;
   localparam logic [7:0]  RatioReset    = 8'h78;
   localparam logic [3:0]  PassesReset   = 4'd3;
+  localparam logic        FineReset     = 1'b1;
   localparam logic [15:0] PrbsTimeReset = 16'd3000;
   localparam logic [15:0] PrbsBitsReset = 16'd16384;
   localparam logic [7:0]  CalWaitReset  = 8'd8;
@@ -130,6 +133,7 @@ module rx_ctrl_regs (
   logic [15:0] offset_timeout_q;
   logic [7:0]  offset_ratio_q;
   logic [3:0]  offset_passes_q;
+  logic        offset_fine_q;
   logic [7:0]  cal_wait_q, cal_window_q;
   logic [11:0] lms_shift_q;
   logic [15:0] settle_window_q;
@@ -231,6 +235,7 @@ module rx_ctrl_regs (
       offset_timeout_q <= OffsetTimeReset;
       offset_ratio_q  <= RatioReset;
       offset_passes_q <= PassesReset;
+      offset_fine_q   <= FineReset;
     end else if (reg_we_i) begin
       unique case (reg_addr_i)
         AddrSettleClocks: settle_clocks_q <= reg_wdata_i;
@@ -247,7 +252,7 @@ module rx_ctrl_regs (
         AddrBoostMargin:  boost_margin_q  <= reg_wdata_i[4:0];
         AddrOffsetTimeout: offset_timeout_q <= reg_wdata_i;
         AddrOffsetRatio:  offset_ratio_q  <= reg_wdata_i[7:0];
-        AddrOffsetPasses: offset_passes_q <= reg_wdata_i[3:0];
+        AddrOffsetPasses: {offset_fine_q, offset_passes_q} <= reg_wdata_i[4:0];
         default: ;
       endcase
     end
@@ -280,7 +285,7 @@ module rx_ctrl_regs (
       AddrBoostMargin:  rdata_d = {11'd0, boost_margin_q};
       AddrOffsetTimeout: rdata_d = offset_timeout_q;
       AddrOffsetRatio:  rdata_d = {8'd0, offset_ratio_q};
-      AddrOffsetPasses: rdata_d = {12'd0, offset_passes_q};
+      AddrOffsetPasses: rdata_d = {11'd0, offset_fine_q, offset_passes_q};
       default:          rdata_d = '0;
     endcase
   end
@@ -323,5 +328,6 @@ module rx_ctrl_regs (
   assign offset_timeout_o    = offset_timeout_q;
   assign offset_ratio_o      = offset_ratio_q;
   assign offset_passes_o     = offset_passes_q;
+  assign offset_fine_o       = offset_fine_q;
 
 endmodule

@@ -22,9 +22,12 @@ module tb_logic
   localparam real StepLevel       = 0.25;
   localparam int  OffsetCodes     = 32;
   localparam int  OffsetTolerance = 2;
-  // The offset step reads each level to half a code, which moves the trims in steps of a
-  // quarter level code (about 2 trim codes at the ratio's reset value)
+  // The offset step's last pass reads each level to half an error trim code, but counting
+  // noise in the passes before it can still leave a retrain a code or two from the first
   localparam int  CentredTrimTolerance = 2;
+  // Word clocks that the error trim spends off its register in one offset step, at least
+  // seven windows of the trim search
+  localparam int  TrimSearchClocks = 7 * 16;
   localparam int  OffsetCutClocks = 100;
   localparam real WordClock       = 16.0 * Ui;
 
@@ -77,6 +80,7 @@ module tb_logic
   localparam int OffsetTimeReset = 2800;
   localparam int RatioReset = 'h78;
   localparam int PassesReset = 3;
+  localparam int FineReset = 1;
 
   // Products of the sign-sign update, as rx_ctrl forms them
   localparam int LoopBoost = 0;
@@ -266,6 +270,16 @@ module tb_logic
   always_ff @(negedge ck750) begin
     if (cal && h1 != 5'd0) cal_h1_clocks_q <= cal_h1_clocks_q + 1;
     if (cal && level != 7'(ZeroLevel)) cal_level_clocks_q <= cal_level_clocks_q + 1;
+  end
+
+  // Clocks in the offset step with the error trim pin away from its register, which only the
+  // trim search of the last pass does for more than a clock
+  int offset_trim_clocks_q;
+
+  always_ff @(negedge ck750) begin
+    if (int'(u_ctrl.state) == StateOffset && thr_err != u_ctrl.trim_err) begin
+      offset_trim_clocks_q <= offset_trim_clocks_q + 1;
+    end
   end
 
   // Trims at the end of the last calibration, before the offset step moves them
@@ -850,6 +864,7 @@ module tb_logic
       $display("logic: case k, CTLE offset %.2f mV, %0d trim codes at the even slicer", ctle_offset * 1e3,
                side == 0 ? OffsetCodes : -OffsetCodes);
       reset_ctrl();
+      earlier = offset_trim_clocks_q;
       run_to_end(TrainLimit, count);
       read_codes(codes);
       centred_even = eye_centre_trim(SlicerEven, codes);
@@ -859,6 +874,9 @@ module tb_logic
                centred_trim(SlicerOdd, codes.h1));
       check("training with a path offset", done && !fail,
             $sformatf("done %0b, fail %0b, fail_state %0d", done, fail, fail_state));
+      check("last pass searches the error trim", offset_trim_clocks_q - earlier >= TrimSearchClocks,
+            $sformatf("%0d clocks with the error trim off its register, at least %0d",
+                      offset_trim_clocks_q - earlier, TrimSearchClocks));
       check("even trim against the eye-centre trim", near(codes.trim_even, centred_even, OffsetTolerance),
             compared(codes.trim_even, centred_even, "eye-centre"));
       // The error slicer sees the even summer alone, so the odd trim follows the even path's
@@ -1042,8 +1060,9 @@ module tb_logic
     read_reg(AddrOffsetRatio, previous);
     read_reg(AddrOffsetPasses, status);
     check("offset time-out, ratio and passes reset values",
-          value == 16'(OffsetTimeReset) && previous == 16'(RatioReset) && status == 16'(PassesReset),
-          $sformatf("time-out %0d, ratio %04h, passes %0d", value, previous, status));
+          value == 16'(OffsetTimeReset) && previous == 16'(RatioReset) &&
+          status == 16'(FineReset * 16 + PassesReset),
+          $sformatf("time-out %0d, ratio %04h, passes and trim search %02h", value, previous, status));
     for (int addr = int'(AddrSettleClocks); addr <= int'(AddrLastSetting); addr++) begin
       read_reg(5'(addr), previous);
       write_reg(5'(addr), 16'hFFFF);
@@ -1088,6 +1107,7 @@ module tb_logic
     flip_fall_q         = 1'b0;
     cal_h1_clocks_q     = 0;
     cal_level_clocks_q  = 0;
+    offset_trim_clocks_q = 0;
     cal_seen_q          = 1'b0;
     cal_trims_q         = '{64, 64, 64};
     failures            = 0;

@@ -493,15 +493,24 @@ def centring_tables(slope_trim=2e-3, slope_level=10e-3, offsets=None):
 
 
 def test_centring_settings(tmp_path):
-    print("ratio 0x30 (3.0) and 3 passes read from the registers once the centring module exists")
+    print("ratio 0x50 (5.0), 2 passes and the trim search read from the registers once the centring module exists")
     module, regs = tmp_path / "rx_ctrl_offset.sv", tmp_path / "rx_ctrl_regs.sv"
     regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h30;\n  localparam logic [3:0]  PassesReset   = 4'd3;\n")
     assert offset.centring_settings(module, regs) == dict(offset.CENTRING_DEFAULT, source="default")
     module.write_text("module rx_ctrl_offset;\nendmodule\n")
-    regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h50;\n  localparam logic [3:0]  PassesReset   = 4'd2;\n")
+    regs.write_text("  localparam logic        FineReset     = 1'b1;\n  localparam logic [7:0]  RatioReset    = 8'h50;\n"
+                    "  localparam logic [3:0]  PassesReset   = 4'd2;\n")
     found = offset.centring_settings(module, regs)
-    assert found["ratio"] == 80 and found["passes"] == 2
+    assert found["ratio"] == 80 and found["passes"] == 2 and found["fine"] == 1
+    regs.write_text("  localparam logic        FineReset     = 1'b0;\n  localparam logic [7:0]  RatioReset    = 8'h78;\n"
+                    "  localparam logic [3:0]  PassesReset   = 4'd3;\n")
+    assert offset.centring_settings(module, regs)["fine"] == 0
     regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h50;\n")
+    with pytest.raises(offset.OffsetError):
+        offset.centring_settings(module, regs)
+    # A longer name that ends in PassesReset is not the passes setting
+    regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h50;\n  localparam logic [3:0]  FinePassesReset = 4'd1;\n"
+                    "  localparam logic        FineReset     = 1'b1;\n")
     with pytest.raises(offset.OffsetError):
         offset.centring_settings(module, regs)
     with pytest.raises(offset.OffsetError):
@@ -527,6 +536,92 @@ def test_trim_move_rounds_as_the_rtl():
     assert offset.trim_move(93, 153, 80) == -12
     assert offset.trim_move(161, 95, 48) == 0
     assert offset.trim_move(163, 103, 48) == 8
+
+
+def test_trim_move_adds_the_trim_readings():
+    print("readings 6 half trim codes above the error trim add 1.5 codes, rounded up; -6 give -1")
+    assert offset.trim_move(128, 128, 80, 6) == 2
+    assert offset.trim_move(128, 128, 80, -6) == -1
+    assert offset.trim_move(128, 128, 80, 16) == 4
+    assert offset.trim_move(162, 102, 80, 6) == 12
+    assert offset.trim_move(152, 92, 80, 14) == -11
+
+
+def test_held_code_moves_with_the_dither():
+    print("173 mV on 10 mV a code crosses at 81.3: held 81, 80 half a code low, 82 above; 177 mV at 81.7 gives 82 "
+          "half a code high")
+    _, level = centring_tables()
+    assert offset.level_crossing(level, 173e-3) == 163
+    assert [offset.held_code(level, 173e-3, 163, dither) for dither in (-1, 0, 1)] == [80, 81, 81]
+    assert [offset.held_code(level, 177e-3, 163, dither) for dither in (-1, 0, 1)] == [81, 81, 82]
+    assert [offset.held_code(level, -127e-3, 103, dither) for dither in (-1, 0, 1)] == [50, 51, 51]
+    assert [offset.held_code(level, 173e-3, 163, dither, upper=True) for dither in (-1, 0, 1)] == [81, 82, 82]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_search_reads_the_path_offset_to_half_a_trim_code(sign):
+    print(f"{sign * 23:+d} mV at 2 mV a trim code and 10 mV a level code, ratio 5.0: the trim search moves "
+          f"{12 if sign > 0 else -11} codes and leaves +1 mV, the level alone {3 if sign > 0 else -1:+d} mV")
+    thresholds, level = centring_tables()
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": sign * 23e-3, "odd": sign * 23e-3}
+    moved, offsets = offset.centre(trims, thresholds, level, mission, 80, 1, fine=1)
+    assert moved == {kind: 76 if sign > 0 else 53 for kind in offset.KINDS}
+    assert offsets["even"] == pytest.approx(1e-3) and offsets["odd"] == pytest.approx(1e-3)
+    assert offset.centre(trims, thresholds, level, mission, 80, 1)[1]["even"] == pytest.approx(3e-3 if sign > 0 else -1e-3)
+    # Only the last pass searches the trim, so two passes end where one does
+    assert offset.centre(trims, thresholds, level, mission, 80, 2, fine=1)[0] == moved
+
+
+def test_trim_search_dither_and_rail():
+    print("a trim reading half a code high moves 11.75 codes, both low 11.0, rounded to 12 and 11; a held code one "
+          "lower changes nothing at the true ratio, and at ratio 6.0 moves 14 codes for 15; out of the trim's reach fails")
+    thresholds, level = centring_tables()
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": 23e-3, "odd": 23e-3}
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[((0, 1), (0, 0))], fine=1)[0]["even"] == 76
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[((0, -1), (0, -1))], fine=1)[0]["even"] == 75
+    assert offset.centre(trims, thresholds, level, mission, 80, 1, dither=[((-1, 0), (0, 0))], fine=1)[0]["even"] == 76
+    assert offset.centre(trims, thresholds, level, mission, 96, 1, fine=1)[0]["even"] == 79
+    assert offset.centre(trims, thresholds, level, mission, 96, 1, dither=[((-1, 0), (0, 0))], fine=1)[0]["even"] == 78
+    # A trim range narrower than a level step cannot read the rest of it
+    narrow, _ = centring_tables(slope_trim=0.05e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.centre(trims, narrow, level, mission, 80, 1, fine=1)
+    assert offset.centre(trims, narrow, level, mission, 80, 1)[0]["err"] == 64 + 13
+
+
+def test_trim_search_moves_the_error_trim_towards_mid_scale():
+    print("an error trim at 126 holds the codes above the crossings and reads 4 codes down, one at 40 the codes "
+          "below and 1 code up; both move 12 codes")
+    trims = {kind: 64 for kind in offset.KINDS}
+    mission = {"even": 23e-3, "odd": 23e-3}
+    level = centring_tables()[1]
+    for start, offset_v in ((126, -124e-3), (40, 48e-3)):
+        thresholds, _ = centring_tables(offsets={"err": offset_v})
+        moved, _ = offset.centre(dict(trims, err=start), thresholds, level, mission, 80, 1, fine=1)
+        assert moved == {"even": 76, "odd": 76, "err": min(start + 12, 127)}
+        error = np.asarray(thresholds["err"])[start] + level
+        crossing = offset.level_crossing(error, 173e-3)
+        assert offset.held_code(error, 173e-3, crossing, 0, start >= 64) == (82 if start >= 64 else 81)
+
+
+def test_path_offset_with_the_trim_search():
+    print("ones at 150 mV, on a level code: seed 4's +23 mV path leaves 1 mV, the seeds without one 2 mV with both "
+          "trim readings half a code low; the level alone leaves 10 mV")
+    inputs = path_inputs({(4, "even"): 23e-3, (4, "odd"): 23e-3})
+    coarse = offset.path_figures(offset.path_offsets(*inputs, {"ratio": 80, "passes": 1, "fine": 0}, ones=0.150))
+    found = offset.path_offsets(*inputs, {"ratio": 80, "passes": 1, "fine": 1}, ones=0.150)
+    fine = offset.path_figures(found)
+    assert found[4]["centred"]["even"] == pytest.approx(1e-3)
+    assert abs(found[4]["worst"]["even"]) == pytest.approx(1e-3)
+    assert found[5]["centred"]["odd"] == 0.0
+    assert found[5]["worst"]["odd"] == pytest.approx(-2e-3)
+    assert fine["path_offset_mv"] == pytest.approx(2.0)
+    assert fine["path_offset_centred_mv"] == pytest.approx(1.0)
+    assert coarse["path_offset_mv"] == pytest.approx(10.0)
+    with pytest.raises(KeyError):
+        offset.path_offsets(*inputs, {"ratio": 80, "passes": 1}, ones=0.150)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -582,7 +677,7 @@ def path_inputs(mission_values):
 
 def test_path_offset_worst_over_seeds_slicers_and_dither():
     print("seed 4's +23 mV path gives the worst; both levels half a code high move 15 codes, not 13")
-    centring = {"ratio": 80, "passes": 1}
+    centring = {"ratio": 80, "passes": 1, "fine": 0}
     found = offset.path_offsets(*path_inputs({(4, "even"): 23e-3, (4, "odd"): 23e-3}), centring, ones=0.1513)
     assert found[4]["calibrated"]["even"] == pytest.approx(-23e-3)
     assert found[4]["centred"]["even"] == pytest.approx(3e-3)
@@ -598,7 +693,7 @@ def test_path_offset_worst_over_seeds_slicers_and_dither():
 
 def test_path_offset_takes_the_odd_slicer_too():
     print("even 5 mV and odd 15 mV: both trims move 4 codes (8 mV), leaving +3 and -7 mV; the odd sets the worst")
-    found = offset.path_offsets(*path_inputs({(2, "even"): 5e-3, (2, "odd"): 15e-3}), {"ratio": 48, "passes": 2})
+    found = offset.path_offsets(*path_inputs({(2, "even"): 5e-3, (2, "odd"): 15e-3}), {"ratio": 48, "passes": 2, "fine": 0})
     figures = offset.path_figures(found)
     assert figures["path_offset_centred_mv"] == pytest.approx(abs(found[2]["centred"]["odd"]) * 1e3)
     assert found[2]["centred"]["even"] == pytest.approx(3e-3)
