@@ -972,3 +972,35 @@ Make flags inherited by the flow
    sign-off beneath it, inherited MAKEFLAGS and built its stages side by side, so a stage asked
    for a file that the stage before it writes as a side product. ``flow/run.sh`` now clears the
    flags of any make above it.
+
+Router time after the offset step
+   With the offset step rx_ctrl grew from about 6,500 to 8,700 cells, and one run of the flow
+   bench took 52 CPU minutes on four threads (``build/flow_a``), 37 of them in the detailed
+   router and 7 in global routing. Pin access takes 3 to 4 CPU minutes in each of the two
+   stages. The router's first three passes reroute the whole block whatever the number of
+   violations, the first two at about 9 CPU minutes each and the third at 5 to 6.5, and the
+   pass over stubborn tiles, which also covers the whole block, takes 3.5 to 7 minutes to clear
+   the last one or two. Most of the 2,395 violations after the first pass are end-of-line rules
+   on M2, although the global router had filled M2 to only 37 % and M4 and M5 to 5 % and 2 %.
+
+   A sparser block and a global router that keeps wires off M2 were tried. Runs flow_b, flow_c
+   and flow_e were stopped after the second pass.
+
+   ======  ==================================================  =======  ======================  ==============  ========
+   Run     Change from the configuration                       Threads  Violations, passes 0-3  Passes 0 and 1  Flow
+   ======  ==================================================  =======  ======================  ==============  ========
+   flow_a  none (utilisation 60, density 0.70, core 1824 um2)  4        2395, 260, 183, 5       563 s, 566 s    51.9 min
+   flow_b  utilisation 45, density 0.55 (core 2428 um2)        2        2282, 256               541 s, 611 s
+   flow_c  utilisation 50, density 0.60 (core 2189 um2)        2        2493, 195               529 s, 611 s
+   flow_e  M2 held back by 60 % in global routing              2        1890, 227               504 s, 587 s
+   flow_f  M2 held back by 80 %, M3 by 50 %                    2        1916, 180, 95, 2        449 s, 567 s    44.7 min
+   ======  ==================================================  =======  ======================  ==============  ========
+
+   The sparser floorplans leave the first two passes as slow, because their violations are set
+   by the cells' pin access on M2 rather than by crowding. Holding back M2 and M3 moves about 5
+   mm of the 27 mm of wire from M2 and M3 to M4 and M5 and cuts the violations by a fifth, but
+   the same setting run as the bench runs it (``build/flow_final``, four threads) took 52.2 CPU
+   minutes, with exactly the routes of flow_f. The machine was shared with other jobs, and the
+   same route cost 28.9 CPU minutes in the router on two threads and 33.7 on four, so
+   differences under about 15 % between runs are not significant. Neither change is kept. A
+   block much under 25 CPU minutes needs fewer cells or fewer full router passes.
