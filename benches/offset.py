@@ -2,6 +2,7 @@
 """Slicer offset after trim"""
 
 import argparse
+import functools
 import itertools
 import math
 import os
@@ -355,8 +356,14 @@ def input_loads(texts, cell, port):
     """Transistors whose gate is the port of the cell, and capacitors on it, as (kind, item):
     a transistor's item holds its drain, source and bulk nets and the rest of its line, a
     capacitor's its value."""
+    return cell_loads("\n".join(texts), cell, port)
+
+
+# Loads of each port, parsed once for all servo decks
+@functools.lru_cache(maxsize=64)
+def cell_loads(text, cell, port):
     loads, ports, inside = [], None, False
-    for line in mismatch.logical_lines("\n".join(texts)):
+    for line in mismatch.logical_lines(text):
         words = mismatch.split_words(line)
         if words[0] == ".subckt" and words[1] == cell:
             ports, inside = [word for word in words[2:] if "=" not in word], True
@@ -443,15 +450,19 @@ def write_alters(path, values, mappings):
     return len(lines) - 1
 
 
-def deck_head(title, header, netlist, newton=False):
+def deck_head(title, header, netlist, newton=False, klu=False):
     lines = [f"* {title}", f".include {header}", f".include {netlist}", "",
              "* Latch nodes float at -40 C and leave no operating point, so every node gets",
              "* 10 Gohm to ground (at most 70 pA)"]
-    if newton:
-        return lines + [".option rshunt=1e10", ".param ja=1.2e-15 jp=1.4e-7", ""]
-    return lines + ["* The first Newton pass fails on the DAC inverters and only costs time, so",
-                    "* operating points start with gmin stepping",
-                    ".option rshunt=1e10 noopiter", ".param ja=1.2e-15 jp=1.4e-7", ""]
+    options = "rshunt=1e10"
+    if not newton:
+        lines += ["* The first Newton pass fails on the DAC inverters and only costs time, so",
+                  "* operating points start with gmin stepping"]
+        options += " noopiter"
+    if klu:
+        lines += ["* KLU orders the matrix of 21 copies in milliseconds, where Sparse 1.3 took 1.5 to 2 s"]
+        options += " klu"
+    return lines + [f".option {options}", ".param ja=1.2e-15 jp=1.4e-7", ""]
 
 
 def deck_tail(body):
@@ -486,7 +497,7 @@ def read_point(path, names):
 def front_deck(header, netlist, include, data_file):
     """Termination, both CTLE stages and both summers with cal asserted and h1 at code 0,
     one copy without mismatch and one for each seed, pads at zero differential."""
-    lines = deck_head("Front end offset and summer common mode in calibration", header, netlist)
+    lines = deck_head("Front end offset and summer common mode in calibration", header, netlist, klu=True)
     lines += ["* Supply, bias and codes", "Vdd vdd 0 {vdd}", f"Ibias 0 ibias {BIAS_CURRENT:g}",
               "Xbias ibias nbias vcm vdd 0 rx_bias", "Vcal cal 0 {vdd}"]
     lines += [f"Vboost{bit} boost{bit} 0 {'{vdd}' if (BOOST >> bit) & 1 else 0}" for bit in range(4)]
@@ -545,25 +556,35 @@ def read_front(path):
 
 # Threshold DACs at every code
 
-def dac_deck(header, netlist, params, include, vdd, stem):
-    """Each slicer's DAC and the error slicer's level DAC, one copy without mismatch and one for
-    each seed, stepped through the basis and check codes, one operating point and one file a
-    code."""
-    lines = deck_head("Threshold DAC outputs over the seeds", header, netlist)
-    lines += ["Vdac vdd_dac 0 {vdd}"] + [f"Vc{bit} c{bit} 0 0" for bit in range(7)] + [""]
-    pins = " ".join(f"c{bit}" for bit in range(6, -1, -1))
+def dac_deck(header, netlist, params, include, vdd, stem, code):
+    """Each slicer's DAC and the error slicer's level DAC at one code, one copy without mismatch
+    and one for each seed, in one operating point."""
+    lines = deck_head(f"Threshold DAC outputs over the seeds at code {code}", header, netlist, newton=True,
+                      klu=True)
+    lines += ["Vdac vdd_dac 0 {vdd}", ""]
+    pins = " ".join(code_pins(code))
+    guesses = []
     for kind in DAC_KINDS:
         variant = params[DAC_INSTANCE[kind]]
         lines.append(f"* rx_thdac of the {kind} slicer" if kind in KINDS else "* Level rx_thdac of the error slicer")
         for copy in copies():
             lines.append(f"Xdac_{kind}_{copy} {pins} p_{kind}_{copy} n_{kind}_{copy} 0 vdd_dac 0 "
-                         f"rx_thdac {variant}")
+                         f"rx_thdac {variant}".rstrip())
+            guesses.append(inverter_guesses(f"dac_{kind}_{copy}", code, vdd))
         lines.append("")
-    body = [f".include {include}"]
-    for code in BASIS_CODES + CHECK_CODES:
-        body += [f"alter vc{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
-        body += ["op", f"wrdata {dac_file(stem, code)} " + " ".join(dac_vectors())]
+    lines += ["* Every inverter starts at its rail, which leaves Newton about 5 iterations where gmin",
+              "* stepping from zero took 230. The guesses hold for one code, so each code has its own deck."]
+    lines += [f".nodeset {guess}" for guess in guesses]
+    body = [f".include {include}", "op", f"wrdata {dac_file(stem, code)} " + " ".join(dac_vectors())]
     return "\n".join(lines + deck_tail(body))
+
+
+def run_dacs(folder, header, netlist, params, include, vdd, stem):
+    """One deck for each basis and check code, each writing its own operating point."""
+    for code in BASIS_CODES + CHECK_CODES:
+        deck = Path(folder) / f"dac_{code}.sp"
+        deck.write_text(dac_deck(header, netlist, params, include, vdd, stem, code))
+        spice.run(deck, folder)
 
 
 def dac_vectors():
@@ -679,15 +700,20 @@ def dac_lines(name, kind, code, params, net):
     return [f"X{name} {pins} {net}_p {net}_n 0 vdd_dac 0 rx_thdac {params[DAC_INSTANCE[kind]]}".rstrip()]
 
 
+def inverter_guesses(name, code, vdd):
+    """Operating-point guesses of a DAC's code inverters at a static code, each at its rail."""
+    code_pins(code)
+    bits = [(code >> bit) & 1 for bit in range(7)]
+    return " ".join(f"v(x{name}.code{bit}_b)={(1 - level) * vdd:.4g} v(x{name}.code{bit}_d)={level * vdd:.4g}"
+                    for bit, level in enumerate(bits))
+
+
 def dac_guesses(name, kind, copy, code, dacs, vdd, net):
     """Operating-point guesses of a DAC at a static code: its inverters at their rails and its
     outputs where the DAC deck put that copy."""
-    bits = [(code >> bit) & 1 for bit in range(7)]
-    guesses = [f"v(x{name}.code{bit}_b)={(1 - level) * vdd:.4g} v(x{name}.code{bit}_d)={level * vdd:.4g}"
-               for bit, level in enumerate(bits)]
     table = dacs[(kind, copy)]
-    guesses.append(f"v({net}_p)={table['p'][code]:.6g} v({net}_n)={table['n'][code]:.6g}")
-    return " ".join(guesses)
+    return (inverter_guesses(name, code, vdd)
+            + f" v({net}_p)={table['p'][code]:.6g} v({net}_n)={table['n'][code]:.6g}")
 
 
 def servo_deck(header, netlist, texts, params, probes, steps, include, data_file, dacs=None):
@@ -709,18 +735,15 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
               f"{CLOCK_DELAY + CLOCK_EDGE + 15e-12:.4e} 1)",
               "Bck_n cks_n 0 V = ({vdd} - v(cks_p)) * v(ck_hold)", ""]
 
-    # Search step of each clock, halved each period
-    lines.append("* Search steps and the windows in which the inputs move")
-    for clock, delay in (("cke", 0.0), ("cko", UI)):
-        begin = CLOCK_DELAY + delay + WINDOW_START
-        points = []
-        for index in range(steps):
-            edge = max(begin - WINDOW_START / 2 + index * CLOCK_PERIOD, 0.0)
-            size = f"{2.0 ** -(index + 1):.6g}"
-            points += [f"{edge:.4e} {size}", f"{edge + CLOCK_PERIOD - 1e-12:.4e} {size}"]
-        lines += [f"Vstep_{clock} step_{clock} 0 PWL(" + " ".join(points) + ")",
-                  f"Vwin_{clock} win_{clock} 0 PULSE(0 1 {begin:.4e} {WINDOW_EDGE:.4e} "
-                  f"{WINDOW_EDGE:.4e} {WINDOW_WIDTH:.4e} {CLOCK_PERIOD:.4e})"]
+    lines += ["* Search steps. move rises by 2^-(k+1) across the k-th window, along the integral of",
+              "* the window's trapezoid, and the current of Cmove, its derivative, drives each",
+              "* accumulator. Charge through a capacitor is exact on any time step, so these sources",
+              "* need no breakpoints, where PULSE and PWL corners cut the time step to 0.1 or 0.2 ps.",
+              "* The clocks keep theirs, because without them the thresholds moved by up to 1.2 mV."]
+    for clock in ("cke", "cko"):
+        lines += [f"Bmove_{clock} move_{clock} 0 V = {move_expression(clock, steps)}",
+                  f"Cmove_{clock} move_{clock} moved_{clock} {WINDOW_AREA:.4e}",
+                  f"Vmoved_{clock} moved_{clock} 0 0"]
     lines.append("")
 
     loads = {kind: [(input_loads(texts, cell, port), output) for cell, port, output in DECISION_LOADS[kind]]
@@ -737,7 +760,6 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
                        f"v(xckbuf{number}.cknb)={vdd:.6g}")
         for probe in chosen:
             name, clock = probe.name, f"{CLOCK[probe.kind]}{number}"
-            step, window = f"step_{CLOCK[probe.kind]}", f"win_{CLOCK[probe.kind]}"
             lines.append(f"* {probe.kind} slicer, copy {probe.copy}, code {probe.code}"
                          + (f", level {probe.level}" if probe.kind == "err" else ""))
             lines += dac_lines(f"thdac_{name}", probe.kind, probe.code, params, f"th_{name}")
@@ -756,7 +778,7 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
                       f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
                       f"Cacc_{name} acc_{name} 0 1",
-                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v({step}) * v({window}) "
+                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * i(vmoved_{CLOCK[probe.kind]}) "
                       f"/ {WINDOW_AREA:.4e} * (v(q_p_{name}) > {{vdd / 2}} ? -1 : 1)",
                       f"Bin_p_{name} src_p_{name} 0 V = {probe.common:.6g} + ({probe.start:.6g} + v(acc_{name})) / 2",
                       f"Bin_n_{name} src_n_{name} 0 V = {probe.common:.6g} - ({probe.start:.6g} + v(acc_{name})) / 2"]
@@ -774,6 +796,26 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
     lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.4g}", ".save " + " ".join(saves)]
     body = [f".include {include}", "run", f"wrdata {data_file} " + " ".join(saves)]
     return "\n".join(lines + deck_tail(body))
+
+
+def move_expression(clock, steps):
+    """Search steps of one clock as a function of time: the k-th adds 2^-(k+1) across the window
+    that opens at the k-th decision, along the integral of the window (rise and fall in
+    WINDOW_EDGE, WINDOW_WIDTH between), whose area is WINDOW_AREA."""
+    kinds = {"cke": "even", "cko": "odd"}
+    if clock not in kinds:
+        raise OffsetError(f"no search clock {clock}")
+    edge, width = f"{WINDOW_EDGE:.17g}", f"{WINDOW_WIDTH:.17g}"
+    terms = []
+    for index, start in enumerate(window_starts(kinds[clock], steps)):
+        since = f"(time - {spice.exact(start)})"
+        rise = f"min(max({since}, 0), {edge})"
+        flat = f"min(max({since} - {edge}, 0), {width})"
+        fall = f"min(max({since} - {spice.exact(WINDOW_EDGE + WINDOW_WIDTH)}, 0), {edge})"
+        area = (f"({rise} * {rise} / {2 * WINDOW_EDGE:.17g} + {flat} + {fall} "
+                f"- {fall} * {fall} / {2 * WINDOW_EDGE:.17g})")
+        terms.append(f"{2.0 ** -(index + 1):.17g} * {area} / {WINDOW_AREA:.17g}")
+    return " + ".join(terms)
 
 
 def servo_mappings(probes):
@@ -958,25 +1000,30 @@ def trim_move(ones, zeros, ratio):
     return (midpoint * ratio + 32) >> 6
 
 
-def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEVEL, dither=None):
+def centre(trims, thresholds, error_level, mission, ratio, passes, ones=ONES_LEVEL, dither=None, known=None):
     """Trims after the centring passes, and the data slicers' decision offsets in mission mode.
 
     trims: {kind: code} after calibration. thresholds: {kind: table against the trim code}.
     error_level: the error slicer's level shift against the level code. mission: {even, odd}
     summer output offset in mission mode. dither: per pass, the half codes by which the ones'
-    and the zeros' levels end beside their crossings.
+    and the zeros' levels end beside their crossings. known: crossings by error trim, kept
+    between calls on the same tables.
     """
     trims = dict(trims)
+    known = {} if known is None else known
     if sorted(trims) != sorted(KINDS) or sorted(thresholds) != sorted(KINDS):
         raise OffsetError("centring needs the trims and tables of all three slicers")
     for index in range(passes):
-        error = np.asarray(thresholds["err"], dtype=float)[trims["err"]] + np.asarray(error_level, dtype=float)
-        crossings = []
-        for sign in (1, -1):
-            crossing = level_crossing(error, sign * ones + mission["even"])
-            if crossing is None:
-                raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
-            crossings.append(crossing)
+        if trims["err"] not in known:
+            error = np.asarray(thresholds["err"], dtype=float)[trims["err"]] + np.asarray(error_level, dtype=float)
+            found = []
+            for sign in (1, -1):
+                crossing = level_crossing(error, sign * ones + mission["even"])
+                if crossing is None:
+                    raise OffsetError(f"the error slicer's level cannot reach {sign * ones * 1e3:+.0f} mV")
+                found.append(crossing)
+            known[trims["err"]] = found
+        crossings = known[trims["err"]]
         shift = dither[index] if dither else (0, 0)
         move = trim_move(crossings[0] + shift[0], crossings[1] + shift[1], ratio)
         trims = {kind: min(max(code + move, 0), CODES - 1) for kind, code in trims.items()}
@@ -996,10 +1043,11 @@ def path_offsets(tables, levels, front, lane_results, centring, ones=ONES_LEVEL)
         thresholds = {kind: tables[(kind, seed)] for kind in KINDS}
         mission = {kind: front[seed][f"mission_{kind}"] for kind in DATA_KINDS}
         calibrated = {kind: float(thresholds[kind][trims[kind]] - mission[kind]) for kind in DATA_KINDS}
-        centred, offsets = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones)
+        known = {}
+        centred, offsets = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, known=known)
         worst_case = {kind: 0.0 for kind in DATA_KINDS}
         for dither in dithers:
-            _, shifted = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, dither)
+            _, shifted = centre(trims, thresholds, levels[seed], mission, ratio, passes, ones, dither, known)
             for kind in DATA_KINDS:
                 if abs(shifted[kind]) > abs(worst_case[kind]):
                     worst_case[kind] = shifted[kind]
@@ -1052,9 +1100,7 @@ def main():
         print("offset: threshold and level DAC operating points", flush=True)
         include = folder / "dac_mismatch.inc"
         write_alters(include, values, dac_mappings())
-        deck = folder / "dac.sp"
-        deck.write_text(dac_deck(header, netlist, params, include, vdd, folder / "dac.txt"))
-        spice.run(deck, folder)
+        run_dacs(folder, header, netlist, params, include, vdd, folder / "dac.txt")
         dacs = read_dacs(folder / "dac.txt")
 
         # Thresholds on the transistor DACs, and the searches replayed on them

@@ -362,6 +362,54 @@ Offset bench cost on transistor DACs
    inverters. Node guesses at the inverters' rails and at the DAC deck's outputs leave 19
    iterations and the thresholds unchanged within 0.1 uV, and the bench takes 150 s at tt_25c.
 
+Offset bench over its CPU budget
+   The offset bench had grown to 197 to 264 CPU seconds at tt_25c, over the review's budget of
+   3 CPU minutes a block bench. The DAC deck took 54 s of that. Each of its nine operating points
+   started from zero, Newton failed on the DAC inverters, and gmin stepping took about 230
+   iterations over the 84 DAC copies. Each code now has a deck of its own whose inverters are
+   guessed at their rails, and Newton converges in 5 iterations. The DAC and front-end decks run
+   on KLU, because Sparse 1.3 took 1.5 to 2 s to order each of their matrices. The nine DAC decks
+   now take about 10 s and the front end 3 s where it took 6 s.
+
+   Each servo deck moved its inputs through PWL step and PULSE window sources, and ngspice cut
+   the time step to 0.1 or 0.2 ps after each of their twelve corners a clock period. The step and
+   window of each clock are now one B source that rises by the step across the window, along the
+   window's integral, and the current of a capacitor on it drives the accumulators. Charge
+   through a capacitor is exact on any time step, so each step still moves an input by exactly
+   its size, and the first deck at tt_25c has 715 time points where it had 971. The clocks keep
+   their PULSE corners, because as B sources they moved the thresholds by up to 1.2 mV. The path
+   offset's dither replay and the parsing of the decision loads were also cut (4.5 to 0.4 CPU
+   seconds).
+
+   Most thresholds moved by a few microvolts. Some moved by one final bracket of their search
+   (0.75 mV for a data slicer, 1.5 mV for the error slicer, 3.5 and 6.1 mV for its level probes
+   at codes 80 and 116). These are the 2 ps step's own noise. At a 1 ps ceiling the old and the
+   new decks agree within 10 uV on every probe but one (the level probe at code 48 at ff_m40c,
+   a bracket apart), and at 2 ps the new decks end on the 1 ps result for 19 of 23 probes
+   checked at tt_25c where the old ones did for 17, and each for 16 of 24 at ff_m40c. The level
+   probes set the centring, so they move path_offset_mv. At ff_m40c all four moved by a bracket,
+   gain_level fell from 2.513 to 2.474 and path_offset_mv from 21.61 to 19.53 mV, which is noise
+   and not a cure. At ss_m40c gain_level rose from 2.239 to 2.287, path_offset_mv went from 16.02
+   to 16.03 mV and the centred offset from 4.73 to 5.69 mV. At tt_25c path_offset_mv stays at
+   14.31 mV. residual_mv moved by under 0.01 mV at all three corners.
+
+   The work is fixed, but other jobs on the machine moved a run's CPU time by up to a half, so
+   the table gives two runs at tt_25c started together as well as runs made alone. The twelve
+   servo decks at tt_25c now take 8593 time points where they took 11674, and the DAC decks 45
+   Newton iterations where they took about 2000. CPU seconds, runs under ``build/``:
+
+   ==========  ======  ======  ================================  =========================
+   Corner      Before  After   Runs                              Load
+   ==========  ======  ======  ================================  =========================
+   tt_25c      263.9   157.8   off_old4_tt, off_new8_tt          started together
+   tt_25c      226.7   124.3   off_old3_tt, off_new9_tt          alone
+   ss_m40c     213.3   138.0   off_old3_ssm40, off_new9_ssm40    alone
+   ff_m40c     116.1   128.3   off_old3_ff, off_new10_ff         alone
+   ==========  ======  ======  ================================  =========================
+
+   Two other runs at ff_m40c show the spread: 169.9 s for the old bench beside another run
+   (off_old_ff) and 162.5 s for the new one alone (off_new9_ff).
+
 Held decisions in the sweeps
 ----------------------------
 
