@@ -163,7 +163,8 @@ Addr   Field                                            Reset       Access
 0x16   offset step time-out, word clocks                2800        read and write
 0x17   trim codes per level code, [7:4] integer and     0x78        read and write
        [3:0] fraction
-0x18   offset step passes [3:0]                         3           read and write
+0x18   offset step passes [3:0], trim search in the     0x13        read and write
+       last pass [4]
 =====  ===============================================  ==========  ===========================
 
 The sequencer steps through reset (state 0), calibration (1), adaptation (2), the offset
@@ -214,8 +215,15 @@ a level code from the counts at the two codes around it. A pass counts a one onl
 and a zero only after a zero, because a tap residual splits each side in two. The midpoint of
 the two levels, times the ratio register (trim codes per level code, 7.5 by default, the level
 DAC's step over the trim's), moves all three trims, the error slicer's own included, so that
-the next pass measures what is left. After the last pass the level is searched once more on
-every one, and the PRBS check follows. Overridden trims do not move, and a level that no code
+the next pass measures what is left. A level code moves the threshold by 12.6 to 15.9 mV, so
+the last pass reads each level more finely: once a side's level search has found the code
+pair around its crossing, it holds the level DAC at one code of the pair and searches the
+error slicer's own trim for the 50 % point, which gives the level in half trim codes. It holds
+the code above the crossing when the error trim sits in its upper half, so that the search
+moves that trim towards mid-scale. That pass moves the trims by the ratio times the held
+codes' midpoint plus the trim readings' midpoint from the error trim, and the error trim pin
+follows the search while it runs (bit 4 of register 0x18, set at reset). After the last pass
+the level is searched once more on every one, and the PRBS check follows. Overridden trims do not move, and a level that no code
 reaches waits for the step's time-out. The data slicers then sit at the centre of the eye,
 the midpoint of the ones and the zeros at their summer. Where the summer compresses, that
 centre lies closer to the summer's output at zero input than the CTLE's offset times the

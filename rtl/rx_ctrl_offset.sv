@@ -64,7 +64,9 @@ module rx_ctrl_offset (
   logic               fine_q;
   logic               fine_pass;
   logic [6:0]         held;
-  logic signed [9:0]  fine_sum_q;
+  logic [7:0]         fine_ones_q, fine_zeros_q;
+  logic               fine_used_q;
+  logic signed [9:0]  fine_sum;
   logic signed [11:0] diff_q;
   logic signed [11:0] diff_total;
   logic signed [11:0] above_q;
@@ -167,6 +169,12 @@ module rx_ctrl_offset (
   assign fine_pass = fine_i && (pass_q + 4'd1 >= passes_i) && (step_q != StepFinal);
   assign held      = found + {6'd0, trim_err_i[6]};
 
+  // Midpoint of the two trim readings from the error trim, in quarter trim codes. The readings
+  // are registered first and summed here, because summing them as they are read put an adder
+  // behind the count compare and missed the word clock by 160 ps at the slow corner.
+  assign fine_sum = fine_used_q ? 10'($signed({2'b00, fine_ones_q}) + $signed({2'b00, fine_zeros_q})
+                                     - $signed({1'b0, trim_err_i, 2'b00})) : '0;
+
   // Trim step, scaled by the ratio and rounded, four fraction bits and two of the midpoint
   assign move = 12'((scaled_q + 18'sd32) >>> 6);
 
@@ -192,7 +200,9 @@ module rx_ctrl_offset (
       bit_q    <= 3'd6;
       pair_q   <= 1'b0;
       fine_q   <= 1'b0;
-      fine_sum_q <= '0;
+      fine_ones_q  <= '0;
+      fine_zeros_q <= '0;
+      fine_used_q  <= 1'b0;
       diff_q   <= '0;
       above_q  <= '0;
       ones_q   <= '0;
@@ -214,7 +224,7 @@ module rx_ctrl_offset (
       bit_q    <= 3'd6;
       pair_q   <= 1'b0;
       fine_q   <= 1'b0;
-      fine_sum_q <= '0;
+      fine_used_q <= 1'b0;
       diff_q   <= '0;
       above_q  <= '0;
     end else begin
@@ -246,7 +256,9 @@ module rx_ctrl_offset (
                 fine_q <= 1'b1;
               end else begin
                 if (fine_q) begin
-                  fine_sum_q <= fine_sum_q + $signed({2'b00, half_code}) - $signed({2'b00, trim_err_i, 1'b0});
+                  if (step_q == StepZeros) fine_zeros_q <= half_code;
+                  else fine_ones_q <= half_code;
+                  fine_used_q <= 1'b1;
                 end else if (step_q == StepZeros) begin
                   zeros_q <= half_code;
                 end else begin
@@ -267,13 +279,13 @@ module rx_ctrl_offset (
 
         StepScale: begin
           // The trim readings' sum counts a quarter trim code, 16 units of the scaled step
-          scaled_q <= 18'(midpoint) * $signed({10'd0, ratio_i}) + 18'($signed({fine_sum_q, 4'd0}));
+          scaled_q <= 18'(midpoint) * $signed({10'd0, ratio_i}) + 18'($signed({fine_sum, 4'd0}));
           step_q   <= StepMove;
         end
 
         StepMove: begin
           total_q <= total_d;
-          fine_sum_q <= '0;
+          fine_used_q <= 1'b0;
           pass_q  <= pass_q + 4'd1;
           if (pass_q + 4'd1 >= passes_i) step_q <= StepFinal;
           else step_q <= StepOnes;
