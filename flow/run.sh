@@ -51,8 +51,14 @@ echo "flow: rx_ctrl into $folder" >&2
 cd "$folder"
 status=0
 # Four threads, because the detailed router takes most of the flow's time and one thread
-# would outlast CI's wall-clock limit; the CPU time stays about the same
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$folder" \
+# would outlast CI's wall-clock limit. On eight cores or more the flow also runs ahead of the
+# benches beside it, because it is sign-off's longest job; on fewer a bench could then wait
+# past its time-out. Without the right to raise a priority, nice warns and runs the flow as is.
+priority=()
+if [[ $(nproc) -ge 8 ]]; then
+  priority=(nice -n -5)
+fi
+"${priority[@]}" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$folder" \
   NUM_CORES=4 "$target" > "$folder/flow_$target.log" 2>&1 || status=$?
 if [[ $status -ne 0 ]]; then
   echo "flow: make $target exited with $status, last lines of $folder/flow_$target.log:" >&2
