@@ -1120,3 +1120,12 @@ Router time after the offset step
    same route cost 28.9 CPU minutes in the router on two threads and 33.7 on four, so
    differences under about 15 % between runs are not significant. Neither change is kept. A
    block much under 25 CPU minutes needs fewer cells or fewer full router passes.
+
+   One site of padding either side of every cell in global and detailed placement, at a
+   utilisation of 45 and a placement density of 0.60 (core 2530 um2 against 1824), gives the
+   router room to reach the pins on M2. Run beside the configuration as it was, on the same
+   load and the same logic (``build/flow_pad1`` against ``build/flow_base``), pin access in
+   the detailed router fell from 184 s to 25 s, global routing from 328 s to 216 s, and the
+   router's third and fourth passes from 401 s to 277 s and from 177 s to 99 s. The flow bench
+   took 2170 CPU seconds against 2637, with setup slack at the slow corner of 35.5 ps (47.8 ps
+   before), hold slack of 26.6 ps (30.7 ps) and no route violation. The padding is kept.

@@ -27,11 +27,16 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# Floorplan and placement
-export CORE_UTILIZATION = 60
+# Floorplan and placement. One site of padding either side of every cell leaves room to
+# reach the pins on M2, where the detailed router's violations arise: pin access fell from
+# about 3 CPU minutes to 25 s, and the flow from 44 to 36 CPU minutes on the same load. The
+# padding needs the lower utilisation.
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.70
+export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Signals on M2 to M5, with M6 and above left to the power grid and the slice. The detailed
 # router, most of the flow's time, also runs faster with fewer layers.
