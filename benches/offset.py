@@ -741,15 +741,18 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
               f"{CLOCK_DELAY + CLOCK_EDGE + 15e-12:.4e} 1)",
               "Bck_n cks_n 0 V = ({vdd} - v(cks_p)) * v(ck_hold)", ""]
 
-    lines += ["* Search steps. move rises by 2^-(k+1) across the k-th window, along the integral of",
-              "* the window's trapezoid, and the current of Cmove, its derivative, drives each",
-              "* accumulator. Charge through a capacitor is exact on any time step, so these sources",
-              "* need no breakpoints, where PULSE and PWL corners cut the time step to 0.1 or 0.2 ps.",
-              "* The clocks keep theirs, because without them the thresholds moved by up to 1.2 mV."]
-    for clock in ("cke", "cko"):
-        lines += [f"Bmove_{clock} move_{clock} 0 V = {move_expression(clock, steps)}",
-                  f"Cmove_{clock} move_{clock} moved_{clock} {WINDOW_AREA:.4e}",
-                  f"Vmoved_{clock} moved_{clock} 0 0"]
+    # Search step of each clock, halved each period
+    lines.append("* Search steps and the windows in which the inputs move")
+    for clock, delay in (("cke", 0.0), ("cko", UI)):
+        begin = CLOCK_DELAY + delay + WINDOW_START
+        points = []
+        for index in range(steps):
+            edge = max(begin - WINDOW_START / 2 + index * CLOCK_PERIOD, 0.0)
+            size = f"{2.0 ** -(index + 1):.6g}"
+            points += [f"{edge:.4e} {size}", f"{edge + CLOCK_PERIOD - 1e-12:.4e} {size}"]
+        lines += [f"Vstep_{clock} step_{clock} 0 PWL(" + " ".join(points) + ")",
+                  f"Vwin_{clock} win_{clock} 0 PULSE(0 1 {begin:.4e} {WINDOW_EDGE:.4e} "
+                  f"{WINDOW_EDGE:.4e} {WINDOW_WIDTH:.4e} {CLOCK_PERIOD:.4e})"]
     lines.append("")
 
     loads = {kind: [(input_loads(texts, cell, port), output) for cell, port, output in DECISION_LOADS[kind]]
@@ -766,6 +769,7 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
                        f"v(xckbuf{number}.cknb)={vdd:.6g}")
         for probe in chosen:
             name, clock = probe.name, f"{CLOCK[probe.kind]}{number}"
+            step, window = f"step_{CLOCK[probe.kind]}", f"win_{CLOCK[probe.kind]}"
             lines.append(f"* {probe.kind} slicer, copy {probe.copy}, code {probe.code}"
                          + (f", level {probe.level}" if probe.kind == "err" else ""))
             lines += dac_lines(f"thdac_{name}", probe.kind, probe.code, params, f"th_{name}")
@@ -784,7 +788,7 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
                       f"Rin_p_{name} src_p_{name} in_p_{name} {{600*rscale}}",
                       f"Rin_n_{name} src_n_{name} in_n_{name} {{600*rscale}}",
                       f"Cacc_{name} acc_{name} 0 1",
-                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * i(vmoved_{CLOCK[probe.kind]}) "
+                      f"Bacc_{name} 0 acc_{name} I = {probe.span:.6g} * v({step}) * v({window}) "
                       f"/ {WINDOW_AREA:.4e} * (v(q_p_{name}) > {{vdd / 2}} ? -1 : 1)",
                       f"Bin_p_{name} src_p_{name} 0 V = {probe.common:.6g} + ({probe.start:.6g} + v(acc_{name})) / 2",
                       f"Bin_n_{name} src_n_{name} 0 V = {probe.common:.6g} - ({probe.start:.6g} + v(acc_{name})) / 2"]
@@ -802,26 +806,6 @@ def servo_deck(header, netlist, texts, params, probes, steps, include, data_file
     lines += [f".tran 1p {stop:.4e} 0 {MAX_STEP:.4g}", ".save " + " ".join(saves)]
     body = [f".include {include}", "run", f"wrdata {data_file} " + " ".join(saves)]
     return "\n".join(lines + deck_tail(body))
-
-
-def move_expression(clock, steps):
-    """Search steps of one clock as a function of time: the k-th adds 2^-(k+1) across the window
-    that opens at the k-th decision, along the integral of the window (rise and fall in
-    WINDOW_EDGE, WINDOW_WIDTH between), whose area is WINDOW_AREA."""
-    kinds = {"cke": "even", "cko": "odd"}
-    if clock not in kinds:
-        raise OffsetError(f"no search clock {clock}")
-    edge, width = f"{WINDOW_EDGE:.17g}", f"{WINDOW_WIDTH:.17g}"
-    terms = []
-    for index, start in enumerate(window_starts(kinds[clock], steps)):
-        since = f"(time - {spice.exact(start)})"
-        rise = f"min(max({since}, 0), {edge})"
-        flat = f"min(max({since} - {edge}, 0), {width})"
-        fall = f"min(max({since} - {spice.exact(WINDOW_EDGE + WINDOW_WIDTH)}, 0), {edge})"
-        area = (f"({rise} * {rise} / {2 * WINDOW_EDGE:.17g} + {flat} + {fall} "
-                f"- {fall} * {fall} / {2 * WINDOW_EDGE:.17g})")
-        terms.append(f"{2.0 ** -(index + 1):.17g} * {area} / {WINDOW_AREA:.17g}")
-    return " + ".join(terms)
 
 
 def servo_mappings(probes):

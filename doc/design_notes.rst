@@ -410,6 +410,15 @@ Offset bench over its CPU budget
    Two other runs at ff_m40c show the spread: 169.9 s for the old bench beside another run
    (off_old_ff) and 162.5 s for the new one alone (off_new9_ff).
 
+   The servo sources without breakpoints were then taken out again. In the release run the
+   bench stopped at ss_105c, a corner that the comparison above had not covered, because the
+   even slicer of seed 2 read between the logic levels at the sampling time of one search step
+   (build/signoff/tuba/spec/offset/ss_105c). With fewer time points around the window starts
+   the decision is read off a coarser waveform, and the slow corner's slicer resolves latest.
+   With the PWL and PULSE sources back and the DAC decks kept, the bench read 1.617 mV of
+   residual and 4.56 mV of path offset at ss_105c in 155 CPU seconds, and 1.893 and 6.31 mV at
+   tt_25c in 134 CPU seconds, both on a loaded machine (build/off_rev_ss105, build/off_rev_tt).
+
 Held decisions in the sweeps
 ----------------------------
 

@@ -391,31 +391,6 @@ def test_dac_deck_holds_one_code(tmp_path):
         offset.dac_deck(tmp_path / "h.sp", tmp_path / "n.sp", params, "d.inc", 0.7, tmp_path / "dac.txt", 128)
 
 
-def moved(clock, times, steps=7):
-    """move_cke or move_cko at each time, the deck's own expression evaluated here."""
-    text = offset.move_expression(clock, steps)
-    return np.array([eval(text.replace("time", repr(float(time))), {"min": min, "max": max}) for time in times])
-
-
-def test_search_steps_move_across_their_windows():
-    print("step k adds 2^-(k+1) across the window at decision k, along the window's integral; cko one UI later")
-    steps = 7
-    for clock, kind in (("cke", "even"), ("cko", "odd")):
-        starts = offset.window_starts(kind, steps)
-        close = offset.WINDOW_AREA + offset.WINDOW_EDGE
-        before, after = moved(clock, starts), moved(clock, starts + close)
-        assert before == pytest.approx(1 - 2.0 ** -np.arange(steps), abs=1e-12)
-        assert after - before == pytest.approx(2.0 ** -(np.arange(steps) + 1), abs=1e-12)
-        assert moved(clock, starts + offset.CLOCK_PERIOD / 2) == pytest.approx(after, abs=1e-12)
-        # Slope across the first window: the trapezoid of height 1 / WINDOW_AREA
-        times = starts[0] + np.array([2.5e-12, 20e-12, 37.5e-12])
-        slope = (moved(clock, times + 1e-15) - moved(clock, times - 1e-15)) / 2e-15
-        assert slope * offset.WINDOW_AREA / 0.5 == pytest.approx([0.5, 1.0, 0.5], rel=1e-6)
-    assert moved("cko", [offset.window_starts("even", 1)[0] + offset.UI - 1e-13])[0] == 0.0
-    with pytest.raises(offset.OffsetError):
-        offset.move_expression("ck", steps)
-
-
 def test_dac_guesses_at_a_static_code():
     print("code 5: inverters of bits 0 and 2 at their rails the other way round, outputs from the DAC table")
     table = {"p": 0.5 + 1e-3 * CODES, "n": 0.5 - 1e-3 * CODES}
@@ -447,13 +422,8 @@ def test_servo_deck_holds_transistor_dacs(tmp_path):
     assert slicer[3:7] == ["th_err_0_64_80_p", "th_err_0_64_80_n", "lv_err_0_64_80_p", "lv_err_0_64_80_n"]
     assert "rx_slicer_lv" in slicer and "rx_slicer" in lines["Xslc_even_3_64"].split()
     assert not [name for name in lines if name.startswith(("Vth", "Rth", "Cth"))]
-    assert "i(vmoved_cke)" in lines["Bacc_even_3_64"] and "i(vmoved_cko)" in lines["Bacc_odd_0_48"]
-    assert "i(vmoved_cke)" in lines["Bacc_err_0_64_80"]
-    assert lines["Cmove_cko"].split()[1:3] == ["move_cko", "moved_cko"]
-    assert float(lines["Cmove_cko"].split()[3]) == pytest.approx(offset.WINDOW_AREA)
-    assert lines["Vmoved_cko"].split()[1:] == ["moved_cko", "0", "0"]
-    sources = [line for line in text.splitlines() if "PULSE(" in line or "PWL(" in line]
-    assert [line.split()[0] for line in sources] == ["Vck_p", "Vck_hold"]
+    assert "v(step_cke) * v(win_cke)" in lines["Bacc_even_3_64"] and "v(step_cko) * v(win_cko)" in lines["Bacc_odd_0_48"]
+    assert "v(step_cke) * v(win_cke)" in lines["Bacc_err_0_64_80"]
     mappings = dict((copy, mapping) for copy, mapping in offset.servo_mappings(probes))
     assert mappings == {3: {"xdfe.xslc_even.": "xslc_even_3_64.", "xdfe.xthdac_even.": "xthdac_even_3_64."}}
     seeded = [offset.Probe("err", 5, 64, 0.5, 0.0, 0.05)]
