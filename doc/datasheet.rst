@@ -395,18 +395,18 @@ ngspice ladder that the lane runs, with about 14 dB of loss at 6 GHz (marked).
 Corner      lscale  Errors    Eye    Eye    Model  Error  Boost, h1,  Trims even,  Residual     Phase   pJ/bit
                               (mV)   (UI)   (mV)   (%)    level       odd, error   (mV)         (ps)
 ==========  ======  ========  =====  =====  =====  =====  ==========  ===========  ===========  ======  ======
-tt_25c      0.85    0 of 128  365    0.81   351    4.1    3, 5, 81    63, 74, 54   +3.5, +1.3   48.0    0.379
-tt_25c      1.0     0 of 128  373    0.81   356    4.5    3, 5, 81    63, 74, 54   +2.6, +1.3   48.6    0.379
-tt_25c      1.15    0 of 128  379    0.82   360    4.8    3, 5, 82    63, 74, 54   +2.6, +1.4   49.0    0.379
-ss_105c     0.85    0 of 128  384    0.86   365    4.9    5, 3, 85    61, 72, 51   +1.7, +1.7   49.7    0.323
-ss_105c     1.0     0 of 128  382    0.86   362    5.2    5, 2, 85    59, 70, 49   -0.7, -1.4   50.3    0.322
-ss_105c     1.15    0 of 128  334    0.83   315    5.6    4, 4, 83    61, 72, 51   +1.7, +1.3   51.0    0.323
-ss_m40c     0.85    0 of 128  532    0.82   496    6.8    4, 3, 92    62, 76, 53   +3.2, +2.7   49.1    0.317
-ss_m40c     1.0     0 of 128  540    0.82   503    6.9    4, 3, 92    64, 78, 55   +6.2, +6.1   49.7    0.317
-ss_m40c     1.15    0 of 128  547    0.82   508    7.1    4, 3, 92    64, 78, 55   +5.1, +5.1   50.4    0.317
-ff_m40c     0.85    0 of 128  388    0.80   377    3.0    3, 6, 82    63, 75, 53   +0.1, -3.7   45.5    0.423
-ff_m40c     1.0     0 of 128  397    0.80   382    3.7    3, 6, 82    63, 75, 53   0.0, -4.2    46.2    0.423
-ff_m40c     1.15    0 of 128  404    0.81   387    4.2    3, 6, 82    63, 75, 53   -0.1, -4.8   46.9    0.423
+tt_25c      0.85    0 of 128  364    0.81   350    4.0    3, 5, 82    61, 72, 52   -1.0, -2.1   47.7    0.379
+tt_25c      1.0     0 of 128  365    0.80   348    4.6    3, 4, 82    61, 72, 52   -0.9, -2.2   48.3    0.378
+tt_25c      1.15    0 of 128  373    0.81   355    4.9    3, 4, 82    61, 72, 52   -1.0, -2.3   49.2    0.378
+ss_105c     0.85    0 of 128  375    0.86   356    5.0    5, 2, 85    62, 73, 52   +3.4, +2.3   49.6    0.322
+ss_105c     1.0     0 of 128  322    0.82   303    5.9    4, 3, 83    62, 73, 52   +3.4, +2.7   50.6    0.323
+ss_105c     1.15    0 of 128  344    0.83   326    5.1    4, 4, 83    62, 73, 52   +3.4, +3.1   52.4    0.323
+ss_m40c     0.85    0 of 128  532    0.82   495    6.8    4, 3, 92    64, 77, 53   +5.6, +4.4   49.1    0.317
+ss_m40c     1.0     0 of 128  539    0.82   503    6.8    4, 3, 92    64, 77, 53   +5.6, +4.4   49.7    0.317
+ss_m40c     1.15    0 of 128  546    0.82   508    7.1    4, 3, 92    64, 77, 53   +5.6, +3.4   50.3    0.317
+ff_m40c     0.85    0 of 128  388    0.80   377    2.8    3, 6, 81    64, 76, 54   +1.1, -2.1   45.2    0.423
+ff_m40c     1.0     0 of 128  390    0.80   377    3.5    3, 5, 81    65, 77, 55   +3.0, -2.2   45.9    0.423
+ff_m40c     1.15    0 of 128  403    0.81   386    4.2    3, 6, 82    64, 76, 54   +1.4, -2.1   46.6    0.423
 ==========  ======  ========  =====  =====  =====  =====  ==========  ===========  ===========  ======  ======
 
 The eye is the inner eye at the DFE summer outputs, differential, the worse of the two
@@ -414,19 +414,21 @@ phases, at the instants where cke and cko cross vdd/2 (schematic). "Model" is th
 on the same codes, phase and pattern, measured the same way at the same instants, and
 "Error" is its difference from the transistors' as a share of theirs. "Residual" is each
 data slicer's decision offset in mission mode (even, odd) from the lane's residual check,
-with the CTLE included, and the worst is 6.2 mV at ss_m40c against the 12 mV of
+with the CTLE included, and the worst is 5.6 mV at ss_m40c against the 12 mV of
 lane_residual. The phase is the delay of the bench clocks after the transmitter. The summers
-run in compression, so the ones sit near 230 to 330 mV whatever the channel leaves.
+run in compression, so the ones sit near 225 to 330 mV whatever the channel leaves.
 
 .. image:: lane_eye.png
 
 ``make lane`` at tt_25c, lscale 1.0: the summer outputs over 194 bits on the codes trained on
-the model (schematic). It gives the figures of the tt_25c row above.
+the model (schematic).
 
 ``make lane-long`` ran 1000 bits at ss_105c with lscale 1.15 on the codes that it trained
 (boost 4, h1 4, level 83): 0 errors in 944 compared bits, an eye of 308.8 mV and 0.82 UI, a
 model error of 5.4 % and a residual of 1.74 mV (schematic lane on model-trained codes, 1115
-CPU seconds). 944 bits prove no low error rate either.
+CPU seconds). 944 bits prove no low error rate either. The picture above, this run and the
+``make train`` run that drew the bathtub and the training trace below come from this release's
+circuits with the logic before the offset step's trim search.
 
 The model bench trains from reset at every corner and spread, and then runs the trained
 codes for 445 bits to build the statistical eye. Its figures are model figures:
@@ -435,29 +437,29 @@ codes for 445 bits to build the statistical eye. Its figures are model figures:
 Corner      lscale  Trained  Word clocks  Last move  Within one  Level (mV)  Reach (mV)  Reach over  Bathtub
                                                                              h1 0 / 31   level       (UI)
 ==========  ======  =======  ===========  =========  ==========  ==========  ==========  ==========  =======
-tt_25c      0.85    yes      4707         3673       659         246         712 / 736   2.90        0.68
-tt_25c      1.0     yes      4815         3781       579         242         712 / 736   2.94        0.67
-tt_25c      1.15    yes      4734         3700       696         246         712 / 736   2.90        0.68
-ss_105c     0.85    yes      4761         3727       423         238         638 / 672   2.68        0.70
-ss_105c     1.0     yes      4761         3727       895         234         637 / 672   2.72        0.68
-ss_105c     1.15    yes      4761         3727       643         234         637 / 672   2.72        0.68
-ss_m40c     0.85    yes      4788         3754       474         321         622 / 658   1.94        0.67
-ss_m40c     1.0     yes      4788         3754       472         331         622 / 657   1.88        0.67
-ss_m40c     1.15    yes      4788         3754       470         332         627 / 657   1.89        0.67
-ff_m40c     0.85    yes      4734         3700       769         257         774 / 758   2.95        0.66
-ff_m40c     1.0     yes      4788         3754       623         254         774 / 758   2.98        0.66
-ff_m40c     1.15    yes      4761         3727       801         257         774 / 758   2.95        0.67
+tt_25c      0.85    yes      5166         4132       657         259         712 / 736   2.75        0.67
+tt_25c      1.0     yes      5193         4159       597         256         712 / 736   2.79        0.67
+tt_25c      1.15    yes      5193         4159       593         255         712 / 736   2.79        0.67
+ss_105c     0.85    yes      5166         4132       423         249         638 / 672   2.56        0.70
+ss_105c     1.0     yes      5193         4159       456         230         637 / 672   2.77        0.67
+ss_105c     1.15    yes      5139         4105       633         234         637 / 672   2.72        0.68
+ss_m40c     0.85    yes      5193         4159       474         331         622 / 658   1.88        0.67
+ss_m40c     1.0     yes      5193         4159       472         331         622 / 657   1.88        0.67
+ss_m40c     1.15    yes      5193         4159       471         332         627 / 657   1.89        0.67
+ff_m40c     0.85    yes      5193         4159       769         257         774 / 758   2.95        0.66
+ff_m40c     1.0     yes      5193         4159       623         254         774 / 758   2.98        0.66
+ff_m40c     1.15    yes      5193         4159       801         271         774 / 758   2.79        0.66
 ==========  ======  =======  ===========  =========  ==========  ==========  ==========  ==========  =======
 
 "Word clocks" is ``train_word_clocks``, the word clock at which the sequencer reached done.
-It reads 4707 to 4815 because the sequencer spends mostly fixed windows (the calibration
+It reads 5139 to 5193 because the sequencer spends mostly fixed windows (the calibration
 steps, the 1024-clock settle windows of adaptation and the searches of the offset step), so
 it does not show convergence. "Last move" is the last word clock at which any code changed
 (``last_move_word_clocks``). It is the level's final search after the offset step in every
 run, and ``within_one_word_clocks`` reads the same, because the offset step moves the trims
 and the level after adaptation. "Within one" is therefore given for the adapted codes: the
 word clock from which boost and h1 both stay within one code of their final values (the
-later of ``within_one_boost_word_clocks`` and ``within_one_h1_word_clocks``), 423 to 895
+later of ``within_one_boost_word_clocks`` and ``within_one_h1_word_clocks``), 423 to 801
 word clocks. The bench prints both figures for each code.
 
 "Level" is the error slicer's threshold at the trained level code, above its threshold at
@@ -507,16 +509,16 @@ final search ends on code 81 at word clock 3781, and done follows the PRBS check
 4815.
 
 The logic bench (``benches/logic.py``, sign-off bench logic, RTL around the model with the
-committed tt_25c parameters) ran 62 checks with no failure and 3 listed misses. It covers
+committed tt_25c parameters) ran 64 checks with no failure and 3 listed misses. It covers
 plain training, a channel of four passes that no boost code can equalise (adaptation times
 out and flags it), a slicer offset beyond the trim range (calibration times out and flags it),
 an offset exactly on a code step, a CTLE offset of +40.2 mV and of -27.7 mV (training reaches
-done and the even trim ends within two codes of the eye centre), an offset step time-out of
-100 word clocks (flagged with fail state 6), h1 overridden to 39 mV and 81 mV and the level to
-code 127 before calibration and a retrain after done (trims unchanged, h1 and the level at
-zero throughout calibration), the registers, one flipped bit (counted once), a reset during
-adaptation, data stuck at 0 and at 1 (never locks), and every adapted code against the
-equilibrium of its loop on the same model:
+done, the last pass searches the error trim and the even trim ends within two codes of the eye
+centre), an offset step time-out of 100 word clocks (flagged with fail state 6), h1 overridden
+to 39 mV and 81 mV and the level to code 127 before calibration and a retrain after done (trims
+unchanged, h1 and the level at zero throughout calibration), the registers, one flipped bit
+(counted once), a reset during adaptation, data stuck at 0 and at 1 (never locks), and every
+adapted code against the equilibrium of its loop on the same model:
 
 =========================  =======  ======  ==========
 Code                       Adapted  Target  Difference
@@ -527,8 +529,8 @@ level                      81       81      0
 h1 with boost held at 0    25       23      2
 =========================  =======  ======  ==========
 
-The three listed misses are the odd data trim against the eye-centre trim, 6 codes off in
-plain training and 3 and 5 codes off with the two CTLE offsets. The error slicer sits on the
+The three listed misses are the odd data trim against the eye-centre trim, 5 codes off in
+plain training and 4 and 6 codes off with the two CTLE offsets. The error slicer sits on the
 even phase only, so the offset step cannot see the odd slicer's share of the eye centre.
 
 Its Icarus reset test, with every input unknown during reset, leaves no output unknown
@@ -550,16 +552,16 @@ run's lane at tt_25c, which ``make lane`` repeats):
 ============================  =========  ===========
 Block                         Current    pJ/bit
 ============================  =========  ===========
-CTLE, two stages              4.53 mA    0.264
-Summers and h1 DAC            1.25 mA    0.073
+CTLE, two stages              4.52 mA    0.264
+Summers and h1 DAC            1.24 mA    0.072
 Slicers, three                0.291 mA   0.017
 Bias (with ibias at vdd)      0.120 mA   0.007
-Threshold and level DACs      0.091 mA   0.005
+Threshold and level DACs      0.087 mA   0.005
 Clock buffers                 0.094 mA   0.005
-Retiming flip-flops           0.043 mA   0.003
+Retiming flip-flops           0.043 mA   0.002
 Divider                       0.040 mA   0.002
-Demux, three trees            0.039 mA   0.002
-Sum                                      0.379
+Demux, three trees            0.037 mA   0.002
+Sum                                      0.378
 ============================  =========  ===========
 
 The bias row counts the bench's 100 uA of ibias beside the 20 uA that rx_bias draws from its
@@ -649,13 +651,13 @@ ss_m40c     0.85    -20.0      -18.6      0.029   14.13    0.029
 ss_m40c     1.0     -21.4      -20.6      0.028   14.21    0.028
 ss_m40c     1.15    -22.2      -20.9      0.028   14.30    0.028
 ff_m40c     0.85    -29.1      -29.1      0.106   18.59    0.067
-ff_m40c     1.0     -28.5      -24.6      0.100   18.69    0.068
-ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.078
+ff_m40c     1.0     -28.5      -24.6      0.100   18.69    0.069
+ff_m40c     1.15    -23.9      -19.6      0.104   18.79    0.079
 ==========  ======  =========  =========  ======  =======  ======
 
 "RL" is the input return loss (dB) to 6 GHz and to 9 GHz, "Ring" the ring ratio of each
 bench, and "Boost" the ctle bench's gain at 6 GHz over DC at code 15 (dB); the boost row holds
-at the slow corners. Each run cost 9.7 to 23.9 CPU seconds in the release run.
+at the slow corners. Each run cost 8.1 to 21.4 CPU seconds in the release run.
 
 The summer bench (``benches/summer.py``) drives rx_dfe through its real wiring behind both
 CTLEs at boost 0, fed through 50 ohm per side from rx_bias's vcm, over 20 fixed mismatch seeds
@@ -676,10 +678,10 @@ same difference two clock periods later.
 ==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
 Corner      h1 top   Step    Code 0   Even-odd, 3 sigma   Step    Tap     Held   Clocked  CPU
 ==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
-tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.1    0.700  0.680    129
-ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.2     0.665  0.645    108
-ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.2    0.665  0.648    117
-ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    21.6    0.735  0.711    126
+tt_25c      106.9    4.014   3.6      0.98 / 1.36         0.06    14.2    0.700  0.680    87
+ss_105c     102.7    4.993   33.0     2.34 / 3.06         0.14    3.2     0.665  0.645    75
+ss_m40c     101.1    3.882   0.4      1.77 / 2.28         0.06    10.3    0.665  0.648    86
+ff_m40c     87.1     3.341   0.5      0.59 / 0.81         0.07    21.6    0.735  0.711    91
 ==========  =======  ======  =======  ==================  ======  ======  =====  =======  =====
 
 "h1 top" is the smallest h1 at code 31 (mV), "Step" the largest step between adjacent codes
@@ -705,12 +707,15 @@ search is a tie and the residual lies between one LSB below and zero.
 The same seeds give each summer's output in mission mode, from operating points with cal
 released and zero differential at the pads, which carries the CTLE's offset. The offset step
 of ``rtl/rx_ctrl_offset.sv`` is replayed on each seed's tables with its register reset values
-(ratio and passes read from ``rtl/rx_ctrl_regs.sv``): the error slicer's level is searched for
-the ones at +150 mV and the zeros at -150 mV about the even summer's mission output, each
-read at half a code as the logic reads it, and every trim moves by the scaled midpoint.
-``path_offset_mv`` is the worst data slicer's decision offset in mission mode after that,
-with each level search allowed to end half a code either side of its noiseless crossing, as a
-count near a code boundary can; ``path_offset_centred_mv`` is the same without that, and
+(ratio, passes and the trim search read from ``rtl/rx_ctrl_regs.sv``): the error slicer's
+level is searched for the ones at +150 mV and the zeros at -150 mV about the even summer's
+mission output, each read at half a code as the logic reads it, in the last pass with the
+level held beside its crossing and the error trim searched, and every trim moves by the scaled
+midpoint. ``path_offset_mv`` is the worst data slicer's decision offset in mission mode after
+that, with each level search allowed to end half a level code and each trim search half a
+trim code either side of its noiseless crossing, as a count near a code boundary can, and the
+held level code one lower or higher where the crossing lies within half a code of either end
+of its pair; ``path_offset_centred_mv`` is the same without that, and
 ``path_offset_calibrated_mv`` the offset before the step. The replay is linear: the summer's
 compression between the ones and zero input is not in it (the logic bench covers it on the
 model).
@@ -719,10 +724,10 @@ model).
 Corner      Residual  rms    Before  LSB    Error     Error  Level  Path offset, worst  CTLE   CPU
                                             residual  LSB    LSB    / centred / before
 ==========  ========  =====  ======  =====  ========  =====  =====  ==================  =====  =====
-tt_25c      1.89      1.06   42.6    1.95   1.75      1.78   14.7   14.3 / 4.4 / 36.9   20.7   238
-ss_105c     1.62      0.96   44.1    1.78   1.42      1.57   12.6   16.6 / 8.1 / 26.5   16.7   186
-ss_m40c     1.76      1.03   36.6    1.79   1.43      1.58   12.9   16.0 / 4.7 / 43.2   21.7   246
-ff_m40c     2.05      1.22   39.6    2.09   1.77      1.88   15.9   21.6 / 8.5 / 48.4   25.6   218
+tt_25c      1.89      1.06   42.6    1.95   1.75      1.78   14.7   6.3 / 4.4 / 36.9    20.7   139
+ss_105c     1.62      0.98   44.1    1.78   1.57      1.57   12.6   4.6 / 2.8 / 26.5    16.7   163
+ss_m40c     1.76      1.03   36.6    1.79   1.43      1.58   12.9   7.1 / 5.3 / 43.2    21.7   147
+ff_m40c     2.05      1.22   39.6    2.09   1.77      1.88   15.9   7.0 / 4.9 / 48.4    25.6   143
 ==========  ========  =====  ======  =====  ========  =====  =====  ==================  =====  =====
 
 "Residual" is the worst offset of the three slicers after the search and "rms" its rms over
@@ -732,9 +737,9 @@ error slicer's own worst residual and trim step, "Level LSB" the step of its lev
 offset" the three figures ``path_offset_mv``, ``path_offset_centred_mv`` and
 ``path_offset_calibrated_mv``, and "CTLE" 3 sigma of the CTLE's offset at the summer input
 (all mV). "CPU" is the run's CPU seconds in the release run. No search ended on a rail. The
-path offset misses its 12 mV row (path_offset) at every corner, because each level is read to
-half a level code, and the row stays open in ``signoff/pending``. Without that half code the
-offset step leaves 4.4 to 8.5 mV, against 26.5 to 48.4 mV before it.
+path offset meets its 12 mV row (path_offset) at every corner with 4.6 to 7.1 mV, because the
+last pass reads each level on the error slicer's trim. With the level alone, read to half a
+level code, the same seeds read 14.3 to 21.6 mV, and before the offset step 26.5 to 48.4 mV.
 
 Error slicer reach
 ------------------
@@ -770,8 +775,9 @@ Every local net carries 0.15 fF of wire load, scaled by cscale, because nothing 
 and 1.15 at both slow corners), the model bench and the input, ctle, summer and offset benches
 through ``signoff sim``, and the clocking bench, at every corner with the wire load at 0.15 fF
 and at 0.30 fF, and tabulates the worst of each figure side by side. The run of this release
-cost 148 CPU minutes (137.1 in the sign-off benches, 10.8 in the clocking bench). Every figure
-below is from that run (schematic unless marked model).
+cost 148 CPU minutes (137.1 in the sign-off benches, 10.8 in the clocking bench). It ran on this
+release's circuits with the logic before the offset step's trim search. Every figure below is
+from that run (schematic unless marked model).
 
 .. include:: wire_load.rst
 
@@ -799,11 +805,11 @@ word captured on ck750       347.8 / 270.7  352.4 / 240.0  346.8 / 254.9  346.2 
 ===========================  =============  =============  =============  =============
 
 The h1 figures do not move, because the summer bench takes h1 from DC operating points, which
-no capacitance changes. The rows path_offset and tap_residual miss at both loads, as they do
-in the release run (``signoff/pending``). The offset bench at ss_105c with 2x wire load
-stopped with "err_16_64 has a decision between the logic levels", so that corner has no
-slicer residual or path offset at 2x. The slicer residual of the other runs is 2.10 mV at
-most at 2x, against 2.05 mV at 1x.
+no capacitance changes. The rows path_offset and tap_residual miss at both loads, and
+tap_residual misses in the release run as well (``signoff/pending``). The offset bench at
+ss_105c with 2x wire load stopped with "err_16_64 has a decision between the logic levels", so
+that corner has no slicer residual or path offset at 2x. The slicer residual of the other runs
+is 2.10 mV at most at 2x, against 2.05 mV at 1x.
 
 Further mismatch draws
 ----------------------
@@ -813,7 +819,8 @@ Further mismatch draws
 ss_105c with lscale 1.15 and at ff_m40c with lscale 0.85. Each run characterises the blocks
 with its draw, trains rx_ctrl on the model, checks the residual and runs the transistor lane,
 and sign-off judges its lane rows. The run of this release cost 68.7 CPU minutes (schematic
-lane on model-trained codes, 194 bits a run, 128 compared):
+lane on model-trained codes, 194 bits a run, 128 compared). It ran on this release's circuits
+with the logic before the offset step's trim search:
 
 .. include:: lane_seeds.rst
 
@@ -893,17 +900,18 @@ Figure                         Release run        make flow          Limit
 =============================  =================  =================  ==========
 Period                         1.3334 ns          1.3334 ns          1.3334 ns
 Derate, early and late         5 %                5 %                5 %
-Setup slack, slow and fast     36.2 and 394.9 ps  36.2 and 394.9 ps  0 or more
-Hold slack, slow and fast      34.3 and 22.9 ps   34.3 and 22.9 ps   0 or more
+Setup slack, slow and fast     35.5 and 403.5 ps  35.5 and 403.5 ps  0 or more
+Hold slack, slow and fast      26.6 and 23.0 ps   26.6 and 23.0 ps   0 or more
 Route violations               0                  0                  0
-CPU time                       53.0 minutes       60.2 minutes
+CPU time                       35.2 minutes       36.2 minutes
 =============================  =================  =================  ==========
 
-The synthesised block holds about 8,700 cells, 832 of them flip-flops with asynchronous set
-and reset, and the detailed router takes most of the time. The setup slack at the slow corner
-is small: the LMS update path (the word's sign products, the accumulator, its step compare
-and the request count) is about 1.6 ns of regular-threshold logic, and it meets the word clock
-only on low-threshold cells with the adders left to ABC. A planted fault
+The synthesised block holds 8,961 cells, 853 of them flip-flops with asynchronous set and
+reset, and the detailed router takes most of the time. The setup slack at the slow corner is
+small. Its worst path runs in the offset step, from the step register to the trim search's
+count of the ones, and the LMS update path (the word's sign products, the accumulator, its
+step compare and the request count) is about 1.6 ns of regular-threshold logic, which meets
+the word clock only on low-threshold cells with the adders left to ABC. A planted fault
 (``tests/faults/fault_layout.patch``, the derate left out) stops at the constraints check and
 fails the derate row.
 
@@ -915,7 +923,8 @@ Open points
 
 These were seen in design runs or in the benches above and are not yet closed. None of them
 stops the lane at any corner. Those that miss a budget or a row of the project's own stand in
-``signoff/pending``.
+``signoff/pending``. The figures below from ``make lane-seeds`` and ``make wire2x`` come from
+runs on this release's circuits with the logic before the offset step's trim search.
 
 * The CTLE's own offset at the summer input is 17 to 26 mV, 3 sigma over the offset bench's
   20 seeds, against the architecture's 3 mV budget (the lane's draw gives 6.2 mV at tt_25c).
@@ -927,9 +936,10 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   slicer. With each level search allowed to end half a code off, the worst data slicer in
   mission mode is 14.3 to 21.6 mV over 20 seeds, over the 12 mV of path_offset at every
   corner. Two attempts are recorded (a ratio of 3.0, then 7.5 trim codes a level code). The
-  error slicer sits on the even phase only, so the odd data trim also ends 3 to 6 codes from
-  the eye centre in the logic bench, which lists it as a miss. In the lane runs the residual
-  stays within 7.3 mV, but two further mismatch draws at ff_m40c give 14.0 and 18.8 mV.
+  error slicer sits on the even phase only, so the odd data trim also ends 4 to 6 codes from
+  the eye centre in the logic bench, which lists it as a miss. In the release run the lane's
+  residual stays within 5.6 mV, but two further mismatch draws at ff_m40c give 14.0 and
+  18.8 mV.
 * The h1 tap is 3.2 to 21.6 mV (ss_105c and ff_m40c) from its settled value one UI after the
   slicer clock at the top code, against the 1 mV of tap_residual (finding 10), and three
   recorded attempts missed. The tap current overshoots after each switch and decays over 150
@@ -951,7 +961,7 @@ stops the lane at any corner. Those that miss a budget or a row of the project's
   offset at high h1 codes. The lane's residual check measures it at the trained h1 code.
 * The boost step-up guard settles training where one boost code moves the best h1 by more
   than the margin, at the cost of a longer adaptation. The training-time row counts word
-  clocks to done (4815 at most in the release run) and stays far inside its 20,000.
+  clocks to done (5193 at most in the release run) and stays far inside its 20,000.
 * The characterisation's AC measure of the calibration leak reads -2.2e-7 with a misfit of
   0.97 under the lane's draw, so the model takes no leak. ``make cal-search`` found 1.1e-6 in
   a transient before the mismatch draw and the CTLE's damping resistors, and was not rerun.

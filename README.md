@@ -35,13 +35,14 @@ routed rx_ctrl. Each lane run simulates 194 bits of PRBS-7 from the transmitter 
 channel and compares every word after settling (128 bits), on the codes and sampling phase
 that rx_ctrl found on the model in the same run. A run this short proves no low error rate.
 
-The release run was stopped before its verdict line. Its spec group read FAIL with 31 of 33
-rows met, the two open rows below (path_offset and tap_residual) failing as the release bars
-require, and its lock group passed. Its faults group, which in release mode also reruns the
-whole specification on a clean copy one run at a time, had not finished after 64 minutes and
-was stopped to free the cores for CI. So the release verdict is not signed off, and it could
-not be while two rows are open. The clean-clone CI runs of this release caught all four
-faults and read SIGNOFF OPEN (see the CPU row below).
+The release run (`signoff run signoff/tuba.toml --release -j 24` on commit 05c38e1, whose
+circuits, logic and benches CI then ran unchanged) ended `SIGNOFF OPEN tuba (not signed
+off)`: the lock and the four planted faults passed, and the spec group met 32 of 33 rows. The
+one row open is tap_residual, unmet and recorded as out of reach with its three attempts
+(`doc/attempts/`), so the release is not signed off. An earlier release run on commit 6069764
+ended `SIGNOFF FAIL`, because the offset bench stopped at ss_105c on a decision read between the
+logic levels; its servo sources were put back as they were (design notes, offset bench over
+its CPU budget).
 
 ### Rows of the specification
 
@@ -51,9 +52,9 @@ faults and read SIGNOFF OPEN (see the CPU row below).
 | prbs_typical_bits | 128 bits | 127 or more | schematic | release run, lane |
 | prbs_corners | 0 errors in 128 bits in each of 12 runs (4 corners, lscale 0.85, 1.0, 1.15) | 0 | schematic | release run, lane |
 | prbs_corners_bits | 128 bits in every run | 127 or more | schematic | release run, lane |
-| eye_height | 333.7 mV (ss_105c, lscale 1.15) | 40 mV or more, slow corners | schematic | release run, lane |
+| eye_height | 322.0 mV (ss_105c, lscale 1.0) | 40 mV or more, slow corners | schematic | release run, lane |
 | eye_width | 0.816 UI (ss_m40c, lscale 0.85) | 0.3 UI or more, slow corners | schematic | release run, lane |
-| energy | 0.379 pJ/bit (tt_25c), block by block with clock buffers | 1.5 pJ/bit or less | schematic | release run, lane |
+| energy | 0.378 pJ/bit (tt_25c), block by block with clock buffers | 1.5 pJ/bit or less | schematic | release run, lane |
 | model_agreement | 7.1 % (ss_m40c, lscale 1.15) | 20 % or less | model and schematic | release run, lane |
 | return_loss | -20.0 dB (ss_m40c, lscale 0.85) | -12 dB or less | schematic | release run, input |
 | ctle_boost | 12.38 dB (ss_105c, lscale 0.85) | 12 dB or more, slow corners | schematic | release run, ctle |
@@ -63,16 +64,16 @@ faults and read SIGNOFF OPEN (see the CPU row below).
 | h1_step | 4.993 mV (ss_105c) | 5 mV or less | schematic | release run, summer |
 | h1_zero | 0.033 mV (ss_105c) | 0.5 mV or less | schematic | release run, summer |
 | training_done | 1 in every run (4 corners x 3 lscale) | 1 | model | release run, model |
-| training_time | 4815 word clocks (tt_25c, lscale 1.0) | 20,000 or less | model | release run, model |
-| logic_bench | 0 failures in 62 checks (3 listed misses, below) | 0 | RTL and model | release run, logic |
+| training_time | 5193 word clocks (tt_25c, lscale 1.15), 5139 to 5193 over the runs | 20,000 or less | model | release run, model |
+| logic_bench | 0 failures in 64 checks (3 listed misses, below) | 0 | RTL and model | release run, logic |
 | logic_unreachable | flagged | 1 | RTL and model | release run, logic |
 | logic_reset | 0 unknown outputs | 0 | RTL (Icarus) | release run, logic |
 | flow_period | 1.3334 ns | 1.3334 ns or less | layout | release run, flow |
 | flow_derate | 5 % early and late | 5 % or more | layout | release run, flow |
-| flow_setup_slow | 36.2 ps | 0 or more | layout | release run, flow |
-| flow_hold_slow | 34.3 ps | 0 or more | layout | release run, flow |
-| flow_setup_fast | 394.9 ps | 0 or more | layout | release run, flow |
-| flow_hold_fast | 22.9 ps | 0 or more | layout | release run, flow |
+| flow_setup_slow | 35.5 ps | 0 or more | layout | release run, flow |
+| flow_hold_slow | 26.6 ps | 0 or more | layout | release run, flow |
+| flow_setup_fast | 403.5 ps | 0 or more | layout | release run, flow |
+| flow_hold_fast | 23.0 ps | 0 or more | layout | release run, flow |
 | flow_route | 0 violations | 0 | layout | release run, flow |
 | return_loss_9g (stretch) | -18.6 dB (ss_m40c, lscale 0.85) | -15 dB or less | schematic | release run, input |
 | bathtub (stretch) | 0.655 UI at 1e-12 (ff_m40c, lscale 1.0), estimate with 1 mV rms noise and 0.01 UI rms jitter | 0.3 UI or more | model | release run, model |
@@ -84,17 +85,17 @@ faults and read SIGNOFF OPEN (see the CPU row below).
 | model_codes_inside | no trained code at an end of its range in 12 runs | 0 | model | release run, model |
 | ring_ratio_input | 0.225 (tt_25c, lscale 0.85) | 0.25 or less | schematic | release run, input |
 | ring_ratio_ctle | 0.079 (ff_m40c, lscale 1.15) | 0.25 or less | schematic | release run, ctle |
-| lane_residual | 6.2 mV (ss_m40c, lscale 1.0), data slicer's decision offset in mission mode on the lane's own draw | 12 mV or less | schematic | release run, lane |
-| path_offset | 21.6 mV (ff_m40c), 14.3 to 21.6 mV over the corners; 4.4 to 8.5 mV when no level search ends half a code off; 26.5 to 48.4 mV before the offset step; **not met**, open with two recorded attempts | 12 mV or less | schematic | release run, offset |
-| tap_residual | 21.6 mV (ff_m40c), 3.2 to 21.6 mV over the corners; **not met**, open after three recorded attempts (best 8.19 mV at tt_25c) | 1 mV or less | schematic | release run, summer |
+| lane_residual | 5.6 mV (ss_m40c, lscale 1.15), data slicer's decision offset in mission mode on the lane's own draw | 12 mV or less | schematic | release run, lane |
+| path_offset | 7.09 mV (ss_m40c), 4.56 to 7.09 mV over the corners, each level and trim search allowed to end half a step off; 2.79 to 5.30 mV without that, 26.5 to 48.4 mV before the offset step; met by the third recorded attempt, the trim search in the last pass | 12 mV or less | schematic | release run, offset |
+| tap_residual | 21.6 mV (ff_m40c), 3.2 to 21.6 mV over the corners; **not met**, out of reach after three recorded attempts (records in `doc/attempts/`, listed as `out_of_reach` in `signoff/tuba.toml`), best 8.19 mV at tt_25c | 1 mV or less | schematic | release run, summer |
 
 ### Other figures
 
 | Figure | Value | Run | Kind |
 |---|---|---|---|
-| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 in 944 bits checked, eye 308.8 mV and 0.822 UI, model error 5.4 % | `make lane-long` | schematic |
-| Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 bit errors in each of 14 runs; 12 meet every lane row, draws 2 and 3 at ff_m40c miss lane_residual (18.8 and 14.0 mV) | `make lane-seeds` | schematic |
-| Every margin at twice the wire load | lane 0 errors, slow-corner eye 326.9 mV, model error at most 8.2 %; the 2x offset run at ss_105c stopped on an undecided error slicer decision (seed 16) | `make wire2x` | schematic |
+| PRBS-7 errors, 1000 bits at ss_105c, lscale 1.15 | 0 in 944 bits checked, eye 308.8 mV and 0.822 UI, model error 5.4 % | `make lane-long` | schematic, on this release's circuits with the logic before the offset step's trim search |
+| Lane over seven mismatch draws at ss_105c (lscale 1.15) and ff_m40c (lscale 0.85) | 0 bit errors in each of 14 runs; 12 meet every lane row, draws 2 and 3 at ff_m40c miss lane_residual (18.8 and 14.0 mV) | `make lane-seeds` | schematic, on this release's circuits with the logic before the offset step's trim search |
+| Every margin at twice the wire load | lane 0 errors, slow-corner eye 326.9 mV, model error at most 8.2 %; the 2x offset run at ss_105c stopped on an undecided error slicer decision (seed 16) | `make wire2x` | schematic, on this release's circuits with the logic before the offset step's trim search |
 | Smallest capture margin, every corner | 29.9 ps (rx_retime setup, ss_105c) at 1x, 27.4 ps at 2x; word order right | `make clocking-corners` in CI, `make wire2x` | schematic |
 | Error slicer level reach over the ones, h1 codes 0 and 31, both signs | 1.88 to 2.05 at h1 0, 2.23 to 2.28 at h1 31 (1.5 required); trim step 1.55 to 1.82 mV against the data slicers' 1.47 to 1.96 mV | `make reach` at every corner | schematic |
 | Held decisions in the summer bench's sweeps and its clocked check | 0.665 V and 0.645 V or more (ss_105c), above 0.9 vdd | release run, summer | schematic |
@@ -105,8 +106,8 @@ faults and read SIGNOFF OPEN (see the CPU row below).
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | `make budget` | arithmetic |
 
 The logic bench lists three misses that do not fail it: the odd data trim against the centre of
-its eye after plain training (6 codes) and with a path offset of half the trim range (3 and
-5 codes), because the error slicer sees only the even summer.
+its eye after plain training (5 codes) and with a path offset of half the trim range (4 and
+6 codes), because the error slicer sees only the even summer.
 
 ![Summer eye](doc/lane_eye.png)
 
@@ -176,7 +177,7 @@ that it also ends within two hours on a machine with two cores. Other targets:
 | `make clocking` | slicers, retiming, divider and demux trees with a marker pattern; word order, gaps, capture requirements and margins at one corner |
 | `make clocking-corners` | the same at every corner, one process each (part of `make test`) |
 | `make wire2x` | the lane, model, input, ctle, summer, offset and clocking benches at every corner with the wire load at 1x and 2x, outside CI (about 150 CPU minutes); writes `doc/wire_load.rst` and `doc/margins_wire_load.png` |
-| `make flow` | rx_ctrl through the OpenROAD flow into `build/flow`, its timing at the slow and fast corners, and `doc/rx_ctrl_layout.png` (about 30 CPU minutes) |
+| `make flow` | rx_ctrl through the OpenROAD flow into `build/flow`, its timing at the slow and fast corners, and `doc/rx_ctrl_layout.png` (about 40 CPU minutes) |
 | `make crossed` | the lane and the input, ctle, summer, offset and clocking benches at six crossed corners, outside CI (about 180 CPU minutes); writes `build/crossed/summary.md`, copied to `doc/crossed_corners.md` |
 | `make lane-seeds` | the lane over six further mismatch draws and its own at ss_105c and ff_m40c, outside CI (about 55 CPU minutes); writes `doc/lane_seeds.rst` |
 | `make channel` | regenerates the channel ladder and `doc/channel_loss.png` |
@@ -200,4 +201,4 @@ Pass `CORNER=ss_m40c` (or any corner of the limits file) to `make lane`, `make m
 | `tools/` | ngspice runner, mismatch draw, measurements, statistical eye, budget, crossed-corner, wire-load and mismatch-draw runners, CPU time |
 | `tests/` | pytest cases; self-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `tuba.toml`, the locked `tuba.limits.toml` and `pending` |
-| `doc/` | datasheet, conventions, design review, design notes and plots |
+| `doc/` | datasheet, conventions, design review, design notes, records of the attempts at rows out of reach (`doc/attempts/`) and plots |
