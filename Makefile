@@ -2,12 +2,11 @@
 
 PYTHON ?= python3
 JOBS ?= 8
-# signoff starts the flow only once every run of the benches with corners has started. With
-# as many jobs as the twelve lane runs and a few more, the flow waits for a lane to end and
-# ends CI last, so on eight cores or more signoff gets three jobs a core, and the short runs
-# pass through the jobs that the lanes leave. On fewer cores it gets one and a half, so that
-# no run shares a core so thinly that it nears its time-out.
-SIGNOFF_JOBS ?= $(shell if [ $(JOBS) -ge 8 ]; then echo $$(( $(JOBS) * 3 )); else echo $$(( $(JOBS) * 3 / 2 )); fi)
+# signoff shares its jobs out among the planted faults, so it gets half again as many as there
+# are cores, which keeps the model-row fault's twelve runs from queueing two at a time. Three
+# jobs a core, so that the flow would start before the lanes end, made a CI run slower (design
+# notes, CI back inside its budget)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 CORNER ?= tt_25c
 DEPS := build/.deps
 

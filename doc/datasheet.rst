@@ -474,26 +474,23 @@ Gaussian jitter added, the narrower of the two summers. The model is otherwise n
 ``make train`` at tt_25c: the bathtub estimate of the model bench (model, 445 bits, 1 mV rms
 noise and 0.01 UI rms jitter).
 
-CPU time varies with the machine's load. The release run ran six jobs on a loaded machine.
-There a model bench run cost 85 to 110 CPU seconds, inside the 2-minute budget of finding
-18, and a lane run 304 to 344 CPU seconds: 94 to 118 for the characterisation, training and
-phase sweeps together, 8.1 to 16.4 for the residual check, and 183 to 224 for the transistor
-lane. Every bench prints its CPU time, ``make test`` ends with a table of them, and
-``.ci/run`` prints the total of the whole run. The CI figures that follow are from the
-previous release's circuits, whose two clean-clone CI runs took 114.3 and 95.0 CPU minutes
-(968 s and 819 s on eight cores). A third clean-clone run pinned to two cores
-(``taskset -c 0,1``), where pytest and the clocking bench run before sign-off's three jobs,
-took 108.0 CPU minutes and 3528 s against CI's 120 minutes there, with no time-out. These
-three runs came before the flow bench. The clean-clone CI run with the flow took 131.2 CPU
-minutes and 1545 s on eight cores, 31.6 CPU minutes of them in the flow bench and about half
-a minute in its planted fault, and was not repeated on two cores. On this release a
-clean-clone CI run (commit 40e685e) took 191.8 CPU minutes and 2470 s on eight cores, over
-the 180 CPU-minute budget, so ``.ci/run`` exits non-zero although every check passed: the
-flow bench took 54.4 CPU minutes on the larger rx_ctrl, the lanes 53.3, the model bench and
-its planted fault 15.4 and 22.2, the offset bench 11.6. It shared the machine with the
-release run. A second run alone on the machine (commit 2c9e6c3, code unchanged) took 218.4
-CPU minutes and 2588 s, with the flow bench at 57.4 and the lanes at 68.7, and also read
-SIGNOFF OPEN with every fault caught.
+CPU time varies with the machine's load. In the release run a model bench run cost 9 to 11
+CPU seconds, because the lane run beside it had characterised the same corner, inductor spread
+and draw, and a lane run 246 to 279 CPU seconds, 62 to 69 of them for the characterisation
+that it shares with the model bench and 72 to 79 for that and the training together. Every bench prints its CPU time, ``make test`` ends with a
+table of them, and ``.ci/run`` prints the total of the whole run.
+
+A clean-clone CI run of this release (commit 316e970, alone on eight cores) took 155.9 CPU
+minutes and 1819 s, within the 180 CPU-minute budget: the flow bench 34.5 CPU minutes, the
+lanes 57.9, the model bench 2.3 and its planted fault 17.2, the offset bench 9.8, the summer
+bench 6.5, pytest 3.6 and the clocking bench 5.7. It read SIGNOFF OPEN with tap_residual the
+one open row and every fault caught. Its wall time was 19 s over 30 minutes, because sign-off
+starts the flow only once every lane run has started, 9.5 minutes in. A run with three
+sign-off jobs a core (commit 05c38e1) started the flow 7 minutes in but took 172.3 CPU minutes
+and 1838 s, so the Makefile keeps one and a half. The CI run on record before this release took
+205.6 CPU minutes and 2390 s. No clean-clone run of this release was pinned to two cores; the
+last such run, before the flow bench, took 108.0 CPU minutes and 3528 s against CI's 120
+minutes there, with no time-out.
 
 .. image:: training_trace.png
 

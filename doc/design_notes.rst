@@ -971,6 +971,18 @@ A coarser step ceiling for the lane, not taken
    on a loaded machine, because the slicers' regeneration sets the step wherever it matters.
    The ceiling stays at 3 ps.
 
+CI back inside its budget
+   With the characterisation shared, the padded flow and the offset bench's DAC decks, a
+   clean-clone CI run (commit 316e970, alone on eight cores) took 155.9 CPU minutes and 1819 s:
+   flow 34.5 CPU minutes, lanes 57.9, model 2.3, offset 9.8, summer 6.5, the model-row fault
+   17.2, pytest 3.6 and the clocking bench 5.7. The run on record before took 205.6 CPU minutes
+   and 2390 s. The wall time stays just over 30 minutes, because sign-off starts the flow only
+   once every run of the benches with corners has started, and with twelve jobs the twelve lane
+   runs hold them all, so the flow started 9.5 minutes in and ended the spec group. With three
+   jobs a core (commit 05c38e1) the flow started 7 minutes in, but everything shared the cores
+   more thinly: the run took 172.3 CPU minutes and 1838 s, with the flow at 44.1 CPU minutes and
+   pytest at 615 s of wall time against 375. The jobs went back to one and a half a core.
+
 Characterisation over mismatch draws and crossed corners
 --------------------------------------------------------
 

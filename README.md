@@ -35,8 +35,8 @@ routed rx_ctrl. Each lane run simulates 194 bits of PRBS-7 from the transmitter 
 channel and compares every word after settling (128 bits), on the codes and sampling phase
 that rx_ctrl found on the model in the same run. A run this short proves no low error rate.
 
-The release run (`signoff run signoff/tuba.toml --release -j 24` on commit 05c38e1, whose
-circuits, logic and benches CI then ran unchanged) ended `SIGNOFF OPEN tuba (not signed
+The release run (`signoff run signoff/tuba.toml --release -j 24` on commit 05c38e1, with the
+circuits, logic and benches of the CI runs below) ended `SIGNOFF OPEN tuba (not signed
 off)`: the lock and the four planted faults passed, and the spec group met 32 of 33 rows. The
 one row open is tap_residual, unmet and recorded as out of reach with its three attempts
 (`doc/attempts/`), so the release is not signed off. An earlier release run on commit 6069764
@@ -100,7 +100,7 @@ its CPU budget).
 | Error slicer level reach over the ones, h1 codes 0 and 31, both signs | 1.88 to 2.05 at h1 0, 2.23 to 2.28 at h1 31 (1.5 required); trim step 1.55 to 1.82 mV against the data slicers' 1.47 to 1.96 mV | `make reach` at every corner | schematic |
 | Held decisions in the summer bench's sweeps and its clocked check | 0.665 V and 0.645 V or more (ss_105c), above 0.9 vdd | release run, summer | schematic |
 | Crossed corners | not rerun on this release's circuits; `doc/crossed_corners.md` is from the previous release | `make crossed` | |
-| CPU time of the whole CI run, clean clone, 8 cores | 191.8 CPU minutes and 2470 s, **over the 180 CPU-minute budget**, so `.ci/run` exits non-zero although every check passes (the flow bench took 54.4 CPU minutes, the routed rx_ctrl now holding the offset step, and the lanes 53.3); 133.9 CPU minutes and 1556 s in the previous release | `.ci/run` on 40e685e; a second run on 2c9e6c3 alone on the machine took 218.4 CPU minutes and 2588 s (flow 57.4, lanes 68.7) | |
+| CPU time of the whole CI run, clean clone, 8 cores | 155.9 CPU minutes and 1819 s, within the 180 CPU-minute budget, exit 0 (flow 34.5, lanes 57.9, model 2.3, offset 9.8 CPU minutes); the wall time is 19 s over 30 minutes, because sign-off starts the flow only after every lane run has started; 205.6 CPU minutes and 2390 s in the CI run on record before this release | `.ci/run` on 316e970; a run with three sign-off jobs a core (05c38e1) took 172.3 CPU minutes and 1838 s, so the jobs stay at one and a half a core | |
 | Channel loss at 6 GHz | 13.96 dB | `make channel` | ngspice AC of the ladder |
 | Shunt peaking on an ideal RC, m = 0.41 and 1 | 1.72x and 1.82x | `make budget` | arithmetic |
 | Pi-split termination return loss, worst spread | -20.7 dB to 6 GHz, -18.8 dB to 9 GHz | `make budget` | arithmetic |
