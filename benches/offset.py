@@ -80,10 +80,8 @@ LEVEL_SPREAD = 0.3
 # zeros in half codes, their midpoint in quarter level codes, times the ratio (trim codes a
 # level code, four fraction bits), rounded, moves every trim. In a pass that reads each level
 # on the error slicer's trim, a level code beside each crossing is held and the trim search
-# adds the rest in half trim codes. Until the centring step is in rtl/, its register reset
-# values are taken as 3.0, three passes and no trim search.
+# adds the rest in half trim codes.
 OFFSET_RTL = ROOT / "rtl" / "rx_ctrl_offset.sv"
-CENTRING_DEFAULT = {"ratio": 0x30, "passes": 3, "fine": 0}
 FRACTION_BITS = 4
 
 # Level of the ones at the summer output that the centring searches for. A search on counted
@@ -157,10 +155,11 @@ def rtl_settings(cal_path=CAL_RTL, regs_path=REGS_RTL):
 def centring_settings(offset_path=OFFSET_RTL, regs_path=REGS_RTL):
     """Ratio (in sixteenths of a trim code a level code), passes and whether the last pass
     reads each level on the error slicer's trim (fine, 0 or 1) of rx_ctrl's centring, the
-    registers' reset values; the defaults stand only while the centring step is not built."""
-    if not Path(offset_path).exists():
-        return dict(CENTRING_DEFAULT, source="default")
-    text = Path(regs_path).read_text() if Path(regs_path).exists() else ""
+    registers' reset values. A missing module or register file is an error."""
+    for path in (offset_path, regs_path):
+        if not Path(path).exists():
+            raise OffsetError(f"no {Path(path).name} to take the centring from")
+    text = Path(regs_path).read_text()
     found = {"source": Path(regs_path).name}
     for name, register in (("ratio", "RatioReset"), ("passes", "PassesReset"), ("fine", "FineReset")):
         match = re.search(rf"\b{register}\s*=\s*\d+'([hdb])([0-9a-fA-F]+)\b", text)

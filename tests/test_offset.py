@@ -518,11 +518,14 @@ def centring_tables(slope_trim=2e-3, slope_level=10e-3, offsets=None):
 
 
 def test_centring_settings(tmp_path):
-    print("ratio 0x50 (5.0), 2 passes and the trim search read from the registers once the centring module exists")
+    print("ratio 0x50 (5.0), 2 passes and the trim search read from the registers; a missing file fails")
     module, regs = tmp_path / "rx_ctrl_offset.sv", tmp_path / "rx_ctrl_regs.sv"
     regs.write_text("  localparam logic [7:0]  RatioReset    = 8'h30;\n  localparam logic [3:0]  PassesReset   = 4'd3;\n")
-    assert offset.centring_settings(module, regs) == dict(offset.CENTRING_DEFAULT, source="default")
+    with pytest.raises(offset.OffsetError):
+        offset.centring_settings(module, regs)
     module.write_text("module rx_ctrl_offset;\nendmodule\n")
+    with pytest.raises(offset.OffsetError):
+        offset.centring_settings(module, tmp_path / "missing_regs.sv")
     regs.write_text("  localparam logic        FineReset     = 1'b1;\n  localparam logic [7:0]  RatioReset    = 8'h50;\n"
                     "  localparam logic [3:0]  PassesReset   = 4'd2;\n")
     found = offset.centring_settings(module, regs)
