@@ -421,14 +421,15 @@ run in compression, so the ones sit near 225 to 330 mV whatever the channel leav
 .. image:: lane_eye.png
 
 ``make lane`` at tt_25c, lscale 1.0: the summer outputs over 194 bits on the codes trained on
-the model (schematic).
+the model (schematic). It gives the figures of the tt_25c, lscale 1.0 row above.
 
 ``make lane-long`` ran 1000 bits at ss_105c with lscale 1.15 on the codes that it trained
 (boost 4, h1 4, level 83): 0 errors in 944 compared bits, an eye of 308.8 mV and 0.82 UI, a
 model error of 5.4 % and a residual of 1.74 mV (schematic lane on model-trained codes, 1115
-CPU seconds). 944 bits prove no low error rate either. The picture above, this run and the
+CPU seconds). 944 bits prove no low error rate either. This run came from this release's
+circuits with the logic before the offset step's trim search; the picture above and the
 ``make train`` run that drew the bathtub and the training trace below come from this release's
-circuits with the logic before the offset step's trim search.
+circuits and logic.
 
 The model bench trains from reset at every corner and spread, and then runs the trained
 codes for 445 bits to build the statistical eye. Its figures are model figures:
@@ -477,8 +478,9 @@ noise and 0.01 UI rms jitter).
 CPU time varies with the machine's load. In the release run a model bench run cost 9 to 11
 CPU seconds, because the lane run beside it had characterised the same corner, inductor spread
 and draw, and a lane run 246 to 279 CPU seconds, 62 to 69 of them for the characterisation
-that it shares with the model bench and 72 to 79 for that and the training together. Every bench prints its CPU time, ``make test`` ends with a
-table of them, and ``.ci/run`` prints the total of the whole run.
+that it shares with the model bench and 72 to 79 for that and the training together. Every
+bench prints its CPU time, ``make test`` ends with a table of them, and ``.ci/run`` prints the
+total of the whole run.
 
 A clean-clone CI run of this release (commit 316e970, alone on eight cores) took 155.9 CPU
 minutes and 1819 s, within the 180 CPU-minute budget: the flow bench 34.5 CPU minutes, the
@@ -497,13 +499,13 @@ minutes there, with no time-out.
 The trace above is ``make train`` (the model bench at tt_25c with the lane's mismatch draw,
 model): calibration holds cal for about 250 word clocks and trims the slicers to codes 55
 (even), 66 (odd) and 46 (error). As adaptation starts, h1 is raised to its floor of 2, boost
-backs off from 8 to 3 because h1 cannot go negative (its last move at word clock 529), and the
-level climbs to the ones. h1 steps between 4 and 5 until word clock 2275 and settles at 4,
-and boost and h1 stay within one code of their final values from word clock 579. The offset
-step follows: the level swings between the ones and the zeros in its searches, and the trims
-move between its passes, last at word clock 3564, to 64 (even), 75 (odd) and 55 (error). The level's
-final search ends on code 81 at word clock 3781, and done follows the PRBS check at word clock
-4815.
+backs off from 8 to 3 because h1 cannot go negative (its last move at word clock 539), and the
+level climbs to the ones. h1 steps between 4 and 5 until word clock 2257 and settles at 4,
+and boost and h1 stay within one code of their final values from word clock 597. The offset
+step follows: the level swings between the ones and the zeros in its searches, the error trim
+follows the trim search of the last pass, and the trims move between its passes, last at word
+clock 3942, to 61 (even), 72 (odd) and 52 (error). The level's final search ends on code 82 at
+word clock 4159, and done follows the PRBS check at word clock 5193.
 
 The logic bench (``benches/logic.py``, sign-off bench logic, RTL around the model with the
 committed tt_25c parameters) ran 64 checks with no failure and 3 listed misses. It covers
