@@ -890,12 +890,12 @@ The flow bench (``benches/flow.py``, ``make flow`` by hand) first times the synt
 on its constraints and places nothing if their period or derate misses the specification. It
 then runs the flow to routing and times the routed block in OpenSTA one corner at a time, on
 the flow's own extraction with the kit's rules, and reads the detailed router's violations.
-Its figures in the release run and in the ``make flow`` run that drew the picture below
-(layout, with routed parasitics), both of rx_ctrl with the offset step and both on a loaded
-machine:
+Its figures in the release run and in a run of ``benches/flow.py`` with the same logic and
+settings, whose routed GDS ``flow/layout_png.py`` then drew as the picture below (layout, with
+routed parasitics), both on a loaded machine:
 
 =============================  =================  =================  ==========
-Figure                         Release run        make flow          Limit
+Figure                         Release run        benches/flow.py    Limit
 =============================  =================  =================  ==========
 Period                         1.3334 ns          1.3334 ns          1.3334 ns
 Derate, early and late         5 %                5 %                5 %

@@ -121,7 +121,8 @@ The lane, its characterisation and the model bench carry one fixed mismatch draw
 written by device name, so the trims that rx_ctrl finds on the model correct the offsets
 that the transistors have. Every margin has been rerun at twice the wire load
 (`make wire2x`, `doc/wire_load.rst`). rx_ctrl goes through the stock OpenROAD flow to a routed
-layout (`make flow`, `doc/rx_ctrl_layout.png`). Every row, budget
+layout (`doc/rx_ctrl_layout.png`, drawn from a `benches/flow.py` run of this release's logic
+and settings; `make flow` does both). Every row, budget
 and fault that is not met or not built stands in
 `signoff/pending` with its reason.
 
